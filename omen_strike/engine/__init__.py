@@ -1,0 +1,1 @@
+"""ngspice engine: the libngspice binding and the worker pool."""

@@ -1,0 +1,397 @@
+"""Checks of a written Liberty library (bench specification, section 9):
+OpenSTA reads it with no error or warning, Yosys maps a small design with it,
+and the off-grid gate of the written model against direct runs.
+
+check_opensta(lib_path)            -> CheckOutcome   OpenSTA read_liberty, plus the attribute check below
+check_attributes(lib_path)         -> CheckOutcome   every attribute is a Liberty one the writer uses, or define()d
+check_yosys(lib_path, design_v)    -> CheckOutcome   dfflibmap maps every flip-flop to a cell of the library
+offgrid_verdict(points, rel, abs_ps) -> Verdict      error per point and the worst one
+opensta_delays(lib_path, cell, points) -> list       OpenSTA's delay and slew of a cell arc (report_dcalc)
+
+A check that cannot run (no `sta` or `yosys` on PATH, a crash, a missing
+file, output that does not end with the expected marker) gives ok=False.
+
+OpenSTA 3.1 prints nothing for an attribute it does not know: a library with
+an attribute that has no define(), placed in a cell, a pin or a timing group,
+was read with no message (tried on a written library, 2026-12-17). So
+check_opensta also runs check_attributes, which holds the written library to
+the attributes write.py uses and to the library's own define() list.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Optional, Sequence
+
+from ..errors import LibertyError
+from .parse import TABLE_NAMES, THRESHOLD_ATTRS, read_library
+
+STA_DIR = Path(__file__).resolve().parents[2] / "sta"
+READ_TCL = STA_DIR / "read_lib.tcl"
+DCALC_TCL = STA_DIR / "dcalc.tcl"
+READ_MARKER = "omen-strike: read_liberty done"
+TIMEOUT_S = 300
+
+_BAD_LINE = re.compile(r"\b(warning|error)\b", re.I)
+
+
+@dataclass
+class CheckOutcome:
+    ok: bool
+    lines: list = field(default_factory=list)   # tool output, then the check's own findings
+
+
+# ---------------------------------------------------------------------------
+# Attributes: the Liberty attributes and groups that write.py emits, per group.
+
+_TABLE_ATTRS = {"index_1", "index_2", "values"}
+WRITTEN_VOCABULARY = {
+    "library": {"define", "technology", "delay_model", "time_unit", "voltage_unit", "current_unit",
+                "leakage_power_unit", "pulling_resistance_unit", "capacitive_load_unit", "comment",
+                "nom_process", "nom_voltage", "nom_temperature", "default_operating_conditions",
+                *THRESHOLD_ATTRS},
+    "operating_conditions": {"process", "voltage", "temperature"},
+    "lu_table_template": {"variable_1", "variable_2", "index_1", "index_2"},
+    "cell": {"area"},
+    "ff": {"clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"},
+    "latch": {"enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"},
+    "pin": {"direction", "capacitance", "clock", "function"},
+    "timing": {"related_pin", "timing_type", "timing_sense"},
+    **{t: _TABLE_ATTRS for t in TABLE_NAMES},
+}
+WRITTEN_GROUPS = {
+    "library": {"operating_conditions", "lu_table_template", "cell"},
+    "cell": {"ff", "latch", "pin"},
+    "pin": {"timing"},
+    "timing": set(TABLE_NAMES),
+}
+
+
+def _value_fits(value: str, kind: str) -> bool:
+    if kind == "string":
+        return True
+    if kind == "float":
+        try:
+            return math.isfinite(float(value))
+        except ValueError:
+            return False
+    if kind == "integer":
+        return re.fullmatch(r"[+-]?\d+", value) is not None
+    if kind == "boolean":
+        return value in ("true", "false")
+    return False
+
+
+def check_attributes(lib_path) -> CheckOutcome:
+    """Every attribute and group of the file is one write.py uses in that group,
+    or a user attribute declared by define() for that group with a value of its type."""
+    path = str(lib_path)
+    try:
+        lib = read_library(path)
+    except LibertyError as exc:
+        return CheckOutcome(False, [f"attribute check: {exc}"])
+    defined = {}
+    bad = []
+    for name, group, kind in lib.defines():
+        if kind not in ("string", "float", "integer", "boolean"):
+            bad.append(f"{path}: define({name}, {group}, {kind}): unknown type {kind}")
+        defined[(name, group)] = kind
+
+    def walk(g):
+        known = WRITTEN_VOCABULARY.get(g.kind, set())
+        for a in g.attrs:
+            if a.name in known:
+                continue
+            kind = defined.get((a.name, g.kind))
+            if kind is None:
+                bad.append(f"{path}:{a.line}: attribute {a.name} in {g.kind} {g.name} "
+                           f"is neither a Liberty attribute of the writer nor define()d for {g.kind}")
+            elif a.complex or not _value_fits(a.value, kind):
+                bad.append(f"{path}:{a.line}: attribute {a.name} = {a.values} is not a {kind}")
+        for s in g.groups:
+            if s.kind not in WRITTEN_GROUPS.get(g.kind, set()):
+                bad.append(f"{path}:{s.line}: group {s.kind} in {g.kind} {g.name} is not one the writer uses")
+                continue
+            walk(s)
+
+    walk(lib.group)
+    return CheckOutcome(not bad, bad)
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA
+
+def _run(cmd: list, env_extra: dict, cwd: Optional[str] = None):
+    env = dict(os.environ)
+    env.update(env_extra)
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=TIMEOUT_S, cwd=cwd)
+    except FileNotFoundError as exc:
+        return None, [f"cannot run {cmd[0]}: {exc}"]
+    except subprocess.TimeoutExpired:
+        return None, [f"{cmd[0]} did not finish within {TIMEOUT_S} s"]
+    lines = (p.stdout + p.stderr).splitlines()
+    return p.returncode, lines
+
+
+def _sta_cmd(tcl: Path) -> Optional[list]:
+    exe = shutil.which("sta")
+    if exe is None:
+        return None
+    return [exe, "-no_init", "-no_splash", "-exit", str(tcl)]
+
+
+def check_opensta(lib_path, attributes: bool = True) -> CheckOutcome:
+    """OpenSTA read_liberty of lib_path: ok only if it exits 0, prints the end
+    marker and prints no line with 'warning' or 'error'. With attributes=True
+    (the default) check_attributes must pass as well."""
+    path = Path(lib_path)
+    if not path.is_file():
+        return CheckOutcome(False, [f"{path}: no such file"])
+    cmd = _sta_cmd(READ_TCL)
+    if cmd is None:
+        return CheckOutcome(False, ["OpenSTA: no `sta` on PATH; the read check cannot run"])
+    rc, lines = _run(cmd, {"OMEN_STRIKE_LIB": str(path.resolve())})
+    ok = rc == 0
+    findings = []
+    if rc is None:
+        ok = False
+    elif rc != 0:
+        findings.append(f"OpenSTA exited with status {rc} reading {path}")
+    bad = [ln for ln in lines if _BAD_LINE.search(ln)]
+    if bad:
+        ok = False
+        findings.append(f"OpenSTA printed {len(bad)} warning/error line(s) reading {path}")
+    if READ_MARKER not in lines:
+        ok = False
+        findings.append(f"OpenSTA did not reach the end of {READ_TCL.name} for {path}")
+    out = list(lines) + findings
+    if attributes:
+        a = check_attributes(path)
+        ok = ok and a.ok
+        out += a.lines
+    return CheckOutcome(ok, out)
+
+
+def opensta_delays(lib_path, cell: str, points: Sequence, related_pin: Optional[str] = None,
+                   output_pin: Optional[str] = None) -> list:
+    """OpenSTA's numbers for the arc related_pin -> output_pin of cell at each
+    (input_transition, load) point, in library units.
+
+    Returns one dict per point: {"cell_rise", "cell_fall", "rise_transition",
+    "fall_transition"} (keys present for the output edges OpenSTA reports).
+    Defaults: the cell's clock pin and its one output pin. Raises LibertyError
+    if OpenSTA cannot run, warns, or its report cannot be read."""
+    lib = read_library(lib_path)
+    c = lib.cell(cell)
+    inputs = [p for p in c.pins.values() if p.direction == "input"]
+    outputs = [p for p in c.pins.values() if p.direction == "output"]
+    if related_pin is None:
+        clocks = [p.name for p in inputs if p.clock]
+        if len(clocks) != 1:
+            raise LibertyError(f"{lib_path}: cell {cell}: give related_pin (clock pins: {clocks})")
+        related_pin = clocks[0]
+    if output_pin is None:
+        if len(outputs) != 1:
+            raise LibertyError(f"{lib_path}: cell {cell}: give output_pin (outputs: {[p.name for p in outputs]})")
+        output_pin = outputs[0].name
+    if not points:
+        raise LibertyError(f"{lib_path}: cell {cell}: no points to report")
+    cmd = _sta_cmd(DCALC_TCL)
+    if cmd is None:
+        raise LibertyError("OpenSTA: no `sta` on PATH; cannot report delays")
+    ports = [p.name for p in inputs] + [p.name for p in outputs]
+    verilog = (f"module omen_probe ({', '.join(ports)});\n"
+               + "".join(f"  input {p.name};\n" for p in inputs)
+               + "".join(f"  output {p.name};\n" for p in outputs)
+               + f"  {cell} u0 (" + ", ".join(f".{n}({n})" for n in ports) + ");\nendmodule\n")
+    with tempfile.TemporaryDirectory(prefix="omen_sta_") as tmp:
+        net = Path(tmp) / "probe.v"
+        net.write_text(verilog)
+        env = {"OMEN_STRIKE_LIB": str(Path(lib_path).resolve()), "OMEN_STRIKE_NETLIST": str(net),
+               "OMEN_STRIKE_TOP": "omen_probe", "OMEN_STRIKE_FROM": related_pin,
+               "OMEN_STRIKE_TO": output_pin,
+               "OMEN_STRIKE_POINTS": " ".join(f"{float(t)!r} {float(c_)!r}" for t, c_ in points)}
+        rc, lines = _run(cmd, env, cwd=tmp)
+    if rc != 0:
+        raise LibertyError(f"{lib_path}: OpenSTA report_dcalc for {cell} failed (status {rc}):\n"
+                           + "\n".join(lines[-20:]))
+    bad = [ln for ln in lines if _BAD_LINE.search(ln)]
+    if bad:
+        raise LibertyError(f"{lib_path}: OpenSTA warned during report_dcalc for {cell}:\n" + "\n".join(bad))
+    if f"omen-strike: dcalc done {len(points)}" not in lines:
+        raise LibertyError(f"{lib_path}: OpenSTA report_dcalc for {cell} did not finish")
+    return _parse_dcalc(lines, len(points), f"{lib_path} {cell}")
+
+
+_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
+_VAL = re.compile(r"^(Delay|Slew) = (\S+)\s*$")
+
+
+def _parse_dcalc(lines: list, n: int, what: str) -> list:
+    out = [dict() for _ in range(n)]
+    point = None
+    edge = None
+    for ln in lines:
+        m = re.match(r"^omen-strike: point (\d+)$", ln)
+        if m:
+            point = int(m.group(1))
+            edge = None
+            continue
+        m = _ARC.match(ln)
+        if m:
+            edge = "rise" if m.group(4) == "^" else "fall"
+            continue
+        m = _VAL.match(ln)
+        if m and point is not None:
+            if edge is None:
+                raise LibertyError(f"{what}: OpenSTA value line before an arc line: {ln!r}")
+            key = f"cell_{edge}" if m.group(1) == "Delay" else f"{edge}_transition"
+            if key in out[point]:
+                raise LibertyError(f"{what}: OpenSTA reported {key} twice for point {point}")
+            out[point][key] = float(m.group(2))
+    for i, d in enumerate(out):
+        if not d:
+            raise LibertyError(f"{what}: OpenSTA reported nothing for point {i}")
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Yosys
+
+_FF_FINE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE|DLATCH|DLATCHSR|SR)_")
+_FF_COARSE = re.compile(r"^\$(dff|dffe|adff|adffe|sdff|sdffe|sdffce|aldff|aldffe|dffsr|dffsre|"
+                        r"dlatch|adlatch|dlatchsr|sr|ff)$")
+
+
+def _is_ff_type(t: str) -> bool:
+    return bool(_FF_FINE.match(t) or _FF_COARSE.match(t))
+
+
+def _stat_counts(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as exc:
+        raise LibertyError(f"{path}: cannot read yosys stat -json output: {exc}") from exc
+    design = data.get("design")
+    if design is None:
+        mods = data.get("modules", {})
+        if len(mods) != 1:
+            raise LibertyError(f"{path}: stat -json has no design total and {len(mods)} modules")
+        design = next(iter(mods.values()))
+    counts = design.get("num_cells_by_type")
+    if counts is None:
+        raise LibertyError(f"{path}: stat -json lacks num_cells_by_type")
+    return dict(counts)
+
+
+def check_yosys(lib_path, design_v, top: Optional[str] = None) -> CheckOutcome:
+    """Yosys: read_verilog, synth -flatten, dfflibmap -liberty lib_path; ok when
+    every flip-flop counted by stat before dfflibmap is an instance of a cell of
+    the library with an ff or latch group after it, and no flip-flop is left."""
+    lib_path, design_v = Path(lib_path), Path(design_v)
+    for p in (lib_path, design_v):
+        if not p.is_file():
+            return CheckOutcome(False, [f"{p}: no such file"])
+    try:
+        lib = read_library(lib_path)
+    except LibertyError as exc:
+        return CheckOutcome(False, [f"Yosys check: {exc}"])
+    seq_cells = {n for n in lib.cell_names() if lib.cell(n).ff is not None or lib.cell(n).latch is not None}
+    if not seq_cells:
+        return CheckOutcome(False, [f"{lib_path}: no cell with an ff or latch group"])
+    if top is None:
+        mods = re.findall(r"^\s*module\s+(\w+)", design_v.read_text(), re.M)
+        if len(mods) != 1:
+            return CheckOutcome(False, [f"{design_v}: give top (modules: {mods})"])
+        top = mods[0]
+    exe = shutil.which("yosys")
+    if exe is None:
+        return CheckOutcome(False, ["Yosys: no `yosys` on PATH; the mapping check cannot run"])
+    with tempfile.TemporaryDirectory(prefix="omen_yosys_") as tmp:
+        before, after = Path(tmp) / "before.json", Path(tmp) / "after.json"
+        script = (f'read_verilog "{design_v.resolve()}"; synth -flatten -top {top}; '
+                  f'tee -q -o "{before}" stat -json; '
+                  f'dfflibmap -liberty "{lib_path.resolve()}"; opt_clean; '
+                  f'tee -q -o "{after}" stat -json')
+        # yosys-abc puts its scratch files under $TMPDIR
+        rc, lines = _run([exe, "-q", "-p", script], {"TMPDIR": "/tmp"}, cwd=tmp)
+        if rc != 0:
+            return CheckOutcome(False, lines + [f"Yosys exited with status {rc}"])
+        try:
+            n_before = _stat_counts(before)
+            n_after = _stat_counts(after)
+        except LibertyError as exc:
+            return CheckOutcome(False, lines + [str(exc)])
+    findings = []
+    ffs = sum(v for k, v in n_before.items() if _is_ff_type(k))
+    mapped = {k: v for k, v in n_after.items() if k in seq_cells}
+    left = {k: v for k, v in n_after.items() if _is_ff_type(k)}
+    findings.append(f"flip-flops before dfflibmap: {ffs}; mapped to library cells: {mapped}; "
+                    f"left unmapped: {left}")
+    ok = True
+    if ffs == 0:
+        ok = False
+        findings.append(f"{design_v}: no flip-flop in the design; nothing was checked")
+    if left:
+        ok = False
+        findings.append(f"{design_v}: flip-flops left unmapped by {lib_path}: {left}")
+    if sum(mapped.values()) != ffs:
+        ok = False
+        findings.append(f"{design_v}: {sum(mapped.values())} library flip-flops after mapping, {ffs} before")
+    if any(_BAD_LINE.search(ln) for ln in lines):
+        ok = False
+        findings.append("Yosys printed a warning or error")
+    return CheckOutcome(ok, lines + findings)
+
+
+# ---------------------------------------------------------------------------
+# Off-grid gate: written model against direct runs (bench specification, section 9)
+
+@dataclass(frozen=True)
+class PointError:
+    label: str
+    predicted_ns: float
+    direct_ns: float
+    error_ns: float          # |predicted - direct|
+    limit_ns: float          # max(rel * |direct|, abs_ps * 1e-3)
+    ok: bool
+
+
+@dataclass(frozen=True)
+class Verdict:
+    ok: bool
+    points: tuple            # PointError per input point, in input order
+    worst: PointError        # the point with the largest error (first of equals)
+    rel: float
+    abs_ps: float
+
+
+def offgrid_verdict(points: Sequence, rel: float, abs_ps: float) -> Verdict:
+    """points: (label, predicted_ns, direct_ns). A point passes when
+    |predicted - direct| <= max(rel * |direct|, abs_ps * 1e-3); the verdict holds
+    when every point passes. Raises LibertyError on no points or a non-finite number."""
+    if not points:
+        raise LibertyError("off-grid gate: no points; the gate cannot run")
+    if not (math.isfinite(rel) and math.isfinite(abs_ps)) or rel < 0 or abs_ps < 0:
+        raise LibertyError(f"off-grid gate: limits rel={rel}, abs_ps={abs_ps} are not usable")
+    errs = []
+    for label, pred, direct in points:
+        pred, direct = float(pred), float(direct)
+        if not (math.isfinite(pred) and math.isfinite(direct)):
+            raise LibertyError(f"off-grid gate: point {label}: predicted {pred}, direct {direct} not finite")
+        e = abs(pred - direct)
+        lim = max(rel * abs(direct), abs_ps * 1e-3)
+        errs.append(PointError(str(label), pred, direct, e, lim, e <= lim))
+    worst = errs[0]
+    for pe in errs[1:]:
+        if pe.error_ns > worst.error_ns:
+            worst = pe
+    return Verdict(all(p.ok for p in errs), tuple(errs), worst, rel, abs_ps)

@@ -1,0 +1,47 @@
+"""The machine-readable report (bench specification, section 12a).
+
+build_json returns one dict with the keys of section 12a: tool, version, pulse, strikes,
+worst, deck_sanity, unmet. dumps_json turns it into text and refuses NaN or infinity.
+"""
+from __future__ import annotations
+
+import json
+from typing import Iterable
+
+from .. import config
+from ..errors import OmenError
+from ..results import SanityPoint, StrikeResult
+from . import check_result, worst_strikes
+
+TOOL = "omen-strike"
+
+
+def _unmet_row(row: dict, i: int) -> dict:
+    try:
+        return {"item": row["item"], "reason": row["reason"]}
+    except (KeyError, TypeError) as exc:
+        raise OmenError(f"unmet row {i} ({row!r}) lacks item or reason") from exc
+
+
+def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
+               unmet_rows: Iterable[dict], version: str) -> dict:
+    strikes = list(strikes)
+    for r in strikes:
+        check_result(r)
+    p = config.pulse()
+    return {
+        "tool": TOOL,
+        "version": version,
+        "pulse": {"tau_rise_ps": p.tau_rise_ps, "tau_fall_ps": p.tau_fall_ps},
+        "strikes": [r.to_json() for r in strikes],
+        "worst": worst_strikes(strikes),
+        "deck_sanity": [s.to_json() for s in sanity],
+        "unmet": [_unmet_row(row, i) for i, row in enumerate(unmet_rows)],
+    }
+
+
+def dumps_json(report: dict) -> str:
+    try:
+        return json.dumps(report, indent=2, allow_nan=False)
+    except ValueError as exc:
+        raise OmenError(f"json report holds a value JSON cannot carry: {exc}") from exc

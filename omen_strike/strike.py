@@ -1,0 +1,109 @@
+"""One strike of a storage node, and the Qcrit search over it.
+
+Runs in a worker process on a DeckSession. Upset rule (bench specification,
+section 5.4, flip-flop): the output sampled at the 50 % crossing of the next
+active clock edge after the strike is on the far side of vdd/2 from the
+stored value. Direction (section 5.1): a node holding 1 has current pulled
+out, a node holding 0 has current pushed in; which one a node holds is read
+from a transient with no charge, at the strike instant.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import config
+from .engine.session import DeckSession, crossing, value_at
+from .errors import SimulationError
+from .qcrit import search
+from .results import StrikeResult, StrikeSpec
+
+
+@dataclass
+class StrikeRun:
+    q_sample_v: float
+    upset: bool
+    node_v_at_t0: float
+    injected_fc: float        # time integral of the current ngspice applied, in fC
+
+
+class NodeStriker:
+    """Strikes one (node, phase) of a loaded deck at one stored state."""
+
+    def __init__(self, session: DeckSession, spec: StrikeSpec):
+        self.s = session
+        self.spec = spec
+        deck = session.deck
+        key = (spec.node, spec.phase)
+        if key not in deck.sources:
+            raise SimulationError(f"{deck.path}: no strike source for node {spec.node}, "
+                                  f"phase {spec.phase}")
+        self.source, self.sense, self.t0 = deck.sources[key]
+        p = config.pulse()
+        self.tau_r, self.tau_f = p.tau_rise_ps * 1e-12, p.tau_fall_ps * 1e-12
+        self.vdd = deck.vdd_v
+        self.sign = None
+        self.node_v = None
+
+    def _zero_all(self):
+        for name, _sense, t0 in self.s.deck.sources.values():
+            self.s.set_pulse(name, t0, 0.0, self.tau_r, self.tau_f)
+
+    def prepare(self) -> StrikeRun:
+        """Set the stored state, run with no charge, read the node's level."""
+        self._zero_all()
+        self.s.alter("vd", "dc", self.vdd if self.spec.state == 1 else 0.0)
+        run = self.run(0.0, sign=1.0)
+        if run.upset:
+            raise SimulationError(f"{self.s.deck.path}: with no strike Q is "
+                                  f"{run.q_sample_v:.3f} V at the sampling edge, not state "
+                                  f"{self.spec.state}")
+        v = run.node_v_at_t0
+        if abs(v - self.vdd / 2) < 0.3 * self.vdd:
+            raise SimulationError(f"{self.s.deck.path}: node {self.spec.node} is at {v:.3f} V "
+                                  "at the strike instant, not a logic level")
+        self.node_v = v
+        # holds 1 -> pull out (negative into the node); holds 0 -> push in
+        self.sign = -1.0 if v > self.vdd / 2 else 1.0
+        return run
+
+    def run(self, q_fc: float, sign: float | None = None) -> StrikeRun:
+        sgn = self.sign if sign is None else sign
+        if sgn is None:
+            raise SimulationError("strike direction not known: prepare() first")
+        amp = sgn * q_fc * 1e-15 / (self.tau_f - self.tau_r)
+        self.s.set_pulse(self.source, self.t0, amp, self.tau_r, self.tau_f)
+        deck = self.s.deck
+        node_net = "x_" + self.spec.node
+        w = self.s.run([deck.clock_net, deck.output_net, node_net], [self.sense])
+        t = w.time
+        rising = deck.active == "rising"
+        t_s = crossing(t, w.v[deck.clock_net], self.vdd / 2, deck.sample_edge_after, rising)
+        qv = value_at(t, w.v[deck.output_net], t_s)
+        upset = (qv > self.vdd / 2) != (self.spec.state == 1)
+        node_v = value_at(t, w.v[node_net], self.t0)
+        # i(VSENSE) runs from the node through the sense source: minus the injected current
+        injected = -np.trapezoid(w.i[self.sense], t) * 1e15 if hasattr(np, "trapezoid") \
+            else -np.trapz(w.i[self.sense], t) * 1e15
+        # restore the source for the next strike of this deck
+        self.s.set_pulse(self.source, self.t0, 0.0, self.tau_r, self.tau_f)
+        return StrikeRun(q_sample_v=qv, upset=upset, node_v_at_t0=node_v, injected_fc=injected)
+
+
+def qcrit_strike(session: DeckSession, spec: StrikeSpec, run_id: str, cache_key: str) -> StrikeResult:
+    """The Qcrit search of one strike; any failure is stored as an error."""
+    start = session.transients
+    try:
+        striker = NodeStriker(session, spec)
+        striker.prepare()
+        out = search(lambda q: striker.run(q).upset, config.search())
+    except SimulationError as exc:
+        return StrikeResult(spec=spec, status="error", transients=session.transients - start,
+                            run=run_id, cache_key=cache_key, message=str(exc))
+    return StrikeResult(spec=spec, status=out.status, qcrit_fc=out.qcrit_fc,
+                        bracket_fc=out.bracket_fc, transients=session.transients - start,
+                        run=run_id, cache_key=cache_key,
+                        message=out.message if out.status == "error" else "",
+                        extra={"node_v_at_t0": striker.node_v,
+                               "direction": "pull" if striker.sign < 0 else "push"})

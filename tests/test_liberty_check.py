@@ -1,0 +1,196 @@
+"""OpenSTA and Yosys checks of a written library, OpenSTA's lookup against
+interp.lookup, and the off-grid gate verdict."""
+import json
+from pathlib import Path
+
+import pytest
+
+from omen_strike import config
+from omen_strike.errors import LibertyError
+from omen_strike.liberty.check import (check_attributes, check_opensta, check_yosys, offgrid_verdict,
+                                       opensta_delays)
+from omen_strike.liberty.interp import lookup
+from omen_strike.liberty.parse import read_library
+from omen_strike.liberty.write import render, write_library
+from test_liberty_write import case_library
+
+CASES = Path(__file__).parent / "cases"
+REGBANK = CASES / "regbank.v"
+CELL = "omen_test_dff"
+
+
+@pytest.fixture
+def good(tmp_path):
+    return write_library(case_library(), tmp_path / "good.lib")
+
+
+def _patched(tmp_path, old, new, name="bad.lib"):
+    text = render(case_library())
+    assert old in text
+    p = tmp_path / name
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+# -- OpenSTA read check -------------------------------------------------------
+
+def test_opensta_reads_good_library(good):
+    out = check_opensta(good)
+    assert out.ok, out.lines
+    assert "omen-strike: read_liberty done" in out.lines
+
+
+@pytest.mark.parametrize("old, new", [
+    ('timing_sense : "non_unate";', 'timing_sense : "non_unate" xx yy;'),     # garbled line
+    ('index_1 ("0.01, 0.1, 0.5");', 'index_1 ("0.01, 0.1, 0.5";'),           # unbalanced parenthesis
+    ('timing_sense : "non_unate";', 'timing_sense : "nonunate";'),            # OpenSTA warning, exit 0
+    ('time_unit : "1ns";', 'time_unit : "1xs";'),                             # OpenSTA warning, exit 0
+    ('cell_rise ("omen_delay_3x3")', 'cell_rise ("omen_delay_4x4")'),         # template not found
+])
+def test_opensta_fails_on_garbled_or_warned_library(tmp_path, old, new):
+    out = check_opensta(_patched(tmp_path, old, new))
+    assert not out.ok, out.lines
+
+
+@pytest.mark.parametrize("old, new", [
+    # no define() for a user attribute: OpenSTA itself prints nothing for it
+    ("    define(omen_qcrit_min_fc, cell, float);\n", ""),
+    ('            clock : "true";', '            clock : "true";\n            omen_extra : 1.0;'),
+    ('timing_sense : "non_unate";', 'timing_sense : "non_unate";\n                timing_sence : "non_unate";'),
+    # defined, but with a value that is not its type, or for another group
+    ("omen_qcrit_min_fc : 2.5;", 'omen_qcrit_min_fc : "abc";'),
+    ("define(omen_qcrit_min_fc, cell, float);", "define(omen_qcrit_min_fc, pin, float);"),
+])
+def test_opensta_check_fails_on_undefined_attribute(tmp_path, old, new):
+    p = _patched(tmp_path, old, new)
+    out = check_opensta(p)
+    assert not out.ok, out.lines
+    assert any("bad.lib:" in ln and "attribute" in ln for ln in out.lines), out.lines
+    assert not check_attributes(p).ok
+
+
+def test_opensta_alone_is_silent_on_undefined_attribute(tmp_path):
+    """Records why check_opensta adds the attribute check: OpenSTA passes this file."""
+    p = _patched(tmp_path, "    define(omen_qcrit_min_fc, cell, float);\n", "")
+    assert check_opensta(p, attributes=False).ok
+
+
+def test_opensta_missing_binary_fails(good, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    out = check_opensta(good)
+    assert not out.ok and "no `sta` on PATH" in out.lines[0]
+
+
+def test_opensta_missing_file_fails(tmp_path):
+    out = check_opensta(tmp_path / "none.lib")
+    assert not out.ok and "no such file" in out.lines[0]
+
+
+# -- OpenSTA's own lookup ------------------------------------------------------
+
+POINTS = [(0.01, 0.001), (0.2, 0.02), (0.055, 0.0055), (0.8, 0.0005), (0.005, 0.1), (0.5, 0.05)]
+
+
+def test_opensta_delays_match_lookup_on_and_off_grid(good):
+    got = opensta_delays(good, CELL, POINTS)
+    tables = read_library(good).cell(CELL).pin("Q").timings[0].tables
+    for (tr, load), d in zip(POINTS, got):
+        assert set(d) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+        for name, tab in tables.items():
+            # OpenSTA keeps single-precision floats and prints 9 digits
+            assert d[name] == pytest.approx(lookup(tab, tr, load), rel=2e-6, abs=1e-9), (name, tr, load)
+
+
+def test_opensta_delays_fail_without_points_or_cell(good):
+    with pytest.raises(LibertyError, match="no points"):
+        opensta_delays(good, CELL, [])
+    with pytest.raises(LibertyError, match="no cell 'nokit_dff'"):
+        opensta_delays(good, "nokit_dff", POINTS)
+
+
+# -- Yosys mapping check -------------------------------------------------------
+
+def test_yosys_maps_every_flip_flop(good):
+    out = check_yosys(good, REGBANK)
+    assert out.ok, out.lines
+    assert "flip-flops before dfflibmap: 16; mapped to library cells: {'omen_test_dff': 16}" in out.lines[-1]
+
+
+def test_yosys_fails_when_a_flip_flop_stays_unmapped(good, tmp_path):
+    # an asynchronous reset the library's only cell lacks
+    v = REGBANK.read_text()
+    v = v.replace("input  wire       clk,", "input  wire       clk,\n    input  wire       rst,")
+    v = v.replace("always @(posedge clk) begin",
+                  "always @(posedge clk or posedge rst)\n"
+                  "        if (rst) begin r0 <= 0; r1 <= 0; r2 <= 0; r3 <= 0; end else begin")
+    assert "posedge rst" in v
+    d = tmp_path / "regbank_reset.v"
+    d.write_text(v)
+    out = check_yosys(good, d)
+    assert not out.ok, out.lines
+    # Yosys 0.69 stops in dfflibmap's legalization and names the flip-flop type
+    assert any("$_DFF_PP0_" in ln for ln in out.lines), out.lines
+
+
+def test_yosys_fails_on_garbled_or_missing_inputs(good, tmp_path, monkeypatch):
+    garbled = _patched(tmp_path, 'next_state : "D";', 'next_state : "D" ((;')
+    assert not check_yosys(garbled, REGBANK).ok
+    noff = _patched(tmp_path, 'ff ("IQ", "IQ_N") {', 'statetable ("IQ", "IQ_N") {', "noff.lib")
+    out = check_yosys(noff, REGBANK)
+    assert not out.ok and "no cell with an ff or latch group" in out.lines[0]
+    assert not check_yosys(good, tmp_path / "none.v").ok
+    empty = tmp_path / "empty.v"
+    empty.write_text("module empty (input a, output b);\n  assign b = a;\nendmodule\n")
+    out = check_yosys(good, empty)
+    assert not out.ok and any("no flip-flop in the design" in ln for ln in out.lines)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    out = check_yosys(good, REGBANK)
+    assert not out.ok and "no `yosys` on PATH" in out.lines[0]
+
+
+# -- off-grid gate -------------------------------------------------------------
+
+LIM = config.limits()
+REL = LIM["written_model_worst_error_rel"]          # 0.05, bench specification, section 9
+ABS_PS = LIM["written_model_worst_error_abs_ps"]    # 2 ps
+
+
+def test_limits_are_the_specification_figures():
+    assert (REL, ABS_PS) == (0.05, 2)
+
+
+@pytest.mark.parametrize("direct, term", [(1.0, "relative"), (0.01, "absolute floor")])
+def test_verdict_at_the_limit_on_each_side(direct, term):
+    lim = max(REL * direct, ABS_PS * 1e-3)
+    assert lim == (REL * direct if term == "relative" else ABS_PS * 1e-3)
+    eps = 1e-6 * lim
+    for sign in (+1, -1):
+        inside = offgrid_verdict([("p", direct + sign * (lim - eps), direct)], REL, ABS_PS)
+        past = offgrid_verdict([("p", direct + sign * (lim + eps), direct)], REL, ABS_PS)
+        assert inside.ok, (term, sign)
+        assert not past.ok, (term, sign)
+        assert past.worst.limit_ns == pytest.approx(lim)
+
+
+def test_one_point_failing_fails_the_verdict():
+    pts = [("a", 1.01, 1.0), ("b", 0.505, 0.5), ("c", 0.011, 0.01), ("d", 2.2, 2.0), ("e", 3.03, 3.0)]
+    v = offgrid_verdict(pts, REL, ABS_PS)
+    assert not v.ok
+    assert [p.label for p in v.points if not p.ok] == ["d"]
+    assert v.worst.label == "d"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_largest_error_in_both_orders(order):
+    pts = [("small", 1.001, 1.0), ("large", 0.96, 1.0), ("mid", 1.02, 1.0)][::order]
+    v = offgrid_verdict(pts, REL, ABS_PS)
+    assert v.ok
+    assert v.worst.label == "large" and v.worst.error_ns == pytest.approx(0.04)
+    assert [p.label for p in v.points] == [p[0] for p in pts]
+
+
+def test_verdict_without_points_or_with_nan_cannot_pass():
+    with pytest.raises(LibertyError, match="no points"):
+        offgrid_verdict([], REL, ABS_PS)
+    with pytest.raises(LibertyError, match="not finite"):
+        offgrid_verdict([("a", float("nan"), 1.0)], REL, ABS_PS)

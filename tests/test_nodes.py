@@ -1,0 +1,150 @@
+"""Storage-node finding by structure (omen_strike/kit/nodes.py)."""
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from omen_strike.errors import NetlistError
+from omen_strike.kit import Kit, read_subckt
+from omen_strike.kit.nodes import check_nodes_exist, clock_nets, find_loops, find_storage_nodes
+from omen_strike.results import StorageNode
+
+CASES = Path(__file__).parent / "cases"
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+
+# Read by hand from the kit's netlist of dfxtp_1: CLK -> a_27_47# (inverted)
+# -> a_193_47# (same as CLK). Master: a_466_413# -> a_634_159# by an inverter
+# (X6/X7), back through the clocked inverter X10/X2 (pfet gate a_27_47#) and
+# X14/X15 (nfet gate a_193_47#): enabled at CLK = 1. Slave: a_891_413# ->
+# a_1059_315# (X1/X9), back through X22/X0 (pfet gate a_193_47#) and X8/X12
+# (nfet gate a_27_47#): enabled at CLK = 0.
+DFF_NODES = [
+    StorageNode("a_466_413#", "a_634_159#", "master", 1, 0),
+    StorageNode("a_634_159#", "a_466_413#", "master", 1, 0),
+    StorageNode("a_891_413#", "a_1059_315#", "slave", 0, 1),
+    StorageNode("a_1059_315#", "a_891_413#", "slave", 0, 1),
+]
+
+
+@pytest.fixture(scope="module")
+def dff():
+    return read_subckt(Kit.from_env().cell_netlist, DFF)
+
+
+def reversed_items(sub):
+    return dataclasses.replace(sub, items=list(reversed(sub.items)))
+
+
+def test_dfxtp_1(dff):
+    assert find_storage_nodes(dff, "CLK") == DFF_NODES
+
+
+def test_dfxtp_1_clock_nets(dff):
+    assert clock_nets(dff, "CLK") == {"CLK": 0, "a_27_47#": 1, "a_193_47#": 0}
+
+
+def test_clock_chain_of_two_inverters():
+    sub = read_subckt(CASES / "latch_clock_at_rail.spice", "latch_clock_at_rail")
+    assert clock_nets(sub, "GATE") == {"GATE": 0, "gn": 1, "gp": 0}
+
+
+def test_dfxtp_1_device_order_does_not_matter(dff):
+    # the master/slave choice on the same devices listed in the other order
+    assert find_storage_nodes(reversed_items(dff), "CLK") == DFF_NODES
+
+
+def test_dfxtp_1_ports_in_other_order(dff):
+    sub = dataclasses.replace(dff, ports=list(reversed(dff.ports)))
+    assert find_storage_nodes(sub, "CLK") == DFF_NODES
+
+
+@pytest.mark.parametrize("case", ["plain_latch", "latch_clock_at_rail"])
+def test_latch_opaque_at_gate_low(case):
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    expect = [StorageNode("m", "mb", "latch", 0, 0), StorageNode("mb", "m", "latch", 0, 0)]
+    assert find_storage_nodes(sub, "GATE") == expect
+    assert find_storage_nodes(reversed_items(sub), "GATE") == expect
+
+
+def test_clocked_inverter_kind_recorded():
+    for case in ("plain_latch", "latch_clock_at_rail"):
+        loops = find_loops(read_subckt(CASES / f"{case}.spice", case), "GATE")
+        assert [(lp.a, lp.b, lp.level) for lp in loops] == [("m", "mb", 0)]
+
+
+def test_latch_with_transmission_gate_feedback():
+    sub = read_subckt(CASES / "latch_tg_feedback.spice", "latch_tg_feedback")
+    assert find_storage_nodes(sub, "GATE") == [
+        StorageNode("m", "mb", "latch", 1, 0), StorageNode("mb", "m", "latch", 1, 0)]
+
+
+def test_no_loop_names_cell():
+    sub = read_subckt(CASES / "no_loop.spice", "no_loop")
+    with pytest.raises(NetlistError, match="cell no_loop: no latch loop"):
+        find_storage_nodes(sub, "CLK")
+
+
+def test_wrong_clock_pin_names_cell_and_pin(dff):
+    with pytest.raises(NetlistError, match=f"cell {DFF}: clock pin GATE"):
+        find_storage_nodes(dff, "GATE")
+
+
+def test_data_pin_as_clock_finds_no_loop(dff):
+    # with D taken as the clock, no clocked feedback is recognised
+    with pytest.raises(NetlistError, match="no latch loop"):
+        find_storage_nodes(dff, "D")
+
+
+def test_missing_supply_port(dff):
+    sub = dataclasses.replace(dff, ports=[p for p in dff.ports if p not in ("VGND", "VNB")])
+    with pytest.raises(NetlistError, match="low"):
+        find_storage_nodes(sub, "CLK")
+
+
+def test_three_loops_is_an_error():
+    sub = read_subckt(CASES / "three_latches.spice", "three_latches")
+    assert len(find_loops(sub, "GATE")) == 3
+    with pytest.raises(NetlistError, match="cell three_latches: 3 latch loops"):
+        find_storage_nodes(sub, "GATE")
+
+
+def test_two_loops_at_equal_distance_is_an_error():
+    sub = read_subckt(CASES / "two_latches_tie.spice", "two_latches_tie")
+    with pytest.raises(NetlistError, match="cannot tell master from slave"):
+        find_storage_nodes(sub, "GATE")
+
+
+def test_check_nodes_exist_passes(dff):
+    check_nodes_exist(DFF, DFF_NODES, dff)
+
+
+def rename_net(sub, old, new):
+    def r(n):
+        return new if n == old else n
+    items = []
+    for it in sub.items:
+        if hasattr(it, "drain"):
+            items.append(dataclasses.replace(it, drain=r(it.drain), gate=r(it.gate),
+                                             source=r(it.source), bulk=r(it.bulk)))
+        else:
+            items.append(dataclasses.replace(it, nodes=tuple(r(n) for n in it.nodes)))
+    return dataclasses.replace(sub, items=items)
+
+
+def test_check_nodes_exist_names_the_missing_node(dff):
+    # one of the four nodes renamed away, the others present
+    sub = rename_net(dff, "a_891_413#", "a_999_999#")
+    with pytest.raises(NetlistError) as exc:
+        check_nodes_exist(DFF, DFF_NODES, sub)
+    msg = str(exc.value)
+    assert DFF in msg and "a_891_413#" in msg
+    for other in ("a_466_413#", "a_634_159#", "a_1059_315#"):
+        assert other not in msg
+
+
+def test_check_nodes_exist_empty_netlist(dff):
+    sub = dataclasses.replace(dff, items=[])
+    with pytest.raises(NetlistError, match="a_466_413#"):
+        check_nodes_exist(DFF, DFF_NODES, sub)

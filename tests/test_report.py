@@ -1,0 +1,155 @@
+"""Reports: worst-node selection, json (bench specification, section 12a), md and the Qcrit plot."""
+import json
+
+import pytest
+
+from omen_strike.errors import OmenError
+from omen_strike.report import worst_strikes
+from omen_strike.report.json_report import build_json, dumps_json
+from omen_strike.report.md import build_md, write_md
+from omen_strike.report.plot import plot_qcrit
+from omen_strike.results import SanityPoint, StrikeResult, StrikeSpec
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+OTHER = "sky130_fd_sc_hd__dfrtp_4"
+
+# Keys of the example object of bench specification, section 12a, transcribed.
+SPEC_TOP_KEYS = {"tool", "version", "pulse", "strikes", "worst", "deck_sanity", "unmet"}
+SPEC_PULSE = {"tau_rise_ps": 5, "tau_fall_ps": 50}
+SPEC_STRIKE_EXAMPLE = {"kit": "sky130A", "cell": "sky130_fd_sc_hd__dfxtp_1", "corner": "nominal",
+                       "option_set": "default", "view": "extracted", "sample": None,
+                       "node": "<netlist node name>", "latch": "master", "state": 0, "phase": "opaque",
+                       "qcrit_fc": 12.34, "bracket_fc": [12.31, 12.34], "status": "upset",
+                       "transients": 14, "run": "<run id>"}
+SPEC_WORST_KEYS = {"cell", "corner", "view", "node", "state", "phase", "qcrit_fc"}
+SPEC_SANITY_EXAMPLE = {"cell": "...", "corner": "...", "view": "extracted", "arc": "CLK->Q", "edge": "rise",
+                       "quantity": "delay", "input_transition_ns": 0.01, "load_pf": 0.0005,
+                       "table_ns": 0.3, "measured_ns": 0.31, "error": 0.033}
+SPEC_UNMET_KEYS = {"item", "reason"}
+
+
+def mk(q=10.0, node="n1", state=1, phase="opaque", status="upset", cell=CELL, view="extracted",
+       corner="nominal", run="run-1", message="", latch="master"):
+    spec = StrikeSpec(cell=cell, corner=corner, option_set="default", view=view, node=node,
+                      latch=latch, state=state, phase=phase)
+    up = status == "upset"
+    return StrikeResult(spec=spec, status=status, qcrit_fc=q if up else None,
+                        bracket_fc=(round(q - 0.03, 6), q) if up else None, transients=14, run=run,
+                        cache_key=f"{cell}{view}{node}{state}{phase}", message=message)
+
+
+def sp(measured=0.31, error=0.033, run="run-1", message=""):
+    return SanityPoint(cell=CELL, corner="nominal", view="plain", arc="CLK->Q", edge="rise", quantity="delay",
+                       input_transition_ns=0.01, load_pf=0.0005, table_ns=0.3, measured_ns=measured,
+                       error=error, run=run, message=message)
+
+
+def group():
+    """Unequal Qcrit in one (cell, corner, view), plus a no-upset and an error strike."""
+    return [mk(7.0, node="a"), mk(3.0, node="b", state=0), mk(5.0, node="c", phase="transparent"),
+            mk(status="no_upset_to_limit", node="d"), mk(status="error", node="e", message="no convergence")]
+
+
+@pytest.mark.parametrize("order", ["as_is", "reversed"])
+def test_worst_is_the_least_qcrit_in_both_orders(order):
+    rs = group() + [mk(9.0, node="x", cell=OTHER), mk(4.0, node="y", cell=OTHER),
+                    mk(2.0, node="b", view="plain"), mk(6.0, node="a", view="plain")]
+    if order == "reversed":
+        rs = rs[::-1]
+    w = worst_strikes(rs)
+    assert [(x["cell"], x["view"], x["node"], x["qcrit_fc"]) for x in w] == [
+        (OTHER, "extracted", "y", 4.0), (CELL, "extracted", "b", 3.0), (CELL, "plain", "b", 2.0)]
+    assert w[1] == {"cell": CELL, "corner": "nominal", "view": "extracted", "node": "b", "state": 0,
+                    "phase": "opaque", "qcrit_fc": 3.0}
+
+
+def test_worst_tie_does_not_depend_on_order():
+    a, b = mk(4.0, node="p"), mk(4.0, node="q")
+    assert worst_strikes([a, b]) == worst_strikes([b, a])
+    assert worst_strikes([a, b])[0]["node"] == "p"
+
+
+def test_worst_leaves_out_groups_without_upset_and_refuses_bad_records():
+    assert worst_strikes([mk(status="no_upset_to_limit"), mk(status="error", message="m")]) == []
+    bad = mk(3.0)
+    bad.qcrit_fc = float("nan")
+    with pytest.raises(OmenError, match="node n1.*finite"):
+        worst_strikes([mk(5.0), bad])
+    bad = mk(3.0)
+    bad.status = "upsett"
+    with pytest.raises(OmenError, match="unknown status 'upsett'"):
+        worst_strikes([bad])
+
+
+def test_json_keys_match_the_spec_example():
+    s = mk(12.34, node="<netlist node name>", state=0, run="<run id>")
+    s.bracket_fc = (12.31, 12.34)
+    rows = [{"item": "cell x", "reason": "not built", "kind": "cell"}]
+    out = build_json([s, mk(status="no_upset_to_limit", node="d")], [sp()], rows, "0.1.0")
+    assert set(out) == SPEC_TOP_KEYS
+    assert out["tool"] == "omen-strike" and out["version"] == "0.1.0"
+    assert out["pulse"] == SPEC_PULSE
+    assert out["strikes"][0] == SPEC_STRIKE_EXAMPLE
+    assert set(out["strikes"][1]) == set(SPEC_STRIKE_EXAMPLE)
+    assert (out["strikes"][1]["qcrit_fc"], out["strikes"][1]["bracket_fc"]) == (None, None)
+    assert out["strikes"][1]["status"] == "no_upset_to_limit"
+    assert len(out["worst"]) == 1 and set(out["worst"][0]) == SPEC_WORST_KEYS
+    assert out["worst"][0]["qcrit_fc"] == 12.34
+    # deck_sanity: the spec's keys, plus "run" (which run made each figure, section 12)
+    assert set(out["deck_sanity"][0]) == set(SPEC_SANITY_EXAMPLE) | {"run"}
+    for k in ("arc", "edge", "quantity", "input_transition_ns", "load_pf", "table_ns", "measured_ns", "error"):
+        assert out["deck_sanity"][0][k] == SPEC_SANITY_EXAMPLE[k]
+    assert out["unmet"] == [{"item": "cell x", "reason": "not built"}]
+    assert set(out["unmet"][0]) == SPEC_UNMET_KEYS
+    assert json.loads(dumps_json(out)) == out
+
+
+def test_json_refuses_bad_input():
+    with pytest.raises(OmenError, match="unmet row 0"):
+        build_json([mk()], [], [{"item": "x"}], "0.1.0")
+    out = build_json([mk()], [sp(measured=float("nan"))], [], "0.1.0")
+    with pytest.raises(OmenError, match="JSON cannot carry"):
+        dumps_json(out)
+
+
+RUNS = [{"run_id": "run-1", "kind": "measure", "command": "omen-strike measure --corner nominal",
+         "started_utc": "2025-01-01T00:00:00Z", "finished_utc": "2025-01-01T00:10:00Z", "git_commit": "abc1234"}]
+HASHES = {"sky130.lib.spice": "sha256:1111", "sky130_fd_sc_hd.spice": "sha256:2222"}
+
+
+def test_md_report_holds_every_part():
+    text = build_md(group(), [sp(), sp(measured=None, error=None, message="no Q crossing")],
+                    [{"item": "cell sky130_fd_sc_hd__dfrtp_4", "reason": "not built", "kind": "cell"}],
+                    RUNS, HASHES, "0.1.0")
+    for part in ("tau_rise 5 ps", "tau_fall 50 ps", "nominal (model section tt, 1.8 V, 25 C",
+                 "default (reltol 0.001", "View: extracted, plain", "sha256:1111", "sha256:2222",
+                 "| a | master | 1 | opaque | 7 fC |", "| d | master | 1 | opaque | no upset up to 200 fC |",
+                 "error: no convergence", "| b | 0 | opaque | 3 fC | run-1 | 1 strike(s) in error",
+                 "| +3.30 % |", "failed: no Q crossing",
+                 "- [cell] cell sky130_fd_sc_hd__dfrtp_4: not built",
+                 "| run-1 | measure | omen-strike measure --corner nominal | 2025-01-01T00:00:00Z | "
+                 "2025-01-01T00:10:00Z | abc1234 |"):
+        assert part in text, part
+
+
+def test_md_report_refuses_missing_run_or_hashes():
+    with pytest.raises(OmenError, match="node a was made by run 'run-9'"):
+        build_md([mk(7.0, node="a", run="run-9")], [], [], RUNS, HASHES, "0.1.0")
+    with pytest.raises(OmenError, match="CLK->Q rise delay was made by run 'run-9'"):
+        build_md([], [sp(run="run-9")], [], RUNS, HASHES, "0.1.0")
+    with pytest.raises(OmenError, match="no kit file hashes"):
+        build_md([mk()], [], [], RUNS, {}, "0.1.0")
+
+
+def test_write_md_with_plot(tmp_path):
+    path = write_md(tmp_path / "out", group(), [sp()], [], RUNS, HASHES, "0.1.0")
+    assert path == tmp_path / "out" / "report.md"
+    assert "![Qcrit per node, state and phase](qcrit.png)" in path.read_text()
+    png = (tmp_path / "out" / "qcrit.png").read_bytes()
+    assert png[:8] == b"\x89PNG\r\n\x1a\n" and len(png) > 5000
+
+
+def test_plot_of_nothing_is_an_error(tmp_path):
+    with pytest.raises(OmenError, match="no strikes"):
+        plot_qcrit([], tmp_path / "q.png")
+    assert not (tmp_path / "q.png").exists()
