@@ -153,3 +153,21 @@ def cell(name: str) -> CellSpec:
     if name not in table:
         raise ConfigError(f"cell '{name}' is not a cell of the bench specification, section 2")
     return table[name]
+
+
+@lru_cache(maxsize=None)
+def written_liberty() -> dict:
+    """Grid and off-grid points of the written Liberty (config/liberty.toml)."""
+    d = _load("liberty.toml")
+    try:
+        grid = d["grid"]
+        out = {"input_transition_ns": [float(x) for x in grid["input_transition_ns"]],
+               "load_pf": [float(x) for x in grid["load_pf"]],
+               "offgrid": [(float(a), float(b)) for a, b in d["offgrid"]["points"]]}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ConfigError(f"liberty.toml: {exc!r}") from exc
+    for k in ("input_transition_ns", "load_pf"):
+        v = out[k]
+        if len(v) < 3 or any(b <= a for a, b in zip(v, v[1:])):
+            raise ConfigError(f"liberty.toml [grid] {k}: needs at least 3 rising values, has {v}")
+    return out

@@ -137,9 +137,16 @@ def strikes_of(setting: Setting, nodes, sample=None) -> list[StrikeSpec]:
 
 
 def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "measure",
-            command: str = "", use_cache: bool = True, log=print) -> Measured:
+            command: str = "", use_cache: bool = True, log=print, store: Store | None = None,
+            finish: bool = True) -> Measured:
+    """Qcrit of every storage node, state and phase of each setting's cell.
+
+    Opens a run in the store (kind `kind`); with finish=False the run is left
+    open for the caller to add timing points to it.
+    """
     workspace.mkdir(parents=True, exist_ok=True)
-    store = Store(workspace)
+    own = store is None
+    store = store or Store(workspace)
     prepared = [(s, *prepare(s, workspace, log)) for s in settings]
     hashes = {}
     for s, kit, _cs, _c, _o, _n, netlist, deck in prepared:
@@ -195,8 +202,10 @@ def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "me
         on_result(kind_, item, res)
 
     run_jobs(job_list, jobs, on_result, on_fail)
-    store.finish_run(run_id)
-    store.close()
+    if finish:
+        store.finish_run(run_id)
+    if own:
+        store.close()
     order = {(sp.ident()): i for i, sp in enumerate(
         sp for s, _k, _cs, _c, _o, nodes, _n, _d in prepared for sp in strikes_of(s, nodes))}
     out.results.sort(key=lambda r: order.get(r.spec.ident(), 1 << 30))

@@ -31,7 +31,7 @@ from .errors import OmenError
 from .results import STATUSES, SanityPoint, StrikeResult, StrikeSpec
 
 DEFAULT_NAME = "results.sqlite"
-SCHEMA_VERSION = 1
+SCHEMA_VERSION = 2
 ITEM_KINDS = ("strike", "sanity")
 RUN_COLUMNS = ("git_commit", "kit_hashes", "corner", "option_set", "view")
 
@@ -99,9 +99,15 @@ CREATE TABLE sanity (
 CREATE TABLE run_items (
     seq       INTEGER PRIMARY KEY AUTOINCREMENT,
     run_id    TEXT NOT NULL REFERENCES runs(run_id),
-    kind      TEXT NOT NULL CHECK (kind IN ('strike', 'sanity')),
+    kind      TEXT NOT NULL CHECK (kind IN ('strike', 'sanity', 'timing')),
     cache_key TEXT NOT NULL,
     UNIQUE (run_id, kind, cache_key)
+);
+CREATE TABLE timing (
+    cache_key   TEXT PRIMARY KEY,
+    run         TEXT NOT NULL,
+    stored_utc  TEXT NOT NULL,
+    record      TEXT NOT NULL
 );
 CREATE TABLE baselines (
     name        TEXT PRIMARY KEY,
@@ -236,7 +242,7 @@ class Store:
         if version != SCHEMA_VERSION:
             raise StoreError(f"results store {self.path}: schema version {version}, expected {SCHEMA_VERSION} "
                              f"(tables found: {', '.join(sorted(tables))})")
-        expected = {"runs", "strikes", "sanity", "run_items", "baselines", "baseline_items"}
+        expected = {"runs", "strikes", "sanity", "run_items", "baselines", "baseline_items", "timing"}
         missing = expected - tables
         if missing:
             raise StoreError(f"results store {self.path}: missing tables {', '.join(sorted(missing))}")
@@ -396,6 +402,47 @@ class Store:
         if rec is None or rec["measured_ns"] is None or rec["error"] is None:
             return None
         return sanity_from_record(rec)
+
+    # -- timing measurements (CLK->Q at one point; for the written Liberty and its gate)
+    def put_timing(self, run_id: str, cache_key: str, record: dict) -> None:
+        """Store one measured timing point (a dict: request and values) and link it to the run.
+        A record with an "error" text is stored but is not a cache hit."""
+        self._open_run(run_id)
+        if not cache_key:
+            raise StoreError(f"results store {self.path}: timing record without a cache key")
+        rec = _dumps(record, f"timing point {cache_key}")
+        self._write([
+            ("INSERT OR REPLACE INTO timing (cache_key, run, stored_utc, record) VALUES (?, ?, ?, ?)",
+             (cache_key, run_id, utc_now(), rec)),
+            ("INSERT OR IGNORE INTO run_items (run_id, kind, cache_key) VALUES (?, 'timing', ?)",
+             (run_id, cache_key)),
+        ])
+
+    def get_timing(self, cache_key: str) -> Optional[dict]:
+        row = self._exec("SELECT record FROM timing WHERE cache_key = ?", (cache_key,)).fetchone()
+        if row is None:
+            return None
+        rec = json.loads(row[0])
+        return None if rec.get("error") else rec
+
+    def link_timing(self, run_id: str, cache_key: str) -> None:
+        self._open_run(run_id)
+        if self._exec("SELECT 1 FROM timing WHERE cache_key = ?", (cache_key,)).fetchone() is None:
+            raise StoreError(f"results store {self.path}: run {run_id} links timing {cache_key}, "
+                             "which is not stored")
+        self._write([("INSERT OR IGNORE INTO run_items (run_id, kind, cache_key) VALUES (?, 'timing', ?)",
+                      (run_id, cache_key))])
+
+    def run_timing(self, run_id: str) -> list[dict]:
+        self.run(run_id)
+        rows = self._exec(
+            "SELECT i.cache_key, t.record FROM run_items i LEFT JOIN timing t ON t.cache_key = i.cache_key"
+            " WHERE i.run_id = ? AND i.kind = 'timing' ORDER BY i.seq", (run_id,)).fetchall()
+        lost = [r[0] for r in rows if r[1] is None]
+        if lost:
+            raise StoreError(f"results store {self.path}: run {run_id} links timing rows that are gone: "
+                             + ", ".join(lost))
+        return [json.loads(r[1]) for r in rows]
 
     # -- links
     def link(self, run_id: str, kind: str, cache_key: str) -> None:

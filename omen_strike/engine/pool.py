@@ -60,7 +60,7 @@ def _worker(job: Job) -> int:
                 spec, key = item
                 res = qcrit_strike(session, spec, job.run_id, key)
             elif job.kind == "sanity":
-                from ..sanity import measure_point
+                from ..timing import measure_point
                 res = measure_point(session, item, job.run_id)
             else:
                 raise ValueError(f"unknown job kind {job.kind}")

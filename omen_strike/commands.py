@@ -1,0 +1,302 @@
+"""What each subcommand does: measure, baseline save, compare, report.
+
+Data flows one way: kit files -> decks -> runs -> stored results -> reports.
+`measure` runs the strikes and the timing points (deck sanity against the
+kit's table in both views, the grid of the written Liberty and the off-grid
+points that check it); `report` only reads the store.
+"""
+from __future__ import annotations
+
+import dataclasses
+import sys
+from pathlib import Path
+
+from . import __version__, config
+from .compare import compare_strikes
+from .errors import OmenError
+from .liberty.check import offgrid_verdict
+from .liberty.interp import lookup
+from .measure import Setting, measure
+from .report import qcrit_text
+from .sanity import (kit_arc, kit_liberty, run_timing, sanity_gate, sanity_grid,
+                     sanity_points)
+from .store import Store
+from .unmet import load_unmet
+
+VIEWS = ("extracted", "plain")
+
+
+def open_store(workspace: Path) -> Store:
+    workspace = Path(workspace)
+    if workspace.exists() and not workspace.is_dir():
+        raise OmenError(f"workspace {workspace} is a file, not a folder")
+    workspace.mkdir(parents=True, exist_ok=True)
+    return Store(workspace)
+
+
+def _out(text: str = "") -> None:
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
+def _log(text: str) -> None:
+    sys.stderr.write(text + "\n")
+    sys.stderr.flush()
+
+
+def strike_table(results) -> str:
+    rows = ["| cell | node | latch | state | phase | Qcrit | bracket (fC) | transients |",
+            "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        s = r.spec
+        b = f"[{r.bracket_fc[0]:.4g}, {r.bracket_fc[1]:.4g}]" if r.bracket_fc else ""
+        rows.append(f"| {s.cell} | {s.node} | {s.latch} | {s.state} | {s.phase} | "
+                    f"{qcrit_text(r)} | {b} | {r.transients} |")
+    return "\n".join(rows)
+
+
+def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, workspace: Path,
+                jobs: int, netlist: Path | None = None, timing: bool = True) -> int:
+    """Strikes of each cell, then its timing points; all in one run of kind 'measure'."""
+    store = open_store(workspace)
+    settings = [Setting(c, corner, option_set, view, netlist) for c in cells]
+    m = measure(settings, workspace, jobs, kind="measure", command=" ".join(sys.argv),
+                log=_log, store=store, finish=False)
+    _out(f"run {m.run_id}: {m.computed} strikes run ({m.transients} transients), "
+         f"{m.cached} taken from the cache")
+    _out(strike_table(m.results))
+    errors = [r for r in m.results if r.status == "error"]
+    if timing and netlist is None:
+        for c in cells:
+            timing_for_cell(store, m.run_id, c, corner, option_set, workspace, jobs)
+    store.finish_run(m.run_id)
+    store.close()
+    if errors:
+        _out(f"{len(errors)} strikes ended in an error (stored as errors, rerun to retry):")
+        for r in errors:
+            _out(f"  {r.spec.node} state {r.spec.state} {r.spec.phase}: {r.message.splitlines()[0]}")
+        return 1
+    return 0
+
+
+def timing_for_cell(store, run_id, cell, corner, option_set, workspace, jobs):
+    lib_path, lib = kit_liberty(Setting(cell, corner))
+    cellspec = config.cell(cell)
+    arc = kit_arc(lib, cell, cellspec.clock_pin, cellspec.active)
+    th = lib.header.thresholds()
+    pts = sanity_grid(arc.tables["cell_rise"])
+    gate_rows = []
+    for view in VIEWS:
+        s = Setting(cell, corner, option_set, view)
+        recs = run_timing(store, run_id, s, pts, th, "sanity", workspace, jobs, log=_log)
+        sp = sanity_points(recs, arc.tables, s)
+        for p in sp:
+            store.put_sanity(run_id, p)
+        gate_rows += sanity_gate(sp)
+    wl = config.written_liberty()
+    grid = grid_points()
+    s = Setting(cell, corner, option_set, "extracted")
+    run_timing(store, run_id, s, grid, th, "grid", workspace, jobs, log=_log)
+    run_timing(store, run_id, s, wl["offgrid"], th, "offgrid", workspace, jobs, log=_log)
+    _out(f"deck sanity of {cell} at {corner} against {lib_path.name} (9 points of its table):")
+    for g in gate_rows:
+        med = "n/a" if g.median_error is None else f"{g.median_error:+.1%}"
+        _out(f"  {g.view:9s} {g.arc} {g.edge}: median delay error {med} (limit {g.limit:.0%}) "
+             f"{'met' if g.ok else 'NOT MET: ' + g.reason}")
+
+
+def latest_measure(store: Store, run_id: str | None = None) -> dict:
+    if run_id:
+        return store.run(run_id)
+    run = store.latest_run("measure")
+    if run is None:
+        raise OmenError(f"no finished measure run in {store.path}: run `omen-strike measure` first")
+    return run
+
+
+def baseline_save(name: str, workspace: Path, run_id: str | None = None, replace: bool = False) -> int:
+    store = open_store(workspace)
+    run = latest_measure(store, run_id)
+    store.save_baseline(name, run["run_id"], replace=replace)
+    _out(f"baseline '{name}' saved from run {run['run_id']} ({run['command']})")
+    return 0
+
+
+def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = None,
+                corner: str | None = None, view: str | None = None,
+                netlist: Path | None = None) -> int:
+    """Re-measure what baseline `name` holds under the given change; flag every move."""
+    store = open_store(workspace)
+    base, _sanity, meta = store.baseline(name)
+    if not base:
+        raise OmenError(f"baseline '{name}' holds no strikes")
+    groups = {}
+    for r in base:
+        s = r.spec
+        groups.setdefault((s.cell, s.corner, s.view, s.option_set), []).append(r)
+    settings = []
+    for (cell, c, v, o) in groups:
+        settings.append(Setting(cell, corner or c, option_set or o, view or v, netlist))
+    change = ", ".join(f"{k} {v}" for k, v in (("option set", option_set), ("corner", corner),
+                                               ("view", view), ("netlist", netlist)) if v) or "no change"
+    _out(f"compare against baseline '{name}' (run {meta['run_id']}), re-measured with {change}")
+    m = measure(settings, workspace, jobs, kind="compare", command=" ".join(sys.argv),
+                use_cache=False, log=_log, store=store)
+    current = m.results
+    # Match on what the baseline measured: a changed corner or view is the change itself.
+    remap = []
+    by_cell = {(k[0]): k for k in groups}
+    for r in current:
+        cell, c, v, o = by_cell[r.spec.cell]
+        remap.append(dataclasses.replace(r, spec=dataclasses.replace(r.spec, corner=c, view=v)))
+    outcome = compare_strikes(base, remap)
+    _out(outcome.format())
+    _out(f"run {m.run_id}: {m.computed} strikes re-measured ({m.transients} transients)")
+    return outcome.exit_code
+
+
+# ---------------------------------------------------------------- reports
+
+def report_data(store: Store, run_id: str | None = None):
+    run = latest_measure(store, run_id)
+    latch_order = {"master": 0, "slave": 1, "latch": 2}
+    strikes = sorted(store.run_strikes(run["run_id"]), key=lambda r: (
+        r.spec.cell, r.spec.corner, r.spec.view, r.spec.option_set,
+        latch_order.get(r.spec.latch, 9), r.spec.node, r.spec.state, r.spec.phase))
+    sanity = store.run_sanity(run["run_id"])
+    timing = store.run_timing(run["run_id"])
+    return run, strikes, sanity, timing
+
+
+def grid_points() -> list[tuple[float, float]]:
+    wl = config.written_liberty()
+    return [(a, b) for a in wl["input_transition_ns"] for b in wl["load_pf"]]
+
+
+def select_timing(timing: list[dict], cell: str, points, view: str = "extracted") -> list[dict]:
+    """The run's timing records of a cell and view at the given (transition, load) points."""
+    want = {(float(a), float(b)) for a, b in points}
+    out = {}
+    for t in timing:
+        q = t["request"]
+        pt = (q["input_transition_ns"], q["load_pf"])
+        if q["cell"] == cell and q["view"] == view and pt in want:
+            out[pt] = t
+    return [out[p] for p in sorted(out)]
+
+
+def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str):
+    """Tables of the written Liberty (read back) against direct runs off their grid."""
+    from .liberty.parse import read_library
+    lib = read_library(lib_text_path)
+    arc = [t for t in lib.cell(cell).pins["Q"].timings][0]
+    pts = []
+    for rec in timing:
+        req = rec["request"]
+        if rec.get("error"):
+            raise OmenError(f"off-grid point {req['input_transition_ns']} ns, {req['load_pf']} pF "
+                            f"did not run: {rec['error'][:200]}")
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            pred = lookup(arc.tables[name], req["input_transition_ns"], req["load_pf"])
+            pts.append((f"{name} at {req['input_transition_ns']} ns, {req['load_pf']} pF",
+                        pred, rec["values"][name]))
+    if len(pts) < 12:
+        raise OmenError(f"off-grid check: {len(pts) // 4} points measured, at least 3 needed")
+    lim = config.limits()
+    return offgrid_verdict(pts, lim["written_model_worst_error_rel"],
+                           lim["written_model_worst_error_abs_ps"])
+
+
+def unmet_rows(sanity) -> list[dict]:
+    """The committed list, with the deck-sanity figures of this run filled in."""
+    rows = [dict(r) for r in load_unmet()]
+    gates = sanity_gate(sanity)
+    for g in gates:
+        if g.ok:
+            continue
+        item = f"deck sanity, {g.view} view, {g.cell} {g.corner}, {g.arc}"
+        text = (f"{g.edge}: median delay error {g.median_error:+.1%} against the kit's table, "
+                f"limit {g.limit:.0%}" if g.median_error is not None else f"{g.edge}: {g.reason}")
+        for r in rows:
+            if r["item"] == item:
+                if not r.get("_measured"):
+                    r["reason"] = ""
+                    r["_measured"] = True
+                r["reason"] = (r["reason"] + "; " if r["reason"] else "") + text
+                break
+        else:
+            rows.append({"item": item, "reason": text, "kind": "figure", "_measured": True})
+    for r in rows:
+        r.pop("_measured", None)
+    return rows
+
+
+def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str | None = None) -> int:
+    from .report.json_report import build_json, dumps_json
+    from .report.md import build_md, write_md
+    store = open_store(workspace)
+    run, strikes, sanity, timing = report_data(store, run_id)
+    included = [p for p in sanity if p.view == "extracted" or True]
+    rows = unmet_rows(sanity)
+    if fmt == "json":
+        _out(dumps_json(build_json(strikes, included, rows, __version__)))
+        return 0
+    if fmt == "md":
+        runs = [store.run(rid) for rid in {r.run for r in strikes} | {p.run for p in sanity}]
+        hashes = run["kit_hashes"] if isinstance(run["kit_hashes"], dict) else {}
+        if out:
+            path = write_md(out, strikes, sanity, rows, runs, hashes, __version__)
+            _out(path.read_text())
+            _log(f"report written to {path}")
+        else:
+            _out(build_md(strikes, sanity, rows, runs, hashes, __version__))
+        return 0
+    if fmt == "lib":
+        return write_lib(store, run, strikes, sanity, timing, workspace, out)
+    raise OmenError(f"report format '{fmt}' is not built (formats: md, json, lib; csv stands on "
+                    "the list of unmet figures)")
+
+
+def write_lib(store, run, strikes, sanity, timing, workspace: Path, out: Path | None) -> int:
+    from .kit.pdk import Kit
+    from .liberty.write import write_library
+    from .report.lib import build_library
+    kit = Kit.from_env("sky130A")
+    cells = sorted({r.spec.cell for r in strikes})
+    gates = sanity_gate(sanity)
+    written, left_out = [], []
+    out = Path(out) if out else workspace / "liberty"
+    for cell in cells:
+        miss = [g for g in gates if g.cell == cell and g.view == "extracted" and not g.ok]
+        have = [g for g in gates if g.cell == cell and g.view == "extracted"]
+        if not have:
+            left_out.append(f"{cell}: no deck sanity in the extracted view in run {run['run_id']}")
+            continue
+        if miss:
+            left_out.append(f"{cell}: deck sanity misses: " + "; ".join(g.reason for g in miss))
+            continue
+        corner = run["corner"]
+        grid = select_timing(timing, cell, grid_points())
+        lib_path_kit, kit_lib = kit_liberty(Setting(cell, corner))
+        lib = build_library(cell, corner, grid, [r for r in strikes if r.spec.cell == cell],
+                            kit_lib.header.thresholds(), kit)
+        path = out if out.suffix == ".lib" else out / f"{lib.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_library(lib, path)
+        verdict = offgrid_check(select_timing(timing, cell, config.written_liberty()["offgrid"]),
+                                path, cell)
+        for p in verdict.points:
+            _log(f"  off-grid {p.label}: table {p.predicted_ns:.4f} ns, direct {p.direct_ns:.4f} ns, "
+                 f"error {p.error_ns * 1e3:.2f} ps (limit {p.limit_ns * 1e3:.2f} ps) "
+                 f"{'ok' if p.ok else 'MISS'}")
+        if not verdict.ok:
+            path.unlink()
+            left_out.append(f"{cell}: written tables miss direct runs off the grid, worst "
+                            f"{verdict.worst.label}: {verdict.worst.error_ns * 1e3:.2f} ps")
+            continue
+        written.append(path)
+    for w in written:
+        _out(f"written Liberty: {w}")
+    for l in left_out:
+        _out(f"left out of the written Liberty: {l}")
+    return 0 if written and not left_out else 1

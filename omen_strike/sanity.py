@@ -1,0 +1,189 @@
+"""Timing runs: deck sanity against the kit's table, the grid of the written
+Liberty, and the off-grid points that check it (bench specification, 8.2, 9).
+
+Every point is one sanity deck (decks/cell.sp) and one transient, run on the
+worker pool; each result is stored as it arrives and taken from the store on
+a rerun.
+"""
+from __future__ import annotations
+
+import statistics
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import config
+from .decks.deck import sanity_deck
+from .engine.pool import Job, run_jobs
+from .liberty.parse import read_library
+from .measure import Progress, Setting, view_netlist
+from .kit.pdk import Kit
+from .results import SanityPoint
+from .timing import TimingRequest, TimingResult, full_ramp_s, point_key
+
+ARC = "CLK->Q"
+DELAY = {"rise": "cell_rise", "fall": "cell_fall"}
+TRANSITION = {"rise": "rise_transition", "fall": "fall_transition"}
+
+
+def kit_arc(lib, cell: str, clock_pin: str, active: str):
+    """The shipped timing group of the clock-to-Q arc (pin Q, related_pin = clock)."""
+    c = lib.cell(cell)
+    want = "rising_edge" if active == "rising" else "falling_edge"
+    for t in c.pins["Q"].timings:
+        if t.related_pin == clock_pin and t.timing_type == want:
+            return t
+    from .errors import LibertyError
+    raise LibertyError(f"{cell}: no {want} timing of pin Q related to {clock_pin}")
+
+
+def sanity_grid(table) -> list[tuple[float, float]]:
+    """3 x 3 points of a table: first, middle and last index of each axis."""
+    a1 = table.axis_of("input_net_transition")
+    tr_index = table.index_1 if a1 == 1 else table.index_2
+    ld_index = table.index_2 if a1 == 1 else table.index_1
+
+    def pick(ix):
+        return [ix[0], ix[len(ix) // 2], ix[-1]]
+    return [(tr, ld) for tr in pick(tr_index) for ld in pick(ld_index)]
+
+
+def table_at(table, tr: float, ld: float) -> float:
+    """The table's own value at a grid point (no interpolation)."""
+    a1 = table.axis_of("input_net_transition")
+    i_tr = (table.index_1 if a1 == 1 else table.index_2).index(tr)
+    i_ld = (table.index_2 if a1 == 1 else table.index_1).index(ld)
+    return table.values[i_tr][i_ld] if a1 == 1 else table.values[i_ld][i_tr]
+
+
+@dataclass
+class TimingRun:
+    run_id: str
+    results: list = field(default_factory=list)     # TimingResult (as dicts)
+    computed: int = 0
+    cached: int = 0
+
+
+def run_timing(store, run_id: str, setting: Setting, points: list[tuple[float, float]],
+               thresholds: dict, purpose: str, workspace: Path, jobs: int,
+               use_cache: bool = True, log=print) -> list[dict]:
+    """Measure CLK->Q at each (input transition ns, load pF) point; store each result."""
+    kit = Kit.from_env("sky130A")
+    cellspec = config.cell(setting.cell)
+    corner = config.corner(setting.corner)
+    opts = config.option_set(setting.option_set)
+    netlist = view_netlist(kit, setting, workspace, log=lambda *a: None)
+    todo, done = [], []
+    for tr, ld in points:
+        req = TimingRequest(setting.cell, setting.corner, setting.view, setting.option_set,
+                            tr, ld, dict(thresholds), purpose=purpose)
+        ramp = full_ramp_s(tr, thresholds, "rise" if cellspec.active == "rising" else "fall")
+        import hashlib
+        tag = hashlib.sha256(f"{setting}|{tr}|{ld}|{ramp}".encode()).hexdigest()[:12]
+        deck_dir = workspace / "decks" / f"timing-{setting.cell}-{setting.corner}-{setting.view}-{tag}"
+        deck = sanity_deck(kit.name, cellspec, corner, opts, setting.view, kit.model_lib,
+                           netlist, ramp, ld, deck_dir)
+        req.key = point_key(deck.key, req)
+        hit = store.get_timing(req.key) if use_cache else None
+        if hit is not None:
+            store.link_timing(run_id, req.key)
+            done.append(hit)
+        else:
+            todo.append(Job("sanity", deck, [req], run_id, str(workspace / "runs" / run_id)))
+    progress = Progress(len(todo))
+
+    def on_result(kind, req, res: TimingResult):
+        rec = {"request": asdict(req), "values": res.values, "pin_charge_fc": res.pin_charge_fc,
+               "error": res.error, "run": run_id}
+        store.put_timing(run_id, req.key, rec)
+        done.append(rec)
+        v = res.values
+        progress.step(f"{purpose} {setting.view} tr {req.input_transition_ns:g} ns load "
+                      f"{req.load_pf:g} pF: " + (f"rise {v['cell_rise']:.4f} fall {v['cell_fall']:.4f} ns"
+                                                if v else res.error))
+
+    def on_fail(kind, req, message):
+        res = TimingResult(request=req, error=message.strip() or "unknown failure")
+        on_result(kind, req, res)
+
+    if todo:
+        log(f"{purpose}, {setting.view} view: {len(todo)} timing points to run, "
+            f"{len(done)} taken from the cache")
+    run_jobs(todo, jobs, on_result, on_fail)
+    order = {(tr, ld): i for i, (tr, ld) in enumerate(points)}
+    done.sort(key=lambda r: order.get((r["request"]["input_transition_ns"], r["request"]["load_pf"]), 0))
+    return done
+
+
+def kit_liberty(setting: Setting):
+    kit = Kit.from_env("sky130A")
+    corner = config.corner(setting.corner)
+    path = kit.liberty(corner.liberty_corner)
+    return path, read_library(path)
+
+
+def sanity_points(records: list[dict], arc_tables: dict, setting: Setting) -> list[SanityPoint]:
+    """SanityPoints (delay and transition, rise and fall) from timing records."""
+    out = []
+    for rec in records:
+        req = rec["request"]
+        tr, ld = req["input_transition_ns"], req["load_pf"]
+        for edge in ("rise", "fall"):
+            for quantity, names in (("delay", DELAY), ("transition", TRANSITION)):
+                name = names[edge]
+                table = table_at(arc_tables[name], tr, ld)
+                meas = rec["values"].get(name) if not rec.get("error") else None
+                err = None if meas is None else (meas - table) / table
+                out.append(SanityPoint(
+                    cell=setting.cell, corner=setting.corner, view=setting.view, arc=ARC, edge=edge,
+                    quantity=quantity, input_transition_ns=tr, load_pf=ld, table_ns=table,
+                    measured_ns=meas, error=err, run=rec.get("run", ""),
+                    cache_key=f"{req['key']}:{name}", message=rec.get("error") or "",
+                    option_set=setting.option_set))
+    return out
+
+
+@dataclass
+class GateRow:
+    cell: str
+    corner: str
+    view: str
+    arc: str
+    edge: str
+    median_error: float | None     # median of the signed errors of the delay points
+    median_abs_error: float | None
+    points: int
+    limit: float
+    ok: bool
+    reason: str = ""
+
+
+def sanity_gate(points: list[SanityPoint]) -> list[GateRow]:
+    """Median delay error per cell, corner, view, arc and edge against the view's limit
+    (bench specification, section 9: 0.10 extracted, 0.25 plain). The gated figure is
+    the median of the signed errors, |median| <= limit; a failed point makes the row fail."""
+    lim = config.limits()
+    limits = {"extracted": lim["deck_sanity_median_delay_error_extracted"],
+              "plain": lim["deck_sanity_median_delay_error_plain"]}
+    groups: dict[tuple, list[SanityPoint]] = {}
+    for p in points:
+        if p.quantity == "delay":
+            groups.setdefault((p.cell, p.corner, p.view, p.arc, p.edge), []).append(p)
+    rows = []
+    for (cell, corner, view, arc, edge), pts in sorted(groups.items()):
+        if view not in limits:
+            raise ValueError(f"deck sanity: no limit for view '{view}'")
+        failed = [p for p in pts if p.error is None]
+        if failed:
+            rows.append(GateRow(cell, corner, view, arc, edge, None, None, len(pts), limits[view],
+                                False, f"{len(failed)} of {len(pts)} points failed: {failed[0].message[:200]}"))
+            continue
+        if len(pts) < 9:
+            rows.append(GateRow(cell, corner, view, arc, edge, None, None, len(pts), limits[view],
+                                False, f"only {len(pts)} points (9 needed)"))
+            continue
+        med = statistics.median(p.error for p in pts)
+        mabs = statistics.median(abs(p.error) for p in pts)
+        ok = abs(med) <= limits[view]
+        rows.append(GateRow(cell, corner, view, arc, edge, med, mabs, len(pts), limits[view], ok,
+                            "" if ok else f"median delay error {med:+.1%} beyond {limits[view]:.0%}"))
+    return rows
