@@ -231,6 +231,22 @@ def unmet_rows(sanity) -> list[dict]:
     return rows
 
 
+def coverage_md(sanity) -> str:
+    """Which cell, corner, view and arc the deck sanity covers (met its limit), and which not."""
+    lines = ["", "## Coverage", "",
+             "Deck sanity, median CLK->Q delay error against the kit's table per edge "
+             "(bench specification, sections 8.2 and 9). A row that misses is not covered: it "
+             "is left out of the written Liberty and stands on the list of unmet figures.", "",
+             "| cell | corner | view | arc | edge | median delay error | median abs error | limit | covered |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for g in sanity_gate(sanity):
+        med = "n/a" if g.median_error is None else f"{g.median_error:+.2%}"
+        mabs = "n/a" if g.median_abs_error is None else f"{g.median_abs_error:.2%}"
+        lines.append(f"| {g.cell} | {g.corner} | {g.view} | {g.arc} | {g.edge} | {med} | {mabs} | "
+                     f"{g.limit:.0%} | {'yes' if g.ok else 'no: ' + g.reason} |")
+    return "\n".join(lines) + "\n"
+
+
 def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str | None = None) -> int:
     from .report.json_report import build_json, dumps_json
     from .report.md import build_md, write_md
@@ -244,12 +260,14 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
     if fmt == "md":
         runs = [store.run(rid) for rid in {r.run for r in strikes} | {p.run for p in sanity}]
         hashes = run["kit_hashes"] if isinstance(run["kit_hashes"], dict) else {}
+        cov = coverage_md(sanity)
         if out:
             path = write_md(out, strikes, sanity, rows, runs, hashes, __version__)
+            path.write_text(path.read_text() + cov)
             _out(path.read_text())
             _log(f"report written to {path}")
         else:
-            _out(build_md(strikes, sanity, rows, runs, hashes, __version__))
+            _out(build_md(strikes, sanity, rows, runs, hashes, __version__) + cov)
         return 0
     if fmt == "lib":
         return write_lib(store, run, strikes, sanity, timing, workspace, out)
