@@ -19,7 +19,7 @@ from .liberty.interp import lookup
 from .measure import Setting, measure
 from .report import qcrit_text
 from .sanity import (kit_arc, kit_liberty, run_timing, sanity_gate, sanity_grid,
-                     sanity_points)
+                     sanity_points, unit_scales)
 from .store import Store
 from .unmet import load_unmet
 
@@ -84,12 +84,13 @@ def timing_for_cell(store, run_id, cell, corner, option_set, workspace, jobs):
     cellspec = config.cell(cell)
     arc = kit_arc(lib, cell, cellspec.clock_pin, cellspec.active)
     th = lib.header.thresholds()
-    pts = sanity_grid(arc.tables["cell_rise"])
+    st, sc = unit_scales(lib.header)
+    pts = [(tr * st, ld * sc) for tr, ld in sanity_grid(arc.tables["cell_rise"])]
     gate_rows = []
     for view in VIEWS:
         s = Setting(cell, corner, option_set, view)
         recs = run_timing(store, run_id, s, pts, th, "sanity", workspace, jobs, log=_log)
-        sp = sanity_points(recs, arc.tables, s)
+        sp = sanity_points(recs, arc.tables, s, (st, sc))
         for p in sp:
             store.put_sanity(run_id, p)
         gate_rows += sanity_gate(sp)
@@ -134,9 +135,15 @@ def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = 
     for r in base:
         s = r.spec
         groups.setdefault((s.cell, s.corner, s.view, s.option_set), []).append(r)
-    settings = []
+    settings, back = [], {}
     for (cell, c, v, o) in groups:
-        settings.append(Setting(cell, corner or c, option_set or o, view or v, netlist))
+        st = Setting(cell, corner or c, option_set or o, view or v, netlist)
+        k = (st.cell, st.corner, st.view, st.option_set)
+        if k in back:
+            raise OmenError(f"baseline '{name}': the change maps two of its groups ({back[k]} and "
+                            f"{(cell, c, v, o)}) onto one measurement {k}; compare them one at a time")
+        back[k] = (cell, c, v, o)
+        settings.append(st)
     change = ", ".join(f"{k} {v}" for k, v in (("option set", option_set), ("corner", corner),
                                                ("view", view), ("netlist", netlist)) if v) or "no change"
     _out(f"compare against baseline '{name}' (run {meta['run_id']}), re-measured with {change}")
@@ -145,10 +152,10 @@ def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = 
     current = m.results
     # Match on what the baseline measured: a changed corner or view is the change itself.
     remap = []
-    by_cell = {(k[0]): k for k in groups}
     for r in current:
-        cell, c, v, o = by_cell[r.spec.cell]
-        remap.append(dataclasses.replace(r, spec=dataclasses.replace(r.spec, corner=c, view=v)))
+        s = r.spec
+        cell, c, v, o = back[(s.cell, s.corner, s.view, s.option_set)]
+        remap.append(dataclasses.replace(r, spec=dataclasses.replace(s, corner=c, view=v)))
     outcome = compare_strikes(base, remap)
     _out(outcome.format())
     _out(f"run {m.run_id}: {m.computed} strikes re-measured ({m.transients} transients)")

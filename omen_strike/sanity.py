@@ -7,6 +7,7 @@ a rerun.
 """
 from __future__ import annotations
 
+import math
 import statistics
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -17,6 +18,7 @@ from .engine.pool import Job, run_jobs
 from .liberty.parse import read_library
 from .measure import Progress, Setting, view_netlist
 from .kit.pdk import Kit
+from .errors import LibertyError
 from .results import SanityPoint
 from .timing import TimingRequest, TimingResult, full_ramp_s, point_key
 
@@ -32,7 +34,6 @@ def kit_arc(lib, cell: str, clock_pin: str, active: str):
     for t in c.pins["Q"].timings:
         if t.related_pin == clock_pin and t.timing_type == want:
             return t
-    from .errors import LibertyError
     raise LibertyError(f"{cell}: no {want} timing of pin Q related to {clock_pin}")
 
 
@@ -48,11 +49,23 @@ def sanity_grid(table) -> list[tuple[float, float]]:
 
 
 def table_at(table, tr: float, ld: float) -> float:
-    """The table's own value at a grid point (no interpolation)."""
+    """The table's own value at a grid point (no interpolation), in library units."""
     a1 = table.axis_of("input_net_transition")
-    i_tr = (table.index_1 if a1 == 1 else table.index_2).index(tr)
-    i_ld = (table.index_2 if a1 == 1 else table.index_1).index(ld)
+    tr_ix = table.index_1 if a1 == 1 else table.index_2
+    ld_ix = table.index_2 if a1 == 1 else table.index_1
+
+    def pos(ix, x, what):
+        for i, v in enumerate(ix):
+            if math.isclose(v, x, rel_tol=1e-9, abs_tol=0.0):
+                return i
+        raise LibertyError(f"table {table.name} (line {table.line}): {x} is not on its {what} index")
+    i_tr, i_ld = pos(tr_ix, tr, "input transition"), pos(ld_ix, ld, "load")
     return table.values[i_tr][i_ld] if a1 == 1 else table.values[i_ld][i_tr]
+
+
+def unit_scales(header) -> tuple[float, float]:
+    """(library time unit in ns, library capacitance unit in pF), from the Liberty header."""
+    return header.time_unit_s / 1e-9, header.cap_unit_f / 1e-12
 
 
 @dataclass
@@ -121,8 +134,11 @@ def kit_liberty(setting: Setting):
     return path, read_library(path)
 
 
-def sanity_points(records: list[dict], arc_tables: dict, setting: Setting) -> list[SanityPoint]:
-    """SanityPoints (delay and transition, rise and fall) from timing records."""
+def sanity_points(records: list[dict], arc_tables: dict, setting: Setting,
+                  scales: tuple[float, float] = (1.0, 1.0)) -> list[SanityPoint]:
+    """SanityPoints (delay and transition, rise and fall) from timing records.
+    scales: (library time unit in ns, library capacitance unit in pF)."""
+    st, sc = scales
     out = []
     for rec in records:
         req = rec["request"]
@@ -130,7 +146,7 @@ def sanity_points(records: list[dict], arc_tables: dict, setting: Setting) -> li
         for edge in ("rise", "fall"):
             for quantity, names in (("delay", DELAY), ("transition", TRANSITION)):
                 name = names[edge]
-                table = table_at(arc_tables[name], tr, ld)
+                table = table_at(arc_tables[name], tr / st, ld / sc) * st
                 meas = rec["values"].get(name) if not rec.get("error") else None
                 err = None if meas is None else (meas - table) / table
                 out.append(SanityPoint(
