@@ -9,6 +9,7 @@ from a transient with no charge, at the strike instant.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -26,6 +27,20 @@ class StrikeRun:
     upset: bool
     node_v_at_t0: float
     injected_fc: float        # time integral of the current ngspice applied, in fC
+
+
+def charge_check(q_fc: float, injected_fc: float, rel: float) -> bool:
+    """Whether the charge ngspice applied matches the charge asked for (bench
+    specification, section 9: charge integral check, relative 0.005).
+
+    q_fc is the signed charge asked for (sign * Q: negative when current is
+    pulled out of the node), injected_fc the time integral of the current
+    ngspice applied (StrikeRun.injected_fc, same sign convention). True when
+    |injected - q| <= rel * |q|; a non-finite value is False.
+    """
+    if not (math.isfinite(q_fc) and math.isfinite(injected_fc) and math.isfinite(rel)) or rel < 0:
+        return False
+    return abs(injected_fc - q_fc) <= rel * abs(q_fc)
 
 
 class NodeStriker:
@@ -88,6 +103,11 @@ class NodeStriker:
             else -np.trapz(w.i[self.sense], t) * 1e15
         # restore the source for the next strike of this deck
         self.s.set_pulse(self.source, self.t0, 0.0, self.tau_r, self.tau_f)
+        rel = config.limits()["charge_integral_check_rel"]
+        if q_fc > 0 and not charge_check(sgn * q_fc, injected, rel):
+            raise SimulationError(f"{deck.path}: ngspice applied {injected:.5g} fC at node "
+                                  f"{self.spec.node} for {sgn * q_fc:.5g} fC asked (charge check, "
+                                  f"relative {rel:g})")
         return StrikeRun(q_sample_v=qv, upset=upset, node_v_at_t0=node_v, injected_fc=injected)
 
 

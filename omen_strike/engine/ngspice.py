@@ -31,6 +31,8 @@ _ERROR_PATTERNS = [
     )
 ]
 
+_IGNORED = re.compile(r"\bignored\b", re.IGNORECASE)
+
 SPICEINIT = """* written by omen-strike: one thread per ngspice run
 set num_threads=1
 set ngbehavior=hsa
@@ -184,6 +186,11 @@ def errors_in(lines: list[str]) -> list[str]:
             continue
         body = re.sub(r"^(stderr|stdout)\s*", "", text)
         if re.match(r"(?i)warning", body) or re.match(r"(?i)note:", body):
+            # ngspice drops a netlist line it cannot read with only a warning
+            # ("... is not a valid resistor instance line, ignored!"): the circuit
+            # simulated would then differ from the netlist, so that is an error.
+            if _IGNORED.search(body):
+                bad.append(text)
             continue
         if any(p.search(body) for p in _ERROR_PATTERNS):
             bad.append(text)

@@ -1,0 +1,419 @@
+"""Decks (omen_strike/decks/): template, probed netlist, cache key, strike
+instants, time-point comb, sanity deck; and the strike direction on one real
+ngspice run (bench specification, sections 5.1 to 5.3, 6 and 8.2).
+
+Decks are built on the plain view (the kit's SPICE netlist), so no Magic run
+is needed. The one ngspice run happens in a spawned process (libngspice keeps
+global state and changes the working folder of the process it runs in).
+"""
+from __future__ import annotations
+
+import dataclasses
+import multiprocessing as mp
+import re
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from omen_strike import config
+from omen_strike.decks import deck as deckmod
+from omen_strike.decks.deck import (comb_times, deck_key, sanity_deck, strike_deck, subckt_block,
+                                    write_probed_netlist)
+from omen_strike.decks.files import files_read
+from omen_strike.errors import NetlistError, OmenError
+from omen_strike.kit import Kit, read_subckt
+from omen_strike.kit.nodes import find_storage_nodes
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit.from_env("sky130A")
+
+
+@pytest.fixture(scope="module")
+def nodes(kit):
+    return find_storage_nodes(read_subckt(kit.cell_netlist, CELL), config.cell(CELL).clock_pin)
+
+
+def build(kit, nodes, deck_dir, netlist=None, opts=None, model_lib=None, corner="nominal"):
+    return strike_deck(kit.name, config.cell(CELL), config.corner(corner),
+                       opts or config.option_set("default"), "plain", model_lib or kit.model_lib,
+                       netlist or kit.cell_netlist, nodes, deck_dir)
+
+
+def cell_copy(kit, path: Path, caps: list[str] = (), edit=None) -> Path:
+    """dfxtp_1 alone in a file, with optional capacitor lines and an edit of its device lines."""
+    ports, body = subckt_block(kit.cell_netlist, CELL)
+    if edit:
+        body = edit(body)
+    path.write_text("\n".join([f".subckt {CELL} " + " ".join(ports), *body, *caps, ".ends", ""]))
+    return path
+
+
+def pulse_of(text: str, name: str) -> list[float]:
+    m = re.search(rf"^{name} \S+ \S+ PULSE\(([^)]*)\)", text, re.M)
+    assert m, f"no PULSE source {name}"
+    return [float(x) for x in m.group(1).split()]
+
+
+def clock_edges(text: str, n: int = 4):
+    """50 % crossings (rising, falling) of the deck's clock, read from its PULSE line."""
+    v1, v2, td, tr, tf, pw, per = pulse_of(text, "VCLK")
+    first_up = td + tr / 2
+    first_down = td + tr + pw + tf / 2
+    ups = [first_up + k * per for k in range(n)]
+    downs = [first_down + k * per for k in range(n)]
+    return (ups, downs) if v2 > v1 else (downs, ups)
+
+
+# -- template -------------------------------------------------------------------------
+
+def test_template_fills(kit, nodes, tmp_path):
+    d = build(kit, nodes, tmp_path / "d")
+    text = d.path.read_text()
+    assert text == d.text
+    assert "${" not in text and "$" not in text
+    corner, opts = config.corner("nominal"), config.option_set("default")
+    assert re.search(rf'^\.lib "{re.escape(str(kit.model_lib))}" {corner.model_section}$', text, re.M)
+    assert '.include "cell_probed.sp"' in text
+    assert re.search(r"^\.temp 25$", text, re.M)
+    assert f"reltol={opts.reltol:.9g} abstol={opts.abstol:.9g}" in text
+    assert re.search(r"^VVPWR vpwr 0 1\.8$", text, re.M)
+    assert re.search(r"^VVGND vgnd 0 0$", text, re.M)
+    assert re.search(r"^CLOAD q 0 2e-15$", text, re.M)
+    assert re.search(rf"^XDUT .* {CELL}__omen_probe$", text, re.M)
+    for n in nodes:
+        assert f"x_{n.node}" in text.split("XDUT", 1)[1].splitlines()[0]
+    assert len(d.sources) == 2 * len(nodes) == 8
+    for name, sense, _t0 in d.sources.values():
+        assert re.search(rf"^{name.upper()} 0 \S+ EXP\(0 0 ", text, re.M)
+        assert re.search(rf"^{sense.upper()} x_\S+ \S+ 0$", text, re.M)
+    assert d.tran[2] == opts.tran_max_step_ps * 1e-12
+
+
+def test_template_with_unknown_field_fails(kit, nodes, tmp_path, monkeypatch):
+    tpl = tmp_path / "cell.sp"
+    tpl.write_text(deckmod.TEMPLATE.read_text() + "\n* ${nokey}\n")
+    monkeypatch.setattr(deckmod, "TEMPLATE", tpl)
+    with pytest.raises(OmenError, match="nokey"):
+        build(kit, nodes, tmp_path / "d")
+
+
+def test_unknown_input_pin_fails(kit, nodes, tmp_path):
+    path = tmp_path / "odd.sp"
+    ports, body = subckt_block(kit.cell_netlist, CELL)
+    path.write_text("\n".join([f".subckt {CELL} " + " ".join(ports + ["NOKPIN"]), *body, ".ends", ""]))
+    with pytest.raises(OmenError, match="NOKPIN"):
+        build(kit, nodes, tmp_path / "d", netlist=path)
+
+
+# -- probed netlist --------------------------------------------------------------------
+
+def test_probed_netlist_brings_nodes_out(kit, nodes, tmp_path):
+    out = tmp_path / "p.sp"
+    ports = write_probed_netlist(kit.cell_netlist, CELL, [n.node for n in nodes], out)
+    orig_ports, body = subckt_block(kit.cell_netlist, CELL)
+    assert ports == orig_ports + [n.node for n in nodes]
+    p_ports, p_body = subckt_block(out, CELL + "__omen_probe")
+    assert p_ports == ports
+    assert sorted(l.strip() for l in p_body if not l.startswith("*")) == \
+        sorted(l.strip() for l in body if l.strip() and not l.startswith("*"))
+
+
+def test_probed_netlist_missing_node_names_it(kit, tmp_path):
+    with pytest.raises(NetlistError) as e:
+        write_probed_netlist(kit.cell_netlist, CELL, ["a_466_413#", "a_9999_1#"], tmp_path / "p.sp")
+    assert "a_9999_1#" in str(e.value) and CELL in str(e.value)
+    assert "a_466_413#" not in str(e.value).split("no node", 1)[1]
+
+
+def test_probed_netlist_missing_cell_or_ends(kit, tmp_path):
+    with pytest.raises(NetlistError, match="nokit_cell"):
+        write_probed_netlist(kit.cell_netlist, "nokit_cell", [], tmp_path / "p.sp")
+    cut = tmp_path / "cut.sp"
+    ports, body = subckt_block(kit.cell_netlist, CELL)
+    cut.write_text("\n".join([f".subckt {CELL} " + " ".join(ports), *body]))
+    with pytest.raises(NetlistError, match="no .ends"):
+        write_probed_netlist(cut, CELL, [], tmp_path / "p.sp")
+
+
+def test_strike_deck_with_missing_node_fails(kit, nodes, tmp_path):
+    bad = nodes[:1] + [dataclasses.replace(nodes[1], node="a_9999_1#")]
+    with pytest.raises(NetlistError, match="a_9999_1#"):
+        build(kit, bad, tmp_path / "d")
+
+
+# -- the cache key ---------------------------------------------------------------------
+
+def test_key_same_for_two_builds(kit, nodes, tmp_path):
+    a = build(kit, nodes, tmp_path / "a")
+    b = build(kit, nodes, tmp_path / "b")
+    c = build(kit, nodes, tmp_path / "a")
+    assert a.key == b.key == c.key
+    assert a.text == b.text
+
+
+@pytest.mark.parametrize("field,value", [("reltol", 1e-4), ("abstol", 1e-13), ("vntol", 2e-6),
+                                         ("chgtol", 1e-15), ("tran_max_step_ps", 5)])
+def test_key_changes_with_one_option(kit, nodes, tmp_path, field, value):
+    base = config.option_set("default")
+    a = build(kit, nodes, tmp_path / "a", opts=base)
+    b = build(kit, nodes, tmp_path / "b", opts=dataclasses.replace(base, **{field: value}))
+    assert a.key != b.key
+    # and deck_key alone: same text and files, one option value changed
+    assert deck_key(a.text, a.files, base.values()) == a.key
+    assert deck_key(a.text, a.files, {**base.values(), field: value}) != a.key
+
+
+def test_key_changes_with_corner(kit, nodes, tmp_path):
+    assert build(kit, nodes, tmp_path / "a").key != \
+        build(kit, nodes, tmp_path / "b", corner="signoff_slow").key
+
+
+def test_key_changes_with_one_byte_of_netlist_copy(kit, nodes, tmp_path):
+    one = cell_copy(kit, tmp_path / "one.sp")
+
+    def edit(body):
+        out = list(body)
+        i = next(k for k, l in enumerate(out) if "w=420000u" in l)
+        out[i] = out[i].replace("w=420000u", "w=420001u", 1)
+        return out
+    two = cell_copy(kit, tmp_path / "two.sp", edit=edit)
+    a = build(kit, nodes, tmp_path / "a", netlist=one)
+    b = build(kit, nodes, tmp_path / "b", netlist=two)
+    assert a.text == b.text            # same deck text: the difference is in the file read
+    assert a.key != b.key
+    # one byte of the probed copy, changed after the build, changes the key
+    probed = a.path.parent / "cell_probed.sp"
+    assert probed in a.files
+    raw = bytearray(probed.read_bytes())
+    k = raw.index(b"w=420000u") + 7
+    raw[k] = ord("1")
+    probed.write_bytes(bytes(raw))
+    assert deck_key(a.text, files_read(a.text, a.path.parent),
+                    config.option_set("default").values()) != a.key
+
+
+def test_capacitor_order_does_not_change_key(kit, nodes, tmp_path):
+    caps = [f"C{i} {n} VGND {0.1 * (i + 1):.2f}f" for i, n in
+            enumerate(["a_466_413#", "a_634_159#", "a_891_413#", "a_1059_315#", "Q", "a_27_47#"])]
+    # same file name in two folders (the probed copy's first line names its source file)
+    (tmp_path / "x").mkdir()
+    (tmp_path / "y").mkdir()
+    one = cell_copy(kit, tmp_path / "x/cell.sp", caps=caps)
+    two = cell_copy(kit, tmp_path / "y/cell.sp", caps=[caps[i] for i in (3, 0, 5, 1, 4, 2)])
+    assert one.read_bytes() != two.read_bytes()
+    a = build(kit, nodes, tmp_path / "a", netlist=one)
+    b = build(kit, nodes, tmp_path / "b", netlist=two)
+    assert (tmp_path / "a/cell_probed.sp").read_bytes() == (tmp_path / "b/cell_probed.sp").read_bytes()
+    assert a.key == b.key
+    # control: one capacitor value changed does change the key
+    (tmp_path / "z").mkdir()
+    three = cell_copy(kit, tmp_path / "z/cell.sp", caps=caps[:-1] + [caps[-1].replace("0.60f", "0.61f")])
+    assert build(kit, nodes, tmp_path / "c", netlist=three).key != a.key
+
+
+def mini_models(root: Path, body: str = "* model body\n") -> Path:
+    """A model library copy: .lib tt includes a file in a subfolder, which includes another."""
+    (root / "sub").mkdir(parents=True, exist_ok=True)
+    (root / "sub" / "models.spice").write_text('* models\n.include "more.spice"\n')
+    (root / "sub" / "more.spice").write_text(body)
+    lib = root / "models.lib.spice"
+    lib.write_text('* library\n.lib tt\n.include "sub/models.spice"\n.endl tt\n'
+                   '.lib ss\n.include "sub/unused.spice"\n.endl ss\n')
+    return lib
+
+
+def test_files_read_follows_lib_and_include(kit, nodes, tmp_path):
+    lib = mini_models(tmp_path / "m")
+    d = build(kit, nodes, tmp_path / "d", model_lib=lib)
+    names = [p.name for p in d.files]
+    assert names == ["models.lib.spice", "models.spice", "more.spice", "cell_probed.sp"]
+    assert "unused.spice" not in names       # the ss section is not read
+
+
+def test_key_changes_with_model_file_copy(kit, nodes, tmp_path):
+    lib_a = mini_models(tmp_path / "ma", "* model body\n")
+    lib_b = mini_models(tmp_path / "mb", "* model bodz\n")      # one byte, two folders down
+    a = build(kit, nodes, tmp_path / "a", model_lib=lib_a)
+    b = build(kit, nodes, tmp_path / "b", model_lib=lib_b)
+    assert a.key != b.key
+    # same contents in another folder: only the .lib path in the text differs
+    lib_c = mini_models(tmp_path / "mc", "* model body\n")
+    c = build(kit, nodes, tmp_path / "c", model_lib=lib_c)
+    assert deck_key(a.text.replace(str(lib_a), str(lib_c)), a.files, {}) == \
+        deck_key(c.text, c.files, {})
+
+
+def test_files_read_missing_include_or_section_fails(kit, nodes, tmp_path):
+    lib = mini_models(tmp_path / "m")
+    (tmp_path / "m/sub/more.spice").unlink()
+    with pytest.raises(NetlistError, match="more.spice"):
+        build(kit, nodes, tmp_path / "d", model_lib=lib)
+    lib2 = mini_models(tmp_path / "m2")
+    lib2.write_text(lib2.read_text().replace(".lib tt", ".lib tx"))
+    with pytest.raises(NetlistError, match="section '.lib tt'"):
+        build(kit, nodes, tmp_path / "d2", model_lib=lib2)
+
+
+def test_real_model_files_are_followed(kit, nodes, tmp_path):
+    d = build(kit, nodes, tmp_path / "d")
+    assert d.files[0] == kit.model_lib.resolve()
+    assert len(d.files) > 10          # the tt section includes many model files
+    assert all(p.is_file() for p in d.files)
+
+
+# -- strike instants and phases --------------------------------------------------------
+
+def test_strike_instants_mid_phase(kit, nodes, tmp_path):
+    d = build(kit, nodes, tmp_path / "d")
+    period = config.conditions().clock_period_ns * 1e-9
+    assert period == 4e-9
+    ups, downs = clock_edges(d.text)
+    assert ups[:3] == pytest.approx([2e-9, 6e-9, 10e-9], abs=1e-15)
+    assert downs[:2] == pytest.approx([4e-9, 8e-9], abs=1e-15)
+    by_latch = {}
+    for n in nodes:
+        t_op = d.sources[(n.node, "opaque")][2]
+        t_tr = d.sources[(n.node, "transparent")][2]
+        by_latch.setdefault(n.latch, set()).add((round(t_op * 1e12), round(t_tr * 1e12)))
+        # mid-phase: halfway between the clock edges around it, in the second period
+        for t in (t_op, t_tr):
+            assert t == pytest.approx(7e-9, abs=1e-15) or t == pytest.approx(9e-9, abs=1e-15)
+        # the opaque phase is where the clock sits at the node's opaque level
+        clk_high_at = lambda t: any(u < t < dn for u, dn in zip(ups, downs))  # noqa: E731
+        assert clk_high_at(t_op) == (n.opaque_level == 1)
+        assert clk_high_at(t_tr) == (n.opaque_level == 0)
+    # master opaque while CLK high (7 ns), slave opaque while CLK low (9 ns)
+    assert by_latch == {"master": {(7000, 9000)}, "slave": {(9000, 7000)}}   # ps
+    # sampled at the next active edge (10 ns), after the last strike and the inactive edge at 8 ns
+    assert d.sample_time == pytest.approx(10e-9)
+    assert 8e-9 <= d.sample_edge_after < 10e-9 - config.conditions().input_ramp_ps * 1e-12
+    assert d.tran[1] > d.sample_time
+
+
+def test_opaque_level_decides_phase(kit, nodes, tmp_path):
+    """A node declared with the other opaque level swaps its two instants."""
+    flipped = [dataclasses.replace(n, opaque_level=1 - n.opaque_level) for n in nodes]
+    a = build(kit, nodes, tmp_path / "a")
+    b = build(kit, flipped, tmp_path / "b")
+    for n in nodes:
+        assert a.sources[(n.node, "opaque")][2] == b.sources[(n.node, "transparent")][2]
+        assert a.sources[(n.node, "transparent")][2] == b.sources[(n.node, "opaque")][2]
+
+
+def test_strike_sources_carry_t0_and_taus(kit, nodes, tmp_path):
+    d = build(kit, nodes, tmp_path / "d")
+    p = config.pulse()
+    for (node, phase), (name, sense, t0) in d.sources.items():
+        m = re.search(rf"^{name.upper()} 0 (\S+) EXP\(([^)]*)\)", d.text, re.M)
+        v = [float(x) for x in m.group(2).split()]
+        assert v == pytest.approx([0, 0, t0, p.tau_rise_ps * 1e-12, t0, p.tau_fall_ps * 1e-12])
+        assert re.search(rf"^{sense.upper()} x_{re.escape(node)} {m.group(1)} 0$", d.text, re.M)
+
+
+# -- the comb --------------------------------------------------------------------------
+
+def test_comb_times():
+    t0, tr, tf = 7e-9, 5e-12, 50e-12
+    pts = comb_times(t0, tr, tf)
+    assert all(b > a for a, b in zip(pts, pts[1:]))
+    assert pts[0] == pytest.approx(t0 + 2e-12)
+    assert pts[-1] == pytest.approx(t0 + 5 * tf)
+    steps = [b - a for a, b in zip([t0] + pts, pts)]
+    rel = [p - t0 for p in pts]
+    for r, s in zip(rel, steps):
+        if r <= 4 * tr + 1e-18:
+            assert s == pytest.approx(2e-12)
+        elif r <= 2 * tf + 1e-18:
+            assert s == pytest.approx(5e-12)
+        else:
+            assert s == pytest.approx(10e-12)
+    assert sum(1 for r in rel if r <= 4 * tr + 1e-18) == 10
+
+
+def test_comb_in_deck(kit, nodes, tmp_path):
+    d = build(kit, nodes, tmp_path / "d")
+    m = re.search(r"^VCOMB comb 0 PWL\(([^)]*)\)", d.text, re.M)
+    vals = [float(x) for x in m.group(1).split()]
+    times, levels = vals[0::2], vals[1::2]
+    assert set(levels) == {0.0}
+    assert all(b > a for a, b in zip(times, times[1:]))
+    p = config.pulse()
+    for t0 in sorted({s[2] for s in d.sources.values()}):
+        want = [t0] + comb_times(t0, p.tau_rise_ps * 1e-12, p.tau_fall_ps * 1e-12)
+        for w in want:
+            assert min(abs(t - w) for t in times) < 1e-16
+    assert re.search(r"^RCOMB comb 0 ", d.text, re.M)
+
+
+# -- sanity deck -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew_s,load_pf", [(0.05e-9, 0.0005), (1.5e-9, 0.12)])
+def test_sanity_deck_data_and_clock(kit, tmp_path, slew_s, load_pf):
+    corner = config.corner("nominal")
+    d = sanity_deck(kit.name, config.cell(CELL), corner, config.option_set("default"), "plain",
+                    kit.model_lib, kit.cell_netlist, slew_s, load_pf, tmp_path / "s")
+    text = d.text
+    v1, v2, td, tr, tf, pw, per = pulse_of(text, "VCLK")
+    assert (v1, v2) == (0.0, corner.vdd_v)
+    assert tr == pytest.approx(slew_s) and tf == pytest.approx(slew_s)
+    ups, downs = clock_edges(text)
+    assert d.edges["rise"] == pytest.approx(ups[1]) and d.edges["fall"] == pytest.approx(ups[2])
+    # each clock phase holds the ramp and some settling time
+    assert pw + tr >= slew_s + 3e-9 - 1e-15
+    m = re.search(r"^VD d 0 PWL\(([^)]*)\)", text, re.M)
+    vals = [float(x) for x in m.group(1).split()]
+    t, v = vals[0::2], vals[1::2]
+    for edge, want in (("rise", corner.vdd_v), ("fall", 0.0)):
+        te = d.edges[edge]
+        # D settled at the stored value from well before the clock ramp starts to after it ends
+        for x in (te - slew_s / 2 - 1e-9, te, te + slew_s / 2 + 0.5e-9):
+            assert float(np.interp(x, t, v)) == pytest.approx(want)
+    # D changes at the inactive edges only
+    assert [x for x, y in zip(t, v)] == pytest.approx(
+        [0, per, per + config.conditions().input_ramp_ps * 1e-12, 2 * per,
+         2 * per + config.conditions().input_ramp_ps * 1e-12])
+    assert re.search(rf"^CLOAD q 0 {load_pf * 1e-12:.9g}$", text, re.M)
+    assert "ISTRIKE" not in text and "VCOMB" not in text
+    assert d.tran[1] > d.edges["fall"] + 1e-9
+    assert d.slew_ns == pytest.approx(slew_s * 1e9) and d.load_pf == load_pf
+
+
+# -- strike direction on one real run ----------------------------------------------------
+
+def _direction_run(deck, run_dir: str) -> list[dict]:
+    """In a spawned process: prepare and strike node 0 (opaque) at both stored states."""
+    from omen_strike.engine.ngspice import NgSpice
+    from omen_strike.engine.session import DeckSession
+    from omen_strike.results import StrikeSpec
+    from omen_strike.strike import NodeStriker
+    session = DeckSession(NgSpice.get(Path(run_dir)), deck)
+    node = next(k[0] for k in deck.sources if k[1] == "opaque")
+    out = []
+    for state in (0, 1):
+        spec = StrikeSpec(CELL, "nominal", "default", "plain", node, "master", state, "opaque")
+        st = NodeStriker(session, spec)
+        st.prepare()
+        r = st.run(2.0)
+        out.append({"state": state, "node_v": st.node_v, "sign": st.sign,
+                    "injected_fc": float(r.injected_fc), "vdd": deck.vdd_v})
+    return out
+
+
+def test_strike_pulls_current_out_of_a_node_at_1(kit, nodes, tmp_path):
+    d = build(kit, nodes[:1], tmp_path / "d")
+    with ProcessPoolExecutor(max_workers=1, mp_context=mp.get_context("spawn")) as ex:
+        runs = ex.submit(_direction_run, d, str(tmp_path / "run")).result(timeout=300)
+    levels = {r["node_v"] > r["vdd"] / 2 for r in runs}
+    assert levels == {True, False}, runs       # the node holds 1 in one state, 0 in the other
+    for r in runs:
+        if r["node_v"] > r["vdd"] / 2:
+            assert r["sign"] == -1.0 and r["injected_fc"] < 0, r     # pulled out
+        else:
+            assert r["sign"] == 1.0 and r["injected_fc"] > 0, r      # pushed in
+        assert abs(abs(r["injected_fc"]) - 2.0) < 0.01 * 2.0
