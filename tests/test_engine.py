@@ -362,9 +362,25 @@ def test_charge_integral_without_comb_misses(strike_deck_plain, tmp_path):
     path = deck.path.with_name("deck_nocomb.sp")
     path.write_text("\n".join(lines) + "\n")
     nocomb = dataclasses.replace(deck, path=path, text=path.read_text())
-    runs = in_child(_charges, nocomb, str(tmp_path / "run"), node.node)
-    rel = config.limits()["charge_integral_check_rel"]
-    assert not all(charge_check(q, inj, rel) for _s, q, inj in runs), runs
+    msg = in_child(_charge_error, nocomb, str(tmp_path / "run"), node.node)
+    # the product checks every strike's charge and turns a miss into an error
+    assert "charge check" in msg, msg
+
+
+def _charge_error(deck, run_dir, node):
+    """The error a strike raises on a deck that applies the pulse short, or '' if none."""
+    from omen_strike.engine.ngspice import NgSpice
+    from omen_strike.errors import SimulationError
+    from omen_strike.results import StrikeSpec
+    from omen_strike.strike import NodeStriker
+    s = DeckSession(NgSpice.get(Path(run_dir)), deck)
+    st = NodeStriker(s, StrikeSpec(CELL, "nominal", "default", "plain", node, "master", 1, "opaque"))
+    st.prepare()
+    try:
+        st.run(10.0)
+    except SimulationError as exc:
+        return str(exc)
+    return ""
 
 
 @pytest.mark.parametrize("q", [1.0, -10.0, 100.0])
