@@ -32,7 +32,9 @@ def run_cli(workspace: Path, *args: str, env: dict | None = None, cwd: Path | No
         e.update(env)
     cmd = [sys.executable, "-m", "omen_strike", "--workspace", str(workspace),
            "--jobs", str(jobs()), *args]
-    return subprocess.run(cmd, capture_output=True, text=True, env=e, cwd=str(cwd or ROOT))
+    # `python -m` puts the working folder first on sys.path: run a copy from inside it
+    return subprocess.run(cmd, capture_output=True, text=True, env=e,
+                          cwd=str(cwd or python_path or ROOT))
 
 
 @pytest.fixture(scope="session")

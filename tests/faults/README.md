@@ -1,0 +1,59 @@
+# Planted faults F1 and F2
+
+Bench specification, section 10: each planted fault is a patch applied to a copy (of the project
+or of a kit netlist), never a switch in the product, and must be caught by `compare` by a value
+outside its tolerance (flag kind `moved` or `status`), not by a simulator error (flag kind
+`error`). The first line of each patch says that it is a deliberate test bug.
+
+tests/test_faults.py applies every patch with the Debian `patch` program:
+
+    patch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- ...
+
+`--fuzz=0` makes a hunk apply only where its context matches line for line, and `--forward`
+refuses a target that already holds the change; either failure, or a missing `patch`, fails the
+test. The patched copies live in pytest's temporary folders only.
+
+| file | fault | applied to | how |
+|---|---|---|---|
+| F1_plain.patch | F1: feedback inverter length doubled in sky130_fd_sc_hd__dfxtp_1, plain view | a copy of the `.subckt sky130_fd_sc_hd__dfxtp_1` ... `.ends` block cut out of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | `patch -o OUT COPY -i F1_plain.patch` |
+| F1_extracted.patch | F1, extracted view | a copy of `<workspace>/extract/sky130_fd_sc_hd__dfxtp_1/sky130_fd_sc_hd__dfxtp_1.spice`, the netlist the bench writes with Magic | `patch -o OUT COPY -i F1_extracted.patch` |
+| F2.patch | F2: pC reported as fC | a copy of `omen_strike/` in a temporary folder | `patch -p1 -d COPYROOT -i F2.patch` |
+
+## F1
+
+The node finder (omen_strike/kit/nodes.py) gives the master loop of dfxtp_1 as a_466_413#
+(written by the feedback) and a_634_159# (the loop's inverter output). The feedback clocked
+inverter drives a_466_413#: a pfet from VPWR and an nfet from VGND gated by a_634_159#, in series
+with a pfet and an nfet gated by the internal clock nets a_27_47# and a_193_47#. The patches double
+the channel length of the two devices gated by a_634_159#:
+
+- plain: X10 (pfet) and X14 (nfet), `l=150000u` to `l=300000u`;
+- extracted: X9 (pfet) and X6 (nfet), `l=0.15` to `l=0.3`; w, ad, as, pd, ps and the wiring
+  capacitors are left as extracted.
+
+The test finds those two devices from the node finder's result (not by name) and checks that the
+patched copy differs from the original only in their l, by a factor of 2. Then:
+
+- extracted: `compare nightly --netlist <patched copy>` against the session's baseline `nightly`
+  must exit 1 with only `moved`/`status` flags, at least one of them on a master-loop strike in the
+  opaque phase; `compare nightly --netlist <unpatched copy>` must exit 0 with 16 of 16 within
+  tolerance;
+- plain: `measure --view plain --no-timing` into its own workspace, `baseline save plain_nightly`,
+  then the same two compares with `--view plain`.
+
+## F2
+
+In `qcrit_strike` (omen_strike/strike.py) the Qcrit and bracket that the search returns, in fC,
+are multiplied by 1e-3 (their values in pC) before they are stored in `qcrit_fc` and
+`bracket_fc`. The search and the injected charge are not changed. The test copies the session's
+measured workspace, runs the patched copy's `compare nightly` (PYTHONPATH and working folder set to
+the copy), and requires exit 1 with one `moved` flag per strike that upset in the baseline, each
+at 1e-3 of its baseline Qcrit, and the strikes with no upset unchanged. It checks that the
+session's results.sqlite is unchanged.
+
+## Seeing the moves
+
+The tests print, for every compare, each strike's baseline and current Qcrit, the move in fC and
+%, and the tolerance. Run them with `-s`:
+
+    OMEN_STRIKE_TEST_JOBS=2 python -m pytest -q -s tests/test_faults.py tests/test_compare_e2e.py
