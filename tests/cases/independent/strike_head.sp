@@ -1,0 +1,27 @@
+* omen-strike independent Qcrit check (tests/test_independent.py), deck written by hand.
+* Conditions: bench specification, sections 5.1 and 5.2: 1.8 V, 25 C, tt models,
+* 4 ns clock with 50 ps linear ramps, D held at the stored value, 2 fF load on Q.
+* Placeholders {{...}} are filled at test time (the model path from $PDK_ROOT).
+.lib "{{MODEL_LIB}}" tt
+.include "{{WRAPPED}}"
+.temp 25
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+
+VPWR vpwr 0 1.8
+VPB vpb 0 1.8
+VGND vgnd 0 0
+VNB vnb 0 0
+
+* clock: 50 % crossings rising at 2, 6, 10 ns and falling at 4, 8 ns.
+* CLK high 6..8 ns (mid 7 ns), CLK low 8..10 ns (mid 9 ns); Q is sampled at 10 ns.
+VCLK clk 0 PULSE(0 1.8 1.975n 50p 50p 1.95n 4n)
+
+* data held at stored state 0 (net d0) or 1 (net d1)
+VD0 d0 0 0
+VD1 d1 0 1.8
+
+{{COPIES}}
+
+* 1 ps largest step, so that the 5 ps rise of the pulse is resolved
+.tran 1p 10.2n 0 1p
+.end
