@@ -20,6 +20,7 @@ from string import Template
 
 from .. import config
 from ..errors import NetlistError, OmenError
+from ..kit.netlist import read_subckt
 from ..results import StorageNode
 from .files import file_hash, files_read
 
@@ -52,32 +53,9 @@ def _fmt(x: float) -> str:
 
 
 def subckt_block(path: Path, cell: str) -> tuple[list[str], list[str]]:
-    """(ports, body lines) of `.subckt cell` in a SPICE file; continuation lines joined."""
-    try:
-        raw = Path(path).read_text(errors="replace").splitlines()
-    except FileNotFoundError as exc:
-        raise NetlistError(f"netlist file missing: {path}") from exc
-    joined: list[str] = []
-    for line in raw:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    start = None
-    for i, line in enumerate(joined):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            start = i
-            break
-    if start is None:
-        raise NetlistError(f"{path}: no .subckt {cell}")
-    body = []
-    for line in joined[start + 1:]:
-        if line.strip().lower().startswith(".ends"):
-            ports = [t for t in joined[start].split()[2:] if "=" not in t]
-            return ports, body
-        body.append(line)
-    raise NetlistError(f"{path}: .subckt {cell} has no .ends")
+    """(ports, element lines) of `.subckt cell` in a SPICE file, read by kit.netlist."""
+    sub = read_subckt(Path(path), cell)
+    return list(sub.ports), [it.to_line() for it in sub.items]
 
 
 def write_probed_netlist(src: Path, cell: str, nodes: list[str], out: Path) -> list[str]:
@@ -87,22 +65,17 @@ def write_probed_netlist(src: Path, cell: str, nodes: list[str], out: Path) -> l
     every run), so the same extraction gives the same bytes and the same key.
     Returns the port list of the probed subckt.
     """
-    ports, body = subckt_block(src, cell)
-    nets = set()
-    for line in body:
-        tok = line.split()
-        if tok and tok[0][:1] in "XxMmCcRr":
-            nets.update(t for t in tok[1:] if "=" not in t)
+    sub = read_subckt(Path(src), cell)
+    nets = set(sub.nets())
     missing = [n for n in nodes if n not in nets]
     if missing:
         raise NetlistError(f"{src}: cell {cell} has no node {', '.join(missing)}")
-    devices = [l for l in body if l.strip() and l.strip()[0] in "XxMm"]
-    caps = sorted(l.strip() for l in body if l.strip() and l.strip()[0] in "Cc")
-    other = [l for l in body if l.strip() and l.strip()[0] not in "XxMmCc*"]
-    new_ports = ports + [n for n in nodes if n not in ports]
-    text = [f"* {cell} from {src.name}, storage nodes brought out as ports (omen-strike)",
+    caps = sorted(it.to_line() for it in sub.capacitors)
+    rest = [it.to_line() for it in sub.items if it not in sub.capacitors]
+    new_ports = list(sub.ports) + [n for n in nodes if n not in sub.ports]
+    text = [f"* {cell}, storage nodes brought out as ports (omen-strike)",
             f".subckt {cell}{PROBE_SUFFIX} " + " ".join(new_ports)]
-    text += devices + caps + other + [".ends", ""]
+    text += rest + caps + [".ends", ""]
     out.write_text("\n".join(text))
     return new_ports
 
