@@ -92,7 +92,10 @@ def timing_for_cell(store, run_id, cell, corner, option_set, workspace, jobs):
         recs = run_timing(store, run_id, s, pts, th, "sanity", workspace, jobs, log=_log)
         sp = sanity_points(recs, arc.tables, s, (st, sc))
         for p in sp:
-            store.put_sanity(run_id, p)
+            if store.get_sanity(p.cache_key) is not None:
+                store.link(run_id, "sanity", p.cache_key)   # from the cache: keeps its run
+            else:
+                store.put_sanity(run_id, p)
         gate_rows += sanity_gate(sp)
     wl = config.written_liberty()
     grid = grid_points()

@@ -162,6 +162,9 @@ def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "me
     for s, kit, cs, corner, opts, nodes, netlist, deck in prepared:
         for spec in strikes_of(s, nodes):
             key = strike_key(deck, spec)
+            if not use_cache:
+                # a re-measure (compare) is stored beside the cached result, not over it
+                key = f"{key}@{run_id}"
             hit = store.get_strike(key) if use_cache else None
             if hit is not None:
                 store.link(run_id, "strike", key)

@@ -198,7 +198,10 @@ def test_key_changes_with_one_byte_of_netlist_copy(kit, nodes, tmp_path):
                     config.option_set("default").values()) != a.key
 
 
-def test_capacitor_order_does_not_change_key(kit, nodes, tmp_path):
+def test_capacitor_order_gives_the_same_probed_copy(kit, nodes, tmp_path):
+    """The probed copy sorts capacitors; the key also hashes the source netlist's bytes
+    (so a reordered source misses the cache: a cost, not a wrong result). Magic's
+    random capacitor order never reaches the source: kit/extract.py writes a canonical form."""
     caps = [f"C{i} {n} VGND {0.1 * (i + 1):.2f}f" for i, n in
             enumerate(["a_466_413#", "a_634_159#", "a_891_413#", "a_1059_315#", "Q", "a_27_47#"])]
     # same file name in two folders (the probed copy's first line names its source file)
@@ -210,8 +213,13 @@ def test_capacitor_order_does_not_change_key(kit, nodes, tmp_path):
     a = build(kit, nodes, tmp_path / "a", netlist=one)
     b = build(kit, nodes, tmp_path / "b", netlist=two)
     assert (tmp_path / "a/cell_probed.sp").read_bytes() == (tmp_path / "b/cell_probed.sp").read_bytes()
-    assert a.key == b.key
-    # control: one capacitor value changed does change the key
+    assert a.key != b.key
+    # the same source bytes in another folder give the same key
+    (tmp_path / "w").mkdir()
+    same = tmp_path / "w/cell.sp"
+    same.write_bytes(one.read_bytes())
+    assert build(kit, nodes, tmp_path / "e", netlist=same).key == a.key
+    # one capacitor value changed changes the key
     (tmp_path / "z").mkdir()
     three = cell_copy(kit, tmp_path / "z/cell.sp", caps=caps[:-1] + [caps[-1].replace("0.60f", "0.61f")])
     assert build(kit, nodes, tmp_path / "c", netlist=three).key != a.key
@@ -232,7 +240,8 @@ def test_files_read_follows_lib_and_include(kit, nodes, tmp_path):
     lib = mini_models(tmp_path / "m")
     d = build(kit, nodes, tmp_path / "d", model_lib=lib)
     names = [p.name for p in d.files]
-    assert names == ["models.lib.spice", "models.spice", "more.spice", "cell_probed.sp"]
+    assert names == ["models.lib.spice", "models.spice", "more.spice", "cell_probed.sp",
+                     kit.cell_netlist.name]
     assert "unused.spice" not in names       # the ss section is not read
 
 

@@ -37,7 +37,7 @@ def test_every_unbuilt_row_stands_on_the_list():
     assert missing_names(rows, required_names()) == []
     for text in OTHER_ITEMS:
         assert any(text in r["item"] for r in rows), text
-    assert any(r["item"] == "deck sanity, plain view, dfxtp_1 nominal, CLK->Q" and r["kind"] == "figure"
+    assert any(r["item"] == "deck sanity, plain view, sky130_fd_sc_hd__dfxtp_1 nominal, CLK->Q" and r["kind"] == "figure"
                for r in rows)
 
 

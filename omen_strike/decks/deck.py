@@ -161,10 +161,15 @@ def _common(kit_name, cell, corner, opts, view, model_lib, netlist, ports, nodes
     }
 
 
-def _finish(text: str, deck_dir: Path, opts) -> tuple[Path, list, str]:
+def _finish(text: str, deck_dir: Path, opts, source_netlist: Path) -> tuple[Path, list, str]:
+    """Write the deck; its key covers the files it reads and the netlist the probed copy
+    was made from (the copy drops comments, so it alone would miss a change there)."""
     path = deck_dir / "deck.sp"
     path.write_text(text)
     files = files_read(text, deck_dir)
+    src = Path(source_netlist).resolve()
+    if src not in files:
+        files.append(src)
     return path, files, deck_key(text, files, opts.values())
 
 
@@ -211,7 +216,7 @@ def strike_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
         "strike_sources": "\n".join(lines),
     })
     text = _fill(values)
-    path, files, key = _finish(text, deck_dir, opts)
+    path, files, key = _finish(text, deck_dir, opts, netlist)
     tmax = opts.tran_max_step_ps * 1e-12
     tstop = t_next + 2 * ramp
     return Deck(path=path, text=text, files=files, key=key, vdd_v=corner.vdd_v,
@@ -283,7 +288,7 @@ def sanity_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
         "output_net": "q", "load": _fmt(load_pf * 1e-12), "strike_sources": "* none",
     })
     text = _fill(values)
-    path, files, key = _finish(text, deck_dir, opts)
+    path, files, key = _finish(text, deck_dir, opts, netlist)
     tmax = opts.tran_max_step_ps * 1e-12
     t_rise, t_fall = 1.5 * period, 2.5 * period
     return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,

@@ -1,0 +1,141 @@
+# omen-strike
+
+omen-strike measures the soft-error critical charge (Qcrit) of the storage nodes of
+sky130_fd_sc_hd sequential cells with ngspice. It finds the latch loops of a cell in the kit's
+transistor netlist, strikes each storage node with a double-exponential current pulse
+(tau_rise 5 ps, tau_fall 50 ps) in both stored states and both clock phases, and searches the
+least charge that flips the output. It checks its own decks against the kit's Liberty timing
+tables, writes the cells it measured as a Liberty library (Qcrit as user-defined attributes),
+and re-measures a saved baseline under a changed option set, corner, view or netlist to flag
+any Qcrit that moves. What it must do is written in the bench specification
+(`shared/spec/bench-specification.md` of the project); what it does not do yet is on the list
+of unmet figures (below).
+
+This release measures one cell, `sky130_fd_sc_hd__dfxtp_1`, at corner `nominal`.
+
+## Set-up on a fresh Debian machine
+
+The main job (the embedded default: dfxtp_1 at corner nominal, extracted view, option set
+default), from the repository root:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal
+```
+
+Results go to `./omen-strike-work/results.sqlite`. Then `.venv/bin/omen-strike report --format md`
+prints the report.
+
+The tests:
+
+```
+bash .ci/run
+```
+
+`.ci/run` makes a venv of its own in a temporary folder, runs `pip install -e '.[test]'`,
+installs Debian's `patch` with apt-get when it is missing, prints the list of unmet figures and
+runs the test command, `python -m pytest -q`, from the repository root. To run only the test
+command in an existing venv: `.venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q`.
+`OMEN_STRIKE_TEST_JOBS=N` sets the number of ngspice worker processes the tests use (default:
+the core count).
+
+## What the machine needs
+
+- Python 3.11 or later (`python3`), with `venv` and `pip`; PyPI for numpy, matplotlib, and for
+  the tests pytest and liberty-parser.
+- ngspice with its shared library libngspice (the bench loads it with ctypes; set
+  `OMEN_STRIKE_LIBNGSPICE` to its path when the linker does not find it). Seen working:
+  ngspice-45.
+- Magic (`magic`), which extracts the cell's layout (the default "extracted" view). Seen working: 8.3.629.
+- OpenSTA (`sta`) and Yosys (`yosys`), which read the written Liberty in the tests. Seen working:
+  sta 3.1.0, Yosys 0.69.
+- The sky130A kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`: the cell netlists, Liberty files and
+  layouts of sky130_fd_sc_hd, the combined models `libs.tech/combined/sky130.lib.spice` and the
+  Magic set-up `libs.tech/magic/sky130A.magicrc`).
+- `patch`, for the planted-fault tests (`.ci/run` installs it from Debian when missing).
+
+`.ci/run` does not install ngspice, Magic, sta, Yosys or the kit: it stops with a message
+naming the one that is missing.
+
+## Subcommands
+
+```
+omen-strike [--workspace W] [--jobs N] measure --cells C1[,C2...] [--corner nominal] [--view extracted|plain]
+            [--options default|tight_reltol] [--netlist FILE] [--no-timing]
+omen-strike baseline save NAME [--run RUN_ID] [--replace]
+omen-strike compare NAME [--options O] [--corner C] [--view V] [--netlist FILE]
+omen-strike report --format md|json|lib [--out PATH] [--run RUN_ID]
+omen-strike fit ...        (not built in this release: exits 2 saying so)
+```
+
+- `measure`: Qcrit of every storage node, stored state and clock phase of each cell (16
+  searches for dfxtp_1), then, unless `--no-timing` or `--netlist`, the deck-sanity points
+  against the kit's Liberty of the corner in both views, the 5 x 5 timing grid of the written
+  Liberty and the off-grid points that check it. Every result is stored as it arrives; a result
+  whose cache key (deck text, contents of the files it reads, option values) is stored already is
+  taken from the store, so a rerun, or the rerun of an interrupted measure, runs only what is
+  missing. Exit 1 when a strike ended in an error.
+- `baseline save NAME`: copies the strikes and deck-sanity points of the latest finished measure
+  run under NAME.
+- `compare NAME`: re-measures what baseline NAME holds (never from the cache) with the change
+  given, and exits 1 when a Qcrit moves beyond the compare tolerance (2 %, floor 0.1 fC), saying
+  what moved and by how much.
+- `report`: `md` (people; `--out FOLDER` also writes a Qcrit plot), `json` (the keys of bench
+  specification, section 12a), `lib` (the written Liberty; default
+  `<workspace>/liberty/`). `csv` is not built and exits 2 saying so.
+- `--workspace` defaults to `./omen-strike-work` (or `$OMEN_STRIKE_WORKSPACE`); `--jobs` to the
+  core count. Bad input (unset `PDK_ROOT`, a kit folder not found, an unknown cell, corner or
+  option set, a garbled results store) exits 2 with a message naming it.
+
+## Workspace layout
+
+```
+omen-strike-work/
+  results.sqlite        runs, strikes, deck-sanity points, timing points, baselines (the cache)
+  extract/<cell>/       the Magic extraction of the cell (extract.json, <cell>.spice, run/)
+  decks/<...>/          each deck (deck.sp) and the probed copy of the cell netlist it reads
+  runs/<run id>/worker-<pid>/   one folder per ngspice worker process
+  liberty/              the written Liberty (report --format lib, default place)
+```
+
+Nothing in the workspace is committed. Deleting `results.sqlite` empties the cache.
+
+## The list of unmet figures
+
+`unmet.toml` at the repository root holds every figure not met and every row of the bench
+specification that is not built in this release, each with its reason or measured error.
+`python -m omen_strike.unmet` prints it (`.ci/run` does); `report --format md|json` carries it
+too. With `--release` it exits 1 while the list holds a row.
+
+## Figures
+
+From `omen-strike --jobs 2 measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal` (view
+extracted, option set default), run `20261217T081157Z-4364be`, 2026-12-17, then
+`omen-strike report --format json` and `report --format lib` of that run:
+
+- Qcrit from 8.73 fC (the least: slave node `a_891_413#`, state 1, opaque phase) to 102.75 fC;
+  6 of the 16 strikes: no upset up to 200 fC; 214 transients.
+- Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of its CLK->Q table):
+  extracted view median delay error +2.7 % rise, +0.1 % fall (limit 10 %, met); plain view
+  -28.5 % rise, -38.3 % fall (limit 25 %, not met: on the list of unmet figures).
+- Written Liberty against direct runs at the off-grid point 1.0 ns, 0.08 pF: cell_rise 11.72 ps
+  (limit 52.50 ps), cell_fall 11.67 ps (limit 36.86 ps), transitions 0.84 ps and less.
+- Run time of that measure with 2 worker processes on an 8-core machine shared with other
+  jobs: 2 min 36 s.
+
+## CI run time
+
+`bash .ci/run` on a fresh clone, with CI=true, an empty HOME and no standard input, 2026-12-17
+(the commit named, with `.ci/run`, `tests/test_cache.py` and `tests/test_cli.py` copied in before
+they were committed):
+
+| commit | cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | tests | wall time (venv and pip install included) |
+|---|---|---|---|---|
+| 3727d21 | 8 (shared with other jobs) | 2 | 279 | 5 min 41 s |
+| c39cfc8 | 2 (`taskset -c 0,1`, shared with other jobs), no `shared/` beside the clone (40 tests stopped at once) | 2 | 478 | 5 min 55 s |
+| 07bfdce | 2 (`taskset -c 0,1`, shared with other jobs), `shared/` beside the clone | 2 | 528 | 17 min 51 s |
+
+No run used more than 2 ngspice worker processes (the machine was shared). None of the runs
+passed as a whole (failures listed in the run's output); the times are those of
+complete runs of every test. The tests that compare the configuration with the bench
+specification read it from `shared/spec/` beside the clone (as CI lays it out). The limit is 60 minutes (bench specification, section 9):
+`.ci/run` fails past it, and prints its elapsed time at the end.
