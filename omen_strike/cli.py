@@ -10,6 +10,14 @@ from . import __version__
 from .errors import OmenError
 
 
+def usable_cores() -> int:
+    """Cores this process may run on (taskset and cgroup CPU sets count), at least 1."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def _parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="omen-strike", description=(
         "Soft-error critical charge (Qcrit) of sky130_fd_sc_hd sequential cells, with ngspice."))
@@ -18,7 +26,7 @@ def _parser() -> argparse.ArgumentParser:
                    default=Path(os.environ.get("OMEN_STRIKE_WORKSPACE", "omen-strike-work")),
                    help="folder for extractions, decks, run folders and results.sqlite "
                         "(env OMEN_STRIKE_WORKSPACE; default ./omen-strike-work)")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    p.add_argument("--jobs", type=int, default=usable_cores(),
                    help="worker processes, one ngspice each (default: the core count)")
     sub = p.add_subparsers(dest="cmd", required=True)
 

@@ -20,7 +20,8 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
 def jobs() -> int:
-    return int(os.environ.get("OMEN_STRIKE_TEST_JOBS", str(os.cpu_count() or 2)))
+    from omen_strike.cli import usable_cores
+    return int(os.environ.get("OMEN_STRIKE_TEST_JOBS", str(usable_cores())))
 
 
 def run_cli(workspace: Path, *args: str, env: dict | None = None, cwd: Path | None = None,
