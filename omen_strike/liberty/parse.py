@@ -6,7 +6,7 @@ group and attribute, so that every LibertyError names the file and line.
 
 Why not the PyPI package liberty-parser (module `liberty`): both were timed on
 the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (12,841,637 bytes, 173,157 lines),
-2026-12-17, /work/venv/bin/python (CPython 3.11), one process each, three runs
+2026-12-17, CPython 3.11 in a venv with the project installed, one process each, three runs
 (the machine was shared with other jobs, hence the spread):
 
     liberty.parser.parse_liberty(text)       6.93 s, 7.63 s, 6.73 s   (liberty-parser 0.0.29)
@@ -14,9 +14,9 @@ the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (12,841,637 bytes, 173,157 lines),
     read_library + all 428 cells built       1.88 s, 2.86 s, 2.99 s   (this module)
 
     commands (F = $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib):
-      /work/venv/bin/python -c "import time,liberty.parser as p; t=time.perf_counter();
+      python -c "import time,liberty.parser as p; t=time.perf_counter();
         p.parse_liberty(open('$F').read()); print(time.perf_counter()-t)"
-      /work/venv/bin/python -c "import time; from omen_strike.liberty.parse import parse_text;
+      python -c "import time; from omen_strike.liberty.parse import parse_text;
         t=time.perf_counter(); parse_text(open('$F').read(), '$F'); print(time.perf_counter()-t)"
 
 liberty-parser reports a line only for syntax errors, not for the groups it

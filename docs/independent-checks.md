@@ -48,12 +48,12 @@ the rising clock edge at 10 ns. Largest time step 1 ps (no time-point comb).
 
 ## Measured (2026-12-17)
 
-Command: `cd /work/main && OMEN_STRIKE_TEST_JOBS=2 /work/venv/bin/python -m pytest -q tests/test_independent.py`
+Command: `OMEN_STRIKE_TEST_JOBS=2 python -m pytest -q tests/test_independent.py`
 (ngspice-45): 34 passed in 223 s, of which the `measured` fixture (one full measure at 2
 jobs, shared with the other test modules) took most; the independent runs of this
 module take about 45-55 s (2 processes). The figures below were printed by a throw-away
 test outside the repository that ran this module's fixtures against a workspace made by
-`/work/venv/bin/python -m omen_strike --workspace W --jobs 2 measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal`.
+`python -m omen_strike --workspace W --jobs 2 measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal`.
 
 Qcrit (extracted view, nominal); "inj" is the charge the sense source saw:
 
