@@ -15,7 +15,7 @@ from . import __version__, config
 from .compare import compare_strikes
 from .errors import OmenError
 from .liberty.check import offgrid_verdict
-from .liberty.interp import lookup
+from .liberty.interp import lookup_by_variable
 from .measure import Setting, measure
 from .report import qcrit_text
 from .sanity import (kit_arc, kit_liberty, run_timing, sanity_gate, sanity_grid,
@@ -199,7 +199,11 @@ def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str):
     """Tables of the written Liberty (read back) against direct runs off their grid."""
     from .liberty.parse import read_library
     lib = read_library(lib_text_path)
-    arc = [t for t in lib.cell(cell).pins["Q"].timings][0]
+    timings = lib.cell(cell).pins["Q"].timings
+    if len(timings) != 1:
+        raise OmenError(f"{lib_text_path}: cell {cell} pin Q has {len(timings)} timing groups, "
+                        "the off-grid check knows one (CLK->Q)")
+    arc = timings[0]
     pts = []
     for rec in timing:
         req = rec["request"]
@@ -207,7 +211,9 @@ def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str):
             raise OmenError(f"off-grid point {req['input_transition_ns']} ns, {req['load_pf']} pF "
                             f"did not run: {rec['error'][:200]}")
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            pred = lookup(arc.tables[name], req["input_transition_ns"], req["load_pf"])
+            pred = lookup_by_variable(arc.tables[name],
+                                      input_net_transition=req["input_transition_ns"],
+                                      total_output_net_capacitance=req["load_pf"])
             pts.append((f"{name} at {req['input_transition_ns']} ns, {req['load_pf']} pF",
                         pred, rec["values"][name]))
     if len(pts) < 12:
@@ -262,10 +268,9 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
     from .report.md import build_md, write_md
     store = open_store(workspace)
     run, strikes, sanity, timing = report_data(store, run_id)
-    included = [p for p in sanity if p.view == "extracted" or True]
     rows = unmet_rows(sanity)
     if fmt == "json":
-        _out(dumps_json(build_json(strikes, included, rows, __version__)))
+        _out(dumps_json(build_json(strikes, sanity, rows, __version__)))
         return 0
     if fmt == "md":
         runs = [store.run(rid) for rid in {r.run for r in strikes} | {p.run for p in sanity}]
