@@ -55,7 +55,7 @@ def _parser() -> argparse.ArgumentParser:
 
     r = sub.add_parser("report", help="report the latest measure run")
     r.add_argument("--format", required=True, choices=("md", "json", "lib", "csv"))
-    r.add_argument("--out", type=Path, help="md: folder for report.md and the plot; lib: file or folder")
+    r.add_argument("--out", type=Path, help="md: folder for report.md and the plot; csv: file; lib: file or folder")
     r.add_argument("--run", help="run id (default: the latest measure run)")
 
     f = sub.add_parser("fit", help="FFX fit of Qcrit variation (not built in this release)")

@@ -284,10 +284,19 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
         else:
             _out(build_md(strikes, sanity, rows, runs, hashes, __version__) + cov)
         return 0
+    if fmt == "csv":
+        from .report.csv_report import build_csv
+        text = build_csv(strikes, sanity)
+        if out:
+            Path(out).parent.mkdir(parents=True, exist_ok=True)
+            Path(out).write_text(text)
+            _log(f"csv report written to {out}")
+        else:
+            sys.stdout.write(text)
+        return 0
     if fmt == "lib":
         return write_lib(store, run, strikes, sanity, timing, workspace, out)
-    raise OmenError(f"report format '{fmt}' is not built (formats: md, json, lib; csv stands on "
-                    "the list of unmet figures)")
+    raise OmenError(f"report format '{fmt}' is not built (formats: md, json, csv, lib)")
 
 
 def write_lib(store, run, strikes, sanity, timing, workspace: Path, out: Path | None) -> int:

@@ -109,11 +109,40 @@ def test_report_before_any_measure_says_so(tmp_path, fmt):
     refused(run_cli(ws, "report", "--format", fmt), "no finished measure run", str(ws / "results.sqlite"))
 
 
-def test_report_csv_says_it_is_not_built(measured):
+def test_report_csv_holds_the_json_report_figures(measured):
+    import csv
+    import io
+    import json
     p = run_cli(measured, "report", "--format", "csv")
-    assert p.returncode != 0
-    assert "csv" in p.stderr and "not built" in p.stderr, p.stderr
-    assert p.stdout == ""
+    assert p.returncode == 0, p.stderr
+    rows = list(csv.reader(io.StringIO(p.stdout)))
+    assert ["pulse", "tau_rise_ps", "5.0"] in rows and ["pulse", "tau_fall_ps", "50.0"] in rows
+    head = next(r for r in rows if r[:2] == ["table", "kit"])
+    strikes = [dict(zip(head, r)) for r in rows if r and r[0] == "strike"]
+    j = json.loads(run_cli(measured, "report", "--format", "json").stdout)
+    assert len(strikes) == len(j["strikes"]) == 16
+    by = {(s["node"], s["state"], s["phase"]): s for s in j["strikes"]}
+    for r in strikes:
+        s = by[(r["node"], int(r["state"]), r["phase"])]
+        assert r["status"] == s["status"] and int(r["transients"]) == s["transients"]
+        if s["qcrit_fc"] is None:
+            assert r["qcrit_fc"] == "" and r["bracket_lo_fc"] == ""
+        else:
+            assert float(r["qcrit_fc"]) == s["qcrit_fc"]
+            assert [float(r["bracket_lo_fc"]), float(r["bracket_hi_fc"])] == s["bracket_fc"]
+    shead = next(r for r in rows if r[:2] == ["table", "cell"])
+    sanity = [dict(zip(shead, r)) for r in rows if r and r[0] == "deck_sanity"]
+    assert len(sanity) == len(j["deck_sanity"])
+    for r, s in zip(sanity, j["deck_sanity"]):
+        assert (r["view"], r["edge"], r["quantity"]) == (s["view"], s["edge"], s["quantity"])
+        assert float(r["measured_ns"]) == s["measured_ns"] and float(r["table_ns"]) == s["table_ns"]
+
+
+def test_report_csv_to_a_file(measured, tmp_path):
+    out = tmp_path / "r.csv"
+    p = run_cli(measured, "report", "--format", "csv", "--out", str(out))
+    assert p.returncode == 0, p.stderr
+    assert out.read_text().startswith("table,quantity,value")
 
 
 @pytest.fixture(scope="module")

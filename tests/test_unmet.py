@@ -15,7 +15,7 @@ SG13G2_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbp_1", "sg13g2_
 SG13G2_CORNERS = ["sg13g2_typ", "sg13g2_slow", "sg13g2_fast"]
 FAULTS_NOT_BUILT = [f"F{i}" for i in range(3, 10)]
 # Other rows not built in this release (brief H3, section 3.3, 6, 7, 10a, 11, 12 items).
-OTHER_ITEMS = ["section 3.3", "section 10a", "section 7", "section 11", "csv", "InSpice",
+OTHER_ITEMS = ["section 3.3", "section 10a", "section 7", "section 11", "InSpice",
                "scale-out beyond one machine", "error histograms"]
 
 
@@ -44,10 +44,11 @@ def test_every_unbuilt_row_stands_on_the_list():
 def test_built_rows_are_not_on_the_list():
     rows = load_unmet()
     built = {"cell": ["sky130_fd_sc_hd__dfxtp_1"], "corner": ["nominal"], "fault": ["F1", "F2"],
-             "format": ["md", "json", "lib"]}
+             "format": ["md", "json", "csv", "lib"]}
     for kind, names in built.items():
         of_kind = [r for r in rows if r["kind"] == kind]
-        assert of_kind, kind
+        if kind != "format":          # every format of section 12 is built in this release
+            assert of_kind, kind
         assert missing_names(of_kind, names) == names, kind
 
 

@@ -1,0 +1,48 @@
+"""The csv report (spreadsheets): one row per strike, then one per deck-sanity point.
+
+Columns follow the keys of the json report (bench specification, section 12a);
+a row's first column says which table it belongs to. Pulse constants stand in
+the first rows, as every report prints them (section 12).
+"""
+from __future__ import annotations
+
+import csv
+import io
+from typing import Iterable
+
+from .. import config
+from ..results import SanityPoint, StrikeResult
+from . import check_result
+
+STRIKE_COLUMNS = ["kit", "cell", "corner", "option_set", "view", "sample", "node", "latch",
+                  "state", "phase", "qcrit_fc", "bracket_lo_fc", "bracket_hi_fc", "status",
+                  "transients", "run"]
+SANITY_COLUMNS = ["cell", "corner", "view", "arc", "edge", "quantity", "input_transition_ns",
+                  "load_pf", "table_ns", "measured_ns", "error", "run"]
+
+
+def _cell(x) -> str:
+    return "" if x is None else (repr(x) if isinstance(x, float) else str(x))
+
+
+def build_csv(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint]) -> str:
+    p = config.pulse()
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(["table", "quantity", "value"])
+    w.writerow(["pulse", "tau_rise_ps", _cell(float(p.tau_rise_ps))])
+    w.writerow(["pulse", "tau_fall_ps", _cell(float(p.tau_fall_ps))])
+    w.writerow([])
+    w.writerow(["table"] + STRIKE_COLUMNS)
+    for r in strikes:
+        check_result(r)
+        d = r.to_json()
+        b = d.pop("bracket_fc")
+        d["bracket_lo_fc"], d["bracket_hi_fc"] = (b if b else (None, None))
+        w.writerow(["strike"] + [_cell(d[c]) for c in STRIKE_COLUMNS])
+    w.writerow([])
+    w.writerow(["table"] + SANITY_COLUMNS)
+    for s in sanity:
+        d = s.to_json()
+        w.writerow(["deck_sanity"] + [_cell(d[c]) for c in SANITY_COLUMNS])
+    return buf.getvalue()

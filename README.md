@@ -63,7 +63,7 @@ omen-strike [--workspace W] [--jobs N] measure --cells C1[,C2...] [--corner nomi
             [--options default|tight_reltol] [--netlist FILE] [--no-timing]
 omen-strike baseline save NAME [--run RUN_ID] [--replace]
 omen-strike compare NAME [--options O] [--corner C] [--view V] [--netlist FILE]
-omen-strike report --format md|json|lib [--out PATH] [--run RUN_ID]
+omen-strike report --format md|json|csv|lib [--out PATH] [--run RUN_ID]
 omen-strike fit ...        (not built in this release: exits 2 saying so)
 ```
 
@@ -81,7 +81,8 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
   what moved and by how much.
 - `report`: `md` (people; `--out FOLDER` also writes a Qcrit plot), `json` (the keys of bench
   specification, section 12a), `lib` (the written Liberty; default
-  `<workspace>/liberty/`). `csv` is not built and exits 2 saying so.
+  `<workspace>/liberty/`), `csv` (spreadsheets: the pulse constants, one row per strike, one per
+  deck-sanity point; `--out FILE` writes it to a file).
 - `--workspace` defaults to `./omen-strike-work` (or `$OMEN_STRIKE_WORKSPACE`); `--jobs` to the
   core count. Bad input (unset `PDK_ROOT`, a kit folder not found, an unknown cell, corner or
   option set, a garbled results store) exits 2 with a message naming it.
