@@ -254,9 +254,16 @@ def _breakpoint_comb(t0s: list[float], tau_r: float, tau_f: float) -> list[str]:
             "through each strike", f"VCOMB comb 0 PWL(0 0 {body})", "RCOMB comb 0 1k"]
 
 
-def sanity_period(slew_full_s: float, base_period_s: float) -> float:
-    """A clock period long enough for a slow ramp: each phase holds the ramp and 3 ns."""
-    return max(base_period_s, 2 * (slew_full_s + 3e-9))
+# Time a phase of the sanity clock allows per pF of load, beyond the ramp and 3 ns: at
+# signoff_slow and low_voltage a 4 ns period left Q short of its 80 % point at 0.16 pF
+# (runs of 2026-12-17); 30 ns/pF gives that load about 5 ns more.
+SANITY_S_PER_F = 30e-9 / 1e-12
+
+
+def sanity_period(slew_full_s: float, base_period_s: float, load_f: float = 0.0) -> float:
+    """A clock period long enough for the ramp and for Q to settle into the load:
+    each phase holds the ramp, 3 ns, and 30 ns per pF of load."""
+    return max(base_period_s, 2 * (slew_full_s + 3e-9 + SANITY_S_PER_F * load_f))
 
 
 def sanity_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Path,
@@ -268,7 +275,7 @@ def sanity_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
     derating). Q rises at the active edge at 3T/2 and falls at the one at 5T/2.
     """
     cond = config.conditions()
-    period = sanity_period(slew_full_s, cond.clock_period_ns * 1e-9)
+    period = sanity_period(slew_full_s, cond.clock_period_ns * 1e-9, load_pf * 1e-12)
     ramp_d = cond.input_ramp_ps * 1e-12
     ports, _ = subckt_block(Path(netlist), cellspec.name)
     values = _common(kit_name, cellspec.name, corner, opts, view, model_lib, netlist, ports,

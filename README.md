@@ -109,19 +109,27 @@ too. With `--release` it exits 1 while the list holds a row.
 
 ## Figures
 
-From `omen-strike --jobs 2 measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal` (view
-extracted, option set default), run `20261217T081157Z-4364be`, 2026-12-17, then
+From `omen-strike --jobs 6 measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal` (view
+extracted, option set default), run `20261217T092843Z-e205ec`, 2026-12-17, then
 `omen-strike report --format json` and `report --format lib` of that run:
 
 - Qcrit from 8.73 fC (the least: slave node `a_891_413#`, state 1, opaque phase) to 102.75 fC;
   6 of the 16 strikes: no upset up to 200 fC; 214 transients.
 - Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of its CLK->Q table):
-  extracted view median delay error +2.7 % rise, +0.1 % fall (limit 10 %, met); plain view
-  -28.5 % rise, -38.3 % fall (limit 25 %, not met: on the list of unmet figures).
+  extracted view median delay error +2.7 % rise, +0.3 % fall (limit 10 %, met); plain view
+  -28.5 % rise, -38.3 % fall (limit 25 %, not met: on the list of unmet figures). Output
+  transitions are measured and reported beside the delays, not gated (section 8.2); in the
+  extracted view the rise transition reads about 15 % above the kit's table.
 - Written Liberty against direct runs at the off-grid point 1.0 ns, 0.08 pF: cell_rise 11.72 ps
   (limit 52.50 ps), cell_fall 11.67 ps (limit 36.86 ps), transitions 0.84 ps and less.
-- Run time of that measure with 2 worker processes on an 8-core machine shared with other
-  jobs: 2 min 36 s.
+- `compare nightly --options tight_reltol` (reltol 1e-4 against 1e-3): no Qcrit moved at the
+  search's resolution, 0 of 16 flagged (tests/test_compare_e2e.py, 2026-12-17).
+- Planted fault F1 (the master loop's feedback devices with doubled length) moves 6 of 16
+  strikes beyond the compare tolerance in the extracted view, by -6.7 % to +26.9 %; F2 (pC
+  reported as fC) moves all 10 upset strikes by -99.9 %. tests/faults/README.md has the patches.
+- The other three sky130A corners run, but their deck sanity misses in the extracted view
+  (signoff_slow about -17 %, signoff_fast about +18 %, low_voltage about -18 %): they stand on
+  the list of unmet figures with the runs that measured them.
 
 ## CI run time
 
