@@ -161,8 +161,27 @@ def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = 
         remap.append(dataclasses.replace(r, spec=dataclasses.replace(s, corner=c, view=v)))
     outcome = compare_strikes(base, remap)
     _out(outcome.format())
+    _out(largest_move(base, remap))
     _out(f"run {m.run_id}: {m.computed} strikes re-measured ({m.transients} transients)")
     return outcome.exit_code
+
+
+def largest_move(base, current) -> str:
+    """The largest Qcrit move among strikes that upset on both sides, flagged or not."""
+    cur = {r.spec.ident(): r for r in current}
+    best = None
+    for b in base:
+        c = cur.get(b.spec.ident())
+        if c is None or b.qcrit_fc is None or c.qcrit_fc is None:
+            continue
+        d = c.qcrit_fc - b.qcrit_fc
+        if best is None or abs(d) > abs(best[0]):
+            best = (d, b, c)
+    if best is None:
+        return "largest move: none (no strike upset on both sides)"
+    d, b, c = best
+    return (f"largest move: {d:+.4g} fC ({d / b.qcrit_fc:+.2%}) at {b.spec.node} state "
+            f"{b.spec.state} {b.spec.phase}, {b.qcrit_fc:.5g} -> {c.qcrit_fc:.5g} fC")
 
 
 # ---------------------------------------------------------------- reports

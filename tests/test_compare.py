@@ -143,3 +143,19 @@ def test_duplicate_and_empty_are_not_a_pass():
 def test_bad_tolerance_is_refused(tol):
     with pytest.raises(ConfigError, match="compare tolerance"):
         one(10.0, 10.0, **tol)
+
+
+def test_largest_move_is_the_largest_in_both_orders():
+    from omen_strike.commands import largest_move
+    from omen_strike.results import StrikeResult, StrikeSpec
+
+    def r(node, q):
+        spec = StrikeSpec("c", "nominal", "default", "extracted", node, "master", 0, "opaque")
+        return StrikeResult(spec=spec, status="upset", qcrit_fc=q, bracket_fc=(q - 0.01, q),
+                            cache_key=node)
+    base = [r("n1", 10.0), r("n2", 20.0), r("n3", 30.0)]
+    cur = [r("n1", 10.1), r("n2", 19.0), r("n3", 30.2)]
+    for b, c in ((base, cur), (base[::-1], cur[::-1])):
+        text = largest_move(b, c)
+        assert "at n2" in text and "-1 fC" in text, text
+    assert "none" in largest_move(base, [])
