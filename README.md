@@ -133,18 +133,15 @@ extracted, option set default), run `20261217T092843Z-e205ec`, 2026-12-17, then
 
 ## CI run time
 
-`bash .ci/run` on a fresh clone, with CI=true, an empty HOME and no standard input, 2026-12-17
-(the commit named, with `.ci/run`, `tests/test_cache.py` and `tests/test_cli.py` copied in before
-they were committed):
+`bash .ci/run` on a fresh clone of commit 27957a1, with CI=true, an empty HOME, no standard
+input and `shared/` beside the clone (as CI lays it out), 2026-12-17. Both runs passed all
+528 tests.
 
-| commit | cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | tests | wall time (venv and pip install included) |
-|---|---|---|---|---|
-| 3727d21 | 8 (shared with other jobs) | 2 | 279 | 5 min 41 s |
-| c39cfc8 | 2 (`taskset -c 0,1`, shared with other jobs), no `shared/` beside the clone (40 tests stopped at once) | 2 | 478 | 5 min 55 s |
-| 07bfdce | 2 (`taskset -c 0,1`, shared with other jobs), `shared/` beside the clone | 2 | 528 | 17 min 51 s |
+| cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | wall time (venv and pip install included) |
+|---|---|---|
+| 8 | 8 (all cores) | 7 min 18 s |
+| 2 (`taskset -c 0,1`; other runs used the other 6 cores) | 2 | 22 min 9 s |
 
-No run used more than 2 ngspice worker processes (the machine was shared). None of the runs
-passed as a whole (failures listed in the run's output); the times are those of
-complete runs of every test. The tests that compare the configuration with the bench
-specification read it from `shared/spec/` beside the clone (as CI lays it out). The limit is 60 minutes (bench specification, section 9):
-`.ci/run` fails past it, and prints its elapsed time at the end.
+The limit is 60 minutes (bench specification, section 9): `.ci/run` fails past it, and prints
+its elapsed time at the end. The tests that compare the configuration with the bench
+specification read it from `shared/spec/` beside the clone, or from `$OMEN_STRIKE_SPEC`.
