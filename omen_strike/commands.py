@@ -288,11 +288,11 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
     store = open_store(workspace)
     run, strikes, sanity, timing = report_data(store, run_id)
     rows = unmet_rows(sanity)
+    runs = [store.run(rid) for rid in sorted({r.run for r in strikes} | {p.run for p in sanity})]
     if fmt == "json":
-        _out(dumps_json(build_json(strikes, sanity, rows, __version__)))
+        _out(dumps_json(build_json(strikes, sanity, rows, __version__, runs)))
         return 0
     if fmt == "md":
-        runs = [store.run(rid) for rid in {r.run for r in strikes} | {p.run for p in sanity}]
         hashes = run["kit_hashes"] if isinstance(run["kit_hashes"], dict) else {}
         cov = coverage_md(sanity)
         if out:
@@ -305,7 +305,7 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
         return 0
     if fmt == "csv":
         from .report.csv_report import build_csv
-        text = build_csv(strikes, sanity)
+        text = build_csv(strikes, sanity, runs)
         if out:
             Path(out).parent.mkdir(parents=True, exist_ok=True)
             Path(out).write_text(text)

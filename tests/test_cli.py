@@ -117,6 +117,7 @@ def test_report_csv_holds_the_json_report_figures(measured):
     assert p.returncode == 0, p.stderr
     rows = list(csv.reader(io.StringIO(p.stdout)))
     assert ["pulse", "tau_rise_ps", "5.0"] in rows and ["pulse", "tau_fall_ps", "50.0"] in rows
+    assert any(r[0].startswith("kit_file_hash run ") and len(r[2]) == 64 for r in rows if r)
     head = next(r for r in rows if r[:2] == ["table", "kit"])
     strikes = [dict(zip(head, r)) for r in rows if r and r[0] == "strike"]
     j = json.loads(run_cli(measured, "report", "--format", "json").stdout)
@@ -154,7 +155,12 @@ def report_json(measured) -> dict:
 
 def test_json_report_has_the_keys_of_section_12a(report_json):
     r = report_json
-    assert set(r) == TOP_KEYS
+    # section 12a: keys may be added; "runs" carries the kit file hashes (section 12)
+    assert set(r) == TOP_KEYS | {"runs"}
+    made_by = {s["run"] for s in r["strikes"]} | {d["run"] for d in r["deck_sanity"]}
+    assert {x["run_id"] for x in r["runs"]} == made_by
+    for x in r["runs"]:
+        assert x["kit_hashes"] and all(len(h) == 64 for h in x["kit_hashes"].values()), x
     assert r["tool"] == "omen-strike" and r["version"] == __version__
     assert set(r["pulse"]) == PULSE_KEYS
     p = config.pulse()

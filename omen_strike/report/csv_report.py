@@ -25,13 +25,17 @@ def _cell(x) -> str:
     return "" if x is None else (repr(x) if isinstance(x, float) else str(x))
 
 
-def build_csv(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint]) -> str:
+def build_csv(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
+              runs: Iterable[dict] = ()) -> str:
     p = config.pulse()
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(["table", "quantity", "value"])
     w.writerow(["pulse", "tau_rise_ps", _cell(float(p.tau_rise_ps))])
     w.writerow(["pulse", "tau_fall_ps", _cell(float(p.tau_fall_ps))])
+    for run in runs:
+        for f, h in sorted((run.get("kit_hashes") or {}).items()):
+            w.writerow([f"kit_file_hash run {run['run_id']}", f, h])
     w.writerow([])
     w.writerow(["table"] + STRIKE_COLUMNS)
     for r in strikes:

@@ -24,7 +24,9 @@ def _unmet_row(row: dict, i: int) -> dict:
 
 
 def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
-               unmet_rows: Iterable[dict], version: str) -> dict:
+               unmet_rows: Iterable[dict], version: str, runs: Iterable[dict] = ()) -> dict:
+    """The section 12a keys, plus "runs" when run rows are given: for each run that made a
+    figure, its command, start, commit and the hashes of the kit files it read (section 12)."""
     strikes = list(strikes)
     for r in strikes:
         check_result(r)
@@ -37,7 +39,13 @@ def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
         "worst": worst_strikes(strikes),
         "deck_sanity": [s.to_json() for s in sanity],
         "unmet": [_unmet_row(row, i) for i, row in enumerate(unmet_rows)],
+        **({"runs": [_run_row(r) for r in runs]} if runs else {}),
     }
+
+
+def _run_row(run: dict) -> dict:
+    return {k: run.get(k) for k in ("run_id", "kind", "command", "started_utc", "finished_utc",
+                                     "git_commit", "corner", "option_set", "view", "kit_hashes")}
 
 
 def dumps_json(report: dict) -> str:
