@@ -1,7 +1,7 @@
 """Independent cross-checks of the reported figures and the written Liberty (brief H7).
 
 "Independent" here: the ngspice executable in batch mode (`ngspice -b deck.sp`, not the
-libngspice the product drives), decks written by hand (tests/cases/independent/*.sp, with
+libngspice the product drives), decks written for these tests (tests/cases/independent/*.sp, with
 `.meas` for every measurement, not the product's template or Python measurement code),
 the extracted netlist the bench wrote into the `measured` workspace, wrapped here with the
 struck node as an extra port. What is compared: the product's `report --format json` and

@@ -1,6 +1,6 @@
 """Table lookup: bilinear inside the grid, linear extrapolation outside.
 
-Expected values are worked by hand as two successive linear steps (first along
+Expected values are worked out as two successive linear steps (first along
 index_1 at the two bracketing index_2 points, then along index_2), which is a
 different computation from the one interp.lookup makes.
 """

@@ -14,7 +14,7 @@ from omen_strike.results import StorageNode
 CASES = Path(__file__).parent / "cases"
 DFF = "sky130_fd_sc_hd__dfxtp_1"
 
-# Read by hand from the kit's netlist of dfxtp_1: CLK -> a_27_47# (inverted)
+# Read from the kit's netlist of dfxtp_1: CLK -> a_27_47# (inverted)
 # -> a_193_47# (same as CLK). Master: a_466_413# -> a_634_159# by an inverter
 # (X6/X7), back through the clocked inverter X10/X2 (pfet gate a_27_47#) and
 # X14/X15 (nfet gate a_193_47#): enabled at CLK = 1. Slave: a_891_413# ->

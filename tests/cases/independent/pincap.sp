@@ -1,5 +1,5 @@
 * omen-strike independent input pin capacitance check (tests/test_independent.py), deck
-* written by hand. 1.8 V, 25 C, tt models, 50 ps linear ramps, 2 fF on Q.
+* written for this test. 1.8 V, 25 C, tt models, 50 ps linear ramps, 2 fF on Q.
 * Copy 1: CLK rises at 2 ns and falls at 4 ns (50 % crossings), D held at 0.
 * Copy 2: D rises at 2 ns and falls at 4 ns, CLK held at 0.
 * Capacitance = charge the source gives over an edge / 1.8 V.

@@ -1,4 +1,4 @@
-* omen-strike independent Qcrit check (tests/test_independent.py), deck written by hand.
+* omen-strike independent Qcrit check (tests/test_independent.py), deck written for this test, not filled from the product's template.
 * Conditions: bench specification, sections 5.1 and 5.2: 1.8 V, 25 C, tt models,
 * 4 ns clock with 50 ps linear ramps, D held at the stored value, 2 fF load on Q.
 * Placeholders {{...}} are filled at test time (the model path from $PDK_ROOT).

@@ -1,4 +1,4 @@
-* omen-strike independent CLK->Q timing check (tests/test_independent.py), deck written by hand.
+* omen-strike independent CLK->Q timing check (tests/test_independent.py), deck written for this test, not filled from the product's template.
 * 1.8 V, 25 C, tt models. Clock: linear ramps of full length {{RAMP}} s, 50 % crossings
 * rising at H, 3H, 5H and falling at 2H, 4H, 6H (H = {{H}} s). D rises at 1.5H and falls
 * at 3.5H (50 ps ramps), both while CLK is high, so that Q rises at 3H and falls at 5H.

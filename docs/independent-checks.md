@@ -5,7 +5,7 @@ without the bench's decks or measurement code:
 
 - the ngspice executable in batch mode (`ngspice -b deck.sp`), not the libngspice
   the bench drives; two ngspice processes at a time, one thread each;
-- decks written by hand in `tests/cases/independent/` (`strike_head.sp`,
+- decks written for these tests (not filled from the product's template) in `tests/cases/independent/` (`strike_head.sp`,
   `strike_copy.sp`, `timing.sp`, `pincap.sp`), every quantity taken with `.meas`;
   the model path is written in at test time from `$PDK_ROOT`
   (`.lib ".../sky130A/libs.tech/combined/sky130.lib.spice" tt`), `.temp 25`, 1.8 V;
