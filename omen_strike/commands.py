@@ -14,17 +14,13 @@ from pathlib import Path
 from . import __version__, config
 from .compare import compare_strikes
 from .errors import OmenError
-from .liberty.check import offgrid_verdict
-from .liberty.interp import lookup_by_variable
 from .measure import Setting, measure
 from .report import qcrit_text
-from .sanity import (kit_arc, kit_liberty, run_timing, sanity_gate, sanity_grid,
-                     sanity_points, unit_scales)
+from .gate import sanity_gate
+from .report.lib import offgrid_check, select_timing
+from .sanity import grid_points, kit_liberty, timing_for_cell
 from .store import Store
 from .unmet import load_unmet
-
-VIEWS = ("extracted", "plain")
-
 
 def open_store(workspace: Path) -> Store:
     workspace = Path(workspace)
@@ -68,7 +64,13 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
     errors = [r for r in m.results if r.status == "error"]
     if timing and netlist is None:
         for c in cells:
-            timing_for_cell(store, m.run_id, c, corner, option_set, workspace, jobs)
+            lib_path, gate_rows = timing_for_cell(store, m.run_id, c, corner, option_set,
+                                                  workspace, jobs, log=_log)
+            _out(f"deck sanity of {c} at {corner} against {lib_path.name} (9 points of its table):")
+            for g in gate_rows:
+                med = "n/a" if g.median_error is None else f"{g.median_error:+.1%}"
+                _out(f"  {g.view:9s} {g.arc} {g.edge}: median delay error {med} "
+                     f"(limit {g.limit:.0%}) {'met' if g.ok else 'NOT MET: ' + g.reason}")
     store.finish_run(m.run_id)
     store.close()
     if errors:
@@ -77,36 +79,6 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
             _out(f"  {r.spec.node} state {r.spec.state} {r.spec.phase}: {r.message.splitlines()[0]}")
         return 1
     return 0
-
-
-def timing_for_cell(store, run_id, cell, corner, option_set, workspace, jobs):
-    lib_path, lib = kit_liberty(Setting(cell, corner))
-    cellspec = config.cell(cell)
-    arc = kit_arc(lib, cell, cellspec.clock_pin, cellspec.active)
-    th = lib.header.thresholds()
-    st, sc = unit_scales(lib.header)
-    pts = [(tr * st, ld * sc) for tr, ld in sanity_grid(arc.tables["cell_rise"])]
-    gate_rows = []
-    for view in VIEWS:
-        s = Setting(cell, corner, option_set, view)
-        recs = run_timing(store, run_id, s, pts, th, "sanity", workspace, jobs, log=_log)
-        sp = sanity_points(recs, arc.tables, s, (st, sc))
-        for p in sp:
-            if store.get_sanity(p.cache_key) is not None:
-                store.link(run_id, "sanity", p.cache_key)   # from the cache: keeps its run
-            else:
-                store.put_sanity(run_id, p)
-        gate_rows += sanity_gate(sp)
-    wl = config.written_liberty()
-    grid = grid_points()
-    s = Setting(cell, corner, option_set, "extracted")
-    run_timing(store, run_id, s, grid, th, "grid", workspace, jobs, log=_log)
-    run_timing(store, run_id, s, wl["offgrid"], th, "offgrid", workspace, jobs, log=_log)
-    _out(f"deck sanity of {cell} at {corner} against {lib_path.name} (9 points of its table):")
-    for g in gate_rows:
-        med = "n/a" if g.median_error is None else f"{g.median_error:+.1%}"
-        _out(f"  {g.view:9s} {g.arc} {g.edge}: median delay error {med} (limit {g.limit:.0%}) "
-             f"{'met' if g.ok else 'NOT MET: ' + g.reason}")
 
 
 def latest_measure(store: Store, run_id: str | None = None) -> dict:
@@ -197,51 +169,6 @@ def report_data(store: Store, run_id: str | None = None):
     return run, strikes, sanity, timing
 
 
-def grid_points() -> list[tuple[float, float]]:
-    wl = config.written_liberty()
-    return [(a, b) for a in wl["input_transition_ns"] for b in wl["load_pf"]]
-
-
-def select_timing(timing: list[dict], cell: str, points, view: str = "extracted") -> list[dict]:
-    """The run's timing records of a cell and view at the given (transition, load) points."""
-    want = {(float(a), float(b)) for a, b in points}
-    out = {}
-    for t in timing:
-        q = t["request"]
-        pt = (q["input_transition_ns"], q["load_pf"])
-        if q["cell"] == cell and q["view"] == view and pt in want:
-            out[pt] = t
-    return [out[p] for p in sorted(out)]
-
-
-def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str):
-    """Tables of the written Liberty (read back) against direct runs off their grid."""
-    from .liberty.parse import read_library
-    lib = read_library(lib_text_path)
-    timings = lib.cell(cell).pins["Q"].timings
-    if len(timings) != 1:
-        raise OmenError(f"{lib_text_path}: cell {cell} pin Q has {len(timings)} timing groups, "
-                        "the off-grid check knows one (CLK->Q)")
-    arc = timings[0]
-    pts = []
-    for rec in timing:
-        req = rec["request"]
-        if rec.get("error"):
-            raise OmenError(f"off-grid point {req['input_transition_ns']} ns, {req['load_pf']} pF "
-                            f"did not run: {rec['error'][:200]}")
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            pred = lookup_by_variable(arc.tables[name],
-                                      input_net_transition=req["input_transition_ns"],
-                                      total_output_net_capacitance=req["load_pf"])
-            pts.append((f"{name} at {req['input_transition_ns']} ns, {req['load_pf']} pF",
-                        pred, rec["values"][name]))
-    if len(pts) < 12:
-        raise OmenError(f"off-grid check: {len(pts) // 4} points measured, at least 3 needed")
-    lim = config.limits()
-    return offgrid_verdict(pts, lim["written_model_worst_error_rel"],
-                           lim["written_model_worst_error_abs_ps"])
-
-
 def unmet_rows(sanity) -> list[dict]:
     """The committed list, with the deck-sanity figures of this run filled in."""
     rows = [dict(r) for r in load_unmet()]
@@ -266,22 +193,6 @@ def unmet_rows(sanity) -> list[dict]:
     return rows
 
 
-def coverage_md(sanity) -> str:
-    """Which cell, corner, view and arc the deck sanity covers (met its limit), and which not."""
-    lines = ["", "## Coverage", "",
-             "Deck sanity, median CLK->Q delay error against the kit's table per edge "
-             "(bench specification, sections 8.2 and 9). A row that misses is not covered: it "
-             "is left out of the written Liberty and stands on the list of unmet figures.", "",
-             "| cell | corner | view | arc | edge | median delay error | median abs error | limit | covered |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for g in sanity_gate(sanity):
-        med = "n/a" if g.median_error is None else f"{g.median_error:+.2%}"
-        mabs = "n/a" if g.median_abs_error is None else f"{g.median_abs_error:.2%}"
-        lines.append(f"| {g.cell} | {g.corner} | {g.view} | {g.arc} | {g.edge} | {med} | {mabs} | "
-                     f"{g.limit:.0%} | {'yes' if g.ok else 'no: ' + g.reason} |")
-    return "\n".join(lines) + "\n"
-
-
 def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str | None = None) -> int:
     from .report.json_report import build_json, dumps_json
     from .report.md import build_md, write_md
@@ -294,14 +205,12 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
         return 0
     if fmt == "md":
         hashes = run["kit_hashes"] if isinstance(run["kit_hashes"], dict) else {}
-        cov = coverage_md(sanity)
         if out:
             path = write_md(out, strikes, sanity, rows, runs, hashes, __version__)
-            path.write_text(path.read_text() + cov)
             _out(path.read_text())
             _log(f"report written to {path}")
         else:
-            _out(build_md(strikes, sanity, rows, runs, hashes, __version__) + cov)
+            _out(build_md(strikes, sanity, rows, runs, hashes, __version__))
         return 0
     if fmt == "csv":
         from .report.csv_report import build_csv

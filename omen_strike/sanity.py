@@ -7,8 +7,8 @@ a rerun.
 """
 from __future__ import annotations
 
+import hashlib
 import math
-import statistics
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -19,6 +19,7 @@ from .liberty.parse import read_library
 from .measure import Progress, Setting, view_netlist
 from .kit.pdk import Kit
 from .errors import LibertyError
+from .gate import sanity_gate
 from .results import SanityPoint
 from .timing import TimingRequest, TimingResult, full_ramp_s, point_key
 
@@ -90,7 +91,6 @@ def run_timing(store, run_id: str, setting: Setting, points: list[tuple[float, f
         req = TimingRequest(setting.cell, setting.corner, setting.view, setting.option_set,
                             tr, ld, dict(thresholds), purpose=purpose)
         ramp = full_ramp_s(tr, thresholds, "rise" if cellspec.active == "rising" else "fall")
-        import hashlib
         tag = hashlib.sha256(f"{setting}|{tr}|{ld}|{ramp}".encode()).hexdigest()[:12]
         deck_dir = workspace / "decks" / f"timing-{setting.cell}-{setting.corner}-{setting.view}-{tag}"
         deck = sanity_deck(kit.name, cellspec, corner, opts, setting.view, kit.model_lib,
@@ -158,48 +158,36 @@ def sanity_points(records: list[dict], arc_tables: dict, setting: Setting,
     return out
 
 
-@dataclass
-class GateRow:
-    cell: str
-    corner: str
-    view: str
-    arc: str
-    edge: str
-    median_error: float | None     # median of the signed errors of the delay points
-    median_abs_error: float | None
-    points: int
-    limit: float
-    ok: bool
-    reason: str = ""
+def grid_points() -> list[tuple[float, float]]:
+    """(input transition ns, load pF) of the written Liberty's grid (config/liberty.toml)."""
+    wl = config.written_liberty()
+    return [(a, b) for a in wl["input_transition_ns"] for b in wl["load_pf"]]
 
 
-def sanity_gate(points: list[SanityPoint]) -> list[GateRow]:
-    """Median delay error per cell, corner, view, arc and edge against the view's limit
-    (bench specification, section 9: 0.10 extracted, 0.25 plain). The gated figure is
-    the median of the signed errors, |median| <= limit; a failed point makes the row fail."""
-    lim = config.limits()
-    limits = {"extracted": lim["deck_sanity_median_delay_error_extracted"],
-              "plain": lim["deck_sanity_median_delay_error_plain"]}
-    groups: dict[tuple, list[SanityPoint]] = {}
-    for p in points:
-        if p.quantity == "delay":
-            groups.setdefault((p.cell, p.corner, p.view, p.arc, p.edge), []).append(p)
-    rows = []
-    for (cell, corner, view, arc, edge), pts in sorted(groups.items()):
-        if view not in limits:
-            raise ValueError(f"deck sanity: no limit for view '{view}'")
-        failed = [p for p in pts if p.error is None]
-        if failed:
-            rows.append(GateRow(cell, corner, view, arc, edge, None, None, len(pts), limits[view],
-                                False, f"{len(failed)} of {len(pts)} points failed: {failed[0].message[:200]}"))
-            continue
-        if len(pts) < 9:
-            rows.append(GateRow(cell, corner, view, arc, edge, None, None, len(pts), limits[view],
-                                False, f"only {len(pts)} points (9 needed)"))
-            continue
-        med = statistics.median(p.error for p in pts)
-        mabs = statistics.median(abs(p.error) for p in pts)
-        ok = abs(med) <= limits[view]
-        rows.append(GateRow(cell, corner, view, arc, edge, med, mabs, len(pts), limits[view], ok,
-                            "" if ok else f"median delay error {med:+.1%} beyond {limits[view]:.0%}"))
-    return rows
+def timing_for_cell(store, run_id: str, cell: str, corner: str, option_set: str,
+                    workspace: Path, jobs: int, log=print):
+    """Deck sanity in both views at 9 points of the kit's table, then the written
+    Liberty's grid and off-grid points (extracted view). Returns (kit Liberty path,
+    gate rows)."""
+    lib_path, lib = kit_liberty(Setting(cell, corner))
+    cellspec = config.cell(cell)
+    arc = kit_arc(lib, cell, cellspec.clock_pin, cellspec.active)
+    th = lib.header.thresholds()
+    st, sc = unit_scales(lib.header)
+    pts = [(tr * st, ld * sc) for tr, ld in sanity_grid(arc.tables["cell_rise"])]
+    gate_rows = []
+    for view in ("extracted", "plain"):
+        s = Setting(cell, corner, option_set, view)
+        recs = run_timing(store, run_id, s, pts, th, "sanity", workspace, jobs, log=log)
+        sp = sanity_points(recs, arc.tables, s, (st, sc))
+        for p in sp:
+            if store.get_sanity(p.cache_key) is not None:
+                store.link(run_id, "sanity", p.cache_key)   # from the cache: keeps its run
+            else:
+                store.put_sanity(run_id, p)
+        gate_rows += sanity_gate(sp)
+    s = Setting(cell, corner, option_set, "extracted")
+    run_timing(store, run_id, s, grid_points(), th, "grid", workspace, jobs, log=log)
+    run_timing(store, run_id, s, config.written_liberty()["offgrid"], th, "offgrid",
+               workspace, jobs, log=log)
+    return lib_path, gate_rows

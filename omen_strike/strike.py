@@ -12,10 +12,9 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-import numpy as np
 
 from . import config
-from .engine.session import DeckSession, crossing, value_at
+from .engine.session import DeckSession, crossing, integral, value_at
 from .errors import SimulationError
 from .qcrit import search
 from .results import StrikeResult, StrikeSpec
@@ -99,8 +98,7 @@ class NodeStriker:
         upset = (qv > self.vdd / 2) != (self.spec.state == 1)
         node_v = value_at(t, w.v[node_net], self.t0)
         # i(VSENSE) runs from the node through the sense source: minus the injected current
-        injected = -np.trapezoid(w.i[self.sense], t) * 1e15 if hasattr(np, "trapezoid") \
-            else -np.trapz(w.i[self.sense], t) * 1e15
+        injected = -integral(w.i[self.sense], t) * 1e15
         # restore the source for the next strike of this deck
         self.s.set_pulse(self.source, self.t0, 0.0, self.tau_r, self.tau_f)
         rel = config.limits()["charge_integral_check_rel"]

@@ -17,11 +17,9 @@ from __future__ import annotations
 import hashlib
 import json
 from dataclasses import dataclass, field
-from pathlib import Path
 
-import numpy as np
 
-from .engine.session import DeckSession, crossing
+from .engine.session import DeckSession, crossing, integral
 from .errors import SimulationError
 
 
@@ -95,11 +93,10 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
     # Charge each input source gives the cell over its edge (for pin capacitance):
     # i(V) flows into the source's + terminal, so the charge given out is -integral.
     period = deck.edges["fall"] - deck.edges["rise"]
-    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
 
     def charge(i, t0, t1):
         m = (t >= t0) & (t <= t1)
-        return -trap(i[m], t[m]) * 1e15
+        return -integral(i[m], t[m]) * 1e15
     t_clk_rise = deck.edges["rise"] - ramp / 2
     out.pin_charge_fc["CLK_active"] = charge(w.i["vclk"], t_clk_rise, t_clk_rise + ramp + 0.1e-9)
     t_d_rise = period                    # D rises at T, falls at 2T (decks/deck.py)

@@ -11,7 +11,8 @@ import pytest
 from omen_strike import commands, config
 from omen_strike.liberty.check import check_opensta, check_yosys
 from omen_strike.liberty.parse import read_library
-from omen_strike.sanity import sanity_gate
+from omen_strike.gate import sanity_gate
+from omen_strike.report.lib import offgrid_check, select_timing
 from omen_strike.store import Store
 from omen_strike.unmet import load_unmet
 
@@ -90,8 +91,8 @@ def test_offgrid_points_are_off_the_grid_in_both_axes_and_one_in_the_last_interv
 def test_written_liberty_holds_against_direct_runs_off_the_grid(measured, written_lib):
     store, run = _run(measured)
     timing = store.run_timing(run["run_id"])
-    recs = commands.select_timing(timing, CELL, config.written_liberty()["offgrid"])
-    verdict = commands.offgrid_check(recs, written_lib, CELL)
+    recs = select_timing(timing, CELL, config.written_liberty()["offgrid"])
+    verdict = offgrid_check(recs, written_lib, CELL)
     assert len(verdict.points) >= 12
     assert verdict.ok, f"worst {verdict.worst.label}: {verdict.worst.error_ns * 1e3:.2f} ps"
 
@@ -99,9 +100,9 @@ def test_written_liberty_holds_against_direct_runs_off_the_grid(measured, writte
 def test_offgrid_check_fails_without_its_points(measured, written_lib):
     store, run = _run(measured)
     timing = store.run_timing(run["run_id"])
-    recs = commands.select_timing(timing, CELL, config.written_liberty()["offgrid"])
+    recs = select_timing(timing, CELL, config.written_liberty()["offgrid"])
     with pytest.raises(Exception):
-        commands.offgrid_check(recs[:2], written_lib, CELL)
+        offgrid_check(recs[:2], written_lib, CELL)
 
 
 def test_cell_whose_deck_sanity_misses_is_left_out_of_the_written_liberty(measured, tmp_path,

@@ -1,6 +1,5 @@
 """OpenSTA and Yosys checks of a written library, OpenSTA's lookup against
 interp.lookup, and the off-grid gate verdict."""
-import json
 from pathlib import Path
 
 import pytest

@@ -42,6 +42,12 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, rising: b
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def integral(y: np.ndarray, t: np.ndarray) -> float:
+    """Trapezoidal time integral over ngspice's own time points."""
+    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    return float(trap(y, t))
+
+
 def value_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
     if when < t[0] or when > t[-1]:
         raise SimulationError(f"t = {when:.4g} s is outside the transient [{t[0]:.4g}, {t[-1]:.4g}] s")
@@ -75,8 +81,7 @@ class DeckSession:
         tstep, tstop, tmax = self.deck.tran
         self.ng.command("destroy all", check=False)
         self.transients += 1
-        out = self.ng.command(f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}")
-        del out
+        self.ng.command(f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}")
         t = self.ng.vector("time")
         if t.size < 10 or abs(t[-1] - tstop) > 1e-3 * tstop:
             raise SimulationError(f"{self.deck.path}: transient stopped at {t[-1]:.4g} s, "

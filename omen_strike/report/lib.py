@@ -13,6 +13,9 @@ from pathlib import Path
 from .. import config
 from ..errors import OmenError
 from ..kit.pdk import Kit
+from ..liberty.check import offgrid_verdict
+from ..liberty.interp import lookup_by_variable
+from ..liberty.parse import read_library
 from ..liberty.write import WrittenArc, WrittenCell, WrittenLibrary
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -82,3 +85,42 @@ def build_library(cell: str, corner_name: str, grid_records: list[dict], strikes
                           vdd_v=corner.vdd_v, temp_c=corner.temp_c, thresholds=thresholds,
                           cells=(wc,), tau_rise_ps=p.tau_rise_ps, tau_fall_ps=p.tau_fall_ps,
                           comment="written by omen-strike from its own ngspice runs")
+
+
+def select_timing(timing: list[dict], cell: str, points, view: str = "extracted") -> list[dict]:
+    """The run's timing records of a cell and view at the given (transition, load) points."""
+    want = {(float(a), float(b)) for a, b in points}
+    out = {}
+    for t in timing:
+        q = t["request"]
+        pt = (q["input_transition_ns"], q["load_pf"])
+        if q["cell"] == cell and q["view"] == view and pt in want:
+            out[pt] = t
+    return [out[p] for p in sorted(out)]
+
+
+def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str):
+    """Tables of the written Liberty (read back) against direct runs off their grid."""
+    lib = read_library(lib_text_path)
+    timings = lib.cell(cell).pins["Q"].timings
+    if len(timings) != 1:
+        raise OmenError(f"{lib_text_path}: cell {cell} pin Q has {len(timings)} timing groups, "
+                        "the off-grid check knows one (CLK->Q)")
+    arc = timings[0]
+    pts = []
+    for rec in timing:
+        req = rec["request"]
+        if rec.get("error"):
+            raise OmenError(f"off-grid point {req['input_transition_ns']} ns, {req['load_pf']} pF "
+                            f"did not run: {rec['error'][:200]}")
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            pred = lookup_by_variable(arc.tables[name],
+                                      input_net_transition=req["input_transition_ns"],
+                                      total_output_net_capacitance=req["load_pf"])
+            pts.append((f"{name} at {req['input_transition_ns']} ns, {req['load_pf']} pF",
+                        pred, rec["values"][name]))
+    if len(pts) < 12:
+        raise OmenError(f"off-grid check: {len(pts) // 4} points measured, at least 3 needed")
+    lim = config.limits()
+    return offgrid_verdict(pts, lim["written_model_worst_error_rel"],
+                           lim["written_model_worst_error_abs_ps"])

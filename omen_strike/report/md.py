@@ -15,6 +15,7 @@ from .. import config
 from ..errors import ConfigError, OmenError
 from ..results import SanityPoint, StrikeResult
 from . import check_result, qcrit_text, undecided_counts, worst_strikes
+from ..gate import sanity_gate
 from .plot import plot_qcrit
 
 PLOT_NAME = "qcrit.png"
@@ -52,6 +53,22 @@ def _options_line(name: str) -> str:
     return f"{name} ({vals})"
 
 
+def coverage_md(sanity) -> str:
+    """Which cell, corner, view and arc the deck sanity covers (met its limit), and which not."""
+    lines = ["", "## Coverage", "",
+             "Deck sanity, median CLK->Q delay error against the kit's table per edge "
+             "(bench specification, sections 8.2 and 9). A row that misses is not covered: it "
+             "is left out of the written Liberty and stands on the list of unmet figures.", "",
+             "| cell | corner | view | arc | edge | median delay error | median abs error | limit | covered |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for g in sanity_gate(sanity):
+        med = "n/a" if g.median_error is None else f"{g.median_error:+.2%}"
+        mabs = "n/a" if g.median_abs_error is None else f"{g.median_abs_error:.2%}"
+        lines.append(f"| {g.cell} | {g.corner} | {g.view} | {g.arc} | {g.edge} | {med} | {mabs} | "
+                     f"{g.limit:.0%} | {'yes' if g.ok else 'no: ' + g.reason} |")
+    return "\n".join(lines) + "\n"
+
+
 def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unmet_rows: Iterable[dict],
              runs: Iterable[dict], kit_hashes: dict, version: str,
              plot_file: Optional[str] = None, limit_fc: Optional[float] = None) -> str:
@@ -81,7 +98,7 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
     options = sorted({r.spec.option_set for r in strikes} | {p.option_set for p in sanity})
     views = sorted({r.spec.view for r in strikes} | {p.view for p in sanity})
 
-    L = [f"# omen-strike report", "", f"omen-strike version {version}.", "", "## Conditions", ""]
+    L = ["# omen-strike report", "", f"omen-strike version {version}.", "", "## Conditions", ""]
     L.append(f"- Pulse: double exponential, tau_rise {pulse.tau_rise_ps:g} ps, tau_fall {pulse.tau_fall_ps:g} ps.")
     L.append("- Corner: " + ("; ".join(_corner_line(c) for c in corners) if corners else "none"))
     L.append("- Option set: " + ("; ".join(_options_line(o) for o in options) if options else "none"))
@@ -131,7 +148,7 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
                              w["qcrit_fc"])], note])
     groups_with_worst = {(w["cell"], w["corner"], w["view"]) for w in worst}
     for key in sorted({(r.spec.cell, r.spec.corner, r.spec.view) for r in strikes} - groups_with_worst):
-        rows.append([*key, "", "", "", f"no upset strike", "", f"{errors.get(key, 0)} strike(s) in error"])
+        rows.append([*key, "", "", "", "no upset strike", "", f"{errors.get(key, 0)} strike(s) in error"])
     if rows:
         L += _table(["cell", "corner", "view", "node", "state", "phase", "least Qcrit", "run", "note"], rows)
     else:
@@ -151,6 +168,8 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
                      "table (ns)", "measured (ns)", "error", "run"], rows)
     else:
         L.append("No deck-sanity points.")
+    if sanity:
+        L += coverage_md(sanity).rstrip("\n").split("\n")
 
     L += ["", "## Unmet figures", ""]
     if unmet_rows:
