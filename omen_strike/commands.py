@@ -17,13 +17,13 @@ from .errors import OmenError
 from .measure import Setting, measure
 from .report import qcrit_text
 from .gate import sanity_gate
-from .report.lib import offgrid_check, select_timing
-from .sanity import grid_points, kit_liberty, timing_for_cell
+from .report.lib import cell_models, checked_models
+from .sanity import timing_for_cell
 from .store import Store
 from .unmet import load_unmet
 
 def open_store(workspace: Path) -> Store:
-    workspace = Path(workspace)
+    workspace = Path(workspace).resolve()
     if workspace.exists() and not workspace.is_dir():
         raise OmenError(f"workspace {workspace} is a file, not a folder")
     workspace.mkdir(parents=True, exist_ok=True)
@@ -62,23 +62,40 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
          f"{m.cached} taken from the cache")
     _out(strike_table(m.results))
     errors = [r for r in m.results if r.status == "error"]
+    left_out = []
     if timing and netlist is None:
         for c in cells:
             lib_path, gate_rows = timing_for_cell(store, m.run_id, c, corner, option_set,
                                                   workspace, jobs, log=_log)
             _out(f"deck sanity of {c} at {corner} against {lib_path.name} (9 points of its table):")
             for g in gate_rows:
-                med = "n/a" if g.median_error is None else f"{g.median_error:+.1%}"
-                _out(f"  {g.view:9s} {g.arc} {g.edge}: median delay error {med} "
-                     f"(limit {g.limit:.0%}) {'met' if g.ok else 'NOT MET: ' + g.reason}")
+                mabs = "n/a" if g.median_abs_error is None else f"{g.median_abs_error:.1%}"
+                med = "n/a" if g.signed_median_error is None else f"{g.signed_median_error:+.1%}"
+                _out(f"  {g.view:9s} {g.arc} {g.edge}: median absolute delay error {mabs} "
+                     f"(signed median {med}, limit {g.limit:.0%}) "
+                     f"{'met' if g.ok else 'NOT MET: ' + g.reason}")
+        strikes = store.run_strikes(m.run_id)
+        models = checked_models(corner, strikes, store.run_sanity(m.run_id),
+                                store.run_timing(m.run_id))
+        for mod in models:
+            if mod.offgrid is not None:
+                w = mod.offgrid.worst
+                _out(f"written Liberty of {mod.cell} against direct runs off its grid: worst "
+                     f"{w.label}, error {w.error_ns * 1e3:.2f} ps (limit {w.limit_ns * 1e3:.2f} ps)")
+            if not mod.written:
+                left_out.append(mod)
     store.finish_run(m.run_id)
     store.close()
+    rc = 0
     if errors:
         _out(f"{len(errors)} strikes ended in an error (stored as errors, rerun to retry):")
         for r in errors:
             _out(f"  {r.spec.node} state {r.spec.state} {r.spec.phase}: {r.message.splitlines()[0]}")
-        return 1
-    return 0
+        rc = 1
+    for mod in left_out:
+        _out(f"NOT MET: {mod.cell} at {mod.corner} is left out of the written Liberty: {mod.left_out}")
+        rc = 1
+    return rc
 
 
 def latest_measure(store: Store, run_id: str | None = None) -> dict:
@@ -169,48 +186,82 @@ def report_data(store: Store, run_id: str | None = None):
     return run, strikes, sanity, timing
 
 
-def unmet_rows(sanity) -> list[dict]:
-    """The committed list, with the deck-sanity figures of this run filled in."""
+def unmet_rows(sanity, models=()) -> list[dict]:
+    """The committed list, with the misses of this run added: each deck-sanity row that
+    misses its limit, and each cell whose written Liberty misses off its grid."""
     rows = [dict(r) for r in load_unmet()]
-    gates = sanity_gate(sanity)
-    for g in gates:
+    measured: set[str] = set()
+
+    def add(item: str, text: str) -> None:
+        for r in rows:
+            if r["item"] == item:
+                if item not in measured:
+                    r["reason"] = ""
+                    measured.add(item)
+                r["reason"] = (r["reason"] + "; " if r["reason"] else "") + text
+                return
+        rows.append({"item": item, "reason": text, "kind": "figure"})
+        measured.add(item)
+
+    for g in sanity_gate(sanity):
         if g.ok:
             continue
         item = f"deck sanity, {g.view} view, {g.cell} {g.corner}, {g.arc}"
-        text = (f"{g.edge}: median delay error {g.median_error:+.1%} against the kit's table, "
-                f"limit {g.limit:.0%}" if g.median_error is not None else f"{g.edge}: {g.reason}")
-        for r in rows:
-            if r["item"] == item:
-                if not r.get("_measured"):
-                    r["reason"] = ""
-                    r["_measured"] = True
-                r["reason"] = (r["reason"] + "; " if r["reason"] else "") + text
-                break
+        if g.median_abs_error is not None:
+            add(item, f"{g.edge}: median absolute delay error {g.median_abs_error:.1%} (signed "
+                      f"median {g.signed_median_error:+.1%}) against the kit's table, model set "
+                      f"{g.model_set}, limit {g.limit:.0%}")
         else:
-            rows.append({"item": item, "reason": text, "kind": "figure", "_measured": True})
-    for r in rows:
-        r.pop("_measured", None)
+            add(item, f"{g.edge}: {g.reason}")
+    for mod in models:
+        if not mod.written and mod.offgrid is not None:
+            add(f"written Liberty, {mod.cell} {mod.corner}, tables against direct runs off the grid",
+                mod.left_out)
     return rows
+
+
+def kit_hashes_of(runs: list[dict]) -> dict:
+    """File -> hash over every run that made a figure of the report (section 12). A file
+    read with different contents by two runs is listed once per run."""
+    seen: dict[str, dict[str, list[str]]] = {}
+    for r in runs:
+        hashes = r.get("kit_hashes")
+        if not isinstance(hashes, dict):
+            raise OmenError(f"run {r.get('run_id')}: no kit file hashes recorded")
+        for f, h in hashes.items():
+            seen.setdefault(f, {}).setdefault(h, []).append(r["run_id"])
+    out = {}
+    for f, by_hash in seen.items():
+        if len(by_hash) == 1:
+            out[f] = next(iter(by_hash))
+        else:
+            for h, rids in by_hash.items():
+                out[f"{f} (run {', '.join(rids)})"] = h
+    return out
 
 
 def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str | None = None) -> int:
     from .report.json_report import build_json, dumps_json
     from .report.md import build_md, write_md
     store = open_store(workspace)
+    workspace = store.path.parent
     run, strikes, sanity, timing = report_data(store, run_id)
-    rows = unmet_rows(sanity)
     runs = [store.run(rid) for rid in sorted({r.run for r in strikes} | {p.run for p in sanity})]
+    if fmt == "lib":
+        return write_lib(run, strikes, sanity, timing, workspace, out)
+    models = checked_models(run["corner"], strikes, sanity, timing) if timing else []
+    rows = unmet_rows(sanity, models)
     if fmt == "json":
-        _out(dumps_json(build_json(strikes, sanity, rows, __version__, runs)))
+        _out(dumps_json(build_json(strikes, sanity, rows, __version__, runs, models)))
         return 0
     if fmt == "md":
-        hashes = run["kit_hashes"] if isinstance(run["kit_hashes"], dict) else {}
+        hashes = kit_hashes_of(runs)
         if out:
-            path = write_md(out, strikes, sanity, rows, runs, hashes, __version__)
+            path = write_md(out, strikes, sanity, rows, runs, hashes, __version__, models)
             _out(path.read_text())
             _log(f"report written to {path}")
         else:
-            _out(build_md(strikes, sanity, rows, runs, hashes, __version__))
+            _out(build_md(strikes, sanity, rows, runs, hashes, __version__, models=models))
         return 0
     if fmt == "csv":
         from .report.csv_report import build_csv
@@ -222,51 +273,25 @@ def report_cmd(fmt: str, workspace: Path, out: Path | None = None, run_id: str |
         else:
             sys.stdout.write(text)
         return 0
-    if fmt == "lib":
-        return write_lib(store, run, strikes, sanity, timing, workspace, out)
     raise OmenError(f"report format '{fmt}' is not built (formats: md, json, csv, lib)")
 
 
-def write_lib(store, run, strikes, sanity, timing, workspace: Path, out: Path | None) -> int:
-    from .kit.pdk import Kit
-    from .liberty.write import write_library
-    from .report.lib import build_library
-    kit = Kit.from_env("sky130A")
-    cells = sorted({r.spec.cell for r in strikes})
-    gates = sanity_gate(sanity)
-    written, left_out = [], []
-    out = Path(out) if out else workspace / "liberty"
-    for cell in cells:
-        miss = [g for g in gates if g.cell == cell and g.view == "extracted" and not g.ok]
-        have = [g for g in gates if g.cell == cell and g.view == "extracted"]
-        if not have:
-            left_out.append(f"{cell}: no deck sanity in the extracted view in run {run['run_id']}")
-            continue
-        if miss:
-            left_out.append(f"{cell}: deck sanity misses: " + "; ".join(g.reason for g in miss))
-            continue
-        corner = run["corner"]
-        grid = select_timing(timing, cell, grid_points())
-        lib_path_kit, kit_lib = kit_liberty(Setting(cell, corner))
-        lib = build_library(cell, corner, grid, [r for r in strikes if r.spec.cell == cell],
-                            kit_lib.header.thresholds(), kit)
-        path = out if out.suffix == ".lib" else out / f"{lib.name}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        write_library(lib, path)
-        verdict = offgrid_check(select_timing(timing, cell, config.written_liberty()["offgrid"]),
-                                path, cell)
-        for p in verdict.points:
-            _log(f"  off-grid {p.label}: table {p.predicted_ns:.4f} ns, direct {p.direct_ns:.4f} ns, "
-                 f"error {p.error_ns * 1e3:.2f} ps (limit {p.limit_ns * 1e3:.2f} ps) "
-                 f"{'ok' if p.ok else 'MISS'}")
-        if not verdict.ok:
-            path.unlink()
-            left_out.append(f"{cell}: written tables miss direct runs off the grid, worst "
-                            f"{verdict.worst.label}: {verdict.worst.error_ns * 1e3:.2f} ps")
-            continue
-        written.append(path)
-    for w in written:
-        _out(f"written Liberty: {w}")
-    for l in left_out:
-        _out(f"left out of the written Liberty: {l}")
-    return 0 if written and not left_out else 1
+def write_lib(run, strikes, sanity, timing, workspace: Path, out: Path | None) -> int:
+    """The written Liberty of each cell of the run whose model meets its limits; exit 1
+    when a cell is left out (or none is written)."""
+    out = Path(out).resolve() if out else workspace / "liberty"
+    models = cell_models(run["corner"], strikes, sanity, timing, out)
+    for mod in models:
+        if mod.offgrid is not None:
+            for p in mod.offgrid.points:
+                _log(f"  {mod.cell} off-grid {p.label}: table {p.predicted_ns:.4f} ns, direct "
+                     f"{p.direct_ns:.4f} ns, error {p.error_ns * 1e3:.2f} ps (limit "
+                     f"{p.limit_ns * 1e3:.2f} ps) {'ok' if p.ok else 'MISS'}")
+    for mod in models:
+        if mod.written:
+            _out(f"written Liberty: {mod.path}")
+    for mod in models:
+        if not mod.written:
+            _out(f"left out of the written Liberty: {mod.cell} at {mod.corner} (run "
+                 f"{run['run_id']}): {mod.left_out}")
+    return 0 if models and all(m.written for m in models) else 1

@@ -12,6 +12,8 @@ LATCH_ROLES = ("master", "slave", "latch")
 PHASES = ("opaque", "transparent")
 STATUSES = ("upset", "no_upset_to_limit", "error")
 VIEWS = ("extracted", "plain")
+MODEL_SETS = ("continuous", "discrete")   # bench specification, section 3.1a
+MODEL_SET = "continuous"                  # the set every result of this release is measured with
 
 
 @dataclass(frozen=True)
@@ -37,6 +39,7 @@ class StrikeSpec:
     phase: str           # "opaque" | "transparent" (of the node's own latch)
     kit: str = "sky130A"
     sample: Optional[int] = None
+    model_set: str = MODEL_SET
 
     def ident(self) -> tuple:
         """The identity of a strike across runs (what compare matches on)."""
@@ -60,7 +63,7 @@ class StrikeResult:
         s = self.spec
         return {
             "kit": s.kit, "cell": s.cell, "corner": s.corner, "option_set": s.option_set,
-            "view": s.view, "sample": s.sample, "node": s.node, "latch": s.latch,
+            "model_set": s.model_set, "view": s.view, "sample": s.sample, "node": s.node, "latch": s.latch,
             "state": s.state, "phase": s.phase, "qcrit_fc": self.qcrit_fc,
             "bracket_fc": list(self.bracket_fc) if self.bracket_fc is not None else None,
             "status": self.status, "transients": self.transients, "run": self.run,
@@ -85,6 +88,7 @@ class SanityPoint:
     cache_key: str = ""
     message: str = ""
     option_set: str = "default"
+    model_set: str = MODEL_SET
 
     def to_json(self) -> dict:
         d = asdict(self)

@@ -161,6 +161,8 @@ def compare_section_quantities(text: str, section: str, conf_obj) -> list[str]:
 LIMIT_KEYS = {
     "equation worst error on unseen samples, relative": "equation_worst_error_rel",
     "equation worst error on unseen samples, absolute floor (fC)": "equation_worst_error_abs_fc",
+    "equation RMS error on unseen samples over their Qcrit standard deviation":
+        "equation_rms_error_over_qcrit_std",
     "deck sanity median delay error, plain view": "deck_sanity_median_delay_error_plain",
     "deck sanity median delay error, extracted view": "deck_sanity_median_delay_error_extracted",
     "written model worst error against direct runs, relative": "written_model_worst_error_rel",
@@ -232,7 +234,7 @@ def test_sections_have_expected_row_counts(spec_text):
     assert len(table(spec_text, "2", 0)) == 8
     assert len(table(spec_text, "3.1")) == 4
     assert len(table(spec_text, "4")) == 2
-    assert len(table(spec_text, "9")) == 12
+    assert len(table(spec_text, "9")) == 13
 
 
 def _replace_row(text: str, old_start: str, new_row: str) -> str:
@@ -261,6 +263,8 @@ GARBLES = [
      "| deck sanity median delay error, extracted view | 0.11 |"),
     ("limits", "| charge integral check, relative |", "| charge integral check, relative | 0.05 |"),
     ("limits", "| compare tolerance, relative |", "| compare tolerance (relative) | 0.02 |"),
+    ("limits", "| equation RMS error on unseen samples",
+     "| equation RMS error on unseen samples over their Qcrit standard deviation | 0.6 |"),
     ("cells", "| sky130_fd_sc_hd__dfxtp_1 |",
      "| sky130_fd_sc_hd__dfxtp_1 | flip-flop | CLK | falling |"),
     ("cells", "| sky130_fd_sc_hd__dfbbn_1 |",

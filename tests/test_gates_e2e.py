@@ -9,6 +9,7 @@ import shutil
 import pytest
 
 from omen_strike import commands, config
+from omen_strike.errors import OmenError
 from omen_strike.liberty.check import check_opensta, check_yosys
 from omen_strike.liberty.parse import read_library
 from omen_strike.gate import sanity_gate
@@ -101,8 +102,15 @@ def test_offgrid_check_fails_without_its_points(measured, written_lib):
     store, run = _run(measured)
     timing = store.run_timing(run["run_id"])
     recs = select_timing(timing, CELL, config.written_liberty()["offgrid"])
-    with pytest.raises(Exception):
+    with pytest.raises(OmenError, match="2 points measured, at least 3 needed"):
         offgrid_check(recs[:2], written_lib, CELL)
+    failed = [dict(r, error="no Q crossing", values={}) if i == 1 else r for i, r in enumerate(recs)]
+    with pytest.raises(OmenError, match="did not run: no Q crossing"):
+        offgrid_check(failed, written_lib, CELL)
+    gone = [dict(r, values={k: v for k, v in r["values"].items() if k != "fall_transition"})
+            if i == 2 else r for i, r in enumerate(recs)]
+    with pytest.raises(OmenError, match="has no measured fall_transition"):
+        offgrid_check(gone, written_lib, CELL)
 
 
 def test_cell_whose_deck_sanity_misses_is_left_out_of_the_written_liberty(measured, tmp_path,

@@ -14,17 +14,23 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 OTHER = "sky130_fd_sc_hd__dfrtp_4"
 
 # Keys of the example object of bench specification, section 12a, transcribed.
-SPEC_TOP_KEYS = {"tool", "version", "pulse", "strikes", "worst", "deck_sanity", "unmet"}
+SPEC_TOP_KEYS = {"tool", "version", "pulse", "strikes", "worst", "deck_sanity", "deck_sanity_summary",
+                 "unmet"}
 SPEC_PULSE = {"tau_rise_ps": 5, "tau_fall_ps": 50}
 SPEC_STRIKE_EXAMPLE = {"kit": "sky130A", "cell": "sky130_fd_sc_hd__dfxtp_1", "corner": "nominal",
-                       "option_set": "default", "view": "extracted", "sample": None,
+                       "option_set": "default", "model_set": "continuous", "view": "extracted",
+                       "sample": None,
                        "node": "<netlist node name>", "latch": "master", "state": 0, "phase": "opaque",
                        "qcrit_fc": 12.34, "bracket_fc": [12.31, 12.34], "status": "upset",
                        "transients": 14, "run": "<run id>"}
 SPEC_WORST_KEYS = {"cell", "corner", "view", "node", "state", "phase", "qcrit_fc"}
-SPEC_SANITY_EXAMPLE = {"cell": "...", "corner": "...", "view": "extracted", "arc": "CLK->Q", "edge": "rise",
+SPEC_SANITY_EXAMPLE = {"cell": "...", "corner": "...", "model_set": "discrete", "view": "extracted",
+                       "arc": "CLK->Q", "edge": "rise",
                        "quantity": "delay", "input_transition_ns": 0.01, "load_pf": 0.0005,
                        "table_ns": 0.3, "measured_ns": 0.31, "error": 0.033}
+SPEC_SUMMARY_EXAMPLE = {"cell": "...", "corner": "...", "model_set": "discrete", "view": "extracted",
+                        "arc": "CLK->Q", "edge": "rise", "points": 9, "median_abs_error": 0.031,
+                        "signed_median_error": 0.027, "limit": 0.10, "gated": True, "met": True}
 SPEC_UNMET_KEYS = {"item", "reason"}
 
 
@@ -99,9 +105,34 @@ def test_json_keys_match_the_spec_example():
     assert set(out["deck_sanity"][0]) == set(SPEC_SANITY_EXAMPLE) | {"run"}
     for k in ("arc", "edge", "quantity", "input_transition_ns", "load_pf", "table_ns", "measured_ns", "error"):
         assert out["deck_sanity"][0][k] == SPEC_SANITY_EXAMPLE[k]
+    assert out["deck_sanity"][0]["model_set"] == "continuous"
+    # deck_sanity_summary: the spec's keys, plus "reason" (why a row misses)
+    assert len(out["deck_sanity_summary"]) == 1
+    summ = out["deck_sanity_summary"][0]
+    assert set(summ) == set(SPEC_SUMMARY_EXAMPLE) | {"reason"}
+    assert (summ["points"], summ["met"], summ["gated"]) == (1, False, True)
+    assert "only 1 points (9 needed)" in summ["reason"]
     assert out["unmet"] == [{"item": "cell x", "reason": "not built"}]
     assert set(out["unmet"][0]) == SPEC_UNMET_KEYS
     assert json.loads(dumps_json(out)) == out
+
+
+@pytest.mark.parametrize("order", ["as_is", "reversed"])
+def test_json_summary_gates_the_median_of_absolute_errors(order):
+    """Nine points, signed median +0.02, median of |error| 0.12: the summary row misses the
+    extracted-view limit (0.10) on the absolute figure and reports the signed one beside it."""
+    errs = [-0.2, -0.15, -0.13, -0.12, 0.02, 0.12, 0.13, 0.15, 0.2]
+    pts = []
+    for k, e in enumerate(errs):
+        p = sp(measured=0.3 * (1 + e), error=e)
+        p.view, p.input_transition_ns = "extracted", 0.01 * (k + 1)
+        pts.append(p)
+    if order == "reversed":
+        pts.reverse()
+    (row,) = build_json([], pts, [], "0.1.0")["deck_sanity_summary"]
+    assert row["median_abs_error"] == pytest.approx(0.13)
+    assert row["signed_median_error"] == pytest.approx(0.02)
+    assert (row["limit"], row["met"], row["points"]) == (0.10, False, 9)
 
 
 def test_json_refuses_bad_input():

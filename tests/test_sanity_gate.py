@@ -1,8 +1,11 @@
-"""The deck-sanity gate (omen_strike/sanity.py) on synthetic points and tables.
+"""The deck-sanity gate (omen_strike/gate.py) and the deck-sanity points
+(omen_strike/sanity.py) on synthetic points and tables.
 
 Bench specification, section 9: the median delay error per cell, corner, arc
 (and, here, edge) is at most 0.10 in the extracted view and 0.25 in the plain
-view; section 8.2: thresholds come from the Liberty's header.
+view; section 8.2: the gated figure is the median of the absolute errors, the
+signed median is reported beside it, and thresholds come from the Liberty's
+header. tests/test_gate_limits.py holds the single-item cases just past the limit.
 """
 from __future__ import annotations
 
@@ -56,7 +59,7 @@ def test_median_at_limit_each_side(view, sign):
     at = one_row(pts([sign * lim] * 9, view))
     assert at.ok                                   # "at most" the limit
     past = one_row(pts([sign * lim * (1 + 1e-6)] * 9, view))
-    assert not past.ok and "median" in past.reason
+    assert not past.ok and "median absolute delay error" in past.reason
 
 
 def test_plain_limit_is_not_applied_to_extracted():
@@ -73,7 +76,7 @@ def test_median_not_mean_or_worst_in_any_order(order):
     elif order == "shuffled":
         random.Random(3).shuffle(errs)
     row = one_row(pts(errs))
-    assert row.ok and row.median_error == pytest.approx(0.05)
+    assert row.ok and row.median_abs_error == pytest.approx(0.05)
     # one more far out and the median moves past the limit
     errs2 = [0.05] * 4 + [0.9] * 5
     if order != "as_is":
@@ -81,12 +84,17 @@ def test_median_not_mean_or_worst_in_any_order(order):
     assert not one_row(pts(errs2)).ok
 
 
-def test_signed_median_against_abs_median():
-    """Errors of both signs: the gate takes the signed median; |median| is reported beside."""
+@pytest.mark.parametrize("order", ["as_is", "reversed"])
+def test_half_plus_half_minus_thirty_percent_fails(order):
+    """A table read 30 % too slow at one end and 30 % too fast at the other: the signed
+    median is 0, the median of the absolute errors 0.3, and the gate (on the latter) fails."""
     errs = [-0.3, -0.3, -0.3, -0.3, 0.0, 0.3, 0.3, 0.3, 0.3]
+    if order == "reversed":
+        errs.reverse()
     row = one_row(pts(errs))
-    assert row.median_error == 0.0 and row.median_abs_error == pytest.approx(0.3)
-    assert row.ok
+    assert row.signed_median_error == 0.0 and row.median_abs_error == pytest.approx(0.3)
+    assert not row.ok
+    assert "30.0% beyond 10%" in row.reason and "signed median +0.0%" in row.reason
 
 
 def test_one_edge_fails_other_passes():
@@ -104,13 +112,23 @@ def test_one_failed_point_fails_its_row_only():
     assert len(failed) == 1
     r = failed[0]
     assert (r.view, r.edge) == ("extracted", "rise")
-    assert r.median_error is None
+    assert r.median_abs_error is None and r.signed_median_error is None
     assert "1 of 9 points failed" in r.reason and "transient stopped early" in r.reason
+
+
+@pytest.mark.parametrize("where", [0, 4, 8])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_a_non_finite_error_fails_its_row_wherever_it_stands(where, bad):
+    """A NaN sorts anywhere: the row must fail whether it lands first, in the middle or last."""
+    errs = [0.01] * 8
+    errs.insert(where, bad)
+    row = one_row(pts(errs))
+    assert not row.ok and row.median_abs_error is None and "1 of 9 points failed" in row.reason
 
 
 def test_fewer_than_nine_points_fails():
     row = one_row(pts([0.0] * 8))
-    assert not row.ok and row.median_error is None and "9 needed" in row.reason
+    assert not row.ok and row.median_abs_error is None and "9 needed" in row.reason
     assert one_row(pts([0.0] * 9)).ok
 
 
@@ -137,7 +155,7 @@ def test_unknown_view_raises():
 def test_missing_limit_raises(monkeypatch):
     lim = dict(config.limits())
     del lim["deck_sanity_median_delay_error_extracted"]
-    monkeypatch.setattr(sanity.config, "limits", lambda: lim)
+    monkeypatch.setattr(config, "limits", lambda: lim)
     with pytest.raises(KeyError):
         sanity_gate(pts([0.0] * 9))
 

@@ -14,9 +14,11 @@ SG13G2_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbp_1", "sg13g2_
                 "sg13g2_dlhq_1", "sg13g2_dlhr_1", "sg13g2_dllr_1", "sg13g2_lgcp_1"]
 SG13G2_CORNERS = ["sg13g2_typ", "sg13g2_slow", "sg13g2_fast"]
 FAULTS_NOT_BUILT = [f"F{i}" for i in range(3, 10)]
-# Other rows not built in this release (brief H3, section 3.3, 6, 7, 10a, 11, 12 items).
-OTHER_ITEMS = ["section 3.3", "section 10a", "section 7", "section 11", "InSpice",
-               "scale-out beyond one machine", "error histograms"]
+# Other rows of the specification not built in this release (sections 3.1a, 3.3, 6, 7, 9,
+# 10a, 11 and 12).
+OTHER_ITEMS = ["section 3.1a", "section 3.3", "section 10a", "section 7", "section 11", "InSpice",
+               "scale-out beyond one machine", "error histograms", "timed path",
+               "equation RMS error"]
 
 
 def required_names():

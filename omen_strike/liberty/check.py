@@ -8,8 +8,10 @@ check_yosys(lib_path, design_v)    -> CheckOutcome   dfflibmap maps every flip-f
 offgrid_verdict(points, rel, abs_ps) -> Verdict      error per point and the worst one
 opensta_delays(lib_path, cell, points) -> list       OpenSTA's delay and slew of a cell arc (report_dcalc)
 
-A check that cannot run (no `sta` or `yosys` on PATH, a crash, a missing
-file, output that does not end with the expected marker) gives ok=False.
+A check that cannot run (no `sta` or `yosys` on PATH, a tool that does not
+finish within TIMEOUT_S seconds, a crash, a missing file, output that does not
+end with the expected marker or cannot be read) gives ok=False; opensta_delays
+raises LibertyError instead.
 
 OpenSTA 3.1 prints nothing for an attribute it does not know: a library with
 an attribute that has no define(), placed in a cell, a pin or a timing group,
@@ -24,6 +26,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 from dataclasses import dataclass, field
@@ -37,7 +40,7 @@ STA_DIR = Path(__file__).resolve().parents[2] / "sta"
 READ_TCL = STA_DIR / "read_lib.tcl"
 DCALC_TCL = STA_DIR / "dcalc.tcl"
 READ_MARKER = "omen-strike: read_liberty done"
-TIMEOUT_S = 300
+TIMEOUT_S = 300   # hang guard for one sta or yosys run (seconds)
 
 _BAD_LINE = re.compile(r"\b(warning|error)\b", re.I)
 
@@ -129,15 +132,32 @@ def check_attributes(lib_path) -> CheckOutcome:
 # OpenSTA
 
 def _run(cmd: list, env_extra: dict, cwd: Optional[str] = None):
+    """Run cmd; returns (exit status, output lines). The status is None when the
+    tool could not be started, did not finish within TIMEOUT_S seconds or was
+    ended by a signal; the last line then says which. The tool runs in a process
+    group of its own, which is killed as a whole at the time-out (yosys starts
+    yosys-abc, and a child left running would keep the output pipes open)."""
     env = dict(os.environ)
     env.update(env_extra)
+    name = Path(cmd[0]).name
     try:
-        p = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=TIMEOUT_S, cwd=cwd)
-    except FileNotFoundError as exc:
-        return None, [f"cannot run {cmd[0]}: {exc}"]
+        p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL,
+                             text=True, errors="replace", env=env, cwd=cwd, start_new_session=True)
+    except OSError as exc:
+        return None, [f"cannot run {name}: {exc}"]
+    try:
+        out, err = p.communicate(timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        return None, [f"{cmd[0]} did not finish within {TIMEOUT_S} s"]
-    lines = (p.stdout + p.stderr).splitlines()
+        try:
+            os.killpg(p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        out, err = p.communicate()
+        lines = ((out or "") + (err or "")).splitlines()
+        return None, lines + [f"{name} did not finish within {TIMEOUT_S} s; it was killed"]
+    lines = (out + err).splitlines()
+    if p.returncode < 0:
+        return None, lines + [f"{name} was ended by signal {signal.Signals(-p.returncode).name}"]
     return p.returncode, lines
 
 
@@ -162,7 +182,7 @@ def check_opensta(lib_path, attributes: bool = True) -> CheckOutcome:
     ok = rc == 0
     findings = []
     if rc is None:
-        ok = False
+        findings.append(f"OpenSTA did not run to its end reading {path}")
     elif rc != 0:
         findings.append(f"OpenSTA exited with status {rc} reading {path}")
     bad = [ln for ln in lines if _BAD_LINE.search(ln)]
@@ -221,7 +241,8 @@ def opensta_delays(lib_path, cell: str, points: Sequence, related_pin: Optional[
                "OMEN_STRIKE_POINTS": " ".join(f"{float(t)!r} {float(c_)!r}" for t, c_ in points)}
         rc, lines = _run(cmd, env, cwd=tmp)
     if rc != 0:
-        raise LibertyError(f"{lib_path}: OpenSTA report_dcalc for {cell} failed (status {rc}):\n"
+        status = "it did not run to its end" if rc is None else f"status {rc}"
+        raise LibertyError(f"{lib_path}: OpenSTA report_dcalc for {cell} failed ({status}):\n"
                            + "\n".join(lines[-20:]))
     bad = [ln for ln in lines if _BAD_LINE.search(ln)]
     if bad:
@@ -308,7 +329,10 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None) -> CheckOutcome:
     if not seq_cells:
         return CheckOutcome(False, [f"{lib_path}: no cell with an ff or latch group"])
     if top is None:
-        mods = re.findall(r"^\s*module\s+(\w+)", design_v.read_text(), re.M)
+        try:
+            mods = re.findall(r"^\s*module\s+(\w+)", design_v.read_text(), re.M)
+        except (OSError, UnicodeDecodeError) as exc:
+            return CheckOutcome(False, [f"{design_v}: cannot read: {exc}"])
         if len(mods) != 1:
             return CheckOutcome(False, [f"{design_v}: give top (modules: {mods})"])
         top = mods[0]
@@ -321,8 +345,12 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None) -> CheckOutcome:
                   f'tee -q -o "{before}" stat -json; '
                   f'dfflibmap -liberty "{lib_path.resolve()}"; opt_clean; '
                   f'tee -q -o "{after}" stat -json')
-        # yosys-abc puts its scratch files under $TMPDIR
-        rc, lines = _run([exe, "-q", "-p", script], {"TMPDIR": "/tmp"}, cwd=tmp)
+        # yosys-abc puts its scratch files under $TMPDIR: a folder of this check's own
+        scratch = Path(tmp) / "scratch"
+        scratch.mkdir()
+        rc, lines = _run([exe, "-q", "-p", script], {"TMPDIR": str(scratch)}, cwd=tmp)
+        if rc is None:
+            return CheckOutcome(False, lines + ["Yosys did not run to its end; the mapping check did not run"])
         if rc != 0:
             return CheckOutcome(False, lines + [f"Yosys exited with status {rc}"])
         try:
@@ -369,7 +397,7 @@ class PointError:
 class Verdict:
     ok: bool
     points: tuple            # PointError per input point, in input order
-    worst: PointError        # the point with the largest error (first of equals)
+    worst: PointError        # the point with the largest error over its own limit (first of equals)
     rel: float
     abs_ps: float
 
@@ -377,21 +405,33 @@ class Verdict:
 def offgrid_verdict(points: Sequence, rel: float, abs_ps: float) -> Verdict:
     """points: (label, predicted_ns, direct_ns). A point passes when
     |predicted - direct| <= max(rel * |direct|, abs_ps * 1e-3); the verdict holds
-    when every point passes. Raises LibertyError on no points or a non-finite number."""
+    when every point passes. The worst point is the one whose error is largest against
+    its own limit (a 2.1 ps miss on a 20 ps transition is worse than 10 ps on 0.5 ns), so
+    that a verdict that fails names a point that fails. Raises LibertyError on no points
+    or a value that is not a finite number."""
     if not points:
         raise LibertyError("off-grid gate: no points; the gate cannot run")
     if not (math.isfinite(rel) and math.isfinite(abs_ps)) or rel < 0 or abs_ps < 0:
         raise LibertyError(f"off-grid gate: limits rel={rel}, abs_ps={abs_ps} are not usable")
     errs = []
     for label, pred, direct in points:
-        pred, direct = float(pred), float(direct)
+        try:
+            pred, direct = float(pred), float(direct)
+        except (TypeError, ValueError):
+            raise LibertyError(f"off-grid gate: point {label}: predicted {pred!r}, direct {direct!r} "
+                               "are not numbers") from None
         if not (math.isfinite(pred) and math.isfinite(direct)):
             raise LibertyError(f"off-grid gate: point {label}: predicted {pred}, direct {direct} not finite")
         e = abs(pred - direct)
         lim = max(rel * abs(direct), abs_ps * 1e-3)
         errs.append(PointError(str(label), pred, direct, e, lim, e <= lim))
+    def over(pe: PointError) -> float:
+        if pe.limit_ns > 0:
+            return pe.error_ns / pe.limit_ns
+        return math.inf if pe.error_ns > 0 else 0.0
+
     worst = errs[0]
     for pe in errs[1:]:
-        if pe.error_ns > worst.error_ns:
+        if over(pe) > over(worst):
             worst = pe
     return Verdict(all(p.ok for p in errs), tuple(errs), worst, rel, abs_ps)

@@ -1,4 +1,5 @@
-"""The csv report (spreadsheets): one row per strike, then one per deck-sanity point.
+"""The csv report (spreadsheets): one row per strike, one per deck-sanity point, then one
+per deck-sanity summary row (the gated median of absolute errors, the signed median beside).
 
 Columns follow the keys of the json report (bench specification, section 12a);
 a row's first column says which table it belongs to. Pulse constants stand in
@@ -11,14 +12,17 @@ import io
 from typing import Iterable
 
 from .. import config
+from ..gate import sanity_gate
 from ..results import SanityPoint, StrikeResult
 from . import check_result
 
-STRIKE_COLUMNS = ["kit", "cell", "corner", "option_set", "view", "sample", "node", "latch",
+STRIKE_COLUMNS = ["kit", "cell", "corner", "option_set", "model_set", "view", "sample", "node", "latch",
                   "state", "phase", "qcrit_fc", "bracket_lo_fc", "bracket_hi_fc", "status",
                   "transients", "run"]
-SANITY_COLUMNS = ["cell", "corner", "view", "arc", "edge", "quantity", "input_transition_ns",
-                  "load_pf", "table_ns", "measured_ns", "error", "run"]
+SANITY_COLUMNS = ["cell", "corner", "model_set", "view", "arc", "edge", "quantity",
+                  "input_transition_ns", "load_pf", "table_ns", "measured_ns", "error", "run"]
+SUMMARY_COLUMNS = ["cell", "corner", "model_set", "view", "arc", "edge", "points",
+                   "median_abs_error", "signed_median_error", "limit", "gated", "met"]
 
 
 def _cell(x) -> str:
@@ -46,7 +50,13 @@ def build_csv(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
         w.writerow(["strike"] + [_cell(d[c]) for c in STRIKE_COLUMNS])
     w.writerow([])
     w.writerow(["table"] + SANITY_COLUMNS)
+    sanity = list(sanity)
     for s in sanity:
         d = s.to_json()
         w.writerow(["deck_sanity"] + [_cell(d[c]) for c in SANITY_COLUMNS])
+    w.writerow([])
+    w.writerow(["table"] + SUMMARY_COLUMNS)
+    for g in sanity_gate(sanity):
+        d = g.to_json()
+        w.writerow(["deck_sanity_summary"] + [_cell(d[c]) for c in SUMMARY_COLUMNS])
     return buf.getvalue()

@@ -1,7 +1,10 @@
 """The machine-readable report (bench specification, section 12a).
 
 build_json returns one dict with the keys of section 12a: tool, version, pulse, strikes,
-worst, deck_sanity, unmet. dumps_json turns it into text and refuses NaN or infinity.
+worst, deck_sanity, deck_sanity_summary, unmet; beside them "runs" (the runs that made the
+figures, with the kit files' hashes) and "written_liberty" (per cell, the written tables
+against the direct runs off their grid). dumps_json turns it into text and refuses NaN or
+infinity.
 """
 from __future__ import annotations
 
@@ -10,6 +13,7 @@ from typing import Iterable
 
 from .. import config
 from ..errors import OmenError
+from ..gate import sanity_gate
 from ..results import SanityPoint, StrikeResult
 from . import check_result, worst_strikes
 
@@ -23,11 +27,30 @@ def _unmet_row(row: dict, i: int) -> dict:
         raise OmenError(f"unmet row {i} ({row!r}) lacks item or reason") from exc
 
 
+def written_liberty_row(model) -> dict:
+    """One cell's written Liberty against the direct runs off its grid (report.lib.CellModel)."""
+    v = model.offgrid
+    row = {"cell": model.cell, "corner": model.corner, "written": model.written,
+           "left_out": model.left_out or None, "offgrid_values": None, "worst": None,
+           "limit_rel": None, "limit_abs_ps": None, "met": None}
+    if v is not None:
+        w = v.worst
+        row.update({"offgrid_values": len(v.points), "limit_rel": v.rel, "limit_abs_ps": v.abs_ps,
+                    "met": v.ok,
+                    "worst": {"what": w.label, "table_ns": w.predicted_ns, "direct_ns": w.direct_ns,
+                              "error_ps": w.error_ns * 1e3, "limit_ps": w.limit_ns * 1e3}})
+    return row
+
+
 def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
-               unmet_rows: Iterable[dict], version: str, runs: Iterable[dict] = ()) -> dict:
-    """The section 12a keys, plus "runs" when run rows are given: for each run that made a
-    figure, its command, start, commit and the hashes of the kit files it read (section 12)."""
+               unmet_rows: Iterable[dict], version: str, runs: Iterable[dict] = (),
+               models: Iterable = ()) -> dict:
+    """The section 12a keys, plus "runs" when run rows are given (for each run that made a
+    figure, its command, start, commit and the hashes of the kit files it read, section 12)
+    and "written_liberty" when cell models are given."""
     strikes = list(strikes)
+    sanity = list(sanity)
+    models = list(models)
     for r in strikes:
         check_result(r)
     p = config.pulse()
@@ -38,8 +61,10 @@ def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
         "strikes": [r.to_json() for r in strikes],
         "worst": worst_strikes(strikes),
         "deck_sanity": [s.to_json() for s in sanity],
+        "deck_sanity_summary": [g.to_json() for g in sanity_gate(sanity)],
         "unmet": [_unmet_row(row, i) for i, row in enumerate(unmet_rows)],
         **({"runs": [_run_row(r) for r in runs]} if runs else {}),
+        **({"written_liberty": [written_liberty_row(m) for m in models]} if models else {}),
     }
 
 

@@ -56,22 +56,46 @@ def _options_line(name: str) -> str:
 def coverage_md(sanity) -> str:
     """Which cell, corner, view and arc the deck sanity covers (met its limit), and which not."""
     lines = ["", "## Coverage", "",
-             "Deck sanity, median CLK->Q delay error against the kit's table per edge "
-             "(bench specification, sections 8.2 and 9). A row that misses is not covered: it "
-             "is left out of the written Liberty and stands on the list of unmet figures.", "",
-             "| cell | corner | view | arc | edge | median delay error | median abs error | limit | covered |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Deck sanity per edge against the kit's table (bench specification, sections 8.2 "
+             "and 9): the gated figure is the median of the absolute CLK->Q delay errors; the "
+             "signed median stands beside it. A row that misses is not covered: it is left out "
+             "of the written Liberty and stands on the list of unmet figures.", "",
+             "| cell | corner | model set | view | arc | edge | points | median abs delay error "
+             "| signed median | limit | covered |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for g in sanity_gate(sanity):
-        med = "n/a" if g.median_error is None else f"{g.median_error:+.2%}"
         mabs = "n/a" if g.median_abs_error is None else f"{g.median_abs_error:.2%}"
-        lines.append(f"| {g.cell} | {g.corner} | {g.view} | {g.arc} | {g.edge} | {med} | {mabs} | "
-                     f"{g.limit:.0%} | {'yes' if g.ok else 'no: ' + g.reason} |")
+        med = "n/a" if g.signed_median_error is None else f"{g.signed_median_error:+.2%}"
+        lines.append(f"| {g.cell} | {g.corner} | {g.model_set} | {g.view} | {g.arc} | {g.edge} | "
+                     f"{g.points} | {mabs} | {med} | {g.limit:.0%} | "
+                     f"{'yes' if g.ok else 'no: ' + g.reason} |")
+    return "\n".join(lines) + "\n"
+
+
+def written_md(models) -> str:
+    """Per cell, the written Liberty against the direct runs off its grid (section 9)."""
+    lines = ["", "### Written Liberty against direct runs off its grid", "",
+             "Worst error over the off-grid values (delays and transitions) against the limit "
+             "max(5 %, 2 ps) of bench specification, section 9. A cell that misses is left out of "
+             "the written Liberty and stands on the list of unmet figures.", "",
+             "| cell | corner | values | worst | table (ns) | direct (ns) | error (ps) | limit (ps) "
+             "| written |", "|---|---|---|---|---|---|---|---|---|"]
+    for m in models:
+        v = m.offgrid
+        if v is None:
+            lines.append(f"| {m.cell} | {m.corner} | | | | | | | no: {_cell(m.left_out)} |")
+            continue
+        w = v.worst
+        lines.append(f"| {m.cell} | {m.corner} | {len(v.points)} | {w.label} | {w.predicted_ns:.5g} | "
+                     f"{w.direct_ns:.5g} | {w.error_ns * 1e3:.3f} | {w.limit_ns * 1e3:.3f} | "
+                     f"{'yes' if m.written else 'no: ' + _cell(m.left_out)} |")
     return "\n".join(lines) + "\n"
 
 
 def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unmet_rows: Iterable[dict],
              runs: Iterable[dict], kit_hashes: dict, version: str,
-             plot_file: Optional[str] = None, limit_fc: Optional[float] = None) -> str:
+             plot_file: Optional[str] = None, limit_fc: Optional[float] = None,
+             models: Iterable = ()) -> str:
     """The report text. `runs` are run rows (as Store.run returns them) for every run that
     made a figure; `kit_hashes` maps each kit file to its hash; `plot_file` is a relative
     path to the Qcrit chart, linked when given."""
@@ -162,14 +186,17 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
                 meas, err = f"failed: {p.message or 'no message recorded'}", ""
             else:
                 meas, err = _num(p.measured_ns), f"{p.error * 100:+.2f} %"
-            rows.append([p.cell, p.corner, p.view, p.arc, p.edge, p.quantity, _num(p.input_transition_ns),
-                         _num(p.load_pf), _num(p.table_ns), meas, err, p.run])
-        L += _table(["cell", "corner", "view", "arc", "edge", "quantity", "input transition (ns)", "load (pF)",
-                     "table (ns)", "measured (ns)", "error", "run"], rows)
+            rows.append([p.cell, p.corner, p.model_set, p.view, p.arc, p.edge, p.quantity,
+                         _num(p.input_transition_ns), _num(p.load_pf), _num(p.table_ns), meas, err, p.run])
+        L += _table(["cell", "corner", "model set", "view", "arc", "edge", "quantity", "input transition (ns)",
+                     "load (pF)", "table (ns)", "measured (ns)", "error", "run"], rows)
     else:
         L.append("No deck-sanity points.")
     if sanity:
         L += coverage_md(sanity).rstrip("\n").split("\n")
+    models = list(models)
+    if models:
+        L += written_md(models).rstrip("\n").split("\n")
 
     L += ["", "## Unmet figures", ""]
     if unmet_rows:
@@ -195,14 +222,16 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
 
 
 def write_md(folder: Path | str, strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
-             unmet_rows: Iterable[dict], runs: Iterable[dict], kit_hashes: dict, version: str) -> Path:
+             unmet_rows: Iterable[dict], runs: Iterable[dict], kit_hashes: dict, version: str,
+             models: Iterable = ()) -> Path:
     """Write <folder>/report.md and, when there are strikes, <folder>/qcrit.png (linked
     from the report). Returns the report's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     strikes = list(strikes)
     plot = PLOT_NAME if strikes else None
-    text = build_md(strikes, sanity, unmet_rows, runs, kit_hashes, version, plot_file=plot)
+    text = build_md(strikes, sanity, unmet_rows, runs, kit_hashes, version, plot_file=plot,
+                    models=models)
     if plot:
         plot_qcrit(strikes, folder / PLOT_NAME)
     out = folder / REPORT_NAME
