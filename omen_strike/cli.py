@@ -67,6 +67,13 @@ def _parser() -> argparse.ArgumentParser:
 
 def main(argv=None) -> int:
     args = _parser().parse_args(argv)
+    # Every path the bench hands to a tool (Magic, ngspice, OpenSTA, Yosys) is absolute:
+    # those tools run in folders of their own, where a relative path means something else.
+    args.workspace = args.workspace.resolve()
+    if getattr(args, "netlist", None) is not None:
+        args.netlist = args.netlist.resolve()
+    if getattr(args, "out", None) is not None:
+        args.out = args.out.resolve()
     from . import commands
     try:
         if args.cmd == "measure":

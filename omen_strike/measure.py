@@ -143,6 +143,7 @@ def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "me
     Opens a run in the store (kind `kind`); with finish=False the run is left
     open for the caller to add timing points to it.
     """
+    workspace = Path(workspace).resolve()     # the workers chdir into their run folders
     workspace.mkdir(parents=True, exist_ok=True)
     own = store is None
     store = store or Store(workspace)

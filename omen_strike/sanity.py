@@ -82,6 +82,7 @@ def run_timing(store, run_id: str, setting: Setting, points: list[tuple[float, f
                use_cache: bool = True, log=print) -> list[dict]:
     """Measure CLK->Q at each (input transition ns, load pF) point; store each result."""
     kit = Kit.from_env("sky130A")
+    workspace = Path(workspace).resolve()     # the workers chdir into their run folders
     cellspec = config.cell(setting.cell)
     corner = config.corner(setting.corner)
     opts = config.option_set(setting.option_set)

@@ -5,10 +5,16 @@ sky130_fd_sc_hd__dfxtp_1 at nominal, extracted view, with its timing points)
 into a fresh workspace, saves it as baseline `nightly`, and hands the
 workspace to every test that reads results. Tests that need their own runs
 make their own workspace.
+
+For development only: OMEN_STRIKE_TEST_CACHE=<a results.sqlite> copies that store into
+the fresh workspace first, so that the measure takes every strike and timing point whose
+cache key matches from it (the bench's own cache, section 6) instead of running it. CI
+does not set it: there every figure of the session is measured anew.
 """
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -41,6 +47,10 @@ def run_cli(workspace: Path, *args: str, env: dict | None = None, cwd: Path | No
 @pytest.fixture(scope="session")
 def measured(tmp_path_factory) -> Path:
     ws = tmp_path_factory.mktemp("ws-main")
+    seed = os.environ.get("OMEN_STRIKE_TEST_CACHE")
+    if seed:
+        assert Path(seed).is_file(), f"OMEN_STRIKE_TEST_CACHE={seed}: no such file"
+        shutil.copyfile(seed, ws / "results.sqlite")
     p = run_cli(ws, "measure", "--cells", CELL, "--corner", "nominal")
     assert p.returncode == 0, p.stdout + p.stderr
     b = run_cli(ws, "baseline", "save", "nightly")

@@ -307,7 +307,8 @@ def extract_from_file(kit: Kit, cell: str, layout_path, workspace) -> Extracted:
     device without a counterpart, a unit error or a port mismatch raises.
     """
     kit.check_cell(cell)
-    layout = Path(layout_path)
+    layout = Path(layout_path).resolve()
+    workspace = Path(workspace).resolve()     # Magic runs in the run folder: absolute paths only
     if not layout.is_file():
         raise KitError(f"layout file of cell {cell} not found: {layout}")
     layout_hash = _sha256_file(layout)
