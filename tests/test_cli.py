@@ -1,5 +1,7 @@
 """The command line: refusals that name what is wrong (exit 2), subcommands and formats not
-built, and the reports of the session's `measured` workspace (bench specification, 12 and 12a).
+built, and the reports of the session's `measured` workspace (bench specification, sections 12
+and 12a). Every exit status is checked exactly: 0, or the 2 that the README's "Subcommands"
+promises for bad input and for `fit`.
 """
 from __future__ import annotations
 
@@ -19,17 +21,24 @@ from omen_strike.unmet import load_unmet
 from conftest import CELL, ROOT, jobs, run_cli
 
 # Keys of the example object of bench specification, section 12a, transcribed.
-TOP_KEYS = {"tool", "version", "pulse", "strikes", "worst", "deck_sanity", "unmet"}
+TOP_KEYS = {"tool", "version", "pulse", "strikes", "worst", "deck_sanity", "deck_sanity_summary", "unmet"}
 PULSE_KEYS = {"tau_rise_ps", "tau_fall_ps"}
-STRIKE_KEYS = {"kit", "cell", "corner", "option_set", "view", "sample", "node", "latch", "state", "phase",
-               "qcrit_fc", "bracket_fc", "status", "transients", "run"}
+STRIKE_KEYS = {"kit", "cell", "corner", "option_set", "model_set", "view", "sample", "node", "latch", "state",
+               "phase", "qcrit_fc", "bracket_fc", "status", "transients", "run"}
 WORST_KEYS = {"cell", "corner", "view", "node", "state", "phase", "qcrit_fc"}
-SANITY_KEYS = {"cell", "corner", "view", "arc", "edge", "quantity", "input_transition_ns", "load_pf",
-               "table_ns", "measured_ns", "error"}
+SANITY_KEYS = {"cell", "corner", "model_set", "view", "arc", "edge", "quantity", "input_transition_ns",
+               "load_pf", "table_ns", "measured_ns", "error"}
+SUMMARY_KEYS = {"cell", "corner", "model_set", "view", "arc", "edge", "points", "median_abs_error",
+                "signed_median_error", "limit", "gated", "met"}
 UNMET_KEYS = {"item", "reason"}
-# deck_sanity carries one key more than the example: "run", the run that made the figure
-# (section 12: every report says which run made each figure; 12a: keys may be added).
+# Keys the report adds (section 12a: keys may be added, none removed). At the top: "runs",
+# the runs that made the figures with the kit files' hashes (section 12), and
+# "written_liberty", the written tables against the direct runs off their grid (section 9).
+# deck_sanity rows carry "run", the run that made the figure (section 12); summary rows carry
+# "reason", why a row missed.
+TOP_EXTRA = {"runs", "written_liberty"}
 SANITY_EXTRA = {"run"}
+SUMMARY_EXTRA = {"reason"}
 
 MD_SECTIONS = ["# omen-strike report", "## Conditions", "## Kit files", "## Qcrit per storage node",
                "## Worst node per cell", "## Deck sanity", "## Unmet figures",
@@ -66,7 +75,7 @@ MEASURE = ("measure", "--cells", CELL, "--corner", "nominal", "--no-timing")
 
 def test_fit_says_it_is_not_built(tmp_path):
     p = run_cli(tmp_path / "ws", "fit", "--cell", "sky130_fd_sc_hd__sdfxtp_1", "--samples", "120", "--seed", "7")
-    assert p.returncode != 0
+    assert p.returncode == 2, f"exit {p.returncode}:\n{p.stdout}\n{p.stderr}"
     assert "fit" in p.stderr and "not built" in p.stderr, p.stderr
     assert p.stdout == ""
 
@@ -155,8 +164,7 @@ def report_json(measured) -> dict:
 
 def test_json_report_has_the_keys_of_section_12a(report_json):
     r = report_json
-    # section 12a: keys may be added; "runs" carries the kit file hashes (section 12)
-    assert set(r) == TOP_KEYS | {"runs"}
+    assert set(r) == TOP_KEYS | TOP_EXTRA
     made_by = {s["run"] for s in r["strikes"]} | {d["run"] for d in r["deck_sanity"]}
     assert {x["run_id"] for x in r["runs"]} == made_by
     for x in r["runs"]:
@@ -173,6 +181,9 @@ def test_json_report_has_the_keys_of_section_12a(report_json):
     assert r["deck_sanity"], "no deck-sanity points in the report"
     for d in r["deck_sanity"]:
         assert set(d) == SANITY_KEYS | SANITY_EXTRA, d
+    assert r["deck_sanity_summary"], "no deck-sanity summary rows in the report"
+    for g in r["deck_sanity_summary"]:
+        assert set(g) == SUMMARY_KEYS | SUMMARY_EXTRA, g
     assert r["unmet"], "the list of unmet figures is empty in the report"
     for u in r["unmet"]:
         assert set(u) == UNMET_KEYS, u
@@ -245,12 +256,13 @@ def test_md_report_has_each_section(measured, report_json):
         assert body, f"section {MD_SECTIONS[i]!r} is empty"
     assert "tau_rise 5 ps" in text and "tau_fall 50 ps" in text
     assert f"### {CELL}, nominal, extracted view, option set default" in text
-    store = Store(measured)
-    run = store.latest_run("measure")
-    store.close()
-    for h in run["kit_hashes"].values():
-        assert h in text, f"kit file hash {h} not in the md report"
-    assert f"| {run['run_id']} | measure |" in text
+    # the runs that made the figures (those of the json report; with OMEN_STRIKE_TEST_CACHE
+    # they are the seed store's runs, not the session's own)
+    assert report_json["runs"]
+    for run in report_json["runs"]:
+        for h in run["kit_hashes"].values():
+            assert h in text, f"kit file hash {h} not in the md report"
+        assert f"| {run['run_id']} | measure |" in text, run["run_id"]
     for s in report_json["strikes"]:
         assert f"| {s['node']} | {s['latch']} | {s['state']} | {s['phase']} |" in text, s
     for u in report_json["unmet"]:

@@ -1,11 +1,22 @@
 """OpenSTA and Yosys checks of a written library, OpenSTA's lookup against
-interp.lookup, and the off-grid gate verdict."""
+interp.lookup, and the off-grid gate verdict (bench specification, section 9).
+
+The tests of the checks' failure paths put stand-in `sta` and `yosys` scripts, written
+here into tmp_path, first on PATH: one that hangs (with TIMEOUT_S made small), one that
+ends early or is killed, one whose output or stat files are missing or garbled, one that
+prints a warning. Each stand-in is also run once in the form that passes, so that the
+failure comes from the one thing changed."""
+import os
+import re
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from omen_strike import config
 from omen_strike.errors import LibertyError
+from omen_strike.liberty import check as check_mod
 from omen_strike.liberty.check import (check_attributes, check_opensta, check_yosys, offgrid_verdict,
                                        opensta_delays)
 from omen_strike.liberty.interp import lookup
@@ -85,6 +96,113 @@ def test_opensta_missing_file_fails(tmp_path):
     assert not out.ok and "no such file" in out.lines[0]
 
 
+# -- OpenSTA failure paths, with a stand-in `sta` ------------------------------
+
+def stand_in(tmp_path, monkeypatch, name: str, body: str) -> Path:
+    """A Python script called `name` in tmp_path/bin, first on PATH."""
+    b = tmp_path / "bin"
+    b.mkdir(exist_ok=True)
+    exe = b / name
+    exe.write_text(f"#!{sys.executable}\n" + body)
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{b}{os.pathsep}{os.environ['PATH']}")
+    return exe
+
+
+STA_BODY = """import os, signal, subprocess, sys, time
+mode = {mode!r}
+print("stand-in sta", " ".join(sys.argv[1:]))
+if mode == "hang":
+    # a child of its own as well, which keeps the output pipe open
+    child = subprocess.Popen(["sleep", "60"])
+    open(os.environ["STAND_IN_CHILD"], "w").write(str(child.pid))
+    time.sleep(60)
+if mode == "crash":
+    sys.stdout.flush()
+    os.kill(os.getpid(), signal.SIGSEGV)
+if mode != "no-marker":
+    print("omen-strike: read_liberty done")
+sys.exit(0)
+"""
+
+
+def hang(tmp_path, monkeypatch) -> Path:
+    """TIMEOUT_S of 1 s; the file where a hanging stand-in writes the pid of its child."""
+    monkeypatch.setattr(check_mod, "TIMEOUT_S", 1)
+    pid_file = tmp_path / "child.pid"
+    monkeypatch.setenv("STAND_IN_CHILD", str(pid_file))
+    return pid_file
+
+
+def assert_ended(pid_file: Path) -> None:
+    """The stand-in's child (the `sleep 60`) is gone, or a zombie waiting to be reaped."""
+    pid = int(pid_file.read_text())
+    end = time.monotonic() + 5
+    while time.monotonic() < end:
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            return
+        stat = Path(f"/proc/{pid}/stat")
+        if stat.is_file() and stat.read_text().rsplit(")", 1)[1].split()[0] == "Z":
+            return
+        time.sleep(0.05)
+    raise AssertionError(f"the stand-in's child {pid} is still running after the time-out")
+
+
+def test_stand_in_sta_that_ends_well_passes(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "sta", STA_BODY.format(mode="ok"))
+    out = check_opensta(good)
+    assert out.ok, out.lines
+    assert out.lines[0].startswith("stand-in sta -no_init"), out.lines
+
+
+def test_opensta_time_out_fails(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "sta", STA_BODY.format(mode="hang"))
+    pid_file = hang(tmp_path, monkeypatch)
+    t0 = time.monotonic()
+    out = check_opensta(good)
+    assert time.monotonic() - t0 < 20, "the time-out did not stop sta and its child"
+    assert_ended(pid_file)
+    assert not out.ok, out.lines
+    assert "sta did not finish within 1 s; it was killed" in out.lines, out.lines
+    assert any(ln.startswith("OpenSTA did not run to its end reading") for ln in out.lines), out.lines
+
+
+def test_opensta_exit_0_without_end_marker_fails(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "sta", STA_BODY.format(mode="no-marker"))
+    out = check_opensta(good)
+    assert not out.ok, out.lines
+    assert f"OpenSTA did not reach the end of read_lib.tcl for {good}" in out.lines, out.lines
+
+
+def test_opensta_crash_fails(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "sta", STA_BODY.format(mode="crash"))
+    out = check_opensta(good)
+    assert not out.ok, out.lines
+    assert "sta was ended by signal SIGSEGV" in out.lines, out.lines
+
+
+def test_opensta_that_cannot_be_started_fails(good, tmp_path, monkeypatch):
+    exe = stand_in(tmp_path, monkeypatch, "sta", "")
+    exe.write_text("#!/nonexistent-interpreter\n")   # found on PATH, but exec fails
+    out = check_opensta(good)
+    assert not out.ok, out.lines
+    assert out.lines[0].startswith("cannot run sta:"), out.lines
+
+
+def test_opensta_delays_time_out_and_missing_marker_raise(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "sta", STA_BODY.format(mode="hang"))
+    pid_file = hang(tmp_path, monkeypatch)
+    with pytest.raises(LibertyError, match=r"report_dcalc for omen_test_dff failed \(it did not run to its end\)"
+                                           r"(.|\n)*sta did not finish within 1 s"):
+        opensta_delays(good, CELL, POINTS[:1])
+    assert_ended(pid_file)
+    stand_in(tmp_path, monkeypatch, "sta", STA_BODY.format(mode="no-marker"))
+    with pytest.raises(LibertyError, match="report_dcalc for omen_test_dff did not finish"):
+        opensta_delays(good, CELL, POINTS[:1])
+
+
 # -- OpenSTA's own lookup ------------------------------------------------------
 
 POINTS = [(0.01, 0.001), (0.2, 0.02), (0.055, 0.0055), (0.8, 0.0005), (0.005, 0.1), (0.5, 0.05)]
@@ -145,6 +263,87 @@ def test_yosys_fails_on_garbled_or_missing_inputs(good, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     out = check_yosys(good, REGBANK)
     assert not out.ok and "no `yosys` on PATH" in out.lines[0]
+
+
+# -- Yosys failure paths, with a stand-in `yosys` ------------------------------
+
+YOSYS_BODY = """import json, os, re, signal, subprocess, sys, time
+mode = {mode!r}
+script = sys.argv[sys.argv.index("-p") + 1]
+before, after = re.findall(r'tee -q -o "([^"]+)" stat -json', script)
+with open(os.path.join(os.environ["TMPDIR"], "abc-scratch"), "w") as f:
+    f.write("stand-in")
+if mode == "hang":
+    child = subprocess.Popen(["sleep", "60"])
+    open(os.environ["STAND_IN_CHILD"], "w").write(str(child.pid))
+    time.sleep(60)
+if mode == "warning":
+    print("Warning: stand-in warning from yosys")
+if mode == "crash":
+    sys.stdout.flush()
+    os.kill(os.getpid(), signal.SIGSEGV)
+stats = {{"before": {{"design": {{"num_cells_by_type": {{"$_DFF_P_": 16, "$_AND_": 3}}}}}},
+         "after": {{"design": {{"num_cells_by_type": {{"omen_test_dff": 16, "$_AND_": 3}}}}}}}}
+if mode == "no-stat":
+    sys.exit(0)
+if mode == "garbled-stat":
+    open(before, "w").write(json.dumps(stats["before"]))
+    open(after, "w").write('{{"design": {{"num_cells_by_type": ')
+    sys.exit(0)
+if mode == "no-counts":
+    stats["after"] = {{"design": {{"num_cells": 19}}}}
+if mode == "two-modules":
+    stats["after"] = {{"modules": {{"a": {{}}, "b": {{}}}}}}
+open(before, "w").write(json.dumps(stats["before"]))
+open(after, "w").write(json.dumps(stats["after"]))
+sys.exit(0)
+"""
+
+
+def test_stand_in_yosys_that_ends_well_passes(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "yosys", YOSYS_BODY.format(mode="ok"))
+    out = check_yosys(good, REGBANK)
+    assert out.ok, out.lines
+    assert out.lines[-1] == ("flip-flops before dfflibmap: 16; mapped to library cells: {'omen_test_dff': 16}; "
+                             "left unmapped: {}")
+
+
+def test_yosys_scratch_folder_is_the_checks_own(good, tmp_path, monkeypatch):
+    """yosys-abc's $TMPDIR is a folder inside the check's temporary folder, removed with it."""
+    stand_in(tmp_path, monkeypatch, "yosys", YOSYS_BODY.format(mode="ok").replace(
+        'f.write("stand-in")', 'f.write("stand-in")\nprint("TMPDIR", os.environ["TMPDIR"], os.getcwd())'))
+    out = check_yosys(good, REGBANK)
+    assert out.ok, out.lines
+    tmpdir, cwd = next(ln.split()[1:] for ln in out.lines if ln.startswith("TMPDIR "))
+    assert Path(tmpdir) == Path(cwd) / "scratch" and Path(cwd).name.startswith("omen_yosys_")
+    assert not Path(cwd).exists(), "the check's temporary folder was left behind"
+
+
+@pytest.mark.parametrize("mode, says", [
+    ("no-stat", r"before\.json: cannot read yosys stat -json output: \[Errno 2\]"),
+    ("garbled-stat", r"after\.json: cannot read yosys stat -json output: Expecting value"),
+    ("no-counts", r"after\.json: stat -json lacks num_cells_by_type"),
+    ("two-modules", r"after\.json: stat -json has no design total and 2 modules"),
+    ("warning", r"^Yosys printed a warning or error$"),
+    ("crash", r"^yosys was ended by signal SIGSEGV$"),
+])
+def test_yosys_unreadable_output_or_warning_fails(good, tmp_path, monkeypatch, mode, says):
+    stand_in(tmp_path, monkeypatch, "yosys", YOSYS_BODY.format(mode=mode))
+    out = check_yosys(good, REGBANK)
+    assert not out.ok, out.lines
+    assert any(re.search(says, ln) for ln in out.lines), out.lines
+
+
+def test_yosys_time_out_fails(good, tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "yosys", YOSYS_BODY.format(mode="hang"))
+    pid_file = hang(tmp_path, monkeypatch)
+    t0 = time.monotonic()
+    out = check_yosys(good, REGBANK)
+    assert time.monotonic() - t0 < 20, "the time-out did not stop yosys and its child"
+    assert_ended(pid_file)
+    assert not out.ok, out.lines
+    assert out.lines[-2:] == ["yosys did not finish within 1 s; it was killed",
+                              "Yosys did not run to its end; the mapping check did not run"], out.lines
 
 
 # -- off-grid gate -------------------------------------------------------------
