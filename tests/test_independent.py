@@ -1,16 +1,29 @@
-"""Independent cross-checks of the reported figures and the written Liberty (brief H7).
+"""Independent cross-checks of the reported figures and the written Liberty.
 
-"Independent" here: the ngspice executable in batch mode (`ngspice -b deck.sp`, not the
-libngspice the product drives), decks written for these tests (tests/cases/independent/*.sp, with
-`.meas` for every measurement, not the product's template or Python measurement code),
-the extracted netlist the bench wrote into the `measured` workspace, wrapped here with the
-struck node as an extra port. What is compared: the product's `report --format json` and
-`report --format lib` of that workspace. docs/independent-checks.md lists each check, its
-tolerance and what it measured.
+"Independent": nothing here goes through the product's code path. This module imports
+nothing from omen_strike. It makes its own inputs and runs its own tools:
 
-Each comparison is a function that returns a list of problems (empty = agrees). Each one
-is shown to reject planted figures: the figure times 2, rise and fall (or stored states)
-swapped, and the max taken instead of the min.
+- its own Magic extraction of the kit's layout of sky130_fd_sc_hd__dfxtp_1, with its own
+  Magic script (tests/cases/independent/extract_dfxtp_1.tcl), the parasitics of bench
+  specification, section 8.1 (ad/as/pd/ps, every wiring capacitance, no resistors);
+- its own storage-node list (tests/cases/independent/dfxtp_1_storage_nodes.toml),
+  labelled by reading the kit netlist;
+- its own Liberty reading, through the PyPI package liberty-parser, for the kit's tt
+  Liberty and for the written one;
+- the ngspice executable in batch mode (`ngspice -b deck.sp`, not the libngspice the
+  product drives), one run folder and one thread (`.spiceinit`: set num_threads=1) per
+  ngspice process, at most 4 processes at a time; decks written for these tests
+  (tests/cases/independent/*.sp), every quantity taken with `.meas`.
+
+What is compared: `report --format json` and `report --format lib` of the `measured`
+workspace (tests/conftest.py). docs/independent-checks.md lists each check, its tolerance
+and what one run gave.
+
+Each comparison is a function that returns a list of problems (empty = agrees), at most
+one per compared item. Each is shown to reject planted figures (the figure times 2, rise
+and fall or the two stored states swapped, the least taken for the greatest or the
+greatest for the least), and to report exactly one problem when one item of several is
+wrong.
 """
 from __future__ import annotations
 
@@ -18,93 +31,601 @@ import json
 import math
 import os
 import re
+import shutil
+import statistics
 import subprocess
+import threading
+import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import liberty.parser
 import pytest
 
 from conftest import CELL, run_cli
-from omen_strike.errors import KitError, LibertyError, NetlistError, OmenError, SimulationError
-from omen_strike.liberty.parse import Library, parse_text, read_library
 
 CASES = Path(__file__).with_name("cases") / "independent"
-KIT_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
-VDD = 1.8
-CORNER = "nominal"
-KIT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
-# Tolerances of the brief (H7): Qcrit strikes at 0.97 x and 1.03 x the reported figure,
-# timing within 3 %, pin capacitance within 25 %; the injected charge is checked against
-# the set charge with the charge integral limit of bench specification, section 9 (0.005).
-QCRIT_MARGIN = 0.03
-TIMING_REL = 0.03
-PIN_CAP_REL = 0.25
-CHARGE_REL = 0.005
-SEARCH_LIMIT_FC = 200.0         # bench specification, section 5.5
-TAU_R, TAU_F = 5e-12, 50e-12    # bench specification, section 5.1
-MAX_PROCS = 2                   # ngspice processes at a time (common rules)
 
-# Strike instants and sampling (tests/cases/independent/strike_head.sp): the clock rises
-# at 2, 6, 10 ns and falls at 4, 8 ns; CLK is high 6..8 ns and low 8..10 ns.
-CLK_HIGH_MID = 7e-9
-CLK_LOW_MID = 9e-9
+class IndependentError(Exception):
+    """A check of this module could not be made: an input missing or garbled, a tool
+    missing, a run that failed. Never a pass."""
 
 
 # ---------------------------------------------------------------------------------------
-# Kit, templates, netlist wrapping
+# Conditions and tolerances
 
-def model_lib() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set: the kit's models cannot be found")
-    p = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not p.is_file():
-        raise KitError(f"{p}: the kit's combined model library is missing")
-    return p
-
-
-def kit_liberty() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set: the kit's Liberty cannot be found")
-    p = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / KIT_LIBERTY
-    if not p.is_file():
-        raise KitError(f"{p}: the kit's tt Liberty is missing")
-    return p
-
-
+CORNER = "nominal"          # bench specification, section 3.1: tt, 1.80 V, 25 C
+SECTION = "tt"
+VDD = 1.8
+TEMP_C = 25
+KIT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+# bench specification, section 3.1a: the model library of each model set, under libs.tech
+MODEL_FILES = {"continuous": ("combined", "sky130.lib.spice"),
+               "discrete": ("ngspice", "sky130.lib.spice")}
+STRIKE_MODEL_SET = "continuous"     # section 3.1a: the default of every measurement
+WRITTEN_MODEL_SET = "continuous"    # the written tables: measured like the strikes
+KIT_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+VIEWS = ("extracted", "plain")
+ARC = "CLK->Q"
+NAMES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
+         ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
+TABLES = tuple(NAMES.values())
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
               "slew_derate_from_library")
+# bench specification, section 9: deck sanity median delay error limits per view
+SANITY_LIMITS = {"extracted": 0.10, "plain": 0.25}
+
+# Tolerances. Qcrit: own strikes at 0.97 x and 1.03 x the reported figure. Timing (delay
+# and transition, deck sanity and written tables): 1 %; the own figures move by less
+# than 0.07 % between largest steps of 0.5 and 0.25 ps (runs of 2026-12-17), and rise
+# and fall differ by more than 1 % at every deck-sanity point of the kit's table. Pin
+# capacitance: 2 % (CLK and D differ by about 12 %: a swap is caught). Values read from
+# the same Liberty file: 1e-9 relative. The injected charge: the charge integral limit
+# of bench specification, section 9 (0.005).
+QCRIT_MARGIN = 0.03
+TIMING_REL = 0.01
+PIN_CAP_REL = 0.02
+SAME_REL = 1e-9
+CHARGE_REL = 0.005
+SEARCH_LIMIT_FC = 200.0             # bench specification, section 5.5
+TAU_R, TAU_F = 5e-12, 50e-12        # bench specification, section 5.1
+D_RAMP_S = 50e-12                   # bench specification, section 5.2
+
+MAX_NGSPICE = 4                     # ngspice processes at a time, at most
+NGSPICE_TIMEOUT_S = 1800            # hang guard of one ngspice process
+MAGIC_TIMEOUT_S = 300               # hang guard of the Magic run
+STRIKES_PER_DECK = 9                # copies of the cell in one strike deck
+TIMING_PER_DECK = 4                 # copies of the cell in one timing deck
+
+# Strike instants and sampling (strike_head.sp): the clock rises at 2, 6, 10 ns and falls
+# at 4, 8 ns; CLK is high 6..8 ns and low 8..10 ns.
+T0_CLK = {1: 7e-9, 0: 9e-9}
+STRIKE_STOP_S, STRIKE_TMAX_S = 10.2e-9, 1e-12      # its transient
+
+# Timing deck (timing.sp): half period H = 3 ns + the clock ramp + 20 ns per pF of load.
+H_BASE_S = 3e-9
+H_S_PER_PF = 20e-9
 
 
-def header_thresholds(text: str, where: str) -> dict:
-    """The nine threshold and derate attributes of a Liberty header (text before the first
-    cell group), read with a regular expression of this module."""
+# ---------------------------------------------------------------------------------------
+# Kit files (all through $PDK_ROOT)
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise IndependentError("PDK_ROOT is not set: the kit cannot be found")
+    p = Path(root).resolve() / "sky130A"
+    if not p.is_dir():
+        raise IndependentError(f"{p}: no sky130A kit under PDK_ROOT")
+    return p
+
+
+def kit_file(what: str, *parts: str) -> Path:
+    p = pdk_root().joinpath(*parts)
+    if not p.is_file():
+        raise IndependentError(f"{p}: the kit's {what} is missing")
+    return p
+
+
+def model_lib(model_set: str) -> Path:
+    if model_set not in MODEL_FILES:
+        raise IndependentError(f"model set {model_set!r} is not one of bench specification, "
+                               f"section 3.1a ({', '.join(MODEL_FILES)})")
+    return kit_file(f"model library of the {model_set} set", "libs.tech", *MODEL_FILES[model_set])
+
+
+def kit_liberty() -> Path:
+    return kit_file("tt Liberty", "libs.ref", "sky130_fd_sc_hd", "lib", KIT_LIBERTY)
+
+
+def kit_netlist() -> Path:
+    return kit_file("cell netlist", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
+def kit_layout() -> Path:
+    return kit_file("layout of the cell", "libs.ref", "sky130_fd_sc_hd", "mag", f"{CELL}.mag")
+
+
+def kit_magicrc() -> Path:
+    return kit_file("Magic set-up", "libs.tech", "magic", "sky130A.magicrc")
+
+
+# ---------------------------------------------------------------------------------------
+# Liberty, read with liberty-parser
+
+def parse_liberty_text(text: str, where: str, cell: str | None = None):
+    """The library group of a Liberty text; with `cell`, the other cells are skipped."""
+    parser = liberty.parser.LibertyParser()
+    if cell is not None:
+        parser.set_cell_name_filter(lambda name: name == cell)
+    try:
+        lib = parser.parse_liberty(text)
+    except Exception as exc:        # liberty-parser raises several types; name the file
+        raise IndependentError(f"{where}: liberty-parser could not read it: {exc}") from exc
+    if lib.group_name != "library":
+        raise IndependentError(f"{where}: the top group is {lib.group_name!r}, not library")
+    return lib
+
+
+def read_liberty(path: Path, cell: str | None = None):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise IndependentError(f"{path}: Liberty file missing") from None
+    return parse_liberty_text(text, str(path), cell)
+
+
+def liberty_header_text(text: str, where: str) -> str:
+    """The library header (text before the first cell group) closed as a library: the
+    kit's header is read from it while the whole file is parsed in the background."""
     m = re.search(r"^\s*cell\s*\(", text, re.M)
-    head = text[:m.start()] if m else text
-    out = {}
-    for name in THRESHOLDS:
-        found = re.findall(rf"^\s*{name}\s*:\s*([^;\s]+)\s*;", head, re.M)
-        if not found:
-            raise LibertyError(f"{where}: header lacks {name}")
+    if not m:
+        raise IndependentError(f"{where}: no cell group")
+    return text[:m.start()] + "\n}\n"
+
+
+def plain(v):
+    """A liberty-parser value as a plain str/float (quoted strings come as EscapedString)."""
+    return v.value if hasattr(v, "value") else v
+
+
+def one(group, name: str, where: str):
+    vals = group.get_attributes(name)
+    if len(vals) != 1:
+        raise IndependentError(f"{where}: {len(vals)} '{name}' attributes, expected 1")
+    return plain(vals[0])
+
+
+def number(group, name: str, where: str) -> float:
+    v = one(group, name, where)
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        raise IndependentError(f"{where}: {name} is not a number: {v!r}") from None
+    if not math.isfinite(x):
+        raise IndependentError(f"{where}: {name} is not finite: {v!r}")
+    return x
+
+
+def group_one(parent, kind: str, name: str | None, where: str):
+    gs = parent.get_groups(kind, name)
+    if len(gs) != 1:
+        raise IndependentError(f"{where}: {len(gs)} {kind} groups"
+                               f"{'' if name is None else ' named ' + name}, expected 1")
+    return gs[0]
+
+
+_TIME_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
+_CAP_PF = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
+
+
+def time_unit_ns(lib, where: str) -> float:
+    s = str(one(lib, "time_unit", where)).strip().lower()
+    m = re.fullmatch(r"(\d+(?:\.\d*)?)\s*(ps|ns|us)", s)
+    if not m:
+        raise IndependentError(f"{where}: time_unit {s!r} is not a number and ps/ns/us")
+    return float(m.group(1)) * _TIME_NS[m.group(2)]
+
+
+def cap_unit_pf(lib, where: str) -> float:
+    v = one(lib, "capacitive_load_unit", where)
+    if not (isinstance(v, list) and len(v) == 2):
+        raise IndependentError(f"{where}: capacitive_load_unit {v!r} is not (number, unit)")
+    unit = str(plain(v[1])).strip().lower()
+    try:
+        scale = float(plain(v[0]))
+    except (TypeError, ValueError):
+        raise IndependentError(f"{where}: capacitive_load_unit {v!r}: no number") from None
+    if unit not in _CAP_PF or not scale > 0:
+        raise IndependentError(f"{where}: capacitive_load_unit {v!r}: unit not ff/pf/nf")
+    return scale * _CAP_PF[unit]
+
+
+def header_thresholds(lib, where: str) -> dict:
+    return {name: number(lib, name, where) for name in THRESHOLDS}
+
+
+def full_ramp_s(tr_ns: float, th: dict, edge: str = "rise") -> float:
+    """The full 0-100 % length of a linear ramp for a table input transition: the table
+    value times the derating lies between the slew thresholds."""
+    span = (th[f"slew_upper_threshold_pct_{edge}"] - th[f"slew_lower_threshold_pct_{edge}"]) / 100
+    if not span > 0:
+        raise IndependentError(f"slew thresholds of {edge} give no span ({span})")
+    return tr_ns * 1e-9 * th["slew_derate_from_library"] / span
+
+
+@dataclass
+class Table:
+    """One CLK->Q table in ns and pF: values[i][j] at tr_ns[i], ld_pf[j]."""
+    name: str
+    tr_ns: list
+    ld_pf: list
+    values: list
+
+    def at(self, tr_ns: float, ld_pf: float):
+        """The table's own value at a grid point (no interpolation); None off the grid."""
+        i = [k for k, v in enumerate(self.tr_ns) if math.isclose(v, tr_ns, rel_tol=SAME_REL)]
+        j = [k for k, v in enumerate(self.ld_pf) if math.isclose(v, ld_pf, rel_tol=SAME_REL)]
+        if len(i) != 1 or len(j) != 1:
+            return None
+        return self.values[i[0]][j[0]]
+
+
+def _flat(arr) -> list:
+    return [float(x) for x in arr.flatten()]
+
+
+def q_timings(lib, cell: str, where: str) -> list:
+    c = group_one(lib, "cell", cell, where)
+    q = group_one(c, "pin", "Q", f"{where} cell {cell}")
+    return [t for t in q.get_groups("timing")
+            if plain(t.get_attributes("related_pin")[0] if t.get_attributes("related_pin") else None) == "CLK"]
+
+
+def clk_q_arc(lib, cell: str, where: str, timing_type: str | None = None):
+    """The timing group of pin Q related to CLK (of the given timing_type, if given)."""
+    arcs = q_timings(lib, cell, where)
+    if timing_type is not None:
+        arcs = [t for t in arcs if t.get_attributes("timing_type")
+                and plain(t.get_attributes("timing_type")[0]) == timing_type]
+    if len(arcs) != 1:
+        raise IndependentError(f"{where}: cell {cell} pin Q has {len(arcs)} timing groups "
+                               f"related to CLK{'' if timing_type is None else ' of ' + timing_type}, "
+                               "expected 1")
+    return arcs[0]
+
+
+def read_table(lib, arc, name: str, where: str) -> Table:
+    g = group_one(arc, name, None, where)
+    if not g.args:
+        raise IndependentError(f"{where}: {name} names no template")
+    tname = plain(g.args[0])
+    tpl = group_one(lib, "lu_table_template", tname, where)
+    v1 = one(tpl, "variable_1", f"{where} template {tname}")
+    v2 = one(tpl, "variable_2", f"{where} template {tname}")
+    idx = []
+    for k in ("index_1", "index_2"):
+        src = g if g.get_attributes(k) else tpl
+        if not src.get_attributes(k):
+            raise IndependentError(f"{where}: {name} has no {k}")
+        idx.append(_flat(src.get_array(k)))
+    if not g.get_attributes("values"):
+        raise IndependentError(f"{where}: {name} has no values")
+    vals = [[float(x) for x in row] for row in g.get_array("values")]
+    if len(vals) != len(idx[0]) or any(len(r) != len(idx[1]) for r in vals):
+        raise IndependentError(f"{where}: {name} values are not {len(idx[0])} x {len(idx[1])}")
+    if (v1, v2) == ("input_net_transition", "total_output_net_capacitance"):
+        tr, ld = idx
+    elif (v2, v1) == ("input_net_transition", "total_output_net_capacitance"):
+        ld, tr = idx
+        vals = [list(col) for col in zip(*vals)]
+    else:
+        raise IndependentError(f"{where}: template {tname} variables {v1!r}, {v2!r}")
+    tu, cu = time_unit_ns(lib, where), cap_unit_pf(lib, where)
+    return Table(name, [x * tu for x in tr], [x * cu for x in ld],
+                 [[x * tu for x in row] for row in vals])
+
+
+def arc_tables(lib, cell: str, where: str, timing_type: str | None = None) -> dict:
+    arc = clk_q_arc(lib, cell, where, timing_type)
+    return {name: read_table(lib, arc, name, f"{where} cell {cell} {name}") for name in TABLES}
+
+
+def pin_capacitance_pf(lib, cell: str, pin: str, where: str) -> float:
+    c = group_one(lib, "cell", cell, where)
+    p = group_one(c, "pin", pin, f"{where} cell {cell}")
+    return number(p, "capacitance", f"{where} cell {cell} pin {pin}") * cap_unit_pf(lib, where)
+
+
+# ---------------------------------------------------------------------------------------
+# Storage nodes: the test's own list
+
+@dataclass(frozen=True)
+class Node:
+    name: str
+    latch: str
+    opaque_while_clk: int
+    partner: str
+    level: str          # "Q" or "not Q"
+
+    def holds(self, state: int) -> int:
+        return state if self.level == "Q" else 1 - state
+
+
+def load_nodes(path: Path = CASES / "dfxtp_1_storage_nodes.toml") -> dict:
+    """{name: Node} from the node list; a missing or inconsistent entry raises."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise IndependentError(f"{path}: node list missing") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise IndependentError(f"{path}: not TOML: {exc}") from None
+    if data.get("cell") != CELL or data.get("clock_pin") != "CLK" or data.get("active_edge") != "rising":
+        raise IndependentError(f"{path}: not the node list of {CELL} clocked by a rising CLK")
+    nodes = {}
+    for i, n in enumerate(data.get("node", [])):
         try:
-            out[name] = float(found[-1])
-        except ValueError:
-            raise LibertyError(f"{where}: header {name} is not a number: {found[-1]!r}") from None
+            node = Node(n["name"], n["latch"], n["opaque_while_clk"], n["partner"], n["level"])
+        except KeyError as exc:
+            raise IndependentError(f"{path}: node {i} lacks {exc.args[0]}") from None
+        if node.latch not in ("master", "slave") or node.opaque_while_clk not in (0, 1) \
+                or node.level not in ("Q", "not Q") or node.name in nodes:
+            raise IndependentError(f"{path}: node {i} ({node}) is not a master/slave node "
+                                   "with a clock level, a level and a new name")
+        nodes[node.name] = node
+    if len(nodes) != 4:
+        raise IndependentError(f"{path}: {len(nodes)} nodes, a flip-flop has 4")
+    for n in nodes.values():
+        p = nodes.get(n.partner)
+        if p is None or p.partner != n.name or p.latch != n.latch \
+                or p.opaque_while_clk != n.opaque_while_clk or p.level == n.level:
+            raise IndependentError(f"{path}: node {n.name} and its partner {n.partner} are not "
+                                   "the two opposite nodes of one latch")
+    if {(n.latch, n.opaque_while_clk) for n in nodes.values()} != {("master", 1), ("slave", 0)}:
+        raise IndependentError(f"{path}: a rising-edge flip-flop's master is opaque while CLK "
+                               "is 1 and its slave while CLK is 0")
+    return nodes
+
+
+def strike_t0(node: Node, phase: str) -> float:
+    """Mid-phase strike instant: the node's latch is opaque while CLK is at its level."""
+    if phase == "opaque":
+        return T0_CLK[node.opaque_while_clk]
+    if phase == "transparent":
+        return T0_CLK[1 - node.opaque_while_clk]
+    raise IndependentError(f"strike phase {phase!r} is not opaque or transparent")
+
+
+# ---------------------------------------------------------------------------------------
+# Netlists: the test's own Magic extraction, the kit's netlist, wrapping
+
+def run_magic_extraction(run_dir: Path) -> Path:
+    """Extract the kit's layout with tests/cases/independent/extract_dfxtp_1.tcl in
+    run_dir (a copy of the layout is placed there first). Returns the SPICE file."""
+    magic = shutil.which("magic")
+    if not magic:
+        raise IndependentError("Magic ('magic') is not on PATH")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit_layout(), run_dir / f"{CELL}.mag")
+    return run_magic_script(run_dir, CASES / "extract_dfxtp_1.tcl")
+
+
+def run_magic_script(run_dir: Path, script: Path) -> Path:
+    magic = shutil.which("magic")
+    if not magic:
+        raise IndependentError("Magic ('magic') is not on PATH")
+    script = Path(script).resolve()
+    if not script.is_file():
+        raise IndependentError(f"{script}: Magic script missing")
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), OMEN_INDEPENDENT_RUN_DIR=str(run_dir))
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(kit_magicrc()), str(script)]
+    try:
+        p = subprocess.run(cmd, cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
+                           capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise IndependentError(f"Magic did not finish within {MAGIC_TIMEOUT_S} s: {' '.join(cmd)}") from None
+    log = p.stdout + "\n--- stderr ---\n" + p.stderr
+    (run_dir / "magic.log").write_text(" ".join(cmd) + "\n" + log)
+    out = run_dir / f"{CELL}.spice"
+    problems = []
+    if p.returncode != 0:
+        problems.append(f"exit status {p.returncode}")
+    problems += [l.strip() for l in log.splitlines() if "independent extraction error" in l]
+    if "independent extraction done" not in log:
+        problems.append("the script did not reach its end")
+    for f in (run_dir / f"{CELL}.ext", out):
+        if not f.is_file():
+            problems.append(f"no {f.name} written")
+    if problems:
+        raise IndependentError(f"Magic extraction in {run_dir} failed: {'; '.join(problems)} "
+                               f"(log {run_dir / 'magic.log'})")
     return out
 
 
-def kit_thresholds() -> dict:
-    p = kit_liberty()
-    with open(p, encoding="utf-8", errors="replace") as fh:
-        head = fh.read(200_000)
-    return header_thresholds(head, str(p))
+def subckt_of(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
+    """(ports, element lines) of `.subckt cell`: continuation lines joined, comment lines
+    and inline `$` comments dropped."""
+    try:
+        raw = Path(netlist).read_text(errors="replace").splitlines()
+    except FileNotFoundError:
+        raise IndependentError(f"{netlist}: netlist missing") from None
+    lines: list[tuple[int, str]] = []
+    for i, line in enumerate(raw, 1):
+        line = re.sub(r"\s\$.*$", "", line).rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append((i, line))
+    start = next((k for k, (_, l) in enumerate(lines)
+                  if l.split()[0].lower() == ".subckt" and len(l.split()) > 1 and l.split()[1] == cell), None)
+    if start is None:
+        raise IndependentError(f"{netlist}: no .subckt {cell}")
+    ports = lines[start][1].split()[2:]
+    body = []
+    for _, line in lines[start + 1:]:
+        head = line.split()[0].lower()
+        if head.startswith(".ends"):
+            return ports, body
+        if head == ".subckt":
+            break
+        body.append(line)
+    raise IndependentError(f"{netlist}:{lines[start][0]}: .subckt {cell} has no .ends")
 
+
+def element_nets(line: str) -> list[str]:
+    tok = line.split()
+    kind = tok[0][:1].upper()
+    if kind in "XM":
+        return tok[1:5]
+    if kind in "CRL":
+        return tok[1:3]
+    return []
+
+
+def extraction_problems(netlist: Path, cell: str, kit: Path) -> list[str]:
+    """The extraction carries what bench specification, section 8.1 asks: the kit's
+    ports, the kit netlist's number of devices, each with w, l, ad, as, pd, ps; wiring
+    capacitors; no resistors."""
+    ports, body = subckt_of(netlist, cell)
+    kports, kbody = subckt_of(kit, cell)
+    out = []
+    if sorted(ports) != sorted(kports):
+        out.append(f"{netlist}: ports {ports}, the kit netlist's {kports}")
+    dev = [l for l in body if l.split()[0][:1].upper() in "XM"]
+    kdev = [l for l in kbody if l.split()[0][:1].upper() in "XM"]
+    if len(dev) != len(kdev):
+        out.append(f"{netlist}: {len(dev)} devices, the kit netlist has {len(kdev)}")
+    for l in dev:
+        keys = {t.split("=")[0].lower() for t in l.split() if "=" in t}
+        miss = {"w", "l", "ad", "as", "pd", "ps"} - keys
+        if miss:
+            out.append(f"{netlist}: device {l.split()[0]} lacks {', '.join(sorted(miss))}")
+    caps = [l for l in body if l.split()[0][:1].upper() == "C"]
+    if not caps:
+        out.append(f"{netlist}: no wiring capacitor")
+    res = [l for l in body if l.split()[0][:1].upper() == "R"]
+    if res:
+        out.append(f"{netlist}: {len(res)} resistors (none wanted)")
+    return out
+
+
+def wrap_cell(netlist: Path, cell: str, name: str, nodes: list[str]) -> tuple[str, dict]:
+    """Text of the cell as subckt `name` (ports in the kit's order, by name) and, per node,
+    `name`_probe<i> with that node as an eighth port. Returns (text, {node: probe name})."""
+    ports, body = subckt_of(netlist, cell)
+    if sorted(ports) != sorted(KIT_PORTS) or len(ports) != len(KIT_PORTS):
+        raise IndependentError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, "
+                               f"not the kit's {' '.join(KIT_PORTS)}")
+    nets = {n for line in body for n in element_nets(line)}
+    missing = [n for n in nodes if n not in nets]
+    if missing:
+        raise IndependentError(f"{netlist}: cell {cell} has no node {', '.join(missing)}")
+    block = "\n".join(body)
+    text = [f"* {cell} from {netlist}, copied by tests/test_independent.py",
+            f".subckt {name} {' '.join(KIT_PORTS)}", block, f".ends {name}"]
+    probes = {}
+    for i, n in enumerate(nodes):
+        probes[n] = f"{name}_probe{i}"
+        text += [f"* node {n} as an extra port", f".subckt {probes[n]} {' '.join(KIT_PORTS)} {n}",
+                 block, f".ends {probes[n]}"]
+    return "\n".join(text) + "\n", probes
+
+
+# ---------------------------------------------------------------------------------------
+# ngspice in batch mode: one run folder and one thread per process
+
+SPICEINIT_MARK = "omen-independent spiceinit: num_threads="
+SPICEINIT = ("* written by tests/test_independent.py: one thread for this ngspice process\n"
+             "set num_threads=1\n"
+             f"echo {SPICEINIT_MARK}$num_threads\n")
+
+
+def ngspice_procs() -> int:
+    """ngspice processes at a time: OMEN_STRIKE_TEST_JOBS, else the core count; at most 4."""
+    raw = os.environ.get("OMEN_STRIKE_TEST_JOBS")
+    if raw is None:
+        try:
+            n = len(os.sched_getaffinity(0))
+        except (AttributeError, OSError):
+            n = os.cpu_count() or 1
+    else:
+        try:
+            n = int(raw)
+        except ValueError:
+            raise IndependentError(f"OMEN_STRIKE_TEST_JOBS={raw!r} is not a whole number") from None
+        if n < 1:
+            raise IndependentError(f"OMEN_STRIKE_TEST_JOBS={raw!r}: at least 1 needed")
+    return max(1, min(n, MAX_NGSPICE))
+
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+
+
+def parse_meas(output: str, names: list[str], where: str) -> dict:
+    """The .meas results named in `names` from ngspice's batch output; a failed or missing
+    measurement, or an error line, raises IndependentError naming the deck."""
+    bad = [l.strip() for l in output.splitlines()
+           if re.search(r"\berror\b", l, re.I) or re.search(r"\bfailed\b", l, re.I)]
+    if bad:
+        raise IndependentError(f"{where}: ngspice reported: " + " | ".join(bad[:5]))
+    marker = output.find("Measurements for Transient Analysis")
+    if marker < 0:
+        raise IndependentError(f"{where}: ngspice printed no transient measurements")
+    found = {m.group(1): float(m.group(2)) for m in _MEAS.finditer(output[marker:])}
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise IndependentError(f"{where}: measurement(s) missing: {', '.join(missing)}")
+    out = {n: found[n.lower()] for n in names}
+    nonfinite = [n for n, v in out.items() if not math.isfinite(v)]
+    if nonfinite:
+        raise IndependentError(f"{where}: measurement(s) not finite: {', '.join(nonfinite)}")
+    return out
+
+
+RUN_LOG: list = []          # (deck, seconds) of every ngspice run of this session
+_RUN_LOG_LOCK = threading.Lock()
+
+
+def run_ngspice(deck_text: str, run_dir: Path, names: list[str],
+                timeout: float = NGSPICE_TIMEOUT_S) -> dict:
+    """`ngspice -b deck.sp` in its own new run folder (with a .spiceinit for one thread),
+    that folder as the working folder; returns the named .meas results."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise IndependentError("ngspice is not on PATH")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=False)     # one folder per ngspice process
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    deck = run_dir / "deck.sp"
+    deck.write_text(deck_text)
+    t0 = time.monotonic()
+    try:
+        p = subprocess.run([exe, "-b", deck.name], cwd=run_dir, stdin=subprocess.DEVNULL,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise IndependentError(f"{deck}: ngspice did not finish within {timeout} s") from None
+    with _RUN_LOG_LOCK:
+        RUN_LOG.append((str(deck), time.monotonic() - t0))
+    out = p.stdout + "\n--- stderr ---\n" + p.stderr
+    (run_dir / "ngspice.log").write_text(out)
+    if p.returncode != 0:
+        tail = " | ".join(out.strip().splitlines()[-6:])
+        raise IndependentError(f"{deck}: ngspice exited {p.returncode}: {tail}")
+    if SPICEINIT_MARK + "1" not in out:
+        raise IndependentError(f"{deck}: ngspice did not read the .spiceinit of its run folder "
+                               "(no num_threads=1 line)")
+    return parse_meas(out, names, str(deck))
+
+
+# ---------------------------------------------------------------------------------------
+# Deck builders
 
 def fill(template: str, values: dict, where: str) -> str:
     """Replace {{KEY}} placeholders; a placeholder left without a value is an error."""
@@ -113,131 +634,203 @@ def fill(template: str, values: dict, where: str) -> str:
         text = text.replace("{{" + k + "}}", str(v))
     left = sorted(set(re.findall(r"\{\{(\w+)\}\}", text)))
     if left:
-        raise OmenError(f"{where}: no value for {', '.join(left)}")
+        raise IndependentError(f"{where}: no value for {', '.join(left)}")
     return text
 
 
 def case(name: str) -> str:
     p = CASES / name
     if not p.is_file():
-        raise OmenError(f"{p}: deck template missing")
+        raise IndependentError(f"{p}: deck template missing")
     return p.read_text()
 
 
-def subckt_of(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
-    """(ports, body lines) of `.subckt cell` in netlist, continuation lines joined."""
-    try:
-        raw = Path(netlist).read_text().splitlines()
-    except FileNotFoundError:
-        raise NetlistError(f"{netlist}: extracted netlist missing") from None
-    lines: list[tuple[int, str]] = []
-    for i, line in enumerate(raw, 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((i, line))
-    start = None
-    for k, (i, line) in enumerate(lines):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            start = k
-            break
-    if start is None:
-        raise NetlistError(f"{netlist}: no .subckt {cell}")
-    ports = lines[start][1].split()[2:]
-    body = []
-    for i, line in lines[start + 1:]:
-        if line.strip().lower().startswith(".ends"):
-            return ports, body
-        if line.strip().lower().startswith(".subckt"):
-            break
-        body.append(line)
-    raise NetlistError(f"{netlist}:{lines[start][0]}: .subckt {cell} has no .ends")
+def _g(x: float) -> str:
+    return f"{x:.9g}"
 
 
-def wrap_cell(netlist: Path, cell: str, nodes: list[str]) -> tuple[str, dict]:
-    """Text of the cell as `h7_cell` (kit ports) and, per node, `h7_probe_<i>` with that
-    node as an eighth port. Returns (text, {node: probe subckt name})."""
-    ports, body = subckt_of(netlist, cell)
-    if ports != KIT_PORTS:
-        raise NetlistError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, "
-                           f"expected the kit's order {' '.join(KIT_PORTS)}")
-    nets = set()
-    for line in body:
-        tok = line.split()
-        if tok and tok[0][:1] in "XxMmCcRr":
-            nets.update(t for t in tok[1:] if "=" not in t)
-    missing = [n for n in nodes if n not in nets]
-    if missing:
-        raise NetlistError(f"{netlist}: cell {cell} has no node {', '.join(missing)}")
-    block = "\n".join(body)
-    text = [f"* {cell} from {Path(netlist).name}, copied by tests/test_independent.py",
-            f".subckt h7_cell {' '.join(KIT_PORTS)}", block, ".ends h7_cell"]
-    names = {}
-    for i, n in enumerate(nodes):
-        name = f"h7_probe_{i}"
-        names[n] = name
-        text += [f"* node {n} as an extra port", f".subckt {name} {' '.join(KIT_PORTS)} {n}",
-                 block, f".ends {name}"]
-    return "\n".join(text) + "\n", names
+def common_values(model_set: str, wrapped: Path) -> dict:
+    return {"MODEL_LIB": model_lib(model_set), "MODEL_SET": model_set, "SECTION": SECTION,
+            "TEMP": TEMP_C, "VDD": _g(VDD), "WRAPPED": Path(wrapped).resolve()}
 
 
-# ---------------------------------------------------------------------------------------
-# ngspice in batch mode
+Q_READS = {"qa": 1.9, "qb": 2.9, "qc": 3.9, "qd": 4.9, "qe": 5.9}
+TIMING_MEAS = ["drise", "dfall", "trise", "tfall", *Q_READS]
+PINCAP_MEAS = ["qclk", "qdrise", "qdfall", "qlo", "qhi"]
+PINCAP_STOP_S = 9e-9
+# Largest time step of the timing copies: Q's 20-80 % edges take 11 to 25 ps at the least
+# loads, 45 ps and more from 0.008 pF up. Runs of 2026-12-17 (own decks, extracted and
+# plain view): at 0.0005 pF a 2 ps step put the transitions up to 1.1 % above those of a
+# 0.5 ps step; at 0.009 pF 2 ps and 0.5 ps agree within 0.03 %. So 0.5 ps below 5 fF of
+# load, 2 ps above; 1 ps for the pin capacitance copy.
+TMAX_FAST, FAST_LOAD_PF = 0.5e-12, 0.005
+TMAX_TIMING, TMAX_PINCAP = 2e-12, 1e-12
 
-_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+
+@dataclass
+class TimingCopy:
+    """One copy of the cell in a timing deck: a table point (kind "timing") or the pin
+    capacitance copy (kind "pincap")."""
+    kind: str
+    key: tuple              # what the result is filed under
+    model_set: str
+    view: str
+    label: str
+    block: str              # its lines of the deck
+    names: list             # its .meas names
+    tstop: float
+    tmax: float
+    th: dict
+    h: float = 0.0
 
 
-def parse_meas(output: str, names: list[str], where: str) -> dict:
-    """The .meas results named in `names` from ngspice's batch output; a failed or missing
-    measurement, or an error line, raises SimulationError naming the deck."""
-    bad = [l.strip() for l in output.splitlines()
-           if re.search(r"\berror\b", l, re.I) or re.search(r"\bfailed\b", l, re.I)]
-    if bad:
-        raise SimulationError(f"{where}: ngspice reported: " + " | ".join(bad[:5]))
-    marker = output.find("Measurements for Transient Analysis")
-    if marker < 0:
-        raise SimulationError(f"{where}: ngspice printed no transient measurements")
-    found = {m.group(1): float(m.group(2)) for m in _MEAS.finditer(output[marker:])}
-    missing = [n for n in names if n.lower() not in found]
-    if missing:
-        raise SimulationError(f"{where}: measurement(s) missing: {', '.join(missing)}")
-    out = {n: found[n.lower()] for n in names}
-    nonfinite = [n for n, v in out.items() if not math.isfinite(v)]
-    if nonfinite:
-        raise SimulationError(f"{where}: measurement(s) not finite: {', '.join(nonfinite)}")
+def timing_copy(kind: str, key: tuple, label: str, tr_ns: float, ld_pf: float, th: dict,
+                model_set: str, view: str, cell_name: str) -> TimingCopy:
+    """timing_copy.sp for one (input transition, load) point: half period H = 3 ns +
+    the clock ramp + 20 ns per pF of load."""
+    r = full_ramp_s(tr_ns, th, "rise")
+    h = H_BASE_S + r + H_S_PER_PF * ld_pf
+    v = {"K": label, "VDD": _g(VDD), "CELL": cell_name, "TR_NS": _g(tr_ns), "RAMP": _g(r),
+         "H": _g(h), "CLK_TD": _g(h - r / 2), "CLK_PW": _g(h - r), "PERIOD": _g(2 * h),
+         "D_UP0": _g(1.5 * h), "D_UP1": _g(1.5 * h + D_RAMP_S),
+         "D_DN0": _g(3.5 * h), "D_DN1": _g(3.5 * h + D_RAMP_S),
+         "LOAD_F": _g(ld_pf * 1e-12),
+         "V_IN_RISE": _g(th["input_threshold_pct_rise"] / 100 * VDD),
+         "V_OUT_RISE": _g(th["output_threshold_pct_rise"] / 100 * VDD),
+         "V_OUT_FALL": _g(th["output_threshold_pct_fall"] / 100 * VDD),
+         "V_LO_RISE": _g(th["slew_lower_threshold_pct_rise"] / 100 * VDD),
+         "V_HI_RISE": _g(th["slew_upper_threshold_pct_rise"] / 100 * VDD),
+         "V_LO_FALL": _g(th["slew_lower_threshold_pct_fall"] / 100 * VDD),
+         "V_HI_FALL": _g(th["slew_upper_threshold_pct_fall"] / 100 * VDD),
+         "T_Q_RISE_AFTER": _g(2.5 * h), "T_Q_FALL_AFTER": _g(4.5 * h)}
+    for name, k in Q_READS.items():
+        v[f"T_{name[1].upper()}"] = _g(k * h)
+    block = fill(case("timing_copy.sp"), v, f"timing_copy.sp ({label}: {tr_ns} ns, {ld_pf} pF)")
+    tmax = TMAX_FAST if ld_pf < FAST_LOAD_PF else TMAX_TIMING
+    return TimingCopy(kind, key, model_set, view, label, block,
+                      [f"{n}_{label}" for n in TIMING_MEAS], 6 * h, tmax, th, h)
+
+
+def pincap_copy(label: str, tr_ns: float, ld_pf: float, th: dict, model_set: str,
+                view: str, cell_name: str) -> TimingCopy:
+    r = full_ramp_s(tr_ns, th, "rise")
+    v = {"K": label, "VDD": _g(VDD), "CELL": cell_name, "TR_NS": _g(tr_ns), "RAMP": _g(r),
+         "CLK_TD": _g(2e-9 - r / 2), "CLK_PW": _g(2e-9 - r), "LOAD_F": _g(ld_pf * 1e-12),
+         "CLK_FROM": _g(6e-9 - r / 2), "CLK_TO": _g(6e-9 + r / 2 + 0.1e-9)}
+    block = fill(case("pincap.sp"), v, "pincap.sp")
+    return TimingCopy("pincap", ("pincap",), model_set, view, label, block,
+                      [f"{n}_{label}" for n in PINCAP_MEAS], PINCAP_STOP_S, TMAX_PINCAP, th)
+
+
+def timing_deck(copies: list[TimingCopy], wrapped: Path, title: str) -> str:
+    """timing.sp holding the copies (one model set), to the latest stop they need, with
+    the least largest step they need."""
+    sets = {c.model_set for c in copies}
+    if len(sets) != 1:
+        raise IndependentError(f"{title}: copies of model sets {sorted(sets)} in one deck")
+    v = dict(common_values(copies[0].model_set, wrapped))
+    v.update({"COPIES": "\n".join(c.block for c in copies),
+              "TSTOP": _g(max(c.tstop for c in copies)), "TMAX": _g(min(c.tmax for c in copies))})
+    return fill(case("timing.sp"), v, title)
+
+
+def group_copies(copies: list[TimingCopy], per_deck: int) -> list[list[TimingCopy]]:
+    """Decks of at most per_deck copies, each of one model set and view, copies of like
+    largest step (the pin capacitance copy with the fine ones) and length together."""
+    out = []
+    by: dict[tuple, list] = {}
+    for c in copies:
+        by.setdefault((c.model_set, c.view, c.tmax < TMAX_TIMING), []).append(c)
+    for _, cs in sorted(by.items()):
+        cs = sorted(cs, key=lambda c: (c.tstop, c.label))
+        out += _chunks(cs, per_deck)
     return out
 
 
-def run_ngspice(deck: Path, names: list[str], timeout: float = 900) -> dict:
-    env = dict(os.environ, OMP_NUM_THREADS="1")     # one thread per ngspice process
-    p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                       cwd=str(deck.parent), timeout=timeout, env=env)
-    (deck.parent / (deck.stem + ".log")).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
-        tail = " | ".join((p.stdout + p.stderr).strip().splitlines()[-6:])
-        raise SimulationError(f"{deck}: ngspice exited {p.returncode}: {tail}")
-    return parse_meas(p.stdout + "\n" + p.stderr, names, str(deck))
+def timing_values(meas: dict, c: TimingCopy) -> dict:
+    d = c.th["slew_derate_from_library"]
+    k = c.label
+    return {"cell_rise": meas[f"drise_{k}"] * 1e9, "cell_fall": meas[f"dfall_{k}"] * 1e9,
+            "rise_transition": meas[f"trise_{k}"] * 1e9 / d,
+            "fall_transition": meas[f"tfall_{k}"] * 1e9 / d,
+            "half_period_ns": c.h * 1e9, "levels": {q: meas[f"{q}_{k}"] for q in Q_READS}}
+
+
+def pin_caps_pf(meas: dict, k: str) -> dict:
+    """C = charge the source gives over an edge / vdd (CLK: its rising edge at which Q
+    rises; D: the mean of its rising and falling edge). A rising edge draws charge out of
+    its source (negative integral of i(V)), a falling one gives it back; Q must rise at
+    the clock edge."""
+    qclk, qr, qf = meas[f"qclk_{k}"], meas[f"qdrise_{k}"], meas[f"qdfall_{k}"]
+    lo, hi = meas[f"qlo_{k}"], meas[f"qhi_{k}"]
+    if not (lo < 0.2 * VDD and hi > 0.8 * VDD):
+        raise IndependentError(f"pincap copy {k}: Q {lo:.3f} V before and {hi:.3f} V after the "
+                               "clock edge: Q did not rise there")
+    if not qclk < 0:
+        raise IndependentError(f"pincap copy {k}: CLK rising edge charge {qclk:.4g} C: wrong sign")
+    if not (qr < 0 < qf):
+        raise IndependentError(f"pincap copy {k}: D edge charges {qr:.4g} C rising, {qf:.4g} C "
+                               "falling: wrong signs")
+    return {"CLK": -qclk / VDD * 1e12, "D": (abs(qr) + abs(qf)) / 2 / VDD * 1e12}
+
+
+@dataclass(frozen=True)
+class Copy:
+    label: str
+    node: str
+    latch: str
+    state: int
+    phase: str
+    t0: float
+    q_fc: float
+    push: bool
+
+
+def strike_deck(copies: list[Copy], wrapped: Path, probes: dict, title: str) -> str:
+    tpl = case("strike_copy.sp")
+    blocks = []
+    for c in copies:
+        m = f"m{c.label}"
+        blocks.append(fill(tpl, {
+            "K": c.label, "LATCH": c.latch, "NODE": c.node, "STATE": c.state, "PHASE": c.phase,
+            "T0": _g(c.t0), "Q_FC": _g(c.q_fc),
+            "DIRECTION": "pushed in" if c.push else "pulled out",
+            "PROBE_CELL": probes[c.node],
+            "FROM": "0" if c.push else m, "TO": m if c.push else "0",
+            "AMP": f"{c.q_fc * 1e-15 / (TAU_F - TAU_R):.9g}",
+        }, f"strike_copy.sp ({c.label})"))
+    v = common_values(STRIKE_MODEL_SET, wrapped)
+    v["COPIES"] = "\n".join(blocks)
+    return fill(case("strike_head.sp"), v, title)
+
+
+def strike_names(copies: list[Copy]) -> list[str]:
+    return [f"{p}{c.label}" for c in copies for p in ("vn", "vq", "qi")]
 
 
 # ---------------------------------------------------------------------------------------
-# Comparisons (each returns a list of problems; empty means the figures agree)
+# Comparisons (each returns a list of problems, at most one per item; empty = agrees)
 
 def _finite(x) -> bool:
     return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
-def rel_problems(what: str, reported, measured, rel: float) -> list[str]:
-    """|reported - measured| <= rel * |measured|."""
+def rel_err(what: str, reported, independent, rel: float) -> str | None:
+    """None when |reported - independent| <= rel * |independent|, else the reason."""
     if not _finite(reported):
-        return [f"{what}: reported value {reported!r} is not a number"]
-    if not _finite(measured) or measured == 0:
-        return [f"{what}: independent value {measured!r} is not a usable number"]
-    err = (reported - measured) / abs(measured)
+        return f"{what}: reported value {reported!r} is not a number"
+    if not _finite(independent) or independent == 0:
+        return f"{what}: independent value {independent!r} is not a usable number"
+    err = (reported - independent) / abs(independent)
     if abs(err) > rel:
-        return [f"{what}: reported {reported:.6g}, independent {measured:.6g}, "
-                f"error {err:+.2%} beyond {rel:.0%}"]
-    return []
+        return (f"{what}: reported {reported:.6g}, independent {independent:.6g}, "
+                f"error {err:+.3%} beyond {rel:.3g}")
+    return None
+
+
+def rel_problems(what: str, reported, independent, rel: float) -> list[str]:
+    r = rel_err(what, reported, independent, rel)
+    return [] if r is None else [r]
 
 
 @dataclass
@@ -271,34 +864,35 @@ def charge_problems(what: str, s: Strike, rel: float = CHARGE_REL) -> list[str]:
 def qcrit_problems(what: str, reported_fc, below: Strike, above: Strike,
                    margin: float = QCRIT_MARGIN) -> list[str]:
     """A reported Qcrit agrees when a strike of (1 - margin) x it does not upset and a
-    strike of (1 + margin) x it does, each with the charge it was set to."""
+    strike of (1 + margin) x it does, each with the charge it was set to. One problem
+    (naming every reason) per row."""
     if not _finite(reported_fc) or reported_fc <= 0:
         return [f"{what}: reported Qcrit {reported_fc!r} is not a positive number"]
     out = []
     for s, f in ((below, 1 - margin), (above, 1 + margin)):
         if not math.isclose(s.q_fc, f * reported_fc, rel_tol=1e-6):
-            out.append(f"{what}: strike of {s.q_fc:.5g} fC is not {f:g} x {reported_fc:.5g} fC")
-        out += charge_problems(f"{what} at {s.q_fc:.5g} fC", s)
+            out.append(f"strike of {s.q_fc:.5g} fC is not {f:g} x {reported_fc:.5g} fC")
+        out += charge_problems(f"at {s.q_fc:.5g} fC", s)
     if below.upset:
-        out.append(f"{what}: upset at {below.q_fc:.5g} fC = {1 - margin:g} x the reported "
+        out.append(f"upset at {below.q_fc:.5g} fC = {1 - margin:g} x the reported "
                    f"{reported_fc:.5g} fC (Q {below.vq:.3f} V): reported Qcrit too high")
     if not above.upset:
-        out.append(f"{what}: no upset at {above.q_fc:.5g} fC = {1 + margin:g} x the reported "
+        out.append(f"no upset at {above.q_fc:.5g} fC = {1 + margin:g} x the reported "
                    f"{reported_fc:.5g} fC (Q {above.vq:.3f} V): reported Qcrit too low")
-    return out
+    return [f"{what}: " + "; ".join(out)] if out else []
 
 
 def no_upset_problems(what: str, status: str, at_limit: Strike) -> list[str]:
     """A row reported "no upset up to 200 fC" agrees when a 200 fC strike does not upset."""
-    out = charge_problems(f"{what} at {at_limit.q_fc:g} fC", at_limit)
+    out = charge_problems(f"at {at_limit.q_fc:g} fC", at_limit)
     if status != "no_upset_to_limit":
-        out.append(f"{what}: status {status!r}, not no_upset_to_limit")
+        out.append(f"status {status!r}, not no_upset_to_limit")
     if not math.isclose(at_limit.q_fc, SEARCH_LIMIT_FC):
-        out.append(f"{what}: strike of {at_limit.q_fc:g} fC, not the search limit")
+        out.append(f"strike of {at_limit.q_fc:g} fC, not the search limit")
     if at_limit.upset:
-        out.append(f"{what}: upset at {at_limit.q_fc:g} fC (Q {at_limit.vq:.3f} V) although "
+        out.append(f"upset at {at_limit.q_fc:g} fC (Q {at_limit.vq:.3f} V) although "
                    "reported as no upset up to the limit")
-    return out
+    return [f"{what}: " + "; ".join(out)] if out else []
 
 
 def strike_key(row: dict) -> tuple:
@@ -308,14 +902,14 @@ def strike_key(row: dict) -> tuple:
 def least(rows: list[dict]) -> dict:
     """The row of least qcrit_fc (ties: first in (node, state, phase) order)."""
     if not rows:
-        raise OmenError("no rows to take the least Qcrit of")
+        raise IndependentError("no rows to take the least Qcrit of")
     return min(rows, key=lambda r: (r["qcrit_fc"], strike_key(r)))
 
 
 def greatest(rows: list[dict]) -> dict:
     """The row of greatest qcrit_fc (ties: first in (node, state, phase) order)."""
     if not rows:
-        raise OmenError("no rows to take the greatest Qcrit of")
+        raise IndependentError("no rows to take the greatest Qcrit of")
     return min(rows, key=lambda r: (-r["qcrit_fc"], strike_key(r)))
 
 
@@ -339,116 +933,318 @@ def worst_problems(strikes: list[dict], worst: list[dict]) -> list[str]:
             continue
         w = ws[0]
         lo, hi = least(rows), greatest(rows)
+        why = []
         same = [r for r in rows if strike_key(r) == strike_key(w)]
         if not same:
-            out.append(f"{g}: worst {strike_key(w)} is not one of the upset strikes")
+            why.append(f"worst {strike_key(w)} is not one of the upset strikes")
         elif not math.isclose(same[0]["qcrit_fc"], w.get("qcrit_fc") or float("nan"), rel_tol=1e-12):
-            out.append(f"{g}: worst {strike_key(w)} carries {w.get('qcrit_fc')!r} fC, "
+            why.append(f"worst {strike_key(w)} carries {w.get('qcrit_fc')!r} fC, "
                        f"its strike {same[0]['qcrit_fc']!r} fC")
         if not (_finite(w.get("qcrit_fc")) and w["qcrit_fc"] == lo["qcrit_fc"]):
-            out.append(f"{g}: worst {strike_key(w)} {w.get('qcrit_fc')!r} fC is not the least "
+            why.append(f"worst {strike_key(w)} {w.get('qcrit_fc')!r} fC is not the least "
                        f"Qcrit {lo['qcrit_fc']!r} fC of {strike_key(lo)}")
         if hi["qcrit_fc"] > lo["qcrit_fc"] and w.get("qcrit_fc") == hi["qcrit_fc"]:
-            out.append(f"{g}: worst {strike_key(w)} is the greatest Qcrit, not the least")
+            why.append(f"worst {strike_key(w)} is the greatest Qcrit, not the least")
+        if why:
+            out.append(f"{g}: " + "; ".join(why))
     for g in by_group:
         out.append(f"{g}: worst entry for a group with no upset strike")
     return out
 
 
-def strike_t0(latch: str, phase: str) -> float:
-    """Mid-phase strike instant of a row: a master latch is opaque while CLK is high, a
-    slave latch while CLK is low (rising-edge flip-flop)."""
-    if latch not in ("master", "slave") or phase not in ("opaque", "transparent"):
-        raise OmenError(f"strike row: latch {latch!r}, phase {phase!r} not of a flip-flop")
-    opaque_high = latch == "master"
-    high = opaque_high if phase == "opaque" else not opaque_high
-    return CLK_HIGH_MID if high else CLK_LOW_MID
-
-
-def sanity_rows(rows: list[dict], cell: str, tr: float, ld: float) -> list[dict]:
-    return [r for r in rows if r.get("cell") == cell and r.get("corner") == CORNER
-            and r.get("view") == "extracted" and r.get("arc") == "CLK->Q"
-            and math.isclose(r.get("input_transition_ns", -1), tr, rel_tol=1e-9)
-            and math.isclose(r.get("load_pf", -1), ld, rel_tol=1e-9)]
-
-
-NAMES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
-         ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
-
-
-def sanity_problems(rows: list[dict], cell: str, tr: float, ld: float, measured: dict,
-                    want: list[tuple], rel: float = TIMING_REL) -> list[str]:
-    """Report deck_sanity rows (extracted view) at one point against the independent
-    measurement; want lists the (edge, quantity) pairs that must be present."""
-    pts = sanity_rows(rows, cell, tr, ld)
+def node_list_problems(rows: list[dict], nodes: dict) -> list[str]:
+    """The report's strikes of one view hold every node of the own list in both stored
+    states and both phases, each once, with the latch the list gives it."""
     out = []
-    for edge, quantity in want:
-        hit = [r for r in pts if r.get("edge") == edge and r.get("quantity") == quantity]
-        if len(hit) != 1:
-            out.append(f"deck sanity {cell} tr {tr} ns load {ld} pF {edge} {quantity}: "
-                       f"{len(hit)} rows in the report, expected 1")
+    seen: dict[tuple, int] = {}
+    for r in rows:
+        n = nodes.get(r["node"])
+        if n is None:
+            out.append(f"strike {strike_key(r)}: node not in the own node list")
             continue
-        out += rel_problems(f"deck sanity {cell} tr {tr} ns load {ld} pF {edge} {quantity}",
-                            hit[0].get("measured_ns"), measured[NAMES[(edge, quantity)]], rel)
+        if r["latch"] != n.latch:
+            out.append(f"strike {strike_key(r)}: latch {r['latch']!r}, the own list says {n.latch!r}")
+        seen[strike_key(r)] = seen.get(strike_key(r), 0) + 1
+    for n in nodes:
+        for s in (0, 1):
+            for ph in ("opaque", "transparent"):
+                k = seen.get((n, s, ph), 0)
+                if k != 1:
+                    out.append(f"strike {(n, s, ph)}: {k} rows in the report, expected 1")
     return out
 
 
-def q_arc(lib: Library, cell: str):
-    c = lib.cell(cell)
-    arcs = [t for t in c.pin("Q").timings if t.related_pin == "CLK"]
-    if len(arcs) != 1:
-        raise LibertyError(f"{lib.path}: cell {cell} pin Q has {len(arcs)} timing groups "
-                           "related to CLK, expected 1")
-    return arcs[0]
+# -- deck sanity -------------------------------------------------------------------------
+
+def sanity_key(row: dict) -> tuple:
+    return (row["model_set"], row["view"], row["input_transition_ns"], row["load_pf"])
 
 
-def liberty_point(lib: Library, cell: str, tr_ns: float, ld_pf: float) -> dict:
-    """cell_rise, cell_fall, rise_transition, fall_transition in ns at one grid point."""
-    arc = q_arc(lib, cell)
-    h = lib.header
-    out = {}
-    for name in NAMES.values():
-        t = arc.tables.get(name)
-        if t is None:
-            raise LibertyError(f"{lib.path}: cell {cell} Q arc lacks {name}")
-        a = t.axis_of("input_net_transition")
-        tr_ix = t.index_1 if a == 1 else t.index_2
-        ld_ix = t.index_2 if a == 1 else t.index_1
-        tr_u = tr_ns * 1e-9 / h.time_unit_s
-        ld_u = ld_pf * 1e-12 / h.cap_unit_f
-        i = [k for k, v in enumerate(tr_ix) if math.isclose(v, tr_u, rel_tol=1e-9)]
-        j = [k for k, v in enumerate(ld_ix) if math.isclose(v, ld_u, rel_tol=1e-9)]
-        if len(i) != 1 or len(j) != 1:
-            raise LibertyError(f"{lib.path}:{t.line}: {cell} {name} has no grid point "
-                               f"{tr_ns} ns, {ld_pf} pF")
-        v = t.values[i[0]][j[0]] if a == 1 else t.values[j[0]][i[0]]
-        out[name] = v * h.time_unit_s / 1e-9
-    return out
-
-
-def timing_problems(what: str, reported: dict, measured: dict, rel: float = TIMING_REL) -> list[str]:
+def sanity_row_problems(rows: list[dict], own: dict, kit_tables: dict,
+                        rel: float = TIMING_REL) -> list[str]:
+    """Each deck_sanity row against the own figures: table_ns (the kit's table at that
+    point, read here), measured_ns (own deck), error = (measured - table) / table (the
+    row's own numbers, and the own figures within what the measured tolerance lets
+    through). own: {(model_set, view, tr, ld): timing values}. One problem per row."""
     out = []
-    for name in NAMES.values():
-        out += rel_problems(f"{what} {name}", reported.get(name), measured.get(name), rel)
+    seen = set()
+    for r in rows:
+        try:
+            name = NAMES[(r["edge"], r["quantity"])]
+            key = sanity_key(r)
+            what = (f"deck sanity {r['model_set']} {r['view']} {r['edge']} {r['quantity']} "
+                    f"at {r['input_transition_ns']} ns, {r['load_pf']} pF")
+        except (KeyError, TypeError):
+            out.append(f"deck sanity row {r!r}: fields missing or not known")
+            continue
+        why = []
+        if r.get("cell") != CELL or r.get("corner") != CORNER or r.get("arc") != ARC:
+            why.append(f"cell/corner/arc {r.get('cell')}/{r.get('corner')}/{r.get('arc')}")
+        if key + (name,) in seen:
+            why.append("a second row for the same point")
+        seen.add(key + (name,))
+        table = kit_tables[name].at(r["input_transition_ns"], r["load_pf"])
+        meas = own.get(key, {}).get(name)
+        if table is None:
+            why.append("the point is not on the kit's table grid")
+        if meas is None:
+            why.append("no independent run at this point")
+        if why:
+            out.append(f"{what}: " + "; ".join(why))
+            continue
+        e = rel_err("table_ns", r.get("table_ns"), table, SAME_REL)
+        if e:
+            why.append(e)
+        e = rel_err("measured_ns", r.get("measured_ns"), meas, rel)
+        if e:
+            why.append(e)
+        err = r.get("error")
+        own_err = (meas - table) / table
+        if not _finite(err):
+            why.append(f"error {err!r} is not a number")
+        else:
+            if _finite(r.get("measured_ns")) and _finite(r.get("table_ns")) and r["table_ns"]:
+                implied = (r["measured_ns"] - r["table_ns"]) / r["table_ns"]
+                if not math.isclose(err, implied, rel_tol=1e-9, abs_tol=1e-12):
+                    why.append(f"error {err:.6g} is not (measured - table) / table = {implied:.6g}")
+            bound = rel * abs(meas / table)
+            if abs(err - own_err) > bound:
+                why.append(f"error {err:+.4%}, independent {own_err:+.4%}, apart by more than "
+                           f"{bound:.3%}")
+        if why:
+            out.append(f"{what}: " + "; ".join(why))
     return out
 
 
-def pin_cap_problems(lib: Library, cell: str, measured_pf: dict, rel: float = PIN_CAP_REL) -> list[str]:
-    c = lib.cell(cell)
+def sanity_coverage_problems(rows: list[dict], kit_tables: dict) -> list[str]:
+    """Per model set and view: 9 points, three input transitions by three loads, the kit
+    table's four corners among them, each with the four quantities; both views."""
+    out = []
+    groups: dict[tuple, set] = {}
+    count: dict[tuple, int] = {}
+    for r in rows:
+        g = (r["model_set"], r["view"])
+        groups.setdefault(g, set()).add((r["input_transition_ns"], r["load_pf"]))
+        count[g] = count.get(g, 0) + 1
+    views = {v for _, v in groups}
+    if views != set(VIEWS):
+        out.append(f"deck sanity views {sorted(views)}, expected {list(VIEWS)}")
+    t = kit_tables["cell_rise"]
+    corners = {(a, b) for a in (t.tr_ns[0], t.tr_ns[-1]) for b in (t.ld_pf[0], t.ld_pf[-1])}
+    for g, pts in sorted(groups.items()):
+        trs, lds = {p[0] for p in pts}, {p[1] for p in pts}
+        why = []
+        if len(pts) != 9 or len(trs) != 3 or len(lds) != 3:
+            why.append(f"{len(pts)} points over {len(trs)} transitions and {len(lds)} loads, "
+                       "expected 3 x 3")
+        if count[g] != 4 * len(pts):
+            why.append(f"{count[g]} rows for {len(pts)} points, expected 4 per point")
+        for c in sorted(corners):
+            if not any(math.isclose(c[0], p[0], rel_tol=SAME_REL) and
+                       math.isclose(c[1], p[1], rel_tol=SAME_REL) for p in pts):
+                why.append(f"the table corner {c} is not among the points")
+        if why:
+            out.append(f"deck sanity {g}: " + "; ".join(why))
+    return out
+
+
+def own_sanity_errors(rows: list[dict], own: dict, kit_tables: dict) -> dict:
+    """{(model_set, view, edge): [(own error, own measured / table)]} of the delay points
+    the report names, from the own runs and the kit's table alone."""
+    out: dict[tuple, list] = {}
+    for r in rows:
+        if r.get("quantity") != "delay":
+            continue
+        name = NAMES[(r["edge"], "delay")]
+        table = kit_tables[name].at(r["input_transition_ns"], r["load_pf"])
+        meas = own.get(sanity_key(r), {}).get(name)
+        if table is None or meas is None:
+            raise IndependentError(f"deck sanity {sanity_key(r)} {name}: no own figure")
+        out.setdefault((r["model_set"], r["view"], r["edge"]), []).append(((meas - table) / table, meas / table))
+    return out
+
+
+def summary_problems(summary: list[dict], rows: list[dict], own_errors: dict,
+                     rel: float = TIMING_REL) -> list[str]:
+    """Each deck_sanity_summary row against: its own deck_sanity rows (the medians of their
+    errors, their count), the own figures (median of the own absolute and signed delay
+    errors, within what the timing tolerance lets through), the section 9 limit and the
+    verdict. One problem per row; a missing or extra row is one problem."""
+    out = []
+    rep_groups = {}
+    for s in summary:
+        g = (s.get("model_set"), s.get("view"), s.get("edge"))
+        if g in rep_groups:
+            out.append(f"summary {g}: a second row")
+        rep_groups[g] = s
+    for g in sorted(set(own_errors) - set(rep_groups)):
+        out.append(f"summary {g}: no row in the report")
+    for g, s in sorted(rep_groups.items(), key=lambda kv: str(kv[0])):
+        if g not in own_errors:
+            out.append(f"summary {g}: no deck_sanity delay points of its own")
+            continue
+        why = []
+        if s.get("cell") != CELL or s.get("corner") != CORNER or s.get("arc") != ARC:
+            why.append(f"cell/corner/arc {s.get('cell')}/{s.get('corner')}/{s.get('arc')}")
+        errs = [r["error"] for r in rows if (r["model_set"], r["view"], r["edge"]) == g
+                and r["quantity"] == "delay"]
+        own = own_errors[g]
+        if s.get("points") != len(own) or len(own) < 9:
+            why.append(f"points {s.get('points')!r}, {len(own)} delay points measured (9 needed)")
+        mabs, smed = s.get("median_abs_error"), s.get("signed_median_error")
+        if not (_finite(mabs) and _finite(smed)):
+            why.append(f"medians {mabs!r}, {smed!r} are not numbers")
+        else:
+            if all(_finite(e) for e in errs) and errs:
+                for label, got, want in (("median_abs_error", mabs, statistics.median(abs(e) for e in errs)),
+                                         ("signed_median_error", smed, statistics.median(errs))):
+                    if not math.isclose(got, want, rel_tol=1e-9, abs_tol=1e-12):
+                        why.append(f"{label} {got:.6g} is not the median of its rows' errors {want:.6g}")
+            bound = rel * max(ratio for _, ratio in own)
+            own_abs = statistics.median(abs(e) for e, _ in own)
+            own_signed = statistics.median(e for e, _ in own)
+            for label, got, want in (("median_abs_error", mabs, own_abs),
+                                     ("signed_median_error", smed, own_signed)):
+                if abs(got - want) > bound:
+                    why.append(f"{label} {got:+.4%}, independent {want:+.4%}, apart by more "
+                               f"than {bound:.3%}")
+            lim = SANITY_LIMITS.get(g[1])
+            if lim is None or s.get("limit") != lim:
+                why.append(f"limit {s.get('limit')!r}, bench specification section 9 gives {lim!r}")
+            elif abs(own_abs - lim) <= bound:
+                why.append(f"independent median {own_abs:.4%} is within {bound:.3%} of the limit "
+                           f"{lim:.0%}: the verdict cannot be decided")
+            elif s.get("met") is not (own_abs <= lim):
+                why.append(f"met {s.get('met')!r}, the independent median {own_abs:.4%} against "
+                           f"{lim:.0%} gives {own_abs <= lim}")
+        if why:
+            out.append(f"summary {g}: " + "; ".join(why))
+    return out
+
+
+# -- the written Liberty -------------------------------------------------------------------
+
+def written_timing_problems(lib, where: str, own: dict, rel: float = TIMING_REL) -> list[str]:
+    """The written CLK->Q tables at the points of `own` ({(tr, ld): timing values}, each an
+    own run at a grid point of the written table) against those runs. One problem per
+    (point, table)."""
+    try:
+        tables = arc_tables(lib, CELL, where)
+    except IndependentError as exc:
+        return [str(exc)]
+    out = []
+    for (tr, ld), vals in sorted(own.items()):
+        for name in TABLES:
+            got = tables[name].at(tr, ld)
+            what = f"written {name} at {tr} ns, {ld} pF"
+            if got is None:
+                out.append(f"{what}: not on the written table's grid")
+                continue
+            e = rel_err(what, got, vals[name], rel)
+            if e:
+                out.append(e)
+    return out
+
+
+def pin_cap_problems(lib, where: str, own_pf: dict, rel: float = PIN_CAP_REL) -> list[str]:
     out = []
     for pin in ("CLK", "D"):
-        cap = c.pin(pin).capacitance
-        v = None if cap is None else cap * lib.header.cap_unit_f / 1e-12
-        out += rel_problems(f"{cell} pin {pin} capacitance (pF)", v, measured_pf[pin], rel)
+        try:
+            got = pin_capacitance_pf(lib, CELL, pin, where)
+        except IndependentError as exc:
+            out.append(str(exc))
+            continue
+        e = rel_err(f"written pin {pin} capacitance (pF)", got, own_pf[pin], rel)
+        if e:
+            out.append(e)
     return out
 
 
-# Stimulus of tests/cases/independent/timing.sp in units of the half period H: clock
-# rising at 1, 3, 5 and falling at 2, 4, 6; D rises at 1.5 and falls at 3.5; Q levels are
-# read at 1.9, 2.9, 3.9, 4.9, 5.9.
+def header_problems(lib, where: str, kit_th: dict) -> list[str]:
+    """The written header: its units readable, its thresholds and derating the kit's
+    (the product measures with the kit's header, bench specification, section 8.2)."""
+    out = []
+    for f in (time_unit_ns, cap_unit_pf):
+        try:
+            f(lib, where)
+        except IndependentError as exc:
+            out.append(str(exc))
+    for name in THRESHOLDS:
+        try:
+            got = number(lib, name, where)
+        except IndependentError as exc:
+            out.append(str(exc))
+            continue
+        if not math.isclose(got, kit_th[name], rel_tol=SAME_REL):
+            out.append(f"{where}: {name} {got!r}, the kit's header {kit_th[name]!r}")
+    return out
+
+
+def other_entry_problems(lib, where: str, kit_lib) -> list[str]:
+    """The rest of the written entries against what the own runs used or the kit's
+    Liberty says: nom_voltage, nom_temperature, the operating conditions and voltage_unit
+    (the runs' 1.8 V, 25 C); the pulse time constants (bench specification, section 5.1,
+    those of the own strikes); the cell's area and its pins' direction and clock flag
+    (the kit's Liberty). One problem per entry."""
+    out = []
+
+    def check(what, got_fn, want, same=lambda a, b: a == b):
+        try:
+            got = got_fn()
+        except IndependentError as exc:
+            out.append(str(exc))
+            return
+        if not same(got, want):
+            out.append(f"{where}: {what} {got!r}, expected {want!r}")
+
+    close = lambda a, b: isinstance(a, float) and math.isclose(a, b, rel_tol=SAME_REL)
+    check("nom_voltage", lambda: number(lib, "nom_voltage", where), VDD, close)
+    check("nom_temperature", lambda: number(lib, "nom_temperature", where), float(TEMP_C), close)
+    check("voltage_unit", lambda: str(one(lib, "voltage_unit", where)), "1V")
+
+    def opcond(attr):
+        name = str(one(lib, "default_operating_conditions", where))
+        return number(group_one(lib, "operating_conditions", name, where), attr, f"{where} {name}")
+    check("operating voltage", lambda: opcond("voltage"), VDD, close)
+    check("operating temperature", lambda: opcond("temperature"), float(TEMP_C), close)
+    check("omen_pulse_tau_rise_ps", lambda: number(lib, "omen_pulse_tau_rise_ps", where), TAU_R * 1e12, close)
+    check("omen_pulse_tau_fall_ps", lambda: number(lib, "omen_pulse_tau_fall_ps", where), TAU_F * 1e12, close)
+    kc = group_one(kit_lib, "cell", CELL, "kit Liberty")
+    c = lambda: group_one(lib, "cell", CELL, where)
+    check("area", lambda: number(c(), "area", where), number(kc, "area", "kit Liberty"), close)
+    for pin in ("CLK", "D", "Q"):
+        kp = group_one(kc, "pin", pin, "kit Liberty")
+        check(f"pin {pin} direction", lambda: str(one(group_one(c(), "pin", pin, where), "direction", where)),
+              str(one(kp, "direction", "kit Liberty")))
+    kclk = str(one(group_one(kc, "pin", "CLK", "kit Liberty"), "clock", "kit Liberty"))
+    check("pin CLK clock", lambda: str(one(group_one(c(), "pin", "CLK", where), "clock", where)), kclk)
+    return out
+
+
+# Stimulus of timing.sp in units of the half period H: clock rising at 1, 3, 5 and falling
+# at 2, 4, 6; D rises at 1.5 and falls at 3.5; Q levels are read at 1.9, 2.9, 3.9, 4.9, 5.9.
 CLK_EDGES = [(1.0, 1), (2.0, 0), (3.0, 1), (4.0, 0), (5.0, 1), (6.0, 0)]
 D_EDGES = [(1.5, 1), (3.5, 0)]
-Q_READS = {"qa": 1.9, "qb": 2.9, "qc": 3.9, "qd": 4.9, "qe": 5.9}
 
 
 def predicted_q(clocked_on: str, next_state: str) -> dict:
@@ -458,14 +1254,13 @@ def predicted_q(clocked_on: str, next_state: str) -> dict:
     dforms = {"D": False, "!D": True, "D'": True}
     co, ns = clocked_on.replace(" ", ""), next_state.replace(" ", "")
     if co not in forms or ns not in dforms:
-        raise LibertyError(f"ff group: clocked_on {clocked_on!r} / next_state {next_state!r} "
-                           "not of a D flip-flop clocked by CLK")
+        raise IndependentError(f"ff group: clocked_on {clocked_on!r} / next_state {next_state!r} "
+                               "not of a D flip-flop clocked by CLK")
     trigger, inv = forms[co], dforms[ns]
     events = sorted([(t, "clk", v) for t, v in CLK_EDGES] + [(t, "d", v) for t, v in D_EDGES])
     q, d = None, 0
     out = {}
-    reads = sorted(Q_READS.items(), key=lambda kv: kv[1])
-    for name, t_read in reads:
+    for name, t_read in sorted(Q_READS.items(), key=lambda kv: kv[1]):
         while events and events[0][0] < t_read:
             t, kind, v = events.pop(0)
             if kind == "d":
@@ -476,239 +1271,123 @@ def predicted_q(clocked_on: str, next_state: str) -> dict:
     return out
 
 
-def sequential_problems(lib: Library, cell: str, q_levels: dict, delays: dict) -> list[str]:
-    """The written arc's timing_type and sense and the ff group's clocked_on and
-    next_state against the independent run: Q levels at the read instants (volts) and
-    the measured CLK->Q delays (ns) with the half period (ns)."""
-    c = lib.cell(cell)
+def sequential_problems(lib, where: str, timing: dict) -> list[str]:
+    """The written ff group (clocked_on, next_state), pin Q function and the arc's
+    timing_type and timing_sense against an own timing run: Q levels at the read instants
+    and Q both rising and falling within half a period after rising CLK edges."""
     out = []
-    ff = c.ff
-    if ff is None:
-        return [f"{cell}: no ff group"]
-    arc = q_arc(lib, cell)
-    co = ff.attributes.get("clocked_on", "")
-    ns = ff.attributes.get("next_state", "")
     try:
+        c = group_one(lib, "cell", CELL, where)
+        ff = group_one(c, "ff", None, f"{where} cell {CELL}")
+        arc = clk_q_arc(lib, CELL, where)
+        co = one(ff, "clocked_on", f"{where} ff")
+        ns = one(ff, "next_state", f"{where} ff")
+        func = str(one(group_one(c, "pin", "Q", where), "function", f"{where} pin Q")).replace(" ", "")
+        ttype = one(arc, "timing_type", f"{where} Q arc")
+        tsense = one(arc, "timing_sense", f"{where} Q arc")
         pred = predicted_q(co, ns)
-    except LibertyError as exc:
-        return [f"{cell}: {exc}"]
+    except IndependentError as exc:
+        return [str(exc)]
     want_type = "rising_edge" if co.replace(" ", "") == "CLK" else "falling_edge"
-    if arc.timing_type != want_type:
-        out.append(f"{cell}: Q arc timing_type {arc.timing_type!r}, clocked_on {co!r} needs {want_type!r}")
-    if arc.timing_type != "rising_edge":
-        out.append(f"{cell}: Q arc timing_type {arc.timing_type!r}, the run shows Q changing "
-                   "after rising CLK edges")
-    # Q rose after one rising CLK edge and fell after another: the arc is non_unate
-    h = delays["half_period_ns"]
-    both = all(0 < delays[k] < h for k in ("cell_rise", "cell_fall"))
-    if not both:
-        out.append(f"{cell}: the run did not show Q both rising and falling within half a "
-                   f"period of a rising CLK edge ({delays})")
-    if arc.timing_sense not in ("non_unate",):
-        out.append(f"{cell}: Q arc timing_sense {arc.timing_sense!r}, the run shows Q both "
-                   "rising and falling after a rising CLK edge (non_unate)")
-    func = c.pin("Q").function.replace(" ", "")
-    if func != ff.names[0]:
-        out.append(f"{cell}: pin Q function {func!r} is not the ff state {ff.names[0]!r}")
+    if ttype != want_type:
+        out.append(f"{CELL}: Q arc timing_type {ttype!r}, clocked_on {co!r} needs {want_type!r}")
+    if ttype != "rising_edge":
+        out.append(f"{CELL}: Q arc timing_type {ttype!r}, the run shows Q changing after rising "
+                   "CLK edges")
+    h = timing["half_period_ns"]
+    if not all(0 < timing[k] < h for k in ("cell_rise", "cell_fall")):
+        out.append(f"{CELL}: the run did not show Q both rising and falling within half a "
+                   f"period of a rising CLK edge ({timing})")
+    if tsense != "non_unate":
+        out.append(f"{CELL}: Q arc timing_sense {tsense!r}, the run shows Q both rising and "
+                   "falling after a rising CLK edge (non_unate)")
+    if not ff.args or func != str(plain(ff.args[0])):
+        out.append(f"{CELL}: pin Q function {func!r} is not the ff state "
+                   f"{plain(ff.args[0]) if ff.args else None!r}")
     compared = 0
     for name, p in pred.items():
         if p is None:
             continue
-        v = q_levels[name]
+        v = timing["levels"][name]
         if v < 0.2 * VDD:
             level = 0
         elif v > 0.8 * VDD:
             level = 1
         else:
-            out.append(f"{cell}: Q at {Q_READS[name]} H is {v:.3f} V, not a logic level")
+            out.append(f"{CELL}: Q at {Q_READS[name]} H is {v:.3f} V, not a logic level")
             continue
         compared += 1
         if level != p:
-            out.append(f"{cell}: Q at {Q_READS[name]} H is {level} in the run, the written "
+            out.append(f"{CELL}: Q at {Q_READS[name]} H is {level} in the run, the written "
                        f"ff (clocked_on {co!r}, next_state {ns!r}) gives {p}")
     if compared < 4:
-        out.append(f"{cell}: only {compared} Q levels could be compared (4 needed)")
+        out.append(f"{CELL}: only {compared} Q levels could be compared (4 needed)")
     return out
 
 
-def qcrit_attr(lib: Library, cell: str) -> tuple:
+def qcrit_attr(lib, where: str) -> tuple:
     """(omen_qcrit_min_fc, {key: fC or None}, corner) of the written cell."""
-    c = lib.cell(cell)
-    a = c.attributes
-    for k in ("omen_qcrit_min_fc", "omen_qcrit_node", "omen_qcrit_corner"):
-        if k not in a:
-            raise LibertyError(f"{lib.path}:{c.line}: cell {cell} lacks {k}")
-    try:
-        qmin = float(a["omen_qcrit_min_fc"])
-    except ValueError:
-        raise LibertyError(f"{lib.path}:{c.line}: {cell} omen_qcrit_min_fc is not a number") from None
+    c = group_one(lib, "cell", CELL, where)
+    qmin = number(c, "omen_qcrit_min_fc", f"{where} cell {CELL}")
+    text = str(one(c, "omen_qcrit_node", f"{where} cell {CELL}"))
+    corner = str(one(c, "omen_qcrit_corner", f"{where} cell {CELL}"))
     nodes = {}
-    for part in a["omen_qcrit_node"].split(";"):
+    for part in text.split(";"):
         part = part.strip()
         if not part:
             continue
         if part.count("=") != 1:
-            raise LibertyError(f"{lib.path}:{c.line}: {cell} omen_qcrit_node item {part!r}")
-        k, v = part.split("=")
-        nodes[k.strip()] = None if v.strip() == "none" else float(v)
-    return qmin, nodes, a["omen_qcrit_corner"]
+            raise IndependentError(f"{where}: {CELL} omen_qcrit_node item {part!r}")
+        k, v = (x.strip() for x in part.split("="))
+        if k in nodes:
+            raise IndependentError(f"{where}: {CELL} omen_qcrit_node names {k} twice")
+        try:
+            nodes[k] = None if v == "none" else float(v)
+        except ValueError:
+            raise IndependentError(f"{where}: {CELL} omen_qcrit_node item {part!r}: not a number") from None
+    return qmin, nodes, corner
 
 
-def qcrit_attr_problems(lib: Library, cell: str, report: dict) -> list[str]:
+def qcrit_attr_problems(lib, where: str, report: dict) -> list[str]:
     """Qcrit attributes of the written cell against the JSON report's strikes and worst."""
-    qmin, nodes, corner = qcrit_attr(lib, cell)
+    try:
+        qmin, nodes, corner = qcrit_attr(lib, where)
+    except IndependentError as exc:
+        return [str(exc)]
     out = []
-    rows = [r for r in report["strikes"] if r["cell"] == cell and r["corner"] == corner
+    rows = [r for r in report["strikes"] if r["cell"] == CELL and r["corner"] == corner
             and r["view"] == "extracted" and r["status"] != "error"]
+    if corner != CORNER:
+        out.append(f"{CELL}: omen_qcrit_corner {corner!r}, the run's corner is {CORNER!r}")
     if not rows:
-        return [f"{cell}: no strikes in the report for corner {corner!r}"]
+        return out + [f"{CELL}: no strikes in the report for corner {corner!r}"]
     want = {}
     for r in rows:
         k = f"{r['latch']}:{r['node'].replace('#', '')}:{r['state']}:{r['phase']}"
         want[k] = r["qcrit_fc"] if r["status"] == "upset" else None
     for k in sorted(set(want) | set(nodes)):
         if k not in nodes:
-            out.append(f"{cell}: strike {k} of the report is not in omen_qcrit_node")
+            out.append(f"{CELL}: strike {k} of the report is not in omen_qcrit_node")
         elif k not in want:
-            out.append(f"{cell}: omen_qcrit_node {k} is not a strike of the report")
+            out.append(f"{CELL}: omen_qcrit_node {k} is not a strike of the report")
         elif (want[k] is None) != (nodes[k] is None) or (
-                want[k] is not None and not math.isclose(want[k], nodes[k], rel_tol=1e-9)):
-            out.append(f"{cell}: omen_qcrit_node {k} = {nodes[k]!r}, report {want[k]!r}")
-    worst = [w for w in report["worst"] if w["cell"] == cell and w["corner"] == corner
+                want[k] is not None and not math.isclose(want[k], nodes[k], rel_tol=SAME_REL)):
+            out.append(f"{CELL}: omen_qcrit_node {k} = {nodes[k]!r}, report {want[k]!r}")
+    worst = [w for w in report["worst"] if w["cell"] == CELL and w["corner"] == corner
              and w["view"] == "extracted"]
     if len(worst) != 1:
-        out.append(f"{cell}: {len(worst)} worst rows in the report")
-    elif not math.isclose(qmin, worst[0]["qcrit_fc"], rel_tol=1e-9):
-        out.append(f"{cell}: omen_qcrit_min_fc {qmin!r}, report worst {worst[0]['qcrit_fc']!r}")
+        out.append(f"{CELL}: {len(worst)} worst rows in the report")
+    elif not math.isclose(qmin, worst[0]["qcrit_fc"], rel_tol=SAME_REL):
+        out.append(f"{CELL}: omen_qcrit_min_fc {qmin!r}, report worst {worst[0]['qcrit_fc']!r}")
     vals = [v for v in nodes.values() if v is not None]
-    if vals and not math.isclose(qmin, min(vals), rel_tol=1e-9):
-        out.append(f"{cell}: omen_qcrit_min_fc {qmin!r} is not the least of omen_qcrit_node "
+    if vals and not math.isclose(qmin, min(vals), rel_tol=SAME_REL):
+        out.append(f"{CELL}: omen_qcrit_min_fc {qmin!r} is not the least of omen_qcrit_node "
                    f"({min(vals)!r})")
     return out
 
 
 # ---------------------------------------------------------------------------------------
-# Deck builders
-
-@dataclass(frozen=True)
-class Copy:
-    label: str
-    node: str
-    latch: str
-    state: int
-    phase: str
-    t0: float
-    q_fc: float
-    push: bool
-
-
-def strike_deck(copies: list[Copy], wrapped: Path, probes: dict, title: str) -> str:
-    tpl = case("strike_copy.sp")
-    blocks = []
-    for c in copies:
-        m = f"m{c.label}"
-        blocks.append(fill(tpl, {
-            "K": c.label, "LATCH": c.latch, "NODE": c.node, "STATE": c.state, "PHASE": c.phase,
-            "T0": f"{c.t0:.6g}", "Q_FC": f"{c.q_fc:.6g}",
-            "DIRECTION": "pushed in" if c.push else "pulled out",
-            "PROBE_CELL": probes[c.node],
-            "FROM": "0" if c.push else m, "TO": m if c.push else "0",
-            "AMP": f"{c.q_fc * 1e-15 / (TAU_F - TAU_R):.9g}",
-        }, f"strike_copy.sp ({c.label})"))
-    return fill(case("strike_head.sp"), {"MODEL_LIB": model_lib(), "WRAPPED": wrapped.name,
-                                         "COPIES": "\n".join(blocks)}, title)
-
-
-def strike_names(copies: list[Copy]) -> list[str]:
-    return [f"{p}{c.label}" for c in copies for p in ("vn", "vq", "qi")]
-
-
-def strikes_from(meas: dict, copies: list[Copy]) -> dict:
-    return {c.label: Strike(q_fc=c.q_fc, push=c.push, state=c.state, vq=meas[f"vq{c.label}"],
-                            vn=meas[f"vn{c.label}"], injected_fc=-meas[f"qi{c.label}"] * 1e15)
-            for c in copies}
-
-
-def full_ramp_s(tr_ns: float, th: dict) -> float:
-    """Full 0-100 % clock ramp for a table input transition (kit header thresholds)."""
-    span = (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]) / 100
-    return tr_ns * 1e-9 * th["slew_derate_from_library"] / span
-
-
-def timing_deck(tr_ns: float, ld_pf: float, th: dict, wrapped: Path) -> tuple[str, float]:
-    r = full_ramp_s(tr_ns, th)
-    h = 3e-9 + r
-    v = {"MODEL_LIB": model_lib(), "WRAPPED": wrapped.name, "CELL": "h7_cell",
-         "RAMP": f"{r:.9g}", "H": f"{h:.9g}", "CLK_TD": f"{h - r / 2:.9g}",
-         "CLK_PW": f"{h - r:.9g}", "PERIOD": f"{2 * h:.9g}",
-         "D_UP0": f"{1.5 * h:.9g}", "D_UP1": f"{1.5 * h + 50e-12:.9g}",
-         "D_DN0": f"{3.5 * h:.9g}", "D_DN1": f"{3.5 * h + 50e-12:.9g}",
-         "LOAD_F": f"{ld_pf * 1e-12:.9g}", "TSTOP": f"{6 * h:.9g}",
-         "V_IN_RISE": f"{th['input_threshold_pct_rise'] / 100 * VDD:.6g}",
-         "V_OUT_RISE": f"{th['output_threshold_pct_rise'] / 100 * VDD:.6g}",
-         "V_OUT_FALL": f"{th['output_threshold_pct_fall'] / 100 * VDD:.6g}",
-         "V_LO_RISE": f"{th['slew_lower_threshold_pct_rise'] / 100 * VDD:.6g}",
-         "V_HI_RISE": f"{th['slew_upper_threshold_pct_rise'] / 100 * VDD:.6g}",
-         "V_LO_FALL": f"{th['slew_lower_threshold_pct_fall'] / 100 * VDD:.6g}",
-         "V_HI_FALL": f"{th['slew_upper_threshold_pct_fall'] / 100 * VDD:.6g}",
-         "T_Q_RISE_AFTER": f"{2.5 * h:.9g}", "T_Q_FALL_AFTER": f"{4.5 * h:.9g}"}
-    for name, k in Q_READS.items():
-        v[f"T_{name[1].upper()}"] = f"{k * h:.9g}"
-    return fill(case("timing.sp"), v, f"timing.sp ({tr_ns} ns, {ld_pf} pF)"), h
-
-
-TIMING_MEAS = ["drise", "dfall", "trise", "tfall", *Q_READS]
-
-
-def timing_values(meas: dict, th: dict, h: float) -> dict:
-    d = th["slew_derate_from_library"]
-    return {"cell_rise": meas["drise"] * 1e9, "cell_fall": meas["dfall"] * 1e9,
-            "rise_transition": meas["trise"] * 1e9 / d, "fall_transition": meas["tfall"] * 1e9 / d,
-            "half_period_ns": h * 1e9, "levels": {k: meas[k] for k in Q_READS}}
-
-
-PINCAP_MEAS = ["qclk_rise", "qclk_fall", "qd_rise", "qd_fall"]
-
-
-def pin_caps_pf(meas: dict) -> dict:
-    """C = charge over an edge / vdd, mean of the rising and falling edge. A rising edge
-    must draw charge out of its source (negative integral) and a falling one give it back."""
-    out = {}
-    for pin, key in (("CLK", "qclk"), ("D", "qd")):
-        qr, qf = meas[f"{key}_rise"], meas[f"{key}_fall"]
-        if not (qr < 0 < qf):
-            raise SimulationError(f"pincap.sp: {pin} edge charges {qr:.4g} C rising, "
-                                  f"{qf:.4g} C falling: wrong signs")
-        out[pin] = (abs(qr) + abs(qf)) / 2 / VDD * 1e12
-    return out
-
-
-# ---------------------------------------------------------------------------------------
-# Fixtures: the product's outputs, then every independent run (2 ngspice at a time)
-
-@dataclass
-class Product:
-    ws: Path
-    report: dict
-    lib_path: Path
-    lib_text: str
-    lib: Library
-    netlist: Path
-
-
-@pytest.fixture(scope="module")
-def product(measured, tmp_path_factory) -> Product:
-    out = tmp_path_factory.mktemp("h7-product")
-    j = run_cli(measured, "report", "--format", "json")
-    assert j.returncode == 0, j.stdout + j.stderr
-    report = json.loads(j.stdout)
-    lib_path = out / "written.lib"
-    lp = run_cli(measured, "report", "--format", "lib", "--out", str(lib_path))
-    assert lp.returncode == 0, lp.stdout + lp.stderr
-    text = lib_path.read_text()
-    return Product(measured, report, lib_path, text, read_library(lib_path),
-                   measured / "extract" / CELL / f"{CELL}.spice")
-
+# Which report rows are checked
 
 def extracted_rows(report: dict) -> list[dict]:
     return [r for r in report["strikes"] if r["cell"] == CELL and r["corner"] == CORNER
@@ -720,10 +1399,10 @@ def worst_row(report: dict) -> dict:
     w = [x for x in report["worst"] if x["cell"] == CELL and x["corner"] == CORNER
          and x["view"] == "extracted"]
     if len(w) != 1:
-        raise OmenError(f"report: {len(w)} worst rows for {CELL} {CORNER} extracted")
+        raise IndependentError(f"report: {len(w)} worst rows for {CELL} {CORNER} extracted")
     hit = [r for r in extracted_rows(report) if r["status"] == "upset" and strike_key(r) == strike_key(w[0])]
     if len(hit) != 1:
-        raise OmenError(f"report: worst {strike_key(w[0])} is not one upset strike")
+        raise IndependentError(f"report: worst {strike_key(w[0])} is not one upset strike")
     return hit[0]
 
 
@@ -738,12 +1417,12 @@ def checked_strikes(report: dict) -> list[dict]:
         for state in (0, 1):
             grp = [r for r in up if r["latch"] == latch and r["state"] == state]
             if not grp:
-                raise OmenError(f"report: no upset strike of the {latch} latch in state {state}")
+                raise IndependentError(f"report: no upset strike of the {latch} latch in state {state}")
             for r in (least(grp), greatest(grp)):
                 chosen[strike_key(r)] = r
     tr = [r for r in up if r["phase"] == "transparent"]
     if not tr:
-        raise OmenError("report: no upset strike in a transparent phase")
+        raise IndependentError("report: no upset strike in a transparent phase")
     chosen[strike_key(least(tr))] = least(tr)
     return list(chosen.values())
 
@@ -760,193 +1439,394 @@ def no_upset_rows(report: dict) -> list[dict]:
     return out
 
 
+def written_points(lib, where: str) -> dict:
+    """Grid points of the written cell_rise table checked: the corners of least transition
+    and load and of greatest transition and load, and three interior points (index
+    (1, n-2), (n//2, n//2), (n-2, 1)). {label: (tr ns, ld pF)}; the 'least' one also
+    gives the pin capacitance point."""
+    t = arc_tables(lib, CELL, where)["cell_rise"]
+    n, m = len(t.tr_ns), len(t.ld_pf)
+    if n < 4 or m < 4:
+        raise IndependentError(f"{where}: the written table is {n} x {m}; 4 x 4 at least needed")
+    ij = {"least": (0, 0), "greatest": (n - 1, m - 1), "inner_a": (1, m - 2),
+          "inner_b": (n // 2, m // 2), "inner_c": (n - 2, 1)}
+    return {k: (t.tr_ns[i], t.ld_pf[j]) for k, (i, j) in ij.items()}
+
+
+# ---------------------------------------------------------------------------------------
+# Fixtures: the product's outputs, then every independent run
+
 @dataclass
-class Sims:
-    zero: dict = field(default_factory=dict)         # strike key -> Strike at 0 fC
-    strikes: dict = field(default_factory=dict)      # (strike key, label) -> Strike
-    timing: dict = field(default_factory=dict)       # (tr, ld) -> timing_values
-    pin_caps: dict = field(default_factory=dict)     # pin -> pF
-    thresholds: dict = field(default_factory=dict)
-    points: dict = field(default_factory=dict)       # "A", "B", "L" -> (tr, ld)
-    planted: dict = field(default_factory=dict)      # name -> planted Qcrit (fC) on the worst row
-    decks: list = field(default_factory=list)
-    checked: list = field(default_factory=list)      # rows whose Qcrit is checked
-    quiet: list = field(default_factory=list)        # rows checked for no upset at 200 fC
-    worst_row: dict = field(default_factory=dict)
-
-
-def sanity_choice(report: dict) -> dict:
-    """Deck-sanity points: A = least input transition, largest load (rise checked);
-    B = largest input transition, largest load (fall checked)."""
-    pts = sorted({(r["input_transition_ns"], r["load_pf"]) for r in report["deck_sanity"]
-                  if r["cell"] == CELL and r["view"] == "extracted"})
-    if not pts:
-        raise OmenError("report: no deck_sanity points of the extracted view")
-    trs = sorted({p[0] for p in pts})
-    lds = sorted({p[1] for p in pts})
-    a, b = (trs[0], lds[-1]), (trs[-1], lds[-1])
-    for p in (a, b):
-        if p not in pts:
-            raise OmenError(f"report: no deck_sanity point at {p}")
-    return {"A": a, "B": b, "A_max_tr": (trs[-1], lds[-1])}
-
-
-def liberty_choice(lib: Library) -> tuple:
-    """The written grid point checked: middle input transition, next-to-largest load."""
-    t = q_arc(lib, CELL).tables["cell_rise"]
-    a = t.axis_of("input_net_transition")
-    tr_ix = t.index_1 if a == 1 else t.index_2
-    ld_ix = t.index_2 if a == 1 else t.index_1
-    h = lib.header
-    return (tr_ix[len(tr_ix) // 2] * h.time_unit_s / 1e-9, ld_ix[-2] * h.cap_unit_f / 1e-12)
+class Product:
+    ws: Path
+    report: dict
+    lib_path: Path
+    lib_text: str
+    lib: object
 
 
 @pytest.fixture(scope="module")
-def sims(product, tmp_path_factory) -> Sims:
-    d = tmp_path_factory.mktemp("h7-decks")
+def product(measured, tmp_path_factory) -> Product:
+    out = tmp_path_factory.mktemp("independent-product")
+    j = run_cli(measured, "report", "--format", "json")
+    assert j.returncode == 0, j.stdout + j.stderr
+    report = json.loads(j.stdout)
+    lib_path = out / "written.lib"
+    lp = run_cli(measured, "report", "--format", "lib", "--out", str(lib_path))
+    assert lp.returncode == 0, lp.stdout + lp.stderr
+    text = lib_path.read_text()
+    return Product(measured, report, lib_path, text, parse_liberty_text(text, str(lib_path)))
+
+
+@dataclass
+class Indep:
+    run_dir: Path
+    nodes: dict
+    extracted: Path                                  # own Magic extraction
+    kit_th: dict
+    kit_tables: dict
+    written_th: dict
+    kit_lib: object = None
+    sanity: dict = field(default_factory=dict)       # (model_set, view, tr, ld) -> timing values
+    written: dict = field(default_factory=dict)      # (tr, ld) -> timing values (written points)
+    written_labels: dict = field(default_factory=dict)   # label -> (tr, ld)
+    pin_caps: dict = field(default_factory=dict)     # pin -> pF
+    pin_cap_point: tuple = ()
+    strikes: dict = field(default_factory=dict)      # (strike key, label) -> Strike
+    planted: dict = field(default_factory=dict)      # name -> planted Qcrit (fC) on the worst row
+    checked: list = field(default_factory=list)
+    quiet: list = field(default_factory=list)
+    worst_row: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)      # phase -> wall seconds
+    procs: int = 0
+    decks: int = 0
+
+
+def _chunks(items: list, size: int) -> list[list]:
+    k = max(1, math.ceil(len(items) / size))
+    per = math.ceil(len(items) / k)
+    return [items[i:i + per] for i in range(0, len(items), per)]
+
+
+@pytest.fixture(scope="module")
+def indep(product, tmp_path_factory) -> Indep:
+    t_start = time.monotonic()
+    base = tmp_path_factory.mktemp("independent").resolve()
     rep = product.report
+    nodes = load_nodes()
+
+    # the kit's Liberty: its header at once, the whole file (this cell) in the background
+    kit_path = kit_liberty()
+    kit_text = kit_path.read_text(errors="replace")
+    kit_th = header_thresholds(parse_liberty_text(liberty_header_text(kit_text, str(kit_path)),
+                                                  f"{kit_path} (header)"), f"{kit_path} (header)")
+    kit_box: dict = {}
+
+    def parse_kit():
+        try:
+            kit_box["lib"] = parse_liberty_text(kit_text, str(kit_path), CELL)
+        except IndependentError as exc:
+            kit_box["error"] = exc
+    kit_thread = threading.Thread(target=parse_kit, daemon=True)
+    kit_thread.start()
+
+    # own extraction, own wrapping
+    t0 = time.monotonic()
+    extracted = run_magic_extraction(base / "magic")
+    t_magic = time.monotonic() - t0
+    node_names = sorted(nodes)
+    netdir = base / "netlists"
+    netdir.mkdir()
+    ext_text, probes = wrap_cell(extracted, CELL, "ind_extracted", node_names)
+    (netdir / "extracted.sp").write_text(ext_text)
+    plain_text, _ = wrap_cell(kit_netlist(), CELL, "ind_plain", [])
+    (netdir / "plain.sp").write_text(plain_text)
+    view_files = {"extracted": (netdir / "extracted.sp", "ind_extracted"),
+                  "plain": (netdir / "plain.sp", "ind_plain")}
+
+    # the written Liberty: header, checked grid points, pin capacitance point
+    wlib, wpath = product.lib, str(product.lib_path)
+    written_th = header_thresholds(wlib, wpath)
+    labels = written_points(wlib, wpath)
+    s = Indep(run_dir=base, nodes=nodes, extracted=extracted, kit_th=kit_th, kit_tables={},
+              written_th=written_th, written_labels=labels, pin_cap_point=labels["least"])
+    s.procs = ngspice_procs()
+
+    # the strikes: which rows, which charges
     checked = checked_strikes(rep)
     quiet = no_upset_rows(rep)
-    rows = checked + quiet
-    nodes = sorted({r["node"] for r in rows})
-    text, probes = wrap_cell(product.netlist, CELL, nodes)
-    wrapped = d / "h7_wrapped.sp"
-    wrapped.write_text(text)
-    th = kit_thresholds()
-    s = Sims(thresholds=th)
-    pts = sanity_choice(rep)
-    s.points = {"A": pts["A"], "B": pts["B"], "L": liberty_choice(product.lib)}
+    w = worst_row(rep)
+    for r in extracted_rows(rep):
+        if r.get("model_set") != STRIKE_MODEL_SET:
+            raise IndependentError(f"strike {strike_key(r)}: model set {r.get('model_set')!r}, "
+                                   f"the own strikes use {STRIKE_MODEL_SET!r}")
+        if r["node"] not in nodes:
+            raise IndependentError(f"strike {strike_key(r)}: node not in the own node list")
+    other = [r for r in extracted_rows(rep) if r["node"] == w["node"] and r["phase"] == w["phase"]
+             and r["state"] != w["state"] and r["status"] == "upset"]
+    if len(other) != 1:
+        raise IndependentError(f"report: no upset strike of {w['node']} {w['phase']} in the other state")
+    ups = [r for r in extracted_rows(rep) if r["status"] == "upset"]
+    s.planted = {"times2": 2 * w["qcrit_fc"], "state_swapped": other[0]["qcrit_fc"],
+                 "max_for_min": greatest(ups)["qcrit_fc"]}
 
-    def deck_file(name: str, body: str) -> Path:
-        p = d / name
-        p.write_text(body)
-        s.decks.append(p)
-        return p
+    def copy(r, q_fc, label):
+        n = nodes[r["node"]]
+        return Copy(label, r["node"], n.latch, r["state"], r["phase"], strike_t0(n, r["phase"]),
+                    q_fc, n.holds(r["state"]) == 0)     # holds 0: push in; holds 1: pull out
 
-    # round 1: a 0 fC copy of every struck (node, state, phase): node level and Q
-    zero = []
-    for i, r in enumerate(rows):
-        zero.append(Copy(f"z{i}", r["node"], r["latch"], r["state"], r["phase"],
-                         strike_t0(r["latch"], r["phase"]), 0.0, True))
-    zpath = deck_file("strike_zero.sp", strike_deck(zero, wrapped, probes, "zero-charge deck"))
-    with ThreadPoolExecutor(MAX_PROCS) as pool:
-        fz = pool.submit(run_ngspice, zpath, strike_names(zero))
-        ft = {}
-        for key, (tr, ld) in s.points.items():
-            body, h = timing_deck(tr, ld, th, wrapped)
-            ft[key] = (pool.submit(run_ngspice, deck_file(f"timing_{key}.sp", body), TIMING_MEAS), h)
-        pc = fill(case("pincap.sp"), {"MODEL_LIB": model_lib(), "WRAPPED": wrapped.name,
-                                      "CELL": "h7_cell"}, "pincap.sp")
-        fp = pool.submit(run_ngspice, deck_file("pincap.sp", pc), PINCAP_MEAS)
+    copies = []
+    for i, r in enumerate(checked):
+        copies += [copy(r, (1 - QCRIT_MARGIN) * r["qcrit_fc"], f"b{i}"),
+                   copy(r, (1 + QCRIT_MARGIN) * r["qcrit_fc"], f"a{i}")]
+    for i, r in enumerate(quiet):
+        copies.append(copy(r, SEARCH_LIMIT_FC, f"n{i}"))
+    for name, q in s.planted.items():
+        copies += [copy(w, (1 - QCRIT_MARGIN) * q, f"pb_{name}"),
+                   copy(w, (1 + QCRIT_MARGIN) * q, f"pa_{name}")]
+    copies.append(copy(w, SEARCH_LIMIT_FC, "pn_upset_row"))
 
-        zres = strikes_from(fz.result(), zero)
-        push = {}
-        for c in zero:
-            z = zres[c.label]
-            key = (c.node, c.state, c.phase)
-            if abs(z.vn - VDD / 2) < 0.3 * VDD:
-                raise SimulationError(f"{zpath}: node {c.node} state {c.state} {c.phase} is at "
-                                      f"{z.vn:.3f} V at t0, not a logic level")
-            push[key] = z.vn < VDD / 2      # holds 0: push current in; holds 1: pull out
-            s.zero[key] = z
+    # the timing copies: every deck_sanity point of the report, the written points, the
+    # pin capacitance copy
+    sanity_points = sorted({sanity_key(r) for r in rep["deck_sanity"]
+                            if r.get("cell") == CELL and r.get("corner") == CORNER})
+    if not sanity_points:
+        raise IndependentError("report: no deck_sanity rows for this cell and corner")
+    tcopies = []
+    for i, (ms, view, tr, ld) in enumerate(sanity_points):
+        if view not in view_files:
+            raise IndependentError(f"report: deck_sanity view {view!r} is not one of {VIEWS}")
+        tcopies.append(timing_copy("sanity", (ms, view, tr, ld), f"s{i}", tr, ld, kit_th, ms, view,
+                                   view_files[view][1]))
+    for i, (label, (tr, ld)) in enumerate(sorted(labels.items())):
+        tcopies.append(timing_copy("written", (tr, ld), f"w{i}", tr, ld, written_th,
+                                   WRITTEN_MODEL_SET, "extracted", view_files["extracted"][1]))
+    tcopies.append(pincap_copy("p0", *labels["least"], written_th, WRITTEN_MODEL_SET, "extracted",
+                               view_files["extracted"][1]))
 
-        # round 2: 0.97 x and 1.03 x each checked Qcrit, 200 fC on the no-upset rows,
-        # and the planted figures on the worst strike
-        copies = []
+    # the jobs, the longest first (length: copies x time points at the largest step)
+    jobs = []       # (kind, copies, folder name, deck text, names, length)
+    for k, part in enumerate(_chunks(copies, STRIKES_PER_DECK)):
+        jobs.append(("strike", part, f"strike_{k}",
+                     strike_deck(part, view_files["extracted"][0], probes, f"strike deck {k}"),
+                     strike_names(part), len(part) * STRIKE_STOP_S / STRIKE_TMAX_S))
+    for k, g in enumerate(group_copies(tcopies, TIMING_PER_DECK)):
+        tstop, tmax = max(c.tstop for c in g), min(c.tmax for c in g)
+        jobs.append(("timing", g, f"timing_{k}",
+                     timing_deck(g, view_files[g[0].view][0], f"timing deck {k}"),
+                     [n for c in g for n in c.names], len(g) * tstop / tmax))
+    jobs.sort(key=lambda j: -j[5])
 
-        def add(r, q_fc, label):
-            key = strike_key(r)
-            copies.append(Copy(label, r["node"], r["latch"], r["state"], r["phase"],
-                               strike_t0(r["latch"], r["phase"]), q_fc, push[key]))
-
-        for i, r in enumerate(checked):
-            add(r, (1 - QCRIT_MARGIN) * r["qcrit_fc"], f"b{i}")
-            add(r, (1 + QCRIT_MARGIN) * r["qcrit_fc"], f"a{i}")
-        for i, r in enumerate(quiet):
-            add(r, SEARCH_LIMIT_FC, f"n{i}")
-        w = worst_row(rep)
-        other = [r for r in extracted_rows(rep) if r["node"] == w["node"] and r["phase"] == w["phase"]
-                 and r["state"] != w["state"] and r["status"] == "upset"]
-        if len(other) != 1:
-            raise OmenError(f"report: no upset strike of {w['node']} {w['phase']} in the other state")
-        ups = [r for r in extracted_rows(rep) if r["status"] == "upset"]
-        s.planted = {"times2": 2 * w["qcrit_fc"], "state_swapped": other[0]["qcrit_fc"],
-                     "max_for_min": greatest(ups)["qcrit_fc"]}
-        for name, q in s.planted.items():
-            add(w, (1 - QCRIT_MARGIN) * q, f"pb_{name}")
-            add(w, (1 + QCRIT_MARGIN) * q, f"pa_{name}")
-        add(w, SEARCH_LIMIT_FC, "pn_upset_row")   # a "no upset to the limit" claim planted on the worst row
-        half = (len(copies) + 1) // 2
-        parts = [copies[:half], copies[half:]]
-        fs = [pool.submit(run_ngspice, deck_file(f"strike_{k}.sp",
-                                                 strike_deck(p, wrapped, probes, f"strike deck {k}")),
-                          strike_names(p)) for k, p in enumerate(parts)]
-        for (f, p) in zip(fs, parts):
-            res = strikes_from(f.result(), p)
-            for c in p:
-                s.strikes[((c.node, c.state, c.phase), c.label)] = res[c.label]
-        for key, (f, h) in ft.items():
-            s.timing[s.points[key]] = timing_values(f.result(), th, h)
-        s.pin_caps = pin_caps_pf(fp.result())
-    s.checked = checked
-    s.quiet = quiet
-    s.worst_row = w
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(s.procs) as pool:
+        futures = [(j, pool.submit(run_ngspice, j[3], base / "runs" / j[2], j[4])) for j in jobs]
+        for (kind, part, _, _, _, _), f in futures:
+            meas = f.result()
+            for c in part:
+                if kind == "strike":
+                    s.strikes[((c.node, c.state, c.phase), c.label)] = Strike(
+                        q_fc=c.q_fc, push=c.push, state=c.state, vq=meas[f"vq{c.label}"],
+                        vn=meas[f"vn{c.label}"], injected_fc=-meas[f"qi{c.label}"] * 1e15)
+                elif c.kind == "sanity":
+                    s.sanity[c.key] = timing_values(meas, c)
+                elif c.kind == "written":
+                    s.written[c.key] = timing_values(meas, c)
+                else:
+                    s.pin_caps = pin_caps_pf(meas, c.label)
+    s.decks = len(jobs)
+    s.seconds = {"magic": t_magic, "ngspice": time.monotonic() - t0}
+    kit_thread.join()
+    if "error" in kit_box:
+        raise kit_box["error"]
+    kit_lib = kit_box["lib"]
+    if header_thresholds(kit_lib, str(kit_path)) != kit_th:
+        raise IndependentError(f"{kit_path}: the header read alone and in the whole file differ")
+    s.kit_tables = arc_tables(kit_lib, CELL, str(kit_path), "rising_edge")
+    s.kit_lib = kit_lib
+    s.checked, s.quiet, s.worst_row = checked, quiet, w
+    s.seconds["fixture"] = time.monotonic() - t_start
+    _write_summary(s, product)
     return s
 
 
-def _strike(s: Sims, r: dict, label: str) -> Strike:
+def _write_summary(s: Indep, product: Product) -> None:
+    """The own figures of this run, for docs/independent-checks.md (into the run folder)."""
+    rows = [r for r in product.report["deck_sanity"] if r.get("cell") == CELL]
+    sanity = []
+    for r in rows:
+        name = NAMES[(r["edge"], r["quantity"])]
+        table = s.kit_tables[name].at(r["input_transition_ns"], r["load_pf"])
+        meas = s.sanity.get(sanity_key(r), {}).get(name)
+        sanity.append({**{k: r[k] for k in ("model_set", "view", "edge", "quantity",
+                                            "input_transition_ns", "load_pf")},
+                       "own_table_ns": table, "own_measured_ns": meas,
+                       "own_error": None if table is None or meas is None else (meas - table) / table,
+                       "reported_measured_ns": r.get("measured_ns"), "reported_error": r.get("error")})
+    tables = arc_tables(product.lib, CELL, str(product.lib_path))
+    written = [{"point": k, "tr_ns": tr, "ld_pf": ld,
+                **{f"own_{n}": s.written[(tr, ld)][n] for n in TABLES},
+                **{f"written_{n}": tables[n].at(tr, ld) for n in TABLES}}
+               for k, (tr, ld) in sorted(s.written_labels.items())]
+    strikes = []
+    for i, r in enumerate(s.checked):
+        b, a = s.strikes[(strike_key(r), f"b{i}")], s.strikes[(strike_key(r), f"a{i}")]
+        strikes.append({"row": strike_key(r), "latch": r["latch"], "qcrit_fc": r["qcrit_fc"],
+                        "below": [b.q_fc, b.vq, b.upset, b.injected_fc],
+                        "above": [a.q_fc, a.vq, a.upset, a.injected_fc]})
+    summary = {"seconds": s.seconds, "procs": s.procs,
+               "runs": sorted(RUN_LOG, key=lambda x: -x[1]),
+               "pin_caps_own_pf": s.pin_caps,
+               "pin_caps_written_pf": {p: pin_capacitance_pf(product.lib, CELL, p, "w") for p in ("CLK", "D")},
+               "sanity": sanity, "summary": product.report.get("deck_sanity_summary"),
+               "written": written, "strikes": strikes,
+               "quiet": [[strike_key(r), s.strikes[(strike_key(r), f"n{i}")].vq]
+                         for i, r in enumerate(s.quiet)],
+               "planted": {k: [v, s.strikes[(strike_key(s.worst_row), f"pb_{k}")].upset,
+                               s.strikes[(strike_key(s.worst_row), f"pa_{k}")].upset]
+                           for k, v in s.planted.items()}}
+    (s.run_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+
+
+def agree(problems: list[str]) -> None:
+    """Fail naming every problem (an empty list: the figures agree)."""
+    if problems:
+        pytest.fail(f"{len(problems)} problem(s):\n" + "\n".join(problems), pytrace=False)
+
+
+def _strike(s: Indep, r: dict, label: str) -> Strike:
     return s.strikes[(strike_key(r), label)]
+
+
+def _sanity_rows(report: dict) -> list[dict]:
+    return [r for r in report["deck_sanity"] if r.get("cell") == CELL and r.get("corner") == CORNER]
+
+
+def _summary_rows(report: dict) -> list[dict]:
+    return [r for r in report["deck_sanity_summary"] if r.get("cell") == CELL
+            and r.get("corner") == CORNER]
+
+
+def _reparse(text: str, name: str):
+    return parse_liberty_text(text, name)
+
+
+def _swap(text: str, a: str, b: str) -> str:
+    if a not in text or b not in text:
+        raise IndependentError(f"planted: {a!r} or {b!r} not in the text")
+    return text.replace(a, "\0").replace(b, a).replace("\0", b)
+
+
+# ---------------------------------------------------------------------------------------
+# 0. Own extraction and node list
+
+def test_own_extraction_has_the_parasitics(indep):
+    """The own Magic run (own script, kit layout copied into the run folder) wrote a
+    netlist with the kit's ports and devices, ad/as/pd/ps on each device, wiring
+    capacitors and no resistors (bench specification, section 8.1)."""
+    agree(extraction_problems(indep.extracted, CELL, kit_netlist()))
+    log = (indep.run_dir / "magic" / "magic.log").read_text()
+    assert "-dnull -noconsole -rcfile" in log and "extract_dfxtp_1.tcl" in log
+
+
+def test_node_list_in_kit_netlist_and_extraction(indep):
+    """The own node list names nodes of the kit netlist and of the own extraction."""
+    for path in (kit_netlist(), indep.extracted):
+        _, body = subckt_of(path, CELL)
+        nets = {n for line in body for n in element_nets(line)}
+        assert set(indep.nodes) <= nets, path
+
+
+def test_report_strikes_use_the_node_list(product, indep):
+    """The report strikes each node of the own list in both states and phases, once, with
+    the latch the list gives it (bench specification, section 5.3)."""
+    agree(node_list_problems(extracted_rows(product.report), indep.nodes))
+
+
+def test_node_list_problems_planted(product, indep):
+    rows = extracted_rows(product.report)
+    swapped = [dict(r, latch={"master": "slave", "slave": "master"}[r["latch"]]) for r in rows]
+    assert len(node_list_problems(swapped, indep.nodes)) == len(rows)
+    k = next(i for i, r in enumerate(rows) if r["latch"] == "master")
+    one_wrong = [dict(r, latch="slave") if i == k else r for i, r in enumerate(rows)]
+    assert len(node_list_problems(one_wrong, indep.nodes)) == 1
+    assert len(node_list_problems(rows[1:], indep.nodes)) == 1        # one row gone
+    assert len(node_list_problems(rows + rows[:1], indep.nodes)) == 1  # one row twice
+
+
+def test_node_levels_follow_the_node_list(indep):
+    """At the strike instant (the pulse starts there, so nothing is injected yet) every
+    struck node sits at the level the node list gives it for the stored state: the
+    direction of each strike (push into 0, pull out of 1) is the right one."""
+    assert len(indep.strikes) >= 20
+    for ((node, state, phase), label), st in sorted(indep.strikes.items()):
+        want = indep.nodes[node].holds(state)
+        ok = st.vn > 0.8 * VDD if want else st.vn < 0.2 * VDD
+        assert ok, f"{node} state {state} {phase} ({label}): {st.vn:.3f} V at t0, expected {want}"
+        assert st.push == (want == 0)
 
 
 # ---------------------------------------------------------------------------------------
 # 1. Qcrit
 
-def test_zero_charge_holds_state(sims):
-    """With no charge each struck copy keeps its stored state at the sampling edge."""
-    for key, z in sims.zero.items():
-        assert not z.upset, f"{key}: Q {z.vq:.3f} V with no strike"
-        assert charge_problems(f"{key} at 0 fC", z) == []
-
-
-def test_qcrit_rows_agree(sims):
+def test_qcrit_rows_agree(indep):
     """Every checked Qcrit: no upset at 0.97 x, upset at 1.03 x (worst, and per latch and
-    stored state the least and greatest upset rows)."""
-    covered = {(r["latch"], r["state"]) for r in sims.checked}
+    stored state the least and greatest upset rows, and the least transparent one)."""
+    covered = {(r["latch"], r["state"]) for r in indep.checked}
     assert covered == {("master", 0), ("master", 1), ("slave", 0), ("slave", 1)}
-    assert {r["phase"] for r in sims.checked} == {"opaque", "transparent"}
+    assert {r["phase"] for r in indep.checked} == {"opaque", "transparent"}
     problems = []
-    for i, r in enumerate(sims.checked):
+    for i, r in enumerate(indep.checked):
         problems += qcrit_problems(f"{r['latch']} {r['node']} state {r['state']} {r['phase']}",
-                                   r["qcrit_fc"], _strike(sims, r, f"b{i}"), _strike(sims, r, f"a{i}"))
+                                   r["qcrit_fc"], _strike(indep, r, f"b{i}"), _strike(indep, r, f"a{i}"))
     assert problems == []
 
 
-def test_no_upset_rows_agree(sims):
-    """Rows reported as no upset up to 200 fC do not upset at 200 fC (one per latch)."""
-    assert {r["latch"] for r in sims.quiet} == {"master", "slave"}
+def test_qcrit_one_row_wrong_of_several(indep):
+    """The worst row's figure replaced by twice it (with the strikes made for that plant):
+    exactly one problem over all the checked rows."""
+    w = indep.worst_row
     problems = []
-    for i, r in enumerate(sims.quiet):
+    for i, r in enumerate(indep.checked):
+        if strike_key(r) == strike_key(w):
+            problems += qcrit_problems("planted", indep.planted["times2"],
+                                       _strike(indep, w, "pb_times2"), _strike(indep, w, "pa_times2"))
+        else:
+            problems += qcrit_problems("row", r["qcrit_fc"], _strike(indep, r, f"b{i}"),
+                                       _strike(indep, r, f"a{i}"))
+    assert len(problems) == 1, problems
+
+
+def test_no_upset_rows_agree(indep):
+    """Rows reported as no upset up to 200 fC do not upset at 200 fC (one per latch)."""
+    assert {r["latch"] for r in indep.quiet} == {"master", "slave"}
+    problems = []
+    for i, r in enumerate(indep.quiet):
         problems += no_upset_problems(f"{r['latch']} {r['node']} state {r['state']} {r['phase']}",
-                                      r["status"], _strike(sims, r, f"n{i}"))
+                                      r["status"], _strike(indep, r, f"n{i}"))
     assert problems == []
 
 
-def test_planted_qcrit_figures_rejected(sims):
+def test_planted_qcrit_figures_rejected(indep):
     """The worst strike's Qcrit times 2, the other stored state's Qcrit, and the greatest
     Qcrit of the run in its place: each is rejected by the runs at 0.97 x and 1.03 x."""
-    w = sims.worst_row
-    for name, q in sims.planted.items():
+    w = indep.worst_row
+    for name, q in indep.planted.items():
         assert not math.isclose(q, w["qcrit_fc"], rel_tol=4 * QCRIT_MARGIN), name
-        p = qcrit_problems(f"planted {name}", q, _strike(sims, w, f"pb_{name}"),
-                           _strike(sims, w, f"pa_{name}"))
-        assert any("too high" in x for x in p), (name, p)
+        p = qcrit_problems(f"planted {name}", q, _strike(indep, w, f"pb_{name}"),
+                           _strike(indep, w, f"pa_{name}"))
+        assert len(p) == 1 and "too high" in p[0], (name, p)
 
 
-def test_planted_no_upset_claim_rejected(sims):
-    w = sims.worst_row
+def test_planted_no_upset_claim_rejected(indep):
+    w = indep.worst_row
     p = no_upset_problems("planted no-upset claim on the worst row", "no_upset_to_limit",
-                          _strike(sims, w, "pn_upset_row"))
-    assert any("upset at" in x for x in p), p
+                          _strike(indep, w, "pn_upset_row"))
+    assert len(p) == 1 and "upset at" in p[0], p
+    # the claim planted among the rows reported as no upset: exactly one problem
+    problems = list(p)
+    for i, r in enumerate(indep.quiet):
+        problems += no_upset_problems("row", r["status"], _strike(indep, r, f"n{i}"))
+    assert len(problems) == 1 and len(indep.quiet) >= 2
 
 
 def test_worst_is_least_not_greatest(product):
@@ -956,8 +1836,8 @@ def test_worst_is_least_not_greatest(product):
     strikes, worst = product.report["strikes"], product.report["worst"]
     ups = [r for r in extracted_rows(product.report) if r["status"] == "upset"]
     assert least(ups)["qcrit_fc"] < greatest(ups)["qcrit_fc"]
-    assert worst_problems(strikes, worst) == []
-    assert worst_problems(list(reversed(strikes)), worst) == []
+    agree(worst_problems(strikes, worst))
+    agree(worst_problems(list(reversed(strikes)), worst))
     w = worst_row(product.report)
     i = next(k for k, x in enumerate(worst) if x["view"] == "extracted" and x["cell"] == CELL
              and x["corner"] == CORNER)
@@ -967,103 +1847,237 @@ def test_worst_is_least_not_greatest(product):
         return [dict(x, **kw) if k == i else x for k, x in enumerate(worst)]
     p = worst_problems(strikes, planted(node=hi["node"], state=hi["state"], phase=hi["phase"],
                                         qcrit_fc=hi["qcrit_fc"]))
-    assert any("greatest" in x for x in p), p
-    assert worst_problems(strikes, planted(qcrit_fc=2 * w["qcrit_fc"])) != []
-    assert worst_problems(strikes, planted(state=1 - w["state"])) != []
+    assert len(p) == 1 and "greatest" in p[0], p
+    assert len(worst_problems(strikes, planted(qcrit_fc=2 * w["qcrit_fc"]))) == 1
+    assert len(worst_problems(strikes, planted(state=1 - w["state"]))) == 1
 
 
 # ---------------------------------------------------------------------------------------
-# 2. Deck sanity figures
+# 2. Deck sanity: every row and every summary row
 
-def test_deck_sanity_points_agree(product, sims):
-    rows = product.report["deck_sanity"]
-    all4 = list(NAMES)
-    a, b = sims.points["A"], sims.points["B"]
-    assert sanity_problems(rows, CELL, *a, sims.timing[a], all4) == []
-    assert sanity_problems(rows, CELL, *b, sims.timing[b], all4) == []
+def test_deck_sanity_covers_3x3_points_per_view(product, indep):
+    rows = _sanity_rows(product.report)
+    agree(sanity_coverage_problems(rows, indep.kit_tables))
+    assert len(indep.sanity) == len({sanity_key(r) for r in rows}) >= 18
 
 
-def test_deck_sanity_planted_rejected(product, sims):
-    rows = product.report["deck_sanity"]
-    a, b = sims.points["A"], sims.points["B"]
-    want_a = [("rise", "delay"), ("rise", "transition")]
-    want_b = [("fall", "delay"), ("fall", "transition")]
-    times2 = [dict(r, measured_ns=2 * r["measured_ns"]) for r in rows]
-    swapped = [dict(r, edge={"rise": "fall", "fall": "rise"}[r["edge"]]) for r in rows]
-    # the largest input transition's rows given for the least one (max taken for min)
-    amax = sanity_choice(product.report)["A_max_tr"]
-    assert amax != a
-    max_for_min = [dict(r, input_transition_ns=a[0]) for r in sanity_rows(rows, CELL, *amax)]
-    for name, planted in (("times 2", times2), ("rise/fall swapped", swapped)):
-        assert sanity_problems(planted, CELL, *a, sims.timing[a], want_a) != [], name
-        assert sanity_problems(planted, CELL, *b, sims.timing[b], want_b) != [], name
-    assert sanity_problems(max_for_min, CELL, *a, sims.timing[a], want_a) != []
+def test_deck_sanity_rows_agree(product, indep):
+    """All deck_sanity rows (both views, 9 points, delay and transition, rise and fall):
+    table_ns, measured_ns and error against the own figures."""
+    rows = _sanity_rows(product.report)
+    assert len(rows) >= 72
+    agree(sanity_row_problems(rows, indep.sanity, indep.kit_tables))
+
+
+def test_deck_sanity_planted_rejected(product, indep):
+    rows = _sanity_rows(product.report)
+    n = len(rows)
+    other = {"rise": "fall", "fall": "rise"}
+    kt = indep.kit_tables
+    times2_meas = [dict(r, measured_ns=2 * r["measured_ns"], error=(2 * r["measured_ns"] - r["table_ns"]) / r["table_ns"])
+                   for r in rows]
+    times2_table = [dict(r, table_ns=2 * r["table_ns"], error=(r["measured_ns"] - 2 * r["table_ns"]) / (2 * r["table_ns"]))
+                    for r in rows]
+    times2_error = [dict(r, error=2 * r["error"]) for r in rows]
+    swapped = [dict(r, edge=other[r["edge"]]) for r in rows]
+    # the greatest input transition's rows given for the least one, and the other way
+    trs = sorted({r["input_transition_ns"] for r in rows})
+    flip = {trs[0]: trs[-1], trs[-1]: trs[0]}
+    max_for_min = [dict(r, input_transition_ns=flip.get(r["input_transition_ns"], r["input_transition_ns"]))
+                   for r in rows]
+    assert len(sanity_row_problems(times2_meas, indep.sanity, kt)) == n
+    assert len(sanity_row_problems(times2_table, indep.sanity, kt)) == n
+    assert len(sanity_row_problems(times2_error, indep.sanity, kt)) >= n - 2   # an error of 0 stays 0
+    assert len(sanity_row_problems(swapped, indep.sanity, kt)) >= n // 2
+    assert len(sanity_row_problems(max_for_min, indep.sanity, kt)) >= n // 2
+    # rows dropped or a point moved off the 3 x 3 spread: the coverage check
+    assert sanity_coverage_problems(rows[1:], kt) != []
+    assert sanity_coverage_problems([r for r in rows if r["view"] != "plain"], kt) != []
+
+
+def test_deck_sanity_one_row_wrong_of_several(product, indep):
+    """One row planted wrong (its measured_ns, table_ns or error) among all rows: exactly
+    one problem more than the rows as reported, naming that row. The planted rows are
+    delay rows that agree as reported."""
+    rows = _sanity_rows(product.report)
+    base = sanity_row_problems(rows, indep.sanity, indep.kit_tables)
+    clean = [i for i, r in enumerate(rows) if r["quantity"] == "delay"
+             and not sanity_row_problems([r], indep.sanity, indep.kit_tables)]
+    assert len(clean) >= 3
+    k1, k2, k3 = clean[0], clean[len(clean) // 2], clean[-1]
+    for k, planted in ((k1, {"measured_ns": 2 * rows[k1]["measured_ns"]}),
+                       (k2, {"table_ns": rows[k2]["table_ns"] * 2}),
+                       (k3, {"error": rows[k3]["error"] * 2 + 0.01})):
+        one = [dict(r, **planted) if i == k else r for i, r in enumerate(rows)]
+        got = sanity_row_problems(one, indep.sanity, indep.kit_tables)
+        new = [x for x in got if x not in base]
+        assert len(got) == len(base) + 1 and len(new) == 1, planted
+        r = rows[k]
+        assert f"{r['edge']} {r['quantity']} at {r['input_transition_ns']} ns" in new[0]
+
+
+def test_deck_sanity_summary_agrees(product, indep):
+    """Each summary row (per model set, view and edge: 9 points, median of the absolute
+    and of the signed delay errors, limit, met) re-derived from the own figures."""
+    rows = _sanity_rows(product.report)
+    own = own_sanity_errors(rows, indep.sanity, indep.kit_tables)
+    summary = _summary_rows(product.report)
+    assert len(summary) == len(own) >= 4
+    agree(summary_problems(summary, rows, own))
+
+
+def test_deck_sanity_summary_planted_rejected(product, indep):
+    rows = _sanity_rows(product.report)
+    own = own_sanity_errors(rows, indep.sanity, indep.kit_tables)
+    summary = _summary_rows(product.report)
+    n = len(summary)
+    other = {"rise": "fall", "fall": "rise"}
+    times2 = [dict(s, median_abs_error=2 * s["median_abs_error"]) for s in summary]
+    swapped = [dict(s, edge=other[s["edge"]]) for s in summary]
+
+    def least_err(s):
+        errs = [abs(r["error"]) for r in rows if (r["model_set"], r["view"], r["edge"]) ==
+                (s["model_set"], s["view"], s["edge"]) and r["quantity"] == "delay"]
+        return min(errs)
+    min_for_median = [dict(s, median_abs_error=least_err(s)) for s in summary]
+    verdict_flipped = [dict(s, met=not s["met"]) for s in summary]
+    assert len(summary_problems(times2, rows, own)) == n
+    assert len(summary_problems(swapped, rows, own)) == n
+    assert len(summary_problems(min_for_median, rows, own)) == n
+    assert len(summary_problems(verdict_flipped, rows, own)) == n
+    assert len(summary_problems(summary[1:], rows, own)) == 1
+    one = [dict(s, signed_median_error=2 * s["signed_median_error"] + 0.01) if i == 0 else s
+           for i, s in enumerate(summary)]
+    assert len(summary_problems(one, rows, own)) == 1
 
 
 # ---------------------------------------------------------------------------------------
 # 3. The written Liberty
 
-def test_liberty_header_thresholds_are_the_kits(product, sims):
-    assert product.lib.header.thresholds() == sims.thresholds
+def test_written_header_is_the_kits(product, indep):
+    """Units readable, thresholds and derating equal to the kit's header; the own decks
+    for the written tables use the written header."""
+    agree(header_problems(product.lib, "written", indep.kit_th))
+    assert indep.written_th == indep.kit_th
 
 
-def test_liberty_point_agrees(product, sims):
-    tr, ld = sims.points["L"]
-    got = liberty_point(product.lib, CELL, tr, ld)
-    assert timing_problems(f"written Liberty at {tr} ns, {ld} pF", got, sims.timing[(tr, ld)]) == []
-
-
-def _planted_lib(text: str, swaps: list[tuple[str, str]], tmp: Path, name: str) -> Library:
-    for a, b in swaps:
-        if a not in text:
-            raise OmenError(f"planted Liberty {name}: {a!r} not in the written text")
-        text = text.replace(a, "\0").replace(b, a).replace("\0", b)
-    p = tmp / f"{name}.lib"
-    p.write_text(text)
-    return Library(parse_text(text, str(p)), str(p))
-
-
-def test_liberty_point_planted_rejected(product, sims, tmp_path):
-    tr, ld = sims.points["L"]
-    meas = sims.timing[(tr, ld)]
+def test_written_header_planted_rejected(product, indep):
     text = product.lib_text
-    t2 = _planted_lib(text, [('time_unit : "1ns"', 'time_unit : "2ns"')], tmp_path, "times2")
-    sw = _planted_lib(text, [("cell_rise (", "cell_fall ("),
-                             ("rise_transition (", "fall_transition (")], tmp_path, "swapped")
-    reported = liberty_point(product.lib, CELL, tr, ld)
-    assert timing_problems("values x 2", {k: 2 * v for k, v in reported.items()}, meas) != []
-    # time_unit 2ns: the same numbers read as twice the time (index and values)
-    assert timing_problems("time unit x 2", liberty_point(t2, CELL, 2 * tr, ld), meas) != []
-    assert timing_problems("rise/fall swapped", liberty_point(sw, CELL, tr, ld), meas) != []
-    # the largest load's values read for the point checked (max taken for min)
-    t = q_arc(product.lib, CELL).tables["cell_rise"]
-    ld_max = max(t.index_2 if t.axis_of("input_net_transition") == 1 else t.index_1)
-    assert ld_max != ld
-    got = liberty_point(product.lib, CELL, tr, ld_max * product.lib.header.cap_unit_f / 1e-12)
-    assert timing_problems("max load for the point", got, meas) != []
+    t2 = text.replace("slew_derate_from_library : 1.0;", "slew_derate_from_library : 2.0;")
+    # the lower and upper slew thresholds of the rise swapped (the kit's rise and fall
+    # thresholds are equal, so a rise/fall swap of the header changes nothing)
+    sw = text.replace("slew_lower_threshold_pct_rise : 20.0;", "slew_lower_threshold_pct_rise : 80.0;X")
+    sw = sw.replace("slew_upper_threshold_pct_rise : 80.0;", "slew_upper_threshold_pct_rise : 20.0;")
+    sw = sw.replace("80.0;X", "80.0;")
+    least_for_greatest = text.replace("slew_upper_threshold_pct_fall : 80.0;",
+                                      "slew_upper_threshold_pct_fall : 20.0;")
+    bad_unit = text.replace('time_unit : "1ns";', 'time_unit : "1 furlong";')
+    for name, planted, n in (("derate x 2", t2, 1), ("rise slew thresholds swapped", sw, 2),
+                             ("least for greatest", least_for_greatest, 1), ("unit", bad_unit, 1)):
+        assert planted != text, name
+        assert len(header_problems(_reparse(planted, name), name, indep.kit_th)) == n, name
 
 
-def test_pin_caps_agree(product, sims):
-    assert pin_cap_problems(product.lib, CELL, sims.pin_caps) == []
+def test_written_grid_points_agree(product, indep):
+    """Five points of the written tables (both corners, three inside) against own runs,
+    cell_rise, cell_fall, rise_transition, fall_transition."""
+    assert len(indep.written) == 5
+    trs = arc_tables(product.lib, CELL, "written")["cell_rise"].tr_ns
+    lds = arc_tables(product.lib, CELL, "written")["cell_rise"].ld_pf
+    assert indep.written_labels["least"] == (trs[0], lds[0])
+    assert indep.written_labels["greatest"] == (trs[-1], lds[-1])
+    inner = [v for k, v in indep.written_labels.items() if k.startswith("inner")]
+    assert all(trs[0] < a < trs[-1] and lds[0] < b < lds[-1] for a, b in inner)
+    agree(written_timing_problems(product.lib, "written", indep.written))
 
 
-def test_pin_caps_planted_rejected(product, sims, tmp_path):
+def test_written_grid_planted_rejected(product, indep):
+    """Planted: the time unit times 2, every table value times 2, rise and fall swapped,
+    the load index reversed (the greatest load's values read for the least)."""
     text = product.lib_text
-    for scale in ("2", "0.5"):
-        lib = _planted_lib(text, [('capacitive_load_unit (1, "pf")',
-                                   f'capacitive_load_unit ({scale}, "pf")')], tmp_path, f"cap{scale}")
-        assert pin_cap_problems(lib, CELL, sims.pin_caps) != [], scale
+    n = 4 * len(indep.written)
+    t2 = _reparse(text.replace('time_unit : "1ns";', 'time_unit : "2ns";'), "time x 2")
+    swapped = _reparse(_swap(_swap(text, "cell_rise (", "cell_fall ("),
+                             "rise_transition (", "fall_transition ("), "swapped")
+    lds = arc_tables(product.lib, CELL, "written")["cell_rise"].ld_pf
+    old = "index_2 (\"" + ", ".join(f"{x:g}" for x in lds) + "\");"
+    assert old in text
+    new = "index_2 (\"" + ", ".join(f"{x:g}" for x in reversed(lds)) + "\");"
+    greatest_for_least = _reparse(text.replace(old, new), "load index reversed")
+    # time unit 2 ns: every index and value read twice as long: no point on the grid
+    assert len(written_timing_problems(t2, "time x 2", indep.written)) == n
+    assert len(written_timing_problems(swapped, "swapped", indep.written)) >= n // 2
+    assert len(written_timing_problems(greatest_for_least, "reversed", indep.written)) >= n // 2
+    # every number of every values (...) block times 2 (the index kept)
+    def double(m):
+        return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda k: repr(2 * float(k.group(0))), m.group(0))
+    doubled_text = re.sub(r"values \(.*?\);", double, text, flags=re.S)
+    assert doubled_text.count("values (") == 4 and doubled_text != text
+    doubled = _reparse(doubled_text, "values x 2")
+    assert len(written_timing_problems(doubled, "values x 2", indep.written)) == n
 
 
-def test_sequential_function_agrees(product, sims):
-    tr, ld = sims.points["L"]
-    m = sims.timing[(tr, ld)]
-    assert sequential_problems(product.lib, CELL, m["levels"], m) == []
+def test_written_grid_one_value_wrong_of_several(product, indep):
+    """One value of the written tables (cell_fall inside the grid, agreeing as written)
+    doubled: exactly one problem more, naming it."""
+    base = written_timing_problems(product.lib, "one value", indep.written)
+    tr, ld = indep.written_labels["inner_b"]
+    v = arc_tables(product.lib, CELL, "written")["cell_fall"].at(tr, ld)
+    assert rel_err("x", v, indep.written[(tr, ld)]["cell_fall"], TIMING_REL) is None
+    old = repr(v)
+    assert product.lib_text.count(old) == 1, old
+    lib = _reparse(product.lib_text.replace(old, repr(2 * v)), "one value")
+    got = written_timing_problems(lib, "one value", indep.written)
+    new = [x for x in got if x not in base]
+    assert len(got) == len(base) + 1 and len(new) == 1
+    assert f"cell_fall at {tr} ns, {ld} pF" in new[0]
 
 
-def test_sequential_planted_rejected(product, sims, tmp_path):
-    tr, ld = sims.points["L"]
-    m = sims.timing[(tr, ld)]
+def test_written_pin_caps_agree(product, indep):
+    """Pin capacitance of CLK and D against the own deck made the way the written entry
+    says it was measured (charge over an edge / vdd at the grid point of least input
+    transition and load)."""
+    assert indep.pin_cap_point == indep.written_labels["least"]
+    agree(pin_cap_problems(product.lib, "written", indep.pin_caps))
+    # CLK and D differ by more than twice the tolerance: a swap is caught
+    a, b = indep.pin_caps["CLK"], indep.pin_caps["D"]
+    assert abs(a - b) / min(a, b) > 2 * PIN_CAP_REL
+
+
+def test_written_pin_caps_planted_rejected(product, indep):
+    """Planted: the capacitance unit times 2, CLK and D swapped, the lesser value given
+    to both pins, and D alone doubled (exactly one problem more)."""
+    text = product.lib_text
+    caps = {p: pin_capacitance_pf(product.lib, CELL, p, "w") for p in ("CLK", "D")}
+    reps = {}
+    for p in caps:
+        m = re.search(r'pin \("' + p + r'"\) \{[^}]*?capacitance : ([^;]+);', text)
+        assert m, p
+        reps[p] = m.group(1)
+        assert text.count(f"capacitance : {reps[p]};") == 1, reps[p]
+    unit2 = _reparse(text.replace('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (2, "pf");'), "cap x 2")
+    swapped = _reparse(_swap(text, f"capacitance : {reps['CLK']};", f"capacitance : {reps['D']};"), "swapped")
+    lo, hi = min(caps, key=caps.get), max(caps, key=caps.get)
+    least_for_greatest = _reparse(text.replace(f"capacitance : {reps[hi]};",
+                                               f"capacitance : {reps[lo]};"), "least for greatest")
+    assert len(pin_cap_problems(unit2, "cap x 2", indep.pin_caps)) == 2
+    assert len(pin_cap_problems(swapped, "swapped", indep.pin_caps)) == 2
+    got = pin_cap_problems(least_for_greatest, "least for greatest", indep.pin_caps)
+    assert any(f"pin {hi} " in x and f"reported {caps[lo]:.6g}" in x for x in got), got
+    base = pin_cap_problems(product.lib, "w", indep.pin_caps)
+    assert not any("pin D " in x for x in base)
+    one = _reparse(text.replace(f"capacitance : {reps['D']};", f"capacitance : {2 * float(reps['D'])!r};"), "D x 2")
+    got = pin_cap_problems(one, "D x 2", indep.pin_caps)
+    assert len(got) == len(base) + 1 and sum("pin D " in x for x in got) == 1
+
+
+def test_written_sequential_function_agrees(product, indep):
+    m = indep.written[indep.written_labels["least"]]
+    agree(sequential_problems(product.lib, "written", m))
+
+
+def test_written_sequential_planted_rejected(product, indep):
+    m = indep.written[indep.written_labels["least"]]
     text = product.lib_text
     planted = {
         "falling_edge": [('timing_type : "rising_edge"', 'timing_type : "falling_edge"')],
@@ -1073,42 +2087,73 @@ def test_sequential_planted_rejected(product, sims, tmp_path):
         "function IQ_N": [('function : "IQ"', 'function : "IQ_N"')],
     }
     for name, swaps in planted.items():
-        lib = _planted_lib(text, swaps, tmp_path, name.replace(" ", "_").replace("!", "n"))
-        assert sequential_problems(lib, CELL, m["levels"], m) != [], name
+        t = text
+        for a, b in swaps:
+            assert a in t, a
+            t = t.replace(a, b)
+        assert sequential_problems(_reparse(t, name), name, m) != [], name
+    assert len(sequential_problems(product.lib, "written", dict(m, levels=dict(m["levels"], qc=0.0)))) == 1
 
 
-def test_qcrit_attributes_equal_report(product):
-    assert qcrit_attr_problems(product.lib, CELL, product.report) == []
+def test_written_qcrit_attributes_equal_report(product):
+    agree(qcrit_attr_problems(product.lib, "written", product.report))
 
 
-def test_qcrit_attributes_planted_rejected(product, tmp_path):
+def test_written_qcrit_attributes_planted_rejected(product):
     text = product.lib_text
-    qmin, nodes, _ = qcrit_attr(product.lib, CELL)
+    qmin, nodes, _ = qcrit_attr(product.lib, "written")
     vals = [v for v in nodes.values() if v is not None]
     m = re.search(r"omen_qcrit_min_fc : ([^;]+);", text)
     assert m
     t2 = text.replace(m.group(0), f"omen_qcrit_min_fc : {2 * qmin!r};")
     mx = text.replace(m.group(0), f"omen_qcrit_min_fc : {max(vals)!r};")
     assert max(vals) != qmin
-    sw = re.sub(r":([01]):(opaque|transparent)=",
-                lambda k: f":{1 - int(k.group(1))}:{k.group(2)}=", text)
+    sw = re.sub(r":([01]):(opaque|transparent)=", lambda k: f":{1 - int(k.group(1))}:{k.group(2)}=", text)
     assert sw != text
     for name, planted in (("times 2", t2), ("max for min", mx), ("states swapped", sw)):
-        lib = Library(parse_text(planted, name), name)
-        assert qcrit_attr_problems(lib, CELL, product.report) != [], name
+        assert qcrit_attr_problems(_reparse(planted, name), name, product.report) != [], name
+    k, v = next((k, v) for k, v in nodes.items() if v is not None and v > qmin)
+    one = text.replace(f"{k}={v!r}", f"{k}={2 * v!r}")
+    assert one != text
+    assert len(qcrit_attr_problems(_reparse(one, "one"), "one", product.report)) == 1
+    gone = re.sub(r'\s*omen_qcrit_node : "[^"]*";', "", text)
+    assert gone != text
+    p = qcrit_attr_problems(_reparse(gone, "gone"), "gone", product.report)
+    assert len(p) == 1 and "omen_qcrit_node" in p[0], p
+
+
+def test_written_other_entries(product, indep):
+    """nom_voltage, nom_temperature, operating conditions, voltage_unit, the pulse time
+    constants, area, pin directions and the CLK clock flag."""
+    agree(other_entry_problems(product.lib, "written", indep.kit_lib))
+
+
+def test_written_other_entries_planted_rejected(product, indep):
+    text = product.lib_text
+    planted = {
+        "nom_voltage x 2": ("nom_voltage : 1.8;", "nom_voltage : 3.6;", 1),
+        "pulse taus swapped": ("omen_pulse_tau_rise_ps : 5.0;\n    omen_pulse_tau_fall_ps : 50.0;",
+                               "omen_pulse_tau_rise_ps : 50.0;\n    omen_pulse_tau_fall_ps : 5.0;", 2),
+        "least temperature": ("\n        temperature : 25.0;", "\n        temperature : -40.0;", 1),
+        "area x 2": ("area : 20.0192;", "area : 40.0384;", 1),
+        "D as output": ('pin ("D") {\n            direction : "input";',
+                        'pin ("D") {\n            direction : "output";', 1),
+    }
+    for name, (a, b, n) in planted.items():
+        assert text.count(a) == 1, (name, a)
+        got = other_entry_problems(_reparse(text.replace(a, b), name), name, indep.kit_lib)
+        assert len(got) == n, (name, got)
 
 
 # ---------------------------------------------------------------------------------------
-# The comparison functions at their limits, and on missing or garbled input (no ngspice)
+# The comparison functions at their limits, and on missing or garbled input
 
 def test_rel_gate_edges():
-    assert rel_problems("x", 1.0299, 1.0, TIMING_REL) == []
-    assert rel_problems("x", 0.9701, 1.0, TIMING_REL) == []
-    assert rel_problems("x", 1.0301, 1.0, TIMING_REL) != []
-    assert rel_problems("x", 0.9699, 1.0, TIMING_REL) != []
-    assert rel_problems("x", 1.2499, 1.0, PIN_CAP_REL) == []
-    assert rel_problems("x", 1.2501, 1.0, PIN_CAP_REL) != []
-    assert rel_problems("x", 0.7499, 1.0, PIN_CAP_REL) != []
+    for rel in (TIMING_REL, PIN_CAP_REL):
+        assert rel_problems("x", 1 + rel * 0.999, 1.0, rel) == []
+        assert rel_problems("x", 1 - rel * 0.999, 1.0, rel) == []
+        assert rel_problems("x", 1 + rel * 1.001, 1.0, rel) != []
+        assert rel_problems("x", 1 - rel * 1.001, 1.0, rel) != []
     for garbled in (None, float("nan"), float("inf"), "0.3", True):
         assert rel_problems("x", garbled, 1.0, TIMING_REL) != []
         assert rel_problems("x", 1.0, garbled, TIMING_REL) != []
@@ -1123,10 +2168,10 @@ def _s(q, upset, state=1, push=False, injected=None):
 def test_qcrit_gate_edges():
     q = 10.0
     assert qcrit_problems("x", q, _s(9.7, False), _s(10.3, True)) == []
-    assert qcrit_problems("x", q, _s(9.7, True), _s(10.3, True)) != []      # too high
-    assert qcrit_problems("x", q, _s(9.7, False), _s(10.3, False)) != []    # too low
-    assert qcrit_problems("x", q, _s(9.6, False), _s(10.3, True)) != []     # not 0.97 x
-    assert qcrit_problems("x", q, _s(9.7, False), _s(10.4, True)) != []     # not 1.03 x
+    assert len(qcrit_problems("x", q, _s(9.7, True), _s(10.3, True))) == 1       # too high
+    assert len(qcrit_problems("x", q, _s(9.7, False), _s(10.3, False))) == 1     # too low
+    assert len(qcrit_problems("x", q, _s(9.6, False), _s(10.3, True))) == 1      # not 0.97 x
+    assert len(qcrit_problems("x", q, _s(9.7, False), _s(10.4, True))) == 1      # not 1.03 x
     assert qcrit_problems("x", None, _s(9.7, False), _s(10.3, True)) != []
     assert qcrit_problems("x", q, _s(9.7, False, state=0, push=True), _s(10.3, True, state=0, push=True)) == []
 
@@ -1167,152 +2212,266 @@ def test_least_greatest_worst_both_orders():
         assert worst_problems(order, [dict(good[0], qcrit_fc=15.0)]) != []
         assert worst_problems(order, []) != []
         assert worst_problems(order, good + good) != []
-    with pytest.raises(OmenError):
+    with pytest.raises(IndependentError, match="least Qcrit"):
         least([])
-
-
-def test_sanity_choice_both_orders():
-    pts = [(0.01, 0.0005), (1.5, 0.0005), (0.01, 0.16), (1.5, 0.16), (0.12, 0.009)]
-    rows = [{"cell": CELL, "view": "extracted", "input_transition_ns": a, "load_pf": b} for a, b in pts]
-    for order in (rows, list(reversed(rows))):
-        got = sanity_choice({"deck_sanity": order})
-        assert got["A"] == (0.01, 0.16) and got["B"] == (1.5, 0.16)
-    with pytest.raises(OmenError, match="no deck_sanity"):
-        sanity_choice({"deck_sanity": [dict(r, view="plain") for r in rows]})
-    with pytest.raises(OmenError, match="no deck_sanity point"):
-        sanity_choice({"deck_sanity": [r for r in rows if r["load_pf"] != 0.16 or r["input_transition_ns"] != 1.5]})
-
-
-def test_one_item_planted_of_several(product, sims, tmp_path):
-    """Checks over several items: one planted wrong item gives exactly one problem."""
-    rows = product.report["deck_sanity"]
-    a = sims.points["A"]
-    one = [dict(r, measured_ns=2 * r["measured_ns"]) if (r in sanity_rows(rows, CELL, *a)
-           and r["edge"] == "fall" and r["quantity"] == "transition") else r for r in rows]
-    assert len(sanity_problems(one, CELL, *a, sims.timing[a], list(NAMES))) == 1
-    tr, ld = sims.points["L"]
-    got = liberty_point(product.lib, CELL, tr, ld)
-    assert len(timing_problems("one", dict(got, fall_transition=2 * got["fall_transition"]),
-                               sims.timing[(tr, ld)])) == 1
-    d_cap = product.lib.cell(CELL).pin("D").capacitance
-    lib = _planted_lib(product.lib_text, [(f"capacitance : {d_cap!r};", f"capacitance : {2 * d_cap!r};")],
-                       tmp_path, "dcap")
-    assert len(pin_cap_problems(lib, CELL, sims.pin_caps)) == 1
-    qmin, nodes, _ = qcrit_attr(product.lib, CELL)
-    k, v = next((k, v) for k, v in nodes.items() if v is not None and v > qmin)
-    text = product.lib_text.replace(f"{k}={v!r}", f"{k}={2 * v!r}")
-    assert text != product.lib_text
-    assert len(qcrit_attr_problems(Library(parse_text(text, "one"), "one"), CELL, product.report)) == 1
-    m = sims.timing[(tr, ld)]
-    assert len(sequential_problems(product.lib, CELL, dict(m["levels"], qc=0.0), m)) == 1
-    two = [_row(7.5, "n2"), _row(30.0, "n3"), dict(_row(5.0, "n5"), view="plain"), dict(_row(9.0, "n6"), view="plain"),
-           dict(_row(12.0, "n7"), view="plain")]
-    worst = [{"cell": CELL, "corner": CORNER, "view": "extracted", "node": "n2", "state": 1, "phase": "opaque",
-              "qcrit_fc": 7.5},
-             {"cell": CELL, "corner": CORNER, "view": "plain", "node": "n6", "state": 1, "phase": "opaque",
-              "qcrit_fc": 9.0}]
+    two = [_row(7.5, "n2"), _row(30.0, "n3"), dict(_row(5.0, "n5"), view="plain"),
+           dict(_row(9.0, "n6"), view="plain"), dict(_row(12.0, "n7"), view="plain")]
+    worst = [dict(good[0]), {"cell": CELL, "corner": CORNER, "view": "plain", "node": "n6",
+                             "state": 1, "phase": "opaque", "qcrit_fc": 9.0}]
     assert len(worst_problems(two, worst)) == 1
 
 
-def test_strike_instants():
-    assert strike_t0("master", "opaque") == CLK_HIGH_MID
-    assert strike_t0("master", "transparent") == CLK_LOW_MID
-    assert strike_t0("slave", "opaque") == CLK_LOW_MID
-    assert strike_t0("slave", "transparent") == CLK_HIGH_MID
-    with pytest.raises(OmenError):
-        strike_t0("latch", "opaque")
+def _table(tr, ld, f):
+    return Table("t", list(tr), list(ld), [[f(a, b) for b in ld] for a in tr])
+
+
+def test_sanity_and_summary_gates_at_their_limits():
+    """A synthetic report of 9 points per view: rows within the timing tolerance pass,
+    just past it fail; a median just inside and just outside the derived bound; the
+    verdict against the limit; missing and garbled fields."""
+    tr, ld = [0.01, 0.1, 1.5], [0.001, 0.01, 0.1]
+    kt = {n: _table(tr, ld, lambda a, b, k=k: 0.3 + a + 3 * b + 0.01 * k) for k, n in enumerate(TABLES)}
+    own, rows = {}, []
+    for view, scale in (("extracted", 1.02), ("plain", 0.7)):
+        for a in tr:
+            for b in ld:
+                own[("continuous", view, a, b)] = {n: kt[n].at(a, b) * scale for n in TABLES}
+                for (edge, q), n in NAMES.items():
+                    t, m = kt[n].at(a, b), kt[n].at(a, b) * scale
+                    rows.append({"cell": CELL, "corner": CORNER, "model_set": "continuous",
+                                 "view": view, "arc": ARC, "edge": edge, "quantity": q,
+                                 "input_transition_ns": a, "load_pf": b, "table_ns": t,
+                                 "measured_ns": m, "error": (m - t) / t})
+    assert sanity_row_problems(rows, own, kt) == []
+    assert sanity_coverage_problems(rows, kt) == []
+
+    def with_meas(r, f):
+        m = r["measured_ns"] * f
+        return dict(r, measured_ns=m, error=(m - r["table_ns"]) / r["table_ns"])
+    for f, ok in ((1 + 0.999 * TIMING_REL, True), (1 - 0.999 * TIMING_REL, True),
+                  (1 + 1.001 * TIMING_REL, False), (1 - 1.001 * TIMING_REL, False)):
+        got = sanity_row_problems([with_meas(rows[0], f)] + rows[1:], own, kt)
+        assert (got == []) is ok, (f, got)
+    assert len(sanity_row_problems([dict(rows[0], measured_ns=None)] + rows[1:], own, kt)) == 1
+    assert len(sanity_row_problems([dict(rows[0], error="0.1")] + rows[1:], own, kt)) == 1
+    assert len(sanity_row_problems([{"cell": CELL}] + rows[1:], own, kt)) == 1
+    assert len(sanity_row_problems(rows + rows[:1], own, kt)) == 1
+    off = dict(rows[0], input_transition_ns=0.02)
+    assert len(sanity_row_problems([off] + rows[1:], own, kt)) == 1
+
+    errs = own_sanity_errors(rows, own, kt)
+    summary = []
+    for (ms, view, edge), e in errs.items():
+        med = statistics.median(abs(x) for x, _ in e)
+        summary.append({"cell": CELL, "corner": CORNER, "model_set": ms, "view": view, "arc": ARC,
+                        "edge": edge, "points": 9, "median_abs_error": med,
+                        "signed_median_error": statistics.median(x for x, _ in e),
+                        "limit": SANITY_LIMITS[view], "gated": True, "met": med <= SANITY_LIMITS[view]})
+    assert summary_problems(summary, rows, errs) == []
+    assert [s["met"] for s in summary if s["view"] == "plain"] == [False, False]
+    # own figures moved against the report: just inside and just outside the bound
+    for f, ok in ((0.999, True), (1.001, False), (-0.999, True), (-1.001, False)):
+        moved = {g: [(x + f * TIMING_REL * max(r for _, r in e), r) for x, r in e] for g, e in errs.items()}
+        got = summary_problems(summary, rows, moved)
+        assert (got == []) is ok, (f, got)
+    assert len(summary_problems([dict(summary[0], points=8)] + summary[1:], rows, errs)) == 1
+    assert len(summary_problems([dict(summary[0], limit=0.2)] + summary[1:], rows, errs)) == 1
+    assert len(summary_problems([dict(summary[0], median_abs_error=None)] + summary[1:], rows, errs)) == 1
+    # an own median within the bound of the limit: undecided, never a pass
+    near = {g: ([(SANITY_LIMITS[g[1]] + 0.5 * TIMING_REL, 1.0)] * 9 if i == 0 else e)
+            for i, (g, e) in enumerate(errs.items())}
+    assert any("cannot be decided" in p for p in summary_problems(summary, rows, near))
 
 
 def test_predicted_q():
     assert predicted_q("CLK", "D") == {"qa": 0, "qb": 0, "qc": 1, "qd": 1, "qe": 0}
     assert predicted_q("CLK", "!D") == {"qa": 1, "qb": 1, "qc": 0, "qd": 0, "qe": 1}
     assert predicted_q("!CLK", "D") == {"qa": None, "qb": 1, "qc": 1, "qd": 0, "qe": 0}
-    with pytest.raises(LibertyError):
+    with pytest.raises(IndependentError, match="not of a D flip-flop"):
         predicted_q("GATE", "D")
+
+
+def test_strike_instants():
+    nodes = load_nodes()
+    assert strike_t0(nodes["a_466_413#"], "opaque") == T0_CLK[1]
+    assert strike_t0(nodes["a_466_413#"], "transparent") == T0_CLK[0]
+    assert strike_t0(nodes["a_891_413#"], "opaque") == T0_CLK[0]
+    assert strike_t0(nodes["a_891_413#"], "transparent") == T0_CLK[1]
+    with pytest.raises(IndependentError, match="not opaque or transparent"):
+        strike_t0(nodes["a_891_413#"], "hold")
+
+
+def test_node_list_garbled(tmp_path):
+    good = (CASES / "dfxtp_1_storage_nodes.toml").read_text()
+    assert set(load_nodes()) == {"a_466_413#", "a_634_159#", "a_891_413#", "a_1059_315#"}
+    cases = {
+        "partner": (good.replace('partner = "a_634_159#"', 'partner = "a_891_413#"', 1), "partner"),
+        "level": (good.replace('level = "Q"', 'level = "not Q"', 1), "partner"),
+        "latch": (good.replace('opaque_while_clk = 0', 'opaque_while_clk = 1'), "opaque while CLK"),
+        "missing": (good.replace('level = "Q"\n', '', 1), "lacks level"),
+        "three": (good[:good.rindex("[[node]]")], "3 nodes"),
+        "cell": (good.replace('cell = "sky130_fd_sc_hd__dfxtp_1"', 'cell = "nokit"'), "node list of"),
+        "toml": (good + "\n[[node\n", "not TOML"),
+    }
+    for name, (text, msg) in cases.items():
+        assert text != good, name
+        p = tmp_path / f"{name}.toml"
+        p.write_text(text)
+        with pytest.raises(IndependentError, match=msg):
+            load_nodes(p)
+    with pytest.raises(IndependentError, match="missing"):
+        load_nodes(tmp_path / "absent.toml")
 
 
 def test_parse_meas_missing_and_garbled():
     ok = "x\n  Measurements for Transient Analysis\n\nvq0 = 1.7e+00\nqi0 = -9.0e-15 from= 1 to= 2\n"
     assert parse_meas(ok, ["vq0", "qi0"], "deck") == {"vq0": 1.7, "qi0": -9.0e-15}
-    with pytest.raises(SimulationError, match="vn0"):
+    with pytest.raises(IndependentError, match="vn0"):
         parse_meas(ok, ["vq0", "vn0"], "deck")
-    with pytest.raises(SimulationError, match="no transient"):
+    with pytest.raises(IndependentError, match="no transient"):
         parse_meas("vq0 = 1.0\n", ["vq0"], "deck")
-    with pytest.raises(SimulationError, match="failed"):
+    with pytest.raises(IndependentError, match="failed"):
         parse_meas(ok + " .meas tran vn0 find v(sn0) at=9e-9 failed!\n", ["vq0"], "deck")
-    with pytest.raises(SimulationError, match="missing: vq0"):
+    with pytest.raises(IndependentError, match="missing: vq0"):
         parse_meas(ok.replace("1.7e+00", "nan"), ["vq0"], "deck")
 
 
-def test_ngspice_garbled_deck_fails(tmp_path):
-    deck = tmp_path / "garbled.sp"
-    deck.write_text("* garbled\nV1 a 0 1\nR1 a 0 zz\n.tran 1n 2n\n.meas tran va FIND v(a) AT=1n\n.end\n")
-    with pytest.raises(SimulationError, match="garbled.sp"):
-        run_ngspice(deck, ["va"])
+def test_ngspice_run_folder_and_thread(tmp_path):
+    deck = "* tiny\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 2n\n.meas tran va FIND v(a) AT=1n\n.end\n"
+    assert run_ngspice(deck, tmp_path / "ok", ["va"]) == {"va": 1.0}
+    assert "set num_threads=1" in (tmp_path / "ok" / ".spiceinit").read_text()
+    with pytest.raises(FileExistsError):
+        run_ngspice(deck, tmp_path / "ok", ["va"])          # a folder is never shared
+    with pytest.raises(IndependentError, match="garbled"):
+        run_ngspice(deck.replace("R1 a 0 1k", "R1 a 0 zz"), tmp_path / "garbled", ["va"])
+
+
+def test_ngspice_procs(monkeypatch):
+    monkeypatch.setenv("OMEN_STRIKE_TEST_JOBS", "2")
+    assert ngspice_procs() == 2
+    monkeypatch.setenv("OMEN_STRIKE_TEST_JOBS", "64")
+    assert ngspice_procs() == MAX_NGSPICE
+    monkeypatch.delenv("OMEN_STRIKE_TEST_JOBS")
+    assert 1 <= ngspice_procs() <= MAX_NGSPICE
+    for bad, msg in (("x", "not a whole number"), ("0", "at least 1")):
+        monkeypatch.setenv("OMEN_STRIKE_TEST_JOBS", bad)
+        with pytest.raises(IndependentError, match=msg):
+            ngspice_procs()
+
+
+def test_magic_script_fails_without_layout(tmp_path):
+    """The own Magic script, run in a folder without the layout, fails by name."""
+    with pytest.raises(IndependentError, match="no layout"):
+        run_magic_script(tmp_path.resolve(), CASES / "extract_dfxtp_1.tcl")
+    with pytest.raises(IndependentError, match="script missing"):
+        run_magic_script(tmp_path.resolve(), CASES / "no_such_script.tcl")
 
 
 def test_fill_and_templates():
-    with pytest.raises(OmenError, match="NODE"):
+    with pytest.raises(IndependentError, match="NODE"):
         fill("a {{NODE}} b {{K}}", {"K": 1}, "t")
-    for name in ("strike_head.sp", "strike_copy.sp", "timing.sp", "pincap.sp"):
+    for name in ("strike_head.sp", "strike_copy.sp", "timing.sp", "timing_copy.sp", "pincap.sp",
+                 "extract_dfxtp_1.tcl", "dfxtp_1_storage_nodes.toml"):
         text = case(name)
         assert not re.search(r'"/|/opt|/work|/home|/tmp', text), name      # no path of a machine
-        if name != "strike_copy.sp":
-            assert '.lib "{{MODEL_LIB}}" tt' in text and ".temp 25" in text, name
-    with pytest.raises(OmenError):
+        if name in ("strike_head.sp", "timing.sp"):
+            assert '.lib "{{MODEL_LIB}}" {{SECTION}}' in text and ".temp {{TEMP}}" in text, name
+            assert ".options minbreak=1e-15 reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14" in text
+    # one deck per model set
+    th = dict({n: 50.0 for n in THRESHOLDS}, slew_lower_threshold_pct_rise=20.0)
+    with pytest.raises(IndependentError, match="no span"):
+        full_ramp_s(0.1, th, "fall")
+    a = timing_copy("sanity", (), "s0", 0.01, 0.001, th, "continuous", "plain", "c")
+    b = timing_copy("sanity", (), "s1", 0.01, 0.001, th, "discrete", "plain", "c")
+    with pytest.raises(IndependentError, match="model sets"):
+        timing_deck([a, b], Path("w.sp"), "mixed")
+    groups = group_copies([a, b, a, a, a, a], 4)
+    assert sorted(len(g) for g in groups) == [1, 2, 3]
+    assert all(len({(c.model_set, c.view) for c in g}) == 1 for g in groups)
+    with pytest.raises(IndependentError, match="template missing"):
         case("no_such_deck.sp")
 
 
 def test_wrap_cell_garbled(tmp_path):
     good = tmp_path / "c.spice"
     good.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\nX0 Q n1 VGND VNB nfet w=1 l=0.15\n"
-                    f"C0 n1 VGND 1f\n.ends {CELL}\n")
-    text, probes = wrap_cell(good, CELL, ["n1"])
-    assert ".subckt h7_probe_0 CLK D VGND VNB VPB VPWR Q n1" in text
-    with pytest.raises(NetlistError, match="no node n9"):
-        wrap_cell(good, CELL, ["n9"])
-    swapped = tmp_path / "s.spice"
-    swapped.write_text(good.read_text().replace("CLK D VGND", "D CLK VGND"))
-    with pytest.raises(NetlistError, match="kit's order"):
-        wrap_cell(swapped, CELL, ["n1"])
+                    f"C0 n1 VGND 1f $ **FLOATING\n.ends\n")
+    text, probes = wrap_cell(good, CELL, "w", ["n1"])
+    assert ".subckt w_probe0 CLK D VGND VNB VPB VPWR Q n1" in text and "FLOATING" not in text
+    reordered = tmp_path / "r.spice"
+    reordered.write_text(good.read_text().replace("CLK D VGND", "D CLK VGND"))
+    assert ".subckt w CLK D VGND VNB VPB VPWR Q" in wrap_cell(reordered, CELL, "w", [])[0]
+    with pytest.raises(IndependentError, match="no node n9"):
+        wrap_cell(good, CELL, "w", ["n9"])
+    extra = tmp_path / "e.spice"
+    extra.write_text(good.read_text().replace("VPWR Q", "VPWR Q QN"))
+    with pytest.raises(IndependentError, match="not the kit's"):
+        wrap_cell(extra, CELL, "w", [])
     noends = tmp_path / "n.spice"
-    noends.write_text(good.read_text().replace(f".ends {CELL}\n", ""))
-    with pytest.raises(NetlistError, match="no .ends"):
-        wrap_cell(noends, CELL, ["n1"])
-    with pytest.raises(NetlistError, match="missing"):
-        wrap_cell(tmp_path / "absent.spice", CELL, ["n1"])
+    noends.write_text(good.read_text().replace(".ends\n", ""))
+    with pytest.raises(IndependentError, match="no .ends"):
+        wrap_cell(noends, CELL, "w", [])
+    with pytest.raises(IndependentError, match="missing"):
+        wrap_cell(tmp_path / "absent.spice", CELL, "w", [])
 
 
-def test_header_thresholds_garbled():
-    head = "\n".join(f"  {n} : 50.0;" for n in THRESHOLDS) + "\n cell (x) {\n"
-    assert header_thresholds(head, "h")["slew_derate_from_library"] == 50.0
-    with pytest.raises(LibertyError, match="slew_derate_from_library"):
-        header_thresholds(head.replace("slew_derate_from_library", "slew_derate"), "h")
-    with pytest.raises(LibertyError, match="not a number"):
-        header_thresholds(head.replace("input_threshold_pct_rise : 50.0", "input_threshold_pct_rise : x5"), "h")
+def test_extraction_problems_garbled(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\nX0 Q n1 VGND VNB nfet w=1 l=0.15\n.ends\n")
+    good = tmp_path / "ext.spice"
+    good.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\n"
+                    "X0 Q n1 VGND VNB nfet ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.15\nC0 n1 VGND 1f\n.ends\n")
+    assert extraction_problems(good, CELL, kit) == []
+    for name, text, msg in (
+            ("noad", good.read_text().replace("ad=0.1 ", ""), "lacks ad"),
+            ("nocap", good.read_text().replace("C0 n1 VGND 1f\n", ""), "no wiring capacitor"),
+            ("res", good.read_text().replace("C0 n1", "R0 n1 VGND 10\nC0 n1"), "resistors"),
+            ("dev", good.read_text().replace("C0 n1", "X1 Q n1 VPWR VPB pfet ad=1 pd=1 as=1 ps=1 w=1 l=1\nC0 n1"),
+             "2 devices")):
+        p = tmp_path / f"{name}.spice"
+        p.write_text(text)
+        got = extraction_problems(p, CELL, kit)
+        assert len(got) == 1 and msg in got[0], (name, got)
 
 
-def test_pin_caps_wrong_sign():
-    with pytest.raises(SimulationError, match="CLK"):
-        pin_caps_pf({"qclk_rise": 3e-15, "qclk_fall": 3e-15, "qd_rise": -3e-15, "qd_fall": 3e-15})
-
-
-def test_qcrit_attr_garbled(product, tmp_path):
-    text = product.lib_text
-    gone = re.sub(r'\s*omen_qcrit_node : "[^"]*";', "", text)
-    assert gone != text
-    with pytest.raises(LibertyError, match="omen_qcrit_node"):
-        qcrit_attr(Library(parse_text(gone, "gone"), "gone"), CELL)
-    bad = re.sub(r"=(\d)", r"==\1", text, count=1)
-    with pytest.raises(LibertyError):
-        qcrit_attr(Library(parse_text(bad, "bad"), "bad"), CELL)
-
-
-def test_liberty_point_missing(product, sims):
-    tr, ld = sims.points["L"]
-    with pytest.raises(LibertyError, match="no grid point"):
-        liberty_point(product.lib, CELL, tr * 1.37, ld)
-    gone = re.sub(r"cell_fall \(\"omen_delay_5x5\"\) \{.*?\}", "", product.lib_text, count=1, flags=re.S)
-    assert gone != product.lib_text
-    with pytest.raises(LibertyError, match="cell_fall"):
-        liberty_point(Library(parse_text(gone, "gone"), "gone"), CELL, tr, ld)
+def test_liberty_reading_garbled():
+    head = ('library (x) {\n time_unit : "1ns";\n capacitive_load_unit (1, "pf");\n'
+            + "".join(f" {n} : 50.0;\n" for n in THRESHOLDS)
+            + ' lu_table_template ("t") {\n variable_1 : "input_net_transition";\n'
+              ' variable_2 : "total_output_net_capacitance";\n index_1 ("1, 2");\n index_2 ("1, 2");\n }\n')
+    cell = (' cell ("' + CELL + '") {\n pin ("CLK") { direction : "input"; capacitance : 0.002; }\n'
+            ' pin ("Q") { direction : "output"; function : "IQ";\n timing () { related_pin : "CLK";\n'
+            ' timing_type : "rising_edge";\n'
+            + "".join(f' {n} ("t") {{ index_1 ("0.01, 1.5"); index_2 ("0.001, 0.1");'
+                      f' values ("0.1, 0.2", "0.3, 0.4"); }}\n' for n in TABLES)
+            + " }\n }\n }\n}\n")
+    lib = parse_liberty_text(head + cell, "ok")
+    assert header_thresholds(lib, "ok")["slew_derate_from_library"] == 50.0
+    t = arc_tables(lib, CELL, "ok")["cell_fall"]
+    assert t.at(1.5, 0.001) == 0.3 and t.at(0.01, 0.1) == 0.2 and t.at(0.02, 0.1) is None
+    assert pin_capacitance_pf(lib, CELL, "CLK", "ok") == 0.002
+    ff = parse_liberty_text((head + cell).replace('"1ns"', '"10ps"').replace('(1, "pf")', '(1, "ff")'), "ff")
+    assert math.isclose(arc_tables(ff, CELL, "ff")["cell_fall"].at(0.015, 1e-6), 0.003)
+    assert math.isclose(pin_capacitance_pf(ff, CELL, "CLK", "ff"), 2e-6)
+    with pytest.raises(IndependentError, match="slew_derate_from_library"):
+        header_thresholds(parse_liberty_text(head.replace("slew_derate_from_library", "slew_derate")
+                                             + "}\n", "h"), "h")
+    with pytest.raises(IndependentError, match="not a number"):
+        header_thresholds(parse_liberty_text(head.replace("input_threshold_pct_rise : 50.0",
+                                                          'input_threshold_pct_rise : "x5"') + "}\n", "h"), "h")
+    with pytest.raises(IndependentError, match="time_unit"):
+        time_unit_ns(parse_liberty_text(head.replace('"1ns"', '"1 furlong"') + "}\n", "u"), "u")
+    with pytest.raises(IndependentError, match="capacitive_load_unit"):
+        cap_unit_pf(parse_liberty_text(head.replace('"pf"', '"kg"') + "}\n", "u"), "u")
+    with pytest.raises(IndependentError, match="liberty-parser"):
+        parse_liberty_text(head + cell.replace("{", "", 1), "broken")
+    with pytest.raises(IndependentError, match="cell_rise"):
+        arc_tables(parse_liberty_text(head + cell.replace("cell_rise", "cell_bogus"), "g"), CELL, "g")
+    with pytest.raises(IndependentError, match="variables"):
+        arc_tables(parse_liberty_text((head + cell).replace('"input_net_transition"', '"time"'), "v"), CELL, "v")
+    with pytest.raises(IndependentError, match="timing groups"):
+        clk_q_arc(parse_liberty_text(head + cell, "k"), CELL, "k", "falling_edge")
+    with pytest.raises(IndependentError, match="no cell group"):
+        liberty_header_text(head, "h")
+    with pytest.raises(IndependentError, match="missing"):
+        read_liberty(Path("no_such.lib"))

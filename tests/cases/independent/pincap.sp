@@ -1,35 +1,20 @@
-* omen-strike independent input pin capacitance check (tests/test_independent.py), deck
-* written for this test. 1.8 V, 25 C, tt models, 50 ps linear ramps, 2 fF on Q.
-* Copy 1: CLK rises at 2 ns and falls at 4 ns (50 % crossings), D held at 0.
-* Copy 2: D rises at 2 ns and falls at 4 ns, CLK held at 0.
-* Capacitance = charge the source gives over an edge / 1.8 V.
-* Placeholders {{...}} are filled at test time (the model path from $PDK_ROOT).
-.lib "{{MODEL_LIB}}" tt
-.include "{{WRAPPED}}"
-.temp 25
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
-
-VPWR vpwr 0 1.8
-VPB vpb 0 1.8
-VGND vgnd 0 0
-VNB vnb 0 0
-
-VCLK1 clk1 0 PWL(0 0 1.975n 0 2.025n 1.8 3.975n 1.8 4.025n 0)
-VD1 d1 0 0
-X1 clk1 d1 vgnd vnb vpb vpwr q1 {{CELL}}
-CL1 q1 0 2f
-
-VCLK2 clk2 0 0
-VD2 d2 0 PWL(0 0 1.975n 0 2.025n 1.8 3.975n 1.8 4.025n 0)
-X2 clk2 d2 vgnd vnb vpb vpwr q2 {{CELL}}
-CL2 q2 0 2f
-
-* largest step 1 ps: with 2 ps ngspice 45 stopped at the last time point of this deck
-* ("Timestep too small", node vd2#branch, 2026-12-17)
-.tran 1p 5.5n 0 1p
-* i(V) flows into the source's + terminal: a rising edge gives a negative integral
-.meas tran qclk_rise INTEG i(vclk1) FROM=1.9n TO=3n
-.meas tran qclk_fall INTEG i(vclk1) FROM=3.9n TO=5n
-.meas tran qd_rise INTEG i(vd2) FROM=1.9n TO=3n
-.meas tran qd_fall INTEG i(vd2) FROM=3.9n TO=5n
-.end
+* copy {{K}}: input pin capacitance of CLK and D, at input transition {{TR_NS}} ns and load
+* {{LOAD_F}} F: what the written Liberty's pin capacitance claims to be: the charge an
+* input's source gives the cell over one of its edges, divided by vdd, at the grid point
+* of least input transition and least load. CLK: its rising edge at which Q rises, from
+* the start of the ramp to 100 ps after its end. D: 300 ps from the start of each 50 ps
+* edge, which starts at CLK's falling 50 % crossing; the mean of D's two edges.
+* CLK: linear 0-100 % ramps of {{RAMP}} s, 50 % crossings rising at 2, 6, 10 ns and
+* falling at 4, 8 ns. D: 0, rising at 4 ns, falling at 8 ns. Q: 0 after the clock edge
+* at 2 ns, 1 after the one at 6 ns. Needs a transient to 9 ns with 1 ps largest step.
+VCLK{{K}} clk{{K}} 0 PULSE(0 {{VDD}} {{CLK_TD}} {{RAMP}} {{RAMP}} {{CLK_PW}} 4n)
+VD{{K}} d{{K}} 0 PWL(0 0 4n 0 4.05n {{VDD}} 8n {{VDD}} 8.05n 0)
+X{{K}} clk{{K}} d{{K}} vgnd vnb vpb vpwr q{{K}} {{CELL}}
+CL{{K}} q{{K}} 0 {{LOAD_F}}
+* i(V) flows into the source's + terminal: the charge a source gives is minus the integral
+.meas tran qclk_{{K}} INTEG i(vclk{{K}}) FROM={{CLK_FROM}} TO={{CLK_TO}}
+.meas tran qdrise_{{K}} INTEG i(vd{{K}}) FROM=4n TO=4.3n
+.meas tran qdfall_{{K}} INTEG i(vd{{K}}) FROM=8n TO=8.3n
+* Q before and after the rising clock edge at 6 ns
+.meas tran qlo_{{K}} FIND v(q{{K}}) AT=5.9n
+.meas tran qhi_{{K}} FIND v(q{{K}}) AT=7.9n
