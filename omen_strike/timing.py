@@ -19,6 +19,7 @@ import json
 from dataclasses import dataclass, field
 
 
+from .decks.deck import DATA_COMB_S, EDGE_LEAD_S
 from .engine.session import DeckSession, crossing, integral
 from .errors import SimulationError
 
@@ -97,9 +98,13 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
     def charge(i, t0, t1):
         m = (t >= t0) & (t <= t1)
         return -integral(i[m], t[m]) * 1e15
+    # Each window starts EDGE_LEAD_S before its edge's ramp (no current flows before it), so
+    # that the time point at the start of the ramp is inside the window.
     t_clk_rise = deck.edges["rise"] - ramp / 2
-    out.pin_charge_fc["CLK_active"] = charge(w.i["vclk"], t_clk_rise, t_clk_rise + ramp + 0.1e-9)
+    out.pin_charge_fc["CLK_active"] = charge(w.i["vclk"], t_clk_rise - EDGE_LEAD_S,
+                                             t_clk_rise + ramp + 0.1e-9)
     t_d_rise = period                    # D rises at T, falls at 2T (decks/deck.py)
-    out.pin_charge_fc["D_rise"] = charge(w.i["vd"], t_d_rise, t_d_rise + 0.3e-9)
-    out.pin_charge_fc["D_fall"] = charge(w.i["vd"], 2 * period, 2 * period + 0.3e-9)
+    out.pin_charge_fc["D_rise"] = charge(w.i["vd"], t_d_rise - EDGE_LEAD_S, t_d_rise + DATA_COMB_S)
+    out.pin_charge_fc["D_fall"] = charge(w.i["vd"], 2 * period - EDGE_LEAD_S,
+                                         2 * period + DATA_COMB_S)
     return out

@@ -388,7 +388,25 @@ def test_sanity_deck_data_and_clock(kit, tmp_path, slew_s, load_pf):
         [0, per, per + config.conditions().input_ramp_ps * 1e-12, 2 * per,
          2 * per + config.conditions().input_ramp_ps * 1e-12])
     assert re.search(rf"^CLOAD q 0 {load_pf * 1e-12:.9g}$", text, re.M)
-    assert "ISTRIKE" not in text and "VCOMB" not in text
+    assert "ISTRIKE" not in text
+    # the time-point comb: every 1 ps from just before each measured edge (clock ramp, at
+    # most 50 ps of it before its 50 % point; data ramp) to 1 ns after the clock's 50 % point
+    m = re.search(r"^VCOMB comb 0 PWL\(([^)]*)\)", text, re.M)
+    vals = [float(x) for x in m.group(1).split()]
+    times, levels = vals[0::2], vals[1::2]
+    assert set(levels) == {0.0} and all(b > a for a, b in zip(times, times[1:]))
+    for te in (d.edges["rise"], d.edges["fall"]):
+        lead = min(slew_s / 2, 50e-12) + 5e-12
+        near = [x for x in times if te - lead - 1e-15 <= x <= te + 1e-9 + 1e-15]
+        assert near[0] == pytest.approx(te - lead) and near[-1] == pytest.approx(te + 1e-9)
+        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(1e-12)
+        later = [x for x in times if te + 1e-9 < x <= te + 3e-9 + 1e-15]
+        assert later[-1] == pytest.approx(te + 3e-9)
+        assert max(b - a for a, b in zip(later, later[1:])) == pytest.approx(2e-12)
+    for td in (per, 2 * per):
+        near = [x for x in times if td - 5e-12 - 1e-15 <= x <= td + 0.3e-9 + 1e-15]
+        assert near[0] == pytest.approx(td - 5e-12) and near[-1] == pytest.approx(td + 0.3e-9)
+        assert len(near) == 306
     assert d.tran[1] > d.edges["fall"] + 1e-9
     assert d.slew_ns == pytest.approx(slew_s * 1e9) and d.load_pf == load_pf
 

@@ -242,15 +242,52 @@ def comb_times(t0: float, tau_r: float, tau_f: float) -> list[float]:
     return pts
 
 
+def _comb_source(pts: list[float], what: str) -> list[str]:
+    """A zero PWL source on a resistor whose corners are the time points pts."""
+    pts = sorted(set(round(p, 16) for p in pts if p > 0))
+    body = " ".join(f"{_fmt(p)} 0" for p in pts)
+    return [f"* time-point comb: a zero PWL source whose corners set ngspice time points {what}",
+            f"VCOMB comb 0 PWL(0 0 {body})", "RCOMB comb 0 1k"]
+
+
 def _breakpoint_comb(t0s: list[float], tau_r: float, tau_f: float) -> list[str]:
     pts = []
     for t0 in t0s:
         pts.append(t0)
         pts += comb_times(t0, tau_r, tau_f)
-    pts = sorted(set(round(p, 16) for p in pts))
-    body = " ".join(f"{_fmt(p)} 0" for p in pts)
-    return ["* time-point comb: a zero PWL source whose corners set ngspice time points "
-            "through each strike", f"VCOMB comb 0 PWL(0 0 {body})", "RCOMB comb 0 1k"]
+    return _comb_source(pts, "through each strike")
+
+
+# Time points of a sanity deck around each clock edge and data edge that it measures
+# (timing.measure_point). With the option set's 10 ps largest step, Q edges of 11 to 25 ps
+# (the least loads) were resolved by two or three time points: an independent run with a
+# 1 ps step (tests/test_independent.py, 2026-12-17) read the output transitions at 0.0005 pF
+# 4 to 28 % shorter, and the clock's charge over its edge 2.7 % larger, than the bench did.
+TIMING_COMB = ((1e-12, 1e-9), (2e-12, 3e-9))   # (spacing, up to this long after the clock's 50 % point)
+EDGE_LEAD_S = 5e-12        # the comb and the charge windows start this long before an edge's ramp
+DATA_COMB_S = 0.3e-9       # comb after each data edge (the window of its charge)
+
+
+COMB_BEFORE_S = 50e-12     # at most this much of a slow clock ramp before its 50 % point is combed
+
+
+def timing_comb_times(t_edge: float, ramp: float) -> list[float]:
+    """Time points around the clock edge whose 50 % point is at t_edge: every 1 ps from just
+    before its ramp starts (from 50 ps before t_edge for a slower ramp, whose start is a time
+    point of the PULSE source already) to 1 ns after t_edge, then every 2 ps to 3 ns after it."""
+    pts, t = [], t_edge - min(ramp / 2, COMB_BEFORE_S) - EDGE_LEAD_S
+    for step, until in TIMING_COMB:
+        while t < t_edge + until - 1e-18:
+            pts.append(t)
+            t += step
+    pts.append(t)
+    return pts
+
+
+def data_comb_times(t_start: float) -> list[float]:
+    """Time points every 1 ps from just before a data edge that starts at t_start."""
+    n = int(round((DATA_COMB_S + EDGE_LEAD_S) / 1e-12))
+    return [t_start - EDGE_LEAD_S + k * 1e-12 for k in range(n + 1)]
 
 
 # Time a phase of the sanity clock allows per pF of load, beyond the ramp and 3 ns: at
@@ -285,18 +322,22 @@ def sanity_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
     t1, t2 = period, 2 * period
     pwl = (f"PWL(0 0 {_fmt(t1)} 0 {_fmt(t1 + ramp_d)} {_fmt(vdd)} "
            f"{_fmt(t2)} {_fmt(vdd)} {_fmt(t2 + ramp_d)} 0)")
+    t_rise, t_fall = 1.5 * period, 2.5 * period
+    comb = timing_comb_times(t_rise, slew_full_s) + timing_comb_times(t_fall, slew_full_s)
+    comb += data_comb_times(t1) + data_comb_times(t2)
     values.update(clk)
     values.update({
         "purpose": f"deck sanity, clock ramp {_fmt(slew_full_s)} s, load {_fmt(load_pf)} pF "
                    "(bench specification, section 8.2)",
         "clock_net": cellspec.clock_pin.lower(),
         "input_sources": _input_sources(ports, cellspec.clock_pin, pwl, vdd),
-        "output_net": "q", "load": _fmt(load_pf * 1e-12), "strike_sources": "* none",
+        "output_net": "q", "load": _fmt(load_pf * 1e-12),
+        "strike_sources": "* no strike\n" + "\n".join(
+            _comb_source(comb, "through the measured clock and data edges")),
     })
     text = _fill(values)
     path, files, key = _finish(text, deck_dir, opts, netlist)
     tmax = opts.tran_max_step_ps * 1e-12
-    t_rise, t_fall = 1.5 * period, 2.5 * period
     return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
                 tran=(1e-12, t_fall + period / 2, tmax), edges={"rise": t_rise, "fall": t_fall},
                 clock_net=cellspec.clock_pin.lower(), active=cellspec.active,
