@@ -36,7 +36,9 @@ installs Debian's `patch` with apt-get when it is missing, prints the list of un
 runs the test command, `python -m pytest -q`, from the repository root. To run only the test
 command in an existing venv: `.venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q`.
 `OMEN_STRIKE_TEST_JOBS=N` sets the number of ngspice worker processes the tests use (default:
-the core count).
+the core count). For development only, `OMEN_STRIKE_TEST_CACHE=<a results.sqlite>` seeds the
+tests' main measure with that store, so that it takes from the bench's cache every strike and
+timing point whose key matches; CI does not set it.
 
 ## What the machine needs
 
@@ -73,18 +75,27 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
   Liberty and the off-grid points that check it. Every result is stored as it arrives; a result
   whose cache key (deck text, contents of the files it reads, option values) is stored already is
   taken from the store, so a rerun, or the rerun of an interrupted measure, runs only what is
-  missing. Exit 1 when a strike ended in an error.
+  missing. The deck-sanity figure per view and edge is the median of the absolute delay errors
+  of 9 points (bench specification, section 8.2), printed with the signed median beside it.
+  Exit 1 when a strike ended in an error, or when a cell cannot go into the written Liberty: its
+  extracted-view deck sanity misses its limit, or its written tables miss the direct runs off
+  their grid (worst error past max(5 %, 2 ps)); the cell is then named with its error, and the
+  reports put it on the list of unmet figures.
 - `baseline save NAME`: copies the strikes and deck-sanity points of the latest finished measure
   run under NAME.
 - `compare NAME`: re-measures what baseline NAME holds (never from the cache) with the change
   given, and exits 1 when a Qcrit moves beyond the compare tolerance (2 %, floor 0.1 fC), saying
   what moved and by how much.
 - `report`: `md` (people; `--out FOLDER` also writes a Qcrit plot), `json` (the keys of bench
-  specification, section 12a), `lib` (the written Liberty; default
-  `<workspace>/liberty/`), `csv` (spreadsheets: the pulse constants, one row per strike, one per
-  deck-sanity point; `--out FILE` writes it to a file).
-- `--workspace` defaults to `./omen-strike-work` (or `$OMEN_STRIKE_WORKSPACE`); `--jobs` to the
-  core count. Bad input (unset `PDK_ROOT`, a kit folder not found, an unknown cell, corner or
+  specification, section 12a, among them `deck_sanity_summary`; beside them `runs`, the runs
+  that made the figures with the kit files' hashes, and `written_liberty`, per cell the written
+  tables against the direct runs off their grid), `lib` (the written Liberty; default
+  `<workspace>/liberty/`; exit 1 when a cell is left out), `csv` (spreadsheets: the pulse
+  constants, one row per strike, one per deck-sanity point, one per deck-sanity summary row;
+  `--out FILE` writes it to a file).
+- `--workspace` defaults to `./omen-strike-work` (or `$OMEN_STRIKE_WORKSPACE`); a relative
+  workspace is taken from the folder the command is typed in, and the bench hands Magic, ngspice,
+  OpenSTA and Yosys absolute paths only. `--jobs` defaults to the core count. Bad input (unset `PDK_ROOT`, a kit folder not found, an unknown cell, corner or
   option set, a garbled results store) exits 2 with a message naming it.
 
 ## Workspace layout
