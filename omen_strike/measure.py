@@ -16,7 +16,7 @@ from pathlib import Path
 
 from . import config
 from .decks.deck import Deck, strike_deck
-from .decks.files import file_hash
+from .decks.files import code_hash, file_hash
 from .engine.pool import Job, run_jobs
 from .errors import OmenError
 from .kit.extract import extract_cell
@@ -58,12 +58,18 @@ def git_commit() -> str:
         return ""
 
 
+STRIKE_CODE = ("strike.py", "qcrit.py", "engine/session.py")   # the code that makes a Qcrit
+
+
 def strike_key(deck: Deck, spec: StrikeSpec) -> str:
+    """Cache key of a strike: the deck's key, the strike, the search settings, and the
+    source of the code that strikes and searches."""
     s = config.search()
     h = hashlib.sha256()
     h.update(deck.key.encode())
     h.update(json.dumps({"node": spec.node, "state": spec.state, "phase": spec.phase,
-                         "sample": spec.sample, "search": s.__dict__}, sort_keys=True).encode())
+                         "sample": spec.sample, "search": s.__dict__,
+                         "code": code_hash(*STRIKE_CODE)}, sort_keys=True).encode())
     return h.hexdigest()
 
 

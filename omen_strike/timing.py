@@ -20,6 +20,7 @@ from dataclasses import dataclass, field
 
 
 from .decks.deck import DATA_COMB_S, EDGE_LEAD_S
+from .decks.files import code_hash
 from .engine.session import DeckSession, crossing, integral
 from .errors import SimulationError
 
@@ -51,10 +52,16 @@ def full_ramp_s(input_transition_ns: float, th: dict, edge: str = "rise") -> flo
     return input_transition_ns * 1e-9 * th["slew_derate_from_library"] / ((hi - lo) / 100.0)
 
 
+MEASURE_CODE = ("timing.py", "engine/session.py")   # the code that measures a timing point
+
+
 def point_key(deck_key: str, req: TimingRequest) -> str:
+    """Cache key of a timing point: the deck's key, the point, the thresholds, and the source
+    of the code that measures it (a change of windows or crossings misses the cache)."""
     h = hashlib.sha256(deck_key.encode())
     h.update(json.dumps({"tr": req.input_transition_ns, "load": req.load_pf,
-                         "th": req.thresholds}, sort_keys=True).encode())
+                         "th": req.thresholds, "code": code_hash(*MEASURE_CODE)},
+                        sort_keys=True).encode())
     return h.hexdigest()
 
 

@@ -444,3 +444,30 @@ def test_strike_pulls_current_out_of_a_node_at_1(kit, nodes, tmp_path):
         else:
             assert r["sign"] == 1.0 and r["injected_fc"] > 0, r      # pushed in
         assert abs(abs(r["injected_fc"]) - 2.0) < 0.01 * 2.0
+
+
+# -- the code in the cache keys ------------------------------------------------------------
+
+def test_code_hash_follows_the_measuring_code(tmp_path, monkeypatch):
+    """A result measured by other code than the running one is not a cache hit: the strike
+    and timing keys carry the hash of the source that makes them."""
+    import shutil
+    from omen_strike.decks import files
+    from omen_strike.measure import STRIKE_CODE
+    from omen_strike.timing import MEASURE_CODE
+    copy = tmp_path / "pkg"
+    shutil.copytree(files.PACKAGE, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    files.code_hash.cache_clear()
+    monkeypatch.setattr(files, "PACKAGE", copy)
+    try:
+        same = {m: files.code_hash(*m) for m in (STRIKE_CODE, MEASURE_CODE)}
+        files.code_hash.cache_clear()
+        for m, changed in ((STRIKE_CODE, "qcrit.py"), (MEASURE_CODE, "timing.py")):
+            p = copy / changed
+            p.write_text(p.read_text() + "\n# one more line\n")
+            files.code_hash.cache_clear()
+            assert files.code_hash(*m) != same[m], changed
+        with pytest.raises(FileNotFoundError):
+            files.code_hash("no_such_module.py")
+    finally:
+        files.code_hash.cache_clear()

@@ -88,3 +88,18 @@ def _file_hash_cached(path: str, mtime: float, size: int) -> str:
 def file_hash(path: Path) -> str:
     st = Path(path).stat()
     return _file_hash_cached(str(path), st.st_mtime, st.st_size)
+
+
+PACKAGE = Path(__file__).resolve().parent.parent
+
+
+@lru_cache(maxsize=None)
+def code_hash(*modules: str) -> str:
+    """sha256 over the source of the bench's modules that turn a run into a result (paths
+    relative to the package, e.g. "timing.py"): a result measured by other code than the
+    running one is not taken from the cache."""
+    h = hashlib.sha256()
+    for m in modules:
+        h.update(f"{m}\0".encode() + (PACKAGE / m).read_bytes())
+    return h.hexdigest()
+

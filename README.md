@@ -33,7 +33,8 @@ bash .ci/run
 
 `.ci/run` makes a venv of its own in a temporary folder, runs `pip install -e '.[test]'`,
 installs Debian's `patch` with apt-get when it is missing, prints the list of unmet figures and
-runs the test command, `python -m pytest -q`, from the repository root. To run only the test
+runs the test command, `python -m pytest -q`, from the repository root, under a watchdog that
+stops it at the CI run-time limit (see "CI run time" below). To run only the test
 command in an existing venv: `.venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q`.
 `OMEN_STRIKE_TEST_JOBS=N` sets the number of ngspice worker processes the tests use (default:
 the core count). For development only, `OMEN_STRIKE_TEST_CACHE=<a results.sqlite>` seeds the
@@ -73,7 +74,8 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
   searches for dfxtp_1), then, unless `--no-timing` or `--netlist`, the deck-sanity points
   against the kit's Liberty of the corner in both views, the 5 x 5 timing grid of the written
   Liberty and the off-grid points that check it. Every result is stored as it arrives; a result
-  whose cache key (deck text, contents of the files it reads, option values) is stored already is
+  whose cache key (deck text, contents of the files it reads, option values, and the source of
+  the bench's code that measures it) is stored already is
   taken from the store, so a rerun, or the rerun of an interrupted measure, runs only what is
   missing. The deck-sanity figure per view and edge is the median of the absolute delay errors
   of 9 points (bench specification, section 8.2), printed with the signed median beside it.
@@ -153,6 +155,17 @@ input and `shared/` beside the clone (as CI lays it out), 2026-12-17. Both runs 
 | 8 | 8 (all cores) | 7 min 18 s |
 | 2 (`taskset -c 0,1`; other runs used the other 6 cores) | 2 | 22 min 9 s |
 
-The limit is 60 minutes (bench specification, section 9): `.ci/run` fails past it, and prints
-its elapsed time at the end. The tests that compare the configuration with the bench
-specification read it from `shared/spec/` beside the clone, or from `$OMEN_STRIKE_SPEC`.
+The CI run-time limit of bench specification, section 9, is `ci_run_time_minutes` under
+`[limits]` in `omen_strike/config/bench.toml` (60 minutes; the configuration test compares it
+with the specification), counted from the start of `.ci/run`, venv and pip install included.
+`.ci/run` runs the pip installs and the test command under `.ci/watchdog.py` (standard library
+only, run with the system `python3`). The command starts in a session of its own, so pytest,
+its ngspice worker processes and whatever they start form one process group. When the run
+reaches the limit, the watchdog sends SIGTERM to that group, then SIGKILL 10 s later, and
+`.ci/run` fails with a message naming the limit. Ctrl-C (SIGINT), SIGTERM or SIGHUP sent to
+`.ci/run` stop the group the same way. A limit that cannot be read (file or key missing, not a
+number, not greater than 0) stops `.ci/run` before the venv is made. The steps outside the
+watchdog (apt-get, making the venv, the libngspice check, printing the list) count towards the
+limit through the elapsed-time check at the end. `.ci/run` prints its elapsed time at the end.
+The tests that compare the configuration with the bench specification read it from
+`shared/spec/` beside the clone, or from `$OMEN_STRIKE_SPEC`.
