@@ -128,11 +128,21 @@ def run_timing(store, run_id: str, setting: Setting, points: list[tuple[float, f
     return done
 
 
+_KIT_LIBS: dict = {}
+
+
 def kit_liberty(setting: Setting):
+    """(path, parsed Library) of the kit's Liberty of the setting's corner. A parse (about
+    3 s for a corner of sky130_fd_sc_hd) is kept for the process and used again while the
+    file's path, size and modification time are those it was read with."""
     kit = Kit.from_env("sky130A")
     corner = config.corner(setting.corner)
     path = kit.liberty(corner.liberty_corner)
-    return path, read_library(path)
+    st = Path(path).stat()
+    key = (str(Path(path).resolve()), st.st_size, st.st_mtime_ns)
+    if key not in _KIT_LIBS:
+        _KIT_LIBS[key] = read_library(path)
+    return path, _KIT_LIBS[key]
 
 
 def sanity_points(records: list[dict], arc_tables: dict, setting: Setting,
