@@ -122,27 +122,35 @@ too. With `--release` it exits 1 while the list holds a row.
 
 ## Figures
 
-From `omen-strike --jobs 6 measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal` (view
-extracted, option set default), run `20261217T092843Z-e205ec`, 2026-12-17, then
-`omen-strike report --format json` and `report --format lib` of that run:
+From the README's first command, typed as written in a fresh clone of commit 4bfb364 with an
+empty HOME (run under `taskset -c 2-7`, so the default `--jobs` was 6; 3 min 37 s including the
+venv and pip install): `omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal`
+(view extracted, option set default, model set continuous), run `20261217T154644Z-41370f`,
+2026-12-17, then `omen-strike report --format json` and `report --format lib` of that run:
 
 - Qcrit from 8.73 fC (the least: slave node `a_891_413#`, state 1, opaque phase) to 102.75 fC;
   6 of the 16 strikes: no upset up to 200 fC; 214 transients.
-- Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of its CLK->Q table):
-  extracted view median delay error +2.7 % rise, +0.3 % fall (limit 10 %, met); plain view
-  -28.5 % rise, -38.3 % fall (limit 25 %, not met: on the list of unmet figures). Output
-  transitions are measured and reported beside the delays, not gated (section 8.2); in the
-  extracted view the rise transition reads about 15 % above the kit's table.
-- Written Liberty against direct runs at the off-grid point 1.0 ns, 0.08 pF: cell_rise 11.72 ps
-  (limit 52.50 ps), cell_fall 11.67 ps (limit 36.86 ps), transitions 0.84 ps and less.
+- Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of its CLK->Q table), median
+  of the absolute delay errors (signed median in brackets): extracted view rise 3.6 % (+2.7 %),
+  fall 2.1 % (+0.3 %), limit 10 %, met; plain view rise 28.4 % (-28.4 %), fall 38.5 % (-38.5 %),
+  limit 25 %, not met: on the list of unmet figures. Output transitions are measured and
+  reported beside the delays, not gated (section 8.2); in the extracted view the rise
+  transition reads about 15 % above the kit's table (signed median +14.6 %).
+- Written Liberty against direct runs at the 3 off-grid points (12 values): worst, against its
+  own limit, cell_fall at 0.3 ns, 0.015 pF, 8.25 ps (limit 21.77 ps); the largest in ps,
+  cell_rise at 1.0 ns, 0.08 pF, 11.73 ps (limit 52.49 ps); transitions 0.81 ps and less.
+- Independent runs (ngspice batch decks, the test's own Magic extraction, node list and Liberty
+  reading; docs/independent-checks.md): every checked Qcrit between 0.97x and 1.03x, every
+  deck-sanity delay and transition within 0.07 %, the written tables within 0.05 %, pin
+  capacitances within 0.06 % (commit 19dc8e9, 2026-12-17).
 - `compare nightly --options tight_reltol` (reltol 1e-4 against 1e-3): no Qcrit moved at the
   search's resolution, 0 of 16 flagged (tests/test_compare_e2e.py, 2026-12-17).
 - Planted fault F1 (the master loop's feedback devices with doubled length) moves 6 of 16
   strikes beyond the compare tolerance in the extracted view, by -6.7 % to +26.9 %; F2 (pC
   reported as fC) moves all 10 upset strikes by -99.9 %. tests/faults/README.md has the patches.
 - The other three sky130A corners run, but their deck sanity misses in the extracted view
-  (signoff_slow about -17 %, signoff_fast about +18 %, low_voltage about -18 %): they stand on
-  the list of unmet figures with the runs that measured them.
+  (median absolute error 16 to 19 % at each): they stand on the list of unmet figures with the
+  runs that measured them.
 
 ## CI run time
 
