@@ -154,14 +154,15 @@ venv and pip install): `omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1 --c
 
 ## CI run time
 
-`bash .ci/run` on a fresh clone of commit 27957a1, with CI=true, an empty HOME, no standard
-input and `shared/` beside the clone (as CI lays it out), 2026-12-17. Both runs passed all
-528 tests.
+`bash .ci/run` on fresh clones, with CI=true, an empty HOME, no standard input and `shared/`
+beside the clone (as CI lays it out), 2026-12-17. Both runs passed all 968 tests.
 
-| cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | wall time (venv and pip install included) |
-|---|---|---|
-| 8 | 8 (all cores) | 7 min 18 s |
-| 2 (`taskset -c 0,1`; other runs used the other 6 cores) | 2 | 22 min 9 s |
+| commit | cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | pytest | wall time (venv and pip install included) |
+|---|---|---|---|---|
+| 38a4d78 | 8 | 8 (all cores) | 13 min 40 s | 14 min 27 s |
+| 4bfb364 | 2 (`taskset -c 0,1`; the README's first command ran on the other cores for its first 4 minutes) | 2 | 25 min 35 s | 26 min 30 s |
+
+The two commits differ in README.md and unmet.toml only.
 
 The CI run-time limit of bench specification, section 9, is `ci_run_time_minutes` under
 `[limits]` in `omen_strike/config/bench.toml` (60 minutes; the configuration test compares it
