@@ -39,20 +39,21 @@ def watchdog(*args: str, timeout: float = 60) -> subprocess.CompletedProcess:
                           timeout=timeout, stdin=subprocess.DEVNULL)
 
 
-def group_gone(pgid: int) -> bool:
+def _gone(send, ident: int) -> bool:
+    """True when signal 0 finds no such process (os.kill) or process group (os.killpg)."""
     try:
-        os.killpg(pgid, 0)
+        send(ident, 0)
     except ProcessLookupError:
         return True
     return False
+
+
+def group_gone(pgid: int) -> bool:
+    return _gone(os.killpg, pgid)
 
 
 def pid_gone(pid: int) -> bool:
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return True
-    return False
+    return _gone(os.kill, pid)
 
 
 def wait_for(path: Path, seconds: float = 10) -> str:

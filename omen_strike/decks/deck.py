@@ -264,11 +264,9 @@ def _breakpoint_comb(t0s: list[float], tau_r: float, tau_f: float) -> list[str]:
 # 1 ps step (tests/test_independent.py, 2026-12-17) read the output transitions at 0.0005 pF
 # 4 to 28 % shorter, and the clock's charge over its edge 2.7 % larger, than the bench did.
 TIMING_COMB = ((1e-12, 1e-9), (2e-12, 3e-9))   # (spacing, up to this long after the clock's 50 % point)
+COMB_BEFORE_S = 50e-12     # at most this much of a slow clock ramp before its 50 % point is combed
 EDGE_LEAD_S = 5e-12        # the comb and the charge windows start this long before an edge's ramp
 DATA_COMB_S = 0.3e-9       # comb after each data edge (the window of its charge)
-
-
-COMB_BEFORE_S = 50e-12     # at most this much of a slow clock ramp before its 50 % point is combed
 
 
 def timing_comb_times(t_edge: float, ramp: float) -> list[float]:

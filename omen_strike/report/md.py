@@ -74,10 +74,13 @@ def coverage_md(sanity) -> str:
 
 def written_md(models) -> str:
     """Per cell, the written Liberty against the direct runs off its grid (section 9)."""
+    lim = config.limits()
     lines = ["", "### Written Liberty against direct runs off its grid", "",
-             "Worst error over the off-grid values (delays and transitions) against the limit "
-             "max(5 %, 2 ps) of bench specification, section 9. A cell that misses is left out of "
-             "the written Liberty and stands on the list of unmet figures.", "",
+             "Per cell, the off-grid value (delay or transition) whose error is largest against "
+             f"its limit, max({lim['written_model_worst_error_rel']:.0%}, "
+             f"{lim['written_model_worst_error_abs_ps']:g} ps) of bench specification, section 9. "
+             "A cell that misses is left out of the written Liberty and stands on the list of "
+             "unmet figures.", "",
              "| cell | corner | values | worst | table (ns) | direct (ns) | error (ps) | limit (ps) "
              "| written |", "|---|---|---|---|---|---|---|---|---|"]
     for m in models:
