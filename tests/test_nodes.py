@@ -148,3 +148,137 @@ def test_check_nodes_exist_empty_netlist(dff):
     sub = dataclasses.replace(dff, items=[])
     with pytest.raises(NetlistError, match="a_466_413#"):
         check_nodes_exist(DFF, DFF_NODES, sub)
+
+
+# ---------------------------------------------------------------- the five flip-flops of the kit
+
+import tomllib  # noqa: E402
+
+from omen_strike import config  # noqa: E402
+
+KIT_NODES = tomllib.loads((CASES / "kit_storage_nodes.toml").read_text())
+FLOPS = sorted(KIT_NODES)
+
+
+def expected_nodes(cell: str) -> list:
+    e = KIT_NODES[cell]
+    out = []
+    for i, label in enumerate(("master", "slave")):
+        lp = e[label]
+        out += [StorageNode(lp["a"], lp["b"], label, lp["opaque"], i),
+                StorageNode(lp["b"], lp["a"], label, lp["opaque"], i)]
+    return out
+
+
+@pytest.fixture(scope="module")
+def kit_subs():
+    path = Kit.from_env().cell_netlist
+    return {c: read_subckt(path, c) for c in FLOPS}
+
+
+def test_fixture_names_the_five_flip_flops():
+    flops = [c for c, s in config.cells().items() if s.kind.startswith("flip-flop")
+             or s.kind == "scan flip-flop"]
+    assert sorted(flops) == FLOPS
+    for c in FLOPS:
+        assert KIT_NODES[c]["clock_pin"] == config.cell(c).clock_pin
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_kit_flip_flop_nodes(kit_subs, cell):
+    cs = config.cell(cell)
+    assert find_storage_nodes(kit_subs[cell], cs.clock_pin, dict(cs.ties)) == expected_nodes(cell)
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_kit_flip_flop_nodes_device_and_port_order(kit_subs, cell):
+    cs = config.cell(cell)
+    sub = dataclasses.replace(reversed_items(kit_subs[cell]),
+                              ports=list(reversed(kit_subs[cell].ports)))
+    assert find_storage_nodes(sub, cs.clock_pin, dict(cs.ties)) == expected_nodes(cell)
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbn_1"])
+def test_reset_loops_need_the_inactive_ties(kit_subs, cell):
+    # with set and reset not held, the NAND / OAI gates are not known to invert
+    cs = config.cell(cell)
+    with pytest.raises(NetlistError, match=f"cell {cell}: no latch loop.*no tied pins"):
+        find_storage_nodes(kit_subs[cell], cs.clock_pin, {})
+
+
+def test_reset_held_active_finds_no_loop(kit_subs):
+    # RESET_B = 0 forces a_1283_21# high: the slave loop is gone, and the master's NAND feedback
+    # is stuck too; the finder must not label anything
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    with pytest.raises(NetlistError, match="no latch loop.*RESET_B = 0"):
+        find_storage_nodes(kit_subs[cell], "CLK", {"RESET_B": 0})
+
+
+def test_dfbbn_1_rising_clock_pin_is_not_a_port(kit_subs):
+    with pytest.raises(NetlistError, match="sky130_fd_sc_hd__dfbbn_1: clock pin CLK is not a port"):
+        find_storage_nodes(kit_subs["sky130_fd_sc_hd__dfbbn_1"], "CLK", {"RESET_B": 1, "SET_B": 1})
+
+
+def test_tie_of_a_missing_pin_names_it(kit_subs):
+    with pytest.raises(NetlistError, match="tied pin\\(s\\) SCE are not ports"):
+        find_storage_nodes(kit_subs["sky130_fd_sc_hd__dfxtp_1"], "CLK", {"SCE": 0})
+
+
+def test_tied_clock_pin_is_an_error(kit_subs):
+    with pytest.raises(NetlistError, match="clock pin CLK is also tied"):
+        find_storage_nodes(kit_subs["sky130_fd_sc_hd__dfxtp_1"], "CLK", {"CLK": 1})
+
+
+# ---------------------------------------------------------------- new structures, own netlists
+
+LATCH_CASES = [("latch_nand_reset", {"RESET_B": 1}), ("latch_clocked_nand", {"RESET_B": 1}),
+               ("latch_nor_set", {"SET": 0}), ("latch_clocked_nor", {"SET": 0})]
+
+
+@pytest.mark.parametrize("case,ties", LATCH_CASES)
+def test_loop_through_nand_or_nor_with_inactive_set_or_reset(case, ties):
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    expect = [StorageNode("m", "mb", "latch", 0, 0), StorageNode("mb", "m", "latch", 0, 0)]
+    assert find_storage_nodes(sub, "GATE", ties) == expect
+    assert find_storage_nodes(reversed_items(sub), "GATE", ties) == expect
+
+
+@pytest.mark.parametrize("case,ties", LATCH_CASES)
+def test_loop_through_nand_or_nor_with_set_or_reset_active(case, ties):
+    # the other input held at its controlling level: the gate no longer inverts, no loop
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    active = {p: 1 - v for p, v in ties.items()}
+    with pytest.raises(NetlistError, match=f"cell {case}: no latch loop"):
+        find_storage_nodes(sub, "GATE", active)
+
+
+@pytest.mark.parametrize("case,ties", LATCH_CASES)
+def test_loop_through_nand_or_nor_not_held(case, ties):
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    with pytest.raises(NetlistError, match=f"cell {case}: no latch loop"):
+        find_storage_nodes(sub, "GATE", {})
+
+
+def test_falling_edge_clock_pin():
+    sub = read_subckt(CASES / "dff_negedge.spice", "dff_negedge")
+    assert find_storage_nodes(sub, "CLK_N") == [
+        StorageNode("m", "mb", "master", 0, 0), StorageNode("mb", "m", "master", 0, 0),
+        StorageNode("s", "sb", "slave", 1, 1), StorageNode("sb", "s", "slave", 1, 1)]
+
+
+RISING = [StorageNode("m", "mb", "master", 1, 0), StorageNode("mb", "m", "master", 1, 0),
+          StorageNode("s", "sb", "slave", 0, 1), StorageNode("sb", "s", "slave", 0, 1)]
+
+
+@pytest.mark.parametrize("ties", [{"SCE": 0}, {}, {"SCE": 1}])
+def test_scan_mux_adds_no_loop(ties):
+    sub = read_subckt(CASES / "dff_scan_mux.spice", "dff_scan_mux")
+    assert find_storage_nodes(sub, "CLK", ties) == RISING
+    assert len(find_loops(sub, "CLK", ties)) == 2
+
+
+@pytest.mark.parametrize("ties", [{"DE": 1}, {}, {"DE": 0}])
+def test_enable_mux_feeding_q_back_adds_no_loop(ties):
+    sub = read_subckt(CASES / "dff_enable_mux.spice", "dff_enable_mux")
+    assert find_storage_nodes(sub, "CLK", ties) == RISING
+    assert len(find_loops(sub, "CLK", ties)) == 2

@@ -1,23 +1,27 @@
 """Find the storage nodes of a sequential cell by structure (bench
 specification, sections 5.3 and 8.1). No node name is typed in: supplies come
-from the power/ground port names, the clock from the cell's clock pin.
+from the power/ground port names, the clock from the cell's clock pin, and the
+levels of the pins held static from the cell's test conditions (section 5.2:
+enables select D, asynchronous set and reset inactive; config/cells.toml).
 
-Recognised structures (in the kit's transistor netlist):
-- inverter: an nfet and a pfet sharing gate and drain, sources on the rails;
-- clock nets: the clock pin and the outputs of the inverter chain fed from it,
-  each with its polarity relative to the pin (0 = same, 1 = inverted);
-- clocked inverter: two series pfets from the high rail and two series nfets
-  from the low rail to one output, one device of each pair gated by a data
-  net and the other by a clock net (clock device next to the rail or next to
-  the output);
-- transmission gate: an nfet and a pfet in parallel between two nodes, gated
-  by clock nets of opposite polarity.
+The finder evaluates the transistor netlist at switch level. A device conducts
+when its gate is at a known level that turns it on (an nfet at 1, a pfet at
+0), may conduct when its gate's level is unknown, and is off otherwise. Nets at
+a known level act as sources of that level: the supply rails, the clock pin at
+the level being looked at, the tied pins, and every net those drive to a level
+(the clock's inverter chain, an inverted enable). A net y is driven to the
+complement of a net x at a clock level when, with x = 0, a path of conducting
+devices joins y to a high source and no path of conducting-or-unknown devices
+joins it to a low source, and the same with the levels swapped for x = 1.
+This covers, with one rule, inverters, clocked inverters, an inverter followed
+by a transmission gate, and NAND, NOR, AOI and OAI gates whose other inputs
+are a set or reset held inactive (static, or clocked as in a clocked NAND).
 
-A latch loop is a pair (A, B): an inverter drives B from A always, and B drives
-A back only at one level of the clock pin, through a clocked inverter or
-through an inverter followed by a transmission gate. That level is the loop's
-opaque level. Loops are ordered from the data input to the output by their
-distance (in device hops) to the output ports: the farthest is the master.
+A latch loop is a pair (A, B) of nets that drive each other to the complement
+at one level of the clock pin, while at the other level the drive from B back
+to A is gone (the drive from A to B stays). That level is the loop's opaque
+level. Loops are ordered from the data input to the output by their distance
+(in device hops) to the output ports: the farthest is the master.
 """
 from __future__ import annotations
 
@@ -39,25 +43,9 @@ class Inverter:
 
 
 @dataclass(frozen=True)
-class ClockedDrive:
-    """inp drives out only while the clock pin is at level."""
-    inp: str
-    out: str
-    level: int
-    via: str          # "clocked inverter" | "inverter+transmission gate"
-
-
-@dataclass(frozen=True)
-class TransmissionGate:
-    a: str
-    b: str
-    level: int        # clock-pin level at which it conducts
-
-
-@dataclass(frozen=True)
 class Loop:
     a: str            # node written through the clocked feedback
-    b: str            # node driven from a by a plain inverter
+    b: str            # node driven from a at both clock levels
     level: int        # clock-pin level at which the feedback is enabled (opaque)
 
 
@@ -85,13 +73,6 @@ class _Cell:
                 raise NetlistError(f"{sub.path}:{d.line}: cell {sub.name}, device {d.name}: "
                                    f"model {d.model} is neither an nfet nor a pfet")
             (self.n if pol == "n" else self.p).append(d)
-        # how many device channels / gates touch each net
-        self.channel_count: dict = {}
-        self.gate_count: dict = {}
-        for d in sub.devices:
-            for t in (d.drain, d.source):
-                self.channel_count[t] = self.channel_count.get(t, 0) + 1
-            self.gate_count[d.gate] = self.gate_count.get(d.gate, 0) + 1
 
     @staticmethod
     def channel(d: Device) -> frozenset:
@@ -128,62 +109,6 @@ class _Cell:
                     queue.append(inv.out)
         return pol
 
-    def _stacks(self, devices: list, rails: set) -> list:
-        """Two series devices from a rail to an output: (rail-side, output-side, out)."""
-        out = []
-        for d1 in devices:
-            for rail in rails & self.channel(d1):
-                mid = self.other(d1, rail)
-                if mid in self.rails or mid in self.sub.ports:
-                    continue
-                if self.channel_count.get(mid, 0) != 2 or self.gate_count.get(mid, 0):
-                    continue
-                for d2 in devices:
-                    if d2 is d1 or mid not in self.channel(d2):
-                        continue
-                    o = self.other(d2, mid)
-                    if o not in self.rails:
-                        out.append((d1, d2, o))
-        return out
-
-    def clocked_inverters(self, clock: dict) -> list:
-        found = {}
-        pstacks = self._stacks(self.p, self.high)
-        nstacks = self._stacks(self.n, self.low)
-        for p1, p2, out in pstacks:
-            for n1, n2, out_n in nstacks:
-                if out_n != out:
-                    continue
-                pg, ng = {p1.gate, p2.gate}, {n1.gate, n2.gate}
-                pc = [g for g in pg if g in clock]
-                nc = [g for g in ng if g in clock]
-                pdat, ndat = pg - set(pc), ng - set(nc)
-                if len(pc) != 1 or len(nc) != 1 or len(pdat) != 1 or pdat != ndat:
-                    continue
-                cp, cn = pc[0], nc[0]
-                if clock[cp] == clock[cn]:
-                    continue
-                # a pfet conducts when its gate is low: pin level = polarity of its gate
-                level = clock[cp]
-                d = next(iter(pdat))
-                found[(d, out)] = ClockedDrive(d, out, level, "clocked inverter")
-        return sorted(found.values(), key=lambda c: (c.inp, c.out))
-
-    def transmission_gates(self, clock: dict) -> list:
-        found = {}
-        for nd in self.n:
-            for pd in self.p:
-                ch = self.channel(nd)
-                if ch != self.channel(pd) or len(ch) != 2 or ch & self.rails:
-                    continue
-                if nd.gate not in clock or pd.gate not in clock:
-                    continue
-                if clock[nd.gate] == clock[pd.gate]:
-                    continue
-                a, b = sorted(ch)
-                found[(a, b)] = TransmissionGate(a, b, clock[pd.gate])
-        return sorted(found.values(), key=lambda t: (t.a, t.b))
-
     def influence(self) -> dict:
         """Net -> nets it affects through one device (gate to channel, channel to channel)."""
         graph: dict = {}
@@ -214,41 +139,136 @@ def clock_nets(sub: Subckt, clock_pin: str) -> dict:
     return cell.clock_nets(cell.inverters())
 
 
-def find_loops(sub: Subckt, clock_pin: str) -> list:
-    """Every latch loop of the cell, unordered (see the module text)."""
+class _Switch:
+    """Switch-level evaluation of one cell (see the module text)."""
+
+    def __init__(self, cell: _Cell):
+        self.cell = cell
+        self.by_net: dict = {}
+        for d in cell.sub.devices:
+            for t in (d.drain, d.source):
+                self.by_net.setdefault(t, []).append(d)
+        self.nets = sorted({t for d in cell.sub.devices for t in (d.drain, d.source, d.gate)}
+                           - cell.rails)
+
+    @staticmethod
+    def _state(d: Device, values: dict) -> str:
+        g = values.get(d.gate)
+        if g is None:
+            return "maybe"
+        return "on" if (g == 1) == (d.polarity == "n") else "off"
+
+    def _reach(self, sources: set, values: dict, maybe: bool) -> set:
+        seen = set(sources)
+        queue = deque(sorted(sources))
+        while queue:
+            n = queue.popleft()
+            for d in self.by_net.get(n, ()):
+                m = d.source if d.drain == n else d.drain
+                if m in seen or m in self.cell.rails or m in values:
+                    continue
+                st = self._state(d, values)
+                if st == "on" or (maybe and st == "maybe"):
+                    seen.add(m)
+                    queue.append(m)
+        return seen
+
+    def levels(self, values: dict) -> tuple[set, set, set, set]:
+        """(surely high, maybe high, surely low, maybe low): nets joined to a source of
+        that level through conducting (or conducting-or-unknown) devices."""
+        hi = self.cell.high | {n for n, v in values.items() if v == 1}
+        lo = self.cell.low | {n for n, v in values.items() if v == 0}
+        return (self._reach(hi, values, False), self._reach(hi, values, True),
+                self._reach(lo, values, False), self._reach(lo, values, True))
+
+    def constants(self, fixed: dict) -> dict:
+        """fixed, and every net that the fixed levels drive to a level, repeated until no
+        new net gets one (the clock's inverter chain, an inverted tie)."""
+        values = dict(fixed)
+        while True:
+            up, up_m, dn, dn_m = self.levels(values)
+            new = {}
+            for n in self.nets:
+                if n in values:
+                    continue
+                if n in up and n not in dn_m:
+                    new[n] = 1
+                elif n in dn and n not in up_m:
+                    new[n] = 0
+            if not new:
+                return values
+            values.update(new)
+
+    def inverting_drives(self, values: dict) -> dict:
+        """x -> the nets it drives to its complement with the other levels in `values`."""
+        gates = {d.gate for d in self.cell.sub.devices}
+        out = {}
+        for x in self.nets:
+            if x in values or x not in gates:
+                continue
+            up0, up0_m, dn0, dn0_m = self.levels({**values, x: 0})
+            up1, up1_m, dn1, dn1_m = self.levels({**values, x: 1})
+            ys = {y for y in self.nets if y != x and y not in values
+                  and y in up0 and y not in dn0_m and y in dn1 and y not in up1_m}
+            if ys:
+                out[x] = ys
+        return out
+
+
+def _fixed(cell: _Cell, level: int, ties: dict) -> dict:
+    bad = [p for p in ties if p not in cell.sub.ports]
+    if bad:
+        raise NetlistError(f"cell {cell.name}: tied pin(s) {', '.join(bad)} are not ports "
+                           f"({' '.join(cell.sub.ports)}) of {cell.sub.path}")
+    if cell.clock_pin in ties:
+        raise NetlistError(f"cell {cell.name}: the clock pin {cell.clock_pin} is also tied")
+    return {cell.clock_pin: level, **{p: int(v) for p, v in ties.items()}}
+
+
+def find_loops(sub: Subckt, clock_pin: str, ties: dict | None = None) -> list:
+    """Every latch loop of the cell, unordered (see the module text). ties: pin -> level
+    of the pins held static (bench specification, section 5.2)."""
     cell = _Cell(sub, clock_pin)
-    invs = cell.inverters()
-    clock = cell.clock_nets(invs)
-    drives = cell.clocked_inverters(clock)
-    # inverter followed by a transmission gate: x -> inverter -> y -> TG -> a
-    for tg in cell.transmission_gates(clock):
-        for inv in invs:
-            for y, a in ((tg.a, tg.b), (tg.b, tg.a)):
-                if inv.out == y and inv.inp not in clock:
-                    drives.append(ClockedDrive(inv.inp, a, tg.level,
-                                               "inverter+transmission gate"))
+    ties = dict(ties or {})
+    sw = _Switch(cell)
+    drives, consts = {}, {}
+    for level in (0, 1):
+        consts[level] = sw.constants(_fixed(cell, level, ties))
+        drives[level] = sw.inverting_drives(consts[level])
+
+    def drv(level, x, y):
+        return y in drives[level].get(x, ())
+
     loops = {}
-    for inv in invs:
-        a, b = inv.inp, inv.out
-        if a in clock or b in clock or a in cell.rails:
-            continue
-        for dr in drives:
-            if dr.inp == b and dr.out == a:
-                key = frozenset((a, b))
-                if key in loops and loops[key].level != dr.level:
-                    raise NetlistError(f"cell {sub.name}: loop {a}/{b} has feedback enabled at "
+    for level in (0, 1):
+        other = 1 - level
+        for x, ys in drives[level].items():
+            for y in ys:
+                if not drv(level, y, x) or x > y:
+                    continue
+                back_xy, back_yx = drv(other, x, y), drv(other, y, x)
+                if back_xy and back_yx:
+                    raise NetlistError(f"cell {sub.name}: loop {x}/{y} has feedback enabled at "
                                        "both clock levels")
-                loops[key] = Loop(a, b, dr.level)
-    return list(loops.values())
+                if back_xy and not back_yx:
+                    a, b = x, y          # y -> x is the clocked feedback: it writes x
+                elif back_yx and not back_xy:
+                    a, b = y, x
+                else:
+                    raise NetlistError(f"cell {sub.name}: loop {x}/{y} is closed at clock level "
+                                       f"{level} and both its drives are gone at level {other}; "
+                                       "cannot tell which node the feedback writes")
+                loops[frozenset((a, b))] = Loop(a, b, level)
+    return sorted(loops.values(), key=lambda lp: (lp.a, lp.b))
 
 
-def _order_loops(sub: Subckt, cell: _Cell, loops: list) -> list:
+def _order_loops(sub: Subckt, cell: _Cell, loops: list, ties: dict | None = None) -> list:
     graph = cell.influence()
     gates = {d.gate for d in sub.devices}
     channels = {t for d in sub.devices for t in (d.drain, d.source)}
     outputs = {p for p in sub.ports if p not in cell.rails and p in channels and p not in gates}
     inputs = {p for p in sub.ports if p not in cell.rails and p in gates and p not in channels
-              and p != cell.clock_pin}
+              and p != cell.clock_pin and p not in (ties or {})}
     if not outputs:
         raise NetlistError(f"cell {sub.name}: no output port (a port on device channels only) "
                            f"in {sub.path}; cannot order its latch loops")
@@ -274,29 +294,36 @@ def _order_loops(sub: Subckt, cell: _Cell, loops: list) -> list:
     return ordered
 
 
-def find_storage_nodes(subckt: Subckt, clock_pin: str) -> list:
+def find_storage_nodes(subckt: Subckt, clock_pin: str, ties: dict | None = None) -> list:
     """The storage nodes of the cell: two per latch loop, master loop first.
 
-    Per loop: first the node written by the feedback (a), then the inverter
-    output (b). One loop is labelled "latch", two are "master" and "slave".
+    Per loop: first the node written by the feedback (a), then the node it drives at
+    both clock levels (b). One loop is labelled "latch", two are "master" and "slave".
+    ties: pin -> level of the pins held static (bench specification, section 5.2).
     """
     cell = _Cell(subckt, clock_pin)
-    loops = find_loops(subckt, clock_pin)
+    loops = find_loops(subckt, clock_pin, ties)
     if not loops:
-        raise NetlistError(f"cell {subckt.name}: no latch loop found in {subckt.path} (an "
-                           "inverter whose output drives its input back through a clocked "
-                           f"inverter or transmission gate, clock pin {clock_pin})")
+        raise NetlistError(f"cell {subckt.name}: no latch loop found in {subckt.path} (a "
+                           "pair of nets that drive each other to the complement at one level "
+                           f"of the clock pin {clock_pin} and not at the other, with "
+                           f"{_ties_text(ties)})")
     if len(loops) > 2:
         names = ", ".join(f"{lp.a}/{lp.b}" for lp in loops)
         raise NetlistError(f"cell {subckt.name}: {len(loops)} latch loops found ({names}); "
                            "the bench labels one (latch) or two (master, slave)")
-    ordered = _order_loops(subckt, cell, loops)
+    ordered = _order_loops(subckt, cell, loops, ties)
     labels = ["latch"] if len(ordered) == 1 else ["master", "slave"]
     nodes = []
     for i, (lp, label) in enumerate(zip(ordered, labels)):
         nodes.append(StorageNode(lp.a, lp.b, label, lp.level, i))
         nodes.append(StorageNode(lp.b, lp.a, label, lp.level, i))
     return nodes
+
+
+def _ties_text(ties) -> str:
+    return ("tied pins " + ", ".join(f"{p} = {v}" for p, v in sorted(dict(ties).items()))
+            if ties else "no tied pins")
 
 
 def check_nodes_exist(cell: str, nodes: list, subckt: Subckt) -> None:
