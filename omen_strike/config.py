@@ -41,12 +41,49 @@ class OptionSet:
 
 
 @dataclass(frozen=True)
+class AsyncArc:
+    """An asynchronous arc to Q (bench specification, section 8.2): the pin, its Liberty
+    timing_type (clear or preset), and the edge of Q it makes when the pin goes active."""
+    pin: str
+    timing_type: str
+    output_edge: str
+
+    @property
+    def arc(self) -> str:
+        return f"{self.pin}->Q"
+
+
+@dataclass(frozen=True)
 class CellSpec:
+    """A cell of bench specification, section 2, with its test conditions (section 5.2).
+
+    ties: input pins held at a logic level (enables select D, set and reset inactive);
+    complement: pins held at the complement of the stored value (a scan data input, so
+    that a wrong mux selection shows as an upset); outputs: the cell's output pins, the
+    first of which (Q) is the sampled one. next_state / clear / preset /
+    clear_preset_var1 / clear_preset_var2 are the Liberty ff group of the written
+    library (empty where the cell has none); async_arcs the asynchronous arcs to Q."""
     name: str
     kind: str
     clock_pin: str
     active: str
     built: bool
+    ties: tuple = ()                 # ((pin, 0 | 1), ...)
+    complement: tuple = ()
+    outputs: tuple = ("Q",)
+    next_state: str = "D"
+    clear: str = ""
+    preset: str = ""
+    clear_preset_var1: str = ""
+    clear_preset_var2: str = ""
+    async_arcs: tuple = ()
+
+    @property
+    def clock_arc(self) -> str:
+        return f"{self.clock_pin}->Q"
+
+    def tie(self, pin: str):
+        return dict(self.ties).get(pin)
 
 
 @dataclass(frozen=True)
@@ -108,9 +145,52 @@ def option_sets() -> dict[str, OptionSet]:
     return {k: _build(OptionSet, k, v, "options.toml") for k, v in _load("options.toml").items()}
 
 
+_CELL_REQUIRED = ("kind", "clock_pin", "active", "built")
+_ACTIVE = ("rising", "falling", "high", "low", "latch transparent while CLK is low")
+
+
+def _cell(name: str, t: dict) -> CellSpec:
+    src = f"cells.toml [{name}]"
+    missing = [k for k in _CELL_REQUIRED if k not in t]
+    if missing:
+        raise ConfigError(f"{src}: missing {', '.join(missing)}")
+    known = set(CellSpec.__dataclass_fields__) - {"name"}
+    unknown = sorted(set(t) - known)
+    if unknown:
+        raise ConfigError(f"{src}: unknown key {', '.join(unknown)}")
+    if t["active"] not in _ACTIVE:
+        raise ConfigError(f"{src}: active '{t['active']}' is none of {', '.join(_ACTIVE)}")
+    ties = t.get("ties", {})
+    if not isinstance(ties, dict) or any(v not in (0, 1) for v in ties.values()):
+        raise ConfigError(f"{src}: ties must map pins to 0 or 1, not {ties!r}")
+    arcs = []
+    for a in t.get("async_arcs", []):
+        try:
+            arc = AsyncArc(str(a["pin"]), str(a["timing_type"]), str(a["output_edge"]))
+        except (KeyError, TypeError) as exc:
+            raise ConfigError(f"{src}: async_arcs entry {a!r} needs pin, timing_type, "
+                              "output_edge") from exc
+        if arc.timing_type not in ("clear", "preset") or arc.output_edge not in ("rise", "fall"):
+            raise ConfigError(f"{src}: async arc {a!r}: timing_type clear|preset, "
+                              "output_edge rise|fall")
+        if arc.pin not in ties:
+            raise ConfigError(f"{src}: async arc pin {arc.pin} has no inactive level in ties")
+        arcs.append(arc)
+    outputs = tuple(t.get("outputs", ["Q"]))
+    if not outputs or outputs[0] != "Q":
+        raise ConfigError(f"{src}: outputs must start with the sampled output Q, not {outputs}")
+    return CellSpec(name=name, kind=t["kind"], clock_pin=t["clock_pin"], active=t["active"],
+                    built=bool(t["built"]), ties=tuple(sorted(ties.items())),
+                    complement=tuple(t.get("complement", [])), outputs=outputs,
+                    next_state=t.get("next_state", "D"), clear=t.get("clear", ""),
+                    preset=t.get("preset", ""),
+                    clear_preset_var1=t.get("clear_preset_var1", ""),
+                    clear_preset_var2=t.get("clear_preset_var2", ""), async_arcs=tuple(arcs))
+
+
 @lru_cache(maxsize=None)
 def cells() -> dict[str, CellSpec]:
-    return {k: _build(CellSpec, k, v, "cells.toml") for k, v in _load("cells.toml").items()}
+    return {k: _cell(k, v) for k, v in _load("cells.toml").items()}
 
 
 @lru_cache(maxsize=None)

@@ -100,7 +100,7 @@ def prepare(setting: Setting, workspace: Path, log=print):
     corner = config.corner(setting.corner)
     opts = config.option_set(setting.option_set)
     kit_sub = read_subckt(kit.cell_netlist, setting.cell)
-    nodes = find_storage_nodes(kit_sub, cellspec.clock_pin)
+    nodes = find_storage_nodes(kit_sub, cellspec.clock_pin, dict(cellspec.ties))
     netlist = view_netlist(kit, setting, workspace, log)
     check_nodes_exist(setting.cell, nodes, read_subckt(netlist, setting.cell))
     tag = hashlib.sha256(f"{setting}|{file_hash(netlist)}".encode()).hexdigest()[:12]

@@ -67,7 +67,19 @@ class StrikeResult:
             "state": s.state, "phase": s.phase, "qcrit_fc": self.qcrit_fc,
             "bracket_fc": list(self.bracket_fc) if self.bracket_fc is not None else None,
             "status": self.status, "transients": self.transients, "run": self.run,
+            # outputs recorded beside the sampled Q (Q_N of dfbbn_1), at the sampling instant
+            "other_outputs_v": self.other_outputs(),
         }
+
+    def other_outputs(self) -> dict:
+        """{output pin: {"no_strike": V, "at_qcrit": V}} from the strike's record (the
+        search stores q_n_no_strike_v and q_n_at_qcrit_v for a cell with Q_N)."""
+        out: dict = {}
+        for k, v in self.extra.items():
+            for tail, what in (("_no_strike_v", "no_strike"), ("_at_qcrit_v", "at_qcrit")):
+                if k.endswith(tail):
+                    out.setdefault(k[: -len(tail)].upper(), {})[what] = v
+        return out
 
 
 @dataclass

@@ -26,6 +26,7 @@ class StrikeRun:
     upset: bool
     node_v_at_t0: float
     injected_fc: float        # time integral of the current ngspice applied, in fC
+    others_v: dict = None     # other outputs (Q_N) at the sampling instant, V
 
 
 def charge_check(q_fc: float, injected_fc: float, rel: float) -> bool:
@@ -59,6 +60,7 @@ class NodeStriker:
         self.vdd = deck.vdd_v
         self.sign = None
         self.node_v = None
+        self.runs = {}        # charge (fC) -> StrikeRun, of this strike's transients
 
     def _zero_all(self):
         for name, _sense, t0 in self.s.deck.sources.values():
@@ -68,6 +70,8 @@ class NodeStriker:
         """Set the stored state, run with no charge, read the node's level."""
         self._zero_all()
         self.s.alter("vd", "dc", self.vdd if self.spec.state == 1 else 0.0)
+        for src in self.s.deck.complement_sources:      # SCD: the complement of the state
+            self.s.alter(src, "dc", 0.0 if self.spec.state == 1 else self.vdd)
         run = self.run(0.0, sign=1.0)
         if run.upset:
             raise SimulationError(f"{self.s.deck.path}: with no strike Q is "
@@ -90,7 +94,8 @@ class NodeStriker:
         self.s.set_pulse(self.source, self.t0, amp, self.tau_r, self.tau_f)
         deck = self.s.deck
         node_net = "x_" + self.spec.node
-        w = self.s.run([deck.clock_net, deck.output_net, node_net], [self.sense])
+        others = list(deck.other_outputs)
+        w = self.s.run([deck.clock_net, deck.output_net, node_net] + others, [self.sense])
         t = w.time
         rising = deck.active == "rising"
         t_s = crossing(t, w.v[deck.clock_net], self.vdd / 2, deck.sample_edge_after, rising)
@@ -106,7 +111,10 @@ class NodeStriker:
             raise SimulationError(f"{deck.path}: ngspice applied {injected:.5g} fC at node "
                                   f"{self.spec.node} for {sgn * q_fc:.5g} fC asked (charge check, "
                                   f"relative {rel:g})")
-        return StrikeRun(q_sample_v=qv, upset=upset, node_v_at_t0=node_v, injected_fc=injected)
+        run = StrikeRun(q_sample_v=qv, upset=upset, node_v_at_t0=node_v, injected_fc=injected,
+                        others_v={n: value_at(t, w.v[n], t_s) for n in others})
+        self.runs[q_fc] = run
+        return run
 
 
 def qcrit_strike(session: DeckSession, spec: StrikeSpec, run_id: str, cache_key: str) -> StrikeResult:
@@ -114,14 +122,19 @@ def qcrit_strike(session: DeckSession, spec: StrikeSpec, run_id: str, cache_key:
     start = session.transients
     try:
         striker = NodeStriker(session, spec)
-        striker.prepare()
+        quiet = striker.prepare()
         out = search(lambda q: striker.run(q).upset, config.search())
     except SimulationError as exc:
         return StrikeResult(spec=spec, status="error", transients=session.transients - start,
                             run=run_id, cache_key=cache_key, message=str(exc))
+    extra = {"node_v_at_t0": striker.node_v, "direction": "pull" if striker.sign < 0 else "push"}
+    # the other outputs (Q_N), recorded beside Q: with no charge, and at the Qcrit charge
+    for net, v in (quiet.others_v or {}).items():
+        extra[f"{net}_no_strike_v"] = v
+        at_q = striker.runs.get(out.qcrit_fc) if out.qcrit_fc is not None else None
+        if at_q is not None:
+            extra[f"{net}_at_qcrit_v"] = at_q.others_v[net]
     return StrikeResult(spec=spec, status=out.status, qcrit_fc=out.qcrit_fc,
                         bracket_fc=out.bracket_fc, transients=session.transients - start,
                         run=run_id, cache_key=cache_key,
-                        message=out.message if out.status == "error" else "",
-                        extra={"node_v_at_t0": striker.node_v,
-                               "direction": "pull" if striker.sign < 0 else "push"})
+                        message=out.message if out.status == "error" else "", extra=extra)

@@ -15,6 +15,8 @@ from pathlib import Path
 import pytest
 
 from omen_strike import config
+from omen_strike.errors import ConfigError
+from omen_strike.kit import Kit, read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -327,3 +329,88 @@ def test_bad_header_rule_fails():
 def test_ragged_row_fails():
     with pytest.raises(SpecError, match="2 cells|3 cells"):
         tables("## 9. Limits\n\n| limit | value |\n|---|---|\n| a | 1 | 2 |\n")
+
+
+# ---------------------------------------------------------------- test conditions of section 5.2
+
+# Section 5.2 in words: "enables select D (DE = 1, SCE = 0); asynchronous set and reset are
+# inactive". The levels below are those words applied to the pins of the kit's cells (an
+# active-low set or reset, named *_B, is inactive at 1).
+SECTION_5_2_TIES = {"DE": 1, "SCE": 0, "RESET_B": 1, "SET_B": 1}
+
+
+def test_section_5_2_sentence_is_in_the_spec(spec_text):
+    flat = " ".join(spec_text.split())
+    assert "enables select D (DE = 1, SCE = 0); asynchronous set and reset are inactive" in flat
+
+
+def test_cell_ties_follow_section_5_2():
+    kit = Kit.from_env("sky130A")
+    for name, c in config.cells().items():
+        if not c.built:
+            continue
+        ports = read_subckt(kit.cell_netlist, name).ports
+        for pin, level in c.ties:
+            assert SECTION_5_2_TIES.get(pin) == level, f"{name}: tie {pin} = {level}"
+        inputs = set(ports) - {"VGND", "VNB", "VPB", "VPWR", c.clock_pin, "D"} - set(c.outputs)
+        held = {p for p, _ in c.ties} | set(c.complement)
+        assert inputs == held, f"{name}: inputs {sorted(inputs)}, held {sorted(held)}"
+        assert set(c.complement) <= {"SCD"}
+
+
+def _kit_ff(cell: str) -> dict:
+    """The ff group attributes of a cell in the kit's tt Liberty, read as text."""
+    kit = Kit.from_env("sky130A")
+    text = kit.liberty(config.corner("nominal").liberty_corner).read_text()
+    i = text.index(f'cell ("{cell}")')
+    j = text.index("ff (", i)
+    body = text[j:text.index("}", j)]
+    return dict(re.findall(r'(\w+) : "([^"]*)";', body))
+
+
+def test_written_ff_functions_are_the_kits():
+    for name, c in config.cells().items():
+        if not c.built:
+            continue
+        ff = _kit_ff(name)
+        mine = {"clocked_on": c.clock_pin if c.active == "rising" else f"!{c.clock_pin}",
+                "next_state": c.next_state, "clear": c.clear, "preset": c.preset,
+                "clear_preset_var1": c.clear_preset_var1, "clear_preset_var2": c.clear_preset_var2}
+        assert {k: v for k, v in mine.items() if v} == ff, name
+
+
+def test_async_arcs_are_the_clear_and_preset_pins():
+    for name, c in config.cells().items():
+        if not c.built:
+            continue
+        want = []
+        if c.clear:
+            want.append((c.clear.lstrip("!"), "clear", "fall"))
+        if c.preset:
+            want.append((c.preset.lstrip("!"), "preset", "rise"))
+        assert sorted((a.pin, a.timing_type, a.output_edge) for a in c.async_arcs) == sorted(want)
+
+
+@pytest.mark.parametrize("bad,match", [
+    ({"ties": {"DE": 2}}, "ties must map pins to 0 or 1"),
+    ({"outputs": ["Q_N", "Q"]}, "outputs must start with the sampled output Q"),
+    ({"async_arcs": [{"pin": "RESET_B", "timing_type": "clear"}]}, "needs pin, timing_type"),
+    ({"async_arcs": [{"pin": "RESET_B", "timing_type": "reset", "output_edge": "fall"}]},
+     "timing_type clear|preset"),
+    ({"async_arcs": [{"pin": "SET_B", "timing_type": "preset", "output_edge": "rise"}]},
+     "has no inactive level in ties"),
+    ({"active": "sideways"}, "active 'sideways' is none of"),
+    ({"tie": {"DE": 1}}, "unknown key tie"),
+])
+def test_garbled_cell_entry_fails(bad, match):
+    from omen_strike.config import _cell
+    base = {"kind": "flip-flop", "clock_pin": "CLK", "active": "rising", "built": True,
+            "ties": {"RESET_B": 1}}
+    with pytest.raises(ConfigError, match=match):
+        _cell("nokit_cell", {**base, **bad})
+
+
+def test_cell_entry_missing_key_fails():
+    from omen_strike.config import _cell
+    with pytest.raises(ConfigError, match=r"\[nokit_cell\]: missing clock_pin"):
+        _cell("nokit_cell", {"kind": "flip-flop", "active": "rising", "built": True})
