@@ -1,15 +1,18 @@
-"""CLK->Q timing of a cell measured with the bench's own decks.
+"""Timing of a cell's arcs measured with the bench's own decks.
 
-One sanity deck per (input transition, load) point clocks a 1 then a 0
-through the cell; one transient gives the rise and fall delay and the rise
-and fall output transition, and the charge the clock and data sources give
-the cell (for pin capacitances). Thresholds and slew derating come from a
-Liberty header (bench specification, section 8.2):
+The clock arc (CLK->Q, or CLK_N->Q of a cell clocked on the falling edge): one deck per
+(input transition, load) point clocks a 1 then a 0 through the cell; one transient gives
+the rise and fall delay and the rise and fall output transition, and the charge the clock,
+data and static-pin sources give the cell (for pin capacitances). An asynchronous arc
+(RESET_B->Q clear, SET_B->Q preset): the pin goes active and is released once; one
+transient gives the delay and transition of the one Q edge it makes, and the charge over
+the pin's two edges. Thresholds and slew derating come from a Liberty header (bench
+specification, section 8.2):
 
-- the clock ramp is linear, 0 to 100 %; a table input transition t_lib means
+- the input ramp is linear, 0 to 100 %; a table input transition t_lib means
   t_lib * slew_derate_from_library between the slew thresholds, so the full
   ramp is that divided by (upper - lower) / 100;
-- delay: input threshold crossing of the clock to output threshold crossing of Q;
+- delay: input threshold crossing of the input pin to output threshold crossing of Q;
 - transition: time between the slew thresholds of Q, divided by the derating.
 """
 from __future__ import annotations
@@ -18,8 +21,8 @@ import hashlib
 import json
 from dataclasses import dataclass, field
 
+import numpy as np
 
-from .decks.deck import DATA_COMB_S, EDGE_LEAD_S
 from .decks.files import code_hash
 from .engine.session import DeckSession, crossing, integral
 from .errors import SimulationError
@@ -36,13 +39,14 @@ class TimingRequest:
     thresholds: dict               # the Liberty header's threshold/derate attributes
     key: str = ""                  # deck key + point, set by the caller
     purpose: str = "sanity"        # "sanity" | "grid" | "offgrid"
+    arc: str = ""                  # "CLK->Q", "CLK_N->Q", "RESET_B->Q", "SET_B->Q"
 
 
 @dataclass
 class TimingResult:
     request: TimingRequest
-    values: dict = field(default_factory=dict)   # "cell_rise", "cell_fall", "rise_transition", "fall_transition" in ns
-    pin_charge_fc: dict = field(default_factory=dict)  # "CLK_rise", "D_rise", "D_fall" ...
+    values: dict = field(default_factory=dict)   # "cell_rise", "rise_transition" ... of the arc's Q edges, ns
+    pin_charge_fc: dict = field(default_factory=dict)  # "CLK_active", "D_rise", "SCE_fall", "RESET_B_fall" ...
     error: str = ""
 
 
@@ -52,14 +56,15 @@ def full_ramp_s(input_transition_ns: float, th: dict, edge: str = "rise") -> flo
     return input_transition_ns * 1e-9 * th["slew_derate_from_library"] / ((hi - lo) / 100.0)
 
 
-MEASURE_CODE = ("timing.py", "engine/session.py")   # the code that measures a timing point
+# the code that measures a timing point (deck.py places its edges, comb and charge windows)
+MEASURE_CODE = ("timing.py", "engine/session.py", "decks/deck.py")
 
 
 def point_key(deck_key: str, req: TimingRequest) -> str:
     """Cache key of a timing point: the deck's key, the point, the thresholds, and the source
     of the code that measures it (a change of windows or crossings misses the cache)."""
     h = hashlib.sha256(deck_key.encode())
-    h.update(json.dumps({"tr": req.input_transition_ns, "load": req.load_pf,
+    h.update(json.dumps({"tr": req.input_transition_ns, "load": req.load_pf, "arc": req.arc,
                          "th": req.thresholds, "code": code_hash(*MEASURE_CODE)},
                         sort_keys=True).encode())
     return h.hexdigest()
@@ -79,39 +84,52 @@ def _edge_times(t, v, vdd, th, after, rising, edge):
 
 
 def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> TimingResult:
+    """Delay and transition of each Q edge of the deck's arc, and the charge over each of
+    the deck's charge windows (decks/deck.py places them)."""
     deck = session.deck
     th = req.thresholds
     vdd = deck.vdd_v
-    w = session.run([deck.clock_net, deck.output_net, "d"], ["vclk", "vd"])
-    t, clk, q = w.time, w.v[deck.clock_net], w.v[deck.output_net]
+    senses = sorted({src for src, _a, _b in deck.charge_windows.values()})
+    nets = list(dict.fromkeys([deck.input_net, deck.output_net, deck.clock_net]))
+    w = session.run(nets, senses)
+    t, inp, q = w.time, w.v[deck.input_net], w.v[deck.output_net]
     out = TimingResult(request=req)
-    rising_clk = deck.active == "rising"
-    clk_edge = "rise" if rising_clk else "fall"
-    clk_level = th[f"input_threshold_pct_{clk_edge}"] / 100 * vdd
-    ramp = full_ramp_s(req.input_transition_ns, th, clk_edge)
-    for q_edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
-        t_nom = deck.edges[q_edge]
-        t_clk = crossing(t, clk, clk_level, t_nom - ramp, rising_clk)
-        t_mid, t_tr = _edge_times(t, q, vdd, th, t_clk - ramp, q_edge == "rise", q_edge)
-        if t_mid <= t_clk - 0.5 * ramp:
+    in_edge = "rise" if deck.input_rising else "fall"
+    in_level = th[f"input_threshold_pct_{in_edge}"] / 100 * vdd
+    ramp = full_ramp_s(req.input_transition_ns, th, in_edge)
+    if abs(ramp - deck.slew_ns * 1e-9) > 1e-6 * ramp:
+        raise SimulationError(f"{deck.path}: the deck's input ramp {deck.slew_ns:.6g} ns is not "
+                              f"the request's {ramp * 1e9:.6g} ns")
+    for q_edge, t_nom in deck.edges.items():
+        t_in = crossing(t, inp, in_level, t_nom - ramp, deck.input_rising)
+        t_mid, t_tr = _edge_times(t, q, vdd, th, t_in - ramp, q_edge == "rise", q_edge)
+        if t_mid <= t_in - 0.5 * ramp:
             raise SimulationError(f"{deck.path}: Q {q_edge} at {t_mid:.4g} s comes before the "
-                                  f"clock edge at {t_clk:.4g} s")
-        out.values[name] = (t_mid - t_clk) * 1e9
+                                  f"{deck.input_net} edge at {t_in:.4g} s")
+        out.values[f"cell_{q_edge}"] = (t_mid - t_in) * 1e9
         out.values[f"{q_edge}_transition"] = t_tr * 1e9 / th["slew_derate_from_library"]
-    # Charge each input source gives the cell over its edge (for pin capacitance):
-    # i(V) flows into the source's + terminal, so the charge given out is -integral.
-    period = deck.edges["fall"] - deck.edges["rise"]
-
-    def charge(i, t0, t1):
+    if deck.q_still_after is not None:
+        # The static-pin toggles (clock arc) or the release (asynchronous arc) come after the
+        # measured edges and must leave Q where it is.
+        m = t >= deck.q_still_after
+        side = q[m] > vdd / 2
+        if side.size == 0 or side.min() != side.max():
+            raise SimulationError(f"{deck.path}: Q crosses {vdd / 2:.4g} V after "
+                                  f"{deck.q_still_after:.4g} s (the toggles or the release "
+                                  "after the measured edges moved it)")
+    if deck.clock_quiet_after is not None:
+        idle = vdd if deck.active == "falling" else 0.0
+        m = t >= deck.clock_quiet_after
+        if not m.any() or np.max(np.abs(w.v[deck.clock_net][m] - idle)) > 0.01 * vdd:
+            raise SimulationError(f"{deck.path}: the clock {deck.clock_net} does not stay at "
+                                  f"{idle:g} V after {deck.clock_quiet_after:.4g} s")
+    # Charge each input source gives the cell over its edge (for pin capacitance): i(V)
+    # flows into the source's + terminal, so the charge given out is -integral. Each window
+    # starts just before its edge's ramp (no current flows before it).
+    for key, (src, t0, t1) in deck.charge_windows.items():
         m = (t >= t0) & (t <= t1)
-        return -integral(i[m], t[m]) * 1e15
-    # Each window starts EDGE_LEAD_S before its edge's ramp (no current flows before it), so
-    # that the time point at the start of the ramp is inside the window.
-    t_clk_rise = deck.edges["rise"] - ramp / 2
-    out.pin_charge_fc["CLK_active"] = charge(w.i["vclk"], t_clk_rise - EDGE_LEAD_S,
-                                             t_clk_rise + ramp + 0.1e-9)
-    t_d_rise = period                    # D rises at T, falls at 2T (decks/deck.py)
-    out.pin_charge_fc["D_rise"] = charge(w.i["vd"], t_d_rise - EDGE_LEAD_S, t_d_rise + DATA_COMB_S)
-    out.pin_charge_fc["D_fall"] = charge(w.i["vd"], 2 * period - EDGE_LEAD_S,
-                                         2 * period + DATA_COMB_S)
+        if m.sum() < 3:
+            raise SimulationError(f"{deck.path}: {m.sum()} time points in the charge window "
+                                  f"of {key} [{t0:.4g}, {t1:.4g}] s")
+        out.pin_charge_fc[key] = -integral(w.i[src][m], t[m]) * 1e15
     return out

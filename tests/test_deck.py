@@ -62,7 +62,7 @@ def pulse_of(text: str, name: str) -> list[float]:
 
 def clock_edges(text: str, n: int = 4):
     """50 % crossings (rising, falling) of the deck's clock, read from its PULSE line."""
-    v1, v2, td, tr, tf, pw, per = pulse_of(text, "VCLK")
+    v1, v2, td, tr, tf, pw, per = pulse_of(text, "VCLK")[:7]
     first_up = td + tr / 2
     first_down = td + tr + pw + tf / 2
     ups = [first_up + k * per for k in range(n)]
@@ -258,6 +258,27 @@ def test_key_changes_with_model_file_copy(kit, nodes, tmp_path):
         deck_key(c.text, c.files, {})
 
 
+def test_files_of_a_model_library_are_followed_again_when_one_changes(kit, nodes, tmp_path):
+    """The files a `.lib` line reads are kept for the process (deck._deck_files) while each
+    keeps its size and modification time: an include added to a model file is followed, and
+    the key changes."""
+    lib = mini_models(tmp_path / "m")
+    a = build(kit, nodes, tmp_path / "a", model_lib=lib)
+    assert [p.name for p in a.files][:3] == ["models.lib.spice", "models.spice", "more.spice"]
+    (tmp_path / "m/sub/extra.spice").write_text("* extra\n")
+    more = tmp_path / "m/sub/more.spice"
+    more.write_text(more.read_text() + '.include "extra.spice"\n')
+    b = build(kit, nodes, tmp_path / "b", model_lib=lib)
+    assert [p.name for p in b.files][:4] == ["models.lib.spice", "models.spice", "more.spice",
+                                             "extra.spice"]
+    assert b.key != a.key
+    assert b.files == files_read(b.text, b.path.parent) + [kit.cell_netlist.resolve()]
+    # a file that went away is not taken from the kept list
+    (tmp_path / "m/sub/extra.spice").unlink()
+    with pytest.raises(NetlistError, match="extra.spice"):
+        build(kit, nodes, tmp_path / "c", model_lib=lib)
+
+
 def test_files_read_missing_include_or_section_fails(kit, nodes, tmp_path):
     lib = mini_models(tmp_path / "m")
     (tmp_path / "m/sub/more.spice").unlink()
@@ -290,19 +311,22 @@ def test_strike_instants_mid_phase(kit, nodes, tmp_path):
         t_op = d.sources[(n.node, "opaque")][2]
         t_tr = d.sources[(n.node, "transparent")][2]
         by_latch.setdefault(n.latch, set()).add((round(t_op * 1e12), round(t_tr * 1e12)))
-        # mid-phase: halfway between the clock edges around it, in the second period
+        # mid-phase: halfway between the clock edges around it, after the first active edge
         for t in (t_op, t_tr):
-            assert t == pytest.approx(7e-9, abs=1e-15) or t == pytest.approx(9e-9, abs=1e-15)
+            assert t == pytest.approx(3e-9, abs=1e-15) or t == pytest.approx(5e-9, abs=1e-15)
         # the opaque phase is where the clock sits at the node's opaque level
         clk_high_at = lambda t: any(u < t < dn for u, dn in zip(ups, downs))  # noqa: E731
         assert clk_high_at(t_op) == (n.opaque_level == 1)
         assert clk_high_at(t_tr) == (n.opaque_level == 0)
-    # master opaque while CLK high (7 ns), slave opaque while CLK low (9 ns)
-    assert by_latch == {"master": {(7000, 9000)}, "slave": {(9000, 7000)}}   # ps
-    # sampled at the next active edge (10 ns), after the last strike and the inactive edge at 8 ns
-    assert d.sample_time == pytest.approx(10e-9)
-    assert 8e-9 <= d.sample_edge_after < 10e-9 - config.conditions().input_ramp_ps * 1e-12
+    # master opaque while CLK high (3 ns), slave opaque while CLK low (5 ns)
+    assert by_latch == {"master": {(3000, 5000)}, "slave": {(5000, 3000)}}   # ps
+    # initialised by the active edge at 2 ns; sampled at the next one (6 ns), after the last
+    # strike and the inactive edge at 4 ns
+    assert min(t for _n, t in [(k, v[2]) for k, v in d.sources.items()]) > 2e-9
+    assert d.sample_time == pytest.approx(6e-9)
+    assert 4e-9 <= d.sample_edge_after < 6e-9 - config.conditions().input_ramp_ps * 1e-12
     assert d.tran[1] > d.sample_time
+    assert d.tran[1] == pytest.approx(6e-9 + 2 * config.conditions().input_ramp_ps * 1e-12)
 
 
 def test_opaque_level_decides_phase(kit, nodes, tmp_path):
@@ -362,15 +386,34 @@ def test_comb_in_deck(kit, nodes, tmp_path):
 
 # -- sanity deck -----------------------------------------------------------------------
 
+def comb_pulses(text: str) -> list[tuple[float, float, int]]:
+    """(first corner, spacing, corners) of each VCOMB<k> PULSE source of a deck: a zero
+    PULSE with rise = width = fall = spacing and period 3 x spacing."""
+    out = []
+    for m in re.finditer(r"^VCOMB(\d+) comb(\d+) 0 PULSE\(([^)]*)\)$", text, re.M):
+        assert m.group(1) == m.group(2)
+        v1, v2, td, tr, tf, pw, per, npulse = [float(x) for x in m.group(3).split()]
+        assert (v1, v2) == (0.0, 0.0) and tr == tf == pw and per == pytest.approx(3 * tr)
+        assert npulse == int(npulse) and npulse >= 1
+        assert re.search(rf"^RCOMB{m.group(1)} comb{m.group(1)} 0 1k$", text, re.M)
+        out.append((td, tr, 3 * int(npulse) + 1))
+    return out
+
+
+def comb_corners(text: str) -> list[float]:
+    return sorted(t0 + k * st for t0, st, n in comb_pulses(text) for k in range(n))
+
+
 @pytest.mark.parametrize("slew_s,load_pf", [(0.05e-9, 0.0005), (1.5e-9, 0.12)])
 def test_sanity_deck_data_and_clock(kit, tmp_path, slew_s, load_pf):
     corner = config.corner("nominal")
     d = sanity_deck(kit.name, config.cell(CELL), corner, config.option_set("default"), "plain",
                     kit.model_lib, kit.cell_netlist, slew_s, load_pf, tmp_path / "s")
     text = d.text
-    v1, v2, td, tr, tf, pw, per = pulse_of(text, "VCLK")
+    v1, v2, td, tr, tf, pw, per, npulse = pulse_of(text, "VCLK")
     assert (v1, v2) == (0.0, corner.vdd_v)
     assert tr == pytest.approx(slew_s) and tf == pytest.approx(slew_s)
+    assert npulse == 3          # three pulses, then the clock stays low
     ups, downs = clock_edges(text)
     assert d.edges["rise"] == pytest.approx(ups[1]) and d.edges["fall"] == pytest.approx(ups[2])
     # each clock phase holds the ramp and some settling time
@@ -389,26 +432,79 @@ def test_sanity_deck_data_and_clock(kit, tmp_path, slew_s, load_pf):
          2 * per + config.conditions().input_ramp_ps * 1e-12])
     assert re.search(rf"^CLOAD q 0 {load_pf * 1e-12:.9g}$", text, re.M)
     assert "ISTRIKE" not in text
-    # the time-point comb: every 1 ps from just before each measured edge (clock ramp, at
-    # most 50 ps of it before its 50 % point; data ramp) to 1 ns after the clock's 50 % point
-    m = re.search(r"^VCOMB comb 0 PWL\(([^)]*)\)", text, re.M)
-    vals = [float(x) for x in m.group(1).split()]
-    times, levels = vals[0::2], vals[1::2]
-    assert set(levels) == {0.0} and all(b > a for a, b in zip(times, times[1:]))
+    # the time-point comb: breakpoints from just before each measured edge (clock ramp, at
+    # most 50 ps of it before its 50 % point; data ramp) to 1 ns after the clock's 50 % point,
+    # then coarser to 3 ns after it; 2 and 4 ps apart below 5 fF of load, else 4 and 8 ps
+    (fine, _u1), (coarse, _u2) = {0.0005: ((2e-12, 0), (4e-12, 0)), 0.12: ((4e-12, 0), (8e-12, 0))}[load_pf]
+    assert deckmod.TIMING_COMB[deckmod.comb_kind(load_pf * 1e-12)] == ((fine, 1e-9), (coarse, 3e-9))
+    times = comb_corners(text)
+    assert all(b > a + 0.5e-12 for a, b in zip(times, times[1:]))       # no corner twice
     for te in (d.edges["rise"], d.edges["fall"]):
         lead = min(slew_s / 2, 50e-12) + 5e-12
-        near = [x for x in times if te - lead - 1e-15 <= x <= te + 1e-9 + 1e-15]
-        assert near[0] == pytest.approx(te - lead) and near[-1] == pytest.approx(te + 1e-9)
-        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(1e-12)
+        near = [x for x in times if te - lead - 2 * fine - 1e-15 <= x <= te + 1e-9 + 1e-15]
+        # from just before the ramp (up to two spacings earlier: a comb PULSE has 3 corners a
+        # period)
+        assert te - lead - 2 * fine - 1e-15 <= near[0] <= te - lead + 1e-15
+        assert near[-1] == pytest.approx(te + 1e-9)
+        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(fine)
         later = [x for x in times if te + 1e-9 < x <= te + 3e-9 + 1e-15]
         assert later[-1] == pytest.approx(te + 3e-9)
-        assert max(b - a for a, b in zip(later, later[1:])) == pytest.approx(2e-12)
+        assert max(b - a for a, b in zip(later, later[1:])) == pytest.approx(coarse)
     for td in (per, 2 * per):
         near = [x for x in times if td - 5e-12 - 1e-15 <= x <= td + 0.3e-9 + 1e-15]
-        assert near[0] == pytest.approx(td - 5e-12) and near[-1] == pytest.approx(td + 0.3e-9)
-        assert len(near) == 306
-    assert d.tran[1] > d.edges["fall"] + 1e-9
+        assert near[0] == pytest.approx(td - 5e-12) and near[-1] == pytest.approx(td + 0.299e-9)
+        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(2e-12)
+        assert len(near) == 153
+    # dfxtp_1 has no static pin: the transient ends at 3T, as the clock's third pulse does
+    assert d.tran[1] == pytest.approx(3 * per) and d.tran[1] > d.edges["fall"] + 1e-9
+    assert d.q_still_after is None and d.clock_quiet_after is None
     assert d.slew_ns == pytest.approx(slew_s * 1e9) and d.load_pf == load_pf
+    assert d.arc == "CLK->Q" and d.input_net == "clk" and d.input_rising
+    # the charge windows of the clock's active edge and of D's two edges
+    clk_start = d.edges["rise"] - slew_s / 2
+    for key, (src, a, b) in {"CLK_active": ("vclk", clk_start - 5e-12, clk_start + slew_s + 0.1e-9),
+                             "D_rise": ("vd", per - 5e-12, per + 0.3e-9),
+                             "D_fall": ("vd", 2 * per - 5e-12, 2 * per + 0.3e-9)}.items():
+        got = d.charge_windows[key]
+        assert got[0] == src and got[1] == pytest.approx(a) and got[2] == pytest.approx(b)
+    assert set(d.charge_windows) == {"CLK_active", "D_rise", "D_fall"}
+
+
+def test_comb_segments_and_their_pulse_corners(kit, tmp_path):
+    """Each comb segment is one PULSE whose corners are the segment's time points: the
+    deck's corners are exactly timing_comb_times and data_comb_times of its edges."""
+    d = sanity_deck(kit.name, config.cell(CELL), config.corner("nominal"),
+                    config.option_set("default"), "plain", kit.model_lib, kit.cell_netlist,
+                    0.2e-9, 0.002, tmp_path / "s")
+    per = d.edges["fall"] - d.edges["rise"]
+    want = sorted(deckmod.timing_comb_times(d.edges["rise"], 0.2e-9, 0.002e-12)
+                  + deckmod.timing_comb_times(d.edges["fall"], 0.2e-9, 0.002e-12)
+                  + deckmod.data_comb_times(per) + deckmod.data_comb_times(2 * per))
+    got = comb_corners(d.text)
+    assert len(got) == len(want) and np.allclose(got, want, rtol=0, atol=1e-18)
+    assert all(b > a + 0.5e-12 for a, b in zip(got, got[1:]))
+    # the comb's sources are the deck's altered elements, and each alter is short
+    names = [f"vcomb{k}" for k in range(len(comb_pulses(d.text)))]
+    assert d.altered == ("vclk", "vd", "cload", *names)
+
+
+@pytest.mark.parametrize("load_f,kind", [(0.0, "fast"), (5e-15 * (1 - 1e-9), "fast"),
+                                         (5e-15, "slow"), (0.12e-12, "slow")])
+def test_comb_spacing_by_load(load_f, kind):
+    """Below 5 fF of load the comb is the fine one; at 5 fF and above the coarse one."""
+    assert deckmod.comb_kind(load_f) == kind
+    segs = deckmod.timing_comb_segments(10e-9, 16e-12, load_f)
+    assert [s[1] for s in segs] == [x[0] for x in deckmod.TIMING_COMB[kind]]
+    assert segs[0][0] + (segs[0][2] - 1) * segs[0][1] == pytest.approx(10e-9 + 1e-9)
+    assert segs[1][0] + (segs[1][2] - 1) * segs[1][1] >= 10e-9 + 3e-9 - 1e-18
+
+
+def test_comb_segment_that_is_not_a_comb_fails():
+    lines, names = deckmod._comb_sources([(1e-9, 1e-12, 4)], "x")     # one pulse: 4 corners
+    assert names == ("vcomb0",) and "PULSE(0 0 1e-09 1e-12 1e-12 1e-12 3e-12 1)" in lines[1]
+    for seg in ((1e-9, 1e-12, 1), (1e-9, 1e-12, 5), (1e-9, 0.0, 10), (0.0, 1e-12, 10)):
+        with pytest.raises(OmenError, match="is not a comb"):
+            deckmod._comb_sources([seg], "x")
 
 
 # -- strike direction on one real run ----------------------------------------------------

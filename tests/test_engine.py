@@ -399,3 +399,27 @@ def test_charge_check_sign_and_garbage():
     assert not charge_check(10.0, float("inf"), 0.005)
     assert not charge_check(10.0, 10.0, -0.005)
     assert charge_check(0.0, 0.0, 0.005) and not charge_check(0.0, 1e-6, 0.005)
+
+
+def test_long_command_refused_before_ngspice_sees_it():
+    """libngspice cuts a command of about 1000 characters short without a message: the binding
+    refuses one of MAX_COMMAND characters or more, and passes one just shorter."""
+    from omen_strike.engine.ngspice import MAX_COMMAND, NgSpice
+    from omen_strike.errors import SimulationError
+
+    sent = []
+
+    class Lib:
+        def ngSpice_Command(self, cmd):
+            sent.append(cmd)
+            return 0
+
+    ng = NgSpice.__new__(NgSpice)
+    ng._exited, ng._lib, ng._take = None, Lib(), lambda: []
+    with pytest.raises(SimulationError, match=f"command of {MAX_COMMAND} characters refused"):
+        ng.command("x" * MAX_COMMAND)
+    with pytest.raises(SimulationError, match="refused"):
+        ng.command("x" * (MAX_COMMAND + 1))
+    assert sent == []
+    ng.command("x" * (MAX_COMMAND - 1))
+    assert sent == [b"x" * (MAX_COMMAND - 1)]

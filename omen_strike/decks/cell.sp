@@ -14,7 +14,7 @@ VVGND vgnd 0 0
 VVNB vnb 0 0
 
 * clock: linear ramps, 0 to 100 %
-VCLK ${clock_net} 0 PULSE(${clk_v1} ${clk_v2} ${clk_delay} ${clk_ramp} ${clk_ramp} ${clk_width} ${clk_period})
+VCLK ${clock_net} 0 PULSE(${clk_v1} ${clk_v2} ${clk_delay} ${clk_ramp} ${clk_ramp} ${clk_width} ${clk_period}${clk_pulses})
 
 * data and other inputs
 ${input_sources}
@@ -22,8 +22,9 @@ ${input_sources}
 * the cell, its storage nodes brought out as ports
 XDUT ${instance_nodes} ${probed_cell}
 
-* output load
+* output load (on Q; any other output carries the load of section 5.2)
 CLOAD ${output_net} 0 ${load}
+${other_loads}
 
 * strike sources: double exponential (EXP with TD1 = TD2), amplitude set per strike
 ${strike_sources}

@@ -31,6 +31,8 @@ _ERROR_PATTERNS = [
     )
 ]
 
+MAX_COMMAND = 1000     # characters; see NgSpice.command
+
 _IGNORED = re.compile(r"\bignored\b", re.IGNORECASE)
 
 SPICEINIT = """* written by omen-strike: one thread per ngspice run
@@ -149,7 +151,13 @@ class NgSpice:
         return "unknown"
 
     def command(self, cmd: str, check: bool = True) -> list[str]:
-        """Run one control command; return what ngspice printed for it."""
+        """Run one control command; return what ngspice printed for it. A command of
+        MAX_COMMAND characters or more is refused: libngspice cuts such a command short
+        without a message (an alter of a 200-number PWL, 1037 characters, arrived with
+        199 numbers; measured with ngspice-45, 2026-12-17)."""
+        if len(cmd) >= MAX_COMMAND:
+            raise SimulationError(f"ngspice command of {len(cmd)} characters refused (libngspice "
+                                  f"cuts commands of {MAX_COMMAND} or more): {cmd[:80]}...")
         if self._exited is not None:
             raise SimulationError(f"ngspice asked to exit (status {self._exited[0]}) before '{cmd}'")
         rc = self._lib.ngSpice_Command(cmd.encode())

@@ -1,10 +1,12 @@
 """A process pool of ngspice workers.
 
-A job is one deck and the work to do on it (Qcrit searches, or one sanity
-measurement). Each job runs in a fresh process (max_tasks_per_child=1): the
+A job is one deck and the work to do on it (Qcrit searches, or timing points
+of one family). Each job runs in a fresh process (max_tasks_per_child=1): the
 process loads the deck's models once, runs every transient of the job in the
 same ngspice session, and sends each result back through a queue as soon as it
 is made, so the caller stores it at once (bench specification, section 6).
+A timing job's items are (TimingRequest, Deck) pairs: each point keeps its own
+deck, which the session brings in by alters (engine/session.py, DeckSession.use).
 Each process has its own run folder under <workspace>/runs/.
 A worker that dies leaves its unfinished work as error results.
 """
@@ -27,7 +29,7 @@ _QUEUE = None
 class Job:
     kind: str                 # "strike" | "sanity"
     deck: object              # decks.deck.Deck
-    items: list               # strike: [(StrikeSpec, cache_key)]; sanity: [SanityRequest]
+    items: list               # strike: [(StrikeSpec, cache_key)]; sanity: [(TimingRequest, Deck)]
     run_id: str
     runs_dir: str
     label: str = ""
@@ -51,7 +53,8 @@ def _worker(job: Job) -> int:
         session = DeckSession(ng, job.deck)
     except OmenError as exc:
         for item in job.items:
-            _QUEUE.put(("fail", job.kind, item, f"deck {job.deck.path} did not load: {exc}"))
+            _QUEUE.put(("fail", job.kind, _reply_item(job.kind, item),
+                        f"deck {job.deck.path} did not load: {exc}"))
         return 0
     for item in job.items:
         try:
@@ -61,12 +64,14 @@ def _worker(job: Job) -> int:
                 res = qcrit_strike(session, spec, job.run_id, key)
             elif job.kind == "sanity":
                 from ..timing import measure_point
-                res = measure_point(session, item, job.run_id)
+                req, deck = item
+                session.use(deck)
+                res = measure_point(session, req, job.run_id)
             else:
                 raise ValueError(f"unknown job kind {job.kind}")
-            _QUEUE.put(("ok", job.kind, item, res))
+            _QUEUE.put(("ok", job.kind, _reply_item(job.kind, item), res))
         except Exception as exc:  # stored as an error for that item, never a number
-            _QUEUE.put(("fail", job.kind, item,
+            _QUEUE.put(("fail", job.kind, _reply_item(job.kind, item),
                         f"{type(exc).__name__}: {exc}\n{traceback.format_exc(limit=3)}"))
         done += 1
     return done
@@ -74,7 +79,8 @@ def _worker(job: Job) -> int:
 
 def run_jobs(jobs: list[Job], workers: int, on_result: Callable, on_fail: Callable) -> None:
     """Run jobs on `workers` processes; call on_result(kind, item, result) or
-    on_fail(kind, item, message) in this process as each item finishes."""
+    on_fail(kind, item, message) in this process as each item finishes (for a timing
+    job, `item` is the point's TimingRequest, without its deck)."""
     if not jobs:
         return
     ctx = mp.get_context("spawn")
@@ -115,11 +121,17 @@ def run_jobs(jobs: list[Job], workers: int, on_result: Callable, on_fail: Callab
     for job in jobs:
         for item in pending_items[id(job)]:
             if _item_key(job.kind, item) not in seen:
-                on_fail(job.kind, item, f"worker process ended before this item finished "
+                on_fail(job.kind, _reply_item(job.kind, item), f"worker process ended before this item finished "
                                         f"({broken or 'no result came back'})")
+
+
+def _reply_item(kind, item):
+    """What the callbacks get for a job's item: a timing point's request without its deck."""
+    return item[0] if kind == "sanity" and isinstance(item, tuple) else item
 
 
 def _item_key(kind, item):
     if kind == "strike":
         return (kind, item[1])
+    item = _reply_item(kind, item)
     return (kind, getattr(item, "key", repr(item)))
