@@ -22,7 +22,7 @@ from omen_strike.liberty.check import (check_attributes, check_opensta, check_yo
 from omen_strike.liberty.interp import lookup
 from omen_strike.liberty.parse import read_library
 from omen_strike.liberty.write import render, write_library
-from test_liberty_write import case_library
+from test_liberty_write import case_library, five_library
 
 CASES = Path(__file__).parent / "cases"
 REGBANK = CASES / "regbank.v"
@@ -94,6 +94,60 @@ def test_opensta_missing_binary_fails(good, tmp_path, monkeypatch):
 def test_opensta_missing_file_fails(tmp_path):
     out = check_opensta(tmp_path / "none.lib")
     assert not out.ok and "no such file" in out.lines[0]
+
+
+# -- OpenSTA and the five-cell library -------------------------------------------
+
+@pytest.fixture
+def five(tmp_path):
+    return write_library(five_library(), tmp_path / "five.lib")
+
+
+def test_opensta_reads_five_cell_library(five):
+    """Clock arcs on both edges, clear and preset arcs, ff groups with clear, preset and
+    clear_preset_var1/2, scan and enable next_state, and Q_N without timing."""
+    out = check_opensta(five)
+    assert out.ok, out.lines
+    assert out.lines == ["omen-strike: read_liberty done"]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('clear : "!RESET_B";', 'clear : "!RESET_X";', "clear references unknown port RESET_X"),
+    ('"(D&DE) | (IQ&!DE)"', '"(D&DE) | (IQ&!DX)"', "next_state references unknown port DX"),
+    ('clear_preset_var1 : "H";', 'clear_preset_var1 : "Q";', "attribute clear_preset_var1 value Q not recognized"),
+    ('timing_type : "clear";', 'timing_type : "clearr";', "timing_type clearr"),
+])
+def test_opensta_warns_on_a_garbled_five_cell_library(tmp_path, old, new, says):
+    text = render(five_library())
+    assert old in text
+    p = tmp_path / "bad.lib"
+    p.write_text(text.replace(old, new, 1))
+    out = check_opensta(p, attributes=False)
+    assert not out.ok, out.lines
+    assert any(ln.startswith("Warning") and says in ln for ln in out.lines), out.lines
+
+
+@pytest.mark.parametrize("cell, pin, edges", [
+    ("w_dff_r", "RESET_B", ("fall",)), ("w_dff_sr_n", "RESET_B", ("fall",)),
+    ("w_dff_sr_n", "SET_B", ("rise",)), ("w_dff_sr_n", "CLK_N", ("rise", "fall")),
+])
+def test_opensta_delays_of_each_arc_match_lookup(five, cell, pin, edges):
+    """OpenSTA times each written arc from its own tables: a clear arc gives Q falling only, a
+    preset arc Q rising only, the falling-edge clock arc both."""
+    got = opensta_delays(five, cell, POINTS, related_pin=pin, output_pin="Q")
+    (t,) = [t for t in read_library(five).cell(cell).pin("Q").timings if t.related_pin == pin]
+    names = {n for e in edges for n in (f"cell_{e}", f"{e}_transition")}
+    assert set(t.tables) == names
+    for (tr, load), d in zip(POINTS, got):
+        assert set(d) == names
+        for name in names:
+            assert d[name] == pytest.approx(lookup(t.tables[name], tr, load), rel=2e-6, abs=1e-9), \
+                (cell, pin, name, tr, load)
+
+
+def test_opensta_delays_need_the_output_of_a_two_output_cell(five):
+    with pytest.raises(LibertyError, match=r"cell w_dff_sr_n: give output_pin \(outputs: \['Q', 'Q_N'\]\)"):
+        opensta_delays(five, "w_dff_sr_n", POINTS[:1], related_pin="CLK_N")
 
 
 # -- OpenSTA failure paths, with a stand-in `sta` ------------------------------

@@ -4,7 +4,9 @@ and the off-grid gate of the written model against direct runs.
 
 check_opensta(lib_path)            -> CheckOutcome   OpenSTA read_liberty, plus the attribute check below
 check_attributes(lib_path)         -> CheckOutcome   every attribute is a Liberty one the writer uses, or define()d
-check_yosys(lib_path, design_v)    -> CheckOutcome   dfflibmap maps every flip-flop to a cell of the library
+check_yosys(lib_path, design_v, expect=None)
+                                   -> CheckOutcome   dfflibmap maps every flip-flop to a cell of the library;
+                                                     with expect, `select -assert-count N t:<type>` per type
 offgrid_verdict(points, rel, abs_ps) -> Verdict      error per point and the worst one
 opensta_delays(lib_path, cell, points) -> list       OpenSTA's delay and slew of a cell arc (report_dcalc)
 
@@ -292,6 +294,9 @@ _FF_COARSE = re.compile(r"^\$(dff|dffe|adff|adffe|sdff|sdffe|sdffce|aldff|aldffe
                         r"dlatch|adlatch|dlatchsr|sr|ff)$")
 
 
+_TYPE = re.compile(r"\$?[A-Za-z_][A-Za-z0-9_$]*")
+
+
 def _is_ff_type(t: str) -> bool:
     return bool(_FF_FINE.match(t) or _FF_COARSE.match(t))
 
@@ -313,11 +318,21 @@ def _stat_counts(path: Path) -> dict:
     return dict(counts)
 
 
-def check_yosys(lib_path, design_v, top: Optional[str] = None) -> CheckOutcome:
+def check_yosys(lib_path, design_v, top: Optional[str] = None,
+                expect: Optional[dict] = None) -> CheckOutcome:
     """Yosys: read_verilog, synth -flatten, dfflibmap -liberty lib_path; ok when
     every flip-flop counted by stat before dfflibmap is an instance of a cell of
-    the library with an ff or latch group after it, and no flip-flop is left."""
+    the library with an ff or latch group after it, and no flip-flop is left.
+
+    expect: {cell type: count} asserted in the mapped netlist by Yosys itself
+    (`select -assert-count N t:<type>`, after dfflibmap); a count of 0 asserts
+    that the type is not used. A failed assertion stops Yosys with an error."""
     lib_path, design_v = Path(lib_path), Path(design_v)
+    expect = dict(expect or {})
+    for t, n in expect.items():
+        if not _TYPE.fullmatch(str(t)) or not isinstance(n, int) or isinstance(n, bool) or n < 0:
+            return CheckOutcome(False, [f"Yosys check: expected count {t!r}: {n!r} is not a cell type "
+                                        "and a count of 0 or more"])
     for p in (lib_path, design_v):
         if not p.is_file():
             return CheckOutcome(False, [f"{p}: no such file"])
@@ -341,10 +356,12 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None) -> CheckOutcome:
         return CheckOutcome(False, ["Yosys: no `yosys` on PATH; the mapping check cannot run"])
     with tempfile.TemporaryDirectory(prefix="omen_yosys_") as tmp:
         before, after = Path(tmp) / "before.json", Path(tmp) / "after.json"
-        script = (f'read_verilog "{design_v.resolve()}"; synth -flatten -top {top}; '
+        # -icells: a design may instantiate Yosys's own gate-level cells ($_DFFSR_NNN_ ...)
+        script = (f'read_verilog -icells "{design_v.resolve()}"; synth -flatten -top {top}; '
                   f'tee -q -o "{before}" stat -json; '
                   f'dfflibmap -liberty "{lib_path.resolve()}"; opt_clean; '
-                  f'tee -q -o "{after}" stat -json')
+                  f'tee -q -o "{after}" stat -json'
+                  + "".join(f"; select -assert-count {n} t:{t}" for t, n in expect.items()))
         # yosys-abc puts its scratch files under $TMPDIR: a folder of this check's own
         scratch = Path(tmp) / "scratch"
         scratch.mkdir()
@@ -377,6 +394,9 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None) -> CheckOutcome:
     if any(_BAD_LINE.search(ln) for ln in lines):
         ok = False
         findings.append("Yosys printed a warning or error")
+    if expect:
+        findings.append("asserted by Yosys in the mapped netlist: "
+                        + ", ".join(f"{t} x {n}" for t, n in expect.items()))
     return CheckOutcome(ok, lines + findings)
 
 

@@ -1,6 +1,7 @@
 """Write a Liberty library of measured cells (bench specification, section 12: format lib).
 
-Input: a WrittenLibrary of WrittenCells. Units of the written file are fixed:
+Input: a WrittenLibrary of WrittenCells (one library holds every written cell).
+Units of the written file are fixed:
 time_unit "1ns", capacitive_load_unit (1, pf), voltage_unit "1V"; the table
 inputs are given in ns and pF. Each table is written against an
 lu_table_template of the library (one per grid size), with its own index_1
@@ -16,9 +17,24 @@ Qcrit goes in as user-defined cell attributes, each declared with define():
 and at library level omen_pulse_tau_rise_ps / omen_pulse_tau_fall_ps (float),
 the strike pulse time constants (bench specification, section 5.1).
 
+A cell's ff (or latch) group carries its logic function: clocked_on and
+next_state, and clear, preset, clear_preset_var1 / clear_preset_var2 where the
+cell has them. Arcs to the output pin are of four kinds:
+
+    rising_edge / falling_edge   the clock arc: related pin the clock pin, non_unate,
+                                 cell_rise, cell_fall, rise_transition, fall_transition
+    clear                        an asynchronous clear: cell_fall and fall_transition
+    preset                       an asynchronous preset: cell_rise and rise_transition
+
+The timing sense of a clear or preset arc follows the polarity of the cell's
+clear or preset function ("!RESET_B": positive_unate for clear, negative_unate
+for preset). Further output pins (Q_N) are written with their function and no
+timing group.
+
 write_library() reads the written file back with parse.read_library and
-compares every unit, threshold, pin, arc and table number with its input;
-a difference raises LibertyError naming the cell, arc and table.
+compares every unit, threshold, comment, pin (direction, capacitance, clock,
+function), sequential attribute, arc and table number with its input; a
+difference raises LibertyError naming the cell, arc and table.
 """
 from __future__ import annotations
 
@@ -46,6 +62,14 @@ TAU_FALL = "omen_pulse_tau_fall_ps"
 DEFINES = ((QCRIT_MIN, "cell", "float"), (QCRIT_NODES, "cell", "string"),
            (QCRIT_CORNER, "cell", "string"), (TAU_RISE, "library", "float"),
            (TAU_FALL, "library", "float"))
+
+SEQ_EXTRA = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+CLEAR_PRESET_VARS = ("L", "H", "N", "T", "X")
+CLOCK_TYPES = ("rising_edge", "falling_edge")
+# the tables each kind of arc carries: a clear makes the output fall, a preset makes it rise
+ARC_TABLES = {"rising_edge": TABLE_NAMES, "falling_edge": TABLE_NAMES,
+              "clear": ("cell_fall", "fall_transition"),
+              "preset": ("cell_rise", "rise_transition")}
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _TEXT = re.compile(r'[^"\\\n]*')
@@ -77,6 +101,23 @@ class WrittenCell:
     output_function: str = "IQ"
     qcrit: dict = field(default_factory=dict)   # node key -> fC, or None for no upset to the limit
     qcrit_corner: str = ""
+    # the rest of the ff / latch group, "" where the cell has none
+    clear: str = ""                 # e.g. "!RESET_B"
+    preset: str = ""                # e.g. "!SET_B"
+    clear_preset_var1: str = ""     # "L" | "H" | "N" | "T" | "X"
+    clear_preset_var2: str = ""
+    other_outputs: tuple = ()       # ((pin, function), ...): outputs written without timing
+
+    def sequential(self) -> dict:
+        """The attributes of the ff or latch group, in the order they are written."""
+        if self.ff is not None:
+            d = {"clocked_on": self.ff[0], "next_state": self.ff[1]}
+        else:
+            d = {"enable": self.latch[0], "data_in": self.latch[1]}
+        for k in SEQ_EXTRA:
+            if getattr(self, k):
+                d[k] = getattr(self, k)
+        return d
 
 
 @dataclass(frozen=True)
@@ -204,6 +245,56 @@ def render(lib: WrittenLibrary) -> str:
     return "\n".join(out) + "\n"
 
 
+def _expected_sense(c: WrittenCell, a: WrittenArc) -> Optional[str]:
+    """The timing sense a clear or preset arc must have, from the polarity of the cell's
+    clear or preset function ("!P" or "P"); None for a function of another form."""
+    fn = (c.clear if a.timing_type == "clear" else c.preset).replace(" ", "")
+    if fn == f"!{a.related_pin}":
+        active_low = True
+    elif fn == a.related_pin:
+        active_low = False
+    else:
+        return None
+    # clear: the output falls; with an active-low pin it falls as the pin falls
+    same = active_low if a.timing_type == "clear" else not active_low
+    return "positive_unate" if same else "negative_unate"
+
+
+def _check_arc(c: WrittenCell, a: WrittenArc, aw: str) -> None:
+    if a.pin != c.output_pin:
+        raise LibertyError(f"{aw}: only arcs to the output pin {c.output_pin} are written")
+    if a.related_pin not in c.pins:
+        raise LibertyError(f"{aw}: related pin is not an input pin of the cell")
+    unknown = set(a.tables) - set(TABLE_NAMES)
+    if unknown:
+        raise LibertyError(f"{aw}: unknown table {', '.join(sorted(unknown))}")
+    if a.timing_type not in ARC_TABLES:
+        raise LibertyError(f"{aw}: timing_type {a.timing_type!r} is none of {', '.join(ARC_TABLES)}")
+    want = ARC_TABLES[a.timing_type]
+    if set(a.tables) != set(want):
+        raise LibertyError(f"{aw}: a {a.timing_type} arc carries {', '.join(want)}; "
+                           f"given {', '.join(sorted(a.tables)) or 'none'}")
+    if a.timing_type in CLOCK_TYPES:
+        if a.related_pin != c.clock_pin:
+            raise LibertyError(f"{aw}: a {a.timing_type} arc is related to the clock pin {c.clock_pin}")
+        if c.ff is not None:
+            on = c.ff[0].replace(" ", "")
+            edge = ("rising_edge" if on == c.clock_pin else
+                    "falling_edge" if on == f"!{c.clock_pin}" else None)
+            if edge is not None and edge != a.timing_type:
+                raise LibertyError(f"{aw}: timing_type {a.timing_type} but the ff is clocked_on {c.ff[0]!r}")
+        return
+    fn = c.clear if a.timing_type == "clear" else c.preset
+    if not fn:
+        raise LibertyError(f"{aw}: a {a.timing_type} arc in a cell without a {a.timing_type} function")
+    if not re.search(rf"(?<![A-Za-z0-9_]){re.escape(a.related_pin)}(?![A-Za-z0-9_])", fn):
+        raise LibertyError(f"{aw}: related pin does not appear in the {a.timing_type} function {fn!r}")
+    sense = _expected_sense(c, a)
+    if sense is not None and a.timing_sense != sense:
+        raise LibertyError(f"{aw}: timing_sense {a.timing_sense} but {a.timing_type} {fn!r} "
+                           f"makes it {sense}")
+
+
 def _render_cell(c: WrittenCell) -> list:
     w = f"cell {c.name}"
     _name(c.name, "cell name")
@@ -212,8 +303,18 @@ def _render_cell(c: WrittenCell) -> list:
     for p in (c.clock_pin, c.data_pin):
         if p not in c.pins:
             raise LibertyError(f"{w}: pin {p} has no capacitance in pins")
-    if c.output_pin in c.pins:
-        raise LibertyError(f"{w}: output pin {c.output_pin} is listed among the input pins")
+    outputs = [c.output_pin] + [o[0] for o in c.other_outputs]
+    for o in outputs:
+        if o in c.pins:
+            raise LibertyError(f"{w}: output pin {o} is listed among the input pins")
+    if len(set(outputs)) != len(outputs):
+        raise LibertyError(f"{w}: output pins repeat: {outputs}")
+    for k in ("clear_preset_var1", "clear_preset_var2"):
+        v = getattr(c, k)
+        if v and v not in CLEAR_PRESET_VARS:
+            raise LibertyError(f"{w}: {k} {v!r} is none of {', '.join(CLEAR_PRESET_VARS)}")
+    if (c.clear_preset_var1 or c.clear_preset_var2) and not (c.clear and c.preset):
+        raise LibertyError(f"{w}: clear_preset_var1/2 without both a clear and a preset")
     out = [f'    cell ("{c.name}") {{', f"        area : {_num(c.area, w + ' area')};"]
     qmin = qcrit_min(c.qcrit)
     if qmin is not None:
@@ -229,14 +330,10 @@ def _render_cell(c: WrittenCell) -> list:
     if c.qcrit_corner:
         out.append(f'        {QCRIT_CORNER} : "{_name(c.qcrit_corner, w + " qcrit corner")}";')
     s1, s2 = (_name(s, f"{w} state name") for s in c.state_names)
-    if c.ff is not None:
-        out += [f'        ff ("{s1}", "{s2}") {{',
-                f'            clocked_on : "{_text(c.ff[0], w)}";',
-                f'            next_state : "{_text(c.ff[1], w)}";', "        }"]
-    else:
-        out += [f'        latch ("{s1}", "{s2}") {{',
-                f'            enable : "{_text(c.latch[0], w)}";',
-                f'            data_in : "{_text(c.latch[1], w)}";', "        }"]
+    out.append(f'        {"ff" if c.ff is not None else "latch"} ("{s1}", "{s2}") {{')
+    for k, v in c.sequential().items():
+        out.append(f'            {k} : "{_text(v, w)}";')
+    out.append("        }")
     for p, cap in c.pins.items():
         _name(p, f"{w} pin")
         out += [f'        pin ("{p}") {{', '            direction : "input";',
@@ -249,13 +346,7 @@ def _render_cell(c: WrittenCell) -> list:
             f'            function : "{_text(c.output_function, w)}";']
     for a in c.arcs:
         aw = f"{w} arc {a.related_pin}->{a.pin}"
-        if a.pin != c.output_pin:
-            raise LibertyError(f"{aw}: only arcs to the output pin {c.output_pin} are written")
-        if a.related_pin not in c.pins:
-            raise LibertyError(f"{aw}: related pin is not an input pin of the cell")
-        unknown = set(a.tables) - set(TABLE_NAMES)
-        if unknown:
-            raise LibertyError(f"{aw}: unknown table {', '.join(sorted(unknown))}")
+        _check_arc(c, a, aw)
         out += ["            timing () {",
                 f'                related_pin : "{a.related_pin}";',
                 f'                timing_type : "{_name(a.timing_type, aw)}";',
@@ -271,7 +362,12 @@ def _render_cell(c: WrittenCell) -> list:
             out.append("                    values (" + ", \\\n                        ".join(rows) + ");")
             out.append("                }")
         out.append("            }")
-    out += ["        }", "    }"]
+    out.append("        }")
+    for pin, fn in c.other_outputs:
+        _name(pin, f"{w} output pin")
+        out += [f'        pin ("{pin}") {{', '            direction : "output";',
+                f'            function : "{_text(fn, w)}";', "        }"]
+    out.append("    }")
     return out
 
 
@@ -298,6 +394,13 @@ def readback_mismatches(lib: WrittenLibrary, read: Library, rel: float = 1e-9) -
             at = read.attribute(nm)
             if at is None or not _close(float(at.value), tv, rel):
                 bad.append(f"library {lib.name}: {nm} reads back as {at.value if at else None}, written {tv}")
+    got_comment = read.attribute("comment")
+    got_comment = got_comment.value if got_comment is not None else ""
+    if got_comment != lib.comment:
+        bad.append(f"library {lib.name}: comment reads back as {got_comment!r}, written {lib.comment!r}")
+    names = read.cell_names()
+    if names != [c.name for c in lib.cells]:
+        bad.append(f"library {lib.name}: cells read back {names}, written {[c.name for c in lib.cells]}")
     defined = {d[0]: d for d in read.defines()}
     for d in DEFINES:
         if defined.get(d[0]) != d:
@@ -330,19 +433,41 @@ def _cell_mismatches(c: WrittenCell, read: Library, rel: float) -> list:
             g = nodes.get(k, "missing")
             if g == "missing" or (v is None) != (g is None) or (v is not None and not _close(g, v, rel)):
                 bad.append(f"{w}: qcrit of node {k} reads back as {g}, written {v}")
+    got = rc.attributes.get(QCRIT_CORNER, "")
+    if got != c.qcrit_corner:
+        bad.append(f"{w}: {QCRIT_CORNER} reads back as {got!r}, written {c.qcrit_corner!r}")
     for p, cap in c.pins.items():
         rp = rc.pins.get(p)
         if rp is None or rp.direction != "input" or rp.capacitance is None or not _close(rp.capacitance, cap, rel):
             bad.append(f"{w} pin {p}: reads back as "
                        f"{(rp.direction, rp.capacitance) if rp else None}, written input {cap}")
+        elif rp.clock != (p == c.clock_pin):
+            bad.append(f"{w} pin {p}: clock reads back as {rp.clock}, written {p == c.clock_pin}")
+    outputs = {c.output_pin: c.output_function, **dict(c.other_outputs)}
+    extra = sorted(set(rc.pins) - set(c.pins) - set(outputs))
+    if extra:
+        bad.append(f"{w}: pins read back that were not written: {extra}")
+    kind = "ff" if c.ff is not None else "latch"
     seq = rc.ff if c.ff is not None else rc.latch
-    want_seq = c.ff if c.ff is not None else c.latch
-    keys = ("clocked_on", "next_state") if c.ff is not None else ("enable", "data_in")
-    if seq is None or tuple(seq.attributes.get(k) for k in keys) != tuple(want_seq):
-        bad.append(f"{w}: sequential group reads back as {seq}, written {want_seq}")
+    want_seq = c.sequential()
+    if seq is None or seq.attributes != want_seq or seq.names != tuple(c.state_names):
+        bad.append(f"{w}: {kind} group reads back as "
+                   f"{(seq.names, seq.attributes) if seq else None}, written {(tuple(c.state_names), want_seq)}")
+    other = rc.latch if c.ff is not None else rc.ff
+    if other is not None:
+        bad.append(f"{w}: a {other.kind} group reads back beside the {kind} group written")
+    for pin, fn in outputs.items():
+        rp = rc.pins.get(pin)
+        if rp is None or rp.direction != "output":
+            bad.append(f"{w}: output pin {pin} missing or not an output")
+            continue
+        if rp.function != fn:
+            bad.append(f"{w} pin {pin}: function reads back as {rp.function!r}, written {fn!r}")
+        if pin != c.output_pin and rp.timings:
+            bad.append(f"{w} pin {pin}: {len(rp.timings)} timing groups read back, none written")
     out = rc.pins.get(c.output_pin)
     if out is None or out.direction != "output":
-        return bad + [f"{w}: output pin {c.output_pin} missing or not an output"]
+        return bad
     timings = list(out.timings)
     if len(timings) != len(c.arcs):
         bad.append(f"{w}: {len(timings)} timing groups read back, {len(c.arcs)} written")

@@ -2,8 +2,8 @@
 
 build_json returns one dict with the keys of section 12a: tool, version, pulse, strikes,
 worst, deck_sanity, deck_sanity_summary, unmet; beside them "runs" (the runs that made the
-figures, with the kit files' hashes) and "written_liberty" (per cell, the written tables
-against the direct runs off their grid). dumps_json turns it into text and refuses NaN or
+figures, with the kit files' hashes) and "written_liberty" (per cell and arc, the written
+tables against the direct runs off their grid, and what is left out). dumps_json turns it into text and refuses NaN or
 infinity.
 """
 from __future__ import annotations
@@ -27,19 +27,30 @@ def _unmet_row(row: dict, i: int) -> dict:
         raise OmenError(f"unmet row {i} ({row!r}) lacks item or reason") from exc
 
 
-def written_liberty_row(model) -> dict:
-    """One cell's written Liberty against the direct runs off its grid (report.lib.CellModel)."""
-    v = model.offgrid
-    row = {"cell": model.cell, "corner": model.corner, "written": model.written,
-           "left_out": model.left_out or None, "offgrid_values": None, "worst": None,
-           "limit_rel": None, "limit_abs_ps": None, "met": None}
-    if v is not None:
-        w = v.worst
-        row.update({"offgrid_values": len(v.points), "limit_rel": v.rel, "limit_abs_ps": v.abs_ps,
-                    "met": v.ok,
-                    "worst": {"what": w.label, "table_ns": w.predicted_ns, "direct_ns": w.direct_ns,
-                              "error_ps": w.error_ns * 1e3, "limit_ps": w.limit_ns * 1e3}})
-    return row
+def written_liberty_rows(model) -> list[dict]:
+    """One row per arc of a cell's written Liberty against the direct runs off its grid
+    (report.lib.CellModel and its ArcModels). "written" is whether the arc's timing group
+    is in the written library; "cell_written" whether the cell is."""
+    from .lib import yosys_notes
+    rows = []
+    notes = yosys_notes([model.cell]) if model.written else []
+    for a in model.arcs:
+        v = a.offgrid
+        row = {"cell": model.cell, "corner": model.corner, "arc": a.arc,
+               "timing_type": a.timing_type, "written": a.written, "cell_written": model.written,
+               "left_out": a.left_out or None, "offgrid_values": None, "worst": None,
+               "limit_rel": None, "limit_abs_ps": None, "met": None,
+               "untimed_outputs": list(model.untimed_outputs) if model.written else [],
+               "yosys_mapping": notes[0] if notes else None}
+        if v is not None:
+            w = v.worst
+            row.update({"offgrid_values": len(v.points), "limit_rel": v.rel,
+                        "limit_abs_ps": v.abs_ps, "met": v.ok,
+                        "worst": {"what": w.label, "table_ns": w.predicted_ns,
+                                  "direct_ns": w.direct_ns, "error_ps": w.error_ns * 1e3,
+                                  "limit_ps": w.limit_ns * 1e3}})
+        rows.append(row)
+    return rows
 
 
 def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
@@ -64,7 +75,8 @@ def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
         "deck_sanity_summary": [g.to_json() for g in sanity_gate(sanity)],
         "unmet": [_unmet_row(row, i) for i, row in enumerate(unmet_rows)],
         **({"runs": [_run_row(r) for r in runs]} if runs else {}),
-        **({"written_liberty": [written_liberty_row(m) for m in models]} if models else {}),
+        **({"written_liberty": [row for m in models for row in written_liberty_rows(m)]}
+           if models else {}),
     }
 
 

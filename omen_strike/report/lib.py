@@ -1,27 +1,64 @@
 """Build the written Liberty from a run's stored timing and strikes.
 
-Tables come from the run's "grid" timing points (the project's own ngspice
-runs); nothing is copied from a shipped Liberty. A cell, view or arc whose deck
-sanity misses its limit is left out and named in the returned list of
-omissions (bench specification, section 9).
+One library holds every written cell of the run. Tables come from the run's "grid"
+timing points of each arc (the project's own ngspice runs); nothing is copied from a
+shipped Liberty. Per cell the arcs are the clock arc (CLK->Q or CLK_N->Q: cell_rise,
+cell_fall, rise_transition, fall_transition) and the asynchronous arcs of the cell's
+configuration (RESET_B->Q, a clear: cell_fall and fall_transition; SET_B->Q, a preset:
+cell_rise and rise_transition). A timing record without request["arc"] is a record of
+the clock arc.
+
+What is left out (bench specification, section 9), each with its reason and measured
+error in the returned models:
+
+- a cell whose clock arc misses: its extracted-view deck sanity misses, its grid is
+  incomplete, a pin capacitance cannot be taken from its runs, or its written tables miss
+  the direct runs off the grid;
+- an asynchronous arc that misses in the same ways: the cell is written without that
+  arc's timing group. The cell keeps its clear / preset function (the cell's logic, not a
+  measured figure) and its pin, and the library comment names the absent arc and why.
+
+Outputs other than Q (Q_N of a cell that has one) are written with their function and no
+timing group: their timing is not measured in this release, and the library comment says
+so.
 """
 from __future__ import annotations
 
 import re
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import config
 from ..errors import OmenError
-from ..kit.pdk import Kit
 from ..gate import sanity_gate
+from ..kit.pdk import Kit
 from ..liberty.check import Verdict, offgrid_verdict
 from ..liberty.interp import lookup_by_variable
 from ..liberty.parse import read_library
-from ..liberty.write import WrittenArc, WrittenCell, WrittenLibrary, write_library
+from ..liberty.write import ARC_TABLES, WrittenArc, WrittenCell, WrittenLibrary, write_library
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MIN_OFFGRID_POINTS = 3
+COMMENT = "written by omen-strike from its own ngspice runs"
+
+# Why an arc is not written (ArcModel.why); the library comment gives the short text.
+WHY_NO_SANITY = "no deck sanity"
+WHY_SANITY = "deck sanity"
+WHY_GRID = "grid"
+WHY_PINS = "pin capacitance"
+WHY_OFFGRID_RUN = "off-grid runs"
+WHY_OFFGRID = "off-grid"
+WHY_CELL = "cell left out"
+SHORT_WHY = {
+    WHY_NO_SANITY: "no deck sanity of it in the extracted view in this run",
+    WHY_SANITY: "its deck sanity misses in the extracted view",
+    WHY_GRID: "its grid runs are incomplete",
+    WHY_PINS: "a pin capacitance could not be taken from its runs",
+    WHY_OFFGRID_RUN: "its off-grid runs are incomplete",
+    WHY_OFFGRID: "its tables miss direct runs off the grid",
+    WHY_CELL: "the cell is left out",
+}
 
 
 def cell_area_um2(kit: Kit, cell: str) -> float:
@@ -34,8 +71,39 @@ def cell_area_um2(kit: Kit, cell: str) -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
-def grid_tables(records: list[dict]) -> dict:
+# ---------------------------------------------------------------- arcs of a cell
+
+def clock_timing_type(cellspec) -> str:
+    return "rising_edge" if cellspec.active == "rising" else "falling_edge"
+
+
+def cell_arcs(cellspec) -> list[tuple[str, str]]:
+    """(arc name, Liberty timing_type) of each arc written for the cell: the clock arc
+    first, then the asynchronous arcs in the order of the configuration."""
+    return [(cellspec.clock_arc, clock_timing_type(cellspec))] + \
+           [(a.arc, a.timing_type) for a in cellspec.async_arcs]
+
+
+def record_arc(rec: dict, cellspec) -> str:
+    """The arc of a timing record; a record without "arc" is of the clock arc."""
+    return rec["request"].get("arc") or cellspec.clock_arc
+
+
+def static_pins(cellspec) -> list[str]:
+    """Input pins held static in the clock arc's runs, besides D: the ties that are not the
+    pin of an asynchronous arc (DE, SCE) and the complement pins (SCD)."""
+    asyn = {a.pin for a in cellspec.async_arcs}
+    out = [p for p, _ in cellspec.ties if p not in asyn]
+    out += [p for p in cellspec.complement if p not in out]
+    return out
+
+
+# ---------------------------------------------------------------- tables and pins
+
+def grid_tables(records: list[dict], names=TABLES) -> dict:
     """{table name: (index_1 ns, index_2 pF, values[i1][i2] ns)} from grid timing records."""
+    if not records:
+        raise OmenError("written Liberty: no grid points in this run")
     trs = sorted({r["request"]["input_transition_ns"] for r in records})
     lds = sorted({r["request"]["load_pf"] for r in records})
     at = {(r["request"]["input_transition_ns"], r["request"]["load_pf"]): r for r in records}
@@ -46,17 +114,11 @@ def grid_tables(records: list[dict]) -> dict:
     if failed:
         raise OmenError(f"written Liberty: grid points whose run failed: {failed}: "
                         f"{at[failed[0]]['error'][:200]}")
+    lacking = [(a, b, n) for (a, b), r in at.items() for n in names if n not in r.get("values", {})]
+    if lacking:
+        raise OmenError(f"written Liberty: grid points without a measured value: {lacking[:4]}")
     return {name: (trs, lds, [[at[(a, b)]["values"][name] for b in lds] for a in trs])
-            for name in TABLES}
-
-
-def pin_caps_pf(records: list[dict], vdd: float) -> dict:
-    """Input pin capacitance from the charge each source gave over its edge, at the
-    grid point of least input transition and load (C = Q / vdd)."""
-    q = pin_cap_point(records)["pin_charge_fc"]
-    clk = abs(q["CLK_active"]) / vdd * 1e-3
-    d = 0.5 * (abs(q["D_rise"]) + abs(q["D_fall"])) / vdd * 1e-3
-    return {"CLK": clk, "D": d}
+            for name in names}
 
 
 def pin_cap_point(records: list[dict]) -> dict:
@@ -67,86 +129,167 @@ def pin_cap_point(records: list[dict]) -> dict:
     return min(ok, key=lambda r: (r["request"]["input_transition_ns"], r["request"]["load_pf"]))
 
 
-def build_library(cell: str, corner_name: str, grid_records: list[dict], strikes: list,
-                  thresholds: dict, kit: Kit) -> WrittenLibrary:
-    corner = config.corner(corner_name)
+def _edge_mean_pf(rec: dict, pin: str, vdd: float) -> float:
+    """Mean of |Q| / vdd over the rise and fall charges of pin that the record holds."""
+    q = rec.get("pin_charge_fc", {})
+    got = [abs(q[k]) for k in (f"{pin}_rise", f"{pin}_fall") if k in q]
+    if not got:
+        req = rec["request"]
+        raise OmenError(f"written Liberty: the timing point at {req['input_transition_ns']} ns, "
+                        f"{req['load_pf']} pF holds no charge of pin {pin} ({pin}_rise, {pin}_fall)")
+    return sum(got) / len(got) / vdd * 1e-3
+
+
+def pin_caps_pf(records: list[dict], vdd: float, clock_pin: str = "CLK",
+                pins=("D",)) -> dict:
+    """Input pin capacitance (pF) from the charge each source gave over its edge, at the
+    grid record of least input transition and load (C = |Q| / vdd): the clock pin from
+    "<clock>_active", every other pin from the mean of "<pin>_rise" and "<pin>_fall"."""
+    rec = pin_cap_point(records)
+    q = rec["pin_charge_fc"]
+    key = f"{clock_pin}_active"
+    if key not in q:
+        req = rec["request"]
+        raise OmenError(f"written Liberty: the timing point at {req['input_transition_ns']} ns, "
+                        f"{req['load_pf']} pF holds no charge of the clock pin ({key})")
+    out = {clock_pin: abs(q[key]) / vdd * 1e-3}
+    for p in pins:
+        out[p] = _edge_mean_pf(rec, p, vdd)
+    return out
+
+
+def async_pin_cap_pf(records: list[dict], vdd: float, pin: str) -> float:
+    """Capacitance (pF) of the pin of an asynchronous arc, from that arc's grid record of
+    least input transition and load: the mean of |<pin>_fall| and |<pin>_rise| over vdd."""
+    return _edge_mean_pf(pin_cap_point(records), pin, vdd)
+
+
+def cell_pins_pf(cellspec, grid: dict, vdd: float) -> dict:
+    """Every input pin of the cell with its capacitance: clock, D and the static pins from
+    the clock arc's grid, each asynchronous pin from its own arc's grid."""
+    pins = pin_caps_pf(grid.get(cellspec.clock_arc, []), vdd, cellspec.clock_pin,
+                       ["D"] + static_pins(cellspec))
+    for a in cellspec.async_arcs:
+        try:
+            pins[a.pin] = async_pin_cap_pf(grid.get(a.arc, []), vdd, a.pin)
+        except OmenError as exc:
+            raise OmenError(f"pin {a.pin} (from the runs of {a.arc}): {exc}") from None
+    return pins
+
+
+def select_timing(timing: list[dict], cell: str, points, view: str = "extracted",
+                  arc: str | None = None) -> list[dict]:
+    """The run's timing records of a cell, view and arc (default: the clock arc) at the
+    given (transition, load) points."""
     cellspec = config.cell(cell)
-    tables = grid_tables(grid_records)
-    pins = pin_caps_pf(grid_records, corner.vdd_v)
-    qcrit = {}
-    for r in strikes:
-        s = r.spec
-        if s.cell != cell or r.status == "error":
-            continue
-        k = f"{s.latch}:{s.node.replace('#', '')}:{s.state}:{s.phase}"
-        qcrit[k] = r.qcrit_fc if r.status == "upset" else None
-    arc = WrittenArc(related_pin=cellspec.clock_pin, pin="Q",
-                     timing_type="rising_edge" if cellspec.active == "rising" else "falling_edge",
-                     timing_sense="non_unate", tables=tables)
-    wc = WrittenCell(name=cell, area=cell_area_um2(kit, cell), pins=pins,
-                     clock_pin=cellspec.clock_pin, data_pin="D", output_pin="Q", arcs=(arc,),
-                     ff=(cellspec.clock_pin if cellspec.active == "rising" else f"!{cellspec.clock_pin}", "D"),
-                     qcrit=qcrit, qcrit_corner=corner_name)
-    p = config.pulse()
-    return WrittenLibrary(name=f"omen_strike_{corner.liberty_corner}", corner=corner_name,
-                          vdd_v=corner.vdd_v, temp_c=corner.temp_c, thresholds=thresholds,
-                          cells=(wc,), tau_rise_ps=p.tau_rise_ps, tau_fall_ps=p.tau_fall_ps,
-                          comment="written by omen-strike from its own ngspice runs")
-
-
-def select_timing(timing: list[dict], cell: str, points, view: str = "extracted") -> list[dict]:
-    """The run's timing records of a cell and view at the given (transition, load) points."""
+    arc = arc or cellspec.clock_arc
     want = {(float(a), float(b)) for a, b in points}
     out = {}
     for t in timing:
         q = t["request"]
         pt = (q["input_transition_ns"], q["load_pf"])
-        if q["cell"] == cell and q["view"] == view and pt in want:
+        if q["cell"] == cell and q["view"] == view and pt in want and record_arc(t, cellspec) == arc:
             out[pt] = t
     return [out[p] for p in sorted(out)]
 
 
-def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str):
-    """Tables of the written Liberty (read back) against direct runs off their grid."""
+def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str, arc: str | None = None):
+    """Tables of one arc of the written Liberty (read back) against direct runs off their
+    grid. arc: "CLK->Q", "RESET_B->Q", ...; default the cell's clock arc. Only the arc's
+    own tables are compared."""
+    cellspec = config.cell(cell)
+    arc = arc or cellspec.clock_arc
+    types = dict(cell_arcs(cellspec))
+    if arc not in types:
+        raise OmenError(f"off-grid check: {cell} has no arc {arc} (arcs: {', '.join(types)})")
+    related = arc.split("->")[0]
     lib = read_library(lib_text_path)
-    timings = lib.cell(cell).pins["Q"].timings
-    if len(timings) != 1:
-        raise OmenError(f"{lib_text_path}: cell {cell} pin Q has {len(timings)} timing groups, "
-                        "the off-grid check knows one (CLK->Q)")
-    arc = timings[0]
+    found = [t for t in lib.cell(cell).pin("Q").timings
+             if t.related_pin == related and t.timing_type == types[arc]]
+    if len(found) != 1:
+        raise OmenError(f"{lib_text_path}: cell {cell} pin Q has {len(found)} {types[arc]} timing "
+                        f"groups related to {related}; the off-grid check needs one")
+    tables = found[0].tables
+    names = [n for n in TABLES if n in ARC_TABLES[types[arc]]]
+    missing = [n for n in names if n not in tables]
+    if missing:
+        raise OmenError(f"{lib_text_path}: cell {cell} arc {arc} lacks {', '.join(missing)}")
     pts = []
     for rec in timing:
         req = rec["request"]
         if rec.get("error"):
             raise OmenError(f"off-grid point {req['input_transition_ns']} ns, {req['load_pf']} pF "
                             f"did not run: {rec['error'][:200]}")
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for name in names:
             if name not in rec.get("values", {}):
                 raise OmenError(f"off-grid point {req['input_transition_ns']} ns, {req['load_pf']} pF "
                                 f"has no measured {name}")
-            pred = lookup_by_variable(arc.tables[name],
+            pred = lookup_by_variable(tables[name],
                                       input_net_transition=req["input_transition_ns"],
                                       total_output_net_capacitance=req["load_pf"])
             pts.append((f"{name} at {req['input_transition_ns']} ns, {req['load_pf']} pF",
                         pred, rec["values"][name]))
-    if len(pts) < 12:
-        raise OmenError(f"off-grid check: {len(pts) // 4} points measured, at least 3 needed")
+    if len(timing) < MIN_OFFGRID_POINTS:
+        raise OmenError(f"off-grid check: {len(timing)} points measured, at least "
+                        f"{MIN_OFFGRID_POINTS} needed")
     lim = config.limits()
     return offgrid_verdict(pts, lim["written_model_worst_error_rel"],
                            lim["written_model_worst_error_abs_ps"])
 
 
-# ---------------------------------------------------------------- which cells are written
+# ---------------------------------------------------------------- Yosys mapping
+
+YOSYS_SCAN_NOTE = (
+    "Yosys dfflibmap does not map a register with a scan multiplexer to the scan flip-flop "
+    "{cell}: with Yosys 0.69 (tests/test_yosys_map.py) dfflibmap lists no match for it, and "
+    "such a register is mapped to the library's plain rising-edge flip-flop with a $_MUX_ "
+    "cell in front of its D input; {cell} is read by OpenSTA but not used by Yosys.")
+
+
+def yosys_notes(cells) -> list[str]:
+    """What Yosys does not map to a written cell, per written scan flip-flop."""
+    out = []
+    for c in cells:
+        try:
+            kind = config.cell(c).kind
+        except OmenError:
+            continue
+        if kind.startswith("scan"):
+            out.append(YOSYS_SCAN_NOTE.format(cell=c))
+    return out
+
+
+# ---------------------------------------------------------------- which cells and arcs are written
+
+@dataclass
+class ArcModel:
+    """One arc of a cell in the written Liberty, or why it is left out (section 9)."""
+    arc: str                       # "CLK->Q", "RESET_B->Q", ...
+    timing_type: str               # rising_edge | falling_edge | clear | preset
+    written: bool = False
+    left_out: str = ""             # the reason, with the measured error; "" when written
+    why: str = ""                  # one of the WHY_* kinds; "" when written
+    offgrid: Verdict | None = None
+
 
 @dataclass
 class CellModel:
-    """The written Liberty of one cell of a run, or why it is left out (section 9)."""
+    """The written Liberty of one cell of a run, or why it is left out (section 9).
+    offgrid is the clock arc's verdict; arcs holds every arc, the clock arc first."""
     cell: str
     corner: str
     written: bool
     left_out: str = ""             # the reason, with the measured error; "" when written
     offgrid: Verdict | None = None
     path: Path | None = None       # the written file, while it is kept
+    arcs: list = field(default_factory=list)
+    untimed_outputs: tuple = ()    # output pins written with their function and no timing
+
+    def arc(self, name: str) -> ArcModel:
+        for a in self.arcs:
+            if a.arc == name:
+                return a
+        raise OmenError(f"{self.cell}: no arc {name}")
 
 
 def offgrid_miss_text(v: Verdict) -> str:
@@ -158,43 +301,202 @@ def offgrid_miss_text(v: Verdict) -> str:
             f"direct, {v.abs_ps:g} ps))")
 
 
+def _leave_out(am: ArcModel, why: str, text: str) -> None:
+    am.written, am.why, am.left_out = False, why, text
+
+
+def _sanity_verdict(gates, cell: str, am: ArcModel) -> None:
+    have = [g for g in gates if g.cell == cell and g.view == "extracted" and g.arc == am.arc]
+    miss = [g for g in have if not g.ok]
+    if not have:
+        _leave_out(am, WHY_NO_SANITY, f"no deck sanity of {am.arc} in the extracted view in this run")
+    elif miss:
+        _leave_out(am, WHY_SANITY, f"deck sanity of {am.arc} misses in the extracted view: "
+                   + "; ".join(f"{g.edge}: {g.reason}" for g in miss))
+
+
+def _qcrit(cell: str, strikes: list) -> dict:
+    qcrit = {}
+    for r in strikes:
+        s = r.spec
+        if s.cell != cell or r.status == "error":
+            continue
+        k = f"{s.latch}:{s.node.replace('#', '')}:{s.state}:{s.phase}"
+        qcrit[k] = r.qcrit_fc if r.status == "upset" else None
+    return qcrit
+
+
+def written_cell(cell: str, corner_name: str, area: float, pins: dict, arcs: list[WrittenArc],
+                 qcrit: dict) -> WrittenCell:
+    """The WrittenCell of a configured cell: its ff group from the configuration, its
+    measured pins and arcs, and Q_N (or other outputs after Q) with no timing."""
+    cs = config.cell(cell)
+    clocked_on = cs.clock_pin if cs.active == "rising" else f"!{cs.clock_pin}"
+    return WrittenCell(name=cell, area=area, pins=pins, clock_pin=cs.clock_pin, data_pin="D",
+                       output_pin="Q", arcs=tuple(arcs), ff=(clocked_on, cs.next_state),
+                       qcrit=qcrit, qcrit_corner=corner_name, clear=cs.clear, preset=cs.preset,
+                       clear_preset_var1=cs.clear_preset_var1,
+                       clear_preset_var2=cs.clear_preset_var2,
+                       other_outputs=tuple((o, "IQ_N") for o in cs.outputs[1:]))
+
+
+def written_arc(cellspec, arc: str, timing_type: str, tables: dict) -> WrittenArc:
+    related = arc.split("->")[0]
+    if timing_type in ("rising_edge", "falling_edge"):
+        sense = "non_unate"
+    else:
+        fn = (cellspec.clear if timing_type == "clear" else cellspec.preset).replace(" ", "")
+        active_low = fn == f"!{related}"
+        # a clear makes Q fall, a preset makes it rise; an active-low pin falls to act
+        falls_with_pin = active_low if timing_type == "clear" else not active_low
+        sense = "positive_unate" if falls_with_pin else "negative_unate"
+    return WrittenArc(related, "Q", timing_type, sense, tables)
+
+
+def library_comment(models: list[CellModel]) -> str:
+    """The library comment: what wrote it, and per cell which outputs carry no timing, which
+    arcs are absent and why, and which cells of the run are left out."""
+    parts = [COMMENT]
+    for m in models:
+        if not m.written:
+            clock = m.arcs[0]
+            parts.append(f"cell {m.cell} is left out, its clock arc {clock.arc}: "
+                         f"{SHORT_WHY.get(clock.why, clock.why)}")
+            continue
+        for o in m.untimed_outputs:
+            parts.append(f"pin {o} of {m.cell} has its function and no timing group: "
+                         "its timing is not measured in this release")
+        for a in m.arcs:
+            if not a.written:
+                parts.append(f"arc {a.arc} of {m.cell} is absent: {SHORT_WHY.get(a.why, a.why)}")
+    return "; ".join(parts)
+
+
 def cell_models(run_corner: str, strikes: list, sanity: list, timing: list[dict],
                 out: Path) -> list[CellModel]:
-    """For each cell struck in the run: write its Liberty to `out` (a .lib file, or a folder
-    for <library name>.lib) and check it against the direct runs off its grid. A cell whose
-    extracted-view deck sanity misses, or whose written tables miss off the grid, is left
-    out (its file removed) with the measured error (bench specification, section 9)."""
+    """For the cells struck in the run: write one Liberty library holding every cell whose
+    clock arc is met, with every met arc, to `out` (a .lib file, or a folder for <library
+    name>.lib), and check each arc's tables against the direct runs off its grid. What
+    misses is left out with the measured error (bench specification, section 9): an arc
+    that misses is dropped from its cell; a cell whose clock arc misses is dropped from
+    the library; with no cell left, no file is kept."""
     from ..measure import Setting
     from ..sanity import grid_points, kit_liberty
     gates = sanity_gate(sanity)
-    models = []
+    corner = config.corner(run_corner)
+    vdd = corner.vdd_v
+    offgrid_pts = config.written_liberty()["offgrid"]
+    kit = None
+    thresholds = None
+    models: list[CellModel] = []
+    built: dict[str, tuple] = {}          # cell -> (area, pins, qcrit, {arc: tables})
     for cell in sorted({r.spec.cell for r in strikes}):
-        have = [g for g in gates if g.cell == cell and g.view == "extracted"]
-        miss = [g for g in have if not g.ok]
-        if not have:
-            models.append(CellModel(cell, run_corner, False,
-                                    "no deck sanity in the extracted view in this run"))
+        cs = config.cell(cell)
+        m = CellModel(cell, run_corner, False,
+                      arcs=[ArcModel(a, tt) for a, tt in cell_arcs(cs)],
+                      untimed_outputs=tuple(cs.outputs[1:]))
+        models.append(m)
+        clock = m.arcs[0]
+        for am in m.arcs:
+            _sanity_verdict(gates, cell, am)
+        if clock.why:
+            _drop_cell(m)
             continue
-        if miss:
-            models.append(CellModel(cell, run_corner, False, "deck sanity misses in the extracted "
-                                    "view: " + "; ".join(f"{g.edge}: {g.reason}" for g in miss)))
+        grid, tables = {}, {}
+        for am in m.arcs:
+            grid[am.arc] = select_timing(timing, cell, grid_points(), arc=am.arc)
+            if am.why:
+                continue
+            try:
+                tables[am.arc] = grid_tables(grid[am.arc], ARC_TABLES[am.timing_type])
+            except OmenError as exc:
+                _leave_out(am, WHY_GRID, f"grid of {am.arc}: {exc}")
+        if clock.why:
+            _drop_cell(m)
             continue
-        grid = select_timing(timing, cell, grid_points())
-        _lib_path, kit_lib = kit_liberty(Setting(cell, run_corner))
-        lib = build_library(cell, run_corner, grid, [r for r in strikes if r.spec.cell == cell],
-                            kit_lib.header.thresholds(), Kit.from_env("sky130A"))
-        path = out if out.suffix == ".lib" else out / f"{lib.name}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        write_library(lib, path)
-        verdict = offgrid_check(select_timing(timing, cell, config.written_liberty()["offgrid"]),
-                                path, cell)
-        if not verdict.ok:
-            path.unlink()
-            models.append(CellModel(cell, run_corner, False, "written tables miss direct runs off "
-                                    "the grid: " + offgrid_miss_text(verdict), verdict))
+        try:
+            pins = cell_pins_pf(cs, grid, vdd)
+        except OmenError as exc:
+            _leave_out(clock, WHY_PINS, f"pin capacitance: {exc}")
+            _drop_cell(m)
             continue
-        models.append(CellModel(cell, run_corner, True, "", verdict, path))
+        if kit is None:
+            kit = Kit.from_env("sky130A")
+            _lib_path, kit_lib = kit_liberty(Setting(cell, run_corner))
+            thresholds = kit_lib.header.thresholds()
+        built[cell] = (cell_area_um2(kit, cell), pins, _qcrit(cell, strikes), tables)
+    if not built:
+        return models
+
+    def library() -> WrittenLibrary:
+        cells = []
+        for m in models:
+            if m.cell not in built or m.arcs[0].why:
+                continue
+            area, pins, qcrit, tables = built[m.cell]
+            cs = config.cell(m.cell)
+            arcs = [written_arc(cs, a.arc, a.timing_type, tables[a.arc]) for a in m.arcs if not a.why]
+            cells.append(written_cell(m.cell, run_corner, area, pins, arcs, qcrit))
+        p = config.pulse()
+        return WrittenLibrary(name=f"omen_strike_{corner.liberty_corner}", corner=run_corner,
+                              vdd_v=vdd, temp_c=corner.temp_c, thresholds=thresholds,
+                              cells=tuple(cells), tau_rise_ps=p.tau_rise_ps,
+                              tau_fall_ps=p.tau_fall_ps, comment=library_comment(models))
+
+    # Every candidate arc is written once and checked off the grid on its own tables.
+    for m in models:
+        if m.cell in built:
+            m.written = True
+            for am in m.arcs:
+                am.written = not am.why
+    lib = library()
+    path = out if out.suffix == ".lib" else out / f"{lib.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_library(lib, path)
+    changed = False
+    for m in models:
+        if m.cell not in built:
+            continue
+        for am in m.arcs:
+            if am.why:
+                continue
+            recs = select_timing(timing, m.cell, offgrid_pts, arc=am.arc)
+            try:
+                v = offgrid_check(recs, path, m.cell, am.arc)
+            except OmenError as exc:
+                _leave_out(am, WHY_OFFGRID_RUN, f"off-grid check of {am.arc} could not run: {exc}")
+                changed = True
+                continue
+            am.offgrid = v
+            if not v.ok:
+                _leave_out(am, WHY_OFFGRID, f"written tables of {am.arc} miss direct runs off the "
+                           "grid: " + offgrid_miss_text(v))
+                changed = True
+        m.offgrid = m.arcs[0].offgrid
+        if m.arcs[0].why:
+            _drop_cell(m)
+    kept = [m for m in models if m.written]
+    if not kept:
+        path.unlink()
+        return models
+    if changed:
+        write_library(library(), path)
+    for m in kept:
+        m.path = path
     return models
+
+
+def _drop_cell(m: CellModel) -> None:
+    """The cell is left out: its clock arc's reason stands for it, every other arc of it
+    is not written."""
+    clock = m.arcs[0]
+    m.written = False
+    m.left_out = clock.left_out
+    m.path = None
+    for am in m.arcs[1:]:
+        if not am.why:
+            _leave_out(am, WHY_CELL, f"not written: the cell is left out ({clock.arc})")
+        am.written = False
 
 
 def checked_models(run_corner: str, strikes: list, sanity: list, timing: list[dict]) -> list[CellModel]:

@@ -57,8 +57,8 @@ def coverage_md(sanity) -> str:
     """Which cell, corner, view and arc the deck sanity covers (met its limit), and which not."""
     lines = ["", "## Coverage", "",
              "Deck sanity per edge against the kit's table (bench specification, sections 8.2 "
-             "and 9): the gated figure is the median of the absolute CLK->Q delay errors; the "
-             "signed median stands beside it. A row that misses is not covered: it is left out "
+             "and 9): the gated figure, per cell, view, arc and edge, is the median of the "
+             "absolute delay errors; the signed median stands beside it. A row that misses is not covered: it is left out "
              "of the written Liberty and stands on the list of unmet figures.", "",
              "| cell | corner | model set | view | arc | edge | points | median abs delay error "
              "| signed median | limit | covered |",
@@ -73,25 +73,41 @@ def coverage_md(sanity) -> str:
 
 
 def written_md(models) -> str:
-    """Per cell, the written Liberty against the direct runs off its grid (section 9)."""
+    """Per cell and arc, the written Liberty against the direct runs off its grid (section 9),
+    what of each cell is left out and why, and what the written library does not carry."""
+    from .lib import yosys_notes
     lim = config.limits()
+    models = list(models)
     lines = ["", "### Written Liberty against direct runs off its grid", "",
-             "Per cell, the off-grid value (delay or transition) whose error is largest against "
-             f"its limit, max({lim['written_model_worst_error_rel']:.0%}, "
-             f"{lim['written_model_worst_error_abs_ps']:g} ps) of bench specification, section 9. "
-             "A cell that misses is left out of the written Liberty and stands on the list of "
-             "unmet figures.", "",
-             "| cell | corner | values | worst | table (ns) | direct (ns) | error (ps) | limit (ps) "
-             "| written |", "|---|---|---|---|---|---|---|---|---|"]
+             "One library holds every written cell. Per cell and arc, the off-grid value (delay "
+             "or transition) whose error is largest against its limit, max("
+             f"{lim['written_model_worst_error_rel']:.0%}, "
+             f"{lim['written_model_worst_error_abs_ps']:g} ps) of bench specification, section 9; "
+             "each arc is checked on its own tables (the clock arc on cell_rise, cell_fall, "
+             "rise_transition and fall_transition, a clear arc on cell_fall and fall_transition, "
+             "a preset arc on cell_rise and rise_transition). A cell whose clock arc misses is "
+             "left out of the written Liberty; an asynchronous arc that misses is left out of its "
+             "cell, which is written without that timing group (it keeps its clear or preset "
+             "function), and the library comment names the absent arc. Each miss stands on the "
+             "list of unmet figures.", "",
+             "| cell | corner | arc | timing type | values | worst | table (ns) | direct (ns) "
+             "| error (ps) | limit (ps) | written |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for m in models:
-        v = m.offgrid
-        if v is None:
-            lines.append(f"| {m.cell} | {m.corner} | | | | | | | no: {_cell(m.left_out)} |")
-            continue
-        w = v.worst
-        lines.append(f"| {m.cell} | {m.corner} | {len(v.points)} | {w.label} | {w.predicted_ns:.5g} | "
-                     f"{w.direct_ns:.5g} | {w.error_ns * 1e3:.3f} | {w.limit_ns * 1e3:.3f} | "
-                     f"{'yes' if m.written else 'no: ' + _cell(m.left_out)} |")
+        for a in m.arcs:
+            v = a.offgrid
+            state = "yes" if a.written else "no: " + _cell(a.left_out)
+            if v is None:
+                lines.append(f"| {m.cell} | {m.corner} | {a.arc} | {a.timing_type} | | | | | | | {state} |")
+                continue
+            w = v.worst
+            lines.append(f"| {m.cell} | {m.corner} | {a.arc} | {a.timing_type} | {len(v.points)} | "
+                         f"{w.label} | {w.predicted_ns:.5g} | {w.direct_ns:.5g} | "
+                         f"{w.error_ns * 1e3:.3f} | {w.limit_ns * 1e3:.3f} | {state} |")
+    notes = [f"Pin {o} of {m.cell} is written with its function and no timing group: its timing "
+             "is not measured in this release." for m in models if m.written for o in m.untimed_outputs]
+    notes += yosys_notes([m.cell for m in models if m.written])
+    if notes:
+        lines += [""] + [f"- {n}" for n in notes]
     return "\n".join(lines) + "\n"
 
 
@@ -149,11 +165,21 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
             head += f", sample {sample}"
         L += [head, ""]
         rows = []
+        others = sorted({p for r in rs for p in r.other_outputs()})
         for r in rs:
             s = r.spec
             br = f"{r.bracket_fc[0]:.5g} .. {r.bracket_fc[1]:.5g}" if r.bracket_fc else ""
-            rows.append([s.node, s.latch, s.state, s.phase, qcrit_text(r, limit_fc), br, r.transients, r.run])
-        L += _table(["node", "latch", "state", "phase", "Qcrit", "bracket (fC)", "transients", "run"], rows)
+            oo = r.other_outputs()
+            extra = [" / ".join("-" if oo.get(p, {}).get(k) is None
+                                else f"{0.0 if abs(oo[p][k]) < 5e-4 else oo[p][k]:.3f}"
+                                for k in ("no_strike", "at_qcrit")) for p in others]
+            rows.append([s.node, s.latch, s.state, s.phase, qcrit_text(r, limit_fc), br, *extra,
+                         r.transients, r.run])
+        L += _table(["node", "latch", "state", "phase", "Qcrit", "bracket (fC)",
+                     *[f"{p} (V): no strike / at Qcrit" for p in others], "transients", "run"], rows)
+        if others:
+            L += ["", f"Q is the sampled output; {', '.join(others)} is read at the same sampling "
+                  "instant, in the run with no charge and in the run at the Qcrit charge."]
         L.append("")
 
     L += ["## Worst node per cell", ""]
