@@ -3,21 +3,24 @@
 "Independent": nothing here goes through the product's code path. This module imports
 nothing from omen_strike. It makes its own inputs and runs its own tools:
 
-- its own Magic extraction of the kit's layout of sky130_fd_sc_hd__dfxtp_1, with its own
-  Magic script (tests/cases/independent/extract_dfxtp_1.tcl), the parasitics of bench
+- its own Magic extraction of the kit's layout of each checked cell, with its own Magic
+  script (tests/cases/independent/extract_cell.tcl), the parasitics of bench
   specification, section 8.1 (ad/as/pd/ps, every wiring capacitance, no resistors);
-- its own storage-node list (tests/cases/independent/dfxtp_1_storage_nodes.toml),
+- its own storage-node lists (tests/cases/independent/<cell>_storage_nodes.toml),
   labelled by reading the kit netlist;
 - its own Liberty reading, through the PyPI package liberty-parser, for the kit's tt
   Liberty and for the written one;
 - the ngspice executable in batch mode (`ngspice -b deck.sp`, not the libngspice the
   product drives), one run folder and one thread (`.spiceinit`: set num_threads=1) per
   ngspice process, at most 4 processes at a time; decks written for these tests
-  (tests/cases/independent/*.sp), every quantity taken with `.meas`.
+  (tests/cases/independent/*.sp), every quantity taken with `.meas` or `meas`.
 
-What is compared: `report --format json` and `report --format lib` of the `measured`
-workspace (tests/conftest.py). docs/independent-checks.md lists each check, its tolerance
-and what one run gave.
+What is compared: for sky130_fd_sc_hd__dfxtp_1, `report --format json` and `report
+--format lib` of the `measured` workspace (tests/conftest.py); for dfrtp_4, dfbbn_1,
+sdfxtp_1 and edfxtp_1 (the tests named test_more_*), `report --format json` of the
+five-cell workspace: per cell and stored state the least Qcrit, and every extracted-view
+deck-sanity row and summary row of each arc. docs/independent-checks.md lists each check,
+its tolerance and what one run gave.
 
 Each comparison is a function that returns a list of problems (empty = agrees), at most
 one per compared item. Each is shown to reject planted figures (the figure times 2, rise
@@ -148,8 +151,8 @@ def kit_netlist() -> Path:
     return kit_file("cell netlist", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
-def kit_layout() -> Path:
-    return kit_file("layout of the cell", "libs.ref", "sky130_fd_sc_hd", "mag", f"{CELL}.mag")
+def kit_layout(cell: str = CELL) -> Path:
+    return kit_file("layout of the cell", "libs.ref", "sky130_fd_sc_hd", "mag", f"{cell}.mag")
 
 
 def kit_magicrc() -> Path:
@@ -159,11 +162,13 @@ def kit_magicrc() -> Path:
 # ---------------------------------------------------------------------------------------
 # Liberty, read with liberty-parser
 
-def parse_liberty_text(text: str, where: str, cell: str | None = None):
-    """The library group of a Liberty text; with `cell`, the other cells are skipped."""
+def parse_liberty_text(text: str, where: str, cell=None):
+    """The library group of a Liberty text; with `cell` (a name or a set of names), the
+    other cells are skipped."""
     parser = liberty.parser.LibertyParser()
     if cell is not None:
-        parser.set_cell_name_filter(lambda name: name == cell)
+        wanted = {cell} if isinstance(cell, str) else set(cell)
+        parser.set_cell_name_filter(lambda name: name in wanted)
     try:
         lib = parser.parse_liberty(text)
     except Exception as exc:        # liberty-parser raises several types; name the file
@@ -179,6 +184,34 @@ def read_liberty(path: Path, cell: str | None = None):
     except FileNotFoundError:
         raise IndependentError(f"{path}: Liberty file missing") from None
     return parse_liberty_text(text, str(path), cell)
+
+
+_KIT_LOCK = threading.Lock()
+_KIT_LIB: dict = {}
+
+
+def kit_cells_lib():
+    """The kit's tt Liberty, read once per session for the five checked cells (CELL and
+    those of MORE); a reading that fails raises on every call."""
+    with _KIT_LOCK:
+        if "lib" not in _KIT_LIB:
+            path = kit_liberty()
+            _KIT_LIB["lib"] = parse_liberty_text(path.read_text(errors="replace"), str(path),
+                                                 {CELL, *(c.cell for c in MORE)})
+        return _KIT_LIB["lib"]
+
+
+def kit_cells_background() -> threading.Thread:
+    """kit_cells_lib() started in a background thread (about 15 s); join the thread, then
+    call kit_cells_lib() for the result or the error."""
+    def work():
+        try:
+            kit_cells_lib()
+        except IndependentError:
+            pass                    # raised again by the caller's own kit_cells_lib()
+    th = threading.Thread(target=work, daemon=True)
+    th.start()
+    return th
 
 
 def liberty_header_text(text: str, where: str) -> str:
@@ -281,24 +314,29 @@ def _flat(arr) -> list:
     return [float(x) for x in arr.flatten()]
 
 
-def q_timings(lib, cell: str, where: str) -> list:
+def q_timings(lib, cell: str, where: str, related: str = "CLK") -> list:
     c = group_one(lib, "cell", cell, where)
     q = group_one(c, "pin", "Q", f"{where} cell {cell}")
     return [t for t in q.get_groups("timing")
-            if plain(t.get_attributes("related_pin")[0] if t.get_attributes("related_pin") else None) == "CLK"]
+            if plain(t.get_attributes("related_pin")[0] if t.get_attributes("related_pin") else None) == related]
 
 
-def clk_q_arc(lib, cell: str, where: str, timing_type: str | None = None):
-    """The timing group of pin Q related to CLK (of the given timing_type, if given)."""
-    arcs = q_timings(lib, cell, where)
+def q_arc(lib, cell: str, where: str, related: str, timing_type: str | None = None):
+    """The timing group of pin Q related to `related` (of the given timing_type, if given)."""
+    arcs = q_timings(lib, cell, where, related)
     if timing_type is not None:
         arcs = [t for t in arcs if t.get_attributes("timing_type")
                 and plain(t.get_attributes("timing_type")[0]) == timing_type]
     if len(arcs) != 1:
         raise IndependentError(f"{where}: cell {cell} pin Q has {len(arcs)} timing groups "
-                               f"related to CLK{'' if timing_type is None else ' of ' + timing_type}, "
+                               f"related to {related}{'' if timing_type is None else ' of ' + timing_type}, "
                                "expected 1")
     return arcs[0]
+
+
+def clk_q_arc(lib, cell: str, where: str, timing_type: str | None = None):
+    """The timing group of pin Q related to CLK (of the given timing_type, if given)."""
+    return q_arc(lib, cell, where, "CLK", timing_type)
 
 
 def read_table(lib, arc, name: str, where: str) -> Table:
@@ -358,16 +396,19 @@ class Node:
         return state if self.level == "Q" else 1 - state
 
 
-def load_nodes(path: Path = CASES / "dfxtp_1_storage_nodes.toml") -> dict:
-    """{name: Node} from the node list; a missing or inconsistent entry raises."""
+def load_nodes(path: Path = CASES / "dfxtp_1_storage_nodes.toml", cell: str = CELL,
+               clock_pin: str = "CLK", active: str = "rising") -> dict:
+    """{name: Node} from the node list of `cell` (clocked by `clock_pin` on its `active`
+    edge); a missing or inconsistent entry raises. opaque_while_clk is the level of the
+    clock pin at which the node's latch holds."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise IndependentError(f"{path}: node list missing") from None
     except tomllib.TOMLDecodeError as exc:
         raise IndependentError(f"{path}: not TOML: {exc}") from None
-    if data.get("cell") != CELL or data.get("clock_pin") != "CLK" or data.get("active_edge") != "rising":
-        raise IndependentError(f"{path}: not the node list of {CELL} clocked by a rising CLK")
+    if data.get("cell") != cell or data.get("clock_pin") != clock_pin or data.get("active_edge") != active:
+        raise IndependentError(f"{path}: not the node list of {cell} clocked by a {active} {clock_pin}")
     nodes = {}
     for i, n in enumerate(data.get("node", [])):
         try:
@@ -387,9 +428,10 @@ def load_nodes(path: Path = CASES / "dfxtp_1_storage_nodes.toml") -> dict:
                 or p.opaque_while_clk != n.opaque_while_clk or p.level == n.level:
             raise IndependentError(f"{path}: node {n.name} and its partner {n.partner} are not "
                                    "the two opposite nodes of one latch")
-    if {(n.latch, n.opaque_while_clk) for n in nodes.values()} != {("master", 1), ("slave", 0)}:
-        raise IndependentError(f"{path}: a rising-edge flip-flop's master is opaque while CLK "
-                               "is 1 and its slave while CLK is 0")
+    m = 1 if active == "rising" else 0      # the master holds while the clock is active
+    if {(n.latch, n.opaque_while_clk) for n in nodes.values()} != {("master", m), ("slave", 1 - m)}:
+        raise IndependentError(f"{path}: a {active}-edge flip-flop's master is opaque while "
+                               f"{clock_pin} is {m} and its slave while {clock_pin} is {1 - m}")
     return nodes
 
 
@@ -405,26 +447,30 @@ def strike_t0(node: Node, phase: str) -> float:
 # ---------------------------------------------------------------------------------------
 # Netlists: the test's own Magic extraction, the kit's netlist, wrapping
 
-def run_magic_extraction(run_dir: Path) -> Path:
-    """Extract the kit's layout with tests/cases/independent/extract_dfxtp_1.tcl in
+EXTRACT_SCRIPT = CASES / "extract_cell.tcl"
+
+
+def run_magic_extraction(run_dir: Path, cell: str = CELL) -> Path:
+    """Extract the kit's layout of `cell` with tests/cases/independent/extract_cell.tcl in
     run_dir (a copy of the layout is placed there first). Returns the SPICE file."""
     magic = shutil.which("magic")
     if not magic:
         raise IndependentError("Magic ('magic') is not on PATH")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit_layout(), run_dir / f"{CELL}.mag")
-    return run_magic_script(run_dir, CASES / "extract_dfxtp_1.tcl")
+    shutil.copyfile(kit_layout(cell), run_dir / f"{cell}.mag")
+    return run_magic_script(run_dir, EXTRACT_SCRIPT, cell)
 
 
-def run_magic_script(run_dir: Path, script: Path) -> Path:
+def run_magic_script(run_dir: Path, script: Path, cell: str = CELL) -> Path:
     magic = shutil.which("magic")
     if not magic:
         raise IndependentError("Magic ('magic') is not on PATH")
     script = Path(script).resolve()
     if not script.is_file():
         raise IndependentError(f"{script}: Magic script missing")
-    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), OMEN_INDEPENDENT_RUN_DIR=str(run_dir))
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), OMEN_INDEPENDENT_RUN_DIR=str(run_dir),
+               OMEN_INDEPENDENT_CELL=cell)
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(kit_magicrc()), str(script)]
     try:
         p = subprocess.run(cmd, cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
@@ -433,14 +479,14 @@ def run_magic_script(run_dir: Path, script: Path) -> Path:
         raise IndependentError(f"Magic did not finish within {MAGIC_TIMEOUT_S} s: {' '.join(cmd)}") from None
     log = p.stdout + "\n--- stderr ---\n" + p.stderr
     (run_dir / "magic.log").write_text(" ".join(cmd) + "\n" + log)
-    out = run_dir / f"{CELL}.spice"
+    out = run_dir / f"{cell}.spice"
     problems = []
     if p.returncode != 0:
         problems.append(f"exit status {p.returncode}")
     problems += [l.strip() for l in log.splitlines() if "independent extraction error" in l]
     if "independent extraction done" not in log:
         problems.append("the script did not reach its end")
-    for f in (run_dir / f"{CELL}.ext", out):
+    for f in (run_dir / f"{cell}.ext", out):
         if not f.is_file():
             problems.append(f"no {f.name} written")
     if problems:
@@ -516,24 +562,25 @@ def extraction_problems(netlist: Path, cell: str, kit: Path) -> list[str]:
     return out
 
 
-def wrap_cell(netlist: Path, cell: str, name: str, nodes: list[str]) -> tuple[str, dict]:
+def wrap_cell(netlist: Path, cell: str, name: str, nodes: list[str],
+              kit_ports: list[str] = KIT_PORTS) -> tuple[str, dict]:
     """Text of the cell as subckt `name` (ports in the kit's order, by name) and, per node,
-    `name`_probe<i> with that node as an eighth port. Returns (text, {node: probe name})."""
+    `name`_probe<i> with that node as an extra port. Returns (text, {node: probe name})."""
     ports, body = subckt_of(netlist, cell)
-    if sorted(ports) != sorted(KIT_PORTS) or len(ports) != len(KIT_PORTS):
+    if sorted(ports) != sorted(kit_ports) or len(ports) != len(kit_ports):
         raise IndependentError(f"{netlist}: .subckt {cell} has ports {' '.join(ports)}, "
-                               f"not the kit's {' '.join(KIT_PORTS)}")
+                               f"not the kit's {' '.join(kit_ports)}")
     nets = {n for line in body for n in element_nets(line)}
     missing = [n for n in nodes if n not in nets]
     if missing:
         raise IndependentError(f"{netlist}: cell {cell} has no node {', '.join(missing)}")
     block = "\n".join(body)
     text = [f"* {cell} from {netlist}, copied by tests/test_independent.py",
-            f".subckt {name} {' '.join(KIT_PORTS)}", block, f".ends {name}"]
+            f".subckt {name} {' '.join(kit_ports)}", block, f".ends {name}"]
     probes = {}
     for i, n in enumerate(nodes):
         probes[n] = f"{name}_probe{i}"
-        text += [f"* node {n} as an extra port", f".subckt {probes[n]} {' '.join(KIT_PORTS)} {n}",
+        text += [f"* node {n} as an extra port", f".subckt {probes[n]} {' '.join(kit_ports)} {n}",
                  block, f".ends {probes[n]}"]
     return "\n".join(text) + "\n", probes
 
@@ -593,10 +640,38 @@ RUN_LOG: list = []          # (deck, seconds) of every ngspice run of this sessi
 _RUN_LOG_LOCK = threading.Lock()
 
 
+def parse_control_meas(output: str, names: list[str], where: str, end_mark: str) -> dict:
+    """The results of `meas` commands of a .control block (each prints `name = value`),
+    named in `names`; an error or failed line, a missing end mark (the block did not run
+    to its end), a missing, repeated or not finite measurement raises IndependentError."""
+    bad = [l.strip() for l in output.splitlines()
+           if re.search(r"\berror\b", l, re.I) or re.search(r"\bfailed\b", l, re.I)]
+    if bad:
+        raise IndependentError(f"{where}: ngspice reported: " + " | ".join(bad[:5]))
+    if not re.search(r"^\s*" + re.escape(end_mark) + r"\s*$", output, re.M):
+        raise IndependentError(f"{where}: the .control block did not reach its end "
+                               f"(no line {end_mark!r})")
+    found: dict = {}
+    for m in _MEAS.finditer(output):
+        found.setdefault(m.group(1), []).append(float(m.group(2)))
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise IndependentError(f"{where}: measurement(s) missing: {', '.join(missing[:8])}")
+    twice = [n for n in names if len(found[n.lower()]) != 1]
+    if twice:
+        raise IndependentError(f"{where}: measurement(s) printed more than once: {', '.join(twice[:8])}")
+    out = {n: found[n.lower()][0] for n in names}
+    nonfinite = [n for n, v in out.items() if not math.isfinite(v)]
+    if nonfinite:
+        raise IndependentError(f"{where}: measurement(s) not finite: {', '.join(nonfinite)}")
+    return out
+
+
 def run_ngspice(deck_text: str, run_dir: Path, names: list[str],
-                timeout: float = NGSPICE_TIMEOUT_S) -> dict:
+                timeout: float = NGSPICE_TIMEOUT_S, end_mark: str | None = None) -> dict:
     """`ngspice -b deck.sp` in its own new run folder (with a .spiceinit for one thread),
-    that folder as the working folder; returns the named .meas results."""
+    that folder as the working folder; returns the named .meas results (with `end_mark`:
+    the `meas` results of the deck's .control block, which echoes end_mark last)."""
     exe = shutil.which("ngspice")
     if not exe:
         raise IndependentError("ngspice is not on PATH")
@@ -621,6 +696,8 @@ def run_ngspice(deck_text: str, run_dir: Path, names: list[str],
     if SPICEINIT_MARK + "1" not in out:
         raise IndependentError(f"{deck}: ngspice did not read the .spiceinit of its run folder "
                                "(no num_threads=1 line)")
+    if end_mark is not None:
+        return parse_control_meas(out, names, str(deck), end_mark)
     return parse_meas(out, names, str(deck))
 
 
@@ -981,28 +1058,32 @@ def sanity_key(row: dict) -> tuple:
 
 
 def sanity_row_problems(rows: list[dict], own: dict, kit_tables: dict,
-                        rel: float = TIMING_REL) -> list[str]:
-    """Each deck_sanity row against the own figures: table_ns (the kit's table at that
-    point, read here), measured_ns (own deck), error = (measured - table) / table (the
-    row's own numbers, and the own figures within what the measured tolerance lets
-    through). own: {(model_set, view, tr, ld): timing values}. One problem per row."""
+                        rel: float = TIMING_REL, cell: str = CELL, arc: str = ARC) -> list[str]:
+    """Each deck_sanity row of `cell` and `arc` against the own figures: table_ns (the
+    kit's table of that arc at that point, read here), measured_ns (own deck), error =
+    (measured - table) / table (the row's own numbers, and the own figures within what the
+    measured tolerance lets through). own: {(model_set, view, tr, ld): timing values};
+    kit_tables: {table name: Table} of the arc. One problem per row."""
     out = []
     seen = set()
     for r in rows:
         try:
             name = NAMES[(r["edge"], r["quantity"])]
             key = sanity_key(r)
-            what = (f"deck sanity {r['model_set']} {r['view']} {r['edge']} {r['quantity']} "
-                    f"at {r['input_transition_ns']} ns, {r['load_pf']} pF")
+            what = (f"deck sanity {r.get('cell')} {r.get('arc')} {r['model_set']} {r['view']} "
+                    f"{r['edge']} {r['quantity']} at {r['input_transition_ns']} ns, {r['load_pf']} pF")
         except (KeyError, TypeError):
             out.append(f"deck sanity row {r!r}: fields missing or not known")
             continue
         why = []
-        if r.get("cell") != CELL or r.get("corner") != CORNER or r.get("arc") != ARC:
+        if r.get("cell") != cell or r.get("corner") != CORNER or r.get("arc") != arc:
             why.append(f"cell/corner/arc {r.get('cell')}/{r.get('corner')}/{r.get('arc')}")
         if key + (name,) in seen:
             why.append("a second row for the same point")
         seen.add(key + (name,))
+        if name not in kit_tables:
+            out.append(f"{what}: the kit's {arc} arc has no {name} table")
+            continue
         table = kit_tables[name].at(r["input_transition_ns"], r["load_pf"])
         meas = own.get(key, {}).get(name)
         if table is None:
@@ -1036,9 +1117,11 @@ def sanity_row_problems(rows: list[dict], own: dict, kit_tables: dict,
     return out
 
 
-def sanity_coverage_problems(rows: list[dict], kit_tables: dict) -> list[str]:
-    """Per model set and view: 9 points, three input transitions by three loads, the kit
-    table's four corners among them, each with the four quantities; both views."""
+def sanity_coverage_problems(rows: list[dict], kit_tables: dict, views: tuple = VIEWS) -> list[str]:
+    """Per model set and view (rows of one cell and arc): 9 points, three input
+    transitions by three loads, the kit table's four corners among them, each with a row
+    per table of the arc (four for a clock arc, two for an asynchronous one); the views
+    `views`."""
     out = []
     groups: dict[tuple, set] = {}
     count: dict[tuple, int] = {}
@@ -1046,10 +1129,10 @@ def sanity_coverage_problems(rows: list[dict], kit_tables: dict) -> list[str]:
         g = (r["model_set"], r["view"])
         groups.setdefault(g, set()).add((r["input_transition_ns"], r["load_pf"]))
         count[g] = count.get(g, 0) + 1
-    views = {v for _, v in groups}
-    if views != set(VIEWS):
-        out.append(f"deck sanity views {sorted(views)}, expected {list(VIEWS)}")
-    t = kit_tables["cell_rise"]
+    got_views = {v for _, v in groups}
+    if got_views != set(views):
+        out.append(f"deck sanity views {sorted(got_views)}, expected {list(views)}")
+    t = kit_tables.get("cell_rise") or kit_tables["cell_fall"]
     corners = {(a, b) for a in (t.tr_ns[0], t.tr_ns[-1]) for b in (t.ld_pf[0], t.ld_pf[-1])}
     for g, pts in sorted(groups.items()):
         trs, lds = {p[0] for p in pts}, {p[1] for p in pts}
@@ -1057,8 +1140,8 @@ def sanity_coverage_problems(rows: list[dict], kit_tables: dict) -> list[str]:
         if len(pts) != 9 or len(trs) != 3 or len(lds) != 3:
             why.append(f"{len(pts)} points over {len(trs)} transitions and {len(lds)} loads, "
                        "expected 3 x 3")
-        if count[g] != 4 * len(pts):
-            why.append(f"{count[g]} rows for {len(pts)} points, expected 4 per point")
+        if count[g] != len(kit_tables) * len(pts):
+            why.append(f"{count[g]} rows for {len(pts)} points, expected {len(kit_tables)} per point")
         for c in sorted(corners):
             if not any(math.isclose(c[0], p[0], rel_tol=SAME_REL) and
                        math.isclose(c[1], p[1], rel_tol=SAME_REL) for p in pts):
@@ -1085,7 +1168,7 @@ def own_sanity_errors(rows: list[dict], own: dict, kit_tables: dict) -> dict:
 
 
 def summary_problems(summary: list[dict], rows: list[dict], own_errors: dict,
-                     rel: float = TIMING_REL) -> list[str]:
+                     rel: float = TIMING_REL, cell: str = CELL, arc: str = ARC) -> list[str]:
     """Each deck_sanity_summary row against: its own deck_sanity rows (the medians of their
     errors, their count), the own figures (median of the own absolute and signed delay
     errors, within what the timing tolerance lets through), the section 9 limit and the
@@ -1104,7 +1187,7 @@ def summary_problems(summary: list[dict], rows: list[dict], own_errors: dict,
             out.append(f"summary {g}: no deck_sanity delay points of its own")
             continue
         why = []
-        if s.get("cell") != CELL or s.get("corner") != CORNER or s.get("arc") != ARC:
+        if s.get("cell") != cell or s.get("corner") != CORNER or s.get("arc") != arc:
             why.append(f"cell/corner/arc {s.get('cell')}/{s.get('corner')}/{s.get('arc')}")
         errs = [r["error"] for r in rows if (r["model_set"], r["view"], r["edge"]) == g
                 and r["quantity"] == "delay"]
@@ -1465,17 +1548,23 @@ class Product:
     lib: object
 
 
-@pytest.fixture(scope="module")
-def product(measured, tmp_path_factory) -> Product:
-    out = tmp_path_factory.mktemp("independent-product")
-    j = run_cli(measured, "report", "--format", "json")
+def product_of(ws: Path, out: Path, lib: bool = True) -> Product:
+    """`report --format json` and (with `lib`) `report --format lib` of the workspace `ws`."""
+    j = run_cli(ws, "report", "--format", "json")
     assert j.returncode == 0, j.stdout + j.stderr
     report = json.loads(j.stdout)
+    if not lib:
+        return Product(ws, report, None, "", None)
     lib_path = out / "written.lib"
-    lp = run_cli(measured, "report", "--format", "lib", "--out", str(lib_path))
+    lp = run_cli(ws, "report", "--format", "lib", "--out", str(lib_path))
     assert lp.returncode == 0, lp.stdout + lp.stderr
     text = lib_path.read_text()
-    return Product(measured, report, lib_path, text, parse_liberty_text(text, str(lib_path)))
+    return Product(ws, report, lib_path, text, parse_liberty_text(text, str(lib_path)))
+
+
+@pytest.fixture(scope="module")
+def product(measured, tmp_path_factory) -> Product:
+    return product_of(measured, tmp_path_factory.mktemp("independent-product"))
 
 
 @dataclass
@@ -1520,15 +1609,7 @@ def indep(product, tmp_path_factory) -> Indep:
     kit_text = kit_path.read_text(errors="replace")
     kit_th = header_thresholds(parse_liberty_text(liberty_header_text(kit_text, str(kit_path)),
                                                   f"{kit_path} (header)"), f"{kit_path} (header)")
-    kit_box: dict = {}
-
-    def parse_kit():
-        try:
-            kit_box["lib"] = parse_liberty_text(kit_text, str(kit_path), CELL)
-        except IndependentError as exc:
-            kit_box["error"] = exc
-    kit_thread = threading.Thread(target=parse_kit, daemon=True)
-    kit_thread.start()
+    kit_thread = kit_cells_background()
 
     # own extraction, own wrapping
     t0 = time.monotonic()
@@ -1636,9 +1717,7 @@ def indep(product, tmp_path_factory) -> Indep:
     s.decks = len(jobs)
     s.seconds = {"magic": t_magic, "ngspice": time.monotonic() - t0}
     kit_thread.join()
-    if "error" in kit_box:
-        raise kit_box["error"]
-    kit_lib = kit_box["lib"]
+    kit_lib = kit_cells_lib()       # raises here if the background reading failed
     if header_thresholds(kit_lib, str(kit_path)) != kit_th:
         raise IndependentError(f"{kit_path}: the header read alone and in the whole file differ")
     s.kit_tables = arc_tables(kit_lib, CELL, str(kit_path), "rising_edge")
@@ -1710,6 +1789,23 @@ def _reparse(text: str, name: str):
     return parse_liberty_text(text, name)
 
 
+def _cell_span(text: str, cell: str = CELL) -> tuple[int, int]:
+    """Start and end of the group of `cell` in a Liberty text (to the next cell group)."""
+    m = re.search(r'^\s*cell \("' + re.escape(cell) + r'"\)', text, re.M)
+    if not m:
+        raise IndependentError(f"planted: no cell group {cell}")
+    nxt = re.compile(r"^\s*cell \(", re.M).search(text, m.end())
+    return m.start(), (nxt.start() if nxt else len(text))
+
+
+def _in_cell(text: str, a: str, b: str, cell: str = CELL) -> str:
+    """`text` with the one `a` of the group of `cell` replaced by `b`."""
+    s, e = _cell_span(text, cell)
+    if text[s:e].count(a) != 1:
+        raise IndependentError(f"planted: {a!r} occurs {text[s:e].count(a)} times in cell {cell}")
+    return text[:s] + text[s:e].replace(a, b) + text[e:]
+
+
 def _swap(text: str, a: str, b: str) -> str:
     if a not in text or b not in text:
         raise IndependentError(f"planted: {a!r} or {b!r} not in the text")
@@ -1725,7 +1821,7 @@ def test_own_extraction_has_the_parasitics(indep):
     capacitors and no resistors (bench specification, section 8.1)."""
     agree(extraction_problems(indep.extracted, CELL, kit_netlist()))
     log = (indep.run_dir / "magic" / "magic.log").read_text()
-    assert "-dnull -noconsole -rcfile" in log and "extract_dfxtp_1.tcl" in log
+    assert "-dnull -noconsole -rcfile" in log and "extract_cell.tcl" in log
 
 
 def test_node_list_in_kit_netlist_and_extraction(indep):
@@ -2012,7 +2108,7 @@ def test_written_grid_planted_rejected(product, indep):
     def double(m):
         return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda k: repr(2 * float(k.group(0))), m.group(0))
     doubled_text = re.sub(r"values \(.*?\);", double, text, flags=re.S)
-    assert doubled_text.count("values (") == 4 and doubled_text != text
+    assert doubled_text.count("values (") == text.count("values (") >= 4 and doubled_text != text
     doubled = _reparse(doubled_text, "values x 2")
     assert len(written_timing_problems(doubled, "values x 2", indep.written)) == n
 
@@ -2025,8 +2121,7 @@ def test_written_grid_one_value_wrong_of_several(product, indep):
     v = arc_tables(product.lib, CELL, "written")["cell_fall"].at(tr, ld)
     assert rel_err("x", v, indep.written[(tr, ld)]["cell_fall"], TIMING_REL) is None
     old = repr(v)
-    assert product.lib_text.count(old) == 1, old
-    lib = _reparse(product.lib_text.replace(old, repr(2 * v)), "one value")
+    lib = _reparse(_in_cell(product.lib_text, old, repr(2 * v)), "one value")
     got = written_timing_problems(lib, "one value", indep.written)
     new = [x for x in got if x not in base]
     assert len(got) == len(base) + 1 and len(new) == 1
@@ -2049,24 +2144,27 @@ def test_written_pin_caps_planted_rejected(product, indep):
     to both pins, and D alone doubled (exactly one problem more)."""
     text = product.lib_text
     caps = {p: pin_capacitance_pf(product.lib, CELL, p, "w") for p in ("CLK", "D")}
+    s, e = _cell_span(text)
+    block = text[s:e]
     reps = {}
     for p in caps:
-        m = re.search(r'pin \("' + p + r'"\) \{[^}]*?capacitance : ([^;]+);', text)
+        m = re.search(r'pin \("' + p + r'"\) \{[^}]*?capacitance : ([^;]+);', block)
         assert m, p
         reps[p] = m.group(1)
-        assert text.count(f"capacitance : {reps[p]};") == 1, reps[p]
+        assert block.count(f"capacitance : {reps[p]};") == 1, reps[p]
     unit2 = _reparse(text.replace('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (2, "pf");'), "cap x 2")
-    swapped = _reparse(_swap(text, f"capacitance : {reps['CLK']};", f"capacitance : {reps['D']};"), "swapped")
+    swapped = _reparse(text[:s] + _swap(block, f"capacitance : {reps['CLK']};",
+                                        f"capacitance : {reps['D']};") + text[e:], "swapped")
     lo, hi = min(caps, key=caps.get), max(caps, key=caps.get)
-    least_for_greatest = _reparse(text.replace(f"capacitance : {reps[hi]};",
-                                               f"capacitance : {reps[lo]};"), "least for greatest")
+    least_for_greatest = _reparse(_in_cell(text, f"capacitance : {reps[hi]};",
+                                           f"capacitance : {reps[lo]};"), "least for greatest")
     assert len(pin_cap_problems(unit2, "cap x 2", indep.pin_caps)) == 2
     assert len(pin_cap_problems(swapped, "swapped", indep.pin_caps)) == 2
     got = pin_cap_problems(least_for_greatest, "least for greatest", indep.pin_caps)
     assert any(f"pin {hi} " in x and f"reported {caps[lo]:.6g}" in x for x in got), got
     base = pin_cap_problems(product.lib, "w", indep.pin_caps)
     assert not any("pin D " in x for x in base)
-    one = _reparse(text.replace(f"capacitance : {reps['D']};", f"capacitance : {2 * float(reps['D'])!r};"), "D x 2")
+    one = _reparse(_in_cell(text, f"capacitance : {reps['D']};", f"capacitance : {2 * float(reps['D'])!r};"), "D x 2")
     got = pin_cap_problems(one, "D x 2", indep.pin_caps)
     assert len(got) == len(base) + 1 and sum("pin D " in x for x in got) == 1
 
@@ -2103,18 +2201,18 @@ def test_written_qcrit_attributes_planted_rejected(product):
     text = product.lib_text
     qmin, nodes, _ = qcrit_attr(product.lib, "written")
     vals = [v for v in nodes.values() if v is not None]
-    m = re.search(r"omen_qcrit_min_fc : ([^;]+);", text)
+    s, e = _cell_span(text)
+    m = re.search(r"omen_qcrit_min_fc : ([^;]+);", text[s:e])
     assert m
-    t2 = text.replace(m.group(0), f"omen_qcrit_min_fc : {2 * qmin!r};")
-    mx = text.replace(m.group(0), f"omen_qcrit_min_fc : {max(vals)!r};")
+    t2 = _in_cell(text, m.group(0), f"omen_qcrit_min_fc : {2 * qmin!r};")
+    mx = _in_cell(text, m.group(0), f"omen_qcrit_min_fc : {max(vals)!r};")
     assert max(vals) != qmin
     sw = re.sub(r":([01]):(opaque|transparent)=", lambda k: f":{1 - int(k.group(1))}:{k.group(2)}=", text)
     assert sw != text
     for name, planted in (("times 2", t2), ("max for min", mx), ("states swapped", sw)):
         assert qcrit_attr_problems(_reparse(planted, name), name, product.report) != [], name
     k, v = next((k, v) for k, v in nodes.items() if v is not None and v > qmin)
-    one = text.replace(f"{k}={v!r}", f"{k}={2 * v!r}")
-    assert one != text
+    one = _in_cell(text, f"{k}={v!r}", f"{k}={2 * v!r}")
     assert len(qcrit_attr_problems(_reparse(one, "one"), "one", product.report)) == 1
     gone = re.sub(r'\s*omen_qcrit_node : "[^"]*";', "", text)
     assert gone != text
@@ -2140,8 +2238,9 @@ def test_written_other_entries_planted_rejected(product, indep):
                         'pin ("D") {\n            direction : "output";', 1),
     }
     for name, (a, b, n) in planted.items():
-        assert text.count(a) == 1, (name, a)
-        got = other_entry_problems(_reparse(text.replace(a, b), name), name, indep.kit_lib)
+        # library-wide entries occur once; a cell's entries are planted in dfxtp_1's group
+        planted_text = text.replace(a, b) if text.count(a) == 1 else _in_cell(text, a, b)
+        got = other_entry_problems(_reparse(planted_text, name), name, indep.kit_lib)
         assert len(got) == n, (name, got)
 
 
@@ -2362,7 +2461,9 @@ def test_ngspice_procs(monkeypatch):
 def test_magic_script_fails_without_layout(tmp_path):
     """The own Magic script, run in a folder without the layout, fails by name."""
     with pytest.raises(IndependentError, match="no layout"):
-        run_magic_script(tmp_path.resolve(), CASES / "extract_dfxtp_1.tcl")
+        run_magic_script(tmp_path.resolve(), EXTRACT_SCRIPT)
+    with pytest.raises(IndependentError, match="is not a cell name"):
+        run_magic_script(tmp_path.resolve(), EXTRACT_SCRIPT, "nokit cell")
     with pytest.raises(IndependentError, match="script missing"):
         run_magic_script(tmp_path.resolve(), CASES / "no_such_script.tcl")
 
@@ -2371,10 +2472,12 @@ def test_fill_and_templates():
     with pytest.raises(IndependentError, match="NODE"):
         fill("a {{NODE}} b {{K}}", {"K": 1}, "t")
     for name in ("strike_head.sp", "strike_copy.sp", "timing.sp", "timing_copy.sp", "pincap.sp",
-                 "extract_dfxtp_1.tcl", "dfxtp_1_storage_nodes.toml"):
+                 "extract_cell.tcl", "dfxtp_1_storage_nodes.toml", "control_head.sp",
+                 "clock_arc_run.sp", "async_arc_run.sp", "strike_run.sp",
+                 *(c.node_file.name for c in MORE)):
         text = case(name)
         assert not re.search(r'"/|/opt|/work|/home|/tmp', text), name      # no path of a machine
-        if name in ("strike_head.sp", "timing.sp"):
+        if name in ("strike_head.sp", "timing.sp", "control_head.sp"):
             assert '.lib "{{MODEL_LIB}}" {{SECTION}}' in text and ".temp {{TEMP}}" in text, name
             assert ".options minbreak=1e-15 reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14" in text
     # one deck per model set
@@ -2475,3 +2578,1176 @@ def test_liberty_reading_garbled():
         liberty_header_text(head, "h")
     with pytest.raises(IndependentError, match="missing"):
         read_liberty(Path("no_such.lib"))
+
+
+# =======================================================================================
+# Four more flip-flops: dfrtp_4, dfbbn_1, sdfxtp_1, edfxtp_1 (bench specification,
+# section 2). For each: its own extraction and node list, the least Qcrit of each stored
+# state re-measured, and every extracted-view deck-sanity point of each arc re-measured,
+# with decks that run their transients in turn from a .control block (the models load
+# once per deck).
+
+@dataclass(frozen=True)
+class AsyncArc:
+    """An asynchronous arc to Q: `pin` (active low) falls and Q makes `q_edge`."""
+    pin: str
+    timing_type: str        # the kit's timing group of pin Q: "clear" or "preset"
+    q_edge: str             # "fall" (clear) or "rise" (preset)
+
+    @property
+    def arc(self) -> str:
+        return f"{self.pin}->Q"
+
+    @property
+    def tables(self) -> tuple:
+        return (NAMES[(self.q_edge, "delay")], NAMES[(self.q_edge, "transition")])
+
+
+@dataclass(frozen=True)
+class CellCase:
+    """A cell's test conditions as this module reads bench specification, sections 2 and
+    5.2 (clock pin and active edge; enables select D: DE = 1, SCE = 0; asynchronous set
+    and reset inactive: RESET_B = SET_B = 1; SCD at the complement of the stored value;
+    2 fF on every output) and its asynchronous arcs as the kit's Liberty gives them (pin
+    Q's clear and preset groups; the preset group's cell_fall needs RESET_B held active,
+    outside section 5.2, and is not measured). Written here, not read from the product's
+    configuration."""
+    cell: str
+    clock_pin: str
+    active: str                         # "rising" | "falling"
+    ties: tuple = ()                    # (pin, level)
+    complement: tuple = ()              # pins at the complement of the stored value
+    outputs: tuple = ("Q",)             # Q first: the sampled output
+    async_arcs: tuple = ()
+
+    @property
+    def short(self) -> str:
+        return self.cell.removeprefix("sky130_fd_sc_hd__")
+
+    @property
+    def clock_arc(self) -> str:
+        return f"{self.clock_pin}->Q"
+
+    @property
+    def arcs(self) -> tuple:
+        return (self.clock_arc,) + tuple(a.arc for a in self.async_arcs)
+
+    @property
+    def active_level(self) -> int:
+        """The clock level after an active edge."""
+        return 1 if self.active == "rising" else 0
+
+    @property
+    def node_file(self) -> Path:
+        return CASES / f"{self.short}_storage_nodes.toml"
+
+    def arc_tables_wanted(self, arc: str) -> tuple:
+        if arc == self.clock_arc:
+            return TABLES
+        for a in self.async_arcs:
+            if a.arc == arc:
+                return a.tables
+        raise IndependentError(f"{self.cell}: no arc {arc!r} (arcs: {', '.join(self.arcs)})")
+
+
+MORE = (
+    CellCase("sky130_fd_sc_hd__dfrtp_4", "CLK", "rising", ties=(("RESET_B", 1),),
+             async_arcs=(AsyncArc("RESET_B", "clear", "fall"),)),
+    CellCase("sky130_fd_sc_hd__dfbbn_1", "CLK_N", "falling", ties=(("RESET_B", 1), ("SET_B", 1)),
+             outputs=("Q", "Q_N"),
+             async_arcs=(AsyncArc("RESET_B", "clear", "fall"), AsyncArc("SET_B", "preset", "rise"))),
+    CellCase("sky130_fd_sc_hd__sdfxtp_1", "CLK", "rising", ties=(("SCE", 0),), complement=("SCD",)),
+    CellCase("sky130_fd_sc_hd__edfxtp_1", "CLK", "rising", ties=(("DE", 1),)),
+)
+MORE_BY_CELL = {c.cell: c for c in MORE}
+OUTPUT_LOAD_F = 2e-15               # bench specification, section 5.2: on every output
+T_INIT_S = 0.2e-9                   # the first (initialising) active edge of a timing run
+SETTLE_MARGIN_S = 0.5e-9
+SETTLE_TRANSITIONS = 3.0
+SETTLED_FRACTION = 0.01             # Q within 1 % of vdd of a rail: settled
+# Largest time step of the timing runs of the four cells: 1 ps where the kit's least output
+# transition of the arc at the point is below 40 ps (the least loads), else 2 ps. Runs of
+# 2026-12-17 (own decks, extracted view, sdfxtp_1 and dfbbn_1 clock arcs, dfrtp_4 RESET_B->Q):
+# halving every step moved no delay or transition by more than 0.05 %; 1 ps instead of
+# 0.5 ps at the least loads moved the transitions by at most 0.09 %.
+FAST_TRANSITION_NS = 0.04
+MORE_TMAX_FAST, MORE_TMAX = 1e-12, 2e-12
+CONTROL_END = "omen-independent: end of the control block"
+# Strikes of the four cells (bench specification, sections 5.2 to 5.4): a 4 ns clock with
+# 50 ps ramps whose active edges cross 50 % at 0.5 ns (it initialises the cell) and 4.5 ns
+# (Q is read there); the clock is at its active level from 0.5 to 2.5 ns and idle from
+# 2.5 to 4.5 ns; a strike lands in the middle of one of these phases.
+MORE_CLOCK_TD = "0.475n"
+MORE_STRIKE_T0 = {"active": 1.5e-9, "idle": 3.5e-9}
+MORE_SAMPLE_EDGE = 2                # the active edge at 4.5 ns
+MORE_STRIKE_STOP_S = 4.7e-9
+
+
+def case_nodes(case: CellCase, path: Path | None = None) -> dict:
+    return load_nodes(path or case.node_file, case.cell, case.clock_pin, case.active)
+
+
+def case_strike_t0(case: CellCase, node: Node, phase: str) -> float:
+    """Mid-phase strike instant: 1.5 ns while the clock is at its active level, 3.5 ns
+    while it is idle (MORE_STRIKE_T0)."""
+    at = {case.active_level: MORE_STRIKE_T0["active"], 1 - case.active_level: MORE_STRIKE_T0["idle"]}
+    if phase == "opaque":
+        return at[node.opaque_while_clk]
+    if phase == "transparent":
+        return at[1 - node.opaque_while_clk]
+    raise IndependentError(f"strike phase {phase!r} is not opaque or transparent")
+
+
+def case_kit_tables(lib, case: CellCase, where: str) -> dict:
+    """{arc: {table name: Table}} of the kit's Liberty: the clock arc (pin Q's group related
+    to the clock pin, timing_type rising_edge or falling_edge; four tables) and each
+    asynchronous arc (related to its pin, timing_type clear or preset; Q's edge's delay
+    and transition)."""
+    out = {}
+    g = q_arc(lib, case.cell, where, case.clock_pin, f"{case.active}_edge")
+    out[case.clock_arc] = {n: read_table(lib, g, n, f"{where} cell {case.cell} {case.clock_arc} {n}")
+                           for n in TABLES}
+    for a in case.async_arcs:
+        g = q_arc(lib, case.cell, where, a.pin, a.timing_type)
+        out[a.arc] = {n: read_table(lib, g, n, f"{where} cell {case.cell} {a.arc} {n}") for n in a.tables}
+    return out
+
+
+def wrap_cell_probed(netlist: Path, cell: str, name: str, nodes: list[str],
+                     kit_ports: list[str]) -> str:
+    """The cell as subckt `name` with its kit ports (by name) and then every node of
+    `nodes` as an extra port (the strike deck's one copy)."""
+    wrap_cell(netlist, cell, name, nodes, kit_ports)       # the ports and the nodes exist
+    _, body = subckt_of(netlist, cell)
+    return "\n".join([f"* {cell} from {netlist}, copied by tests/test_independent.py, with "
+                      f"{', '.join(nodes)} as extra ports",
+                      f".subckt {name}_probed {' '.join(kit_ports)} {' '.join(nodes)}", *body,
+                      f".ends {name}_probed"]) + "\n"
+
+
+def input_sources(case: CellCase, ports: list[str], family: str, pin: str | None = None) -> list[str]:
+    """Sources of every input port: the clock, D, the ties, the complement pins and, for an
+    asynchronous arc, its pin (family "clock", "async" or "strike"). Sources a run alters
+    are PWL (timing) or DC (D and complement pins of strike and async runs); their first
+    values are placeholders, every run sets its own."""
+    ties = dict(case.ties)
+    out = []
+    for p in ports:
+        net = p.lower()
+        if p in ("VPWR", "VPB", "VGND", "VNB") or p in case.outputs:
+            continue
+        if p == case.clock_pin:
+            idle = 0.0 if case.active == "rising" else VDD
+            if family == "strike":
+                a, b = (0.0, VDD) if case.active == "rising" else (VDD, 0.0)
+                out.append(f"V{net} {net} 0 PULSE({_g(a)} {_g(b)} {MORE_CLOCK_TD} 50p 50p 1.95n 4n)")
+            else:
+                out.append(f"V{net} {net} 0 PWL(0 {_g(idle)} 1 {_g(idle)})")
+        elif p == "D":
+            out.append(f"VD d 0 PWL(0 0 1 0)" if family == "clock" else "VD d 0 0")
+        elif p == pin:
+            out.append(f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})")
+        elif p in ties:
+            out.append(f"V{net} {net} 0 {_g(VDD * ties[p])}")
+        elif p in case.complement:
+            out.append(f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})" if family == "clock"
+                       else f"V{net} {net} 0 {_g(VDD)}")
+        else:
+            raise IndependentError(f"{case.cell}: no source for input pin {p} (bench "
+                                   "specification, section 5.2, as CellCase gives it)")
+    return out
+
+
+def case_circuit(case: CellCase, ports: list[str], subckt: str, family: str,
+                 pin: str | None = None, extra_ports: list[str] = ()) -> str:
+    missing = [p for p in ("D", case.clock_pin, *case.outputs) if p not in ports]
+    if missing:
+        raise IndependentError(f"{case.cell}: kit ports {' '.join(ports)} lack {' '.join(missing)}")
+    lines = input_sources(case, ports, family, pin)
+    lines.append(f"X1 {' '.join(p.lower() for p in ports)} {' '.join(extra_ports)} {subckt}".replace("  ", " "))
+    lines.append(f"CL q 0 {_g(OUTPUT_LOAD_F)}")
+    lines += [f"CL{p.lower()} {p.lower()} 0 {_g(OUTPUT_LOAD_F)}" for p in case.outputs[1:]]
+    return "\n".join(lines)
+
+
+def _pwl(points: list[tuple]) -> str:
+    ts = [t for t, _ in points]
+    if any(b <= a for a, b in zip(ts, ts[1:])):
+        raise IndependentError(f"PWL times not increasing: {ts}")
+    return " ".join(f"{_g(t)} {_g(v)}" for t, v in points)
+
+
+@dataclass
+class ControlRun:
+    """One transient of a .control deck: its lines, its measurement names, what it is."""
+    kind: str               # "clock", "async", "strike"
+    label: str
+    block: str
+    names: list
+    points: float           # tstop / tmax, to order the decks
+    key: tuple = ()
+    meta: dict = field(default_factory=dict)
+
+
+def settle_s(case: CellCase, kit: dict, arcs: list[str], tr_ns: float, ld_pf: float) -> float:
+    """Time from the start of an input ramp's end for Q to settle: 0.5 ns + the kit's
+    delay + 3 x its transition at the point, the largest over the arcs' tables (the
+    check of Q's levels in each run shows whether it did)."""
+    worst = 0.0
+    for arc in arcs:
+        t = kit[arc]
+        for edge in ("rise", "fall"):
+            d, s = NAMES[(edge, "delay")], NAMES[(edge, "transition")]
+            if d in t and s in t:
+                a, b = t[d].at(tr_ns, ld_pf), t[s].at(tr_ns, ld_pf)
+                if a is None or b is None:
+                    raise IndependentError(f"{case.cell} {arc}: ({tr_ns} ns, {ld_pf} pF) is not on "
+                                           "the kit's table grid")
+                worst = max(worst, (a + SETTLE_TRANSITIONS * b) * 1e-9)
+    return SETTLE_MARGIN_S + worst
+
+
+def step_s(kit_arc: dict, tr_ns: float, ld_pf: float) -> float:
+    """Largest time step of a timing run: 1 ps where the kit's least output transition
+    of the arc at that point is below 40 ps, else 2 ps (MORE_TMAX_FAST)."""
+    trans = [kit_arc[n].at(tr_ns, ld_pf) for n in ("rise_transition", "fall_transition") if n in kit_arc]
+    if not trans or any(x is None for x in trans):
+        raise IndependentError(f"({tr_ns} ns, {ld_pf} pF): no transition of the kit's table")
+    return MORE_TMAX_FAST if min(trans) < FAST_TRANSITION_NS else MORE_TMAX
+
+
+def _v(th: dict, name: str) -> str:
+    return _g(th[name] / 100 * VDD)
+
+
+def clock_arc_run(case: CellCase, label: str, tr_ns: float, ld_pf: float, th: dict, kit: dict,
+                  key: tuple) -> ControlRun:
+    """clock_arc_run.sp for one point of the clock arc: edge A (Q rises), edge B (Q falls)."""
+    edge = "rise" if case.active == "rising" else "fall"
+    r = full_ramp_s(tr_ns, th, edge)
+    s = settle_s(case, kit, [case.clock_arc], tr_ns, ld_pf)
+    f = D_RAMP_S
+    idle, act = (0.0, VDD) if case.active == "rising" else (VDD, 0.0)
+    ti0, ti1 = T_INIT_S, T_INIT_S + 0.5e-9
+    td1 = ti1 + f + 0.05e-9
+    ta0 = max(ti0 + f + s, td1 + f + 1e-9)
+    ta1 = ta0 + r + s
+    td2 = ta1 + f + 0.05e-9
+    tb0 = td2 + f + 1e-9
+    tstop = tb0 + r + s
+    clk = _pwl([(0, idle), (ti0, idle), (ti0 + f, act), (ti1, act), (ti1 + f, idle), (ta0, idle),
+                (ta0 + r, act), (ta1, act), (ta1 + f, idle), (tb0, idle), (tb0 + r, act)])
+    d = [(0, 0.0), (td1, 0.0), (td1 + f, VDD), (td2, VDD), (td2 + f, 0.0)]
+    comp = "\n".join(f"alter @v{p.lower()}[pwl] = [ {_pwl([(t, VDD - v) for t, v in d])} ]"
+                     for p in case.complement) or "* no complement pin"
+    tmax = step_s(kit[case.clock_arc], tr_ns, ld_pf)
+    v = {"K": label, "ARC": case.clock_arc, "TR_NS": _g(tr_ns), "RAMP": _g(r), "LOAD_F": _g(ld_pf * 1e-12),
+         "CLOCK": case.clock_pin, "CLOCK_NET": case.clock_pin.lower(), "T_INIT": _g(ti0),
+         "T_D_UP": _g(td1), "TA0": _g(ta0), "TB0": _g(tb0), "CLOCK_PWL": clk, "D_PWL": _pwl(d),
+         "COMPLEMENT_ALTERS": comp, "TSTOP": _g(tstop), "T_END": _g(tstop - 1e-12), "TMAX": _g(tmax),
+         "ACTIVE": "RISE" if case.active == "rising" else "FALL",
+         "V_IN": _v(th, f"input_threshold_pct_{edge}"),
+         "V_OUT_RISE": _v(th, "output_threshold_pct_rise"), "V_OUT_FALL": _v(th, "output_threshold_pct_fall"),
+         "V_LO_RISE": _v(th, "slew_lower_threshold_pct_rise"), "V_HI_RISE": _v(th, "slew_upper_threshold_pct_rise"),
+         "V_LO_FALL": _v(th, "slew_lower_threshold_pct_fall"), "V_HI_FALL": _v(th, "slew_upper_threshold_pct_fall")}
+    block = fill(case_text("clock_arc_run.sp"), v, f"clock_arc_run.sp ({case.short} {label})")
+    names = [f"{n}_{label}" for n in ("drise", "dfall", "trise", "tfall", "qa", "qb", "qz")]
+    return ControlRun("clock", label, block, names, tstop / tmax, key,
+                      {"th": th, "tstop": tstop, "tmax": tmax, "ta0": ta0, "tb0": tb0})
+
+
+def async_arc_run(case: CellCase, arc: AsyncArc, label: str, tr_ns: float, ld_pf: float, th: dict,
+                  kit: dict, key: tuple) -> ControlRun:
+    """async_arc_run.sp for one point of an asynchronous arc: D and an active clock edge
+    set Q to the level the arc moves it from, the clock stays idle, the pin falls."""
+    r = full_ramp_s(tr_ns, th, "fall")
+    s = settle_s(case, kit, [case.clock_arc, arc.arc], tr_ns, ld_pf)
+    f = D_RAMP_S
+    idle, act = (0.0, VDD) if case.active == "rising" else (VDD, 0.0)
+    ti0, ti1 = T_INIT_S, T_INIT_S + 0.5e-9
+    tp0 = max(ti0 + f + s, ti1 + f + 0.5e-9)
+    tstop = tp0 + r + s
+    d_level = VDD if arc.q_edge == "fall" else 0.0
+    clk = _pwl([(0, idle), (ti0, idle), (ti0 + f, act), (ti1, act), (ti1 + f, idle)])
+    pin = _pwl([(0, VDD), (tp0, VDD), (tp0 + r, 0.0)])
+    comp = "\n".join(f"alter v{p.lower()} dc = {_g(VDD - d_level)}" for p in case.complement) \
+        or "* no complement pin"
+    tmax = step_s(kit[arc.arc], tr_ns, ld_pf)
+    e = arc.q_edge
+    v_from, v_to = ((_v(th, "slew_upper_threshold_pct_fall"), _v(th, "slew_lower_threshold_pct_fall"))
+                    if e == "fall" else
+                    (_v(th, "slew_lower_threshold_pct_rise"), _v(th, "slew_upper_threshold_pct_rise")))
+    v = {"K": label, "ARC": arc.arc, "TIMING_TYPE": arc.timing_type, "TR_NS": _g(tr_ns), "RAMP": _g(r),
+         "LOAD_F": _g(ld_pf * 1e-12), "D_LEVEL": _g(d_level), "CLOCK": case.clock_pin,
+         "CLOCK_NET": case.clock_pin.lower(), "T_INIT": _g(ti0), "PIN": arc.pin,
+         "PIN_NET": arc.pin.lower(), "TP0": _g(tp0), "Q_EDGE": e, "CLOCK_PWL": clk, "PIN_PWL": pin,
+         "COMPLEMENT_ALTERS": comp, "TSTOP": _g(tstop), "T_END": _g(tstop - 1e-12), "TMAX": _g(tmax),
+         "V_IN": _v(th, "input_threshold_pct_fall"), "V_OUT": _v(th, f"output_threshold_pct_{e}"),
+         "Q_EDGE_KW": "FALL" if e == "fall" else "RISE", "V_FROM": v_from, "V_TO": v_to}
+    block = fill(case_text("async_arc_run.sp"), v, f"async_arc_run.sp ({case.short} {label})")
+    names = [f"{n}_{label}" for n in ("d", "t", "qa", "qz")]
+    return ControlRun("async", label, block, names, tstop / tmax, key,
+                      {"th": th, "arc": arc, "tstop": tstop, "tmax": tmax, "tp0": tp0})
+
+
+def _settled(v: float, level: int) -> bool:
+    return v > (1 - SETTLED_FRACTION) * VDD if level else v < SETTLED_FRACTION * VDD
+
+
+def control_timing_values(meas: dict, run: ControlRun) -> dict:
+    """The run's table figures (ns; transitions divided by the derating), once Q is seen
+    settled before each measured edge and at the end; else IndependentError."""
+    k, d = run.label, run.meta["th"]["slew_derate_from_library"]
+    if run.kind == "clock":
+        levels = (("qa", 0, "before edge A"), ("qb", 1, "before edge B"), ("qz", 0, "at the stop time"))
+    else:
+        q0 = 1 if run.meta["arc"].q_edge == "fall" else 0
+        levels = (("qa", q0, "before the pin falls"), ("qz", 1 - q0, "at the stop time"))
+    for name, level, when in levels:
+        x = meas[f"{name}_{k}"]
+        if not _settled(x, level):
+            raise IndependentError(f"timing run {k}: Q {x:.4f} V {when}, not within "
+                                   f"{SETTLED_FRACTION:.0%} of {level * VDD:g} V: not settled")
+    if run.kind == "clock":
+        return {"cell_rise": meas[f"drise_{k}"] * 1e9, "cell_fall": meas[f"dfall_{k}"] * 1e9,
+                "rise_transition": meas[f"trise_{k}"] * 1e9 / d,
+                "fall_transition": meas[f"tfall_{k}"] * 1e9 / d}
+    a = run.meta["arc"]
+    delay, trans = a.tables
+    return {delay: meas[f"d_{k}"] * 1e9, trans: meas[f"t_{k}"] * 1e9 / d}
+
+
+def strike_run(case: CellCase, node_index: dict, c: Copy) -> ControlRun:
+    """strike_run.sp: one strike, every strike source of the deck set (the struck one to
+    its amplitude, the others to 0)."""
+    amp = c.q_fc * 1e-15 / (TAU_F - TAU_R) * (1 if c.push else -1)
+    i = node_index[c.node]
+    alters = "\n".join(f"alter @i{j}[exp] = [ 0 {amp if j == i else 0:.9g} {_g(c.t0)} 5p {_g(c.t0)} 50p ]"
+                       for j in sorted(node_index.values()))
+    d_level = VDD if c.state == 1 else 0.0
+    comp = "\n".join(f"alter v{p.lower()} dc = {_g(VDD - d_level)}" for p in case.complement) \
+        or "* no complement pin"
+    v = {"K": c.label, "LATCH": c.latch, "NODE": c.node, "STATE": c.state, "PHASE": c.phase,
+         "T0": _g(c.t0), "Q_FC": _g(c.q_fc), "DIRECTION": "pushed in" if c.push else "pulled out",
+         "AMP": f"{amp:.9g}", "D_LEVEL": _g(d_level), "COMPLEMENT_ALTERS": comp,
+         "SOURCE_ALTERS": alters, "TSTOP": _g(MORE_STRIKE_STOP_S), "I": i,
+         "CLOCK_NET": case.clock_pin.lower(), "V_HALF": _g(VDD / 2), "N_EDGE": MORE_SAMPLE_EDGE,
+         "ACTIVE": "RISE" if case.active == "rising" else "FALL"}
+    block = fill(case_text("strike_run.sp"), v, f"strike_run.sp ({case.short} {c.label})")
+    return ControlRun("strike", c.label, block, [f"{n}_{c.label}" for n in ("vn", "vq", "qi")],
+                      MORE_STRIKE_STOP_S / STRIKE_TMAX_S, (c.node, c.state, c.phase), {"copy": c})
+
+
+def strike_circuit(case: CellCase, ports: list[str], subckt: str, node_index: dict) -> str:
+    nodes = sorted(node_index, key=node_index.get)
+    lines = [case_circuit(case, ports, subckt, "strike", extra_ports=[f"sn{node_index[n]}" for n in nodes])]
+    for n in nodes:
+        i = node_index[n]
+        lines += [f"* strike source at {n}: i(vs{i}) is minus the current pushed into the node",
+                  f"VS{i} sn{i} m{i} 0", f"I{i} 0 m{i} EXP(0 0 1n 5p 1n 50p)"]
+    return "\n".join(lines)
+
+
+def control_deck(case: CellCase, purpose: str, model_set: str, wrapped: Path, circuit: str,
+                 runs: list[ControlRun]) -> str:
+    v = dict(common_values(model_set, wrapped))
+    v.update({"PURPOSE": purpose, "CELL": case.cell, "CIRCUIT": circuit,
+              "RUNS": "\n\n".join(r.block for r in runs), "END_MARK": CONTROL_END})
+    return fill(case_text("control_head.sp"), v, f"control deck {case.short}: {purpose}")
+
+
+def strike_from(meas: dict, c: Copy) -> Strike:
+    return Strike(q_fc=c.q_fc, push=c.push, state=c.state, vq=meas[f"vq_{c.label}"],
+                  vn=meas[f"vn_{c.label}"], injected_fc=-meas[f"qi_{c.label}"] * 1e15)
+
+
+# -- which report rows are checked ---------------------------------------------------------
+
+def case_rows(report: dict, cell: str) -> list[dict]:
+    return [r for r in report["strikes"] if r["cell"] == cell and r["corner"] == CORNER
+            and r["view"] == "extracted" and r["option_set"] == "default" and r["sample"] is None]
+
+
+def least_per_state(rows: list[dict], cell: str) -> dict:
+    """{stored state: the upset row of least Qcrit in that state}."""
+    out = {}
+    for state in (0, 1):
+        up = [r for r in rows if r["status"] == "upset" and r["state"] == state]
+        if not up:
+            raise IndependentError(f"report: no upset strike of {cell} in stored state {state}")
+        out[state] = least(up)
+    return out
+
+
+def more_sanity_rows(report: dict, view: str | None = None) -> list[dict]:
+    return [r for r in report["deck_sanity"] if r.get("cell") in MORE_BY_CELL
+            and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
+
+
+def more_summary_rows(report: dict, view: str | None = None) -> list[dict]:
+    return [r for r in report["deck_sanity_summary"] if r.get("cell") in MORE_BY_CELL
+            and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
+
+
+def _by_cell_arc(rows: list[dict], out: list[str], what: str) -> dict:
+    groups: dict[tuple, list] = {}
+    for r in rows:
+        c, a = r.get("cell"), r.get("arc")
+        if c not in MORE_BY_CELL or a not in MORE_BY_CELL[c].arcs:
+            out.append(f"{what} row of cell {c!r}, arc {a!r}: not an arc of the checked cells")
+            continue
+        groups.setdefault((c, a), []).append(r)
+    return groups
+
+
+def more_sanity_problems(rows: list[dict], own: dict, kit: dict, rel: float = TIMING_REL) -> list[str]:
+    """deck_sanity rows of the four cells, per cell and arc against that arc's kit tables
+    and the own runs (own: {(cell, arc): {(model_set, view, tr, ld): values}}). One problem
+    per row; a row of a cell or arc not checked here is one problem."""
+    out: list[str] = []
+    for (c, a), rs in sorted(_by_cell_arc(rows, out, "deck sanity").items()):
+        out += sanity_row_problems(rs, own.get((c, a), {}), kit[c][a], rel, cell=c, arc=a)
+    return out
+
+
+def more_coverage_problems(rows: list[dict], kit: dict) -> list[str]:
+    """Per cell and arc: every arc of the cell has rows; per model set and view 3 x 3
+    points with the table's corners, a row per table of the arc; both views."""
+    out: list[str] = []
+    groups = _by_cell_arc(rows, out, "deck sanity")
+    for c, case in MORE_BY_CELL.items():
+        for a in case.arcs:
+            if (c, a) not in groups:
+                out.append(f"deck sanity {c} {a}: no rows in the report")
+                continue
+            out += [f"{c} {a}: {p}" for p in sanity_coverage_problems(groups[(c, a)], kit[c][a])]
+    return out
+
+
+def more_own_errors(rows: list[dict], own: dict, kit: dict) -> dict:
+    """{(cell, arc): own_sanity_errors of its rows}."""
+    out: list[str] = []
+    groups = _by_cell_arc(rows, out, "deck sanity")
+    if out:
+        raise IndependentError("; ".join(out))
+    return {(c, a): own_sanity_errors(rs, own.get((c, a), {}), kit[c][a]) for (c, a), rs in groups.items()}
+
+
+UNDECIDED_RE = re.compile(r"(\S+) (\S+): summary \('(\w+)', '(\w+)', '(\w+)'\): independent median "
+                          r"[0-9.]+% is within [0-9.]+% of the limit [0-9]+%: the verdict cannot be "
+                          r"decided")
+UNMET_TOML = Path(__file__).resolve().parents[1] / "unmet.toml"
+
+
+def undecided_item(cell: str, view: str, arc: str, edge: str) -> str:
+    """The item under which the list of unmet figures names an undecided summary check."""
+    return (f"independent check of the deck-sanity summary, {cell} nominal, {view} view, "
+            f"{arc} {edge}")
+
+
+def listed_undecided() -> set:
+    """Items of the list of unmet figures (unmet.toml, read here as TOML) that name an
+    undecided summary check."""
+    rows = tomllib.loads(UNMET_TOML.read_text())["unmet"]
+    return {r["item"] for r in rows
+            if r["item"].startswith("independent check of the deck-sanity summary, ")}
+
+
+def test_undecided_pattern_matches_only_an_undecided_row():
+    one = ("sky130_fd_sc_hd__edfxtp_1 CLK->Q: summary ('continuous', 'extracted', 'rise'): "
+           "independent median 8.9700% is within 1.180% of the limit 10%: the verdict cannot be "
+           "decided")
+    m = UNDECIDED_RE.fullmatch(one)
+    assert m and undecided_item(m[1], m[4], m[2], m[5]) == (
+        "independent check of the deck-sanity summary, sky130_fd_sc_hd__edfxtp_1 nominal, "
+        "extracted view, CLK->Q rise")
+    # a second reason in the same row is not an undecided-only row
+    assert UNDECIDED_RE.fullmatch(one.replace(": independent median", ": points 8, 9 delay points "
+                                              "measured (9 needed); independent median")) is None
+    assert UNDECIDED_RE.fullmatch(one + "; met True") is None
+
+
+def more_summary_problems(summary: list[dict], rows: list[dict], own_errors: dict,
+                          rel: float = TIMING_REL) -> list[str]:
+    """deck_sanity_summary rows of the four cells (the views the own runs cover), per cell
+    and arc: summary_problems against their rows and own errors. Every (cell, arc) with
+    own errors needs its rows."""
+    out: list[str] = []
+    groups = _by_cell_arc(summary, out, "summary")
+    row_groups = _by_cell_arc(rows, [], "deck sanity")
+    for g in sorted(set(own_errors) | set(groups)):
+        if g not in own_errors:
+            out.append(f"summary {g[0]} {g[1]}: no own runs for it")
+            continue
+        out += [f"{g[0]} {g[1]}: {p}" for p in summary_problems(groups.get(g, []), row_groups.get(g, []),
+                                                                 own_errors[g], rel, cell=g[0], arc=g[1])]
+    return out
+
+
+# -- the fixture -----------------------------------------------------------------------------
+
+@dataclass
+class More:
+    run_dir: Path
+    nodes: dict = field(default_factory=dict)       # cell -> {name: Node}
+    ports: dict = field(default_factory=dict)       # cell -> kit ports
+    extracted: dict = field(default_factory=dict)   # cell -> own extraction
+    kit: dict = field(default_factory=dict)         # cell -> {arc: {table: Table}}
+    kit_th: dict = field(default_factory=dict)
+    sanity: dict = field(default_factory=dict)      # (cell, arc) -> {(ms, view, tr, ld): values}
+    strikes: dict = field(default_factory=dict)     # (cell, label) -> Strike
+    struck: dict = field(default_factory=dict)      # (cell, label) -> (report row, Copy)
+    checked: dict = field(default_factory=dict)     # cell -> {state: report row}
+    planted: dict = field(default_factory=dict)     # cell -> {name: (report row, planted fC)}
+    seconds: dict = field(default_factory=dict)
+    runs: list = field(default_factory=list)        # (deck, seconds, transients)
+    procs: int = 0
+
+
+def case_text(name: str) -> str:
+    return case(name)
+
+
+@pytest.fixture(scope="module")
+def five(request, tmp_path_factory) -> Product:
+    """The product's report for the five flip-flops, read as a user would: `report
+    --format json` of the `flops` workspace of tests/conftest.py (of `measured` where
+    conftest defines no `flops`). The written Liberty of the four cells is not checked
+    here."""
+    try:
+        ws = request.getfixturevalue("flops")
+    except pytest.FixtureLookupError:
+        ws = request.getfixturevalue("measured")
+    return product_of(ws, tmp_path_factory.mktemp("independent-five"), lib=False)
+
+
+@pytest.fixture(scope="module")
+def more(five, tmp_path_factory) -> More:
+    return run_more(five.report, tmp_path_factory.mktemp("independent-more").resolve())
+
+
+def run_more(rep: dict, base: Path, strikes: bool = True, timing: bool = True) -> More:
+    """Every own run of the four cells for the report `rep`, in run folders under `base`
+    (strikes and timing both, except in development runs)."""
+    t_start = time.monotonic()
+    kit_thread = kit_cells_background()
+    m = More(run_dir=base, procs=ngspice_procs())
+    kit_path = kit_liberty()
+    kit_text = kit_path.read_text(errors="replace")
+    m.kit_th = header_thresholds(parse_liberty_text(liberty_header_text(kit_text, str(kit_path)),
+                                                    f"{kit_path} (header)"), f"{kit_path} (header)")
+
+    # own extractions, node lists, strike decks
+    t0 = time.monotonic()
+    strike_jobs = []
+    for case in MORE:
+        c = case.cell
+        m.nodes[c] = case_nodes(case)
+        m.ports[c] = subckt_of(kit_netlist(), c)[0]
+        m.extracted[c] = run_magic_extraction(base / "magic" / case.short, c)
+        rows = case_rows(rep, c)
+        for r in rows:
+            if r.get("model_set") != STRIKE_MODEL_SET:
+                raise IndependentError(f"{c} strike {strike_key(r)}: model set {r.get('model_set')!r}, "
+                                       f"the own strikes use {STRIKE_MODEL_SET!r}")
+            if r["node"] not in m.nodes[c]:
+                raise IndependentError(f"{c} strike {strike_key(r)}: node not in the own node list")
+        per_state = least_per_state(rows, c)
+        worst = least(list(per_state.values()))
+        other = per_state[1 - worst["state"]]
+        m.checked[c] = per_state
+        m.planted[c] = {"times2": (worst, 2 * worst["qcrit_fc"]), "half": (other, 0.5 * other["qcrit_fc"])}
+        plan = []
+        for s, r in per_state.items():
+            plan += [(r, (1 - QCRIT_MARGIN) * r["qcrit_fc"], f"b{s}"), (r, (1 + QCRIT_MARGIN) * r["qcrit_fc"], f"a{s}")]
+        for name, (r, q) in m.planted[c].items():
+            plan += [(r, (1 - QCRIT_MARGIN) * q, f"pb_{name}"), (r, (1 + QCRIT_MARGIN) * q, f"pa_{name}")]
+        struck_nodes = sorted({r["node"] for r, _, _ in plan})
+        node_index = {n: i for i, n in enumerate(struck_nodes)}
+        wrapped = base / "netlists" / f"{case.short}_extracted.sp"
+        wrapped.parent.mkdir(exist_ok=True)
+        wrapped.write_text(wrap_cell_probed(m.extracted[c], c, f"ind_{case.short}", struck_nodes, m.ports[c]))
+        runs = []
+        for r, q, label in plan:
+            n = m.nodes[c][r["node"]]
+            cp = Copy(label, r["node"], n.latch, r["state"], r["phase"], case_strike_t0(case, n, r["phase"]),
+                      q, n.holds(r["state"]) == 0)
+            m.struck[(c, label)] = (r, cp)
+            runs.append(strike_run(case, node_index, cp))
+        circuit = strike_circuit(case, m.ports[c], f"ind_{case.short}_probed", node_index)
+        deck = control_deck(case, "Qcrit strikes (bench specification, sections 5.1 to 5.4)",
+                            STRIKE_MODEL_SET, wrapped, circuit, runs)
+        if strikes:
+            strike_jobs.append((case, "strike", runs, f"{case.short}_strike", deck))
+    t_prep = time.monotonic() - t0
+
+    def go(job):
+        case, _, runs, folder, deck = job
+        t = time.monotonic()
+        meas = run_ngspice(deck, base / "runs" / folder, [n for r in runs for n in r.names],
+                           end_mark=CONTROL_END)
+        return meas, time.monotonic() - t
+
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(m.procs) as pool:
+        futures = [(j, pool.submit(go, j)) for j in strike_jobs]
+        # the kit's tables are needed for the timing runs' waits and steps
+        kit_thread.join()
+        kit_lib = kit_cells_lib()
+        if header_thresholds(kit_lib, str(kit_path)) != m.kit_th:
+            raise IndependentError(f"{kit_path}: the header read alone and in the whole file differ")
+        for case in MORE:
+            m.kit[case.cell] = case_kit_tables(kit_lib, case, str(kit_path))
+        timing_jobs = []
+        points: dict[tuple, set] = {}
+        for r in more_sanity_rows(rep, "extracted"):
+            c, a = r["cell"], r.get("arc")
+            if a not in MORE_BY_CELL[c].arcs:
+                raise IndependentError(f"report: deck_sanity arc {a!r} is not an arc of {c}")
+            points.setdefault((c, a, r["model_set"]), set()).add((r["input_transition_ns"], r["load_pf"]))
+        for case in MORE:
+            for a in case.arcs:
+                if timing and not any(k[:2] == (case.cell, a) for k in points):
+                    raise IndependentError(f"report: no extracted deck_sanity rows of {case.cell} {a}")
+        for (c, a, ms), pts in sorted(points.items() if timing else ()):
+            case = MORE_BY_CELL[c]
+            wrapped = base / "netlists" / f"{case.short}_timing.sp"
+            if not wrapped.exists():
+                wrapped.write_text(wrap_cell(m.extracted[c], c, f"ind_{case.short}", [], m.ports[c])[0])
+            runs = []
+            arc = next((x for x in case.async_arcs if x.arc == a), None)
+            for i, (tr, ld) in enumerate(sorted(pts)):
+                label = f"p{i}"
+                key = (ms, "extracted", tr, ld)
+                if arc is None:
+                    runs.append(clock_arc_run(case, label, tr, ld, m.kit_th, m.kit[c], key))
+                else:
+                    runs.append(async_arc_run(case, arc, label, tr, ld, m.kit_th, m.kit[c], key))
+            family = "clock" if arc is None else "async"
+            circuit = case_circuit(case, m.ports[c], f"ind_{case.short}", family,
+                                   pin=None if arc is None else arc.pin)
+            deck = control_deck(case, f"deck sanity of {a} (bench specification, section 8.2)",
+                                ms, wrapped, circuit, runs)
+            folder = f"{case.short}_{a.split('->')[0].lower()}_{ms}"
+            timing_jobs.append(((case, a), "timing", runs, folder, deck))
+        timing_jobs.sort(key=lambda j: -sum(r.points for r in j[2]))
+        futures += [(j, pool.submit(go, j)) for j in timing_jobs]
+        for (who, kind, runs, folder, _), fut in futures:
+            meas, secs = fut.result()
+            m.runs.append((folder, secs, len(runs)))
+            for r in runs:
+                if kind == "strike":
+                    m.strikes[(who.cell, r.label)] = strike_from(meas, r.meta["copy"])
+                else:
+                    case, a = who
+                    m.sanity.setdefault((case.cell, a), {})[r.key] = control_timing_values(meas, r)
+    m.seconds = {"prepare": t_prep, "ngspice": time.monotonic() - t0,
+                 "fixture": time.monotonic() - t_start,
+                 "ngspice_summed": sum(s for _, s, _ in m.runs)}
+    _write_more_summary(m, rep)
+    return m
+
+
+def _write_more_summary(m: More, rep: dict) -> None:
+    """The own figures of this run, for docs/independent-checks.md (into the run folder)."""
+    sanity = []
+    for r in more_sanity_rows(rep, "extracted"):
+        c, a = r["cell"], r["arc"]
+        name = NAMES[(r["edge"], r["quantity"])]
+        t = m.kit[c][a].get(name)
+        table = t.at(r["input_transition_ns"], r["load_pf"]) if t else None
+        meas = m.sanity.get((c, a), {}).get(sanity_key(r), {}).get(name)
+        sanity.append({"cell": c, "arc": a, "edge": r["edge"], "quantity": r["quantity"],
+                       "tr": r["input_transition_ns"], "ld": r["load_pf"], "own_table_ns": table,
+                       "own_measured_ns": meas, "reported_measured_ns": r.get("measured_ns"),
+                       "own_error": None if table is None or meas is None else (meas - table) / table,
+                       "reported_error": r.get("error")})
+    strikes = []
+    for (c, label), st in sorted(m.strikes.items()):
+        r, cp = m.struck[(c, label)]
+        strikes.append({"cell": c, "label": label, "row": strike_key(r), "latch": r["latch"],
+                        "reported_fc": r["qcrit_fc"], "set_fc": st.q_fc, "vq": st.vq, "vn": st.vn,
+                        "upset": st.upset, "injected_fc": st.injected_fc})
+    out = {"seconds": m.seconds, "procs": m.procs, "runs": sorted(m.runs, key=lambda x: -x[1]),
+           "sanity": sanity, "strikes": strikes,
+           "summary": more_summary_rows(rep)}
+    (m.run_dir / "summary.json").write_text(json.dumps(out, indent=1, default=str))
+
+
+def _more_strike(m: More, cell: str, label: str) -> Strike:
+    return m.strikes[(cell, label)]
+
+
+def more_qcrit_problems(m: More, cells=None, replace: dict | None = None) -> list[str]:
+    """Every checked row (per cell, the least Qcrit of each stored state) against its own
+    strikes at 0.97 x and 1.03 x; `replace` {(cell, state): (figure, below label, above
+    label)} puts a planted figure, with the strikes made for it, in a row's place."""
+    out = []
+    for c in cells or MORE_BY_CELL:
+        for s, r in sorted(m.checked[c].items()):
+            q, b, a = (replace or {}).get((c, s), (r["qcrit_fc"], f"b{s}", f"a{s}"))
+            out += qcrit_problems(f"{c} {r['latch']} {r['node']} state {s} {r['phase']}", q,
+                                  _more_strike(m, c, b), _more_strike(m, c, a))
+    return out
+
+
+# ---------------------------------------------------------------------------------------
+# 4. The four more flip-flops: extraction, node lists, Qcrit
+
+def test_more_extractions_have_the_parasitics(more):
+    """Each own Magic run (the one script, the kit's layout copied into its folder) wrote
+    a netlist with the kit's ports and number of devices, ad/as/pd/ps on every device,
+    wiring capacitors and no resistors (bench specification, section 8.1)."""
+    problems = []
+    for c, path in more.extracted.items():
+        problems += extraction_problems(path, c, kit_netlist())
+        log = (path.parent / "magic.log").read_text()
+        assert "-dnull -noconsole -rcfile" in log and "extract_cell.tcl" in log, c
+    agree(problems)
+    assert set(more.extracted) == set(MORE_BY_CELL)
+
+
+def test_more_node_lists_in_kit_netlist_and_extraction(more):
+    for c, nodes in more.nodes.items():
+        for path in (kit_netlist(), more.extracted[c]):
+            _, body = subckt_of(path, c)
+            nets = {n for line in body for n in element_nets(line)}
+            assert set(nodes) <= nets, (c, path, sorted(set(nodes) - nets))
+
+
+def test_more_report_strikes_use_the_node_lists(five, more):
+    """Per cell, the report strikes each node of the own list in both states and phases,
+    once, with the latch the list gives it (bench specification, section 5.3)."""
+    problems = []
+    for c, nodes in more.nodes.items():
+        problems += [f"{c}: {p}" for p in node_list_problems(case_rows(five.report, c), nodes)]
+    agree(problems)
+
+
+def test_more_node_list_problems_planted(five, more):
+    for c, nodes in more.nodes.items():
+        rows = case_rows(five.report, c)
+        swapped = [dict(r, latch={"master": "slave", "slave": "master"}[r["latch"]]) for r in rows]
+        assert len(node_list_problems(swapped, nodes)) == len(rows), c
+        assert len(node_list_problems(rows[1:], nodes)) == 1, c
+        assert len(node_list_problems(rows + rows[:1], nodes)) == 1, c
+    # a row of one cell's node list given to another cell: its node is not in that list
+    a, b = MORE[0].cell, MORE[1].cell
+    moved = case_rows(five.report, b) + case_rows(five.report, a)[:1]
+    assert len(node_list_problems(moved, more.nodes[b])) == 1
+
+
+def test_more_node_levels_follow_the_node_lists(more):
+    """At the strike instant every struck node sits at the level its node list gives it
+    for the stored state, so each strike pushes into a 0 or pulls out of a 1."""
+    assert len(more.strikes) == 8 * len(MORE)
+    for (c, label), st in sorted(more.strikes.items()):
+        _, cp = more.struck[(c, label)]
+        want = more.nodes[c][cp.node].holds(cp.state)
+        ok = st.vn > 0.8 * VDD if want else st.vn < 0.2 * VDD
+        assert ok, f"{c} {cp.node} state {cp.state} {cp.phase} ({label}): {st.vn:.3f} V at t0, expected {want}"
+        assert st.push == (want == 0)
+
+
+def test_more_qcrit_least_per_state_agree(more):
+    """Per cell and stored state, the report's least Qcrit: no upset at 0.97 x, upset at
+    1.03 x (own extraction, node list and decks), the injected charge within 0.5 %."""
+    for c, rows in more.checked.items():
+        assert set(rows) == {0, 1}, c
+    agree(more_qcrit_problems(more))
+
+
+def test_more_qcrit_planted_rejected(more):
+    """Per cell: the least Qcrit times 2 (an upset at 0.97 x of it: too high) and the other
+    state's least Qcrit halved (no upset at 1.03 x of it: too low) are rejected; each
+    planted among all the checked rows of the four cells gives exactly one problem."""
+    for c in MORE_BY_CELL:
+        (w, q2), (o, qh) = more.planted[c]["times2"], more.planted[c]["half"]
+        p = qcrit_problems("times 2", q2, _more_strike(more, c, "pb_times2"), _more_strike(more, c, "pa_times2"))
+        assert len(p) == 1 and "too high" in p[0], (c, p)
+        p = qcrit_problems("half", qh, _more_strike(more, c, "pb_half"), _more_strike(more, c, "pa_half"))
+        assert len(p) == 1 and "too low" in p[0], (c, p)
+        base = more_qcrit_problems(more)
+        for name, (r, q) in more.planted[c].items():
+            got = more_qcrit_problems(more, replace={(c, r["state"]): (q, f"pb_{name}", f"pa_{name}")})
+            new = [x for x in got if x not in base]
+            assert len(got) == len(base) + 1 and len(new) == 1, (c, name, got)
+            assert new[0].startswith(f"{c} {r['latch']} {r['node']} state {r['state']}"), new
+
+
+def test_more_worst_is_least(five):
+    """In the five-cell report, each cell's worst (per corner and view) is its upset strike
+    of least Qcrit; planted worst entries (a cell's greatest Qcrit, another cell's worst)
+    are rejected."""
+    strikes, worst = five.report["strikes"], five.report["worst"]
+    agree(worst_problems(strikes, worst))
+    for c in MORE_BY_CELL:
+        i = next(k for k, w in enumerate(worst) if w["cell"] == c and w["view"] == "extracted")
+        hi = greatest([r for r in case_rows(five.report, c) if r["status"] == "upset"])
+        planted = [dict(w, node=hi["node"], state=hi["state"], phase=hi["phase"], qcrit_fc=hi["qcrit_fc"])
+                   if k == i else w for k, w in enumerate(worst)]
+        p = worst_problems(strikes, planted)
+        assert len(p) == 1 and "greatest" in p[0] and c in p[0], p
+    a, b = MORE[0].cell, MORE[2].cell
+    wa = next(w for w in worst if w["cell"] == a and w["view"] == "extracted")
+    moved = [dict(w, **{k: wa[k] for k in ("node", "state", "phase", "qcrit_fc")})
+             if w["cell"] == b and w["view"] == "extracted" else w for w in worst]
+    assert len(worst_problems(strikes, moved)) == 1
+
+
+def test_least_per_state_needs_both_states():
+    rows = [_row(9.0, "n1", state=0), _row(12.0, "n2", state=0), _row(30.0, "n3", state=1),
+            _row(None, "n4", state=1, status="no_upset_to_limit")]
+    got = least_per_state(rows, "c")
+    assert got[0]["node"] == "n1" and got[1]["node"] == "n3"
+    assert least_per_state(list(reversed(rows)), "c") == got
+    with pytest.raises(IndependentError, match="no upset strike of c in stored state 1"):
+        least_per_state(rows[:2] + rows[3:], "c")
+
+
+# ---------------------------------------------------------------------------------------
+# 5. The four more flip-flops: deck sanity of every arc
+
+def test_more_deck_sanity_coverage(five, more):
+    """Per cell and arc (clock arc; RESET_B->Q of dfrtp_4 and dfbbn_1; SET_B->Q of
+    dfbbn_1): 3 x 3 points with the kit table's corners per view, a row per table of the
+    arc (four for the clock arc, two for an asynchronous arc), both views."""
+    rows = more_sanity_rows(five.report)
+    agree(more_coverage_problems(rows, more.kit))
+    assert {(c, a) for c, a in more.sanity} == {(c.cell, a) for c in MORE for a in c.arcs}
+    assert sum(len(v) for v in more.sanity.values()) == 9 * sum(len(c.arcs) for c in MORE)
+
+
+def test_more_deck_sanity_rows_agree(five, more):
+    """Every extracted-view deck_sanity row of the four cells: table_ns against the kit's
+    table of its arc, measured_ns against the own run at that point (1 %), error against
+    both."""
+    rows = more_sanity_rows(five.report, "extracted")
+    assert len(rows) == sum(len(MORE_BY_CELL[c].arc_tables_wanted(a)) * len(pts)
+                            for (c, a), pts in more.sanity.items())
+    agree(more_sanity_problems(rows, more.sanity, more.kit))
+
+
+def test_more_deck_sanity_summary_agrees(five, more):
+    """Each extracted-view summary row of the four cells (per cell, arc and edge) re-derived
+    from the own figures: its points, medians, limit and verdict."""
+    rows = more_sanity_rows(five.report, "extracted")
+    own = more_own_errors(rows, more.sanity, more.kit)
+    summary = more_summary_rows(five.report, "extracted")
+    assert len(summary) == sum(len(v) for v in own.values()) == 2 * len(MORE) + 3
+    problems = more_summary_problems(summary, rows, own)
+    # A row whose only problem is an undecided verdict (the independent median too near the
+    # limit for the check's tolerance) is a miss of this check: it stands on the list of
+    # unmet figures by name and does not fail CI; any other problem fails, and so does a
+    # listed row that is decided now (it must leave the list).
+    undecided = {}
+    for prob in problems:
+        m = UNDECIDED_RE.fullmatch(prob)
+        if m:
+            cell, arc, _ms, view, edge = m.groups()
+            undecided[undecided_item(cell, view, arc, edge)] = prob
+    agree([p for p in problems if p not in undecided.values()])
+    listed = listed_undecided()
+    print("\n".join(f"listed miss: {undecided[i]}" for i in sorted(undecided)))
+    assert set(undecided) == listed, (sorted(undecided), sorted(listed))
+
+
+def test_more_deck_sanity_planted_rejected(five, more):
+    """Planted in the four cells' extracted rows: every measured_ns, table_ns or error times
+    2; rise and fall swapped; the greatest input transition's rows given for the least;
+    an asynchronous arc's rows given to the other arc or to the clock arc; a row dropped,
+    an arc's rows removed (coverage); one row's measured_ns, table_ns or error wrong among
+    all (exactly one problem more, naming the row)."""
+    rows = more_sanity_rows(five.report, "extracted")
+    own, kit = more.sanity, more.kit
+    n = len(rows)
+    base = more_sanity_problems(rows, own, kit)
+    other = {"rise": "fall", "fall": "rise"}
+    times2_meas = [dict(r, measured_ns=2 * r["measured_ns"], error=(2 * r["measured_ns"] - r["table_ns"]) / r["table_ns"])
+                   for r in rows]
+    times2_table = [dict(r, table_ns=2 * r["table_ns"], error=(r["measured_ns"] - 2 * r["table_ns"]) / (2 * r["table_ns"]))
+                    for r in rows]
+    assert len(more_sanity_problems(times2_meas, own, kit)) == n
+    assert len(more_sanity_problems(times2_table, own, kit)) == n
+    assert len(more_sanity_problems([dict(r, error=2 * r["error"]) for r in rows], own, kit)) >= n - 2
+    assert len(more_sanity_problems([dict(r, edge=other[r["edge"]]) for r in rows], own, kit)) >= n // 2
+    trs = sorted({r["input_transition_ns"] for r in rows})
+    flip = {trs[0]: trs[-1], trs[-1]: trs[0]}
+    max_for_min = [dict(r, input_transition_ns=flip.get(r["input_transition_ns"], r["input_transition_ns"]))
+                   for r in rows]
+    assert len(more_sanity_problems(max_for_min, own, kit)) >= n // 2
+    dfbbn = "sky130_fd_sc_hd__dfbbn_1"
+    arcs_swapped = [dict(r, arc={"RESET_B->Q": "SET_B->Q", "SET_B->Q": "RESET_B->Q"}.get(r["arc"], r["arc"]))
+                    if r["cell"] == dfbbn else r for r in rows]
+    n_async = sum(1 for r in rows if r["cell"] == dfbbn and r["arc"] != "CLK_N->Q")
+    new = [x for x in more_sanity_problems(arcs_swapped, own, kit) if x not in base]
+    assert len(new) == n_async > 0, new
+    to_clock = [dict(r, arc="CLK->Q") if r["arc"] == "RESET_B->Q" else r for r in rows]
+    n_reset = sum(1 for r in rows if r["arc"] == "RESET_B->Q")
+    new = [x for x in more_sanity_problems(to_clock, own, kit) if x not in base]
+    assert len(new) == n_reset > 0, new
+    all_rows = more_sanity_rows(five.report)
+    assert more_coverage_problems(all_rows[1:], kit) != []
+    assert more_coverage_problems([r for r in all_rows if r["arc"] != "SET_B->Q"], kit) != []
+    clean = [i for i, r in enumerate(rows) if not more_sanity_problems([r], own, kit)]
+    assert len(clean) >= 3
+    k1, k2, k3 = clean[0], clean[len(clean) // 2], clean[-1]
+    for k, planted in ((k1, {"measured_ns": 2 * rows[k1]["measured_ns"]}),
+                       (k2, {"table_ns": rows[k2]["table_ns"] * 2}),
+                       (k3, {"error": rows[k3]["error"] * 2 + 0.01})):
+        one = [dict(r, **planted) if i == k else r for i, r in enumerate(rows)]
+        got = more_sanity_problems(one, own, kit)
+        new = [x for x in got if x not in base]
+        assert len(got) == len(base) + 1 and len(new) == 1, planted
+        r = rows[k]
+        assert (f"{r['cell']} {r['arc']} {r['model_set']} extracted {r['edge']} {r['quantity']} "
+                f"at {r['input_transition_ns']} ns") in new[0], new
+
+
+def test_more_deck_sanity_summary_planted_rejected(five, more):
+    rows = more_sanity_rows(five.report, "extracted")
+    own = more_own_errors(rows, more.sanity, more.kit)
+    summary = more_summary_rows(five.report, "extracted")
+    n = len(summary)
+    base = more_summary_problems(summary, rows, own)
+    times2 = [dict(s, median_abs_error=2 * s["median_abs_error"]) for s in summary]
+    flipped = [dict(s, met=not s["met"]) for s in summary]
+    assert len(more_summary_problems(times2, rows, own)) == n
+    assert len(more_summary_problems(flipped, rows, own)) == n
+    assert len(more_summary_problems(summary[1:], rows, own)) == len(base) + 1
+    k = len(summary) // 2
+    one = [dict(s, signed_median_error=2 * s["signed_median_error"] + 0.01) if i == k else s
+           for i, s in enumerate(summary)]
+    got = more_summary_problems(one, rows, own)
+    assert len(got) == len(base) + 1
+    other = {"rise": "fall", "fall": "rise"}
+    swapped = [dict(s, edge=other[s["edge"]]) for s in summary]
+    assert len(more_summary_problems(swapped, rows, own)) >= n
+
+
+# ---------------------------------------------------------------------------------------
+# The four more flip-flops: conditions, decks and gates without the product's report
+
+def test_more_cases_match_kit():
+    """CellCase against the kit: the ports it drives are the kit netlist's inputs (every
+    input has a source), its outputs are the kit's, the kit's Liberty has each arc (the
+    clock arc's group of the active edge, the clear and preset groups) and clocks the ff
+    group on the active edge; the node list files name the same clock pin and edge."""
+    kit = kit_cells_lib()
+    for case in MORE:
+        ports, _ = subckt_of(kit_netlist(), case.cell)
+        for fam in ("clock", "strike"):
+            lines = input_sources(case, ports, fam)
+            assert len(lines) == len(ports) - 4 - len(case.outputs), (case.cell, fam, lines)
+        for a in case.async_arcs:
+            assert any(l.startswith(f"V{a.pin.lower()} ") and "PWL" in l
+                       for l in input_sources(case, ports, "async", a.pin)), a
+        assert set(case.outputs) <= set(ports) and "D" in ports and case.clock_pin in ports
+        tables = case_kit_tables(kit, case, "kit")
+        assert set(tables) == set(case.arcs)
+        for a in case.arcs:
+            assert tuple(tables[a]) == case.arc_tables_wanted(a)
+        ff = group_one(group_one(kit, "cell", case.cell, "kit"), "ff", None, "kit")
+        want = case.clock_pin if case.active == "rising" else f"!{case.clock_pin}"
+        assert one(ff, "clocked_on", "kit").replace(" ", "") == want, case.cell
+        assert set(case_nodes(case)) and case.node_file.is_file()
+    # an arc the kit's cell has not, or of the wrong timing type: named, never skipped
+    d = MORE_BY_CELL["sky130_fd_sc_hd__dfrtp_4"]
+    with pytest.raises(IndependentError, match="0 timing groups related to SET_B"):
+        case_kit_tables(kit, CellCase(d.cell, "CLK", "rising", async_arcs=(AsyncArc("SET_B", "preset", "rise"),)), "kit")
+    with pytest.raises(IndependentError, match="related to RESET_B of preset"):
+        case_kit_tables(kit, CellCase(d.cell, "CLK", "rising", async_arcs=(AsyncArc("RESET_B", "preset", "rise"),)), "kit")
+    with pytest.raises(IndependentError, match="related to CLK of falling_edge"):
+        case_kit_tables(kit, CellCase(d.cell, "CLK", "falling"), "kit")
+
+
+def test_more_node_lists_garbled(tmp_path):
+    case = MORE_BY_CELL["sky130_fd_sc_hd__dfbbn_1"]
+    good = case.node_file.read_text()
+    assert set(case_nodes(case)) == {"a_473_413#", "a_647_21#", "a_1256_413#", "a_1415_315#"}
+    cases = {
+        "edge": (good.replace('active_edge = "falling"', 'active_edge = "rising"'), "node list of"),
+        "clock": (good.replace('clock_pin = "CLK_N"', 'clock_pin = "CLK"'), "node list of"),
+        "levels": (good.replace("opaque_while_clk = 0", "opaque_while_clk = 2").replace(
+            "opaque_while_clk = 1", "opaque_while_clk = 0").replace("opaque_while_clk = 2",
+                                                                    "opaque_while_clk = 1"),
+                   "opaque while CLK_N is 0"),
+        "partner": (good.replace('partner = "a_647_21#"', 'partner = "a_1415_315#"'), "partner"),
+    }
+    for name, (text, msg) in cases.items():
+        assert text != good, name
+        p = tmp_path / f"{name}.toml"
+        p.write_text(text)
+        with pytest.raises(IndependentError, match=msg):
+            case_nodes(case, p)
+    with pytest.raises(IndependentError, match="missing"):
+        case_nodes(case, tmp_path / "absent.toml")
+
+
+def test_more_strike_instants():
+    """1.5 ns while the clock is at its active level, 3.5 ns while idle: for dfbbn_1
+    (falling CLK_N) the master holds while CLK_N is 0, so its opaque strike is at 1.5 ns."""
+    for short, master_opaque in (("dfbbn_1", 1.5e-9), ("dfrtp_4", 1.5e-9)):
+        case = MORE_BY_CELL["sky130_fd_sc_hd__" + short]
+        nodes = case_nodes(case)
+        m = next(n for n in nodes.values() if n.latch == "master")
+        s = next(n for n in nodes.values() if n.latch == "slave")
+        assert case_strike_t0(case, m, "opaque") == master_opaque == case_strike_t0(case, s, "transparent")
+        assert case_strike_t0(case, s, "opaque") == 3.5e-9 == case_strike_t0(case, m, "transparent")
+        with pytest.raises(IndependentError, match="not opaque or transparent"):
+            case_strike_t0(case, m, "hold")
+
+
+def test_parse_control_meas_missing_and_garbled():
+    ok = f"x\ndrise_p0            =  2.7e-10 targ= 1e-9 trig= 7e-10\nqa_p0 = 1.0e-03\n{CONTROL_END}\n"
+    assert parse_control_meas(ok, ["drise_p0", "qa_p0"], "d", CONTROL_END) == {"drise_p0": 2.7e-10, "qa_p0": 1e-3}
+    with pytest.raises(IndependentError, match="missing: qb_p0"):
+        parse_control_meas(ok, ["qb_p0"], "d", CONTROL_END)
+    with pytest.raises(IndependentError, match="did not reach its end"):
+        parse_control_meas(ok.replace(CONTROL_END, ""), ["qa_p0"], "d", CONTROL_END)
+    with pytest.raises(IndependentError, match="failed"):
+        parse_control_meas(ok + " meas tran qz_p0 find v(q) at=5e-09 failed!\n", ["qa_p0"], "d", CONTROL_END)
+    with pytest.raises(IndependentError, match="Error"):
+        parse_control_meas("Error: measure  qz_p0  find(AT) : out of interval\n" + ok, ["qa_p0"], "d", CONTROL_END)
+    with pytest.raises(IndependentError, match="more than once"):
+        parse_control_meas("qa_p0 = 2.0\n" + ok, ["qa_p0"], "d", CONTROL_END)
+    with pytest.raises(IndependentError, match="missing: qa_p0"):
+        parse_control_meas(ok.replace("1.0e-03", "nan"), ["qa_p0"], "d", CONTROL_END)
+
+
+def _run(kind: str, arc=None) -> ControlRun:
+    th = {n: 50.0 for n in THRESHOLDS}
+    th.update(slew_derate_from_library=1.0)
+    return ControlRun(kind, "p0", "", [], 1.0, (), {"th": th, "arc": arc})
+
+
+def test_settle_gate_edges():
+    """Q within 1 % of vdd of its rail before each measured edge and at the end: just
+    inside passes, just outside raises naming the instant."""
+    lo_in, lo_out = 0.999 * SETTLED_FRACTION * VDD, 1.001 * SETTLED_FRACTION * VDD
+    hi_in, hi_out = VDD - lo_in, VDD - lo_out
+    base = {"drise_p0": 3e-10, "dfall_p0": 3e-10, "trise_p0": 2e-11, "tfall_p0": 2e-11,
+            "qa_p0": lo_in, "qb_p0": hi_in, "qz_p0": lo_in}
+    v = control_timing_values(base, _run("clock"))
+    assert math.isclose(v["cell_rise"], 0.3) and math.isclose(v["fall_transition"], 0.02)
+    for name, bad, msg in (("qa_p0", lo_out, "before edge A"), ("qb_p0", hi_out, "before edge B"),
+                           ("qz_p0", lo_out, "at the stop time")):
+        with pytest.raises(IndependentError, match=msg):
+            control_timing_values(dict(base, **{name: bad}), _run("clock"))
+    clear, preset = AsyncArc("RESET_B", "clear", "fall"), AsyncArc("SET_B", "preset", "rise")
+    a = {"d_p0": 3e-10, "t_p0": 2e-11, "qa_p0": hi_in, "qz_p0": lo_in}
+    assert set(control_timing_values(a, _run("async", clear))) == {"cell_fall", "fall_transition"}
+    with pytest.raises(IndependentError, match="before the pin falls"):
+        control_timing_values(dict(a, qa_p0=hi_out), _run("async", clear))
+    with pytest.raises(IndependentError, match="at the stop time"):
+        control_timing_values(dict(a, qz_p0=lo_out), _run("async", clear))
+    p = {"d_p0": 3e-10, "t_p0": 2e-11, "qa_p0": lo_in, "qz_p0": hi_in}
+    assert set(control_timing_values(p, _run("async", preset))) == {"cell_rise", "rise_transition"}
+    with pytest.raises(IndependentError, match="before the pin falls"):
+        control_timing_values(dict(p, qa_p0=lo_out), _run("async", preset))
+
+
+def test_more_decks_fill_and_step():
+    """The runs and decks of the four cells fill every placeholder; the step rule picks
+    1 ps below 40 ps of the kit's transition (0.039 ns) and 2 ps above (0.041 ns); a point off the kit's grid,
+    a missing template, a PWL going back in time and an input pin with no rule raise."""
+    tr, ld = [0.01, 0.1, 1.5], [0.0005, 0.01, 0.1]
+    th = {n: 50.0 for n in THRESHOLDS}
+    th.update(slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+              slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
+              slew_derate_from_library=1.0)
+    case = MORE_BY_CELL["sky130_fd_sc_hd__dfbbn_1"]
+    fast = lambda a, b: 0.039 if b < 0.001 else 0.041     # noqa: E731
+    kit = {case.clock_arc: {n: _table(tr, ld, (lambda a, b: 0.3) if n.startswith("cell") else fast)
+                            for n in TABLES}}
+    for a in case.async_arcs:
+        kit[a.arc] = {n: _table(tr, ld, (lambda a, b: 0.3) if n.startswith("cell") else fast) for n in a.tables}
+    assert step_s(kit[case.clock_arc], 0.01, 0.0005) == MORE_TMAX_FAST
+    assert step_s(kit[case.clock_arc], 0.01, 0.01) == MORE_TMAX
+    with pytest.raises(IndependentError, match="not on the kit's table grid"):
+        settle_s(case, kit, [case.clock_arc], 0.02, 0.01)
+    ports, _ = subckt_of(kit_netlist(), case.cell)
+    runs = [clock_arc_run(case, "p0", 1.5, 0.1, th, kit, ()),
+            async_arc_run(case, case.async_arcs[1], "p1", 0.01, 0.0005, th, kit, ())]
+    assert "FALL=1 TD=" in runs[0].block and "alter @vclk_n[pwl]" in runs[0].block
+    assert "alter @vset_b[pwl]" in runs[1].block and "RISE=1" in runs[1].block
+    deck = control_deck(case, "t", "continuous", Path("w.sp"),
+                        case_circuit(case, ports, "c", "async", pin="SET_B"), runs[1:])
+    assert not re.findall(r"\{\{\w+\}\}", deck) and "clq_n q_n 0 2e-15" in deck.lower() and CONTROL_END in deck
+    nodes = case_nodes(case)
+    n = nodes["a_473_413#"]
+    cp = Copy("b0", n.name, n.latch, 1, "opaque", case_strike_t0(case, n, "opaque"), 10.0, n.holds(1) == 0)
+    sr = strike_run(case, {n.name: 0, "a_647_21#": 1}, cp)
+    assert "alter @i1[exp] = [ 0 0 " in sr.block and "FALL=2" in sr.block and not re.findall(r"\{\{\w+\}\}", sr.block)
+    assert "PULSE(1.8 0 0.475n" in strike_circuit(case, ports, "c", {n.name: 0})
+    with pytest.raises(IndependentError, match="not increasing"):
+        _pwl([(0, 0), (1e-9, 1), (1e-9, 0)])
+    with pytest.raises(IndependentError, match="template missing"):
+        case_text("no_such_run.sp")
+    no_tie = CellCase(case.cell, "CLK_N", "falling", ties=(("RESET_B", 1),), outputs=("Q", "Q_N"))
+    with pytest.raises(IndependentError, match="no source for input pin SET_B"):
+        input_sources(no_tie, ports, "clock")
+
+
+def test_more_sanity_gates_at_their_limits():
+    """Synthetic rows of an asynchronous arc (two tables) and a clock arc of one cell:
+    coverage with a row per table and point, rows just inside and just outside the 1 %
+    timing tolerance, a row of an arc the cell has not, the summary of the arc."""
+    tr, ld = [0.01, 0.1, 1.5], [0.001, 0.01, 0.1]
+    case = MORE_BY_CELL["sky130_fd_sc_hd__dfrtp_4"]
+    c, clear = case.cell, case.async_arcs[0]
+    kit = {c: {case.clock_arc: {n: _table(tr, ld, lambda a, b, k=k: 0.3 + a + 3 * b + 0.01 * k)
+                                for k, n in enumerate(TABLES)},
+               clear.arc: {n: _table(tr, ld, lambda a, b, k=k: 0.2 + a + 2 * b + 0.01 * k)
+                           for k, n in enumerate(clear.tables)}}}
+    own, rows = {}, []
+    for arc, tabs in kit[c].items():
+        for view, scale in (("extracted", 1.03), ("plain", 0.8)):
+            for a in tr:
+                for b in ld:
+                    own.setdefault((c, arc), {})[("continuous", view, a, b)] = {n: t.at(a, b) * scale
+                                                                               for n, t in tabs.items()}
+                    for (edge, q), n in NAMES.items():
+                        if n in tabs:
+                            t, m = tabs[n].at(a, b), tabs[n].at(a, b) * scale
+                            rows.append({"cell": c, "corner": CORNER, "model_set": "continuous",
+                                         "view": view, "arc": arc, "edge": edge, "quantity": q,
+                                         "input_transition_ns": a, "load_pf": b, "table_ns": t,
+                                         "measured_ns": m, "error": (m - t) / t})
+    full = {c: kit[c], **{x.cell: {} for x in MORE if x.cell != c}}
+    assert more_sanity_problems(rows, own, full) == []
+    cov = more_coverage_problems(rows, full)
+    assert cov and all(c not in p for p in cov)          # only the three other cells lack rows
+    k = next(i for i, r in enumerate(rows) if r["arc"] == clear.arc)
+
+    def with_meas(r, f):
+        m = r["measured_ns"] * f
+        return dict(r, measured_ns=m, error=(m - r["table_ns"]) / r["table_ns"])
+    for f, ok in ((1 + 0.999 * TIMING_REL, True), (1 - 0.999 * TIMING_REL, True),
+                  (1 + 1.001 * TIMING_REL, False), (1 - 1.001 * TIMING_REL, False)):
+        got = more_sanity_problems([with_meas(r, f) if i == k else r for i, r in enumerate(rows)], own, full)
+        assert (got == []) is ok, (f, got)
+    rise = dict(rows[k], edge="rise")
+    got = more_sanity_problems(rows + [rise], own, full)
+    assert len(got) == 1 and "has no cell_rise table" in got[0], got
+    got = more_sanity_problems(rows + [dict(rows[k], arc="SET_B->Q")], own, full)
+    assert len(got) == 1 and "not an arc of the checked cells" in got[0], got
+    arc_rows = [r for r in rows if r["arc"] == clear.arc]
+    assert sanity_coverage_problems(arc_rows, kit[c][clear.arc]) == []
+    assert sanity_coverage_problems(arc_rows + [rise], kit[c][clear.arc]) != []
+    assert sanity_coverage_problems(arc_rows[1:], kit[c][clear.arc]) != []
+    ext = [r for r in rows if r["view"] == "extracted"]
+    errs = more_own_errors(ext, own, full)
+    summary = []
+    for (cc, arc), e in errs.items():
+        for (ms, view, edge), x in e.items():
+            med = statistics.median(abs(v) for v, _ in x)
+            summary.append({"cell": cc, "corner": CORNER, "model_set": ms, "view": view, "arc": arc,
+                            "edge": edge, "points": 9, "median_abs_error": med,
+                            "signed_median_error": statistics.median(v for v, _ in x),
+                            "limit": SANITY_LIMITS[view], "gated": True, "met": med <= SANITY_LIMITS[view]})
+    assert len(summary) == 3
+    assert more_summary_problems(summary, ext, errs) == []
+    assert len(more_summary_problems(summary[1:], ext, errs)) == 1
+    assert len(more_summary_problems([dict(s, met=not s["met"]) for s in summary], ext, errs)) == 3
+    assert len(more_summary_problems(summary + [dict(summary[0], cell="nokit")], ext, errs)) == 1

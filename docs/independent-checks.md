@@ -3,16 +3,20 @@
 `tests/test_independent.py` checks the figures the bench reports with runs that share
 nothing with the bench's code path. The module imports nothing from `omen_strike`; it
 reads the product's outputs only as a user would, through `report --format json` and
-`report --format lib` of the `measured` workspace (tests/conftest.py).
+`report --format lib` of the `measured` workspace (tests/conftest.py) for
+sky130_fd_sc_hd__dfxtp_1, and through `report --format json` of the five-cell workspace
+(`flops` of tests/conftest.py, `measured` where conftest has no `flops`) for dfrtp_4,
+dfbbn_1, sdfxtp_1 and edfxtp_1 (section "Four more flip-flops" below; the sections before
+it are about dfxtp_1).
 
 | input | what the module uses | what it does not use |
 |---|---|---|
-| extracted netlist | its own Magic run: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/independent/extract_dfxtp_1.tcl`, all paths absolute, `PDK_ROOT` in Magic's environment, working folder = the test's run folder, into which the kit's `libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__dfxtp_1.mag` is copied first | the bench's `omen_strike/kit/extract.tcl` and the netlist in `<workspace>/extract/` |
+| extracted netlist | its own Magic run per cell: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/independent/extract_cell.tcl`, all paths absolute, `PDK_ROOT` and `OMEN_INDEPENDENT_CELL` (the cell's name) in Magic's environment, working folder = the test's run folder, into which the kit's `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag` is copied first | the bench's `omen_strike/kit/extract.tcl` and the netlist in `<workspace>/extract/` |
 | plain netlist | `.subckt sky130_fd_sc_hd__dfxtp_1` of the kit's `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, as shipped | - |
 | storage nodes | `tests/cases/independent/dfxtp_1_storage_nodes.toml`: the four nodes, their latch, the clock level at which the latch is opaque, their partner and their level (Q or not Q), labelled by reading the kit netlist (the file gives the devices read) | the bench's node finder and the node list of the report |
-| Liberty | the PyPI package liberty-parser 0.0.29 (`import liberty.parser`) for the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (its header first, the cell's groups in a background thread) and for the written Liberty | `omen_strike/liberty/parse.py` |
+| Liberty | the PyPI package liberty-parser 0.0.29 (`import liberty.parser`) for the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (its header first, the five cells' groups in a background thread, read once per session: about 15 s) and for the written Liberty | `omen_strike/liberty/parse.py` |
 | simulator | the ngspice executable in batch mode, `ngspice -b deck.sp` | the libngspice binding of the bench |
-| decks | `tests/cases/independent/`: `strike_head.sp` + `strike_copy.sp` (strikes), `timing.sp` + `timing_copy.sp` (CLK->Q), `pincap.sp` (pin capacitance); every quantity taken with `.meas` | the bench's deck template and its measurement code |
+| decks | `tests/cases/independent/`: `strike_head.sp` + `strike_copy.sp` (strikes), `timing.sp` + `timing_copy.sp` (CLK->Q), `pincap.sp` (pin capacitance); for the four more cells `control_head.sp` with `strike_run.sp`, `clock_arc_run.sp`, `async_arc_run.sp`; every quantity taken with `.meas` or `meas` | the bench's deck template and its measurement code |
 
 The Magic script extracts with the parasitics of bench specification, section 8.1
 (`ext2spice cthresh 0`, `rthresh infinite`; devices keep ad, as, pd, ps). A test checks
@@ -354,8 +358,9 @@ agreed.
 
 - The model set `discrete`: the report held no such row; the module maps it to
   `libs.tech/ngspice/sky130.lib.spice`, but no deck of that set was run.
-- Other cells and corners: only sky130_fd_sc_hd__dfxtp_1 at nominal, as the `measured`
-  fixture holds.
+- Other cells and corners: dfxtp_1 and the four cells of "Four more flip-flops" at
+  nominal only; the latches and the clock gate of bench specification, section 2 are not
+  measured by the bench in this release.
 - Strikes: 9 of the 10 upset rows of the extracted view are checked (not master
   a_634_159# state 1 opaque, 26.0 fC) and 2 of the 6 "no upset up to 200 fC" rows.
   `bracket_fc`, `transients` and `run` are not checked; the plain view has no strikes
@@ -375,3 +380,219 @@ agreed.
   from runs of 2026-12-17 outside this module.
 - The whole test suite's run time: only this module was run. Its own runs add 249 s at
   2 processes to the shared `measured` fixture.
+
+## Four more flip-flops
+
+sky130_fd_sc_hd__dfrtp_4, dfbbn_1, sdfxtp_1 and edfxtp_1 (bench specification, section
+2), at corner nominal, extracted view, continuous model set, from `report --format json`
+of the five-cell workspace. Their written Liberty entries are not checked here.
+
+### Inputs and conditions
+
+- Extraction: the same script as for dfxtp_1 (`extract_cell.tcl`), one Magic run per
+  cell (about 1 s each). A test checks each netlist as for dfxtp_1: the kit's ports, the
+  kit netlist's device count (34, 40, 32, 34), ad/as/pd/ps on every device, wiring
+  capacitors, no resistor.
+- Node lists: `tests/cases/independent/<cell>_storage_nodes.toml` (dfrtp_4, dfbbn_1,
+  sdfxtp_1, edfxtp_1), labelled by reading the kit netlist; each file gives the devices
+  read. `opaque_while_clk` is the level of the cell's clock pin (CLK_N for dfbbn_1) at
+  which the latch holds:
+
+  | cell | master (opaque while) | slave (opaque while) | Q |
+  |---|---|---|---|
+  | dfrtp_4 | a_543_47# (not Q), a_761_289# (Q); CLK = 1; feedback a clocked NAND of a_761_289# and RESET_B | a_1108_47# (Q), a_1283_21# (not Q; NAND of a_1108_47# and RESET_B); CLK = 0 | not a_1283_21# |
+  | dfbbn_1 | a_473_413# (not Q), a_647_21# (Q; OAI of a_473_413#, a_941_21# = not RESET_B, SET_B); CLK_N = 0 | a_1256_413# (not Q), a_1415_315# (Q; the same OAI); CLK_N = 1 | a_1415_315# through two inverters; Q_N its inverse |
+  | sdfxtp_1 | a_933_413# (not Q), a_1092_183# (Q); CLK = 1 | a_1349_413# (Q), a_1520_315# (not Q); CLK = 0 | not a_1520_315# |
+  | edfxtp_1 | a_986_413# (not Q), a_1150_159# (Q); CLK = 1 | a_1591_413# (not Q), a_791_264# (Q); CLK = 0 | not a_1591_413# |
+
+- Test conditions (the module's `CellCase`, its own reading of bench specification,
+  section 5.2, not the product's configuration): D at the stored value; DE = 1
+  (edfxtp_1), SCE = 0 (sdfxtp_1), RESET_B = 1 (dfrtp_4, dfbbn_1), SET_B = 1 (dfbbn_1);
+  SCD (sdfxtp_1) at the complement of D; 2 fF on every output, Q_N of dfbbn_1 included
+  (in the timing runs Q carries the table's load, Q_N 2 fF); dfbbn_1's active edge is the
+  falling edge of CLK_N. A test checks these against the kit: every input pin of the kit
+  netlist has a source, and the kit's Liberty clocks each ff group on that edge.
+- Arcs and kit tables (read with liberty-parser): the clock arc (pin Q's timing group
+  related to the clock pin of timing_type rising_edge, falling_edge for dfbbn_1; four
+  tables), RESET_B->Q of dfrtp_4 and dfbbn_1 (timing_type clear; cell_fall,
+  fall_transition) and SET_B->Q of dfbbn_1 (timing_type preset; cell_rise,
+  rise_transition; the group's cell_fall, with RESET_B held active, is outside the
+  conditions of section 5.2 and is not compared).
+
+### How the runs are made
+
+One deck per cell for its strikes and one per cell and arc for its deck-sanity points:
+11 ngspice processes. Each deck holds one copy of the cell; its `.control` block runs one
+transient per strike or point in turn, each after `alter` lines that set every source
+the run uses (clock, D, the complement pin, the asynchronous pin, the strike sources) and
+the load, so that the model library loads once per deck. Each run's `meas` lines print
+its figures; the block ends with an `echo` line that the test requires, and any line
+with "error" or "failed", a missing or repeated figure fails the deck. Run folders,
+`.spiceinit` and the process count as for dfxtp_1; decks are started strikes first (they
+need no kit table), then the timing decks longest first.
+
+- Strikes (`strike_run.sp`): a 4 ns clock with 50 ps ramps whose active edges cross 50 %
+  at 0.5 ns (the initialising edge) and 4.5 ns (the sampling edge: Q is read at its 50 %
+  crossing); the clock is at its active level from 0.5 to 2.5 ns and idle from 2.5 to
+  4.5 ns; t0 = 1.5 ns or 3.5 ns, the middle of the phase in which the node's latch is
+  opaque or transparent; EXP source of bench specification, section 5.1 (positive
+  amplitude pushes into the node, negative pulls out), a 0 V source in series for the
+  charge; 1 ps largest step, transient to 4.7 ns. The deck of dfxtp_1 clocks at 2, 6,
+  10 ns; both strike in the middle of a phase with the cell settled since its last edge.
+- Clock arc (`clock_arc_run.sp`): an initialising active edge (50 ps ramps) at 0.2 ns
+  with D = 0 (Q = 0); D rises; edge A with the table's ramp (the full ramp from the
+  header's slew thresholds and derating, as for dfxtp_1) 1 ns or more after D (Q rises);
+  the clock returns to its idle level once Q has settled, D falls, edge B 1 ns later
+  (Q falls). Delay from the clock's input-threshold crossing (rise, fall for CLK_N) to
+  Q's output-threshold crossing; transition between Q's slew thresholds / derating.
+- Asynchronous arcs (`async_arc_run.sp`): D at the level Q moves from (1 for RESET_B, 0
+  for SET_B), an initialising active edge, the clock back at its idle level (CLK low,
+  CLK_N high) for the rest of the run; the pin falls with the table's ramp (fall
+  thresholds); delay from its input-threshold crossing to Q's output-threshold crossing.
+  The clock's level matters: in runs of 2026-12-17 that held the clock at its active
+  level instead, the transitions at 1.5 ns input transition moved by up to -39 %
+  (dfrtp_4 RESET_B->Q, 0.0166 pF) and -22 % (dfbbn_1 SET_B->Q, 0.0005 pF), the delays
+  by up to 3.3 %; the idle-level figures are the ones close to the kit's tables
+  (dfrtp_4 at (1.5 ns, 0.0166 pF): kit 0.1154 ns, idle 0.1158 ns, active 0.0701 ns).
+- Waits: each wait for Q to settle is 0.5 ns + the kit's delay + 3 x its transition at
+  the point (the larger of Q's edges); every run reads Q before each measured edge and
+  1 ps before its end and requires it within 1 % of vdd of the expected rail, so a wait
+  that was too short fails the run, it is never read as a figure.
+- Largest step: 1 ps where the kit's least output transition of the arc at the point is
+  below 40 ps (the least loads), else 2 ps. Runs of 2026-12-17 made with 0.5 ps and 2 ps:
+  every step halved (sdfxtp_1 CLK->Q and dfrtp_4 RESET_B->Q, 9 points each) moved no
+  delay or transition by more than 0.047 % (0.023 % at the 0.5 ps points); every step
+  doubled (sdfxtp_1 CLK->Q and dfbbn_1 CLK_N->Q) moved the transitions at the least loads
+  (1 ps instead of 0.5 ps) by at most 0.092 % and their delays by at most 0.003 %; the
+  rule was then set to 1 ps and 2 ps.
+
+### Checks and tolerances
+
+Tolerances as for dfxtp_1.
+
+| reported figure | independent run | tolerance |
+|---|---|---|
+| `strikes`, per cell and stored state: the upset row of least Qcrit (8 rows) | own strikes at 0.97 x and 1.03 x: no upset, then upset | 3 % each side |
+| charge of every own strike | `INTEG` of the series source against the set charge | 0.5 % |
+| `strikes` node and latch, per cell | own node list: each node x state x phase once, same latch | exact |
+| node level at t0 of every own strike | the node list's level for the stored state (push into 0, pull out of 1) | below 20 % / above 80 % of vdd |
+| `deck_sanity` coverage, per cell and arc | per model set and view 9 points, 3 x 3 with the kit table's corners, a row per table of the arc (4 clock arc, 2 asynchronous arc); both views; every arc of the cell | exact |
+| `deck_sanity` rows of the extracted view: `table_ns`, `measured_ns`, `error` | the kit's table of the row's arc; own run at that point; as for dfxtp_1 | 1e-9; 1 %; as for dfxtp_1 |
+| `deck_sanity_summary` rows of the extracted view (per cell, arc, edge: 11 rows) | medians of the own errors; limit, verdict; undecided when the own median is within the bound of the limit | as for dfxtp_1 |
+
+Planted, each rejected: per cell the least Qcrit times 2 (own strikes at 0.97 x and
+1.03 x of it: upset at 0.97 x, too high) and the other state's least Qcrit halved (no
+upset at 1.03 x, too low), and each planted among all 8 checked rows (exactly one problem
+more, naming the row); the strikes' latches swapped, one row gone or twice, a row of one
+cell's list given to another; every `measured_ns`, `table_ns` or `error` doubled, rise
+and fall swapped, the greatest input transition's rows given for the least, dfbbn_1's
+RESET_B->Q and SET_B->Q rows exchanged, the RESET_B->Q rows given to a CLK->Q arc (one
+problem per moved row), a row dropped and an arc's rows removed (coverage), one row's
+`measured_ns`, `table_ns` or `error` wrong among all (one problem more, naming cell,
+arc and point); summary medians doubled, verdicts flipped, edges swapped, a row missing,
+one signed median wrong (one problem more). Synthetic cases: an asynchronous arc's row
+just inside and just outside 1 %, a rise row for a clear arc, a row of an arc the cell
+has not, coverage with a row too many or too few; Q just inside and just outside 1 % of
+vdd of its rail at each read; the step rule on both sides of 40 ps; a node list with
+the wrong edge, clock pin, clock levels or partner; a `.control` output without its end
+line, with an error or failed line, a repeated, missing or not finite figure.
+
+### One run (2026-12-17)
+
+The five-cell workspace: run 20261217T175411Z-290350 of the product's `measure --cells
+<the five flip-flops> --corner nominal --jobs 2`, made by the `flops` fixture of
+tests/conftest.py in a pytest session of this module with `OMEN_STRIKE_TEST_JOBS=2`
+(working tree on commit 269a57a with the uncommitted changes of that afternoon). The
+measure exited with status 1 (dfbbn_1 left out of the written Liberty: its extracted
+CLK_N->Q rise median 12.3 % beyond 10 %), so that fixture failed and the tests of the four
+cells errored in that session. The tests were then run by pytest on that workspace from
+a copy of this module whose conftest hands `flops` (and `measured`) existing workspaces:
+
+    OMEN_STRIKE_TEST_JOBS=2 python -m pytest -q test_independent.py -k "test_more_ or least_per_state"
+
+19 tests: 18 passed, 1 failed (`test_more_deck_sanity_summary_agrees`, see "Found"
+below), 175 s wall. The fixture took 167 s: 5.3 s for the four Magic runs and the decks,
+162 s of ngspice wall at 2 processes (11 processes, 307 s summed, longest 41 s: dfbbn_1
+CLK_N->Q; the four strike decks 21 to 29 s each); the kit's Liberty was read in the
+background (no dfxtp_1 fixture in that session). In a session that runs the whole
+module, the dfxtp_1 fixture reads the kit's Liberty first.
+
+Qcrit (extracted view, nominal, continuous): per cell and stored state the reported
+least Qcrit, and Q at the sampling edge, upset or not, and the injected charge (fC;
+negative = pulled out) with the set charge in brackets:
+
+| cell | latch | node | state | phase | reported fC | 0.97 x: Q (V), upset, injected (set) | 1.03 x: Q (V), upset, injected (set) |
+|---|---|---|---|---|---|---|---|
+| dfbbn_1 | master | a_473_413# | 0 | opaque | 9.671875 | -0.000, no, -9.3864 (9.3817) | 1.800, yes, -9.9670 (9.9620) |
+| dfbbn_1 | master | a_473_413# | 1 | opaque | 16.09375 | 1.800, no, 15.6187 (15.6109) | -0.000, yes, 16.5848 (16.5766) |
+| dfrtp_4 | master | a_543_47# | 0 | opaque | 9.5 | -0.000, no, -9.2196 (9.2150) | 1.800, yes, -9.7898 (9.7850) |
+| dfrtp_4 | slave | a_1108_47# | 1 | opaque | 10.40625 | 1.800, no, -10.0991 (10.0941) | 0.000, yes, -10.7237 (10.7184) |
+| edfxtp_1 | master | a_986_413# | 0 | opaque | 8.640625 | 0.000, no, -8.3856 (8.3814) | 1.800, yes, -8.9043 (8.8998) |
+| edfxtp_1 | master | a_986_413# | 1 | opaque | 14.28125 | 1.800, no, 13.8597 (13.8528) | 0.000, yes, 14.7170 (14.7097) |
+| sdfxtp_1 | master | a_933_413# | 0 | opaque | 9.078125 | -0.000, no, -8.8101 (8.8058) | 1.800, yes, -9.3551 (9.3505) |
+| sdfxtp_1 | slave | a_1349_413# | 1 | opaque | 8.625 | 1.800, no, -8.3704 (8.3662) | -0.000, yes, -8.8882 (8.8838) |
+
+Every injected charge was within 0.05 % of the set charge. Planted, all rejected: the
+least Qcrit times 2 (dfbbn_1 19.34 fC, dfrtp_4 19.00 fC, edfxtp_1 17.28 fC, sdfxtp_1
+17.25 fC: upset at 0.97 x) and the other state's least Qcrit halved (8.05, 5.20, 7.14,
+4.54 fC: no upset at 1.03 x). The report's strikes named exactly the own node lists'
+nodes, each in both states and phases with the same latch, and every own strike found
+its node at the level the list gives it.
+
+Deck sanity (extracted view, continuous; all 198 rows of the four cells): every
+`table_ns` equalled the own reading of the kit's table of the row's arc; every
+`measured_ns` was within 0.12 % of the own figure (delays: at most +0.119 %, edfxtp_1
+CLK->Q fall at (0.01 ns, 0.0005 pF); transitions: at most +0.110 %, dfbbn_1 CLK_N->Q
+fall at (1.5 ns, 0.0005 pF)). Loads of the 3 x 3 points: 0.0005 pF and, dfrtp_4 0.0166
+and 0.551 pF, dfbbn_1 0.00918 and 0.168 pF, sdfxtp_1 0.00903 and 0.163 pF, edfxtp_1
+0.00925 and 0.171 pF; input transitions 0.01, 0.122474 and 1.5 ns. Own error = (own -
+kit table) / kit table:
+
+| cell | arc | edge | own delay error, tr 0.01 ns (3 loads); 0.122 ns; 1.5 ns | own median abs / signed | reported median abs / signed, met | own transition error, least to greatest |
+|---|---|---|---|---|---|---|
+| dfbbn_1 | CLK_N->Q | fall | +5.9%, +5.5%, +0.6%; +5.5%, +5.1%, +0.6%; +9.5%, +9.1%, +4.4% | 5.46% / +5.46% | 5.45% / +5.45%, true | -6.4% to +9.5% |
+| dfbbn_1 | CLK_N->Q | rise | +9.1%, +10.1%, +16.5%; +8.3%, +9.4%, +16.0%; +12.3%, +12.6%, +16.0% | 12.26% / +12.26% | 12.27% / +12.27%, false | +13.2% to +19.5% |
+| dfbbn_1 | RESET_B->Q | fall | +2.7%, +2.4%, -1.9%; +2.5%, +2.2%, -1.6%; +7.8%, +7.3%, +2.6% | 2.50% / +2.50% | 2.50% / +2.50%, true | -5.6% to +7.7% |
+| dfbbn_1 | SET_B->Q | rise | -8.3%, -4.7%, +12.7%; -7.3%, -4.2%, +12.2%; -6.4%, -5.2%, +6.7% | 6.74% / -4.74% | 6.74% / -4.71%, true | +3.0% to +18.9% |
+| dfrtp_4 | CLK->Q | fall | +8.7%, +7.7%, +0.5%; +7.7%, +6.9%, +0.4%; +1.7%, +1.6%, -1.6% | 1.72% / +1.72% | 1.72% / +1.72%, true | -9.9% to +12.8% |
+| dfrtp_4 | CLK->Q | rise | +3.7%, +2.5%, -0.6%; +3.2%, +2.2%, -0.7%; -2.8%, -3.0%, -2.4% | 2.48% / -0.62% | 2.54% / -0.61%, true | -2.5% to +4.5% |
+| dfrtp_4 | RESET_B->Q | fall | +1.3%, +0.6%, -4.3%; +1.1%, +0.5%, -4.0%; +0.1%, -0.1%, -2.5% | 1.07% / +0.10% | 1.07% / +0.09%, true | -11.0% to +7.0% |
+| edfxtp_1 | CLK->Q | fall | +4.7%, +4.9%, +2.7%; +3.9%, +4.2%, +2.5%; -2.6%, -1.5%, -0.2% | 2.66% / +2.66% | 2.74% / +2.74%, true | -1.5% to +10.5% |
+| edfxtp_1 | CLK->Q | rise | +9.0%, +9.0%, +17.7%; +7.6%, +7.8%, +17.1%; -0.1%, +1.0%, +13.2% | 8.97% / +8.97% | 8.98% / +8.98%, true | +5.7% to +21.0% |
+| sdfxtp_1 | CLK->Q | fall | +7.6%, +6.7%, +0.2%; +6.2%, +5.5%, -0.0%; -1.1%, -1.0%, -2.3% | 2.31% / +0.15% | 2.31% / +0.17%, true | -5.3% to +3.7% |
+| sdfxtp_1 | CLK->Q | rise | +0.3%, +2.7%, +11.6%; +0.0%, +2.2%, +11.5%; -5.8%, -3.8%, +8.1% | 3.78% / +2.24% | 3.79% / +2.24%, true | +5.3% to +14.9% |
+[('_dfbbn_1', 0.0005), ('_dfbbn_1', 0.00917788), ('_dfbbn_1', 0.168467), ('_dfrtp_4', 0.0005), ('_dfrtp_4', 0.0166006), ('_dfrtp_4', 0.551157), ('_edfxtp_1', 0.0005), ('_edfxtp_1', 0.00925239), ('_edfxtp_1', 0.171214), ('_sdfxtp_1', 0.0005), ('_sdfxtp_1', 0.00902701), ('_sdfxtp_1', 0.162974)]
+delay +0.119% sky130_fd_sc_hd__edfxtp_1 CLK->Q fall 0.01 0.0005
+transition +0.110% sky130_fd_sc_hd__dfbbn_1 CLK_N->Q fall 1.5 0.0005
+
+
+### Found
+
+1. edfxtp_1, extracted CLK->Q rise: the own median absolute delay error is 8.97 %, within
+   1.18 % (the timing tolerance times the greatest own measured/table ratio, 1.177) of
+   the 10 % limit, so the summary check cannot decide the verdict and fails, as it does
+   for dfxtp_1 in that case (an undecided result is never a pass). The reported median
+   (8.98 %, met) agrees with the own one within 0.01 %; the rows agree within 0.12 %.
+   Not fixed here: the check's bound comes from the 1 % row tolerance, not from the
+   agreement the rows show.
+2. dfbbn_1, extracted CLK_N->Q rise: own median 12.26 %, reported 12.27 %, met false
+   (beyond the 10 % limit of bench specification, section 9); the check agrees with the
+   reported verdict. The own errors are +8.3 % to +16.5 % at all 9 points.
+3. The clock's level during an asynchronous arc changes its figures (see "How the runs
+   are made"); the reported RESET_B->Q and SET_B->Q rows agree with the own runs made
+   with the clock idle.
+4. The `flops` fixture of tests/conftest.py requires the measure to exit 0; with dfbbn_1
+   missing its extracted-view limit the five-cell measure exits 1, so every test that
+   uses that fixture errors.
+
+### Not checked (four more cells)
+
+- The plain view: its deck-sanity rows are checked for coverage only (3 x 3 points per
+  arc, a row per table), not re-measured; its summary rows are not checked.
+- The "no upset up to 200 fC" rows, the transparent-phase rows and every upset row but
+  the least of each stored state; `bracket_fc`, `transients`, `run`.
+- The written Liberty of the four cells (tables, pin capacitances, ff groups, Q_N) and
+  the report's `written_liberty` rows.
+- Q_N of dfbbn_1: loaded with 2 fF in every own run, never read.
+- The preset group's cell_fall of dfbbn_1 (SET_B->Q with RESET_B active).
+- Other model sets and corners.
