@@ -17,8 +17,8 @@ from .errors import OmenError
 from .measure import Setting, measure
 from .report import qcrit_text
 from .gate import sanity_gate
-from .report.lib import cell_models, checked_models
-from .sanity import timing_for_cell
+from .report.lib import WHY_CELL, WHY_SANITY, cell_models, checked_models
+from .sanity import timing_for_cells
 from .store import Store
 from .unmet import load_unmet
 
@@ -64,10 +64,12 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
     errors = [r for r in m.results if r.status == "error"]
     left_out = []
     if timing and netlist is None:
+        timed = timing_for_cells(store, m.run_id, cells, corner, option_set, workspace, jobs,
+                                 log=_log)
         for c in cells:
-            lib_path, gate_rows = timing_for_cell(store, m.run_id, c, corner, option_set,
-                                                  workspace, jobs, log=_log)
-            _out(f"deck sanity of {c} at {corner} against {lib_path.name} (9 points of its table):")
+            lib_path, gate_rows = timed[c]
+            _out(f"deck sanity of {c} at {corner} against {lib_path.name} (9 points of each "
+                 "arc's table):")
             for g in gate_rows:
                 mabs = "n/a" if g.median_abs_error is None else f"{g.median_abs_error:.1%}"
                 med = "n/a" if g.signed_median_error is None else f"{g.signed_median_error:+.1%}"
@@ -78,11 +80,13 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
         models = checked_models(corner, strikes, store.run_sanity(m.run_id),
                                 store.run_timing(m.run_id))
         for mod in models:
-            if mod.offgrid is not None:
-                w = mod.offgrid.worst
-                _out(f"written Liberty of {mod.cell} against direct runs off its grid: worst "
-                     f"{w.label}, error {w.error_ns * 1e3:.2f} ps (limit {w.limit_ns * 1e3:.2f} ps)")
-            if not mod.written:
+            for am in mod.arcs:
+                if am.offgrid is not None:
+                    w = am.offgrid.worst
+                    _out(f"written Liberty of {mod.cell}, {am.arc}, against direct runs off its "
+                         f"grid: worst {w.label}, error {w.error_ns * 1e3:.2f} ps (limit "
+                         f"{w.limit_ns * 1e3:.2f} ps)")
+            if not mod.written or any(not am.written for am in mod.arcs):
                 left_out.append(mod)
     store.finish_run(m.run_id)
     store.close()
@@ -93,7 +97,8 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
             _out(f"  {r.spec.node} state {r.spec.state} {r.spec.phase}: {r.message.splitlines()[0]}")
         rc = 1
     for mod in left_out:
-        _out(f"NOT MET: {mod.cell} at {mod.corner} is left out of the written Liberty: {mod.left_out}")
+        for line in left_out_lines(mod):
+            _out(f"NOT MET: {line}")
         rc = 1
     return rc
 
@@ -169,7 +174,7 @@ def largest_move(base, current) -> str:
     if best is None:
         return "largest move: none (no strike upset on both sides)"
     d, b, c = best
-    return (f"largest move: {d:+.4g} fC ({d / b.qcrit_fc:+.2%}) at {b.spec.node} state "
+    return (f"largest move: {d:+.4g} fC ({d / b.qcrit_fc:+.2%}) at {b.spec.cell} {b.spec.node} state "
             f"{b.spec.state} {b.spec.phase}, {b.qcrit_fc:.5g} -> {c.qcrit_fc:.5g} fC")
 
 
@@ -214,10 +219,21 @@ def unmet_rows(sanity, models=()) -> list[dict]:
         else:
             add(item, f"{g.edge}: {g.reason}")
     for mod in models:
-        if not mod.written and mod.offgrid is not None:
-            add(f"written Liberty, {mod.cell} {mod.corner}, tables against direct runs off the grid",
-                mod.left_out)
+        for am in mod.arcs:
+            # a deck-sanity miss has its row above; an arc of a cell left out stands under
+            # the cell's clock arc
+            if am.written or am.why in (WHY_SANITY, WHY_CELL):
+                continue
+            add(f"written Liberty, {mod.cell} {mod.corner}, {am.arc}", am.left_out)
     return rows
+
+
+def left_out_lines(mod) -> list[str]:
+    """What of a cell is left out of the written Liberty, one line per cell or arc."""
+    if not mod.written:
+        return [f"{mod.cell} at {mod.corner} is left out of the written Liberty: {mod.left_out}"]
+    return [f"{am.arc} of {mod.cell} at {mod.corner} is left out of the written Liberty (the "
+            f"cell is written without it): {am.left_out}" for am in mod.arcs if not am.written]
 
 
 def kit_hashes_of(runs: list[dict]) -> dict:
@@ -282,16 +298,19 @@ def write_lib(run, strikes, sanity, timing, workspace: Path, out: Path | None) -
     out = Path(out).resolve() if out else workspace / "liberty"
     models = cell_models(run["corner"], strikes, sanity, timing, out)
     for mod in models:
-        if mod.offgrid is not None:
-            for p in mod.offgrid.points:
-                _log(f"  {mod.cell} off-grid {p.label}: table {p.predicted_ns:.4f} ns, direct "
-                     f"{p.direct_ns:.4f} ns, error {p.error_ns * 1e3:.2f} ps (limit "
+        for am in mod.arcs:
+            if am.offgrid is None:
+                continue
+            for p in am.offgrid.points:
+                _log(f"  {mod.cell} {am.arc} off-grid {p.label}: table {p.predicted_ns:.4f} ns, "
+                     f"direct {p.direct_ns:.4f} ns, error {p.error_ns * 1e3:.2f} ps (limit "
                      f"{p.limit_ns * 1e3:.2f} ps) {'ok' if p.ok else 'MISS'}")
+    paths = sorted({str(m.path) for m in models if m.written})
+    for path in paths:
+        _out(f"written Liberty: {path} (cells: "
+             f"{', '.join(m.cell for m in models if m.written and str(m.path) == path)})")
     for mod in models:
-        if mod.written:
-            _out(f"written Liberty: {mod.path}")
-    for mod in models:
-        if not mod.written:
-            _out(f"left out of the written Liberty: {mod.cell} at {mod.corner} (run "
-                 f"{run['run_id']}): {mod.left_out}")
-    return 0 if models and all(m.written for m in models) else 1
+        for line in left_out_lines(mod):
+            _out(f"run {run['run_id']}: {line}")
+    whole = all(m.written and all(am.written for am in m.arcs) for m in models)
+    return 0 if models and whole else 1

@@ -1,10 +1,11 @@
 """Shared fixtures.
 
-`measured` runs the README's main job once per test session (measure of
-sky130_fd_sc_hd__dfxtp_1 at nominal, extracted view, with its timing points)
-into a fresh workspace, saves it as baseline `nightly`, and hands the
-workspace to every test that reads results. Tests that need their own runs
-make their own workspace.
+`measured` runs the measure of sky130_fd_sc_hd__dfxtp_1 at nominal (extracted view, with its
+timing points) once per test session into a fresh workspace, saves it as baseline `nightly`,
+and hands the workspace to every test that reads results. `flops` copies that store into a
+workspace of its own and measures the five flip-flops of bench specification, section 2
+(dfxtp_1's strikes and timing points come from the copied cache), then saves baseline
+`flops`. Tests that need their own runs make their own workspace.
 
 For development only: OMEN_STRIKE_TEST_CACHE=<a results.sqlite> copies that store into
 the fresh workspace first, so that the measure takes every strike and timing point whose
@@ -23,6 +24,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+FLOPS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbn_1",
+         "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1")
 
 
 def jobs() -> int:
@@ -54,5 +57,22 @@ def measured(tmp_path_factory) -> Path:
     p = run_cli(ws, "measure", "--cells", CELL, "--corner", "nominal")
     assert p.returncode == 0, p.stdout + p.stderr
     b = run_cli(ws, "baseline", "save", "nightly")
+    assert b.returncode == 0, b.stdout + b.stderr
+    return ws
+
+
+@pytest.fixture(scope="session")
+def flops(measured, tmp_path_factory) -> Path:
+    """A workspace with the five flip-flops measured at nominal in one run (baseline `flops`)."""
+    ws = tmp_path_factory.mktemp("ws-flops")
+    shutil.copyfile(measured / "results.sqlite", ws / "results.sqlite")
+    p = run_cli(ws, "measure", "--cells", ",".join(FLOPS), "--corner", "nominal")
+    (ws / "measure.out").write_text(p.stdout)
+    (ws / "measure.err").write_text(p.stderr)
+    # exit 1 is what a cell or arc left out of the written Liberty gives (tests/test_flops_e2e.py
+    # checks that each one stands on the list of unmet figures); a strike error never passes
+    assert p.returncode in (0, 1), p.stdout + p.stderr[-4000:]
+    assert "strikes ended in an error" not in p.stdout, p.stdout
+    b = run_cli(ws, "baseline", "save", "flops")
     assert b.returncode == 0, b.stdout + b.stderr
     return ws

@@ -39,6 +39,7 @@ UNMET_KEYS = {"item", "reason"}
 TOP_EXTRA = {"runs", "written_liberty"}
 SANITY_EXTRA = {"run"}
 SUMMARY_EXTRA = {"reason"}
+STRIKE_EXTRA = {"other_outputs_v"}     # outputs read beside Q (Q_N of dfbbn_1), {} for the others
 
 MD_SECTIONS = ["# omen-strike report", "## Conditions", "## Kit files", "## Qcrit per storage node",
                "## Worst node per cell", "## Deck sanity", "## Unmet figures",
@@ -175,7 +176,7 @@ def test_json_report_has_the_keys_of_section_12a(report_json):
     assert r["pulse"] == {"tau_rise_ps": p.tau_rise_ps, "tau_fall_ps": p.tau_fall_ps} \
         == {"tau_rise_ps": 5, "tau_fall_ps": 50}
     for s in r["strikes"]:
-        assert set(s) == STRIKE_KEYS, s
+        assert set(s) == STRIKE_KEYS | STRIKE_EXTRA, s
     for w in r["worst"]:
         assert set(w) == WORST_KEYS, w
     assert r["deck_sanity"], "no deck-sanity points in the report"

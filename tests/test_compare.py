@@ -157,5 +157,5 @@ def test_largest_move_is_the_largest_in_both_orders():
     cur = [r("n1", 10.1), r("n2", 19.0), r("n3", 30.2)]
     for b, c in ((base, cur), (base[::-1], cur[::-1])):
         text = largest_move(b, c)
-        assert "at n2" in text and "-1 fC" in text, text
+        assert "at c n2 state 0" in text and "-1 fC" in text, text
     assert "none" in largest_move(base, [])

@@ -457,7 +457,7 @@ def test_largest_move_is_the_largest_absolute_move_in_any_order(sign, order):
         random.Random(2).shuffle(base)
         random.Random(3).shuffle(cur)
     text = largest_move(base, cur)
-    assert "at c state 1 transparent" in text, text
+    assert "at sky130_fd_sc_hd__dfxtp_1 c state 1 transparent" in text, text
     assert f"largest move: {sign * 1.5:+.4g} fC" in text, text
 
 

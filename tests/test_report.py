@@ -95,8 +95,9 @@ def test_json_keys_match_the_spec_example():
     assert set(out) == SPEC_TOP_KEYS
     assert out["tool"] == "omen-strike" and out["version"] == "0.1.0"
     assert out["pulse"] == SPEC_PULSE
-    assert out["strikes"][0] == SPEC_STRIKE_EXAMPLE
-    assert set(out["strikes"][1]) == set(SPEC_STRIKE_EXAMPLE)
+    # beside the keys of section 12a: the outputs read beside Q ({} for a cell with Q only)
+    assert out["strikes"][0] == {**SPEC_STRIKE_EXAMPLE, "other_outputs_v": {}}
+    assert set(out["strikes"][1]) == set(SPEC_STRIKE_EXAMPLE) | {"other_outputs_v"}
     assert (out["strikes"][1]["qcrit_fc"], out["strikes"][1]["bracket_fc"]) == (None, None)
     assert out["strikes"][1]["status"] == "no_upset_to_limit"
     assert len(out["worst"]) == 1 and set(out["worst"][0]) == SPEC_WORST_KEYS

@@ -11,15 +11,19 @@ any Qcrit that moves. What it must do is written in the bench specification
 (`shared/spec/bench-specification.md` of the project); what it does not do yet is on the list
 of unmet figures (below).
 
-This release measures one cell, `sky130_fd_sc_hd__dfxtp_1`, at corner `nominal`.
+This release measures the five flip-flops of the bench specification, section 2, at corner
+`nominal`: `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4` (asynchronous reset),
+`sky130_fd_sc_hd__dfbbn_1` (falling clock edge, asynchronous set and reset, outputs Q and Q_N),
+`sky130_fd_sc_hd__sdfxtp_1` (scan) and `sky130_fd_sc_hd__edfxtp_1` (data enable). The latches
+and the clock gate are not built yet; they stand on the list of unmet figures.
 
 ## Set-up on a fresh Debian machine
 
-The main job (the embedded default: dfxtp_1 at corner nominal, extracted view, option set
-default), from the repository root:
+The main job (the embedded default: the five flip-flops at corner nominal, extracted view,
+option set default), from the repository root:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal
+python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1,sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dfbbn_1,sky130_fd_sc_hd__sdfxtp_1,sky130_fd_sc_hd__edfxtp_1 --corner nominal
 ```
 
 Results go to `./omen-strike-work/results.sqlite`. Then `.venv/bin/omen-strike report --format md`
@@ -71,18 +75,26 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
 ```
 
 - `measure`: Qcrit of every storage node, stored state and clock phase of each cell (16
-  searches for dfxtp_1), then, unless `--no-timing` or `--netlist`, the deck-sanity points
-  against the kit's Liberty of the corner in both views, the 5 x 5 timing grid of the written
-  Liberty and the off-grid points that check it. Every result is stored as it arrives; a result
+  searches per flip-flop: two loops of two nodes, found in the kit's netlist), then, unless
+  `--no-timing` or `--netlist`, for each arc of each cell the deck-sanity points against the
+  kit's Liberty of the corner in both views, the 5 x 5 timing grid of the written Liberty and
+  the off-grid points that check it. The arcs: the clock arc (CLK->Q, or CLK_N->Q on the
+  falling edge for dfbbn_1) and the asynchronous arcs RESET_B->Q (clear: Q falls; dfrtp_4,
+  dfbbn_1) and SET_B->Q (preset: Q rises; dfbbn_1). The test conditions of bench
+  specification, section 5.2: DE = 1, SCE = 0, SCD at the complement of the stored value,
+  RESET_B = SET_B = 1, 2 fF on every output. The timing points of one cell, view and arc run in
+  one ngspice session (the models load once; each point's own deck is checked against the
+  loaded one and set by `alter`). Every result is stored as it arrives; a result
   whose cache key (deck text, contents of the files it reads, option values, and the source of
   the bench's code that measures it) is stored already is
   taken from the store, so a rerun, or the rerun of an interrupted measure, runs only what is
   missing. The deck-sanity figure per view and edge is the median of the absolute delay errors
   of 9 points (bench specification, section 8.2), printed with the signed median beside it.
-  Exit 1 when a strike ended in an error, or when a cell cannot go into the written Liberty: its
-  extracted-view deck sanity misses its limit, or its written tables miss the direct runs off
-  their grid (worst error past max(5 %, 2 ps)); the cell is then named with its error, and the
-  reports put it on the list of unmet figures.
+  Exit 1 when a strike ended in an error, or when a cell or arc cannot go into the written
+  Liberty: its extracted-view deck sanity misses its limit, or its written tables miss the
+  direct runs off their grid (worst error past max(5 %, 2 ps)); the cell or arc is then named
+  with its error, and the reports put it on the list of unmet figures. A cell whose clock arc
+  misses is left out; an asynchronous arc that misses is left out of its cell.
 - `baseline save NAME`: copies the strikes and deck-sanity points of the latest finished measure
   run under NAME.
 - `compare NAME`: re-measures what baseline NAME holds (never from the cache) with the change
@@ -91,8 +103,10 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
 - `report`: `md` (people; `--out FOLDER` also writes a Qcrit plot), `json` (the keys of bench
   specification, section 12a, among them `deck_sanity_summary`; beside them `runs`, the runs
   that made the figures with the kit files' hashes, and `written_liberty`, per cell the written
-  tables against the direct runs off their grid), `lib` (the written Liberty; default
-  `<workspace>/liberty/`; exit 1 when a cell is left out), `csv` (spreadsheets: the pulse
+  tables against the direct runs off their grid), `lib` (the written Liberty, one library of every
+  cell and arc that meets its limits, with each cell's ff group: clocked_on, next_state,
+  clear, preset, clear_preset_var1/2; default `<workspace>/liberty/`; exit 1 when a cell or arc
+  is left out), `csv` (spreadsheets: the pulse
   constants, one row per strike, one per deck-sanity point, one per deck-sanity summary row;
   `--out FILE` writes it to a file).
 - `--workspace` defaults to `./omen-strike-work` (or `$OMEN_STRIKE_WORKSPACE`); a relative

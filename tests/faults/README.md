@@ -1,11 +1,12 @@
-# Planted faults F1 and F2
+# Planted faults F1, F2 and F3
 
 Bench specification, section 10: each planted fault is a patch applied to a copy (of the project
 or of a kit netlist), never a switch in the product, and must be caught by `compare` by a value
 outside its tolerance (flag kind `moved` or `status`), not by a simulator error (flag kind
 `error`). The first line of each patch says that it is a deliberate test bug.
 
-tests/test_faults.py applies every patch with the Debian `patch` program:
+tests/test_faults.py (F1, F2) and tests/test_fault_f3.py (F3) apply every patch with the Debian
+`patch` program:
 
     patch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- ...
 
@@ -18,6 +19,7 @@ test. The patched copies live in pytest's temporary folders only.
 | F1_plain.patch | F1: feedback inverter length doubled in sky130_fd_sc_hd__dfxtp_1, plain view | a copy of the `.subckt sky130_fd_sc_hd__dfxtp_1` ... `.ends` block cut out of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` | `patch -o OUT COPY -i F1_plain.patch` |
 | F1_extracted.patch | F1, extracted view | a copy of `<workspace>/extract/sky130_fd_sc_hd__dfxtp_1/sky130_fd_sc_hd__dfxtp_1.spice`, the netlist the bench writes with Magic | `patch -o OUT COPY -i F1_extracted.patch` |
 | F2.patch | F2: pC reported as fC | a copy of `omen_strike/` in a temporary folder | `patch -p1 -d COPYROOT -i F2.patch` |
+| F3.patch | F3: stored-state polarity swapped | a copy of `omen_strike/` in a temporary folder | `patch -p1 -d COPYROOT -i F3.patch` |
 
 ## F1
 
@@ -57,3 +59,22 @@ The tests print, for every compare, each strike's baseline and current Qcrit, th
 %, and the tolerance. Run them with `-s`:
 
     OMEN_STRIKE_TEST_JOBS=2 python -m pytest -q -s tests/test_faults.py tests/test_compare_e2e.py
+
+## F3
+
+In `NodeStriker` (omen_strike/strike.py) the data input D is driven to the complement of the
+stored state asked for (a scan data input SCD, held at the complement of the state, to the
+state itself), and the upset rule judges Q against that complement. Each search then runs as a
+correct search of the other stored state, with no simulator error, and its result is stored
+under the state that was asked for.
+
+tests/test_fault_f3.py copies the session's five-flip-flop workspace (fixture `flops`), runs
+`measure --cells sky130_fd_sc_hd__dfbbn_1,sky130_fd_sc_hd__sdfxtp_1 --no-timing` there (every
+strike from the cache) and saves it as baseline `f3_cells`. `compare f3_cells` with the
+unpatched project must pass (32 of 32 within tolerance); with the patched copy it must exit 1
+with `moved`/`status` flags only, on both cells; every strike whose two stored states differ
+beyond the compare tolerance in the baseline is flagged and reads, within the tolerance, the
+baseline's value of the other state; a strike whose two states agree is not flagged. The two
+cells are those whose decks carry the most new conditions (the falling clock edge with set and
+reset held inactive and Q_N beside Q; SCD at the complement of the state); the other three
+flip-flops are not compared under F3 in CI, to keep its run time.
