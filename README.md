@@ -136,35 +136,87 @@ too. With `--release` it exits 1 while the list holds a row.
 
 ## Figures
 
-From the README's first command, typed as written in a fresh clone of commit 4bfb364 with an
-empty HOME (run under `taskset -c 2-7`, so the default `--jobs` was 6; 3 min 37 s including the
-venv and pip install): `omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1 --corner nominal`
-(view extracted, option set default, model set continuous), run `20261217T154644Z-41370f`,
-2026-12-17, then `omen-strike report --format json` and `report --format lib` of that run:
+From the README's first command, typed as written in a fresh clone of commit @COMMIT@ with an
+empty HOME (run under `taskset -c 2-7`, so the default `--jobs` was 6, while `.ci/run` ran on
+cores 0 and 1; @WALL@ including the venv and pip install): `omen-strike measure --cells <the
+five flip-flops> --corner nominal` (view extracted, option set default, model set continuous),
+run `@RUN@`, 2026-12-17, then `omen-strike report --format json` and `report --format lib` of
+that run. The same measure at `--jobs 8` on an idle machine (run `20261217T182702Z-3f3583`, the
+code of commit c2c9f2a but for report wording) took 4 min 47 s: 80 strikes with 1053
+transients in 1 min 5 s, then 352 timing points in 16 ngspice sessions in 3 min 14 s.
 
-- Qcrit from 8.73 fC (the least: slave node `a_891_413#`, state 1, opaque phase) to 102.75 fC;
-  6 of the 16 strikes: no upset up to 200 fC; 214 transients.
-- Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of its CLK->Q table), median
-  of the absolute delay errors (signed median in brackets): extracted view rise 3.6 % (+2.7 %),
-  fall 2.1 % (+0.3 %), limit 10 %, met; plain view rise 28.4 % (-28.4 %), fall 38.5 % (-38.5 %),
-  limit 25 %, not met: on the list of unmet figures. Output transitions are measured and
-  reported beside the delays, not gated (section 8.2); in the extracted view the rise
-  transition reads about 15 % above the kit's table (signed median +14.6 %).
-- Written Liberty against direct runs at the 3 off-grid points (12 values): worst, against its
-  own limit, cell_fall at 0.3 ns, 0.015 pF, 8.25 ps (limit 21.77 ps); the largest in ps,
-  cell_rise at 1.0 ns, 0.08 pF, 11.73 ps (limit 52.49 ps); transitions 0.81 ps and less.
-- Independent runs (ngspice batch decks, the test's own Magic extraction, node list and Liberty
-  reading; docs/independent-checks.md): every checked Qcrit between 0.97x and 1.03x, every
-  deck-sanity delay and transition within 0.07 %, the written tables within 0.05 %, pin
-  capacitances within 0.06 % (commit 19dc8e9, 2026-12-17).
-- `compare nightly --options tight_reltol` (reltol 1e-4 against 1e-3): no Qcrit moved at the
-  search's resolution, 0 of 16 flagged (tests/test_compare_e2e.py, 2026-12-17).
-- Planted fault F1 (the master loop's feedback devices with doubled length) moves 6 of 16
-  strikes beyond the compare tolerance in the extracted view, by -6.7 % to +26.9 %; F2 (pC
-  reported as fC) moves all 10 upset strikes by -99.9 %. tests/faults/README.md has the patches.
+- Qcrit, least per cell (all in the opaque phase of the struck node's latch) and greatest, with
+  the strikes of no upset up to 200 fC and the transients of the cell's 16 searches:
+
+  | cell | least Qcrit (fC) | node, latch, state | greatest (fC) | no upset | transients |
+  |---|---|---|---|---|---|
+  | sky130_fd_sc_hd__dfxtp_1 | 8.70 | a_891_413#, slave, 1 | 102.0 | 6 | 214 |
+  | sky130_fd_sc_hd__dfrtp_4 | 9.45 | a_543_47#, master, 0 | 187.1 | 6 | 215 |
+  | sky130_fd_sc_hd__dfbbn_1 | 9.64 | a_473_413#, master, 0 | 24.6 | 8 | 206 |
+  | sky130_fd_sc_hd__sdfxtp_1 | 8.59 | a_1349_413#, slave, 1 | 98.9 | 6 | 215 |
+  | sky130_fd_sc_hd__edfxtp_1 | 8.59 | a_986_413#, master, 0 | 31.7 | 8 | 203 |
+
+  A search that finds a Qcrit takes 15 transients (median over the 46 upsets; 14 to 18); one
+  with no upset up to 200 fC takes 10. Strikes are placed in the two phases after the first
+  active clock edge and sampled at the next one (before this release: one period later). Against the
+  same 16 strikes of dfxtp_1 struck one period later (a store of 2026-12-17 made with the code
+  of the previous release; its least and greatest Qcrit, 8.73 and 102.75 fC, are those that
+  release's README gave), the 10 Qcrit moved by -0.73 % to 0 % (within the compare tolerance,
+  2 %) and no strike changed status.
+- Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of each arc's table),
+  median of the absolute delay errors (signed median in brackets), extracted view (limit 10 %)
+  and plain view (limit 25 %):
+
+  | cell | arc | extracted | plain |
+  |---|---|---|---|
+  | dfxtp_1 | CLK->Q | rise 3.6 % (+2.7), fall 2.1 % (+0.3) | rise 28.4 %, fall 38.5 %: not met |
+  | dfrtp_4 | CLK->Q | rise 2.5 % (-0.6), fall 1.7 % (+1.7) | rise 33.3 %, fall 29.5 %: not met |
+  | dfrtp_4 | RESET_B->Q | fall 1.1 % (+0.1) | fall 15.2 % |
+  | dfbbn_1 | CLK_N->Q | rise 12.3 % (+12.3): not met; fall 5.4 % (+5.4) | rise 21.7 %; fall 27.7 %: not met |
+  | dfbbn_1 | RESET_B->Q | fall 2.5 % (+2.5) | fall 15.5 % |
+  | dfbbn_1 | SET_B->Q | rise 6.7 % (-4.7) | rise 22.0 % |
+  | sdfxtp_1 | CLK->Q | rise 3.8 % (+2.2), fall 2.3 % (+0.2) | rise 28.7 %, fall 38.5 %: not met |
+  | edfxtp_1 | CLK->Q | rise 9.0 % (+9.0), fall 2.7 % (+2.7) | rise 38.0 %: not met; fall 24.8 % |
+
+  Every miss stands on the list of unmet figures with its error. dfbbn_1's CLK_N->Q rise misses
+  at every point (+8 % to +16 %, most at the largest load; its rise transition reads 13 to 20 %
+  above the table): dfbbn_1 is left out of the written Liberty and of the reports' coverage
+  until it passes. Bench specification, section 3.1a gates deck sanity under the discrete
+  model set, which this release does not load.
+- Written Liberty (`report --format lib`, exit 1 because dfbbn_1 is left out): one library of
+  dfxtp_1, dfrtp_4 (clock arc and the clear arc RESET_B->Q), sdfxtp_1 and edfxtp_1, with each
+  cell's ff group. Against direct runs at the 3 off-grid points of each arc, the worst value
+  against its own limit max(5 %, 2 ps): dfxtp_1 cell_fall at 0.3 ns, 0.015 pF, 8.25 ps (limit
+  21.77 ps); dfrtp_4 CLK->Q cell_fall at 1.0 ns, 0.08 pF, 18.39 ps (39.75 ps) and RESET_B->Q
+  cell_fall at the same point, 25.86 ps (44.46 ps); sdfxtp_1 cell_fall at 0.3 ns, 0.015 pF,
+  8.36 ps (21.74 ps); edfxtp_1 fall_transition at 0.3 ns, 0.015 pF, 4.87 ps (7.03 ps).
+- OpenSTA reads the written library with no warning. Yosys (`dfflibmap -liberty`) maps, with
+  it, tests/cases/four_regs.v: the plain and the scan register to dfxtp_1, the register with an
+  asynchronous reset to dfrtp_4, the one with a data enable to edfxtp_1
+  (tests/test_flops_e2e.py). Yosys 0.69's dfflibmap has no match for a scan flip-flop: the scan
+  register maps to dfxtp_1 behind a `$_MUX_` (D or SCD by SCE), and sdfxtp_1 is read by OpenSTA
+  but not used by Yosys; tests/test_yosys_map.py pins that. With dfbbn_1 left out, the
+  falling-edge register with set and reset of tests/cases/five_regs.v has no cell in the
+  written library; with a library that holds dfbbn_1's form (tests/test_yosys_map.py, tables
+  made up for the test) Yosys maps it to that cell.
+- Independent runs (ngspice batch decks, the test's own Magic extraction, node lists and
+  Liberty reading; docs/independent-checks.md): for each of the five cells and each stored
+  state the least Qcrit agrees within 0.97x to 1.03x, and every extracted-view deck-sanity
+  delay and transition of each gated arc within 0.12 %. One summary check is undecided
+  (edfxtp_1 CLK->Q rise: the independent median, 8.97 %, is within the check's band of the
+  10 % limit) and stands on the list of unmet figures.
+- Planted fault F3 (stored-state polarity swapped; tests/faults/F3.patch): `compare` of
+  dfbbn_1 and sdfxtp_1 flags 20 of 32 strikes, every one whose two stored states differ beyond
+  the tolerance, each now at the other state's Qcrit (-41 % to +71 %); the unchanged compare of
+  the same baseline flags none (tests/test_fault_f3.py; run of 2026-12-17 before commit
+  c2c9f2a, strikes one period later than now).
+- `compare nightly --options tight_reltol`, F1 and F2 (tests/test_compare_e2e.py,
+  tests/test_faults.py; measured on dfxtp_1 at commit 269a57a, with strikes one period later):
+  tight_reltol moved no Qcrit at the search's resolution; F1 moved 6 of 16 strikes, by -6.7 %
+  to +26.9 %; F2 moved all 10 upset strikes by -99.9 %.
 - The other three sky130A corners run, but their deck sanity misses in the extracted view
-  (median absolute error 16 to 19 % at each): they stand on the list of unmet figures with the
-  runs that measured them.
+  (median absolute error 16 to 19 % at each, dfxtp_1): they stand on the list of unmet figures
+  with the runs that measured them.
 
 ## CI run time
 
