@@ -27,7 +27,10 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/omen-strike mea
 ```
 
 Results go to `./omen-strike-work/results.sqlite`. Then `.venv/bin/omen-strike report --format md`
-prints the report.
+prints the report. In this release the command ends with exit status 1 after measuring
+everything: the deck sanity of sky130_fd_sc_hd__dfbbn_1 (CLK_N->Q rise, extracted view) misses
+its limit, so that cell is left out of the written Liberty, and `measure` says so on a
+`NOT MET:` line and exits 1 (see "Figures" and the list of unmet figures).
 
 The tests:
 
@@ -136,11 +139,11 @@ too. With `--release` it exits 1 while the list holds a row.
 
 ## Figures
 
-From the README's first command, typed as written in a fresh clone of commit @COMMIT@ with an
+From the README's first command, typed as written in a fresh clone of commit c2c9f2a with an
 empty HOME (run under `taskset -c 2-7`, so the default `--jobs` was 6, while `.ci/run` ran on
-cores 0 and 1; @WALL@ including the venv and pip install): `omen-strike measure --cells <the
+cores 0 and 1; 5 min 6 s including the venv and pip install): `omen-strike measure --cells <the
 five flip-flops> --corner nominal` (view extracted, option set default, model set continuous),
-run `@RUN@`, 2026-12-17, then `omen-strike report --format json` and `report --format lib` of
+run `20261217T185426Z-2f9ee2`, 2026-12-17, then `omen-strike report --format json` and `report --format lib` of
 that run. The same measure at `--jobs 8` on an idle machine (run `20261217T182702Z-3f3583`, the
 code of commit c2c9f2a but for report wording) took 4 min 47 s: 80 strikes with 1053
 transients in 1 min 5 s, then 352 timing points in 16 ngspice sessions in 3 min 14 s.
