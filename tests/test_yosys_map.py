@@ -150,14 +150,19 @@ def test_always_block_set_reset_register_warns(hand, tmp_path):
 # -- the scan register -----------------------------------------------------------------------
 
 def yosys(lib: Path, tmp: Path, tail: str) -> str:
-    """Run yosys on five_regs.v with the library: synth, then `tail`. Returns its log."""
+    """Run yosys on five_regs.v with the library: synth -noabc, then `tail`. Returns its log."""
     exe = shutil.which("yosys")
     assert exe, "no `yosys` on PATH: this test cannot run"
     scratch = tmp / "scratch"
     scratch.mkdir(exist_ok=True)
-    p = subprocess.run([exe, "-p", f'read_verilog -icells "{DESIGN}"; synth -flatten -top five_regs; '
+    # -noabc as in check_yosys (omen_strike/liberty/check.py): abc plays no part in flip-flop
+    # mapping. Without it, in `.ci/run` of 2026-12-17 (standard input /dev/null, an empty
+    # HOME), the yosys-abc child of this call sat blocked reading its pipe until the time-out,
+    # twice in a row; standard input and a session of its own as check_yosys gives them.
+    p = subprocess.run([exe, "-p", f'read_verilog -icells "{DESIGN}"; synth -flatten -noabc -top five_regs; '
                         + tail.replace("LIB", str(lib))],
                        capture_output=True, text=True, cwd=tmp, timeout=300,
+                       stdin=subprocess.DEVNULL, start_new_session=True,
                        env=dict(os.environ, TMPDIR=str(scratch)))
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr
     return p.stdout

@@ -320,7 +320,7 @@ def _stat_counts(path: Path) -> dict:
 
 def check_yosys(lib_path, design_v, top: Optional[str] = None,
                 expect: Optional[dict] = None) -> CheckOutcome:
-    """Yosys: read_verilog, synth -flatten, dfflibmap -liberty lib_path; ok when
+    """Yosys: read_verilog, synth -flatten -noabc, dfflibmap -liberty lib_path; ok when
     every flip-flop counted by stat before dfflibmap is an instance of a cell of
     the library with an ff or latch group after it, and no flip-flop is left.
 
@@ -356,8 +356,11 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None,
         return CheckOutcome(False, ["Yosys: no `yosys` on PATH; the mapping check cannot run"])
     with tempfile.TemporaryDirectory(prefix="omen_yosys_") as tmp:
         before, after = Path(tmp) / "before.json", Path(tmp) / "after.json"
-        # -icells: a design may instantiate Yosys's own gate-level cells ($_DFFSR_NNN_ ...)
-        script = (f'read_verilog -icells "{design_v.resolve()}"; synth -flatten -top {top}; '
+        # -icells: a design may instantiate Yosys's own gate-level cells ($_DFFSR_NNN_ ...).
+        # -noabc: the check maps flip-flops, which abc does not touch (the same design maps to
+        # the same cells with and without it); in a CI run of 2026-12-17 a yosys-abc child
+        # process sat blocked on its input pipe until the test's time-out.
+        script = (f'read_verilog -icells "{design_v.resolve()}"; synth -flatten -noabc -top {top}; '
                   f'tee -q -o "{before}" stat -json; '
                   f'dfflibmap -liberty "{lib_path.resolve()}"; opt_clean; '
                   f'tee -q -o "{after}" stat -json'
