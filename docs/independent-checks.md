@@ -499,6 +499,11 @@ line, with an error or failed line, a repeated, missing or not finite figure.
 
 ### One run (2026-12-17)
 
+The figures below are of that run, whose product placed its strikes one clock period
+later than the product does now (in the phases after the second active edge; the
+product's strikes now come after the first); `.ci/run` of the later code passed the same
+checks (README.md, "CI run time").
+
 The five-cell workspace: run 20261217T175411Z-290350 of the product's `measure --cells
 <the five flip-flops> --corner nominal --jobs 2`, made by the `flops` fixture of
 tests/conftest.py in a pytest session of this module with `OMEN_STRIKE_TEST_JOBS=2`
@@ -561,10 +566,6 @@ kit table) / kit table:
 | edfxtp_1 | CLK->Q | rise | +9.0%, +9.0%, +17.7%; +7.6%, +7.8%, +17.1%; -0.1%, +1.0%, +13.2% | 8.97% / +8.97% | 8.98% / +8.98%, true | +5.7% to +21.0% |
 | sdfxtp_1 | CLK->Q | fall | +7.6%, +6.7%, +0.2%; +6.2%, +5.5%, -0.0%; -1.1%, -1.0%, -2.3% | 2.31% / +0.15% | 2.31% / +0.17%, true | -5.3% to +3.7% |
 | sdfxtp_1 | CLK->Q | rise | +0.3%, +2.7%, +11.6%; +0.0%, +2.2%, +11.5%; -5.8%, -3.8%, +8.1% | 3.78% / +2.24% | 3.79% / +2.24%, true | +5.3% to +14.9% |
-[('_dfbbn_1', 0.0005), ('_dfbbn_1', 0.00917788), ('_dfbbn_1', 0.168467), ('_dfrtp_4', 0.0005), ('_dfrtp_4', 0.0166006), ('_dfrtp_4', 0.551157), ('_edfxtp_1', 0.0005), ('_edfxtp_1', 0.00925239), ('_edfxtp_1', 0.171214), ('_sdfxtp_1', 0.0005), ('_sdfxtp_1', 0.00902701), ('_sdfxtp_1', 0.162974)]
-delay +0.119% sky130_fd_sc_hd__edfxtp_1 CLK->Q fall 0.01 0.0005
-transition +0.110% sky130_fd_sc_hd__dfbbn_1 CLK_N->Q fall 1.5 0.0005
-
 
 ### Found
 
@@ -573,17 +574,21 @@ transition +0.110% sky130_fd_sc_hd__dfbbn_1 CLK_N->Q fall 1.5 0.0005
    the 10 % limit, so the summary check cannot decide the verdict and fails, as it does
    for dfxtp_1 in that case (an undecided result is never a pass). The reported median
    (8.98 %, met) agrees with the own one within 0.01 %; the rows agree within 0.12 %.
-   Not fixed here: the check's bound comes from the 1 % row tolerance, not from the
-   agreement the rows show.
+   Not changed: the check's bound comes from the 1 % row tolerance, not from the
+   agreement the rows show. The row stands on the list of unmet figures (unmet.toml) as a
+   miss of this check; `test_more_deck_sanity_summary_agrees` passes while the only
+   problems are undecided rows that stand there, and fails on any other problem and on a
+   listed row that is decided.
 2. dfbbn_1, extracted CLK_N->Q rise: own median 12.26 %, reported 12.27 %, met false
    (beyond the 10 % limit of bench specification, section 9); the check agrees with the
    reported verdict. The own errors are +8.3 % to +16.5 % at all 9 points.
 3. The clock's level during an asynchronous arc changes its figures (see "How the runs
    are made"); the reported RESET_B->Q and SET_B->Q rows agree with the own runs made
    with the clock idle.
-4. The `flops` fixture of tests/conftest.py requires the measure to exit 0; with dfbbn_1
+4. The `flops` fixture of tests/conftest.py required the measure to exit 0; with dfbbn_1
    missing its extracted-view limit the five-cell measure exits 1, so every test that
-   uses that fixture errors.
+   used that fixture errored. The fixture now takes exit 1 without a strike error, and
+   tests/test_flops_e2e.py checks that every miss stands on the list of unmet figures.
 
 ### Not checked (four more cells)
 
