@@ -224,14 +224,17 @@ transients in 1 min 5 s, then 352 timing points in 16 ngspice sessions in 3 min 
 ## CI run time
 
 `bash .ci/run` on fresh clones, with CI=true, an empty HOME, no standard input and `shared/`
-beside the clone (as CI lays it out), 2026-12-17. Both runs passed all 968 tests.
+beside the clone (as CI lays it out), 2026-12-17. Both runs passed all 1228 tests.
 
 | commit | cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | pytest | wall time (venv and pip install included) |
 |---|---|---|---|---|
-| 38a4d78 | 8 | 8 (all cores) | 13 min 40 s | 14 min 27 s |
-| 4bfb364 | 2 (`taskset -c 0,1`; the README's first command ran on the other cores for its first 4 minutes) | 2 | 25 min 35 s | 26 min 30 s |
+| 8c7f425 | 8 | 8 (all cores) | 17 min 4 s | 17 min 52 s |
+| 4e61e70 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 35 min 27 s | 36 min 17 s |
 
-The two commits differ in README.md and unmet.toml only.
+The two commits differ in docs/independent-checks.md only. Of the 2-core run, the five-flip-flop
+measure of the `flops` fixture (run 20261217T195108Z-7cd8eb: four cells' 64 strikes and their
+timing points; dfxtp_1's come from the cache of the `measured` fixture) took 12 min 25 s, from
+19:51:08 to 20:03:33.
 
 The CI run-time limit of bench specification, section 9, is `ci_run_time_minutes` under
 `[limits]` in `omen_strike/config/bench.toml` (60 minutes; the configuration test compares it
