@@ -1991,6 +1991,23 @@ def test_deck_sanity_planted_rejected(product, indep):
     assert sanity_coverage_problems([r for r in rows if r["view"] != "plain"], kt) != []
 
 
+def one_row_wrong_of_several(rows: list[dict], clean: list[int], base: list[str], problems,
+                             names) -> None:
+    """Plant one wrong row at a time among all rows (measured_ns x 2 at the first clean row,
+    table_ns x 2 at the middle one, error x 2 + 0.01 at the last): `problems` of the rows must
+    give exactly one problem more than `base`, and it must hold `names(row)`."""
+    assert len(clean) >= 3
+    k1, k2, k3 = clean[0], clean[len(clean) // 2], clean[-1]
+    for k, planted in ((k1, {"measured_ns": 2 * rows[k1]["measured_ns"]}),
+                       (k2, {"table_ns": rows[k2]["table_ns"] * 2}),
+                       (k3, {"error": rows[k3]["error"] * 2 + 0.01})):
+        one = [dict(r, **planted) if i == k else r for i, r in enumerate(rows)]
+        got = problems(one)
+        new = [x for x in got if x not in base]
+        assert len(got) == len(base) + 1 and len(new) == 1, planted
+        assert names(rows[k]) in new[0], new
+
+
 def test_deck_sanity_one_row_wrong_of_several(product, indep):
     """One row planted wrong (its measured_ns, table_ns or error) among all rows: exactly
     one problem more than the rows as reported, naming that row. The planted rows are
@@ -1999,17 +2016,12 @@ def test_deck_sanity_one_row_wrong_of_several(product, indep):
     base = sanity_row_problems(rows, indep.sanity, indep.kit_tables)
     clean = [i for i, r in enumerate(rows) if r["quantity"] == "delay"
              and not sanity_row_problems([r], indep.sanity, indep.kit_tables)]
-    assert len(clean) >= 3
-    k1, k2, k3 = clean[0], clean[len(clean) // 2], clean[-1]
-    for k, planted in ((k1, {"measured_ns": 2 * rows[k1]["measured_ns"]}),
-                       (k2, {"table_ns": rows[k2]["table_ns"] * 2}),
-                       (k3, {"error": rows[k3]["error"] * 2 + 0.01})):
-        one = [dict(r, **planted) if i == k else r for i, r in enumerate(rows)]
-        got = sanity_row_problems(one, indep.sanity, indep.kit_tables)
-        new = [x for x in got if x not in base]
-        assert len(got) == len(base) + 1 and len(new) == 1, planted
-        r = rows[k]
-        assert f"{r['edge']} {r['quantity']} at {r['input_transition_ns']} ns" in new[0]
+
+    def names(r):
+        return f"{r['edge']} {r['quantity']} at {r['input_transition_ns']} ns"
+    one_row_wrong_of_several(rows, clean, base,
+                             lambda rs: sanity_row_problems(rs, indep.sanity, indep.kit_tables),
+                             names)
 
 
 def test_deck_sanity_summary_agrees(product, indep):
@@ -3490,18 +3502,12 @@ def test_more_deck_sanity_planted_rejected(five, more):
     assert more_coverage_problems(all_rows[1:], kit) != []
     assert more_coverage_problems([r for r in all_rows if r["arc"] != "SET_B->Q"], kit) != []
     clean = [i for i, r in enumerate(rows) if not more_sanity_problems([r], own, kit)]
-    assert len(clean) >= 3
-    k1, k2, k3 = clean[0], clean[len(clean) // 2], clean[-1]
-    for k, planted in ((k1, {"measured_ns": 2 * rows[k1]["measured_ns"]}),
-                       (k2, {"table_ns": rows[k2]["table_ns"] * 2}),
-                       (k3, {"error": rows[k3]["error"] * 2 + 0.01})):
-        one = [dict(r, **planted) if i == k else r for i, r in enumerate(rows)]
-        got = more_sanity_problems(one, own, kit)
-        new = [x for x in got if x not in base]
-        assert len(got) == len(base) + 1 and len(new) == 1, planted
-        r = rows[k]
-        assert (f"{r['cell']} {r['arc']} {r['model_set']} extracted {r['edge']} {r['quantity']} "
-                f"at {r['input_transition_ns']} ns") in new[0], new
+
+    def names(r):
+        return (f"{r['cell']} {r['arc']} {r['model_set']} extracted {r['edge']} {r['quantity']} "
+                f"at {r['input_transition_ns']} ns")
+    one_row_wrong_of_several(rows, clean, base, lambda rs: more_sanity_problems(rs, own, kit),
+                             names)
 
 
 def test_more_deck_sanity_summary_planted_rejected(five, more):

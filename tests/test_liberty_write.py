@@ -108,11 +108,10 @@ PLANTS = {
 }
 
 
-@pytest.mark.parametrize("plant", sorted(PLANTS))
-def test_planted_fault_is_caught_by_read_back(tmp_path, plant):
-    lib = case_library()
+def assert_plant_caught(tmp_path, lib, plant, plants):
+    """Render lib, apply plants[plant] to the text, and require the read-back to differ."""
     text = render(lib)
-    patched = PLANTS[plant](text)
+    patched = plants[plant](text)
     assert patched != text, f"the plant {plant!r} did not change the text"
     p = tmp_path / "patched.lib"
     p.write_text(patched)
@@ -120,11 +119,19 @@ def test_planted_fault_is_caught_by_read_back(tmp_path, plant):
     assert bad, f"planted fault {plant!r} not caught"
 
 
-def test_unpatched_text_reads_back_clean(tmp_path):
-    lib = case_library()
+def assert_reads_back_clean(tmp_path, lib):
     p = tmp_path / "clean.lib"
     p.write_text(render(lib))
     assert readback_mismatches(lib, read_library(p)) == []
+
+
+@pytest.mark.parametrize("plant", sorted(PLANTS))
+def test_planted_fault_is_caught_by_read_back(tmp_path, plant):
+    assert_plant_caught(tmp_path, case_library(), plant, PLANTS)
+
+
+def test_unpatched_text_reads_back_clean(tmp_path):
+    assert_reads_back_clean(tmp_path, case_library())
 
 
 def test_write_library_raises_on_read_back_difference(tmp_path, monkeypatch):
@@ -322,21 +329,11 @@ def _swap_after(text: str, marker: str, a: str, b: str) -> str:
 
 @pytest.mark.parametrize("plant", sorted(FIVE_PLANTS))
 def test_five_cell_planted_fault_is_caught_by_read_back(tmp_path, plant):
-    lib = five_library()
-    text = render(lib)
-    patched = FIVE_PLANTS[plant](text)
-    assert patched != text, f"the plant {plant!r} did not change the text"
-    p = tmp_path / "patched.lib"
-    p.write_text(patched)
-    bad = readback_mismatches(lib, read_library(p))
-    assert bad, f"planted fault {plant!r} not caught"
+    assert_plant_caught(tmp_path, five_library(), plant, FIVE_PLANTS)
 
 
 def test_five_cell_text_reads_back_clean(tmp_path):
-    lib = five_library()
-    p = tmp_path / "clean.lib"
-    p.write_text(render(lib))
-    assert readback_mismatches(lib, read_library(p)) == []
+    assert_reads_back_clean(tmp_path, five_library())
 
 
 def test_write_library_raises_on_an_async_arc_difference(tmp_path, monkeypatch):
