@@ -230,8 +230,10 @@ beside the clone (as CI lays it out), 2026-12-17. Both runs passed all 1228 test
 |---|---|---|---|---|
 | 8c7f425 | 8 | 8 (all cores) | 17 min 4 s | 17 min 52 s |
 | 4e61e70 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 35 min 27 s | 36 min 17 s |
+| c9fcbf4 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 38 min 2 s | 38 min 53 s |
 
-The two commits differ in docs/independent-checks.md only. Of the 2-core run, the five-flip-flop
+4e61e70 and 8c7f425 differ in docs/independent-checks.md only; c9fcbf4 adds two test helpers
+(the same checks) and this table. Of the 2-core run, the five-flip-flop
 measure of the `flops` fixture (run 20261217T195108Z-7cd8eb: four cells' 64 strikes and their
 timing points; dfxtp_1's come from the cache of the `measured` fixture) took 12 min 25 s, from
 19:51:08 to 20:03:33.
