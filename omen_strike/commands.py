@@ -12,10 +12,10 @@ import sys
 from pathlib import Path
 
 from . import __version__, config
-from .compare import compare_strikes
+from .compare import Flag, WorstOutcome, compare_strikes, compare_worst
 from .errors import OmenError
 from .measure import Setting, measure
-from .report import qcrit_text
+from .report import qcrit_text, worst_strikes
 from .gate import sanity_gate
 from .report.lib import WHY_CELL, WHY_SANITY, cell_models, checked_models
 from .sanity import timing_for_cells
@@ -61,6 +61,9 @@ def measure_cmd(cells: list[str], corner: str, view: str, option_set: str, works
     _out(f"run {m.run_id}: {m.computed} strikes run ({m.transients} transients), "
          f"{m.cached} taken from the cache")
     _out(strike_table(m.results))
+    for c in cells:
+        _out(f"observation rule of {c} (bench specification, section 5.4), "
+             f"{config.cell(c).observation}")
     errors = [r for r in m.results if r.status == "error"]
     left_out = []
     if timing and netlist is None:
@@ -113,21 +116,35 @@ def latest_measure(store: Store, run_id: str | None = None) -> dict:
 
 
 def baseline_save(name: str, workspace: Path, run_id: str | None = None, replace: bool = False) -> int:
+    """Copy the run's strikes and deck-sanity points under `name`, with the run's worst-node
+    report (bench specification, section 12a) as this code computes it; compare judges the
+    report of its re-measurement against that one."""
     store = open_store(workspace)
     run = latest_measure(store, run_id)
-    store.save_baseline(name, run["run_id"], replace=replace)
-    _out(f"baseline '{name}' saved from run {run['run_id']} ({run['command']})")
+    worst = worst_strikes(store.run_strikes(run["run_id"]))
+    store.save_baseline(name, run["run_id"], replace=replace, worst=worst)
+    _out(f"baseline '{name}' saved from run {run['run_id']} ({run['command']}), with its "
+         f"worst-node report of {len(worst)} rows")
     return 0
 
 
 def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = None,
                 corner: str | None = None, view: str | None = None,
                 netlist: Path | None = None) -> int:
-    """Re-measure what baseline `name` holds under the given change; flag every move."""
+    """Re-measure what baseline `name` holds under the given change; flag every strike that
+    moved, and every row of the worst-node report (computed from the re-measured strikes by
+    this code) that moved from the row kept with the baseline. A baseline that keeps no
+    worst-node report is refused before anything is measured."""
     store = open_store(workspace)
     base, _sanity, meta = store.baseline(name)
     if not base:
         raise OmenError(f"baseline '{name}' holds no strikes")
+    base_worst = store.baseline_worst(name)
+    if base_worst is None:
+        raise OmenError(f"baseline '{name}' (saved {meta['created_utc']} from run {meta['run_id']}) keeps "
+                        "no worst-node report (it was saved before baselines kept one), so that report "
+                        "cannot be compared and the compare is not made. Save a measure run as a "
+                        "new baseline (`baseline save NAME --run RUN_ID`) and compare against that")
     groups = {}
     for r in base:
         s = r.spec
@@ -154,6 +171,13 @@ def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = 
         cell, c, v, o = back[(s.cell, s.corner, s.view, s.option_set)]
         remap.append(dataclasses.replace(r, spec=dataclasses.replace(s, corner=c, view=v)))
     outcome = compare_strikes(base, remap)
+    try:
+        cur_worst = worst_strikes(remap)
+    except OmenError as exc:
+        outcome.worst = WorstOutcome(flags=[Flag("error", (), f"the worst-node report of this run "
+                                                 f"cannot be computed: {exc}")])
+    else:
+        outcome.worst = compare_worst(base_worst, cur_worst, base, remap)
     _out(outcome.format())
     _out(largest_move(base, remap))
     _out(f"run {m.run_id}: {m.computed} strikes re-measured ({m.transients} transients)")

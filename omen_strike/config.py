@@ -54,15 +54,52 @@ class AsyncArc:
 
 
 @dataclass(frozen=True)
+class DataArc:
+    """A combinational arc from a data pin to the sampled output through an open latch
+    (D->Q of a latch, bench specification, section 8.2): the pin and its Liberty
+    timing_sense. Both output edges are measured, each from the same edge of the pin."""
+    pin: str
+    timing_sense: str
+    output: str = "Q"
+
+    @property
+    def arc(self) -> str:
+        return f"{self.pin}->{self.output}"
+
+
+FAMILIES = ("flip-flop", "latch", "clock gate")
+ICG_ACTIVE = "latch transparent while CLK is low"
+# the Liberty clock_gating_integrated_cell of that clock gate (latch-based, rising-edge gating)
+ICG_KIND = "latch_posedge"
+
+# The observation rule of bench specification, section 5.4, per family, as the reports print it.
+OBSERVATION = {
+    "flip-flop": "flip-flop: the output at the next active clock edge after the strike "
+                 "(its 50 % crossing)",
+    "latch": "latch: the output at the end of the opaque phase in which the strike lands, or, "
+             "for a strike in a transparent phase, at the end of the opaque phase that follows "
+             "it (the instant the enable's ramp starts to open the latch again)",
+    "clock gate": "integrated clock gate: for a strike while CLK is high (latch opaque), GCLK "
+                  "at the instant CLK starts to fall at the end of that phase; for a strike "
+                  "while CLK is low (latch transparent), GCLK in the middle of the next "
+                  "CLK-high phase",
+}
+
+
+@dataclass(frozen=True)
 class CellSpec:
     """A cell of bench specification, section 2, with its test conditions (section 5.2).
 
     ties: input pins held at a logic level (enables select D, set and reset inactive);
     complement: pins held at the complement of the stored value (a scan data input, so
     that a wrong mux selection shows as an upset); outputs: the cell's output pins, the
-    first of which (Q) is the sampled one. next_state / clear / preset /
-    clear_preset_var1 / clear_preset_var2 are the Liberty ff group of the written
-    library (empty where the cell has none); async_arcs the asynchronous arcs to Q."""
+    first of which (Q, or GCLK of the clock gate) is the sampled one. data_pin: the input
+    that carries the stored value (D; GATE, the enable, of the clock gate). next_state /
+    clear / preset / clear_preset_var1 / clear_preset_var2 are the Liberty ff group of
+    the written library (a latch: next_state is its data_in; empty where the cell has
+    none); async_arcs the asynchronous arcs to Q; data_arcs the combinational arcs through
+    an open latch (D->Q); clock_gating_integrated_cell the Liberty attribute of a clock
+    gate."""
     name: str
     kind: str
     clock_pin: str
@@ -71,16 +108,52 @@ class CellSpec:
     ties: tuple = ()                 # ((pin, 0 | 1), ...)
     complement: tuple = ()
     outputs: tuple = ("Q",)
+    data_pin: str = "D"
     next_state: str = "D"
     clear: str = ""
     preset: str = ""
     clear_preset_var1: str = ""
     clear_preset_var2: str = ""
     async_arcs: tuple = ()
+    data_arcs: tuple = ()
+    clock_gating_integrated_cell: str = ""
+
+    @property
+    def family(self) -> str:
+        """"flip-flop" (an active edge), "latch" (a transparent level) or "clock gate"."""
+        if self.active in ("rising", "falling"):
+            return "flip-flop"
+        if self.active in ("high", "low"):
+            return "latch"
+        return "clock gate"
+
+    @property
+    def output(self) -> str:
+        """The sampled output (Q; GCLK of the clock gate)."""
+        return self.outputs[0]
 
     @property
     def clock_arc(self) -> str:
-        return f"{self.clock_pin}->Q"
+        return f"{self.clock_pin}->{self.output}"
+
+    @property
+    def clock_waveform(self) -> str:
+        """"rising" when the clock pin starts low and its first edge rises (an edge-triggered
+        cell on the rising edge, a latch open while high, the clock gate), else "falling"."""
+        return "falling" if self.active in ("falling", "low") else "rising"
+
+    @property
+    def clock_timing_type(self) -> str:
+        """Liberty timing_type of the clock arc: the edge that clocks Q (a flip-flop), the
+        edge that opens the latch, or combinational (the clock gate's CLK->GCLK)."""
+        if self.family == "clock gate":
+            return "combinational"
+        return "rising_edge" if self.clock_waveform == "rising" else "falling_edge"
+
+    @property
+    def observation(self) -> str:
+        """The observation rule of bench specification, section 5.4, used for this cell."""
+        return OBSERVATION[self.family]
 
     def tie(self, pin: str):
         return dict(self.ties).get(pin)
@@ -146,7 +219,7 @@ def option_sets() -> dict[str, OptionSet]:
 
 
 _CELL_REQUIRED = ("kind", "clock_pin", "active", "built")
-_ACTIVE = ("rising", "falling", "high", "low", "latch transparent while CLK is low")
+_ACTIVE = ("rising", "falling", "high", "low", ICG_ACTIVE)
 
 
 def _cell(name: str, t: dict) -> CellSpec:
@@ -177,15 +250,53 @@ def _cell(name: str, t: dict) -> CellSpec:
             raise ConfigError(f"{src}: async arc pin {arc.pin} has no inactive level in ties")
         arcs.append(arc)
     outputs = tuple(t.get("outputs", ["Q"]))
-    if not outputs or outputs[0] != "Q":
-        raise ConfigError(f"{src}: outputs must start with the sampled output Q, not {outputs}")
+    sampled = "GCLK" if t["active"] == ICG_ACTIVE else "Q"
+    if not outputs or outputs[0] != sampled:
+        raise ConfigError(f"{src}: outputs must start with the sampled output {sampled}, "
+                          f"not {outputs}")
+    held = set(ties) | set(t.get("complement", []))
+    data_pin = t.get("data_pin", "D")
+    if not isinstance(data_pin, str) or not data_pin:
+        raise ConfigError(f"{src}: data_pin must be a pin name, not {data_pin!r}")
+    if data_pin == t["clock_pin"] or data_pin in outputs or data_pin in held:
+        raise ConfigError(f"{src}: data_pin {data_pin} is the clock pin, an output, or a tied "
+                          "or complement pin; it must be the input that carries the stored value")
+    data_arcs = []
+    for a in t.get("data_arcs", []):
+        try:
+            if set(a) != {"pin", "timing_sense"}:
+                raise KeyError(sorted(a))
+            arc = DataArc(str(a["pin"]), str(a["timing_sense"]), outputs[0])
+        except (KeyError, TypeError) as exc:
+            raise ConfigError(f"{src}: data_arcs entry {a!r} needs pin, timing_sense (and no "
+                              "other key)") from exc
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise ConfigError(f"{src}: data arc {a!r}: timing_sense positive_unate|negative_unate")
+        if arc.pin == t["clock_pin"] or arc.pin in outputs or arc.pin in held:
+            raise ConfigError(f"{src}: data arc {a!r}: pin {arc.pin} is the clock pin, an output, "
+                              "or a tied or complement pin")
+        if arc in data_arcs:
+            raise ConfigError(f"{src}: data arc {arc.arc} is given twice")
+        data_arcs.append(arc)
+    if data_arcs and t["active"] not in ("high", "low"):
+        raise ConfigError(f"{src}: data_arcs are arcs through an open latch; the cell is no latch")
+    icg = t.get("clock_gating_integrated_cell", "")
+    if (t["active"] == ICG_ACTIVE) != bool(icg):
+        raise ConfigError(f"{src}: clock_gating_integrated_cell is given for, and only for, the "
+                          f"clock gate (active '{ICG_ACTIVE}')")
+    if icg and icg != ICG_KIND:
+        raise ConfigError(f"{src}: clock_gating_integrated_cell {icg!r} does not fit active "
+                          f"'{ICG_ACTIVE}' (a latch transparent while CLK is low, gating with "
+                          f"AND: '{ICG_KIND}')")
     return CellSpec(name=name, kind=t["kind"], clock_pin=t["clock_pin"], active=t["active"],
                     built=bool(t["built"]), ties=tuple(sorted(ties.items())),
                     complement=tuple(t.get("complement", [])), outputs=outputs,
                     next_state=t.get("next_state", "D"), clear=t.get("clear", ""),
                     preset=t.get("preset", ""),
                     clear_preset_var1=t.get("clear_preset_var1", ""),
-                    clear_preset_var2=t.get("clear_preset_var2", ""), async_arcs=tuple(arcs))
+                    clear_preset_var2=t.get("clear_preset_var2", ""), async_arcs=tuple(arcs),
+                    data_pin=data_pin, data_arcs=tuple(data_arcs),
+                    clock_gating_integrated_cell=icg)
 
 
 @lru_cache(maxsize=None)

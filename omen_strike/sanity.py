@@ -1,6 +1,7 @@
 """Timing runs: deck sanity against the kit's table, the grid of the written
 Liberty, and the off-grid points that check it (bench specification, 8.2, 9), for
-each arc of a cell: the clock arc and its asynchronous arcs.
+each arc of a cell: the clock arc (CLK->Q, GATE->Q of a latch, CLK->GCLK of the clock
+gate), a latch's data arc (D->Q) and the asynchronous arcs.
 
 Every point is one timing deck (decks/cell.sp) and one transient. The points of one
 family (same cell, corner, view, option set and arc) run in few ngspice sessions: a
@@ -16,7 +17,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import config
-from .decks.deck import sanity_deck
+from .decks.deck import arc_edges, sanity_deck
 from .engine.pool import Job, run_jobs
 from .liberty.parse import read_library
 from .measure import Progress, Setting, view_netlist
@@ -26,60 +27,101 @@ from .gate import sanity_gate
 from .results import SanityPoint
 from .timing import TimingRequest, TimingResult, full_ramp_s, point_key
 
-ARC = "CLK->Q"
 DELAY = {"rise": "cell_rise", "fall": "cell_fall"}
 TRANSITION = {"rise": "rise_transition", "fall": "fall_transition"}
 
 
-def kit_arc(lib, cell: str, clock_pin: str, active: str):
-    """The shipped timing group of the clock-to-Q arc (pin Q, related_pin = clock)."""
+def kit_timing(lib, cell: str, pin: str, related_pin: str, timing_type: str, arc: str = ""):
+    """The shipped timing group of pin `pin` with this related pin and timing_type."""
+    what = f"{cell}: arc {arc or f'{related_pin}->{pin}'}"
     c = lib.cell(cell)
-    want = "rising_edge" if active == "rising" else "falling_edge"
-    for t in c.pins["Q"].timings:
-        if t.related_pin == clock_pin and t.timing_type == want:
+    if pin not in c.pins:
+        raise LibertyError(f"{what}: the cell has no pin {pin}")
+    for t in c.pins[pin].timings:
+        if t.related_pin == related_pin and t.timing_type == timing_type:
             return t
-    raise LibertyError(f"{cell}: no {want} timing of pin Q related to {clock_pin}")
+    raise LibertyError(f"{what}: no {timing_type} timing of pin {pin} related to {related_pin}")
+
+
+def kit_arc(lib, cell: str, clock_pin: str, active: str):
+    """The shipped timing group of the clock-to-Q arc of a flip-flop or latch (pin Q,
+    related_pin = clock, the active or opening edge)."""
+    want = {"rising": "rising_edge", "high": "rising_edge", "falling": "falling_edge",
+            "low": "falling_edge"}.get(active)
+    if want is None:
+        raise LibertyError(f"{cell}: no clock-to-Q timing type for a clock active '{active}'")
+    return kit_timing(lib, cell, "Q", clock_pin, want, f"{clock_pin}->Q")
 
 
 def kit_async_arc(lib, cell: str, pin: str, timing_type: str):
     """The shipped timing group of an asynchronous arc to Q (related_pin = pin, timing_type
     clear or preset)."""
-    c = lib.cell(cell)
-    for t in c.pins["Q"].timings:
-        if t.related_pin == pin and t.timing_type == timing_type:
-            return t
-    raise LibertyError(f"{cell}: no {timing_type} timing of pin Q related to {pin}")
+    return kit_timing(lib, cell, "Q", pin, timing_type, f"{pin}->Q")
 
 
 @dataclass(frozen=True)
 class ArcPlan:
-    """An arc whose timing is measured: its name, the kit's timing group, the Q edges
-    measured (the tables of those edges give its points) and the edge of its input."""
+    """An arc whose timing is measured: its name, the kit's timing group, the output edges
+    measured (the tables of those edges give its points) and, for each of them in the same
+    order, the edge of the input it is timed from."""
     name: str
     group: object
     edges: tuple
-    input_edge: str
+    input_edges: tuple
+
+    @property
+    def input_edge(self) -> str:
+        """The input edge of the arc's first measured output edge."""
+        return self.input_edges[0]
+
+
+SENSE = {"rise": "positive_unate", "fall": "negative_unate"}   # of a combinational arc, by
+                                                             # the input edge of the output rise
 
 
 def cell_arcs(lib, cellspec) -> list[ArcPlan]:
-    """The clock arc (both Q edges, the clock's active edge) and each asynchronous arc of
-    the cell (the one Q edge it makes when its pin falls).
+    """The arcs of the cell whose timing is measured, with the kit's timing group of each
+    (pin cellspec.output; decks.deck.arc_edges gives the edges):
+
+    - the clock arc: a flip-flop's CLK->Q (CLK_N->Q), a latch's GATE->Q (the kit's group of
+      the opening edge, rising_edge for a latch open while GATE is high), both output edges
+      from the clock's active edge; the clock gate's CLK->GCLK (combinational), the output
+      rise from the CLK rise and the fall from the CLK fall;
+    - each data arc of a latch (D->Q, combinational through the open latch), each output
+      edge from the D edge of the arc's timing_sense;
+    - each asynchronous arc (the one output edge it makes when its pin falls).
+
+    A combinational arc's kit group must have the timing_sense its deck measures (the
+    configuration's for a data arc, positive_unate for CLK->GCLK), and every group the
+    delay and transition tables of each measured edge.
 
     The kit's SET_B->Q preset group of dfbbn_1 also holds cell_fall and fall_transition:
     Q falls when SET_B is released while RESET_B is held active. Measuring it would need
     RESET_B active, against the test conditions of bench specification, section 5.2
     (asynchronous set and reset inactive), so only the edge the pin makes going active
     (Q rises) is measured; likewise for every asynchronous arc."""
-    clock_edge = "rise" if cellspec.active == "rising" else "fall"
-    arcs = [ArcPlan(cellspec.clock_arc, kit_arc(lib, cellspec.name, cellspec.clock_pin,
-                                                cellspec.active), ("rise", "fall"), clock_edge)]
+    cell, out = cellspec.name, cellspec.output
+    found = [(cellspec.clock_arc, kit_timing(lib, cell, out, cellspec.clock_pin,
+                                             cellspec.clock_timing_type, cellspec.clock_arc))]
+    for a in cellspec.data_arcs:
+        found.append((a.arc, kit_timing(lib, cell, out, a.pin, "combinational", a.arc)))
     for a in cellspec.async_arcs:
-        g = kit_async_arc(lib, cellspec.name, a.pin, a.timing_type)
-        for name in (DELAY[a.output_edge], TRANSITION[a.output_edge]):
-            if name not in g.tables:
-                raise LibertyError(f"{cellspec.name}: the {a.timing_type} timing of pin Q related "
-                                   f"to {a.pin} has no {name} table")
-        arcs.append(ArcPlan(a.arc, g, (a.output_edge,), "fall"))
+        found.append((a.arc, kit_timing(lib, cell, out, a.pin, a.timing_type, a.arc)))
+    arcs = []
+    for name, g in found:
+        edges = arc_edges(cellspec, name)
+        if g.timing_type == "combinational":
+            want = SENSE[edges["rise"]]
+            if g.timing_sense != want:
+                raise LibertyError(f"{cell}: arc {name}: the kit's timing group (line {g.line}) is "
+                                   f"{g.timing_sense or 'of no timing_sense'}, and the deck "
+                                   f"measures a {want} arc")
+        for e in edges:
+            for table in (DELAY[e], TRANSITION[e]):
+                if table not in g.tables:
+                    raise LibertyError(f"{cell}: arc {name}: the {g.timing_type} timing of pin "
+                                       f"{out} related to {g.related_pin} has no {table} table")
+        arcs.append(ArcPlan(name, g, tuple(edges), tuple(edges.values())))
     return arcs
 
 
@@ -202,16 +244,17 @@ def run_timing(store, run_id: str, points: list[TimingPoint], thresholds: dict,
         if nk not in netlists:
             netlists[nk] = view_netlist(kit, s, workspace, log=lambda *a: None)
         netlist = netlists[nk]
-        input_edge = "rise" if pt.arc == cellspec.clock_arc and cellspec.active == "rising" \
-            else "fall"
         tr, ld = pt.input_transition_ns, pt.load_pf
         req = TimingRequest(s.cell, s.corner, s.view, s.option_set, tr, ld, dict(thresholds),
                             purpose=pt.purpose, arc=pt.arc)
-        ramp = full_ramp_s(tr, thresholds, input_edge)
-        tag = hashlib.sha256(f"{s}|{pt.arc}|{tr}|{ld}|{ramp}".encode()).hexdigest()[:12]
+        # the full ramp of each input edge the arc is timed from, from that edge's thresholds
+        ramps = {e: full_ramp_s(tr, thresholds, e)
+                 for e in dict.fromkeys(arc_edges(cellspec, pt.arc).values())}
+        ramp_tag = "|".join(str(r) for r in ramps.values())
+        tag = hashlib.sha256(f"{s}|{pt.arc}|{tr}|{ld}|{ramp_tag}".encode()).hexdigest()[:12]
         deck_dir = workspace / "decks" / f"timing-{s.cell}-{s.corner}-{s.view}-{tag}"
         deck = sanity_deck(kit.name, cellspec, corner, opts, s.view, kit.model_lib, netlist,
-                           ramp, ld, deck_dir, arc=pt.arc)
+                           ramps, ld, deck_dir, arc=pt.arc)
         req.key = point_key(deck.key, req)
         keys.append(req.key)
         fam = family_of(pt)

@@ -7,7 +7,10 @@ Tables:
   sanity      one SanityPoint per cache key (same layout);
   run_items   which results each run used, computed or taken from the cache;
   baselines   a named copy of the strike and sanity rows of one run, as they stood
-              (baseline_items holds the copies; they are not links to the live rows).
+              (baseline_items holds the copies; they are not links to the live rows);
+  baseline_worst  per baseline, the worst-node report (bench specification, section 12a) as
+              the code that saved the baseline computed it, one JSON list of rows; a baseline
+              without a row here was saved before baselines kept that report.
 
 Every put_* and link commits at once, so results are kept as each strike finishes and an
 interrupted measure resumes from the cache (bench specification, section 6). The cache key
@@ -31,7 +34,11 @@ from .errors import OmenError
 from .results import STATUSES, SanityPoint, StrikeResult, StrikeSpec
 
 DEFAULT_NAME = "results.sqlite"
-SCHEMA_VERSION = 2
+SCHEMA_VERSION = 3
+# A version-2 store lacks the table baseline_worst; it is added when such a store is opened
+# (its baselines then hold no worst-node report, and compare refuses them with a message).
+UPGRADE_FROM_2 = ("CREATE TABLE IF NOT EXISTS baseline_worst (name TEXT PRIMARY KEY REFERENCES baselines(name),"
+                  " rows TEXT NOT NULL);")
 ITEM_KINDS = ("strike", "sanity")
 RUN_COLUMNS = ("git_commit", "kit_hashes", "corner", "option_set", "view")
 
@@ -122,6 +129,10 @@ CREATE TABLE baseline_items (
     cache_key TEXT NOT NULL,
     record    TEXT NOT NULL,
     PRIMARY KEY (name, kind, cache_key)
+);
+CREATE TABLE baseline_worst (
+    name        TEXT PRIMARY KEY REFERENCES baselines(name),
+    rows        TEXT NOT NULL
 );
 """
 
@@ -239,10 +250,21 @@ class Store:
                     self._con.execute("ROLLBACK")
                 raise
             return
+        if version == 2 and "baseline_worst" not in tables:
+            try:
+                self._con.executescript("BEGIN;" + UPGRADE_FROM_2 +
+                                        f"PRAGMA user_version = {SCHEMA_VERSION}; COMMIT;")
+            except sqlite3.DatabaseError:
+                if self._con.in_transaction:
+                    self._con.execute("ROLLBACK")
+                raise
+            tables.add("baseline_worst")
+            version = SCHEMA_VERSION
         if version != SCHEMA_VERSION:
             raise StoreError(f"results store {self.path}: schema version {version}, expected {SCHEMA_VERSION} "
                              f"(tables found: {', '.join(sorted(tables))})")
-        expected = {"runs", "strikes", "sanity", "run_items", "baselines", "baseline_items", "timing"}
+        expected = {"runs", "strikes", "sanity", "run_items", "baselines", "baseline_items", "timing",
+                    "baseline_worst"}
         missing = expected - tables
         if missing:
             raise StoreError(f"results store {self.path}: missing tables {', '.join(sorted(missing))}")
@@ -476,10 +498,18 @@ class Store:
         return [sanity_from_record(rec) for _, rec in self._run_records(run_id, "sanity")]
 
     # -- baselines
-    def save_baseline(self, name: str, run_id: str, replace: bool = False) -> None:
-        """Copy the strike and sanity rows of a finished run under `name`."""
+    def save_baseline(self, name: str, run_id: str, replace: bool = False,
+                      worst: Optional[list] = None) -> None:
+        """Copy the strike and sanity rows of a finished run under `name`.
+
+        worst: the run's worst-node report as the saving code computed it (a list of dicts,
+        the "worst" rows of bench specification, section 12a), kept with the baseline as
+        given; None keeps none (compare then refuses the baseline)."""
         if not name or not isinstance(name, str):
             raise StoreError(f"results store {self.path}: baseline name must be a non-empty string")
+        if worst is not None and not (isinstance(worst, list) and all(isinstance(w, dict) for w in worst)):
+            raise StoreError(f"results store {self.path}: baseline '{name}': the worst-node report must be "
+                             f"a list of rows (dicts), got {worst!r}")
         run = self.run(run_id)
         if run["finished_utc"] is None:
             raise StoreError(f"results store {self.path}: run {run_id} did not finish; "
@@ -489,6 +519,7 @@ class Store:
             raise StoreError(f"results store {self.path}: baseline '{name}' exists (saved {old[0]} from run "
                              f"{old[1]}); save it with replace=True to overwrite")
         statements = [("DELETE FROM baseline_items WHERE name = ?", (name,)),
+                      ("DELETE FROM baseline_worst WHERE name = ?", (name,)),
                       ("DELETE FROM baselines WHERE name = ?", (name,)),
                       ("INSERT INTO baselines (name, created_utc, run_id, run) VALUES (?, ?, ?, ?)",
                        (name, utc_now(), run_id, _dumps(run, f"run {run_id}")))]
@@ -497,30 +528,57 @@ class Store:
                 statements.append((
                     "INSERT INTO baseline_items (name, kind, seq, cache_key, record) VALUES (?, ?, ?, ?, ?)",
                     (name, kind, seq, key, json.dumps(rec, allow_nan=False, sort_keys=True))))
+        if worst is not None:
+            statements.append(("INSERT INTO baseline_worst (name, rows) VALUES (?, ?)",
+                               (name, _dumps(worst, f"baseline '{name}' worst-node report"))))
         self._write(statements)
 
     def baselines(self) -> list[dict]:
-        """Every baseline: name, created_utc, run_id, strikes and sanity counts."""
+        """Every baseline: name, created_utc, run_id, strikes and sanity counts, and whether
+        it keeps a worst-node report (worst: True / False)."""
         rows = self._exec(
             "SELECT b.name, b.created_utc, b.run_id,"
             " (SELECT COUNT(*) FROM baseline_items i WHERE i.name = b.name AND i.kind = 'strike'),"
-            " (SELECT COUNT(*) FROM baseline_items i WHERE i.name = b.name AND i.kind = 'sanity')"
+            " (SELECT COUNT(*) FROM baseline_items i WHERE i.name = b.name AND i.kind = 'sanity'),"
+            " (SELECT COUNT(*) FROM baseline_worst w WHERE w.name = b.name)"
             " FROM baselines b ORDER BY b.name").fetchall()
-        return [{"name": r[0], "created_utc": r[1], "run_id": r[2], "strikes": r[3], "sanity": r[4]}
-                for r in rows]
+        return [{"name": r[0], "created_utc": r[1], "run_id": r[2], "strikes": r[3], "sanity": r[4],
+                 "worst": bool(r[5])} for r in rows]
 
     def baseline(self, name: str) -> tuple[list[StrikeResult], list[SanityPoint], dict]:
         """(strikes, sanity points, meta) of a saved baseline; meta holds name, created_utc,
         run_id and the run row as it stood when saved."""
+        meta = self.baseline_meta(name)
+        items = self._exec("SELECT kind, record FROM baseline_items WHERE name = ? ORDER BY kind, seq",
+                           (name,)).fetchall()
+        strikes = [strike_from_record(json.loads(r[1])) for r in items if r[0] == "strike"]
+        sanity = [sanity_from_record(json.loads(r[1])) for r in items if r[0] == "sanity"]
+        return strikes, sanity, meta
+
+    def baseline_worst(self, name: str) -> Optional[list]:
+        """The worst-node report kept with baseline `name`, as the code that saved it computed
+        it; None when the baseline keeps none (saved before baselines kept it). The rows are
+        returned as stored: compare checks each one."""
+        self.baseline_meta(name)
+        row = self._exec("SELECT rows FROM baseline_worst WHERE name = ?", (name,)).fetchone()
+        if row is None:
+            return None
+        try:
+            rows = json.loads(row[0])
+        except (TypeError, ValueError) as exc:
+            raise StoreError(f"results store {self.path}: baseline '{name}': its worst-node report cannot "
+                             f"be read as JSON: {exc}") from exc
+        if not isinstance(rows, list):
+            raise StoreError(f"results store {self.path}: baseline '{name}': its worst-node report is "
+                             f"{type(rows).__name__}, not a list of rows")
+        return rows
+
+    def baseline_meta(self, name: str) -> dict:
+        """name, created_utc, run_id and the run row (as it stood when saved) of a baseline."""
         row = self._exec("SELECT name, created_utc, run_id, run FROM baselines WHERE name = ?",
                          (name,)).fetchone()
         if row is None:
             known = [b["name"] for b in self.baselines()]
             raise StoreError(f"results store {self.path}: no baseline '{name}' (known: "
                              f"{', '.join(known) if known else 'none'})")
-        items = self._exec("SELECT kind, record FROM baseline_items WHERE name = ? ORDER BY kind, seq",
-                           (name,)).fetchall()
-        strikes = [strike_from_record(json.loads(r[1])) for r in items if r[0] == "strike"]
-        sanity = [sanity_from_record(json.loads(r[1])) for r in items if r[0] == "sanity"]
-        meta = {"name": row[0], "created_utc": row[1], "run_id": row[2], "run": json.loads(row[3])}
-        return strikes, sanity, meta
+        return {"name": row[0], "created_utc": row[1], "run_id": row[2], "run": json.loads(row[3])}

@@ -1,11 +1,16 @@
 """One strike of a storage node, and the Qcrit search over it.
 
 Runs in a worker process on a DeckSession. Upset rule (bench specification,
-section 5.4, flip-flop): the output sampled at the 50 % crossing of the next
-active clock edge after the strike is on the far side of vdd/2 from the
-stored value. Direction (section 5.1): a node holding 1 has current pulled
-out, a node holding 0 has current pushed in; which one a node holds is read
-from a transient with no charge, at the strike instant.
+section 5.4): the sampled output (Q; GCLK of the clock gate) is on the far side
+of vdd/2 from its value at the sampling instant in the same run with no
+charge, which is the stored state (a run with no charge that reads otherwise
+is an error). The sampling instant is the cell's (decks/deck.py strike_times):
+a flip-flop's is the 50 % crossing of the next active clock edge after the
+strike, read from the clock's waveform; a latch's and the clock gate's are
+the deck's instants per node and phase. Direction (section 5.1): a node
+holding 1 has current pulled out, a node holding 0 has current pushed in;
+which one a node holds is read from a transient with no charge, at the strike
+instant.
 """
 from __future__ import annotations
 
@@ -69,13 +74,14 @@ class NodeStriker:
     def prepare(self) -> StrikeRun:
         """Set the stored state, run with no charge, read the node's level."""
         self._zero_all()
-        self.s.alter("vd", "dc", self.vdd if self.spec.state == 1 else 0.0)
+        self.s.alter(self.s.deck.data_source, "dc", self.vdd if self.spec.state == 1 else 0.0)
         for src in self.s.deck.complement_sources:      # SCD: the complement of the state
             self.s.alter(src, "dc", 0.0 if self.spec.state == 1 else self.vdd)
         run = self.run(0.0, sign=1.0)
         if run.upset:
-            raise SimulationError(f"{self.s.deck.path}: with no strike Q is "
-                                  f"{run.q_sample_v:.3f} V at the sampling edge, not state "
+            raise SimulationError(f"{self.s.deck.path}: with no strike "
+                                  f"{self.s.deck.output_net.upper()} is "
+                                  f"{run.q_sample_v:.3f} V at the sampling instant, not state "
                                   f"{self.spec.state}")
         v = run.node_v_at_t0
         if abs(v - self.vdd / 2) < 0.3 * self.vdd:
@@ -95,10 +101,15 @@ class NodeStriker:
         deck = self.s.deck
         node_net = "x_" + self.spec.node
         others = list(deck.other_outputs)
-        w = self.s.run([deck.clock_net, deck.output_net, node_net] + others, [self.sense])
+        key = (self.spec.node, self.spec.phase)
+        w = self.s.run([deck.clock_net, deck.output_net, node_net] + others, [self.sense],
+                       tstop=deck.stop_times.get(key))
         t = w.time
-        rising = deck.active == "rising"
-        t_s = crossing(t, w.v[deck.clock_net], self.vdd / 2, deck.sample_edge_after, rising)
+        if key in deck.sample_times:
+            t_s = deck.sample_times[key]
+        else:
+            rising = deck.active == "rising"
+            t_s = crossing(t, w.v[deck.clock_net], self.vdd / 2, deck.sample_edge_after, rising)
         qv = value_at(t, w.v[deck.output_net], t_s)
         upset = (qv > self.vdd / 2) != (self.spec.state == 1)
         node_v = value_at(t, w.v[node_net], self.t0)

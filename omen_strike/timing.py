@@ -1,19 +1,23 @@
 """Timing of a cell's arcs measured with the bench's own decks.
 
-The clock arc (CLK->Q, or CLK_N->Q of a cell clocked on the falling edge): one deck per
-(input transition, load) point clocks a 1 then a 0 through the cell; one transient gives
-the rise and fall delay and the rise and fall output transition, and the charge the clock,
-data and static-pin sources give the cell (for pin capacitances). An asynchronous arc
+The clock arc (CLK->Q, or CLK_N->Q of a cell clocked on the falling edge; GATE->Q of a
+latch, timed from the edge that opens it): one deck per (input transition, load) point
+clocks a 1 then a 0 through the cell; one transient gives the rise and fall delay and the
+rise and fall output transition, and the charge the clock, data and static-pin sources
+give the cell (for pin capacitances). A combinational arc (D->Q through an open latch,
+CLK->GCLK of the clock gate with its enable at 1): the input rises and falls once, each
+output edge timed from the input edge of its own direction. An asynchronous arc
 (RESET_B->Q clear, SET_B->Q preset): the pin goes active and is released once; one
-transient gives the delay and transition of the one Q edge it makes, and the charge over
-the pin's two edges. Thresholds and slew derating come from a Liberty header (bench
+transient gives the delay and transition of the one output edge it makes, and the charge
+over the pin's two edges. Thresholds and slew derating come from a Liberty header (bench
 specification, section 8.2):
 
 - the input ramp is linear, 0 to 100 %; a table input transition t_lib means
   t_lib * slew_derate_from_library between the slew thresholds, so the full
   ramp is that divided by (upper - lower) / 100;
-- delay: input threshold crossing of the input pin to output threshold crossing of Q;
-- transition: time between the slew thresholds of Q, divided by the derating.
+- delay: input threshold crossing of the input pin to output threshold crossing of the
+  output (Q; GCLK of the clock gate);
+- transition: time between the output's slew thresholds, divided by the derating.
 """
 from __future__ import annotations
 
@@ -24,7 +28,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .decks.files import code_hash
-from .engine.session import DeckSession, crossing, integral
+from .engine.session import DeckSession, crossing, integral, value_at
 from .errors import SimulationError
 
 
@@ -39,14 +43,14 @@ class TimingRequest:
     thresholds: dict               # the Liberty header's threshold/derate attributes
     key: str = ""                  # deck key + point, set by the caller
     purpose: str = "sanity"        # "sanity" | "grid" | "offgrid"
-    arc: str = ""                  # "CLK->Q", "CLK_N->Q", "RESET_B->Q", "SET_B->Q"
+    arc: str = ""                  # "CLK->Q", "GATE->Q", "D->Q", "CLK->GCLK", "RESET_B->Q" ...
 
 
 @dataclass
 class TimingResult:
     request: TimingRequest
-    values: dict = field(default_factory=dict)   # "cell_rise", "rise_transition" ... of the arc's Q edges, ns
-    pin_charge_fc: dict = field(default_factory=dict)  # "CLK_active", "D_rise", "SCE_fall", "RESET_B_fall" ...
+    values: dict = field(default_factory=dict)   # "cell_rise", "rise_transition" ... of the arc's output edges, ns
+    pin_charge_fc: dict = field(default_factory=dict)  # "CLK_active", "D_rise", "GATE_fall", "RESET_B_fall" ...
     error: str = ""
 
 
@@ -84,45 +88,77 @@ def _edge_times(t, v, vdd, th, after, rising, edge):
 
 
 def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> TimingResult:
-    """Delay and transition of each Q edge of the deck's arc, and the charge over each of
-    the deck's charge windows (decks/deck.py places them)."""
+    """Delay and transition of each output edge of the deck's arc, and the charge over each
+    of the deck's charge windows (decks/deck.py places them).
+
+    Each output edge is timed from the input edge the deck names for it (deck.input_edges:
+    the clock's active edge for both edges of a clock arc, the input edge of the same
+    direction for a positive_unate combinational arc), at that input edge's own threshold
+    and with its own full ramp (full_ramp_s of the edge's slew thresholds), which must be
+    the deck's. The input's crossing must lie within half a ramp of the deck's edge (an
+    input that moves the other way there is refused), and the output must still be on the
+    side it leaves when the input's ramp starts (an output edge that comes before its input
+    edge is refused)."""
     deck = session.deck
     th = req.thresholds
     vdd = deck.vdd_v
+    out_name = deck.output_net.upper()
     senses = sorted({src for src, _a, _b in deck.charge_windows.values()})
     nets = list(dict.fromkeys([deck.input_net, deck.output_net, deck.clock_net]))
+    missing = [e for e in deck.edges if deck.input_edges.get(e) not in ("rise", "fall")]
+    if missing or not deck.edges:
+        raise SimulationError(f"{deck.path}: the deck names no input edge for the {out_name} "
+                              f"{' and '.join(missing) or 'edges'} it measures")
+    for q_edge in deck.edges:
+        in_edge = deck.input_edges[q_edge]
+        ramp = full_ramp_s(req.input_transition_ns, th, in_edge)
+        have = deck.ramps_s.get(in_edge)
+        if have is None or abs(ramp - have) > 1e-6 * ramp:
+            have_ns = "none" if have is None else f"{have * 1e9:.6g} ns"
+            raise SimulationError(f"{deck.path}: the deck's {deck.input_net} {in_edge} ramp "
+                                  f"({have_ns}) is not the request's {ramp * 1e9:.6g} ns")
     w = session.run(nets, senses)
     t, inp, q = w.time, w.v[deck.input_net], w.v[deck.output_net]
     out = TimingResult(request=req)
-    in_edge = "rise" if deck.input_rising else "fall"
-    in_level = th[f"input_threshold_pct_{in_edge}"] / 100 * vdd
-    ramp = full_ramp_s(req.input_transition_ns, th, in_edge)
-    if abs(ramp - deck.slew_ns * 1e-9) > 1e-6 * ramp:
-        raise SimulationError(f"{deck.path}: the deck's input ramp {deck.slew_ns:.6g} ns is not "
-                              f"the request's {ramp * 1e9:.6g} ns")
     for q_edge, t_nom in deck.edges.items():
-        t_in = crossing(t, inp, in_level, t_nom - ramp, deck.input_rising)
-        t_mid, t_tr = _edge_times(t, q, vdd, th, t_in - ramp, q_edge == "rise", q_edge)
+        in_edge = deck.input_edges[q_edge]
+        in_rising = in_edge == "rise"
+        in_level = th[f"input_threshold_pct_{in_edge}"] / 100 * vdd
+        ramp = deck.ramps_s[in_edge]
+        t_in = crossing(t, inp, in_level, t_nom - ramp, in_rising)
+        if abs(t_in - t_nom) > ramp / 2 + 1e-12:
+            raise SimulationError(f"{deck.path}: the {in_edge} of {deck.input_net} that times "
+                                  f"the {out_name} {q_edge} crosses {in_level:.4g} V at "
+                                  f"{t_in:.4g} s, not at the deck's edge at {t_nom:.4g} s")
+        t_from = t_in - ramp
+        mid = th[f"output_threshold_pct_{q_edge}"] / 100 * vdd
+        q_from = value_at(t, q, t_from)
+        if (q_from >= mid) if q_edge == "rise" else (q_from <= mid):
+            raise SimulationError(f"{deck.path}: {out_name} is at {q_from:.4g} V at {t_from:.4g} s, "
+                                  f"before the {deck.input_net} {in_edge} at {t_in:.4g} s: its "
+                                  f"{q_edge} comes before its input edge")
+        t_mid, t_tr = _edge_times(t, q, vdd, th, t_from, q_edge == "rise", q_edge)
         if t_mid <= t_in - 0.5 * ramp:
-            raise SimulationError(f"{deck.path}: Q {q_edge} at {t_mid:.4g} s comes before the "
-                                  f"{deck.input_net} edge at {t_in:.4g} s")
+            raise SimulationError(f"{deck.path}: {out_name} {q_edge} at {t_mid:.4g} s comes "
+                                  f"before its input edge ({deck.input_net} {in_edge} at "
+                                  f"{t_in:.4g} s)")
         out.values[f"cell_{q_edge}"] = (t_mid - t_in) * 1e9
         out.values[f"{q_edge}_transition"] = t_tr * 1e9 / th["slew_derate_from_library"]
     if deck.q_still_after is not None:
         # The static-pin toggles (clock arc) or the release (asynchronous arc) come after the
-        # measured edges and must leave Q where it is.
+        # measured edges and must leave the output where it is.
         m = t >= deck.q_still_after
         side = q[m] > vdd / 2
         if side.size == 0 or side.min() != side.max():
-            raise SimulationError(f"{deck.path}: Q crosses {vdd / 2:.4g} V after "
+            raise SimulationError(f"{deck.path}: {out_name} crosses {vdd / 2:.4g} V after "
                                   f"{deck.q_still_after:.4g} s (the toggles or the release "
                                   "after the measured edges moved it)")
     if deck.clock_quiet_after is not None:
-        idle = vdd if deck.active == "falling" else 0.0
+        level = vdd * deck.clock_quiet_level
         m = t >= deck.clock_quiet_after
-        if not m.any() or np.max(np.abs(w.v[deck.clock_net][m] - idle)) > 0.01 * vdd:
+        if not m.any() or np.max(np.abs(w.v[deck.clock_net][m] - level)) > 0.01 * vdd:
             raise SimulationError(f"{deck.path}: the clock {deck.clock_net} does not stay at "
-                                  f"{idle:g} V after {deck.clock_quiet_after:.4g} s")
+                                  f"{level:g} V after {deck.clock_quiet_after:.4g} s")
     # Charge each input source gives the cell over its edge (for pin capacitance): i(V)
     # flows into the source's + terminal, so the charge given out is -integral. Each window
     # starts just before its edge's ramp (no current flows before it).

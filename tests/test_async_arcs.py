@@ -65,19 +65,18 @@ def source_values(text: str, name: str) -> tuple[str, list[float]]:
 # -- which arcs, which points ----------------------------------------------------------------
 
 def test_arcs_of_each_cell(lib):
-    got = {c: [(a.name, a.edges, a.input_edge, a.group.timing_type)
+    got = {c: [(a.name, a.edges, a.input_edges, a.group.timing_type)
                for a in cell_arcs(lib, config.cell(c))]
            for c in (DFXTP, DFRTP, DFBBN, SDFXTP, EDFXTP)}
-    assert got[DFXTP] == [("CLK->Q", ("rise", "fall"), "rise", "rising_edge")]
-    assert got[SDFXTP] == [("CLK->Q", ("rise", "fall"), "rise", "rising_edge")]
-    assert got[EDFXTP] == [("CLK->Q", ("rise", "fall"), "rise", "rising_edge")]
-    assert got[DFRTP] == [("CLK->Q", ("rise", "fall"), "rise", "rising_edge"),
-                          ("RESET_B->Q", ("fall",), "fall", "clear")]
+    clk = ("CLK->Q", ("rise", "fall"), ("rise", "rise"), "rising_edge")
+    assert got[DFXTP] == got[SDFXTP] == got[EDFXTP] == [clk]
+    assert got[DFRTP] == [clk, ("RESET_B->Q", ("fall",), ("fall",), "clear")]
     # dfbbn_1: the falling clock; SET_B->Q measures Q rising only (its kit group also holds
     # cell_fall, which needs RESET_B active: not a condition of section 5.2)
-    assert got[DFBBN] == [("CLK_N->Q", ("rise", "fall"), "fall", "falling_edge"),
-                          ("RESET_B->Q", ("fall",), "fall", "clear"),
-                          ("SET_B->Q", ("rise",), "fall", "preset")]
+    assert got[DFBBN] == [("CLK_N->Q", ("rise", "fall"), ("fall", "fall"), "falling_edge"),
+                          ("RESET_B->Q", ("fall",), ("fall",), "clear"),
+                          ("SET_B->Q", ("rise",), ("fall",), "preset")]
+    assert [a.input_edge for a in cell_arcs(lib, config.cell(DFBBN))] == ["fall"] * 3
     for a in cell_arcs(lib, config.cell(DFBBN)):
         assert a.group.related_pin == a.name.split("->")[0]
 
@@ -148,6 +147,9 @@ def test_clock_deck_of_dfbbn_1_uses_the_falling_clock(kit, th, tmp_path):
     first_fall = td + tr / 2
     assert d.edges == pytest.approx({"rise": first_fall + per, "fall": first_fall + 2 * per})
     assert d.arc == "CLK_N->Q" and d.input_net == "clk_n" and not d.input_rising
+    # both Q edges timed from the falling clock, whose ramp is the table point's fall ramp
+    assert d.input_edges == {"rise": "fall", "fall": "fall"}
+    assert d.ramps_s == pytest.approx({"fall": ramp})
     assert set(d.charge_windows) == {"CLK_N_active", "D_rise", "D_fall"}
     assert re.search(r"^CLOAD_Q_N q_n 0 2e-15$", d.text, re.M)
     assert re.search(r"^VRESET_B reset_b 0 1\.8$", d.text, re.M)
@@ -206,6 +208,7 @@ def test_async_deck(kit, th, tmp_path, cell, arc, q_from):
     assert kind == "PULSE" and npulse == 2 and per == pytest.approx(4e-9) and tr == pytest.approx(50e-12)
     assert (v1, v2) == ((0.0, VDD) if cs.active == "rising" else (VDD, 0.0))
     assert d.clock_quiet_after == pytest.approx(2 * per + 25e-12)
+    assert d.clock_quiet_level == (0 if cs.active == "rising" else 1)      # the clock's idle level
     assert re.search(rf"^VD d 0 {q_from:g}$", d.text, re.M)
     # the pin: inactive (1), falls over the table point's ramp 1 ns after the clock's last
     # ramp, holds for the ramp, 3 ns and 30 ns/pF, is released over the same ramp
@@ -218,6 +221,7 @@ def test_async_deck(kit, th, tmp_path, cell, arc, q_from):
     edge = "fall" if arc == "RESET_B->Q" else "rise"
     assert d.edges == pytest.approx({edge: start + ramp / 2})
     assert d.arc == arc and d.input_net == pin.lower() and not d.input_rising
+    assert d.input_edges == {edge: "fall"} and d.ramps_s == pytest.approx({"fall": ramp})
     assert set(d.charge_windows) == {f"{pin}_fall", f"{pin}_rise"}
     assert d.q_still_after == pytest.approx(release - 5e-12)
     assert d.tran[1] > release + ramp

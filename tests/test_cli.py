@@ -36,7 +36,7 @@ UNMET_KEYS = {"item", "reason"}
 # "written_liberty", the written tables against the direct runs off their grid (section 9).
 # deck_sanity rows carry "run", the run that made the figure (section 12); summary rows carry
 # "reason", why a row missed.
-TOP_EXTRA = {"runs", "written_liberty"}
+TOP_EXTRA = {"runs", "written_liberty", "observation"}   # observation: the rule of section 5.4 per cell
 SANITY_EXTRA = {"run"}
 SUMMARY_EXTRA = {"reason"}
 STRIKE_EXTRA = {"other_outputs_v"}     # outputs read beside Q (Q_N of dfbbn_1), {} for the others

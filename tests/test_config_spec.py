@@ -4,10 +4,16 @@ The specification is found as $OMEN_STRIKE_SPEC, else as
 ../shared/spec/bench-specification.md beside the repository (CI keeps a copy
 of shared/ there). A missing file fails. Tables: one header row, `|`-separated.
 Compared: corners (3.1), option sets (4), pulse (5.1), test conditions (5.2),
-search (5.5), limits (9), cells (2: name, clock pin, active edge or level).
+search (5.5), limits (9), cells (2: name, kind, clock pin, active edge or level, and the
+family the kind names against the one config derives from the active edge or level).
+Then each built cell's configuration against the kit: its held pins and data pin
+(section 5.2) against the netlist's ports, and its sequential group (ff, latch, or a clock
+gate's statetable and clock_gate_* attributes) and output arcs against the kit's tt
+Liberty, read from its text.
 """
 from __future__ import annotations
 
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -195,11 +201,24 @@ def compare_limits(text: str) -> list[str]:
     return out + diff_values("limits (9)", spec, conf)
 
 
+def family_of_kind(kind: str) -> str:
+    """The family a section 2 kind names: '... clock gate', 'latch...', else a flip-flop."""
+    if kind.endswith("clock gate"):
+        return "clock gate"
+    if kind.startswith("latch"):
+        return "latch"
+    if "flip-flop" in kind:
+        return "flip-flop"
+    raise SpecError(f"section 2: kind {kind!r} names no family")
+
+
 def compare_cells(text: str) -> list[str]:
     spec = {}
     for r in table(text, "2", 0):
-        spec[r["cell"]] = (r["kind"], r["clock or enable pin"], r["active edge or transparent level"])
-    conf = {k: (c.kind, c.clock_pin, c.active) for k, c in config.cells().items()}
+        kind = r["kind"]
+        spec[r["cell"]] = (kind, r["clock or enable pin"], r["active edge or transparent level"],
+                           family_of_kind(kind))
+    conf = {k: (c.kind, c.clock_pin, c.active, c.family) for k, c in config.cells().items()}
     return diff_values("cells (2)", spec, conf)
 
 
@@ -272,6 +291,17 @@ GARBLES = [
     ("cells", "| sky130_fd_sc_hd__dfbbn_1 |",
      "| sky130_fd_sc_hd__dfbbn_1 | flip-flop, async set and reset | CLK | falling |"),
     ("cells", "| sky130_fd_sc_hd__dlxtp_1 |", "| sky130_fd_sc_hd__dlxtp_1 | latch | GATE |"),
+    ("cells", "| sky130_fd_sc_hd__dlxtp_1 |", "| sky130_fd_sc_hd__dlxtp_1 | latch | GATE | low |"),
+    ("cells", "| sky130_fd_sc_hd__dlrtp_2 |",
+     "| sky130_fd_sc_hd__dlrtp_2 | latch, async reset | GATE_N | high |"),
+    ("cells", "| sky130_fd_sc_hd__dlrtp_2 |",
+     "| sky130_fd_sc_hd__dlrtp_2 | latch, async set | GATE | high |"),
+    ("cells", "| sky130_fd_sc_hd__dlclkp_1 |",
+     "| sky130_fd_sc_hd__dlclkp_1 | integrated clock gate | CLK | latch transparent while CLK is high |"),
+    ("cells", "| sky130_fd_sc_hd__dlclkp_1 |",
+     "| sky130_fd_sc_hd__dlclkp_1 | integrated clock gate | GATE | latch transparent while CLK is low |"),
+    ("cells", "| sky130_fd_sc_hd__dlclkp_1 |",
+     "| sky130_fd_sc_hd__dlclkp_2 | integrated clock gate | CLK | latch transparent while CLK is low |"),
 ]
 
 
@@ -291,6 +321,7 @@ def test_garbled_row_fails(spec_text, tmp_path, name, row, new):
     ("corners", "| low_voltage |"), ("options", "| tight_reltol |"), ("pulse", "| tau_rise_ps |"),
     ("search", "| first_bracket_fc |"), ("limits", "| CI run time (minutes) |"),
     ("cells", "| sky130_fd_sc_hd__dlclkp_1 |"), ("conditions", "| input_ramp_ps |"),
+    ("cells", "| sky130_fd_sc_hd__dlxtp_1 |"), ("cells", "| sky130_fd_sc_hd__dlrtp_2 |"),
 ])
 def test_removed_row_fails(spec_text, name, row):
     lines = [l for l in spec_text.splitlines() if not l.startswith(row)]
@@ -344,39 +375,355 @@ def test_section_5_2_sentence_is_in_the_spec(spec_text):
     assert "enables select D (DE = 1, SCE = 0); asynchronous set and reset are inactive" in flat
 
 
-def test_cell_ties_follow_section_5_2():
+SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
+
+
+@pytest.fixture(scope="module")
+def kit_ports() -> dict:
     kit = Kit.from_env("sky130A")
+    return {n: list(read_subckt(kit.cell_netlist, n).ports)
+            for n, c in config.cells().items() if c.built}
+
+
+def ties_problems(name: str, c, ports: list) -> list[str]:
+    """Section 5.2 against one cell's configuration and netlist ports: the data pin (D; GATE,
+    the enable, of the clock gate) is an input port; every other input but the clock is held,
+    by a tie at the level of the section's words or as a complement pin (SCD)."""
+    out = []
+    for pin, level in c.ties:
+        if SECTION_5_2_TIES.get(pin) != level:
+            out.append(f"{name}: tie {pin} = {level}, section 5.2 gives "
+                       f"{SECTION_5_2_TIES.get(pin)}")
+    if c.data_pin not in ports or c.data_pin in c.outputs or c.data_pin == c.clock_pin:
+        out.append(f"{name}: data pin {c.data_pin} is not an input port ({' '.join(ports)})")
+    inputs = set(ports) - SUPPLIES - {c.clock_pin, c.data_pin} - set(c.outputs)
+    held = {p for p, _ in c.ties} | set(c.complement)
+    if inputs != held:
+        out.append(f"{name}: inputs {sorted(inputs)}, held {sorted(held)}")
+    if not set(c.complement) <= {"SCD"}:
+        out.append(f"{name}: complement pins {sorted(c.complement)}")
+    missing_out = [p for p in c.outputs if p not in ports]
+    if missing_out:
+        out.append(f"{name}: outputs {missing_out} are not ports")
+    return out
+
+
+def test_cell_ties_follow_section_5_2(kit_ports):
+    out = []
     for name, c in config.cells().items():
-        if not c.built:
+        if c.built:
+            out += ties_problems(name, c, kit_ports[name])
+    assert out == []
+
+
+def test_data_pins_of_the_built_cells():
+    pins = {n: c.data_pin for n, c in config.cells().items() if c.built}
+    assert pins == {n: ("GATE" if n == "sky130_fd_sc_hd__dlclkp_1" else "D") for n in pins}
+
+
+@pytest.mark.parametrize("cell,change,match", [
+    ("sky130_fd_sc_hd__dlclkp_1", {"data_pin": "D"}, "data pin D is not an input port"),
+    ("sky130_fd_sc_hd__dlxtp_1", {"data_pin": "Q"}, "data pin Q is not an input port"),
+    ("sky130_fd_sc_hd__dlrtp_2", {"ties": ()}, r"inputs \['RESET_B'\], held \[\]"),
+    ("sky130_fd_sc_hd__dlrtp_2", {"ties": (("RESET_B", 0),)},
+     "tie RESET_B = 0, section 5.2 gives 1"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"outputs": ("GCLK", "Q")}, r"outputs \['Q'\] are not ports"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"data_pin": "CLK"}, "data pin CLK is not an input port"),
+    ("sky130_fd_sc_hd__sdfxtp_1", {"complement": ()}, r"inputs \['SCD', 'SCE'\], held"),
+])
+def test_ties_check_finds_a_wrong_entry(kit_ports, cell, change, match):
+    bad = dataclasses.replace(config.cell(cell), **change)
+    assert any(re.search(match, p) for p in ties_problems(cell, bad, kit_ports[cell])), \
+        ties_problems(cell, bad, kit_ports[cell])
+
+
+# ------------------------------------------------------------ the kit's tt Liberty, read as text
+
+_TOKENS = re.compile(r'(?P<skip>\s+|\\[ \t]*\r?\n|/\*.*?\*/)|(?P<str>"(?:[^"\\\n]|\\.)*")'
+                     r'|(?P<punct>[(){}:;,])|(?P<word>[^\s"(){}:;,\\]+)', re.S)
+
+
+class LibGroup:
+    """A Liberty group: kind, arguments, simple attributes, subgroups."""
+
+    def __init__(self, kind: str, args):
+        self.kind, self.args, self.attrs, self.groups = kind, tuple(args), {}, []
+
+    def subs(self, kind: str) -> list:
+        return [g for g in self.groups if g.kind == kind]
+
+    def pin(self, name: str):
+        found = [g for g in self.subs("pin") if g.args == (name,)]
+        return found[0] if len(found) == 1 else None
+
+
+def _unquote(tok: str) -> str:
+    return tok[1:-1] if tok.startswith('"') else tok
+
+
+def liberty_cell(text: str, cell: str) -> LibGroup:
+    """The group `cell ("<cell>")` of a Liberty text. A cell not found once, or a token or
+    statement that is not read, fails."""
+    heads = []
+    for m in re.finditer(re.escape(cell), text):
+        before = re.search(r'(?:^|[\s;{}])cell\s*\(\s*"?$', text[max(0, m.start() - 40):m.start()])
+        after = re.match(r'"?\s*\)\s*\{', text[m.end():m.end() + 20])
+        if before and after:
+            heads.append(m.end() + after.end())
+    if len(heads) != 1:
+        raise SpecError(f"kit Liberty: cell {cell} found {len(heads)} times")
+    pos, depth, toks = heads[0], 1, []
+    while depth:
+        m = _TOKENS.match(text, pos)
+        if not m:
+            raise SpecError(f"kit Liberty, cell {cell}: cannot read {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.lastgroup == "skip":
             continue
-        ports = read_subckt(kit.cell_netlist, name).ports
-        for pin, level in c.ties:
-            assert SECTION_5_2_TIES.get(pin) == level, f"{name}: tie {pin} = {level}"
-        inputs = set(ports) - {"VGND", "VNB", "VPB", "VPWR", c.clock_pin, "D"} - set(c.outputs)
-        held = {p for p, _ in c.ties} | set(c.complement)
-        assert inputs == held, f"{name}: inputs {sorted(inputs)}, held {sorted(held)}"
-        assert set(c.complement) <= {"SCD"}
+        depth += {"{": 1, "}": -1}.get(m.group(), 0)
+        toks.append(m.group())
+    group = LibGroup("cell", [cell])
+    _group_body(toks, 0, group, cell)
+    return group
 
 
-def _kit_ff(cell: str) -> dict:
-    """The ff group attributes of a cell in the kit's tt Liberty, read as text."""
+def _group_body(toks: list, i: int, group: LibGroup, where: str) -> int:
+    try:
+        while toks[i] != "}":
+            name, nxt = toks[i], toks[i + 1]
+            if nxt == ":":
+                if toks[i + 3] != ";" or name in group.attrs:
+                    raise SpecError(f"kit Liberty, {where}: {group.kind} attribute {name} is not "
+                                    "one 'name : value ;'")
+                group.attrs[name] = _unquote(toks[i + 2])
+                i += 4
+            elif nxt == "(":
+                j = toks.index(")", i)
+                args = [_unquote(t) for t in toks[i + 2:j] if t != ","]
+                if toks[j + 1] == "{":
+                    sub = LibGroup(name, args)
+                    i = _group_body(toks, j + 2, sub, where)
+                    group.groups.append(sub)
+                elif toks[j + 1] == ";":
+                    i = j + 2
+                else:
+                    raise SpecError(f"kit Liberty, {where}: {name} (...) then {toks[j + 1]!r}")
+            else:
+                raise SpecError(f"kit Liberty, {where}: cannot read {name!r} {nxt!r}")
+    except (IndexError, ValueError) as exc:
+        raise SpecError(f"kit Liberty, {where}: the text ends inside {group.kind}") from exc
+    return i + 1
+
+
+@pytest.fixture(scope="module")
+def kit_liberty_text() -> str:
     kit = Kit.from_env("sky130A")
-    text = kit.liberty(config.corner("nominal").liberty_corner).read_text()
-    i = text.index(f'cell ("{cell}")')
-    j = text.index("ff (", i)
-    body = text[j:text.index("}", j)]
-    return dict(re.findall(r'(\w+) : "([^"]*)";', body))
+    return kit.liberty(config.corner("nominal").liberty_corner).read_text()
 
 
-def test_written_ff_functions_are_the_kits():
-    for name, c in config.cells().items():
-        if not c.built:
-            continue
-        ff = _kit_ff(name)
+SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+# A clock gate's latch from the words of section 2 ("latch transparent while CLK is low") and
+# the Liberty meaning of latch_posedge: the internal state follows the enable while the clock
+# is at the transparent level and holds (N) at the other; the output is the clock AND it.
+LIB_LEVEL = {"low": "L", "high": "H"}
+
+
+def sequential_problems(cell: LibGroup, c) -> list[str]:
+    """The cell's sequential group in the kit's Liberty against its configuration."""
+    name = c.name
+    out = []
+    groups = [g for g in cell.groups if g.kind in SEQUENTIAL]
+    want_kind = {"flip-flop": "ff", "latch": "latch", "clock gate": "statetable"}[c.family]
+    if [g.kind for g in groups] != [want_kind]:
+        return [f"{name}: sequential groups {[g.kind for g in groups]}, config's family "
+                f"{c.family} needs one {want_kind}"]
+    g = groups[0]
+    extra = {"clear": c.clear, "preset": c.preset, "clear_preset_var1": c.clear_preset_var1,
+             "clear_preset_var2": c.clear_preset_var2}
+    if c.family == "flip-flop":
         mine = {"clocked_on": c.clock_pin if c.active == "rising" else f"!{c.clock_pin}",
-                "next_state": c.next_state, "clear": c.clear, "preset": c.preset,
-                "clear_preset_var1": c.clear_preset_var1, "clear_preset_var2": c.clear_preset_var2}
-        assert {k: v for k, v in mine.items() if v} == ff, name
+                "next_state": c.next_state, **extra}
+    elif c.family == "latch":
+        mine = {"enable": c.clock_pin if c.active == "high" else f"!{c.clock_pin}",
+                "data_in": c.next_state, **extra}
+    else:
+        mine = None
+    if mine is not None:
+        mine = {k: v for k, v in mine.items() if v}
+        if mine != g.attrs:
+            out.append(f"{name}: {g.kind} group {g.attrs}, config gives {mine}")
+        kit_kind = cell.attrs.get("clock_gating_integrated_cell")
+        if kit_kind or c.clock_gating_integrated_cell:
+            out.append(f"{name}: clock_gating_integrated_cell {kit_kind!r} in the kit, "
+                       f"{c.clock_gating_integrated_cell!r} in config")
+        return out
+    # the clock gate
+    kit_kind = cell.attrs.get("clock_gating_integrated_cell")
+    if kit_kind != c.clock_gating_integrated_cell:
+        out.append(f"{name}: clock_gating_integrated_cell {kit_kind!r}, config "
+                   f"{c.clock_gating_integrated_cell!r}")
+    words = c.active.split()
+    if words[:3] != ["latch", "transparent", "while"] or words[4:5] != ["is"] \
+            or words[3] != c.clock_pin or words[-1] not in LIB_LEVEL:
+        out.append(f"{name}: active {c.active!r} is not 'latch transparent while "
+                   f"{c.clock_pin} is low|high'")
+        return out
+    if c.data_pin != c.next_state:
+        out.append(f"{name}: the latched enable {c.next_state} is not the data pin {c.data_pin}")
+    if len(g.args) != 2:
+        return out + [f"{name}: statetable arguments {g.args}"]
+    state = g.args[1]
+    if g.args[0].split() != [c.clock_pin, c.next_state]:
+        out.append(f"{name}: statetable inputs {g.args[0]!r}, config gives "
+                   f"{c.clock_pin} {c.next_state}")
+    t = LIB_LEVEL[words[-1]]
+    o = "H" if t == "L" else "L"
+    want_rows = {f"{t} L : - : L", f"{t} H : - : H", f"{o} - : - : N"}
+    rows = {" ".join(r.split()) for r in g.attrs.get("table", "").split(",")}
+    if rows != want_rows:
+        out.append(f"{name}: statetable rows {sorted(rows)}, config gives {sorted(want_rows)}")
+    flags = {"clock_gate_clock_pin": c.clock_pin, "clock_gate_enable_pin": c.data_pin,
+             "clock_gate_out_pin": c.output}
+    for flag, pin in flags.items():
+        having = [p.args[0] for p in cell.subs("pin") if p.attrs.get(flag) == "true"]
+        if having != [pin]:
+            out.append(f"{name}: {flag} on {having}, config gives {pin}")
+    st = cell.pin(state)
+    if st is None or st.attrs.get("direction") != "internal":
+        out.append(f"{name}: no internal pin {state}")
+    outp = cell.pin(c.output)
+    fn = None if outp is None else outp.attrs.get("state_function")
+    if fn != f"({c.clock_pin}*{state})":
+        out.append(f"{name}: {c.output} state_function {fn!r}, config gives "
+                   f"({c.clock_pin}*{state})")
+    return out
+
+
+def arc_problems(cell: LibGroup, c) -> list[str]:
+    """The timing arcs on the sampled output in the kit's Liberty against config's clock arc,
+    data arcs (through an open latch) and asynchronous arcs."""
+    outp = cell.pin(c.output)
+    if outp is None:
+        return [f"{c.name}: no pin {c.output} in the kit's Liberty"]
+    kit = sorted((t.attrs.get("related_pin"), t.attrs.get("timing_type"),
+                  t.attrs.get("timing_sense") if t.attrs.get("timing_type") == "combinational"
+                  else "") for t in outp.subs("timing"))
+    clock_sense = "positive_unate" if c.clock_timing_type == "combinational" else ""
+    mine = sorted([(c.clock_pin, c.clock_timing_type, clock_sense)]
+                  + [(a.pin, "combinational", a.timing_sense) for a in c.data_arcs]
+                  + [(a.pin, a.timing_type, "") for a in c.async_arcs])
+    return [] if kit == mine else [f"{c.name}: arcs on {c.output}: kit {kit}, config {mine}"]
+
+
+@pytest.fixture(scope="module")
+def kit_cells(kit_liberty_text) -> dict:
+    return {n: liberty_cell(kit_liberty_text, n) for n, c in config.cells().items() if c.built}
+
+
+def test_sequential_groups_are_the_kits(kit_cells):
+    out = []
+    for name, c in config.cells().items():
+        if c.built:
+            out += sequential_problems(kit_cells[name], c)
+    assert out == []
+
+
+def test_output_arcs_are_the_kits(kit_cells):
+    out = []
+    for name, c in config.cells().items():
+        if c.built:
+            out += arc_problems(kit_cells[name], c)
+    assert out == []
+
+
+def test_each_family_is_compared():
+    fams = {c.family for c in config.cells().values() if c.built}
+    assert fams == {"flip-flop", "latch", "clock gate"}
+
+
+@pytest.mark.parametrize("cell,change,match", [
+    ("sky130_fd_sc_hd__dfxtp_1", {"active": "falling"}, "ff group"),
+    ("sky130_fd_sc_hd__dfbbn_1", {"clear_preset_var1": ""}, "ff group"),
+    ("sky130_fd_sc_hd__edfxtp_1", {"next_state": "D"}, "ff group"),
+    ("sky130_fd_sc_hd__dlxtp_1", {"active": "low"}, "latch group"),
+    ("sky130_fd_sc_hd__dlxtp_1", {"next_state": "!D"}, "latch group"),
+    ("sky130_fd_sc_hd__dlrtp_2", {"clear": ""}, "latch group"),
+    ("sky130_fd_sc_hd__dlrtp_2", {"active": "rising"}, "needs one ff"),
+    ("sky130_fd_sc_hd__dlxtp_1", {"clock_gating_integrated_cell": "latch_posedge"},
+     "clock_gating_integrated_cell"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"active": "high"}, "needs one latch"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"clock_gating_integrated_cell": "latch_negedge"},
+     "clock_gating_integrated_cell 'latch_posedge', config 'latch_negedge'"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"active": "latch transparent while CLK is high"},
+     "statetable rows"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"next_state": "D"}, "statetable inputs"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"data_pin": "D", "next_state": "D"},
+     "clock_gate_enable_pin on \\['GATE'\\], config gives D"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"outputs": ("Q",)}, "clock_gate_out_pin on"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"clock_pin": "GATE"},
+     "active 'latch transparent while CLK is low' is not 'latch transparent while GATE"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"clock_pin": "GATE", "active":
+                                   "latch transparent while GATE is low"}, "statetable inputs"),
+])
+def test_sequential_check_finds_a_wrong_entry(kit_cells, cell, change, match):
+    bad = dataclasses.replace(config.cell(cell), **change)
+    probs = sequential_problems(kit_cells[cell], bad)
+    assert any(re.search(match, p) for p in probs), probs
+
+
+@pytest.mark.parametrize("cell,change,match", [
+    ("sky130_fd_sc_hd__dlxtp_1", {"data_arcs": ()}, "arcs on Q"),
+    ("sky130_fd_sc_hd__dlrtp_2", {"data_arcs": (config.DataArc("D", "negative_unate"),)},
+     "arcs on Q"),
+    ("sky130_fd_sc_hd__dlrtp_2", {"async_arcs": ()}, "arcs on Q"),
+    ("sky130_fd_sc_hd__dlxtp_1", {"active": "low"}, "arcs on Q"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"active": "rising"}, "arcs on GCLK"),
+    ("sky130_fd_sc_hd__dlclkp_1", {"outputs": ("Q",)}, "no pin Q"),
+    ("sky130_fd_sc_hd__dfxtp_1", {"data_arcs": (config.DataArc("D", "positive_unate"),)},
+     "arcs on Q"),
+])
+def test_arc_check_finds_a_wrong_entry(kit_cells, cell, change, match):
+    bad = dataclasses.replace(config.cell(cell), **change)
+    probs = arc_problems(kit_cells[cell], bad)
+    assert any(re.search(match, p) for p in probs), probs
+
+
+def _cell_text(text: str, cell: str) -> str:
+    i = text.index(f'cell ("{cell}")')
+    return text[i:text.index('cell ("', i + 10)]
+
+
+@pytest.mark.parametrize("cell,old,new,match", [
+    ("sky130_fd_sc_hd__dlxtp_1", 'enable : "GATE";', 'enable : "!GATE";', "latch group"),
+    ("sky130_fd_sc_hd__dlrtp_2", 'clear : "!RESET_B";', "", "latch group"),
+    ("sky130_fd_sc_hd__dlrtp_2", 'latch ("IQ","IQ_N")', 'ff ("IQ","IQ_N")', "sequential groups"),
+    ("sky130_fd_sc_hd__dlclkp_1", "L H : - : H", "L H : - : L", "statetable rows"),
+    ("sky130_fd_sc_hd__dlclkp_1", 'clock_gate_enable_pin : "true";', "",
+     "clock_gate_enable_pin on \\[\\]"),
+    ("sky130_fd_sc_hd__dlclkp_1", '"(CLK*M0)"', '"(CLK+M0)"', "state_function"),
+    ("sky130_fd_sc_hd__dlclkp_1", 'clock_gating_integrated_cell : "latch_posedge";',
+     'clock_gating_integrated_cell : "latch_negedge";', "clock_gating_integrated_cell"),
+    ("sky130_fd_sc_hd__dfxtp_1", 'clocked_on : "CLK";', 'clocked_on : "!CLK";', "ff group"),
+])
+def test_garbled_kit_liberty_is_found(kit_liberty_text, cell, old, new, match):
+    body = _cell_text(kit_liberty_text, cell)
+    assert body.count(old) == 1, old
+    probs = sequential_problems(liberty_cell(body.replace(old, new), cell), config.cell(cell))
+    assert any(re.search(match, p) for p in probs), probs
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda b: b.replace('cell ("sky130_fd_sc_hd__dlxtp_1")', 'cell ("nokit_dlxtp_1")'),
+     "found 0 times"),
+    (lambda b: b + "\n" + b, "found 2 times"),
+    (lambda b: b.replace('data_in : "D";', 'data_in "D";'), "cannot read"),
+    (lambda b: b.replace('data_in : "D";', 'data_in : "D" "E";'), "is not one"),
+    (lambda b: b[:b.index("latch (")], "cannot read|ends inside"),
+])
+def test_unreadable_kit_liberty_fails(kit_liberty_text, edit, match):
+    body = edit(_cell_text(kit_liberty_text, "sky130_fd_sc_hd__dlxtp_1"))
+    with pytest.raises(SpecError, match=match):
+        liberty_cell(body, "sky130_fd_sc_hd__dlxtp_1")
 
 
 def test_async_arcs_are_the_clear_and_preset_pins():
@@ -414,3 +761,92 @@ def test_cell_entry_missing_key_fails():
     from omen_strike.config import _cell
     with pytest.raises(ConfigError, match=r"\[nokit_cell\]: missing clock_pin"):
         _cell("nokit_cell", {"kind": "flip-flop", "active": "rising", "built": True})
+
+
+LATCH_BASE = {"kind": "latch, async reset", "clock_pin": "GATE", "active": "high", "built": True,
+              "ties": {"RESET_B": 1}, "next_state": "D", "clear": "!RESET_B",
+              "data_arcs": [{"pin": "D", "timing_sense": "positive_unate"}]}
+GATE_BASE = {"kind": "integrated clock gate", "clock_pin": "CLK", "active": config.ICG_ACTIVE,
+             "built": True, "outputs": ["GCLK"], "data_pin": "GATE", "next_state": "GATE",
+             "clock_gating_integrated_cell": "latch_posedge"}
+
+
+def test_latch_and_clock_gate_bases_are_read():
+    from omen_strike.config import DataArc, _cell
+    lat = _cell("nokit_latch", LATCH_BASE)
+    assert (lat.family, lat.data_arcs, lat.data_pin) == ("latch", (DataArc("D", "positive_unate"),),
+                                                         "D")
+    icg = _cell("nokit_gate", GATE_BASE)
+    assert (icg.family, icg.output, icg.data_pin, icg.clock_arc, icg.clock_timing_type) == \
+        ("clock gate", "GCLK", "GATE", "CLK->GCLK", "combinational")
+
+
+@pytest.mark.parametrize("base,bad,match", [
+    # data_arcs
+    (LATCH_BASE, {"data_arcs": [{"pin": "D"}]}, r"data_arcs entry .* needs pin, timing_sense"),
+    (LATCH_BASE, {"data_arcs": [{"pin": "D", "timing_sense": "positive_unate", "output": "Q"}]},
+     r"needs pin, timing_sense \(and no other key\)"),
+    (LATCH_BASE, {"data_arcs": "D"}, "data_arcs entry 'D' needs pin, timing_sense"),
+    (LATCH_BASE, {"data_arcs": [{"pin": "D", "timing_sense": "non_unate"}]},
+     "timing_sense positive_unate|negative_unate"),
+    (LATCH_BASE, {"data_arcs": [{"pin": "GATE", "timing_sense": "positive_unate"}]},
+     "pin GATE is the clock pin, an output, or a tied or complement pin"),
+    (LATCH_BASE, {"data_arcs": [{"pin": "RESET_B", "timing_sense": "positive_unate"}]},
+     "pin RESET_B is the clock pin, an output, or a tied or complement pin"),
+    (LATCH_BASE, {"data_arcs": [{"pin": "D", "timing_sense": "positive_unate"}] * 2},
+     "data arc D->Q is given twice"),
+    (GATE_BASE, {"data_arcs": [{"pin": "GATE", "timing_sense": "positive_unate"}]},
+     "data_arcs are arcs through an open latch; the cell is no latch"),
+    # data_pin
+    (LATCH_BASE, {"data_pin": ""}, "data_pin must be a pin name, not ''"),
+    (GATE_BASE, {"data_pin": ["GATE"]}, r"data_pin must be a pin name, not \['GATE'\]"),
+    (GATE_BASE, {"data_pin": "CLK"}, "data_pin CLK is the clock pin, an output"),
+    (GATE_BASE, {"data_pin": "GCLK"}, "data_pin GCLK is the clock pin, an output"),
+    (LATCH_BASE, {"data_pin": "RESET_B"}, "data_pin RESET_B is the clock pin, an output, or a "
+                                          "tied or complement pin"),
+    # clock_gating_integrated_cell
+    (GATE_BASE, {"clock_gating_integrated_cell": ""},
+     "clock_gating_integrated_cell is given for, and only for, the clock gate"),
+    (LATCH_BASE, {"clock_gating_integrated_cell": "latch_posedge"},
+     "clock_gating_integrated_cell is given for, and only for, the clock gate"),
+    (GATE_BASE, {"clock_gating_integrated_cell": "latch_negedge"},
+     "clock_gating_integrated_cell 'latch_negedge' does not fit active"),
+    (GATE_BASE, {"clock_gating_integrated_cell": True},
+     "clock_gating_integrated_cell True does not fit active"),
+    # outputs of a clock gate, and of a latch
+    (GATE_BASE, {"outputs": ["Q"]},
+     r"outputs must start with the sampled output GCLK, not \('Q',\)"),
+    (GATE_BASE, {"outputs": []}, "outputs must start with the sampled output GCLK"),
+    (GATE_BASE, {"outputs": "GCLK"},
+     r"outputs must start with the sampled output GCLK, not \('G',"),
+    (LATCH_BASE, {"outputs": ["GCLK"]}, "outputs must start with the sampled output Q"),
+    (GATE_BASE, {"active": "latch transparent while CLK is high"}, "is none of"),
+])
+def test_garbled_latch_or_clock_gate_entry_fails(base, bad, match):
+    from omen_strike.config import _cell
+    with pytest.raises(ConfigError, match=match):
+        _cell("nokit_cell", {**base, **bad})
+
+
+def test_new_cells_of_section_2_are_built():
+    for name in ("sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlrtp_2",
+                 "sky130_fd_sc_hd__dlclkp_1"):
+        assert config.cell(name).built, name
+
+
+def test_family_named_by_kind_is_compared(spec_text, monkeypatch):
+    # section 2 and config agree on kind, pin and level, but the level makes config's cell a
+    # flip-flop while the kind names a latch: the family column tells them apart
+    name = "sky130_fd_sc_hd__dlxtp_1"
+    garbled = _replace_row(spec_text, f"| {name} |", f"| {name} | latch | GATE | rising |")
+    cells = dict(config.cells())
+    cells[name] = dataclasses.replace(cells[name], active="rising")
+    monkeypatch.setattr(config, "cells", lambda: cells)
+    assert compare_cells(garbled) == [f"cells (2): {name}: specification "
+                                      "('latch', 'GATE', 'rising', 'latch'), config "
+                                      "('latch', 'GATE', 'rising', 'flip-flop')"]
+
+
+def test_kind_naming_no_family_fails():
+    with pytest.raises(SpecError, match="kind 'register' names no family"):
+        family_of_kind("register")

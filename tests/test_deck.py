@@ -460,6 +460,8 @@ def test_sanity_deck_data_and_clock(kit, tmp_path, slew_s, load_pf):
     assert d.q_still_after is None and d.clock_quiet_after is None
     assert d.slew_ns == pytest.approx(slew_s * 1e9) and d.load_pf == load_pf
     assert d.arc == "CLK->Q" and d.input_net == "clk" and d.input_rising
+    assert d.input_edges == {"rise": "rise", "fall": "rise"} and d.ramps_s == {"rise": slew_s}
+    assert d.output_net == "q"
     # the charge windows of the clock's active edge and of D's two edges
     clk_start = d.edges["rise"] - slew_s / 2
     for key, (src, a, b) in {"CLK_active": ("vclk", clk_start - 5e-12, clk_start + slew_s + 0.1e-9),
@@ -486,6 +488,29 @@ def test_comb_segments_and_their_pulse_corners(kit, tmp_path):
     # the comb's sources are the deck's altered elements, and each alter is short
     names = [f"vcomb{k}" for k in range(len(comb_pulses(d.text)))]
     assert d.altered == ("vclk", "vd", "cload", *names)
+
+
+def test_clock_fields_with_a_ramp_of_their_own_back():
+    """_clock without ramp_back gives the fields it always gave (the strike and flip-flop
+    decks); with it, the edge back to the inactive level takes its own ramp and the 50 %
+    crossings stay at period/2 and period/2 + the active part of the period; the filled
+    clock line gets that ramp as its fall time."""
+    per, vdd = 6e-9, 1.8
+    same = deckmod._clock("rising", per, 0.5, 0.1e-9, vdd, pulses=2)
+    assert same == deckmod._clock("rising", per, 0.5, 0.1e-9, vdd, pulses=2, ramp_back=None)
+    assert float(same["clk_width"]) == pytest.approx(per / 2 - 0.1e-9)
+    for active, high in (("rising", 0.5 * per), ("falling", 0.5 * per)):
+        f = deckmod._clock(active, per, 0.5, 0.1e-9, vdd, pulses=2, ramp_back=0.3e-9)
+        td, tr, pw = float(f["clk_delay"]), float(f["clk_ramp"]), float(f["clk_width"])
+        assert td + tr / 2 == pytest.approx(per / 2)                        # first edge
+        assert td + tr + pw + 0.3e-9 / 2 == pytest.approx(per / 2 + high)   # the edge back
+    line = "VCLK clk 0 PULSE(0 1.8 2.95e-09 1e-10 1e-10 2.8e-09 6e-09 2)"
+    text = f"* title\n{line}\nVD d 0 0\n"
+    out = deckmod._clock_ramp_back(text, 1e-10, 3e-10)
+    assert out == text.replace(line, "VCLK clk 0 PULSE(0 1.8 2.95e-09 1e-10 3e-10 2.8e-09 6e-09 2)")
+    assert deckmod._clock_ramp_back(text, 1e-10, 1e-10) == text
+    with pytest.raises(OmenError, match="no clock line with the fall time 2e-10"):
+        deckmod._clock_ramp_back(text, 2e-10, 3e-10)
 
 
 @pytest.mark.parametrize("load_f,kind", [(0.0, "fast"), (5e-15 * (1 - 1e-9), "fast"),

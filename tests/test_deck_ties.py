@@ -107,11 +107,11 @@ class StandIn:
     def set_pulse(self, source, t0, amp, tr, tf):
         self.altered.append((source, "exp", amp))
 
-    def run(self, nets, senses=()):
+    def run(self, nets, senses=(), tstop=None):
         self.transients += 1
-        d = [v for e, p, v in self.altered if e == "vd" and p == "dc"][-1]
+        d = [v for e, p, v in self.altered if e == self.deck.data_source and p == "dc"][-1]
         q = d if self.q_follows else VDD - d
-        t = np.linspace(0, self.deck.tran[1], 2001)
+        t = np.linspace(0, self.deck.tran[1] if tstop is None else tstop, 2001)
         clk = VDD * (np.sin(2 * np.pi * (t - 2e-9) / 4e-9) > 0)   # active edges at 2, 6, 10 ns
         if self.deck.active == "falling":
             clk = VDD - clk

@@ -2,9 +2,12 @@
 
 Each fault is a patch in tests/faults/ (see its README.md) applied with `patch --fuzz=0` to a
 copy: of the kit's dfxtp_1 subckt (F1, plain view), of the bench's extracted netlist (F1,
-extracted view), of the project (F2). Each must make `compare` exit 1 with flags of kind
-"moved" or "status" only, never "error"; the unpatched copy must pass. The moves of every
-compare are printed (pytest -s shows them).
+extracted view), of the project (F2, F3, F4). Each must make `compare` exit 1 with strike flags
+of kind "moved" or "status" only (CAUGHT_KINDS), never "error", or, for F4, which moves the
+worst-node report and no strike, with worst-node flags of kind "moved" or "node" only
+(WORST_CAUGHT_KINDS); the unpatched copy must pass. F3 and F4 are run in
+tests/test_fault_f3.py and tests/test_fault_f4.py. The moves of every compare are printed
+(pytest -s shows them).
 """
 from __future__ import annotations
 
@@ -25,8 +28,9 @@ from omen_strike.store import Store
 from test_compare_e2e import STRIKES_PER_CELL, print_moves, run_compare, strike_moves
 
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ("F1_plain.patch", "F1_extracted.patch", "F2.patch")
-CAUGHT_KINDS = {"moved", "status"}
+PATCHES = ("F1_plain.patch", "F1_extracted.patch", "F2.patch", "F3.patch", "F4.patch")
+CAUGHT_KINDS = {"moved", "status"}          # strike flags that catch a fault by value
+WORST_CAUGHT_KINDS = {"moved", "node"}      # worst-node flags that catch a fault by value
 PLAIN_BASELINE = "plain_nightly"
 
 

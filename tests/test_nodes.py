@@ -150,20 +150,22 @@ def test_check_nodes_exist_empty_netlist(dff):
         check_nodes_exist(DFF, DFF_NODES, sub)
 
 
-# ---------------------------------------------------------------- the five flip-flops of the kit
+# ---------------------------------------------------------------- the built cells of the kit
 
 import tomllib  # noqa: E402
 
 from omen_strike import config  # noqa: E402
 
 KIT_NODES = tomllib.loads((CASES / "kit_storage_nodes.toml").read_text())
-FLOPS = sorted(KIT_NODES)
+CELLS = sorted(KIT_NODES)
+LOOP_LABELS = {"flip-flop": ("master", "slave"), "latch": ("latch",), "clock gate": ("latch",)}
 
 
 def expected_nodes(cell: str) -> list:
     e = KIT_NODES[cell]
+    labels = [k for k in ("master", "slave", "latch") if k in e]
     out = []
-    for i, label in enumerate(("master", "slave")):
+    for i, label in enumerate(labels):
         lp = e[label]
         out += [StorageNode(lp["a"], lp["b"], label, lp["opaque"], i),
                 StorageNode(lp["b"], lp["a"], label, lp["opaque"], i)]
@@ -173,37 +175,76 @@ def expected_nodes(cell: str) -> list:
 @pytest.fixture(scope="module")
 def kit_subs():
     path = Kit.from_env().cell_netlist
-    return {c: read_subckt(path, c) for c in FLOPS}
+    return {c: read_subckt(path, c) for c in CELLS}
 
 
-def test_fixture_names_the_five_flip_flops():
-    flops = [c for c, s in config.cells().items() if s.kind.startswith("flip-flop")
-             or s.kind == "scan flip-flop"]
-    assert sorted(flops) == FLOPS
-    for c in FLOPS:
-        assert KIT_NODES[c]["clock_pin"] == config.cell(c).clock_pin
+def test_fixture_names_the_built_cells():
+    built = [c for c, s in config.cells().items() if s.built]
+    assert sorted(built) == CELLS
+    for c in CELLS:
+        cs = config.cell(c)
+        assert KIT_NODES[c]["clock_pin"] == cs.clock_pin
+        # a flip-flop is labelled master and slave, a latch and the clock gate one latch loop
+        assert tuple(k for k in KIT_NODES[c] if k != "clock_pin") == LOOP_LABELS[cs.family], c
 
 
-@pytest.mark.parametrize("cell", FLOPS)
-def test_kit_flip_flop_nodes(kit_subs, cell):
+def test_fixture_has_the_three_new_cells():
+    new = {"sky130_fd_sc_hd__dlxtp_1": 0, "sky130_fd_sc_hd__dlrtp_2": 0,
+           "sky130_fd_sc_hd__dlclkp_1": 1}
+    for cell, opaque in new.items():
+        assert set(KIT_NODES[cell]) == {"clock_pin", "latch"}
+        assert KIT_NODES[cell]["latch"]["opaque"] == opaque
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_cell_nodes(kit_subs, cell):
     cs = config.cell(cell)
     assert find_storage_nodes(kit_subs[cell], cs.clock_pin, dict(cs.ties)) == expected_nodes(cell)
 
 
-@pytest.mark.parametrize("cell", FLOPS)
-def test_kit_flip_flop_nodes_device_and_port_order(kit_subs, cell):
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_cell_nodes_device_and_port_order(kit_subs, cell):
     cs = config.cell(cell)
     sub = dataclasses.replace(reversed_items(kit_subs[cell]),
                               ports=list(reversed(kit_subs[cell].ports)))
     assert find_storage_nodes(sub, cs.clock_pin, dict(cs.ties)) == expected_nodes(cell)
 
 
-@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbn_1"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_cell_nodes_device_order_only(kit_subs, cell):
+    cs = config.cell(cell)
+    assert find_storage_nodes(reversed_items(kit_subs[cell]), cs.clock_pin,
+                              dict(cs.ties)) == expected_nodes(cell)
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbn_1",
+                                  "sky130_fd_sc_hd__dlrtp_2"])
 def test_reset_loops_need_the_inactive_ties(kit_subs, cell):
     # with set and reset not held, the NAND / OAI gates are not known to invert
     cs = config.cell(cell)
     with pytest.raises(NetlistError, match=f"cell {cell}: no latch loop.*no tied pins"):
         find_storage_nodes(kit_subs[cell], cs.clock_pin, {})
+
+
+def test_dlrtp_2_reset_held_active_finds_no_loop(kit_subs):
+    # RESET_B = 0 holds a_711_307# at 1 through X2: the NAND no longer inverts a_560_47#
+    cell = "sky130_fd_sc_hd__dlrtp_2"
+    with pytest.raises(NetlistError, match=f"cell {cell}: no latch loop.*RESET_B = 0"):
+        find_storage_nodes(kit_subs[cell], "GATE", {"RESET_B": 0})
+
+
+def test_dlclkp_1_enable_pin_as_clock_finds_no_loop(kit_subs):
+    # GATE is the clock gate's data input; taken as the clock no clocked feedback is seen
+    with pytest.raises(NetlistError, match="sky130_fd_sc_hd__dlclkp_1: no latch loop"):
+        find_storage_nodes(kit_subs["sky130_fd_sc_hd__dlclkp_1"], "GATE", {})
+
+
+def test_latch_clock_nets_of_the_kit(kit_subs):
+    # read from the kit netlist: each of the three cells has the pin's two-inverter chain
+    for cell in ("sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlrtp_2"):
+        assert clock_nets(kit_subs[cell], "GATE") == {"GATE": 0, "a_27_47#": 1, "a_193_47#": 0}
+    assert clock_nets(kit_subs["sky130_fd_sc_hd__dlclkp_1"], "CLK") == {
+        "CLK": 0, "a_27_47#": 1, "a_193_47#": 0}
 
 
 def test_reset_held_active_finds_no_loop(kit_subs):
@@ -282,3 +323,87 @@ def test_enable_mux_feeding_q_back_adds_no_loop(ties):
     sub = read_subckt(CASES / "dff_enable_mux.spice", "dff_enable_mux")
     assert find_storage_nodes(sub, "CLK", ties) == RISING
     assert len(find_loops(sub, "CLK", ties)) == 2
+
+
+# ---------------------------------------------------- latches and a clock gate, own netlists
+
+def sto_fwd(opaque: int, partner: str = "fwd") -> list:
+    return [StorageNode("sto", partner, "latch", opaque, 0),
+            StorageNode(partner, "sto", "latch", opaque, 0)]
+
+
+def both_orders(sub):
+    """The netlist as written, its devices reversed, and its devices and ports reversed."""
+    return [sub, reversed_items(sub),
+            dataclasses.replace(reversed_items(sub), ports=list(reversed(sub.ports)))]
+
+
+def test_latch_of_clocked_inverters_transparent_while_high():
+    # the written node sto sorts after its partner fwd: the pair is not taken in name order
+    sub = read_subckt(CASES / "latch_high_clkinv.spice", "latch_high_clkinv")
+    for s in both_orders(sub):
+        assert find_storage_nodes(s, "GATE") == sto_fwd(0)
+    assert [(lp.a, lp.b, lp.level) for lp in find_loops(sub, "GATE")] == [("sto", "fwd", 0)]
+
+
+def test_latch_of_clocked_inverters_transparent_while_low():
+    sub = read_subckt(CASES / "latch_low_clkinv.spice", "latch_low_clkinv")
+    for s in both_orders(sub):
+        assert find_storage_nodes(s, "GATE_N") == sto_fwd(1)
+    assert clock_nets(sub, "GATE_N") == {"GATE_N": 0, "cb": 1, "ct": 0}
+
+
+def test_latch_while_low_and_while_high_differ_only_in_the_opaque_level():
+    high = find_loops(read_subckt(CASES / "latch_high_clkinv.spice", "latch_high_clkinv"), "GATE")
+    low = find_loops(read_subckt(CASES / "latch_low_clkinv.spice", "latch_low_clkinv"), "GATE_N")
+    assert [(lp.a, lp.b) for lp in high] == [(lp.a, lp.b) for lp in low] == [("sto", "fwd")]
+    assert [lp.level for lp in high] == [0] and [lp.level for lp in low] == [1]
+
+
+RESET_LATCHES = [("latch_high_nand_reset", "RESET_B", 1), ("latch_high_nor_reset", "RESET", 0)]
+
+
+@pytest.mark.parametrize("case,pin,inactive", RESET_LATCHES)
+def test_clocked_inverter_latch_with_reset_gate_inactive(case, pin, inactive):
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    for s in both_orders(sub):
+        assert find_storage_nodes(s, "GATE", {pin: inactive}) == sto_fwd(0)
+
+
+@pytest.mark.parametrize("case,pin,inactive", RESET_LATCHES)
+def test_clocked_inverter_latch_with_reset_gate_active(case, pin, inactive):
+    # reset held active: the NAND / NOR output is stuck, the loop is gone
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    for s in both_orders(sub):
+        with pytest.raises(NetlistError,
+                           match=f"cell {case}: no latch loop.*{pin} = {1 - inactive}"):
+            find_storage_nodes(s, "GATE", {pin: 1 - inactive})
+
+
+@pytest.mark.parametrize("case,pin,inactive", RESET_LATCHES)
+def test_clocked_inverter_latch_with_reset_gate_not_held(case, pin, inactive):
+    sub = read_subckt(CASES / f"{case}.spice", case)
+    for s in both_orders(sub):
+        with pytest.raises(NetlistError, match=f"cell {case}: no latch loop.*no tied pins"):
+            find_storage_nodes(s, "GATE", {})
+
+
+def test_clock_gate_latch_transparent_while_clk_low():
+    # the output NAND of the latched enable and CLK adds no loop
+    sub = read_subckt(CASES / "icg_nand_out.spice", "icg_nand_out")
+    for s in both_orders(sub):
+        assert find_storage_nodes(s, "CLK") == sto_fwd(1, "en")
+        assert len(find_loops(s, "CLK")) == 1
+    assert clock_nets(sub, "CLK") == {"CLK": 0, "cb": 1, "ct": 0}
+
+
+def test_clock_gate_enable_as_clock_finds_no_loop():
+    sub = read_subckt(CASES / "icg_nand_out.spice", "icg_nand_out")
+    with pytest.raises(NetlistError, match="cell icg_nand_out: no latch loop"):
+        find_storage_nodes(sub, "GATE")
+
+
+def test_clock_gate_missing_clock_pin_names_it():
+    sub = read_subckt(CASES / "icg_nand_out.spice", "icg_nand_out")
+    with pytest.raises(NetlistError, match="cell icg_nand_out: clock pin GATE_N is not a port"):
+        find_storage_nodes(sub, "GATE_N")

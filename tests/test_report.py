@@ -3,6 +3,7 @@ import json
 
 import pytest
 
+from omen_strike import config
 from omen_strike.errors import OmenError
 from omen_strike.report import worst_strikes
 from omen_strike.report.json_report import build_json, dumps_json
@@ -92,7 +93,10 @@ def test_json_keys_match_the_spec_example():
     s.bracket_fc = (12.31, 12.34)
     rows = [{"item": "cell x", "reason": "not built", "kind": "cell"}]
     out = build_json([s, mk(status="no_upset_to_limit", node="d")], [sp()], rows, "0.1.0")
-    assert set(out) == SPEC_TOP_KEYS
+    # beside the keys of section 12a: "observation", the rule of section 5.4 per cell
+    assert set(out) == SPEC_TOP_KEYS | {"observation"}
+    assert out["observation"] == [{"cell": CELL, "family": "flip-flop", "sampled_output": "Q",
+                                   "rule": config.cell(CELL).observation}]
     assert out["tool"] == "omen-strike" and out["version"] == "0.1.0"
     assert out["pulse"] == SPEC_PULSE
     # beside the keys of section 12a: the outputs read beside Q ({} for a cell with Q only)
@@ -185,3 +189,40 @@ def test_plot_of_nothing_is_an_error(tmp_path):
     with pytest.raises(OmenError, match="no strikes"):
         plot_qcrit([], tmp_path / "q.png")
     assert not (tmp_path / "q.png").exists()
+
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_1"
+# The three rules of bench specification, section 5.4, by the words each one turns on.
+RULE_WORDS = {CELL: ("next active clock edge", "50 % crossing"),
+              LATCH: ("end of the opaque phase in which the strike lands",
+                      "the end of the opaque phase that follows it"),
+              GATE: ("GCLK at the instant CLK starts to fall",
+                     "GCLK in the middle of the next CLK-high phase")}
+
+
+def test_reports_name_the_observation_rule_per_cell():
+    strikes = [mk(7.0, node="a"), mk(3.0, node="b", cell=LATCH, latch="latch"),
+               mk(5.0, node="c", cell=GATE, latch="latch")]
+    out = build_json(strikes, [], [], "0.1.0")
+    rows = {r["cell"]: r for r in out["observation"]}
+    assert sorted(rows) == sorted(RULE_WORDS)
+    assert (rows[LATCH]["family"], rows[GATE]["family"]) == ("latch", "clock gate")
+    assert (rows[LATCH]["sampled_output"], rows[GATE]["sampled_output"]) == ("Q", "GCLK")
+    text = build_md(strikes, [], [], RUNS, HASHES, "0.1.0")
+    for cell, words in RULE_WORDS.items():
+        for w in words:
+            assert w in rows[cell]["rule"], (cell, w)
+        # each cell's section names its own rule, not another cell's
+        sec = text.split(f"### {cell},")[1].split("###")[0]
+        assert all(w in " ".join(sec.split()) for w in words), (cell, sec[:400])
+        others = [w for c, ws in RULE_WORDS.items() if c != cell for w in ws]
+        assert not any(w in sec for w in others), cell
+
+
+def test_reports_refuse_a_cell_without_an_observation_rule():
+    bad = [mk(7.0, node="a", cell="nokit_dff")]
+    with pytest.raises(OmenError, match="nokit_dff is not a cell of the bench's configuration"):
+        build_json(bad, [], [], "0.1.0")
+    with pytest.raises(OmenError, match="nokit_dff is not a cell of the bench's configuration"):
+        build_md(bad, [], [], RUNS, HASHES, "0.1.0")

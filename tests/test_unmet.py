@@ -8,16 +8,17 @@ from omen_strike import config
 from omen_strike.errors import ConfigError
 from omen_strike.unmet import UNMET_PATH, format_unmet, load_unmet, main, missing_names
 
-# The flip-flops of bench specification, section 2, built in this release.
-FLOPS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbn_1",
-         "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1")
+# The sky130A cells of bench specification, section 2, all built in this release.
+BUILT_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbn_1",
+               "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1",
+               "sky130_fd_sc_hd__dlrtp_2", "sky130_fd_sc_hd__dlclkp_1")
 
 # Rows of the bench specification not in config (second kit, faults), transcribed from
 # sections 2, 3.2 and 10.
 SG13G2_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbp_1", "sg13g2_sdfbbp_1",
                 "sg13g2_dlhq_1", "sg13g2_dlhr_1", "sg13g2_dllr_1", "sg13g2_lgcp_1"]
 SG13G2_CORNERS = ["sg13g2_typ", "sg13g2_slow", "sg13g2_fast"]
-FAULTS_NOT_BUILT = [f"F{i}" for i in range(4, 10)]
+FAULTS_NOT_BUILT = [f"F{i}" for i in range(5, 10)]
 # Other rows of the specification not built in this release (sections 3.1a, 3.3, 6, 7, 9,
 # 10a, 11 and 12).
 OTHER_ITEMS = ["section 3.1a", "section 3.3", "section 10a", "section 7", "section 11", "InSpice",
@@ -33,8 +34,8 @@ def required_names():
 
 def test_config_has_what_the_list_is_checked_against():
     cells = config.cells()
-    assert [c for c in cells if cells[c].built] == list(FLOPS)
-    assert len([c for c in cells if not cells[c].built]) == 3
+    assert [c for c in cells if cells[c].built] == list(BUILT_CELLS)
+    assert [c for c in cells if not cells[c].built] == []
     assert sorted(config.corners()) == ["low_voltage", "nominal", "signoff_fast", "signoff_slow"]
 
 
@@ -49,7 +50,7 @@ def test_every_unbuilt_row_stands_on_the_list():
 
 def test_built_rows_are_not_on_the_list():
     rows = load_unmet()
-    built = {"cell": list(FLOPS), "corner": ["nominal"], "fault": ["F1", "F2", "F3"],
+    built = {"cell": list(BUILT_CELLS), "corner": ["nominal"], "fault": ["F1", "F2", "F3", "F4"],
              "format": ["md", "json", "csv", "lib"]}
     for kind, names in built.items():
         of_kind = [r for r in rows if r["kind"] == kind]
@@ -76,7 +77,7 @@ def _without(tmp_path, needle):
     return path
 
 
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__dlclkp_1", "signoff_fast", "low_voltage", "F4", "F9",
+@pytest.mark.parametrize("name", ["sg13g2_lgcp_1", "signoff_fast", "low_voltage", "F5", "F9",
                                   "sg13g2_dllr_1", "sg13g2_slow"])
 def test_removing_a_row_fails_the_check(tmp_path, name):
     rows = load_unmet(_without(tmp_path, name))
@@ -134,4 +135,4 @@ def test_module_runs_as_ci_calls_it():
     out = subprocess.run([sys.executable, "-m", "omen_strike.unmet"], capture_output=True, text=True,
                          cwd=UNMET_PATH.parent)
     assert out.returncode == 0, out.stderr
-    assert "[fault] fault F4" in out.stdout and "[corner] corner signoff_slow" in out.stdout
+    assert "[fault] fault F5" in out.stdout and "[corner] corner signoff_slow" in out.stdout

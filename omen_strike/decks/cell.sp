@@ -22,7 +22,7 @@ ${input_sources}
 * the cell, its storage nodes brought out as ports
 XDUT ${instance_nodes} ${probed_cell}
 
-* output load (on Q; any other output carries the load of section 5.2)
+* output load (on the sampled output, Q or GCLK; any other output carries the load of section 5.2)
 CLOAD ${output_net} 0 ${load}
 ${other_loads}
 

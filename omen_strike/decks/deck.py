@@ -1,15 +1,19 @@
-"""Fill the deck template (decks/cell.sp) for a strike run or a deck-sanity run.
+"""Fill the deck template (decks/cell.sp) for a strike run or a timing run.
 
 One template serves both: a strike deck holds the data input at the stored
-value and carries one EXP current source per (storage node, phase); a sanity
-deck toggles the data input so that Q rises at one active edge and falls at
-the next, with the clock ramp and output load of one table point.
+value and carries one EXP current source per (storage node, phase); a timing
+deck moves the input of one arc so that the output rises and then falls, with
+the input ramp and output load of one table point.
 
 Times: the clock's 50 % crossings are the edge times. With period T and the
-clock starting at its inactive level, active edges fall at T/2, 3T/2, 5T/2
-and inactive edges at T, 2T (bench specification, section 5.2). A strike deck
-strikes in the two phases after the first active edge and samples Q at the
-second (3T/2); a sanity deck clocks Q up at 3T/2 and down at 5T/2.
+clock starting at its inactive level (low for a latch open while high and for
+the clock gate), its first edge falls at T/2 and the next ones at T, 3T/2, 2T
+(bench specification, section 5.2). Where a strike deck strikes and samples
+follows the observation rule of section 5.4 for the cell (strike_times): a
+flip-flop is struck in the two phases after the first active edge and sampled
+at the second (3T/2); a latch and the clock gate are sampled at the instant
+their rule names, per phase. The clock-arc deck of a flip-flop clocks Q up at
+3T/2 and down at 5T/2; each other arc's deck says where its edges are.
 """
 from __future__ import annotations
 
@@ -42,6 +46,9 @@ class Deck:
     sources: dict = field(default_factory=dict)   # (node, phase) -> (source name, sense name, t0 s)
     sample_time: float = 0.0                      # nominal time of the sampling edge
     sample_edge_after: float = 0.0                # the sampling edge is the first active edge after this
+    sample_times: dict = field(default_factory=dict)  # (node, phase) -> sampling instant, s (latch, clock gate)
+    stop_times: dict = field(default_factory=dict)    # (node, phase) -> end of its transient, s
+    data_source: str = "vd"                       # the source that carries the stored value
     edges: dict = field(default_factory=dict)     # sanity: {"rise": (t_clk_edge, ...), "fall": ...}
     clock_net: str = "clk"
     output_net: str = "q"
@@ -51,12 +58,15 @@ class Deck:
     complement_sources: tuple = ()                # sources held at the complement of the stored value
     other_outputs: tuple = ()                     # nets of the outputs recorded beside Q (q_n)
     # timing decks (sanity_deck): what timing.measure_point reads
-    arc: str = ""                                 # "CLK->Q", "CLK_N->Q", "RESET_B->Q", "SET_B->Q"
+    arc: str = ""                                 # "CLK->Q", "GATE->Q", "D->Q", "CLK->GCLK", "RESET_B->Q" ...
     input_net: str = ""                           # the net whose edge starts each delay
-    input_rising: bool = True                     # direction of that edge
+    input_rising: bool = True                     # direction of the first measured edge's input edge
+    input_edges: dict = field(default_factory=dict)  # output edge -> the input edge ("rise" | "fall") it is timed from
+    ramps_s: dict = field(default_factory=dict)   # input edge -> its full 0-100 % ramp, s
     charge_windows: dict = field(default_factory=dict)  # pin_charge_fc key -> (source, t0 s, t1 s)
-    q_still_after: float | None = None            # Q holds its level from here to the end
-    clock_quiet_after: float | None = None        # the clock stays at its inactive level from here
+    q_still_after: float | None = None            # the output holds its level from here to the end
+    clock_quiet_after: float | None = None        # the clock stays at clock_quiet_level from here
+    clock_quiet_level: int = 0                    # 0 or 1: the clock's level from clock_quiet_after
     altered: tuple = ()                           # elements a shared session alters per point
     comb_points: int = 0                          # breakpoints of the time-point comb
 
@@ -126,8 +136,8 @@ def _input_sources(ports: list[str], cellspec, data_value: str, complement_value
         tie = cellspec.tie(p)
         if p in waves and (tie is not None or p in cellspec.complement):
             lines.append(f"V{p} {net} 0 {waves[p]}")
-        elif p == "D":
-            lines.append(f"VD {net} 0 {data_value}")
+        elif p == cellspec.data_pin:
+            lines.append(f"V{p} {net} 0 {data_value}")
         elif tie is not None:
             lines.append(f"V{p} {net} 0 {_fmt(vdd * tie)}")
         elif p in cellspec.complement:
@@ -135,6 +145,9 @@ def _input_sources(ports: list[str], cellspec, data_value: str, complement_value
         else:
             raise OmenError(f"deck: cell {cellspec.name}: no rule for input pin {p} "
                             "(config/cells.toml gives ties and complement pins)")
+    if cellspec.data_pin not in ports:
+        raise OmenError(f"deck: cell {cellspec.name}: its data pin {cellspec.data_pin} is no port "
+                        f"({' '.join(ports)})")
     unused = sorted(set(waves) - {p for p in ports if cellspec.tie(p) is not None
                                   or p in cellspec.complement})
     if unused:
@@ -150,18 +163,24 @@ def _other_loads(cellspec, load_f: float) -> str:
 
 
 def _clock(active: str, period: float, duty: float, ramp: float, vdd: float,
-           pulses: int | None = None) -> dict:
+           pulses: int | None = None, ramp_back: float | None = None) -> dict:
     """PULSE fields so that the first active 50 % crossing is at period/2. With `pulses`
-    (timing decks) the clock makes that many pulses and then stays at its inactive level."""
+    (timing decks) the clock makes that many pulses and then stays at its inactive level.
+    ramp_back (timing decks whose clock edges have ramps of their own): the ramp of the edge
+    back to the inactive level, when it is not `ramp`; the template's clock line carries one
+    ramp, so the deck's builder writes it into the filled text (_clock_ramp_back)."""
     high = period * duty
+    active = {"high": "rising", "low": "falling", config.ICG_ACTIVE: "rising"}.get(active, active)
+    back = ramp if ramp_back is None else ramp_back
     if active == "rising":
         v1, v2 = 0.0, vdd
-        width = high - ramp
+        width = high - ramp if ramp_back is None else high - (ramp + back) / 2
     elif active == "falling":
         v1, v2 = vdd, 0.0
-        width = (period - high) - ramp
+        width = (period - high) - ramp if ramp_back is None else (period - high) - (ramp + back) / 2
     else:
-        raise OmenError(f"deck: clock '{active}' is not an edge (latches are not built)")
+        raise OmenError(f"deck: clock '{active}' is none of rising, falling, high, low, "
+                        f"'{config.ICG_ACTIVE}'")
     if width <= 0:
         raise OmenError(f"deck: clock ramp {ramp} s does not fit a phase of period {period} s")
     return {"clk_v1": _fmt(v1), "clk_v2": _fmt(v2), "clk_delay": _fmt(period / 2 - ramp / 2),
@@ -246,13 +265,61 @@ def _finish(text: str, deck_dir: Path, opts, source_netlist: Path) -> tuple[Path
     return path, files, deck_key(text, files, opts.values())
 
 
+def strike_times(cellspec, opaque_level: int, period: float, ramp: float) -> dict:
+    """{phase: (t0, sampling instant or None, end of the transient)} of a storage node whose
+    latch is opaque at clock level `opaque_level` (bench specification, sections 5.2 to 5.4).
+
+    The clock's phase k is [k T/2, (k+1) T/2] (50 % crossings); its level in phase k is
+    k mod 2 for a clock that starts low, the other for one that starts high. t0 is the
+    middle of the struck phase.
+
+    - flip-flop: the phases after the first active edge (T/2): the one that follows it and
+      the one after the inactive edge at T; sampled at the 50 % crossing of the next active
+      edge (3T/2), read from the clock's waveform (None here).
+    - latch: after the first transparent phase (the initialisation), the opaque phase that
+      follows it and the transparent phase after that; the output is sampled at the end of
+      the opaque phase in which the strike lands, or, for the transparent strike, at the end
+      of the opaque phase that follows it: the instant the enable's ramp starts to open the
+      latch again.
+    - clock gate: the first opaque phase (CLK high; phase 0, CLK low, is the transparent
+      phase that initialises the latch), sampled where CLK starts to fall at its end; and
+      the transparent phase after it, sampled in the middle of the next CLK-high phase.
+    """
+    half = period / 2
+    start = 0 if cellspec.clock_waveform == "rising" else 1
+
+    def level(k):
+        return (k + start) % 2
+
+    mid = {k: (k + 0.5) * half for k in range(8)}
+    if cellspec.family == "flip-flop":
+        t_next = 3 * half                          # the second active edge
+        level_after_active = level(1)
+        opaque_mid = mid[1] if opaque_level == level_after_active else mid[2]
+        other_mid = mid[2] if opaque_mid == mid[1] else mid[1]
+        stop = t_next + 2 * ramp
+        return {"opaque": (opaque_mid, None, stop), "transparent": (other_mid, None, stop)}
+    if cellspec.family == "latch":
+        k0 = next(k for k in range(1, 4) if level(k) != opaque_level)   # first transparent phase
+        t_op = (k0 + 2) * half - ramp / 2          # end of the opaque phase k0 + 1
+        t_tr = (k0 + 4) * half - ramp / 2          # end of the opaque phase k0 + 3
+        return {"opaque": (mid[k0 + 1], t_op, t_op + 2 * ramp),
+                "transparent": (mid[k0 + 2], t_tr, t_tr + 2 * ramp)}
+    k1 = next(k for k in range(1, 4) if level(k) == opaque_level)        # first opaque phase
+    t_op = (k1 + 1) * half - ramp / 2              # CLK starts to fall at its end
+    t_tr = mid[k1 + 2]                             # middle of the next opaque (CLK-high) phase
+    return {"opaque": (mid[k1], t_op, t_op + 2 * ramp),
+            "transparent": (mid[k1 + 1], t_tr, t_tr + 2 * ramp)}
+
+
 def strike_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Path,
                 netlist: Path, nodes: list[StorageNode], deck_dir: Path) -> Deck:
     """A deck for the Qcrit searches of one cell at one corner, view and option set.
 
-    The stored state is set by altering VD's DC value (and a complement pin's, SCD, to
-    the other level); each (node, phase) has its own source, with its amplitude
-    altered per transient.
+    The stored state is set by altering the data source's DC value (VD; VGATE of the clock
+    gate), and a complement pin's (SCD) to the other level; each (node, phase) has its own
+    source, with its amplitude altered per transient. Strike and sampling instants follow
+    the cell's observation rule (strike_times).
     """
     cond, pulse = config.conditions(), config.pulse()
     period = cond.clock_period_ns * 1e-9
@@ -261,20 +328,12 @@ def strike_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
     values = _common(kit_name, cellspec.name, corner, opts, view, model_lib, netlist, ports,
                      [n.node for n in nodes], deck_dir)
     clk = _clock(cellspec.active, period, cond.clock_duty, ramp, corner.vdd_v)
-    # The phases after the first active edge (T/2): the cell is initialised by that edge
-    # (bench specification, section 5.2), then struck in the phase that follows it or in the
-    # one after the inactive edge at T, and sampled at the next active edge, 3T/2.
-    t_act, t_inact, t_next = 0.5 * period, 1.0 * period, 1.5 * period
-    level_after_active = 1 if cellspec.active == "rising" else 0
-    mid_after_active = (t_act + t_inact) / 2
-    mid_after_inactive = (t_inact + t_next) / 2
     tr, tf = pulse.tau_rise_ps * 1e-12, pulse.tau_fall_ps * 1e-12
-    lines, sources = [], {}
+    lines, sources, samples, stops = [], {}, {}, {}
     for i, n in enumerate(nodes):
+        times = strike_times(cellspec, n.opaque_level, period, ramp)
         for phase in ("opaque", "transparent"):
-            opaque_mid = mid_after_active if n.opaque_level == level_after_active else mid_after_inactive
-            other_mid = mid_after_inactive if opaque_mid == mid_after_active else mid_after_active
-            t0 = opaque_mid if phase == "opaque" else other_mid
+            t0, t_sample, t_stop = times[phase]
             name = f"ISTRIKE{i}{phase[0].upper()}"
             sense = f"VSENSE{i}{phase[0].upper()}"
             mid = f"xs{i}{phase[0]}"
@@ -282,23 +341,29 @@ def strike_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
             lines.append(f"{sense} x_{n.node} {mid} 0")
             lines.append(f"{name} 0 {mid} EXP(0 0 {_fmt(t0)} {_fmt(tr)} {_fmt(t0)} {_fmt(tf)})")
             sources[(n.node, phase)] = (name.lower(), sense.lower(), t0)
+            stops[(n.node, phase)] = t_stop
+            if t_sample is not None:
+                samples[(n.node, phase)] = t_sample
     lines += _breakpoint_comb(sorted({v[2] for v in sources.values()}), tr, tf)
+    out_net = cellspec.output.lower()
     values.update(clk)
     values.update({
         "purpose": "Qcrit strikes (bench specification, sections 5.1 to 5.5)",
         "clock_net": cellspec.clock_pin.lower(),
         "input_sources": _input_sources(ports, cellspec, "0", _fmt(corner.vdd_v), corner.vdd_v),
-        "output_net": "q", "load": _fmt(cond.output_load_ff * 1e-15),
+        "output_net": out_net, "load": _fmt(cond.output_load_ff * 1e-15),
         "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
         "strike_sources": "\n".join(lines),
     })
     text = _fill(values)
     path, files, key = _finish(text, deck_dir, opts, netlist)
     tmax = opts.tran_max_step_ps * 1e-12
-    tstop = t_next + 2 * ramp
+    tstop = max(stops.values())
     return Deck(path=path, text=text, files=files, key=key, vdd_v=corner.vdd_v,
-                tran=(1e-12, tstop, tmax), sources=sources, sample_time=t_next,
-                sample_edge_after=t_inact + ramp, clock_net=cellspec.clock_pin.lower(),
+                tran=(1e-12, tstop, tmax), sources=sources, sample_time=1.5 * period,
+                sample_edge_after=period + ramp, sample_times=samples, stop_times=stops,
+                data_source=f"v{cellspec.data_pin.lower()}",
+                clock_net=cellspec.clock_pin.lower(), output_net=out_net,
                 active=cellspec.active,
                 complement_sources=tuple(f"v{p.lower()}" for p in cellspec.complement
                                          if p in ports),
@@ -449,9 +514,10 @@ def sanity_period(slew_full_s: float, base_period_s: float, load_f: float = 0.0)
 
 def static_pins(cellspec, ports: list[str]) -> list[str]:
     """Input pins of the cell held at one level in a timing deck of its clock arc: ties and
-    complement pins (DE, SCE, SCD), in port order; asynchronous pins have arcs of their own."""
+    complement pins (DE, SCE, SCD), in port order; asynchronous pins have arcs of their own,
+    and the data pin moves in every timing deck."""
     asyn = {a.pin for a in cellspec.async_arcs}
-    return [p for p in ports if p not in asyn and p != "D"
+    return [p for p in ports if p not in asyn and p != cellspec.data_pin
             and (cellspec.tie(p) is not None or p in cellspec.complement)]
 
 
@@ -459,24 +525,161 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points) + ")"
 
 
+def _other(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+def arc_edges(cellspec, arc: str | None = None) -> dict:
+    """{output edge: input edge} of one arc of the cell, in the order its timing deck makes
+    the output edges (bench specification, section 8.2):
+
+    - the clock arc of a flip-flop or a latch (CLK->Q, CLK_N->Q, GATE->Q): both output edges
+      from the clock's active edge (the latch's opening edge), rising for a clock that
+      starts low (cellspec.clock_waveform);
+    - the clock gate's CLK->GCLK (combinational, positive_unate): GCLK rises from the CLK
+      rise and falls from the CLK fall;
+    - a latch's data arc (D->Q, combinational through the open latch): each output edge from
+      the input edge of the same direction (positive_unate) or of the other (negative_unate);
+    - an asynchronous arc: its one output edge from the pin's fall (the pin going active).
+    """
+    if arc is None or arc == cellspec.clock_arc:
+        if cellspec.family == "clock gate":
+            return {"rise": "rise", "fall": "fall"}
+        active = "rise" if cellspec.clock_waveform == "rising" else "fall"
+        return {"rise": active, "fall": active}
+    for a in cellspec.data_arcs:
+        if a.arc == arc:
+            if a.timing_sense == "positive_unate":
+                return {"rise": "rise", "fall": "fall"}
+            return {"fall": "rise", "rise": "fall"}
+    for a in cellspec.async_arcs:
+        if a.arc == arc:
+            return {a.output_edge: "fall"}
+    raise OmenError(f"deck: cell {cellspec.name} has no arc {arc} (its arcs: "
+                    + ", ".join(arc_names(cellspec)) + ")")
+
+
+def arc_names(cellspec) -> list[str]:
+    """The cell's arcs whose timing decks are built: the clock arc, the data arcs of a latch,
+    the asynchronous arcs."""
+    return [cellspec.clock_arc] + [a.arc for a in cellspec.data_arcs] \
+        + [a.arc for a in cellspec.async_arcs]
+
+
+def _ramps(slew_full_s, wanted, cell: str, arc: str) -> dict:
+    """{input edge: full ramp s} for the input edges an arc's deck measures from: a number
+    is the ramp of every edge; a dict gives each edge its own."""
+    if isinstance(slew_full_s, dict):
+        missing = [e for e in wanted if e not in slew_full_s]
+        if missing:
+            raise OmenError(f"deck: cell {cell}, arc {arc}: no ramp for the input "
+                            f"{' and '.join(missing)} (ramps given for "
+                            f"{', '.join(slew_full_s) or 'no edge'})")
+        out = {e: float(slew_full_s[e]) for e in wanted}
+    else:
+        out = {e: float(slew_full_s) for e in wanted}
+    bad = [e for e, r in out.items() if not r > 0]
+    if bad:
+        raise OmenError(f"deck: cell {cell}, arc {arc}: the input {bad[0]} ramp "
+                        f"{out[bad[0]]} s is not a positive time")
+    return out
+
+
 def sanity_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Path,
-                netlist: Path, slew_full_s: float, load_pf: float, deck_dir: Path,
+                netlist: Path, slew_full_s, load_pf: float, deck_dir: Path,
                 arc: str | None = None) -> Deck:
     """A timing deck of one arc of the cell at one (input ramp, load) point.
 
-    slew_full_s is the full 0-100 % ramp of the arc's input (the caller turns the table's
-    input transition into it with the Liberty's slew thresholds and derating). arc: the
-    clock arc (the default) or one of cellspec.async_arcs by name ("RESET_B->Q").
+    slew_full_s: the full 0-100 % ramp of the arc's input (the caller turns the table's
+    input transition into it with the Liberty's slew thresholds and derating), one number
+    for every input edge, or {"rise": s, "fall": s} with each input edge's own (the
+    thresholds of the two edges may differ; arc_edges names the edges an arc needs). arc:
+    the clock arc (the default), a latch's data arc ("D->Q") or an asynchronous arc
+    ("RESET_B->Q") by name.
     """
-    if arc is None or arc == cellspec.clock_arc:
-        return _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist,
-                               slew_full_s, load_pf, deck_dir)
-    for a in cellspec.async_arcs:
-        if a.arc == arc:
-            return _async_arc_deck(kit_name, cellspec, a, corner, opts, view, model_lib,
-                                   netlist, slew_full_s, load_pf, deck_dir)
-    raise OmenError(f"deck: cell {cellspec.name} has no arc {arc} (its arcs: "
-                    + ", ".join([cellspec.clock_arc] + [a.arc for a in cellspec.async_arcs]) + ")")
+    edges = arc_edges(cellspec, arc)
+    name = arc or cellspec.clock_arc
+    ramps = _ramps(slew_full_s, list(dict.fromkeys(edges.values())), cellspec.name, name)
+    args = (kit_name, cellspec, corner, opts, view, model_lib, netlist)
+    if name == cellspec.clock_arc:
+        if cellspec.family == "flip-flop":
+            return _clock_arc_deck(*args, ramps[edges["rise"]], load_pf, deck_dir)
+        if cellspec.family == "latch":
+            return _latch_clock_deck(*args, ramps[edges["rise"]], load_pf, deck_dir)
+        return _clock_gate_deck(*args, ramps, load_pf, deck_dir)
+    for a in cellspec.data_arcs:
+        if a.arc == name:
+            return _data_arc_deck(*args, a, ramps, load_pf, deck_dir)
+    a = next(a for a in cellspec.async_arcs if a.arc == name)
+    return _async_arc_deck(kit_name, cellspec, a, corner, opts, view, model_lib, netlist,
+                           ramps["fall"], load_pf, deck_dir)
+
+
+def _toggle(pin: str, level: float, t: float, vdd: float, ramp_d: float,
+            before: list | None = None) -> tuple[list, dict, list, float]:
+    """A pin held at `level` goes to the other level at t and back 1 ns later, each over the
+    data ramp (after the points `before`, the wave it had so far). Returns (PWL points,
+    charge windows "<pin>_<rise|fall>" of its two edges, their comb segments, the time the
+    next toggle may start)."""
+    other = vdd - level
+    pts = list(before) if before else [(0, level)]
+    a, b = t, t + TOGGLE_GAP_S
+    pts += [(a, level), (a + ramp_d, other), (b, other), (b + ramp_d, level)]
+    first, second = ("fall", "rise") if level > vdd / 2 else ("rise", "fall")
+    src = f"v{pin.lower()}"
+    windows = {f"{pin}_{first}": (src, a - EDGE_LEAD_S, a + DATA_COMB_S),
+               f"{pin}_{second}": (src, b - EDGE_LEAD_S, b + DATA_COMB_S)}
+    return pts, windows, [data_comb_segment(a), data_comb_segment(b)], b + TOGGLE_GAP_S
+
+
+def _static_toggles(cellspec, statics: list[str], t: float, vdd: float, ramp_d: float,
+                    c_pts: list) -> tuple[dict, dict, list, float]:
+    """Each static pin (DE, SCE, SCD) to its other level and back, one pin at a time from t
+    (_toggle); a complement pin keeps its wave c_pts before. Returns (pin -> PWL, charge
+    windows, comb segments, the end of the last toggle's gap)."""
+    waves, windows, comb = {}, {}, []
+    for p in statics:
+        level = vdd * cellspec.tie(p) if cellspec.tie(p) is not None else c_pts[-1][1]
+        pts, w, segs, t = _toggle(p, level, t, vdd, ramp_d,
+                                  c_pts if p in cellspec.complement else None)
+        waves[p] = _pwl(pts)
+        windows.update(w)
+        comb += segs
+    return waves, windows, comb, t
+
+
+def _apart(segments: list[tuple[float, float, int]]) -> list[tuple[float, float, int]]:
+    """Comb segments in time order, each one cut short (by whole PULSE periods, never below
+    one) so that it ends at least one of its spacings before the next one starts: two combs
+    whose corners fell a fraction of a picosecond apart would give ngspice needless steps.
+    The count of segments never changes (the decks of one family differ in values only)."""
+    out = []
+    for k, (first, step, n) in enumerate(segments):
+        if k + 1 < len(segments):
+            nxt = segments[k + 1][0]
+            if nxt <= first:
+                raise OmenError(f"deck: comb segment at {first:.6g} s does not come before the "
+                                f"next one, at {nxt:.6g} s")
+            while n > 4 and first + (n - 1) * step > nxt - step:
+                n -= 3
+            if first + (n - 1) * step > nxt - step:
+                raise OmenError(f"deck: comb segment at {first:.6g} s runs into the next one, at "
+                                f"{nxt:.6g} s")
+        out.append((first, step, n))
+    return out
+
+
+def _clock_ramp_back(text: str, ramp: float, ramp_back: float) -> str:
+    """The filled deck with the clock line's fall time (PULSE TF, the edge back to the
+    inactive level) set to ramp_back where it differs from the rise time: the template's
+    clock line carries one ramp for both edges."""
+    if _fmt(ramp_back) == _fmt(ramp):
+        return text
+    pat = re.compile(r"^(VCLK \S+ 0 PULSE\(\S+ \S+ \S+ \S+ )(\S+)( .*)$", re.M)
+    m = pat.search(text)
+    if not m or m.group(2) != _fmt(ramp):
+        raise OmenError(f"deck: no clock line with the fall time {_fmt(ramp)} to set")
+    return text[:m.start()] + m.group(1) + _fmt(ramp_back) + m.group(3) + text[m.end():]
 
 
 def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, slew_full_s,
@@ -485,7 +688,11 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
     at the one at 5T/2. The clock makes three pulses and then stays at its inactive level;
     after its last ramp each static pin (DE, SCE, SCD) goes to its other level and back, one
     pin at a time, so that the charge its source gives over each edge measures its
-    capacitance. Q holds its level through those toggles (timing.measure_point checks it)."""
+    capacitance. Q holds its level through those toggles (timing.measure_point checks it).
+
+    Pin charges (pin_charge_fc keys): "<clock>_active" (the active edge at 3T/2), "D_rise"
+    and "D_fall" (at the inactive edges, T and 2T), and "<pin>_rise", "<pin>_fall" of each
+    static pin."""
     cond = config.conditions()
     period = sanity_period(slew_full_s, cond.clock_period_ns * 1e-9, load_pf * 1e-12)
     ramp_d = cond.input_ramp_ps * 1e-12
@@ -510,21 +717,11 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
     comb += [data_comb_segment(t1), data_comb_segment(t2)]
     # Static pins: after the clock's last (inactive) edge at 3T, one pin at a time.
     statics = static_pins(cellspec, ports)
-    waves, t_next = {}, 3 * period + slew_full_s / 2 + TOGGLE_GAP_S
-    q_still = t_next - EDGE_LEAD_S if statics else None
-    for p in statics:
-        level = vdd * cellspec.tie(p) if cellspec.tie(p) is not None else c_pts[-1][1]
-        other = vdd - level
-        pts = list(c_pts) if p in cellspec.complement else [(0, level)]
-        a, b = t_next, t_next + TOGGLE_GAP_S
-        pts += [(a, level), (a + ramp_d, other), (b, other), (b + ramp_d, level)]
-        waves[p] = _pwl(pts)
-        first, second = ("fall", "rise") if level > vdd / 2 else ("rise", "fall")
-        src = f"v{p.lower()}"
-        windows[f"{p}_{first}"] = (src, a - EDGE_LEAD_S, a + DATA_COMB_S)
-        windows[f"{p}_{second}"] = (src, b - EDGE_LEAD_S, b + DATA_COMB_S)
-        comb += [data_comb_segment(a), data_comb_segment(b)]
-        t_next = b + TOGGLE_GAP_S
+    t_first = 3 * period + slew_full_s / 2 + TOGGLE_GAP_S
+    waves, more, segs, t_next = _static_toggles(cellspec, statics, t_first, vdd, ramp_d, c_pts)
+    windows.update(more)
+    comb += segs
+    q_still = t_first - EDGE_LEAD_S if statics else None
     tstop = t_next if statics else t_fall + period / 2
     comb_lines, comb_names = _comb_sources(comb, "through the measured clock, data and "
                                            "static-pin edges")
@@ -534,7 +731,7 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
                    f"load {_fmt(load_pf)} pF (bench specification, section 8.2)",
         "clock_net": cellspec.clock_pin.lower(),
         "input_sources": _input_sources(ports, cellspec, _pwl(d_pts), _pwl(c_pts), vdd, waves),
-        "output_net": "q", "load": _fmt(load_pf * 1e-12),
+        "output_net": cellspec.output.lower(), "load": _fmt(load_pf * 1e-12),
         "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
         "strike_sources": "* no strike\n" + "\n".join(comb_lines),
     })
@@ -544,15 +741,254 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
     altered = ("vclk", "vd") + tuple(f"v{p.lower()}" for p in cellspec.complement if p in ports) \
         + tuple(f"v{p.lower()}" for p in statics if p not in cellspec.complement) \
         + ("cload",) + comb_names
+    active = "rise" if cellspec.clock_waveform == "rising" else "fall"
     return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
                 tran=(1e-12, tstop, tmax), edges={"rise": t_rise, "fall": t_fall},
-                clock_net=cellspec.clock_pin.lower(), active=cellspec.active,
-                slew_ns=slew_full_s * 1e9, load_pf=load_pf,
+                clock_net=cellspec.clock_pin.lower(), output_net=cellspec.output.lower(),
+                active=cellspec.active, slew_ns=slew_full_s * 1e9, load_pf=load_pf,
                 other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]),
                 arc=cellspec.clock_arc, input_net=cellspec.clock_pin.lower(),
-                input_rising=cellspec.active == "rising", charge_windows=windows,
+                input_rising=active == "rise", input_edges={"rise": active, "fall": active},
+                ramps_s={active: slew_full_s}, charge_windows=windows,
                 q_still_after=q_still, clock_quiet_after=q_still,
+                clock_quiet_level=0 if active == "rise" else 1,
                 altered=tuple(dict.fromkeys(altered)), comb_points=sum(c[2] for c in comb))
+
+
+def _latch_clock_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, slew_full_s,
+                      load_pf, deck_dir) -> Deck:
+    """The clock arc of a latch (GATE->Q, the kit's group of the opening edge, non_unate):
+    Q rises when the gate opens at 3T/2 with D at 1, and falls when it opens at 5T/2 with D
+    at 0, both delays taken from the opening edge (its 50 % points; T: sanity_period).
+
+    The gate makes three pulses with the table point's ramp (the first lets D = 0 through)
+    and then stays closed. D moves over the data ramp of section 5.2 in the middle of each
+    opaque phase (its 50 % point there), well away from the closing edge, whose hold a
+    change of D would race, and settled long before the gate opens again: each phase holds
+    the ramp and 3 ns at least (sanity_period), so D moves 1.5 ns or more after the closing
+    ramp ends and before the opening ramp starts. After the gate's last ramp each static pin
+    is toggled as in the flip-flops' deck (sky130_fd_sc_hd's latches have none: RESET_B
+    has an arc of its own and is held inactive here).
+
+    Pin charges (pin_charge_fc keys): "<gate>_active" (the opening edge at 3T/2), the same
+    window as "<gate>_rise" ("<gate>_fall" for a latch open while its gate is low), the
+    closing edge at 2T as "<gate>_fall" (or "_rise"), "D_rise" and "D_fall" (in the opaque
+    phases), and "<pin>_rise", "<pin>_fall" of each static pin."""
+    cond = config.conditions()
+    vdd = corner.vdd_v
+    base = cond.clock_period_ns * 1e-9
+    period = sanity_period(slew_full_s, base, load_pf * 1e-12)
+    ramp_d = cond.input_ramp_ps * 1e-12
+    ports, _ = subckt_block(Path(netlist), cellspec.name)
+    values = _common(kit_name, cellspec.name, corner, opts, view, model_lib, netlist, ports,
+                     [], deck_dir)
+    clk = _clock(cellspec.active, period, cond.clock_duty, slew_full_s, vdd, pulses=3)
+    opening = "rise" if cellspec.clock_waveform == "rising" else "fall"
+    closing = _other(opening)
+    # the gate opens at T/2 + kT (50 % points) and stays open for its active part of a period
+    open_len = period * cond.clock_duty if opening == "rise" else period * (1 - cond.clock_duty)
+    t_rise, t_fall = 1.5 * period, 2.5 * period           # the measured opening edges
+    t_close1, t_close2 = 0.5 * period + open_len, 1.5 * period + open_len
+    d1 = (t_close1 + t_rise) / 2 - ramp_d / 2              # D's ramps start here (50 % point
+    d2 = (t_close2 + t_fall) / 2 - ramp_d / 2              # in the middle of the opaque phase)
+    d_pts = [(0, 0), (d1, 0), (d1 + ramp_d, vdd), (d2, vdd), (d2 + ramp_d, 0)]
+    c_pts = [(0, vdd), (d1, vdd), (d1 + ramp_d, 0), (d2, 0), (d2 + ramp_d, vdd)]
+    gate = cellspec.clock_pin
+    open_start, close_start = t_rise - slew_full_s / 2, t_close2 - slew_full_s / 2
+    w_open = ("vclk", open_start - EDGE_LEAD_S, open_start + slew_full_s + EDGE_TAIL_S)
+    windows = {f"{gate}_active": w_open, f"{gate}_{opening}": w_open,
+               f"{gate}_{closing}": ("vclk", close_start - EDGE_LEAD_S,
+                                     close_start + slew_full_s + EDGE_TAIL_S),
+               "D_rise": ("vd", d1 - EDGE_LEAD_S, d1 + DATA_COMB_S),
+               "D_fall": ("vd", d2 - EDGE_LEAD_S, d2 + DATA_COMB_S)}
+    load_f = load_pf * 1e-12
+    comb = [data_comb_segment(d1)] + timing_comb_segments(t_rise, slew_full_s, load_f) \
+        + [data_comb_segment(close_start), data_comb_segment(d2)] \
+        + timing_comb_segments(t_fall, slew_full_s, load_f)
+    comb = _apart(comb)
+    statics = static_pins(cellspec, ports)
+    t_first = 3 * period + slew_full_s / 2 + TOGGLE_GAP_S
+    waves, more, segs, t_next = _static_toggles(cellspec, statics, t_first, vdd, ramp_d, c_pts)
+    windows.update(more)
+    comb += segs
+    q_still = t_first - EDGE_LEAD_S if statics else None
+    tstop = t_next if statics else t_fall + period / 2
+    comb_lines, comb_names = _comb_sources(comb, "through the measured gate edges, the gate's "
+                                           "closing edge, the data and static-pin edges")
+    out_net = cellspec.output.lower()
+    values.update(clk)
+    values.update({
+        "purpose": f"deck sanity, {cellspec.clock_arc}, {gate} ramp {_fmt(slew_full_s)} s, "
+                   f"load {_fmt(load_pf)} pF (bench specification, section 8.2)",
+        "clock_net": gate.lower(),
+        "input_sources": _input_sources(ports, cellspec, _pwl(d_pts), _pwl(c_pts), vdd, waves),
+        "output_net": out_net, "load": _fmt(load_f),
+        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
+        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
+    })
+    text = _fill(values)
+    path, files, key = _finish(text, deck_dir, opts, netlist)
+    tmax = opts.tran_max_step_ps * 1e-12
+    altered = ("vclk", f"v{cellspec.data_pin.lower()}") \
+        + tuple(f"v{p.lower()}" for p in cellspec.complement if p in ports) \
+        + tuple(f"v{p.lower()}" for p in statics if p not in cellspec.complement) \
+        + ("cload",) + comb_names
+    return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
+                tran=(1e-12, tstop, tmax), edges={"rise": t_rise, "fall": t_fall},
+                clock_net=gate.lower(), output_net=out_net, active=cellspec.active,
+                slew_ns=slew_full_s * 1e9, load_pf=load_pf,
+                other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]),
+                arc=cellspec.clock_arc, input_net=gate.lower(),
+                input_rising=opening == "rise", input_edges={"rise": opening, "fall": opening},
+                ramps_s={opening: slew_full_s}, charge_windows=windows,
+                q_still_after=q_still, clock_quiet_after=q_still,
+                clock_quiet_level=0 if opening == "rise" else 1,
+                altered=tuple(dict.fromkeys(altered)), comb_points=sum(c[2] for c in comb))
+
+
+def _data_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, arc, ramps,
+                   load_pf, deck_dir) -> Deck:
+    """A latch's combinational arc through the open latch (D->Q): the gate is held at its
+    open level over the whole transient (a PULSE between two equal levels: the template's
+    clock line); the data pin rises with the table point's rise ramp, its 50 % point at T/2,
+    and falls with the fall ramp, its 50 % point at T (T: sanity_period of the longer ramp,
+    so that the output settles into its load in between). The output rises from the D rise
+    and falls from the D fall (positive_unate; the other way round for negative_unate).
+
+    Pin charges (pin_charge_fc keys): "<pin>_rise" and "<pin>_fall" of the data pin (D_rise,
+    D_fall), through the open latch."""
+    cond = config.conditions()
+    vdd = corner.vdd_v
+    base = cond.clock_period_ns * 1e-9
+    r_up, r_dn = ramps["rise"], ramps["fall"]
+    load_f = load_pf * 1e-12
+    period = sanity_period(max(r_up, r_dn), base, load_f)
+    ports, _ = subckt_block(Path(netlist), cellspec.name)
+    if arc.pin != cellspec.data_pin or arc.pin not in ports:
+        raise OmenError(f"deck: cell {cellspec.name}: the data arc {arc.arc} is not of its data "
+                        f"pin {cellspec.data_pin} among its ports ({' '.join(ports)})")
+    values = _common(kit_name, cellspec.name, corner, opts, view, model_lib, netlist, ports,
+                     [], deck_dir)
+    open_level = vdd if cellspec.clock_waveform == "rising" else 0.0
+    # the gate held open: the section 5.2 clock's fields, between two equal levels
+    clk = _clock(cellspec.active, base, cond.clock_duty, cond.input_ramp_ps * 1e-12, vdd,
+                 pulses=1)
+    clk.update({"clk_v1": _fmt(open_level), "clk_v2": _fmt(open_level)})
+    t_up, t_dn = period / 2, period
+    a, b = t_up - r_up / 2, t_dn - r_dn / 2                  # the ramps start here
+    d_pts = [(0, 0), (a, 0), (a + r_up, vdd), (b, vdd), (b + r_dn, 0)]
+    src = f"v{arc.pin.lower()}"
+    windows = {f"{arc.pin}_rise": (src, a - EDGE_LEAD_S, a + r_up + EDGE_TAIL_S),
+               f"{arc.pin}_fall": (src, b - EDGE_LEAD_S, b + r_dn + EDGE_TAIL_S)}
+    comb = _apart(timing_comb_segments(t_up, r_up, load_f)
+                  + timing_comb_segments(t_dn, r_dn, load_f))
+    comb_lines, comb_names = _comb_sources(comb, f"through the edges of {arc.pin} and "
+                                           f"{cellspec.output}")
+    out_net = cellspec.output.lower()
+    values.update(clk)
+    values.update({
+        "purpose": f"deck sanity, {arc.arc} (combinational, {arc.timing_sense}, "
+                   f"{cellspec.clock_pin} held open), {arc.pin} ramps {_fmt(r_up)} s up, "
+                   f"{_fmt(r_dn)} s down, load {_fmt(load_pf)} pF (bench specification, "
+                   "section 8.2)",
+        "clock_net": cellspec.clock_pin.lower(),
+        "input_sources": _input_sources(ports, cellspec, _pwl(d_pts), _pwl(d_pts), vdd),
+        "output_net": out_net, "load": _fmt(load_f),
+        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
+        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
+    })
+    text = _fill(values)
+    path, files, key = _finish(text, deck_dir, opts, netlist)
+    tmax = opts.tran_max_step_ps * 1e-12
+    if arc.timing_sense == "positive_unate":
+        edges, in_edges = {"rise": t_up, "fall": t_dn}, {"rise": "rise", "fall": "fall"}
+    else:
+        edges, in_edges = {"fall": t_up, "rise": t_dn}, {"fall": "rise", "rise": "fall"}
+    return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
+                tran=(1e-12, period + period / 2, tmax), edges=edges,
+                clock_net=cellspec.clock_pin.lower(), output_net=out_net, active=cellspec.active,
+                slew_ns=r_up * 1e9, load_pf=load_pf,
+                other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]),
+                arc=arc.arc, input_net=arc.pin.lower(), input_rising=True,
+                input_edges=in_edges, ramps_s={"rise": r_up, "fall": r_dn},
+                charge_windows=windows, q_still_after=None, clock_quiet_after=0.0,
+                clock_quiet_level=1 if open_level > 0 else 0,
+                altered=(src, "cload") + comb_names, comb_points=sum(c[2] for c in comb))
+
+
+def _clock_gate_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, ramps,
+                     load_pf, deck_dir) -> Deck:
+    """The clock gate's CLK->GCLK (combinational, positive_unate) with the enable held at 1:
+    CLK makes two pulses, rising with the table point's rise ramp and falling with its fall
+    ramp, and then stays low; GCLK rises from the CLK rise at 3T/2 and falls from the CLK
+    fall that follows (2T at a duty of 0.5; T: sanity_period of the longer ramp). The
+    latch, transparent while CLK is low, holds the enable's 1 from the start.
+
+    After the clock's last ramp and a half period in which GCLK settles, the enable (the data
+    pin, GATE) falls and rises again over the data ramp of section 5.2, 1 ns apart, with CLK
+    low: GCLK stays low through it (timing.measure_point checks it) and the charge its source
+    gives over each edge measures the pin's capacitance.
+
+    Pin charges (pin_charge_fc keys): "<clock>_active" (the CLK rise at 3T/2, the edge at
+    which the latch closes and GCLK rises), the same window as "<clock>_rise",
+    "<clock>_fall" (the CLK fall after it), and "<enable>_fall", "<enable>_rise"."""
+    cond = config.conditions()
+    vdd = corner.vdd_v
+    base = cond.clock_period_ns * 1e-9
+    r_up, r_dn = ramps["rise"], ramps["fall"]
+    load_f = load_pf * 1e-12
+    period = sanity_period(max(r_up, r_dn), base, load_f)
+    ramp_d = cond.input_ramp_ps * 1e-12
+    ports, _ = subckt_block(Path(netlist), cellspec.name)
+    values = _common(kit_name, cellspec.name, corner, opts, view, model_lib, netlist, ports,
+                     [], deck_dir)
+    if cellspec.clock_waveform != "rising":
+        raise OmenError(f"deck: cell {cellspec.name}: a clock gate whose clock starts high has "
+                        "no deck")
+    clk = _clock(cellspec.active, period, cond.clock_duty, r_up, vdd, pulses=2, ramp_back=r_dn)
+    t_rise = 1.5 * period
+    t_fall = t_rise + period * cond.clock_duty
+    up_start, dn_start = t_rise - r_up / 2, t_fall - r_dn / 2
+    w_up = ("vclk", up_start - EDGE_LEAD_S, up_start + r_up + EDGE_TAIL_S)
+    ck = cellspec.clock_pin
+    windows = {f"{ck}_active": w_up, f"{ck}_rise": w_up,
+               f"{ck}_fall": ("vclk", dn_start - EDGE_LEAD_S, dn_start + r_dn + EDGE_TAIL_S)}
+    comb = timing_comb_segments(t_rise, r_up, load_f) + timing_comb_segments(t_fall, r_dn, load_f)
+    # the enable: held at 1, then toggled a half period after the clock's last ramp
+    t_first = t_fall + period / 2 + r_dn / 2 + TOGGLE_GAP_S
+    en = cellspec.data_pin
+    pts, w, segs, t_next = _toggle(en, vdd, t_first, vdd, ramp_d)
+    windows.update(w)
+    comb = _apart(comb + segs)
+    comb_lines, comb_names = _comb_sources(comb, f"through the edges of {ck} and "
+                                           f"{cellspec.output}, and the enable's toggles")
+    out_net = cellspec.output.lower()
+    values.update(clk)
+    values.update({
+        "purpose": f"deck sanity, {cellspec.clock_arc} (combinational, {en} held at 1), {ck} "
+                   f"ramps {_fmt(r_up)} s up, {_fmt(r_dn)} s down, load {_fmt(load_pf)} pF "
+                   "(bench specification, section 8.2)",
+        "clock_net": ck.lower(),
+        "input_sources": _input_sources(ports, cellspec, _pwl(pts), _pwl(pts), vdd),
+        "output_net": out_net, "load": _fmt(load_f),
+        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
+        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
+    })
+    text = _clock_ramp_back(_fill(values), r_up, r_dn)
+    path, files, key = _finish(text, deck_dir, opts, netlist)
+    tmax = opts.tran_max_step_ps * 1e-12
+    q_still = t_first - EDGE_LEAD_S
+    return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
+                tran=(1e-12, t_next, tmax), edges={"rise": t_rise, "fall": t_fall},
+                clock_net=ck.lower(), output_net=out_net, active=cellspec.active,
+                slew_ns=r_up * 1e9, load_pf=load_pf,
+                other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]),
+                arc=cellspec.clock_arc, input_net=ck.lower(), input_rising=True,
+                input_edges={"rise": "rise", "fall": "fall"}, ramps_s={"rise": r_up, "fall": r_dn},
+                charge_windows=windows, q_still_after=q_still, clock_quiet_after=q_still,
+                clock_quiet_level=0,
+                altered=("vclk", f"v{en.lower()}", "cload") + comb_names,
+                comb_points=sum(c[2] for c in comb))
 
 
 def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netlist,
@@ -560,10 +996,13 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
     """An asynchronous arc (clear: RESET_B falls, Q falls; preset: SET_B falls, Q rises).
 
     D holds the level the arc moves Q from (1 for a clear, 0 for a preset) and two clock
-    pulses (period and ramp of section 5.2) store it; the clock then stays at its inactive
-    level. The pin falls with the table point's ramp 1 ns after the clock's last ramp, holds
-    its active level for the ramp, 3 ns and 30 ns per pF of load (Q settles into its load),
-    and is released with the same ramp; Q holds its new level through the release."""
+    pulses (period and ramp of section 5.2) store it (a latch: two transparent phases); the
+    clock then stays at its inactive level (the latch closed). The pin falls with the table
+    point's ramp 1 ns after the clock's last ramp, holds its active level for the ramp, 3 ns
+    and 30 ns per pF of load (Q settles into its load), and is released with the same ramp;
+    Q holds its new level through the release.
+
+    Pin charges (pin_charge_fc keys): "<pin>_fall" and "<pin>_rise" of the arc's pin."""
     cond = config.conditions()
     vdd = corner.vdd_v
     period = cond.clock_period_ns * 1e-9
@@ -589,6 +1028,7 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
     comb = timing_comb_segments(t_act, slew_full_s, load_pf * 1e-12) \
         + timing_comb_segments(t_rel, slew_full_s, load_pf * 1e-12)[:1]
     comb_lines, comb_names = _comb_sources(comb, f"through the edges of {arc.pin} and Q")
+    out_net = cellspec.output.lower()
     values.update(clk)
     values.update({
         "purpose": f"deck sanity, {arc.arc} ({arc.timing_type}), {arc.pin} ramp "
@@ -597,7 +1037,7 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
         "clock_net": cellspec.clock_pin.lower(),
         "input_sources": _input_sources(ports, cellspec, _fmt(q_from), _fmt(vdd - q_from), vdd,
                                         {arc.pin: wave}),
-        "output_net": "q", "load": _fmt(load_pf * 1e-12),
+        "output_net": out_net, "load": _fmt(load_pf * 1e-12),
         "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
         "strike_sources": "* no strike\n" + "\n".join(comb_lines),
     })
@@ -606,10 +1046,12 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
     tmax = opts.tran_max_step_ps * 1e-12
     return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
                 tran=(1e-12, tstop, tmax), edges={arc.output_edge: t_act},
-                clock_net=cellspec.clock_pin.lower(), active=cellspec.active,
+                clock_net=cellspec.clock_pin.lower(), output_net=out_net, active=cellspec.active,
                 slew_ns=slew_full_s * 1e9, load_pf=load_pf,
                 other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]),
                 arc=arc.arc, input_net=arc.pin.lower(), input_rising=False,
+                input_edges={arc.output_edge: "fall"}, ramps_s={"fall": slew_full_s},
                 charge_windows=windows, q_still_after=release - EDGE_LEAD_S,
-                clock_quiet_after=2 * period + ramp_d / 2, altered=(src, "cload") + comb_names,
-                comb_points=sum(c[2] for c in comb))
+                clock_quiet_after=2 * period + ramp_d / 2,
+                clock_quiet_level=0 if cellspec.clock_waveform == "rising" else 1,
+                altered=(src, "cload") + comb_names, comb_points=sum(c[2] for c in comb))

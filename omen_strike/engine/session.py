@@ -198,8 +198,11 @@ class DeckSession:
     def set_pulse(self, source: str, t0: float, amplitude_a: float, tau_r: float, tau_f: float):
         self.alter(source, "exp", [0.0, amplitude_a, t0, tau_r, t0, tau_f])
 
-    def run(self, nets: list[str], senses: list[str] = ()) -> Waves:
-        tstep, tstop, tmax = self.deck.tran
+    def run(self, nets: list[str], senses: list[str] = (), tstop: float | None = None) -> Waves:
+        """One transient of the loaded circuit, to the deck's stop time or to `tstop` (a
+        strike whose sampling instant comes earlier, decks/deck.py strike_times)."""
+        tstep, deck_stop, tmax = self.deck.tran
+        tstop = deck_stop if tstop is None else tstop
         self.ng.command("destroy all", check=False)
         self.transients += 1
         self.ng.command(f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}")

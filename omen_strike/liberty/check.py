@@ -2,11 +2,16 @@
 OpenSTA reads it with no error or warning, Yosys maps a small design with it,
 and the off-grid gate of the written model against direct runs.
 
-check_opensta(lib_path)            -> CheckOutcome   OpenSTA read_liberty, plus the attribute check below
+check_opensta(lib_path)            -> CheckOutcome   OpenSTA read_liberty, plus the two checks below
 check_attributes(lib_path)         -> CheckOutcome   every attribute is a Liberty one the writer uses, or define()d
-check_yosys(lib_path, design_v, expect=None)
-                                   -> CheckOutcome   dfflibmap maps every flip-flop to a cell of the library;
-                                                     with expect, `select -assert-count N t:<type>` per type
+check_logic(lib_path)              -> CheckOutcome   every arc's timing_type and timing_sense agree with the
+                                                     cell's logic (ff, latch or clock-gate function)
+check_yosys(lib_path, design_v, expect=None, clock_gate=False)
+                                   -> CheckOutcome   dfflibmap maps every flip-flop and latch to a cell of the
+                                                     library (with clock_gate, Yosys clockgate -liberty first
+                                                     puts the library's clock gate in front of registers with
+                                                     an enable); with expect, `select -assert-count N t:<type>`
+                                                     per type
 offgrid_verdict(points, rel, abs_ps) -> Verdict      error per point and the worst one
 opensta_delays(lib_path, cell, points) -> list       OpenSTA's delay and slew of a cell arc (report_dcalc)
 
@@ -20,6 +25,25 @@ an attribute that has no define(), placed in a cell, a pin or a timing group,
 was read with no message (tried on a written library, 2026-12-17). So
 check_opensta also runs check_attributes, which holds the written library to
 the attributes write.py uses and to the library's own define() list.
+
+OpenSTA 3.1 is also silent on an arc whose timing_sense or timing_type does not fit the
+cell's logic: a latch's D->Q written negative_unate, its GATE->Q falling_edge or
+combinational, a clear arc written preset, a clock gate's CLK->GCLK written negative_unate,
+rising_edge or related to GATE, and a latch group written as an ff group on the same pins,
+were each read with no message (tried on a written library of the eight cells, 2026-12-17,
+tests/test_liberty_latch.py). It does warn on a latch's enable or data_in that names no
+pin, on a statetable input that is no pin and on a table value it does not know, but says
+nothing on a state_function naming no pin or an unknown clock_gating_integrated_cell. So
+check_opensta also runs check_logic, which reads each cell's logic from the file and
+holds every arc to it.
+
+Yosys 0.69 (tests/test_yosys_map.py): dfflibmap maps $_DLATCH_P_ and $_DLATCH_PN0_
+onto a cell with a latch group (enable "GATE", data_in "D", and clear "!RESET_B" for the
+second); it does not use a clock-gating cell. Its clockgate pass with -liberty picks a
+cell with clock_gating_integrated_cell "latch_posedge" and the three clock_gate_*_pin
+flags, puts it in front of rising-edge registers that share a clock and an enable, and
+leaves them enable-less; it takes the cell on those attributes alone and reads neither
+its statetable nor its state_function.
 """
 from __future__ import annotations
 
@@ -37,6 +61,8 @@ from typing import Optional, Sequence
 
 from ..errors import LibertyError
 from .parse import TABLE_NAMES, THRESHOLD_ATTRS, read_library
+from .write import (ARC_TABLES, CLOCK_GATE_KINDS, CLOCK_GATE_PIN_FLAGS, CLOCK_TYPES, async_sense,
+                    clock_edge, clock_gate_text, polarity, raw_cell)
 
 STA_DIR = Path(__file__).resolve().parents[2] / "sta"
 READ_TCL = STA_DIR / "read_lib.tcl"
@@ -64,16 +90,18 @@ WRITTEN_VOCABULARY = {
                 *THRESHOLD_ATTRS},
     "operating_conditions": {"process", "voltage", "temperature"},
     "lu_table_template": {"variable_1", "variable_2", "index_1", "index_2"},
-    "cell": {"area"},
+    "cell": {"area", "clock_gating_integrated_cell"},
     "ff": {"clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"},
     "latch": {"enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"},
-    "pin": {"direction", "capacitance", "clock", "function"},
+    "statetable": {"table"},
+    "pin": {"direction", "capacitance", "clock", "function", "state_function", "internal_node",
+            *CLOCK_GATE_PIN_FLAGS},
     "timing": {"related_pin", "timing_type", "timing_sense"},
     **{t: _TABLE_ATTRS for t in TABLE_NAMES},
 }
 WRITTEN_GROUPS = {
     "library": {"operating_conditions", "lu_table_template", "cell"},
-    "cell": {"ff", "latch", "pin"},
+    "cell": {"ff", "latch", "statetable", "pin"},
     "pin": {"timing"},
     "timing": set(TABLE_NAMES),
 }
@@ -131,6 +159,131 @@ def check_attributes(lib_path) -> CheckOutcome:
 
 
 # ---------------------------------------------------------------------------
+# Logic: the arcs of each cell against its ff, latch or clock-gate function
+
+def _cell_logic_findings(lib, name: str) -> list:
+    """What is wrong with the arcs of one cell against its logic, as text lines."""
+    c = lib.cell(name)
+    w = f"{lib.path}: cell {name}"
+    cg = clock_gate_text(raw_cell(lib, name))
+    gate_kind = cg["clock_gating_integrated_cell"]
+    forms = [k for k, present in (("ff", c.ff is not None), ("latch", c.latch is not None),
+                                  ("clock gate", gate_kind is not None)) if present]
+    out = []
+    if len(forms) != 1:
+        return [f"{w}: has {' and '.join(forms) or 'no logic function'}; one of an ff group, a "
+                "latch group or a clock gate is written"]
+    form = forms[0]
+    if form != "clock gate" and cg["statetables"]:
+        out.append(f"{w}: a statetable in a cell that is no clock gate")
+    seq = c.ff if form == "ff" else c.latch if form == "latch" else None
+    state_fn, gate_pins = None, {}
+    if form == "clock gate":
+        if gate_kind not in CLOCK_GATE_KINDS:
+            out.append(f"{w}: clock_gating_integrated_cell {gate_kind!r} is none of "
+                       f"{', '.join(CLOCK_GATE_KINDS)}")
+        for flag in CLOCK_GATE_PIN_FLAGS:
+            having = [p for p, d in cg["pins"].items() if d.get(flag) == "true"]
+            if len(having) != 1:
+                out.append(f"{w}: {len(having)} pins with {flag} (one is written)")
+            else:
+                gate_pins[flag] = having[0]
+        if len(cg["statetables"]) != 1:
+            out.append(f"{w}: {len(cg['statetables'])} statetable groups (one is written)")
+        else:
+            (args, _table) = cg["statetables"][0]
+            inputs = args[0].split() if args else []
+            state = args[1] if len(args) > 1 else ""
+            want = [gate_pins.get("clock_gate_clock_pin"), gate_pins.get("clock_gate_enable_pin")]
+            if inputs != want:
+                out.append(f"{w}: statetable inputs {inputs} are not the clock and enable pins {want}")
+            if cg["pins"].get(state, {}).get("direction") != "internal":
+                out.append(f"{w}: statetable state {state!r} is no internal pin")
+        out_pin = gate_pins.get("clock_gate_out_pin")
+        state_fn = cg["pins"].get(out_pin, {}).get("state_function") if out_pin else None
+        if out_pin and not state_fn:
+            out.append(f"{w}: clock-gate output {out_pin} has no state_function")
+        unknown = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", state_fn or "")) - set(cg["pins"]))
+        if unknown:
+            out.append(f"{w}: state_function {state_fn!r} names {', '.join(unknown)}, no pin of the cell")
+    for pin in c.pins.values():
+        for t in pin.timings:
+            aw = f"{w} arc {t.related_pin}->{pin.name}"
+            tt, sense = t.timing_type, t.timing_sense
+            if tt not in ARC_TABLES:
+                out.append(f"{aw}: timing_type {tt!r} is none the writer uses ({', '.join(ARC_TABLES)})")
+                continue
+            if tt in CLOCK_TYPES:
+                if seq is None:
+                    out.append(f"{aw}: a {tt} arc in a clock gate")
+                    continue
+                key = "clocked_on" if form == "ff" else "enable"
+                fn = seq.attributes.get(key, "")
+                edge = clock_edge(fn, t.related_pin)
+                if edge is None:
+                    out.append(f"{aw}: a {tt} arc whose related pin is not the {form}'s {key} {fn!r}")
+                elif edge != tt:
+                    out.append(f"{aw}: timing_type {tt} but the {form}'s {key} is {fn!r} ({edge})")
+                if sense != "non_unate":
+                    out.append(f"{aw}: a {tt} arc is non_unate, not {sense!r}")
+                continue
+            if tt == "combinational":
+                if form == "ff":
+                    out.append(f"{aw}: a combinational arc to the output of a flip-flop")
+                    continue
+                if form == "latch":
+                    fn, what = seq.attributes.get("data_in", ""), "data_in"
+                else:
+                    fn, what = state_fn or "", "state_function"
+                    if t.related_pin != gate_pins.get("clock_gate_clock_pin"):
+                        out.append(f"{aw}: a clock gate's combinational arc is related to its clock pin "
+                                   f"{gate_pins.get('clock_gate_clock_pin')}")
+                        continue
+                want = polarity(fn, t.related_pin)
+                if want is None:
+                    out.append(f"{aw}: related pin is not of one polarity in the {what} {fn!r}")
+                elif sense != want:
+                    out.append(f"{aw}: timing_sense {sense!r} but the {what} {fn!r} makes it {want}")
+                continue
+            # clear / preset
+            fn = seq.attributes.get(tt, "") if seq is not None else ""
+            want = async_sense(fn, t.related_pin, tt) if fn else None
+            if not fn:
+                out.append(f"{aw}: a {tt} arc in a cell without a {tt} function")
+            elif want is None:
+                out.append(f"{aw}: related pin is not of one polarity in the {tt} function {fn!r}")
+            elif sense != want:
+                out.append(f"{aw}: timing_sense {sense!r} but the {tt} function {fn!r} makes it {want}")
+    return out
+
+
+def check_logic(lib_path) -> CheckOutcome:
+    """Every timing group of every cell against the cell's logic as the file writes it:
+
+    - one of an ff group, a latch group, or a clock gate (clock_gating_integrated_cell one of
+      CLOCK_GATE_KINDS, one pin with each clock_gate_*_pin flag, one statetable on the clock
+      and enable pins whose state is an internal pin, and a state_function on the output);
+    - rising_edge / falling_edge: related to the pin of clocked_on (ff) or enable (latch),
+      the edge its polarity gives ("CLK": rising_edge, "!CLK_N": falling_edge), non_unate;
+      none in a clock gate;
+    - combinational: none in a flip-flop; in a latch, related to a pin of data_in, in a clock
+      gate to its clock pin; timing_sense the polarity of that pin in data_in or in the
+      output's state_function;
+    - clear / preset: a clear or preset function naming the pin; timing_sense positive_unate
+      where the output moves the way the pin does (an active-low clear, an active-high preset);
+    - no other timing_type."""
+    path = str(lib_path)
+    try:
+        lib = read_library(path)
+        bad = []
+        for name in lib.cell_names():
+            bad += _cell_logic_findings(lib, name)
+    except LibertyError as exc:
+        return CheckOutcome(False, [f"logic check: {exc}"])
+    return CheckOutcome(not bad, bad)
+
+
+# ---------------------------------------------------------------------------
 # OpenSTA
 
 def _run(cmd: list, env_extra: dict, cwd: Optional[str] = None):
@@ -173,7 +326,7 @@ def _sta_cmd(tcl: Path) -> Optional[list]:
 def check_opensta(lib_path, attributes: bool = True) -> CheckOutcome:
     """OpenSTA read_liberty of lib_path: ok only if it exits 0, prints the end
     marker and prints no line with 'warning' or 'error'. With attributes=True
-    (the default) check_attributes must pass as well."""
+    (the default) check_attributes and check_logic must pass as well."""
     path = Path(lib_path)
     if not path.is_file():
         return CheckOutcome(False, [f"{path}: no such file"])
@@ -196,9 +349,9 @@ def check_opensta(lib_path, attributes: bool = True) -> CheckOutcome:
         findings.append(f"OpenSTA did not reach the end of {READ_TCL.name} for {path}")
     out = list(lines) + findings
     if attributes:
-        a = check_attributes(path)
-        ok = ok and a.ok
-        out += a.lines
+        for a in (check_attributes(path), check_logic(path)):
+            ok = ok and a.ok
+            out += a.lines
     return CheckOutcome(ok, out)
 
 
@@ -319,10 +472,16 @@ def _stat_counts(path: Path) -> dict:
 
 
 def check_yosys(lib_path, design_v, top: Optional[str] = None,
-                expect: Optional[dict] = None) -> CheckOutcome:
+                expect: Optional[dict] = None, clock_gate: bool = False) -> CheckOutcome:
     """Yosys: read_verilog, synth -flatten -noabc, dfflibmap -liberty lib_path; ok when
-    every flip-flop counted by stat before dfflibmap is an instance of a cell of
-    the library with an ff or latch group after it, and no flip-flop is left.
+    every flip-flop and latch counted by stat before dfflibmap is an instance of a cell of
+    the library with an ff or latch group after it, and none is left.
+
+    clock_gate: `clockgate -liberty lib_path` runs between synth and dfflibmap; it puts a
+    clock-gating cell of the library in front of the rising-edge registers that share a
+    clock and an enable, and drops their enable. The check then also needs at least one
+    instance of a cell of the library with clock_gating_integrated_cell in the mapped
+    netlist.
 
     expect: {cell type: count} asserted in the mapped netlist by Yosys itself
     (`select -assert-count N t:<type>`, after dfflibmap); a count of 0 asserts
@@ -343,6 +502,10 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None,
     seq_cells = {n for n in lib.cell_names() if lib.cell(n).ff is not None or lib.cell(n).latch is not None}
     if not seq_cells:
         return CheckOutcome(False, [f"{lib_path}: no cell with an ff or latch group"])
+    gate_cells = {n for n in lib.cell_names() if "clock_gating_integrated_cell" in lib.cell(n).attributes}
+    if clock_gate and not gate_cells:
+        return CheckOutcome(False, [f"{lib_path}: no cell with clock_gating_integrated_cell; "
+                                    "the clock-gate mapping cannot be checked"])
     if top is None:
         try:
             mods = re.findall(r"^\s*module\s+(\w+)", design_v.read_text(), re.M)
@@ -362,7 +525,8 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None,
         # process sat blocked on its input pipe until the test's time-out.
         script = (f'read_verilog -icells "{design_v.resolve()}"; synth -flatten -noabc -top {top}; '
                   f'tee -q -o "{before}" stat -json; '
-                  f'dfflibmap -liberty "{lib_path.resolve()}"; opt_clean; '
+                  + (f'clockgate -liberty "{lib_path.resolve()}"; ' if clock_gate else "")
+                  + f'dfflibmap -liberty "{lib_path.resolve()}"; opt_clean; '
                   f'tee -q -o "{after}" stat -json'
                   + "".join(f"; select -assert-count {n} t:{t}" for t, n in expect.items()))
         # yosys-abc puts its scratch files under $TMPDIR: a folder of this check's own
@@ -382,9 +546,15 @@ def check_yosys(lib_path, design_v, top: Optional[str] = None,
     ffs = sum(v for k, v in n_before.items() if _is_ff_type(k))
     mapped = {k: v for k, v in n_after.items() if k in seq_cells}
     left = {k: v for k, v in n_after.items() if _is_ff_type(k)}
+    gates = {k: v for k, v in n_after.items() if k in gate_cells}
     findings.append(f"flip-flops before dfflibmap: {ffs}; mapped to library cells: {mapped}; "
                     f"left unmapped: {left}")
     ok = True
+    if clock_gate:
+        findings.append(f"clock-gating cells inserted by clockgate: {gates}")
+        if not gates:
+            ok = False
+            findings.append(f"{design_v}: clockgate put no clock-gating cell of {lib_path} in the design")
     if ffs == 0:
         ok = False
         findings.append(f"{design_v}: no flip-flop in the design; nothing was checked")

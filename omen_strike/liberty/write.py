@@ -17,24 +17,41 @@ Qcrit goes in as user-defined cell attributes, each declared with define():
 and at library level omen_pulse_tau_rise_ps / omen_pulse_tau_fall_ps (float),
 the strike pulse time constants (bench specification, section 5.1).
 
-A cell's ff (or latch) group carries its logic function: clocked_on and
-next_state, and clear, preset, clear_preset_var1 / clear_preset_var2 where the
-cell has them. Arcs to the output pin are of four kinds:
+A cell carries its logic function in one of three forms:
 
-    rising_edge / falling_edge   the clock arc: related pin the clock pin, non_unate,
+    ff group        a flip-flop: clocked_on and next_state
+    latch group     a latch: enable and data_in ("GATE": transparent while GATE is high,
+                    "!GATE_N": while GATE_N is low)
+    clock gate      an integrated clock-gating cell: the cell attribute
+                    clock_gating_integrated_cell (e.g. "latch_posedge"), a statetable
+                    ("<clock> <enable>", "<state>") on an internal pin of the state's name,
+                    the output's state_function, and the pin attributes
+                    clock_gate_clock_pin, clock_gate_enable_pin, clock_gate_out_pin
+
+and an ff or latch group also clear, preset, clear_preset_var1 / clear_preset_var2
+where the cell has them. Arcs to the output pin are of five kinds:
+
+    rising_edge / falling_edge   the clock arc of a flip-flop or latch (for a latch, the
+                                 edge that opens it): related pin the clock pin, non_unate,
                                  cell_rise, cell_fall, rise_transition, fall_transition
+    combinational                the arc through an open latch (D->Q: related pin in the
+                                 latch's data_in), or the clock gate's clock arc (CLK->GCLK:
+                                 related pin the clock pin): the four tables
     clear                        an asynchronous clear: cell_fall and fall_transition
     preset                       an asynchronous preset: cell_rise and rise_transition
 
 The timing sense of a clear or preset arc follows the polarity of the cell's
 clear or preset function ("!RESET_B": positive_unate for clear, negative_unate
-for preset). Further output pins (Q_N) are written with their function and no
-timing group.
+for preset); that of a combinational arc the polarity of its related pin in the
+latch's data_in or the clock gate's state_function (the pin only un-negated:
+positive_unate; only negated: negative_unate). Further output pins (Q_N) are
+written with their function and no timing group.
 
 write_library() reads the written file back with parse.read_library and
 compares every unit, threshold, comment, pin (direction, capacitance, clock,
-function), sequential attribute, arc and table number with its input; a
-difference raises LibertyError naming the cell, arc and table.
+function), sequential attribute, clock-gating attribute, statetable, arc and table
+number with its input; a difference raises LibertyError naming the cell, arc and
+table.
 """
 from __future__ import annotations
 
@@ -68,8 +85,13 @@ CLEAR_PRESET_VARS = ("L", "H", "N", "T", "X")
 CLOCK_TYPES = ("rising_edge", "falling_edge")
 # the tables each kind of arc carries: a clear makes the output fall, a preset makes it rise
 ARC_TABLES = {"rising_edge": TABLE_NAMES, "falling_edge": TABLE_NAMES,
+              "combinational": TABLE_NAMES,
               "clear": ("cell_fall", "fall_transition"),
               "preset": ("cell_rise", "rise_transition")}
+# clock_gating_integrated_cell values the writer takes: a latch-based gate with no test
+# pin and no observation pin, gating on the rising (posedge) or falling (negedge) clock
+CLOCK_GATE_KINDS = ("latch_posedge", "latch_negedge")
+CLOCK_GATE_PIN_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _TEXT = re.compile(r'[^"\\\n]*')
@@ -84,6 +106,21 @@ class WrittenArc:
     # name (cell_rise, cell_fall, rise_transition, fall_transition) ->
     # (index_1 input transitions in ns, index_2 loads in pF, values in ns [i1][i2])
     tables: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class ClockGate:
+    """The logic of an integrated clock-gating cell as Liberty writes it: the cell's
+    clock_gating_integrated_cell, its enable pin, a statetable ("<clock> <enable>", "<state>")
+    with its table, an internal pin named as the state, and the output's state_function."""
+    kind: str                 # "latch_posedge" | "latch_negedge"
+    enable_pin: str           # e.g. "GATE"
+    state: str                # e.g. "M0"
+    table: str                # e.g. "L L : - : L,L H : - : H,H - : - : N"
+    state_function: str       # e.g. "(CLK*M0)"
+
+    def statetable_args(self, clock_pin: str) -> tuple:
+        return (f"{clock_pin} {self.enable_pin}", self.state)
 
 
 @dataclass(frozen=True)
@@ -107,13 +144,22 @@ class WrittenCell:
     clear_preset_var1: str = ""     # "L" | "H" | "N" | "T" | "X"
     clear_preset_var2: str = ""
     other_outputs: tuple = ()       # ((pin, function), ...): outputs written without timing
+    clock_gate: Optional[ClockGate] = None   # an integrated clock gate: no ff or latch group
+
+    @property
+    def kind(self) -> str:
+        """"ff", "latch" or "clock gate": the form of the cell's logic function."""
+        return "ff" if self.ff is not None else "latch" if self.latch is not None else "clock gate"
 
     def sequential(self) -> dict:
-        """The attributes of the ff or latch group, in the order they are written."""
+        """The attributes of the ff or latch group, in the order they are written ({} for a
+        clock gate)."""
         if self.ff is not None:
             d = {"clocked_on": self.ff[0], "next_state": self.ff[1]}
-        else:
+        elif self.latch is not None:
             d = {"enable": self.latch[0], "data_in": self.latch[1]}
+        else:
+            return {}
         for k in SEQ_EXTRA:
             if getattr(self, k):
                 d[k] = getattr(self, k)
@@ -246,18 +292,50 @@ def render(lib: WrittenLibrary) -> str:
 
 
 def _expected_sense(c: WrittenCell, a: WrittenArc) -> Optional[str]:
-    """The timing sense a clear or preset arc must have, from the polarity of the cell's
-    clear or preset function ("!P" or "P"); None for a function of another form."""
-    fn = (c.clear if a.timing_type == "clear" else c.preset).replace(" ", "")
-    if fn == f"!{a.related_pin}":
-        active_low = True
-    elif fn == a.related_pin:
-        active_low = False
-    else:
+    """The timing sense a clear or preset arc must have, from the polarity of its pin in the
+    cell's clear or preset function; None where the pin is not of one polarity there."""
+    return async_sense(c.clear if a.timing_type == "clear" else c.preset, a.related_pin, a.timing_type)
+
+
+_NEG_PAREN = re.compile(r"!\s*\(|\)\s*'")
+
+
+def polarity(fn: str, pin: str) -> Optional[str]:
+    """The timing sense a Boolean function (Liberty syntax) gives an arc from pin:
+    "positive_unate" when pin appears in fn and never negated, "negative_unate" when it
+    appears and is negated at every place (!pin or pin'), None when it does not appear,
+    appears both ways, or fn negates a parenthesis (whose sense this reading does not
+    follow)."""
+    if _NEG_PAREN.search(fn):
         return None
-    # clear: the output falls; with an active-low pin it falls as the pin falls
-    same = active_low if a.timing_type == "clear" else not active_low
+    signs = [bool(m.group(1)) != bool(m.group(2)) for m in re.finditer(
+        rf"(!\s*)?(?<![A-Za-z0-9_]){re.escape(pin)}(?![A-Za-z0-9_])(\s*')?", fn)]
+    if not signs:
+        return None
+    if not any(signs):
+        return "positive_unate"
+    if all(signs):
+        return "negative_unate"
+    return None
+
+
+def async_sense(fn: str, pin: str, timing_type: str) -> Optional[str]:
+    """The timing sense of a clear or preset arc from pin: a clear makes the output fall, a
+    preset makes it rise, when fn holds. With pin active low ("!RESET_B") the output falls
+    (clear) as the pin falls: positive_unate; with pin active high, negative_unate; the other
+    way round for a preset. None where pin is not of one polarity in fn."""
+    p = polarity(fn, pin)
+    if p is None:
+        return None
+    active_low = p == "negative_unate"
+    same = active_low if timing_type == "clear" else not active_low
     return "positive_unate" if same else "negative_unate"
+
+
+def clock_edge(fn: str, pin: str) -> Optional[str]:
+    """rising_edge for a clocked_on / enable of "pin", falling_edge for "!pin", else None."""
+    fn = fn.replace(" ", "")
+    return "rising_edge" if fn == pin else "falling_edge" if fn == f"!{pin}" else None
 
 
 def _check_arc(c: WrittenCell, a: WrittenArc, aw: str) -> None:
@@ -275,15 +353,39 @@ def _check_arc(c: WrittenCell, a: WrittenArc, aw: str) -> None:
         raise LibertyError(f"{aw}: a {a.timing_type} arc carries {', '.join(want)}; "
                            f"given {', '.join(sorted(a.tables)) or 'none'}")
     if a.timing_type in CLOCK_TYPES:
+        if c.clock_gate is not None:
+            raise LibertyError(f"{aw}: a clock gate's clock arc is combinational, not {a.timing_type}")
         if a.related_pin != c.clock_pin:
             raise LibertyError(f"{aw}: a {a.timing_type} arc is related to the clock pin {c.clock_pin}")
-        if c.ff is not None:
-            on = c.ff[0].replace(" ", "")
-            edge = ("rising_edge" if on == c.clock_pin else
-                    "falling_edge" if on == f"!{c.clock_pin}" else None)
-            if edge is not None and edge != a.timing_type:
-                raise LibertyError(f"{aw}: timing_type {a.timing_type} but the ff is clocked_on {c.ff[0]!r}")
+        if a.timing_sense != "non_unate":
+            raise LibertyError(f"{aw}: a {a.timing_type} arc is non_unate, not {a.timing_sense}")
+        fn, what = (c.ff[0], "the ff is clocked_on") if c.ff is not None else \
+            (c.latch[0], "the latch is enabled by")
+        edge = clock_edge(fn, c.clock_pin)
+        if edge is not None and edge != a.timing_type:
+            raise LibertyError(f"{aw}: timing_type {a.timing_type} but {what} {fn!r}")
         return
+    if a.timing_type == "combinational":
+        if c.ff is not None:
+            raise LibertyError(f"{aw}: a combinational arc to the output of a flip-flop")
+        if c.latch is not None:
+            fn, what = c.latch[1], "the latch's data_in"
+            if a.related_pin == c.clock_pin:
+                raise LibertyError(f"{aw}: the clock pin's arc of a latch is its opening edge, "
+                                   "not combinational")
+        else:
+            fn, what = c.clock_gate.state_function, "the output's state_function"
+            if a.related_pin != c.clock_pin:
+                raise LibertyError(f"{aw}: a clock gate's combinational arc is related to its "
+                                   f"clock pin {c.clock_pin}")
+        sense = polarity(fn, a.related_pin)
+        if sense is None:
+            raise LibertyError(f"{aw}: related pin is not of one polarity in {what} {fn!r}")
+        if a.timing_sense != sense:
+            raise LibertyError(f"{aw}: timing_sense {a.timing_sense} but {what} {fn!r} makes it {sense}")
+        return
+    if c.clock_gate is not None:
+        raise LibertyError(f"{aw}: a {a.timing_type} arc in a clock gate")
     fn = c.clear if a.timing_type == "clear" else c.preset
     if not fn:
         raise LibertyError(f"{aw}: a {a.timing_type} arc in a cell without a {a.timing_type} function")
@@ -298,8 +400,11 @@ def _check_arc(c: WrittenCell, a: WrittenArc, aw: str) -> None:
 def _render_cell(c: WrittenCell) -> list:
     w = f"cell {c.name}"
     _name(c.name, "cell name")
-    if (c.ff is None) == (c.latch is None):
-        raise LibertyError(f"{w}: give exactly one of ff and latch")
+    if sum(x is not None for x in (c.ff, c.latch, c.clock_gate)) != 1:
+        raise LibertyError(f"{w}: give exactly one of ff and latch, or a clock_gate alone")
+    g = c.clock_gate
+    if g is not None:
+        _check_clock_gate(c, w)
     for p in (c.clock_pin, c.data_pin):
         if p not in c.pins:
             raise LibertyError(f"{w}: pin {p} has no capacitance in pins")
@@ -329,21 +434,36 @@ def _render_cell(c: WrittenCell) -> list:
         out.append(f'        {QCRIT_NODES} : "{"; ".join(parts)}";')
     if c.qcrit_corner:
         out.append(f'        {QCRIT_CORNER} : "{_name(c.qcrit_corner, w + " qcrit corner")}";')
-    s1, s2 = (_name(s, f"{w} state name") for s in c.state_names)
-    out.append(f'        {"ff" if c.ff is not None else "latch"} ("{s1}", "{s2}") {{')
-    for k, v in c.sequential().items():
-        out.append(f'            {k} : "{_text(v, w)}";')
-    out.append("        }")
+    if g is not None:
+        a1, a2 = g.statetable_args(c.clock_pin)
+        out += [f'        clock_gating_integrated_cell : "{g.kind}";',
+                f'        statetable ("{a1}", "{a2}") {{',
+                f'            table : "{_text(g.table, w + " statetable")}";',
+                "        }"]
+    else:
+        s1, s2 = (_name(s, f"{w} state name") for s in c.state_names)
+        out.append(f'        {c.kind} ("{s1}", "{s2}") {{')
+        for k, v in c.sequential().items():
+            out.append(f'            {k} : "{_text(v, w)}";')
+        out.append("        }")
     for p, cap in c.pins.items():
         _name(p, f"{w} pin")
         out += [f'        pin ("{p}") {{', '            direction : "input";',
                 f"            capacitance : {_num(cap, f'{w} pin {p} capacitance')};"]
         if p == c.clock_pin:
             out.append('            clock : "true";')
+        if g is not None and p == c.clock_pin:
+            out.append('            clock_gate_clock_pin : "true";')
+        if g is not None and p == g.enable_pin:
+            out.append('            clock_gate_enable_pin : "true";')
         out.append("        }")
     _name(c.output_pin, f"{w} output pin")
-    out += [f'        pin ("{c.output_pin}") {{', '            direction : "output";',
-            f'            function : "{_text(c.output_function, w)}";']
+    out += [f'        pin ("{c.output_pin}") {{', '            direction : "output";']
+    if g is not None:
+        out += ['            clock_gate_out_pin : "true";',
+                f'            state_function : "{_text(g.state_function, w)}";']
+    else:
+        out.append(f'            function : "{_text(c.output_function, w)}";')
     for a in c.arcs:
         aw = f"{w} arc {a.related_pin}->{a.pin}"
         _check_arc(c, a, aw)
@@ -367,8 +487,35 @@ def _render_cell(c: WrittenCell) -> list:
         _name(pin, f"{w} output pin")
         out += [f'        pin ("{pin}") {{', '            direction : "output";',
                 f'            function : "{_text(fn, w)}";', "        }"]
+    if g is not None:
+        out += [f'        pin ("{g.state}") {{', '            direction : "internal";',
+                f'            internal_node : "{g.state}";', "        }"]
     out.append("    }")
     return out
+
+
+def _check_clock_gate(c: WrittenCell, w: str) -> None:
+    g = c.clock_gate
+    if g.kind not in CLOCK_GATE_KINDS:
+        raise LibertyError(f"{w}: clock_gating_integrated_cell {g.kind!r} is none of "
+                           f"{', '.join(CLOCK_GATE_KINDS)}")
+    _name(g.state, f"{w} clock gate state")
+    if g.enable_pin not in c.pins or g.enable_pin == c.clock_pin:
+        raise LibertyError(f"{w}: clock gate enable pin {g.enable_pin} is not an input pin other "
+                           f"than the clock {c.clock_pin}")
+    if g.state in c.pins or g.state == c.output_pin or g.state in dict(c.other_outputs):
+        raise LibertyError(f"{w}: clock gate state {g.state} is also the name of a pin")
+    if c.other_outputs:
+        raise LibertyError(f"{w}: a clock gate has one output, {c.output_pin}")
+    for pin in (c.clock_pin, g.state):
+        if polarity(g.state_function, pin) is None:
+            raise LibertyError(f"{w}: state_function {g.state_function!r} does not name {pin} "
+                               "at one polarity")
+    rows = [r.split(":") for r in g.table.split(",")]
+    if not g.table.strip() or any(len(r) != 3 or len(r[0].split()) != 2 or len(r[1].split()) != 1
+                                  or len(r[2].split()) != 1 for r in rows):
+        raise LibertyError(f"{w}: statetable table {g.table!r} is not rows of "
+                           "'<clock> <enable> : <state> : <next state>'")
 
 
 def _close(a: float, b: float, rel: float) -> bool:
@@ -443,19 +590,23 @@ def _cell_mismatches(c: WrittenCell, read: Library, rel: float) -> list:
                        f"{(rp.direction, rp.capacitance) if rp else None}, written input {cap}")
         elif rp.clock != (p == c.clock_pin):
             bad.append(f"{w} pin {p}: clock reads back as {rp.clock}, written {p == c.clock_pin}")
-    outputs = {c.output_pin: c.output_function, **dict(c.other_outputs)}
-    extra = sorted(set(rc.pins) - set(c.pins) - set(outputs))
+    g = c.clock_gate
+    outputs = {c.output_pin: "" if g is not None else c.output_function, **dict(c.other_outputs)}
+    internal = {g.state} if g is not None else set()
+    extra = sorted(set(rc.pins) - set(c.pins) - set(outputs) - internal)
     if extra:
         bad.append(f"{w}: pins read back that were not written: {extra}")
-    kind = "ff" if c.ff is not None else "latch"
-    seq = rc.ff if c.ff is not None else rc.latch
-    want_seq = c.sequential()
-    if seq is None or seq.attributes != want_seq or seq.names != tuple(c.state_names):
-        bad.append(f"{w}: {kind} group reads back as "
-                   f"{(seq.names, seq.attributes) if seq else None}, written {(tuple(c.state_names), want_seq)}")
-    other = rc.latch if c.ff is not None else rc.ff
-    if other is not None:
-        bad.append(f"{w}: a {other.kind} group reads back beside the {kind} group written")
+    kind = c.kind
+    for k, seq in (("ff", rc.ff), ("latch", rc.latch)):
+        if k != kind and seq is not None:
+            bad.append(f"{w}: a {k} group reads back beside the {kind} written")
+    if kind != "clock gate":
+        seq = rc.ff if kind == "ff" else rc.latch
+        want_seq = c.sequential()
+        if seq is None or seq.attributes != want_seq or seq.names != tuple(c.state_names):
+            bad.append(f"{w}: {kind} group reads back as "
+                       f"{(seq.names, seq.attributes) if seq else None}, written {(tuple(c.state_names), want_seq)}")
+    bad += _clock_gate_mismatches(c, read, w)
     for pin, fn in outputs.items():
         rp = rc.pins.get(pin)
         if rp is None or rp.direction != "output":
@@ -493,6 +644,75 @@ def _cell_mismatches(c: WrittenCell, read: Library, rel: float) -> list:
             flat_want = [float(x) for r in tw[2] for x in r]
             if len(flat_got) != len(flat_want) or not all(_close(x, y, rel) for x, y in zip(flat_got, flat_want)):
                 bad.append(f"{aw} {tn}: values read back differ from those written")
+    return bad
+
+
+def raw_cell(read: Library, name: str):
+    """The parsed group of cell `name` (parse.Group), for what the typed Cell does not hold:
+    clock_gating_integrated_cell, statetable, the clock_gate_* pin flags, state_function,
+    internal_node."""
+    found = [g for g in read.group.subgroups("cell") if name in g.args]
+    if len(found) != 1:
+        raise LibertyError(f"{read.path}: {len(found)} cell groups named {name}")
+    return found[0]
+
+
+def raw_pins(cell_group) -> dict:
+    """{pin name: its parsed pin group} of a cell group."""
+    return {n: pg for pg in cell_group.subgroups("pin") for n in pg.args}
+
+
+def clock_gate_text(cell_group) -> dict:
+    """What a cell group says of clock gating, as text: the cell's clock_gating_integrated_cell,
+    its statetables (args and table), and per pin its clock_gate_* flags, state_function,
+    internal_node and direction (each key only where the file has it)."""
+    def simple(g, name):
+        a = g.simple(name)
+        return a.value if a is not None else None
+
+    out = {"clock_gating_integrated_cell": simple(cell_group, "clock_gating_integrated_cell"),
+           "statetables": [(tuple(st.args), simple(st, "table"))
+                           for st in cell_group.subgroups("statetable")],
+           "pins": {}}
+    for n, pg in raw_pins(cell_group).items():
+        d = {k: simple(pg, k) for k in CLOCK_GATE_PIN_FLAGS + ("state_function", "internal_node",
+                                                               "direction")}
+        out["pins"][n] = {k: v for k, v in d.items() if v is not None}
+    return out
+
+
+def _clock_gate_mismatches(c: WrittenCell, read: Library, w: str) -> list:
+    """The clock-gating attributes, statetable, internal pin and state_function read back
+    against those written (and none read back in a cell written without them)."""
+    try:
+        got = clock_gate_text(raw_cell(read, c.name))
+    except LibertyError as exc:
+        return [str(exc)]
+    g = c.clock_gate
+    want_pins = {}
+    for p in c.pins:
+        want_pins[p] = {"direction": "input"}
+    want_pins[c.output_pin] = {"direction": "output"}
+    for p, _fn in c.other_outputs:
+        want_pins[p] = {"direction": "output"}
+    if g is not None:
+        want_pins[c.clock_pin]["clock_gate_clock_pin"] = "true"
+        want_pins[g.enable_pin]["clock_gate_enable_pin"] = "true"
+        want_pins[c.output_pin].update(clock_gate_out_pin="true", state_function=g.state_function)
+        want_pins[g.state] = {"direction": "internal", "internal_node": g.state}
+    want = {"clock_gating_integrated_cell": g.kind if g is not None else None,
+            "statetables": [(g.statetable_args(c.clock_pin), g.table)] if g is not None else []}
+    bad = []
+    for k, v in want.items():
+        if got[k] != v:
+            bad.append(f"{w}: {k} reads back as {got[k]!r}, written {v!r}")
+    for p in sorted(set(want_pins) | set(got["pins"])):
+        gp, wp = got["pins"].get(p), want_pins.get(p)
+        if gp is None or wp is None:
+            continue    # a pin missing or extra is named by the pin checks
+        if gp != wp:
+            bad.append(f"{w} pin {p}: clock-gating attributes, state_function, internal_node and "
+                       f"direction read back as {gp}, written {wp}")
     return bad
 
 

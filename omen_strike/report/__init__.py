@@ -1,4 +1,6 @@
-"""Reports of measured strikes: worst-node selection shared by the md and json reports.
+"""Reports of measured strikes: worst-node selection shared by the md and json reports,
+by `baseline save` (which keeps the rows with the baseline) and by `compare` (which computes
+the rows of its re-measurement).
 
 worst_strikes follows bench specification, section 12a: per cell, corner and view, the
 strike with the least Qcrit among those with status "upset".

@@ -1,7 +1,8 @@
 """The machine-readable report (bench specification, section 12a).
 
 build_json returns one dict with the keys of section 12a: tool, version, pulse, strikes,
-worst, deck_sanity, deck_sanity_summary, unmet; beside them "runs" (the runs that made the
+worst, deck_sanity, deck_sanity_summary, unmet; beside them "observation" (per cell, the
+observation rule of section 5.4 its upsets were judged by), "runs" (the runs that made the
 figures, with the kit files' hashes) and "written_liberty" (per cell and arc, the written
 tables against the direct runs off their grid, and what is left out). dumps_json turns it into text and refuses NaN or
 infinity.
@@ -12,7 +13,7 @@ import json
 from typing import Iterable
 
 from .. import config
-from ..errors import OmenError
+from ..errors import ConfigError, OmenError
 from ..gate import sanity_gate
 from ..results import SanityPoint, StrikeResult
 from . import check_result, worst_strikes
@@ -53,6 +54,21 @@ def written_liberty_rows(model) -> list[dict]:
     return rows
 
 
+def observation_rows(strikes: list) -> list[dict]:
+    """Per cell of the strikes, the observation rule of bench specification, section 5.4 its
+    upsets were judged by, and the output sampled."""
+    out = []
+    for cell in sorted({r.spec.cell for r in strikes}):
+        try:
+            c = config.cell(cell)
+        except ConfigError:
+            raise OmenError(f"json report: cell {cell} is not a cell of the bench's "
+                            "configuration; its observation rule is not known") from None
+        out.append({"cell": cell, "family": c.family, "sampled_output": c.output,
+                    "rule": c.observation})
+    return out
+
+
 def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
                unmet_rows: Iterable[dict], version: str, runs: Iterable[dict] = (),
                models: Iterable = ()) -> dict:
@@ -74,6 +90,7 @@ def build_json(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint],
         "deck_sanity": [s.to_json() for s in sanity],
         "deck_sanity_summary": [g.to_json() for g in sanity_gate(sanity)],
         "unmet": [_unmet_row(row, i) for i, row in enumerate(unmet_rows)],
+        "observation": observation_rows(strikes),
         **({"runs": [_run_row(r) for r in runs]} if runs else {}),
         **({"written_liberty": [row for m in models for row in written_liberty_rows(m)]}
            if models else {}),

@@ -2,11 +2,29 @@
 
 One library holds every written cell of the run. Tables come from the run's "grid"
 timing points of each arc (the project's own ngspice runs); nothing is copied from a
-shipped Liberty. Per cell the arcs are the clock arc (CLK->Q or CLK_N->Q: cell_rise,
-cell_fall, rise_transition, fall_transition) and the asynchronous arcs of the cell's
-configuration (RESET_B->Q, a clear: cell_fall and fall_transition; SET_B->Q, a preset:
-cell_rise and rise_transition). A timing record without request["arc"] is a record of
-the clock arc.
+shipped Liberty. Per cell the arcs are, in this order:
+
+- the clock arc: CLK->Q or CLK_N->Q of a flip-flop (rising_edge / falling_edge), GATE->Q of
+  a latch (the edge that opens it, rising_edge for GATE), CLK->GCLK of the clock gate
+  (combinational, positive_unate): cell_rise, cell_fall, rise_transition, fall_transition;
+- the arcs through an open latch (D->Q, combinational, the sense of the configuration): the
+  same four tables;
+- the asynchronous arcs of the cell's configuration (RESET_B->Q, a clear: cell_fall and
+  fall_transition; SET_B->Q, a preset: cell_rise and rise_transition).
+
+A timing record without request["arc"] is a record of the clock arc.
+
+The logic of each cell is that of the configuration (config/cells.toml), written as the
+kit's Liberty writes it: an ff group (flip-flops), a latch group with enable and data_in
+(latches), or, for the integrated clock gate, clock_gating_integrated_cell, a statetable on
+an internal pin and the output's state_function (clock_gate_logic below).
+
+Input pin capacitance, C = |Q| / vdd from the charge each pin's source gave over its edges
+in the record of least input transition and load (pin_charge_fc, in fC): the clock pin from
+"<clock>_active" of the clock arc's records; a pin with an arc of its own (D of a latch,
+RESET_B, SET_B) from the mean of "<pin>_rise" and "<pin>_fall" of that arc's records; every
+other input pin (D of a flip-flop, the clock gate's GATE, the static pins) from the clock
+arc's records.
 
 What is left out (bench specification, section 9), each with its reason and measured
 error in the returned models:
@@ -36,7 +54,8 @@ from ..kit.pdk import Kit
 from ..liberty.check import Verdict, offgrid_verdict
 from ..liberty.interp import lookup_by_variable
 from ..liberty.parse import read_library
-from ..liberty.write import ARC_TABLES, WrittenArc, WrittenCell, WrittenLibrary, write_library
+from ..liberty.write import (ARC_TABLES, ClockGate, WrittenArc, WrittenCell, WrittenLibrary, async_sense,
+                             polarity, write_library)
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MIN_OFFGRID_POINTS = 3
@@ -74,14 +93,41 @@ def cell_area_um2(kit: Kit, cell: str) -> float:
 # ---------------------------------------------------------------- arcs of a cell
 
 def clock_timing_type(cellspec) -> str:
-    return "rising_edge" if cellspec.active == "rising" else "falling_edge"
+    """rising_edge / falling_edge (a flip-flop's active edge, a latch's opening edge) or
+    combinational (the clock gate's CLK->GCLK)."""
+    return cellspec.clock_timing_type
 
 
 def cell_arcs(cellspec) -> list[tuple[str, str]]:
     """(arc name, Liberty timing_type) of each arc written for the cell: the clock arc
-    first, then the asynchronous arcs in the order of the configuration."""
+    first, then the arcs through an open latch, then the asynchronous arcs, each in the
+    order of the configuration."""
     return [(cellspec.clock_arc, clock_timing_type(cellspec))] + \
+           [(a.arc, "combinational") for a in cellspec.data_arcs] + \
            [(a.arc, a.timing_type) for a in cellspec.async_arcs]
+
+
+# The logic of a latch-based integrated clock gate, per clock_gating_integrated_cell value:
+# the statetable rows ((clock, enable) -> next state of the internal node, "N": unchanged)
+# and the output's function of the clock and that node. latch_posedge: the latch is
+# transparent while the clock is low and holds while it is high; the output is the clock
+# AND the held enable (bench specification, section 2: "latch transparent while CLK is low").
+CLOCK_GATE_STATE = "M0"
+CLOCK_GATE_LOGIC = {
+    "latch_posedge": ((("L", "L", "L"), ("L", "H", "H"), ("H", "-", "N")), "({clock}*{state})"),
+}
+
+
+def clock_gate_logic(cellspec) -> ClockGate:
+    """The written ClockGate of a configured clock gate: its enable is the cell's data pin."""
+    kind = cellspec.clock_gating_integrated_cell
+    if kind not in CLOCK_GATE_LOGIC:
+        raise OmenError(f"written Liberty: {cellspec.name}: no logic for "
+                        f"clock_gating_integrated_cell {kind!r} (known: {', '.join(CLOCK_GATE_LOGIC)})")
+    rows, fn = CLOCK_GATE_LOGIC[kind]
+    table = ",".join(f"{c} {e} : - : {n}" for c, e, n in rows)
+    return ClockGate(kind, cellspec.data_pin, CLOCK_GATE_STATE, table,
+                     fn.format(clock=cellspec.clock_pin, state=CLOCK_GATE_STATE))
 
 
 def record_arc(rec: dict, cellspec) -> str:
@@ -90,12 +136,18 @@ def record_arc(rec: dict, cellspec) -> str:
 
 
 def static_pins(cellspec) -> list[str]:
-    """Input pins held static in the clock arc's runs, besides D: the ties that are not the
-    pin of an asynchronous arc (DE, SCE) and the complement pins (SCD)."""
+    """Input pins held static in the clock arc's runs, besides the data pin: the ties that
+    are not the pin of an asynchronous arc (DE, SCE) and the complement pins (SCD)."""
     asyn = {a.pin for a in cellspec.async_arcs}
     out = [p for p, _ in cellspec.ties if p not in asyn]
     out += [p for p in cellspec.complement if p not in out]
     return out
+
+
+def own_arc_pins(cellspec) -> dict:
+    """{input pin: its own arc} for the pins that have one besides the clock: the data
+    arcs' pins (D of a latch) and the asynchronous arcs' pins (RESET_B, SET_B)."""
+    return {**{a.pin: a.arc for a in cellspec.data_arcs}, **{a.pin: a.arc for a in cellspec.async_arcs}}
 
 
 # ---------------------------------------------------------------- tables and pins
@@ -159,21 +211,24 @@ def pin_caps_pf(records: list[dict], vdd: float, clock_pin: str = "CLK",
 
 
 def async_pin_cap_pf(records: list[dict], vdd: float, pin: str) -> float:
-    """Capacitance (pF) of the pin of an asynchronous arc, from that arc's grid record of
-    least input transition and load: the mean of |<pin>_fall| and |<pin>_rise| over vdd."""
+    """Capacitance (pF) of a pin from the grid records of its own arc (an asynchronous arc,
+    or D->Q of a latch), at the record of least input transition and load: the mean of
+    |<pin>_fall| and |<pin>_rise| over vdd."""
     return _edge_mean_pf(pin_cap_point(records), pin, vdd)
 
 
 def cell_pins_pf(cellspec, grid: dict, vdd: float) -> dict:
-    """Every input pin of the cell with its capacitance: clock, D and the static pins from
-    the clock arc's grid, each asynchronous pin from its own arc's grid."""
-    pins = pin_caps_pf(grid.get(cellspec.clock_arc, []), vdd, cellspec.clock_pin,
-                       ["D"] + static_pins(cellspec))
-    for a in cellspec.async_arcs:
+    """Every input pin of the cell with its capacitance: the clock pin, the data pin (where
+    it has no arc of its own) and the static pins from the clock arc's grid; each pin with
+    an arc of its own (own_arc_pins) from that arc's grid."""
+    own = own_arc_pins(cellspec)
+    others = [p for p in [cellspec.data_pin] + static_pins(cellspec) if p not in own]
+    pins = pin_caps_pf(grid.get(cellspec.clock_arc, []), vdd, cellspec.clock_pin, others)
+    for pin, arc in own.items():
         try:
-            pins[a.pin] = async_pin_cap_pf(grid.get(a.arc, []), vdd, a.pin)
+            pins[pin] = async_pin_cap_pf(grid.get(arc, []), vdd, pin)
         except OmenError as exc:
-            raise OmenError(f"pin {a.pin} (from the runs of {a.arc}): {exc}") from None
+            raise OmenError(f"pin {pin} (from the runs of {arc}): {exc}") from None
     return pins
 
 
@@ -202,13 +257,13 @@ def offgrid_check(timing: list[dict], lib_text_path: Path, cell: str, arc: str |
     types = dict(cell_arcs(cellspec))
     if arc not in types:
         raise OmenError(f"off-grid check: {cell} has no arc {arc} (arcs: {', '.join(types)})")
-    related = arc.split("->")[0]
+    related, out_pin = arc.split("->")
     lib = read_library(lib_text_path)
-    found = [t for t in lib.cell(cell).pin("Q").timings
+    found = [t for t in lib.cell(cell).pin(out_pin).timings
              if t.related_pin == related and t.timing_type == types[arc]]
     if len(found) != 1:
-        raise OmenError(f"{lib_text_path}: cell {cell} pin Q has {len(found)} {types[arc]} timing "
-                        f"groups related to {related}; the off-grid check needs one")
+        raise OmenError(f"{lib_text_path}: cell {cell} pin {out_pin} has {len(found)} {types[arc]} "
+                        f"timing groups related to {related}; the off-grid check needs one")
     tables = found[0].tables
     names = [n for n in TABLES if n in ARC_TABLES[types[arc]]]
     missing = [n for n in names if n not in tables]
@@ -246,16 +301,27 @@ YOSYS_SCAN_NOTE = (
     "cell in front of its D input; {cell} is read by OpenSTA but not used by Yosys.")
 
 
+YOSYS_CLOCK_GATE_NOTE = (
+    "Yosys dfflibmap does not use the clock gate {cell}; with Yosys 0.69 (tests/test_yosys_map.py) "
+    "the clockgate pass, given the written Liberty (clockgate -liberty), puts it in front of "
+    "rising-edge registers that share a clock and an enable and drops their enable. clockgate "
+    "takes the cell on its clock_gating_integrated_cell and clock_gate_* pin attributes and "
+    "reads neither its statetable nor its state_function.")
+
+
 def yosys_notes(cells) -> list[str]:
-    """What Yosys does not map to a written cell, per written scan flip-flop."""
+    """What Yosys does not map to a written cell, or maps only in a pass of its own: per
+    written scan flip-flop and per written clock gate."""
     out = []
     for c in cells:
         try:
-            kind = config.cell(c).kind
+            cs = config.cell(c)
         except OmenError:
             continue
-        if kind.startswith("scan"):
+        if cs.kind.startswith("scan"):
             out.append(YOSYS_SCAN_NOTE.format(cell=c))
+        elif cs.family == "clock gate":
+            out.append(YOSYS_CLOCK_GATE_NOTE.format(cell=c))
     return out
 
 
@@ -328,29 +394,45 @@ def _qcrit(cell: str, strikes: list) -> dict:
 
 def written_cell(cell: str, corner_name: str, area: float, pins: dict, arcs: list[WrittenArc],
                  qcrit: dict) -> WrittenCell:
-    """The WrittenCell of a configured cell: its ff group from the configuration, its
-    measured pins and arcs, and Q_N (or other outputs after Q) with no timing."""
+    """The WrittenCell of a configured cell: its logic from the configuration (an ff group,
+    a latch group, or the clock gate's statetable), its measured pins and arcs, and Q_N (or
+    other outputs after the sampled one) with no timing."""
     cs = config.cell(cell)
-    clocked_on = cs.clock_pin if cs.active == "rising" else f"!{cs.clock_pin}"
-    return WrittenCell(name=cell, area=area, pins=pins, clock_pin=cs.clock_pin, data_pin="D",
-                       output_pin="Q", arcs=tuple(arcs), ff=(clocked_on, cs.next_state),
-                       qcrit=qcrit, qcrit_corner=corner_name, clear=cs.clear, preset=cs.preset,
+    common = dict(name=cell, area=area, pins=pins, clock_pin=cs.clock_pin, data_pin=cs.data_pin,
+                  output_pin=cs.output, arcs=tuple(arcs), qcrit=qcrit, qcrit_corner=corner_name)
+    if cs.family == "clock gate":
+        return WrittenCell(**common, output_function="", clock_gate=clock_gate_logic(cs))
+    # a flip-flop is clocked on its active edge; a latch is enabled while its level is high
+    active_high = cs.clock_waveform == "rising"
+    level = cs.clock_pin if active_high else f"!{cs.clock_pin}"
+    group = {"ff": (level, cs.next_state)} if cs.family == "flip-flop" else \
+        {"latch": (level, cs.next_state)}
+    return WrittenCell(**common, **group, clear=cs.clear, preset=cs.preset,
                        clear_preset_var1=cs.clear_preset_var1,
                        clear_preset_var2=cs.clear_preset_var2,
                        other_outputs=tuple((o, "IQ_N") for o in cs.outputs[1:]))
 
 
 def written_arc(cellspec, arc: str, timing_type: str, tables: dict) -> WrittenArc:
-    related = arc.split("->")[0]
+    related, out_pin = arc.split("->")
     if timing_type in ("rising_edge", "falling_edge"):
         sense = "non_unate"
+    elif timing_type == "combinational":
+        data = {a.arc: a.timing_sense for a in cellspec.data_arcs}
+        if arc in data:
+            sense = data[arc]
+        elif cellspec.family == "clock gate" and related == cellspec.clock_pin:
+            sense = polarity(clock_gate_logic(cellspec).state_function, related)
+        else:
+            raise OmenError(f"written Liberty: {cellspec.name}: no combinational arc {arc}")
     else:
-        fn = (cellspec.clear if timing_type == "clear" else cellspec.preset).replace(" ", "")
-        active_low = fn == f"!{related}"
         # a clear makes Q fall, a preset makes it rise; an active-low pin falls to act
-        falls_with_pin = active_low if timing_type == "clear" else not active_low
-        sense = "positive_unate" if falls_with_pin else "negative_unate"
-    return WrittenArc(related, "Q", timing_type, sense, tables)
+        fn = cellspec.clear if timing_type == "clear" else cellspec.preset
+        sense = async_sense(fn, related, timing_type)
+        if sense is None:
+            raise OmenError(f"written Liberty: {cellspec.name}: {related} is not of one polarity in "
+                            f"its {timing_type} function {fn!r}")
+    return WrittenArc(related, out_pin, timing_type, sense, tables)
 
 
 def library_comment(models: list[CellModel]) -> str:

@@ -53,6 +53,22 @@ def _options_line(name: str) -> str:
     return f"{name} ({vals})"
 
 
+def observation_text(cell: str) -> str:
+    """The observation rule of bench specification, section 5.4 used for the cell's strikes."""
+    try:
+        return config.cell(cell).observation + "."
+    except ConfigError:
+        raise OmenError(f"md report: cell {cell} is not a cell of the bench's configuration; "
+                        "its observation rule is not known") from None
+
+
+def sampled_output(cell: str) -> str:
+    try:
+        return config.cell(cell).output
+    except ConfigError:
+        raise OmenError(f"md report: cell {cell} is not a cell of the bench's configuration") from None
+
+
 def coverage_md(sanity) -> str:
     """Which cell, corner, view and arc the deck sanity covers (met its limit), and which not."""
     lines = ["", "## Coverage", "",
@@ -163,7 +179,8 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
         head = f"### {cell}, {corner}, {view} view, option set {opts}"
         if sample is not None:
             head += f", sample {sample}"
-        L += [head, ""]
+        L += [head, "", f"Observation rule (bench specification, section 5.4), "
+              f"{observation_text(cell)}", ""]
         rows = []
         others = sorted({p for r in rs for p in r.other_outputs()})
         for r in rs:
@@ -178,8 +195,9 @@ def build_md(strikes: Iterable[StrikeResult], sanity: Iterable[SanityPoint], unm
         L += _table(["node", "latch", "state", "phase", "Qcrit", "bracket (fC)",
                      *[f"{p} (V): no strike / at Qcrit" for p in others], "transients", "run"], rows)
         if others:
-            L += ["", f"Q is the sampled output; {', '.join(others)} is read at the same sampling "
-                  "instant, in the run with no charge and in the run at the Qcrit charge."]
+            L += ["", f"{sampled_output(cell)} is the sampled output; {', '.join(others)} is read "
+                  "at the same sampling instant, in the run with no charge and in the run at the "
+                  "Qcrit charge."]
         L.append("")
 
     L += ["## Worst node per cell", ""]

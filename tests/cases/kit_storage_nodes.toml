@@ -1,8 +1,10 @@
-# Storage nodes of the five flip-flops, labelled by reading the kit's transistor netlist
+# Storage nodes of the built cells (five flip-flops, two latches and the clock gate),
+# labelled by reading the kit's transistor netlist
 # ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), device by device,
 # with the test conditions of bench specification, section 5.2 (ties in config/cells.toml).
 # Per loop: `a` is the node written by the clocked feedback, `b` the node it drives at
 # both clock levels; `opaque` is the level of the clock pin at which the loop is closed.
+# A flip-flop has a `master` and a `slave` loop, a latch and the clock gate one `latch` loop.
 # Device lines are "Xn drain gate source bulk model".
 
 ["sky130_fd_sc_hd__dfxtp_1"]
@@ -67,3 +69,41 @@ clock_pin = "CLK"
 # a_791_264#; clocked inverter X14/X7, X33/X25 back, on at CLK = 0. Q = !a_1591_413#.
 master = { a = "a_986_413#", b = "a_1150_159#", opaque = 1 }
 slave = { a = "a_1591_413#", b = "a_791_264#", opaque = 0 }
+
+["sky130_fd_sc_hd__dlxtp_1"]
+clock_pin = "GATE"
+# GATE -> a_27_47# (X12 nfet / X13 pfet, inverted) -> a_193_47# (X11 / X14, same as GATE).
+# D -> a_299_47# (X15 / X7, inverted). Input clocked inverter from a_299_47# to a_560_47#:
+# X4 (pfet gate a_299_47#) then X3 (pfet gate a_27_47#); X9 (nfet gate a_299_47#) then X16
+# (special nfet gate a_193_47#); it writes a_560_47# at GATE = 1 (transparent while high).
+# Inverter X1 / X6 a_560_47# -> a_713_21#. Feedback clocked inverter from a_713_21# back to
+# a_560_47#: X5 (pfet gate a_713_21#) then X0 (pfet gate a_193_47#); X10 (special nfet gate
+# a_713_21#) then X2 (special nfet gate a_27_47#); on at GATE = 0, so the loop is closed
+# (opaque) at GATE = 0. Q = !a_713_21# (X8 / X17) = a_560_47#.
+latch = { a = "a_560_47#", b = "a_713_21#", opaque = 0 }
+
+["sky130_fd_sc_hd__dlrtp_2"]
+clock_pin = "GATE"
+# GATE -> a_27_47# (X14 / X15) -> a_193_47# (X13 / X17). D -> a_299_47# (X18 / X8). Input
+# clocked inverter from a_299_47# to a_560_47#: X5 then X4 (pfet gate a_27_47#); X11 then
+# X19 (special nfet gate a_193_47#); it writes a_560_47# at GATE = 1. a_711_307# = NAND2 of
+# a_560_47# and RESET_B: pull-ups X12 (gate a_560_47#) and X2 (gate RESET_B) in parallel
+# from VPWR; pull-downs X20 (gate a_560_47#) then X6 (gate RESET_B) in series to VGND; with
+# RESET_B = 1 (inactive, section 5.2) it inverts a_560_47#, with RESET_B = 0 it holds
+# a_711_307# at 1 (Q = 0). Feedback clocked inverter from a_711_307# back to a_560_47#: X1
+# (pfet gate a_711_307#) then X0 (pfet gate a_193_47#); X16 (nfet gate a_711_307#) then X10
+# (special nfet gate a_27_47#); on at GATE = 0: opaque at GATE = 0. Q = !a_711_307#
+# (X3, X7 / X9, X21, two fingers).
+latch = { a = "a_560_47#", b = "a_711_307#", opaque = 0 }
+
+["sky130_fd_sc_hd__dlclkp_1"]
+clock_pin = "CLK"
+# CLK -> a_27_47# (X13 / X14) -> a_193_47# (X12 / X16). Input clocked inverter from GATE to
+# a_476_413#: X6 (pfet gate GATE) then X19 (pfet gate a_193_47#); X5 (nfet gate GATE) then
+# X10 (nfet gate a_27_47#); it writes a_476_413# at CLK = 0 (the latch is transparent while
+# CLK is low). Inverter X2 / X17 a_476_413# -> a_642_307# (the latched enable). Feedback
+# clocked inverter from a_642_307# back to a_476_413#: X4 (pfet gate a_642_307#) then X3
+# (pfet gate a_27_47#); X15 (nfet gate a_642_307#) then X7 (special nfet gate a_193_47#); on
+# at CLK = 1: opaque at CLK = 1. a_957_369# = NAND2 of a_642_307# and CLK (X9, X0 in
+# parallel / X8, X11 in series); GCLK = !a_957_369# (X1 / X18) = CLK AND a_642_307#.
+latch = { a = "a_476_413#", b = "a_642_307#", opaque = 1 }

@@ -1,12 +1,13 @@
-# Planted faults F1, F2 and F3
+# Planted faults F1 to F4
 
 Bench specification, section 10: each planted fault is a patch applied to a copy (of the project
 or of a kit netlist), never a switch in the product, and must be caught by `compare` by a value
-outside its tolerance (flag kind `moved` or `status`), not by a simulator error (flag kind
-`error`). The first line of each patch says that it is a deliberate test bug.
+outside its tolerance (strike flag kind `moved` or `status`; for F4, which moves no strike,
+worst-node flag kind `moved` or `node`), not by a simulator error (flag kind `error`). The first
+line of each patch says that it is a deliberate test bug.
 
-tests/test_faults.py (F1, F2) and tests/test_fault_f3.py (F3) apply every patch with the Debian
-`patch` program:
+tests/test_faults.py (F1, F2), tests/test_fault_f3.py (F3) and tests/test_fault_f4.py (F4)
+apply every patch with the Debian `patch` program:
 
     patch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- ...
 
@@ -20,6 +21,7 @@ test. The patched copies live in pytest's temporary folders only.
 | F1_extracted.patch | F1, extracted view | a copy of `<workspace>/extract/sky130_fd_sc_hd__dfxtp_1/sky130_fd_sc_hd__dfxtp_1.spice`, the netlist the bench writes with Magic | `patch -o OUT COPY -i F1_extracted.patch` |
 | F2.patch | F2: pC reported as fC | a copy of `omen_strike/` in a temporary folder | `patch -p1 -d COPYROOT -i F2.patch` |
 | F3.patch | F3: stored-state polarity swapped | a copy of `omen_strike/` in a temporary folder | `patch -p1 -d COPYROOT -i F3.patch` |
+| F4.patch | F4: min taken for max in the worst-node report | a copy of `omen_strike/` in a temporary folder | `patch -p1 -d COPYROOT -i F4.patch` |
 
 ## F1
 
@@ -78,3 +80,29 @@ baseline's value of the other state; a strike whose two states agree is not flag
 cells are those whose decks carry the most new conditions (the falling clock edge with set and
 reset held inactive and Q_N beside Q; SCD at the complement of the state); the other three
 flip-flops are not compared under F3 in CI, to keep its run time.
+
+## F4
+
+In `worst_strikes` (omen_strike/report/__init__.py) the comparison that keeps, per cell, corner
+and view, the upset strike with the least Qcrit keeps the one with the greatest (ties go to the
+last in node, state and phase order). The strikes are measured and stored as before; the
+worst-node rows that the md and json reports print, that `baseline save` keeps and that
+`compare` computes are the greatest instead of the least. The patch also rewrites the module's
+and the function's docstrings to say so.
+
+For `compare` to see it, `baseline save` keeps the worst-node rows as the saving code computed
+them (table `baseline_worst` of the results store), and `compare NAME` computes the rows of its
+re-measurement with the code that runs it. Each row is matched by cell, corner and view and
+flagged (`WORST moved: ...`) when its Qcrit moved beyond the compare tolerance; a baseline that
+keeps no rows (saved before this) is refused with a message, before anything is measured.
+
+tests/test_fault_f4.py copies the three-latch workspace (fixture `latches`), runs
+`measure --cells sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1 --no-timing` there (every
+strike from the cache) and saves it, with the unpatched code, as baseline `f4_cells`. `compare
+f4_cells` with the unpatched project must pass (16 of 16 strikes, 2 of 2 worst-node rows within
+tolerance); with the patched copy it must exit 1 with no strike flag and one `moved` worst-node
+flag per cell, each from the cell's least Qcrit in the baseline to its greatest (the current
+row's node, state and phase are those of the greatest strike). The file also checks that the
+patch applies once and changes only omen_strike/report/__init__.py, and runs the same unequal
+strikes, in both orders, through the project's and the patched copy's `worst_strikes`. The
+selection and the row compare themselves are tested on made-up strikes in tests/test_worst.py.
