@@ -130,7 +130,12 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: the {in_edge} of {deck.input_net} that times "
                                   f"the {out_name} {q_edge} crosses {in_level:.4g} V at "
                                   f"{t_in:.4g} s, not at the deck's edge at {t_nom:.4g} s")
-        t_from = t_in - ramp
+        # where the input's linear 0-100 % ramp starts: its threshold crossing less that
+        # fraction of the ramp (t_in - ramp would reach back before the ramp by up to half a
+        # ramp, into the settling of the edge that set the output up: at signoff_slow an
+        # 8 ns RESET_B ramp reached back to the clock edge that stored Q, still settling
+        # into 0.16 pF, 2026-12-17)
+        t_from = t_in - ramp * th[f"input_threshold_pct_{in_edge}"] / 100
         mid = th[f"output_threshold_pct_{q_edge}"] / 100 * vdd
         q_from = value_at(t, q, t_from)
         if (q_from >= mid) if q_edge == "rise" else (q_from <= mid):

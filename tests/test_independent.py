@@ -191,13 +191,13 @@ _KIT_LIB: dict = {}
 
 
 def kit_cells_lib():
-    """The kit's tt Liberty, read once per session for the five checked cells (CELL and
-    those of MORE); a reading that fails raises on every call."""
+    """The kit's tt Liberty, read once per session for the checked cells (CELL, those of
+    MORE and OTHER_KIT_CELLS); a reading that fails raises on every call."""
     with _KIT_LOCK:
         if "lib" not in _KIT_LIB:
             path = kit_liberty()
             _KIT_LIB["lib"] = parse_liberty_text(path.read_text(errors="replace"), str(path),
-                                                 {CELL, *(c.cell for c in MORE)})
+                                                 {CELL, *(c.cell for c in MORE), *OTHER_KIT_CELLS})
         return _KIT_LIB["lib"]
 
 
@@ -2672,6 +2672,9 @@ MORE = (
     CellCase("sky130_fd_sc_hd__edfxtp_1", "CLK", "rising", ties=(("DE", 1),)),
 )
 MORE_BY_CELL = {c.cell: c for c in MORE}
+# Cells whose kit Liberty groups are read in the same pass as those above (about 12 s
+# however many cells are kept), for tests/test_independent_latches.py.
+OTHER_KIT_CELLS = ("sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlrtp_2", "sky130_fd_sc_hd__dlclkp_1")
 OUTPUT_LOAD_F = 2e-15               # bench specification, section 5.2: on every output
 T_INIT_S = 0.2e-9                   # the first (initialising) active edge of a timing run
 SETTLE_MARGIN_S = 0.5e-9
@@ -3001,33 +3004,38 @@ def more_summary_rows(report: dict, view: str | None = None) -> list[dict]:
             and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
 
 
-def _by_cell_arc(rows: list[dict], out: list[str], what: str) -> dict:
+def _by_cell_arc(rows: list[dict], out: list[str], what: str, cells: dict | None = None) -> dict:
+    """Rows grouped by (cell, arc); `cells` ({cell: case with .arcs}, MORE_BY_CELL if not
+    given) names the checked cells and their arcs; a row of another is one problem."""
+    cells = MORE_BY_CELL if cells is None else cells
     groups: dict[tuple, list] = {}
     for r in rows:
         c, a = r.get("cell"), r.get("arc")
-        if c not in MORE_BY_CELL or a not in MORE_BY_CELL[c].arcs:
+        if c not in cells or a not in cells[c].arcs:
             out.append(f"{what} row of cell {c!r}, arc {a!r}: not an arc of the checked cells")
             continue
         groups.setdefault((c, a), []).append(r)
     return groups
 
 
-def more_sanity_problems(rows: list[dict], own: dict, kit: dict, rel: float = TIMING_REL) -> list[str]:
-    """deck_sanity rows of the four cells, per cell and arc against that arc's kit tables
-    and the own runs (own: {(cell, arc): {(model_set, view, tr, ld): values}}). One problem
-    per row; a row of a cell or arc not checked here is one problem."""
+def more_sanity_problems(rows: list[dict], own: dict, kit: dict, rel: float = TIMING_REL,
+                         cells: dict | None = None) -> list[str]:
+    """deck_sanity rows of the four cells (of `cells`, if given), per cell and arc against
+    that arc's kit tables and the own runs (own: {(cell, arc): {(model_set, view, tr, ld):
+    values}}). One problem per row; a row of a cell or arc not checked here is one problem."""
     out: list[str] = []
-    for (c, a), rs in sorted(_by_cell_arc(rows, out, "deck sanity").items()):
+    for (c, a), rs in sorted(_by_cell_arc(rows, out, "deck sanity", cells).items()):
         out += sanity_row_problems(rs, own.get((c, a), {}), kit[c][a], rel, cell=c, arc=a)
     return out
 
 
-def more_coverage_problems(rows: list[dict], kit: dict) -> list[str]:
-    """Per cell and arc: every arc of the cell has rows; per model set and view 3 x 3
-    points with the table's corners, a row per table of the arc; both views."""
+def more_coverage_problems(rows: list[dict], kit: dict, cells: dict | None = None) -> list[str]:
+    """Per cell (of the four, or of `cells`) and arc: every arc of the cell has rows; per
+    model set and view 3 x 3 points with the table's corners, a row per table of the arc;
+    both views."""
     out: list[str] = []
-    groups = _by_cell_arc(rows, out, "deck sanity")
-    for c, case in MORE_BY_CELL.items():
+    groups = _by_cell_arc(rows, out, "deck sanity", cells)
+    for c, case in (MORE_BY_CELL if cells is None else cells).items():
         for a in case.arcs:
             if (c, a) not in groups:
                 out.append(f"deck sanity {c} {a}: no rows in the report")
@@ -3036,10 +3044,10 @@ def more_coverage_problems(rows: list[dict], kit: dict) -> list[str]:
     return out
 
 
-def more_own_errors(rows: list[dict], own: dict, kit: dict) -> dict:
+def more_own_errors(rows: list[dict], own: dict, kit: dict, cells: dict | None = None) -> dict:
     """{(cell, arc): own_sanity_errors of its rows}."""
     out: list[str] = []
-    groups = _by_cell_arc(rows, out, "deck sanity")
+    groups = _by_cell_arc(rows, out, "deck sanity", cells)
     if out:
         raise IndependentError("; ".join(out))
     return {(c, a): own_sanity_errors(rs, own.get((c, a), {}), kit[c][a]) for (c, a), rs in groups.items()}
@@ -3080,13 +3088,13 @@ def test_undecided_pattern_matches_only_an_undecided_row():
 
 
 def more_summary_problems(summary: list[dict], rows: list[dict], own_errors: dict,
-                          rel: float = TIMING_REL) -> list[str]:
-    """deck_sanity_summary rows of the four cells (the views the own runs cover), per cell
-    and arc: summary_problems against their rows and own errors. Every (cell, arc) with
-    own errors needs its rows."""
+                          rel: float = TIMING_REL, cells: dict | None = None) -> list[str]:
+    """deck_sanity_summary rows of the four cells (of `cells`, if given; the views the own
+    runs cover), per cell and arc: summary_problems against their rows and own errors.
+    Every (cell, arc) with own errors needs its rows."""
     out: list[str] = []
-    groups = _by_cell_arc(summary, out, "summary")
-    row_groups = _by_cell_arc(rows, [], "deck sanity")
+    groups = _by_cell_arc(summary, out, "summary", cells)
+    row_groups = _by_cell_arc(rows, [], "deck sanity", cells)
     for g in sorted(set(own_errors) | set(groups)):
         if g not in own_errors:
             out.append(f"summary {g[0]} {g[1]}: no own runs for it")

@@ -568,6 +568,33 @@ def test_an_output_edge_before_its_input_edge_fails(kit, tmp_path, cell, arc):
     assert res.values[f"cell_{first}"] == pytest.approx(0.001, abs=1e-5)
 
 
+def test_an_output_settling_before_a_slow_input_ramp_starts_is_measured(kit, tmp_path):
+    """The output must be on the side it leaves where the input's ramp starts (its threshold
+    crossing less that fraction of the ramp), not a whole ramp before the crossing: with the
+    table's slowest input transition (1.5 ns) an output that crosses before the ramp starts is
+    measured (its 50 % point 10 ps before the ramp starts), and one whose 50 % point is 10 ps
+    after the ramp starts is refused (TH_ASYM's rise and fall input thresholds both 50 %)."""
+    d = deck(kit, DLR, "RESET_B->Q", 1.5, 0.01, tmp_path / "m", TH_ASYM)
+    req = TimingRequest(DLR, "nominal", "plain", "default", 1.5, 0.01, TH_ASYM, arc="RESET_B->Q")
+    (edge, t_nom), = d.edges.items()
+    assert edge == "fall"
+    ramp = d.ramps_s["fall"]
+    start = t_nom - ramp / 2
+    assert ramp > 1.5e-9
+    for t_mid, ok in ((start - 10e-12, True), (start + 10e-12, False)):
+        # Q rises from 0 (50 % point at t_mid, 1 ns before the old check's instant, a whole
+        # ramp before the crossing), then falls 0.2 ns after RESET_B's 50 % point
+        steps = [(t_mid, 60e-12), (t_nom + 0.2e-9, 30e-12)]
+        assert t_mid > t_nom - ramp + 0.5e-9
+        s = _session(d, steps, 0.0)
+        if ok:
+            res = measure_point(s, req, "r")
+            assert res.values["cell_fall"] == pytest.approx(0.2, abs=1e-5)
+        else:
+            with pytest.raises(SimulationError, match="fall comes before its input edge"):
+                measure_point(s, req, "r")
+
+
 @pytest.mark.parametrize("cell,arc", [(DLX, "D->Q"), (ICG, "CLK->GCLK"), (DLR, "GATE->Q")])
 def test_a_swapped_input_direction_fails(kit, tmp_path, cell, arc):
     d = deck(kit, cell, arc, 0.3, 0.01, tmp_path / "m", TH_ASYM)

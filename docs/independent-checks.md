@@ -7,7 +7,10 @@ reads the product's outputs only as a user would, through `report --format json`
 sky130_fd_sc_hd__dfxtp_1, and through `report --format json` of the five-cell workspace
 (`flops` of tests/conftest.py, `measured` where conftest has no `flops`) for dfrtp_4,
 dfbbn_1, sdfxtp_1 and edfxtp_1 (section "Four more flip-flops" below; the sections before
-it are about dfxtp_1).
+it are about dfxtp_1). `tests/test_independent_latches.py`, with the helpers of that module,
+checks the two latches and the clock gate (dlxtp_1, dlrtp_2, dlclkp_1) through `report
+--format json` of the `latches` workspace of tests/conftest.py (section "Two latches and
+the clock gate" at the end).
 
 | input | what the module uses | what it does not use |
 |---|---|---|
@@ -16,7 +19,7 @@ it are about dfxtp_1).
 | storage nodes | `tests/cases/independent/dfxtp_1_storage_nodes.toml`: the four nodes, their latch, the clock level at which the latch is opaque, their partner and their level (Q or not Q), labelled by reading the kit netlist (the file gives the devices read) | the bench's node finder and the node list of the report |
 | Liberty | the PyPI package liberty-parser 0.0.29 (`import liberty.parser`) for the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (its header first, the five cells' groups in a background thread, read once per session: about 15 s) and for the written Liberty | `omen_strike/liberty/parse.py` |
 | simulator | the ngspice executable in batch mode, `ngspice -b deck.sp` | the libngspice binding of the bench |
-| decks | `tests/cases/independent/`: `strike_head.sp` + `strike_copy.sp` (strikes), `timing.sp` + `timing_copy.sp` (CLK->Q), `pincap.sp` (pin capacitance); for the four more cells `control_head.sp` with `strike_run.sp`, `clock_arc_run.sp`, `async_arc_run.sp`; every quantity taken with `.meas` or `meas` | the bench's deck template and its measurement code |
+| decks | `tests/cases/independent/`: `strike_head.sp` + `strike_copy.sp` (strikes), `timing.sp` + `timing_copy.sp` (CLK->Q), `pincap.sp` (pin capacitance); for the four more cells `control_head.sp` with `strike_run.sp`, `clock_arc_run.sp`, `async_arc_run.sp`; for the latches and the clock gate `control_head.sp` with `latch_strike_run.sp`, `clock_arc_run.sp`, `comb_arc_run.sp`, `async_arc_run.sp`; every quantity taken with `.meas` or `meas` | the bench's deck template and its measurement code |
 
 The Magic script extracts with the parasitics of bench specification, section 8.1
 (`ext2spice cthresh 0`, `rthresh infinite`; devices keep ad, as, pd, ps). A test checks
@@ -358,9 +361,8 @@ agreed.
 
 - The model set `discrete`: the report held no such row; the module maps it to
   `libs.tech/ngspice/sky130.lib.spice`, but no deck of that set was run.
-- Other cells and corners: dfxtp_1 and the four cells of "Four more flip-flops" at
-  nominal only; the latches and the clock gate of bench specification, section 2 are not
-  measured by the bench in this release.
+- Other cells and corners: dfxtp_1, the four cells of "Four more flip-flops" and the
+  three of "Two latches and the clock gate", at nominal only.
 - Strikes: 9 of the 10 upset rows of the extracted view are checked (not master
   a_634_159# state 1 opaque, 26.0 fC) and 2 of the 6 "no upset up to 200 fC" rows.
   `bracket_fc`, `transients` and `run` are not checked; the plain view has no strikes
@@ -600,4 +602,262 @@ kit table) / kit table:
   the report's `written_liberty` rows.
 - Q_N of dfbbn_1: loaded with 2 fF in every own run, never read.
 - The preset group's cell_fall of dfbbn_1 (SET_B->Q with RESET_B active).
+- Other model sets and corners.
+
+## Two latches and the clock gate
+
+sky130_fd_sc_hd__dlxtp_1 (latch, transparent while GATE is high), dlrtp_2 (the same with
+the asynchronous reset RESET_B) and dlclkp_1 (integrated clock gate: its latch is
+transparent while CLK is low, GCLK = CLK and the latched enable), bench specification,
+section 2, at corner nominal, extracted view, continuous model set, from `report --format
+json` of the `latches` workspace of tests/conftest.py. Module
+`tests/test_independent_latches.py`; it imports the helpers of `tests/test_independent.py`
+and, like it, nothing from `omen_strike`. Their written Liberty entries are not checked
+here.
+
+### Inputs and conditions
+
+- Extraction: the same script as for dfxtp_1 (`extract_cell.tcl`), one Magic run per
+  cell; each netlist is checked as for the other cells (the kit's ports, the kit
+  netlist's device count: 18, 22, 20; ad/as/pd/ps on every device, wiring capacitors, no
+  resistor).
+- Node lists: `tests/cases/independent/<cell>_storage_nodes.toml` (dlxtp_1, dlrtp_2,
+  dlclkp_1), labelled by reading the kit netlist; each file gives the devices read. A
+  latch's list names its enable pin, the level at which the cell is transparent
+  (`transparent_while`) and the two nodes of its one loop (latch `latch`), each opaque at
+  the other level:
+
+  | cell | loop nodes (level) | transparent while | the loop written by | output |
+  |---|---|---|---|---|
+  | dlxtp_1 | a_560_47# (Q), a_713_21# (not Q) | GATE = 1 | a clocked inverter of a_299_47# = not D | Q = not a_713_21# |
+  | dlrtp_2 | a_560_47# (Q), a_711_307# (not Q; NAND of a_560_47# and RESET_B) | GATE = 1 | a clocked inverter of a_299_47# = not D | Q = not a_711_307# |
+  | dlclkp_1 | a_476_413# (not Q), a_642_307# (Q: the latched enable) | CLK = 0 | a clocked inverter of GATE | GCLK = CLK and a_642_307# (NAND a_957_369#, inverter) |
+
+  The stored state of the clock gate is the latched enable, set by holding GATE at it
+  (GATE at 1: GCLK pulses with CLK; at 0 it stays low).
+- Test conditions (the module's `GateCase`, its own reading of bench specification,
+  section 5.2, not the product's configuration): the stored value on D (latches) or GATE
+  (the clock gate); RESET_B = 1 (dlrtp_2); 2 fF on the output. A test checks these
+  against the kit: every input pin of the kit netlist has a source in the strike and the
+  combinational circuits; the kit's Liberty has a latch group with enable GATE, data_in D
+  (and clear !RESET_B for dlrtp_2), and dlclkp_1 is a `latch_posedge` clock-gating cell
+  with GATE its enable pin and GCLK's state function CLK * M0.
+- Arcs and kit tables (read with liberty-parser): GATE->Q (pin Q's group related to GATE
+  of timing_type rising_edge) and D->Q (related to D, combinational), four tables each;
+  RESET_B->Q of dlrtp_2 (timing_type clear; cell_fall, fall_transition); CLK->GCLK of
+  dlclkp_1 (pin GCLK, related to CLK, combinational; four tables).
+
+### How the runs are made
+
+One deck per cell for its strikes (21 transients) and one per cell and arc for its
+deck-sanity points (9 transients): 9 ngspice processes, each deck a `.control` block of
+`alter` lines and transients as for the four flip-flops (run folders, `.spiceinit`, the
+process count, the end line and the error checks the same). Strike decks are started
+first, then the timing decks longest first.
+
+- Strikes (`latch_strike_run.sp`; the instants in `gate_strike_times`, the module's own
+  reading of bench specification, section 5.4): the enable pin (GATE, or CLK of the
+  clock gate) is a 4 ns clock with 50 ps ramps, low at 0 s, whose 50 % crossings rise at
+  2, 6, 10 ns and fall at 4, 8 ns; phases run between these crossings.
+  - Latch: initialised by the transparent phase 2..4 ns; opaque strike at 5 ns, Q read
+    at 5.975 ns, where GATE starts to rise at the end of that opaque phase; transparent
+    strike at 7 ns, Q read at 9.975 ns, the end of the opaque phase that follows it.
+  - Clock gate: initialised by the transparent phase 0..2 ns (CLK low); opaque strike at
+    3 ns (CLK high), GCLK read at 3.975 ns, where CLK starts to fall at the end of that
+    phase; transparent strike at 5 ns (CLK low), GCLK read at 7 ns, the middle of the
+    next CLK-high phase.
+  - EXP source of bench specification, section 5.1, a 0 V source in series for the
+    charge, 1 ps largest step, each transient to 50 ps after its reading. Per cell: the
+    least Qcrit of each stored state at 0.97 x and 1.03 x (4 transients); four planted
+    figures at 0.97 x and 1.03 x (8); every "no upset up to 200 fC" row at 200 fC, and
+    the claim planted on the least-Qcrit row (5 in this run); one transient with no
+    charge per stored state and phase (4).
+- GATE->Q (`clock_arc_run.sp`, as for a flip-flop's clock arc, GATE's rising edge the
+  active one): a first GATE pulse (50 ps ramps) at 0.2 ns with D = 0 (Q = 0); D rises
+  once GATE is low; edge A (GATE rises with the table's ramp) 1 ns or more after D (Q
+  rises); GATE low again once Q has settled; D falls while GATE is low; edge B 1 ns later
+  (Q falls). Delay from GATE's input-threshold crossing to Q's output-threshold crossing.
+- D->Q and CLK->GCLK (`comb_arc_run.sp`): the other pin held at vdd (GATE of a latch:
+  the latch open; GATE of the clock gate: the enable at 1), RESET_B at 1; the driven pin
+  (D or CLK) makes an initialising pulse (50 ps ramps, 0.2 to 0.7 ns), stays low for at
+  least half a clock period (2 ns) and until the output has settled, rises with the
+  table's ramp (rise thresholds; the output rises), and once the output has settled
+  falls with the table's ramp (fall thresholds; the output falls). Delay from the
+  pin's input-threshold crossing of that edge to the output's output-threshold crossing;
+  transition between the output's slew thresholds / derating.
+- RESET_B->Q (`async_arc_run.sp`, as for dfrtp_4): D = 1, a first GATE pulse sets Q = 1,
+  GATE low (the latch opaque) for the rest of the run; RESET_B falls with the table's
+  ramp.
+- Waits, the settled-output checks (within 1 % of vdd of the expected rail before each
+  measured edge and at the end) and the largest step rule (1 ps below 40 ps of the kit's
+  output transition at the point, else 2 ps) as for the four flip-flops.
+
+### Checks and tolerances
+
+Tolerances as for dfxtp_1 and the four flip-flops.
+
+| reported figure | independent run | tolerance |
+|---|---|---|
+| `strikes`, per cell and stored state: the upset row of least Qcrit (6 rows) | own strikes at 0.97 x and 1.03 x: no upset, then upset | 3 % each side |
+| `strikes` rows "no upset up to 200 fC" (every one: 12 rows in this run) | own strike at 200 fC: no upset | - |
+| charge of every own strike | `INTEG` of the series source against the set charge (a run with no charge: below 0.001 fC) | 0.5 % |
+| `strikes` node and latch, per cell | own node list: each of the two nodes x state x phase once, latch `latch` | exact |
+| node level at t0 of every own strike | the node list's level for the stored state (push into 0, pull out of 1) | below 20 % / above 80 % of vdd |
+| the output with no charge at each sampling instant (per cell, state, phase) | the stored value, the value an upset is judged against (bench specification, section 5.4) | within 5 % of vdd of its rail |
+| `worst` of the three cells | the upset strike of least Qcrit per cell; not the greatest | exact |
+| `deck_sanity` coverage, per cell and arc | per model set and view 9 points, 3 x 3 with the kit table's corners, a row per table of the arc (4; 2 for RESET_B->Q); both views; every arc of the cell | exact |
+| `deck_sanity` rows of the extracted view (198): `table_ns`, `measured_ns`, `error` | the kit's table of the row's arc; own run at that point; as for dfxtp_1 | 1e-9; 1 %; as for dfxtp_1 |
+| `deck_sanity_summary` rows of the extracted view (per cell, arc, edge: 11 rows) | medians of the own errors; limit, verdict; undecided when the own median is within the bound of the limit (a listed miss, as for the four flip-flops) | as for dfxtp_1 |
+
+Planted, each rejected: per cell the least Qcrit times 2, the two stored states' least
+Qcrit swapped (the greater one on the least row: upset at 0.97 x, too high; the lesser
+one on the other state's row: no upset at 1.03 x, too low) and the greatest upset Qcrit
+of the cell given for the least; each planted among the 6 checked rows (exactly one
+problem more, naming the row; the swap two); the claim "no upset up to 200 fC" on the
+least-Qcrit row (its own strike at 200 fC upsets), alone and in place of a real row among
+all 12 (one problem more), and a real row given status upset; the strikes' latch
+relabelled master, one row gone or twice, a row of another cell's list; each cell's worst
+replaced by its greatest Qcrit, one cell's worst given to another; every `measured_ns`,
+`table_ns` or `error` doubled, rise and fall swapped, the greatest input transition's
+rows given for the least, the D->Q and GATE->Q rows exchanged, the RESET_B->Q rows given
+to D->Q (one problem per moved row), a row dropped and an arc's rows removed (coverage),
+one row's `measured_ns`, `table_ns` or `error` wrong among all (one problem more, naming
+cell, arc and point); summary medians doubled, verdicts flipped, edges swapped, a row
+missing, one signed median wrong (one problem more). Synthetic cases: rows of
+RESET_B->Q and CLK->GCLK just inside and just outside 1 %, a row of an arc the cell has
+not, a rise row for the clear arc, the D->Q rows given to GATE->Q, a row too few
+(coverage), the summary; a combinational run's output just outside 1 % of vdd of its
+rail at each reading; node lists with the wrong transparent level, enable pin, opaque
+level, latch label, partner or level, a third node, a missing key, text that is not
+TOML; strike instants checked against the clock waveform (mid-phase at the loop's
+level; the sampling instant at the start of the enable's opening ramp, of CLK's falling
+ramp, or mid-way through the next CLK-high phase); a strike deck's output without its end
+line, with a failed or a missing reading; an arc the kit's cell has not, of the wrong
+timing type, an input pin with no source.
+
+Which report: `report --format json` of the workspace (its latest measure run). A cell
+with no deck_sanity rows there (the `latches` fixture ends with a run of strikes only,
+all taken from the cache) takes its deck_sanity and deck_sanity_summary rows from
+`report --format json --run R`, R the run that made its strikes (the strike rows name
+it): the run that measured the cell, its timing points included.
+
+### One run (2026-12-17)
+
+The workspace: made by the fixtures of tests/conftest.py (`measured`, `flops`,
+`latches`) in a pytest session of this module with `OMEN_STRIKE_TEST_JOBS=2` and
+`OMEN_STRIKE_TEST_CACHE` set to a copy of a results store (working tree on HEAD 6776924
+with the uncommitted changes of that evening, the latch and clock-gate timing decks
+among them). In that workspace dlclkp_1 was measured by the user's first command (run
+20261217T225807Z-4a2f85) and dlxtp_1 and dlrtp_2 by the eight-cell run
+(20261217T230004Z-a87a47); the fixture's last run (strikes only) took all 24 strikes
+from the cache. That session gave 18 passed and 5 failed: the module then read the
+deck-sanity rows from the latest run only, which had none ("report: no extracted
+deck_sanity rows of ..."); that is why the module now reads them as described above.
+The tests were then run by pytest on that workspace from a copy of the tests folder whose
+conftest hands `latches` that workspace:
+
+    OMEN_STRIKE_TEST_JOBS=2 python -m pytest -q tests/test_independent_latches.py
+
+26 passed in 161 s wall. The fixture took 140 s: 5.6 s for the three Magic runs and the
+decks, 135 s of ngspice wall at 2 processes (9 processes, 253 s summed: the three strike
+decks 30 to 48 s, the six timing decks 17 to 24 s); the reports about 15 s. The
+machine's other cores ran other jobs. In a session that builds the fixtures (the three
+product measures of tests/conftest.py, shared with other modules), this module's own
+part is that fixture. ngspice-45, Magic 8.3.629, liberty-parser 0.0.29.
+
+Qcrit (extracted view, nominal, continuous): per cell and stored state the reported
+least Qcrit, and Q (GCLK) at the sampling instant, upset or not, and the injected charge
+(fC; negative = pulled out) with the set charge in brackets:
+
+| cell | node | state | phase | reported fC | 0.97 x: output (V), upset, injected (set) | 1.03 x: output (V), upset, injected (set) |
+|---|---|---|---|---|---|---|
+| dlclkp_1 | a_476_413# | 0 | opaque | 8.78125 | 0.000, no, -8.5220 (8.5178) | 1.800, yes, -9.0492 (9.0447) |
+| dlclkp_1 | a_476_413# | 1 | opaque | 15.40625 | 1.800, no, 14.9515 (14.9441) | 0.000, yes, 15.8763 (15.8684) |
+| dlrtp_2 | a_560_47# | 0 | opaque | 15.96875 | 0.000, no, 15.4974 (15.4897) | 1.800, yes, 16.4560 (16.4478) |
+| dlrtp_2 | a_560_47# | 1 | opaque | 9.125 | 1.800, no, -8.8556 (8.8513) | 0.000, yes, -9.4034 (9.3987) |
+| dlxtp_1 | a_560_47# | 0 | opaque | 15.09375 | 0.000, no, 14.6482 (14.6409) | 1.800, yes, 15.5543 (15.5466) |
+| dlxtp_1 | a_560_47# | 1 | opaque | 8.515625 | 1.800, no, -8.2642 (8.2602) | 0.000, yes, -8.7754 (8.7711) |
+
+Every injected charge was within 0.05 % of the set charge. All 12 transparent-phase rows
+(both nodes, both states, each cell) were reported as no upset up to 200 fC; the own
+200 fC strikes did not upset either (the output at its stored value at the reading). In
+the transients with no charge the output sat at the stored value at each reading (within
+0.01 mV of its rail) and no charge went in. Planted, all rejected: the least Qcrit times
+2 (dlclkp_1 17.56 fC, dlrtp_2 18.25 fC, dlxtp_1 17.03 fC), the other state's least Qcrit
+on the least row (15.41, 15.97, 15.09 fC) and the greatest upset Qcrit (32.81, 32.06,
+33.25 fC) all upset at 0.97 x; the least Qcrit on the other state's row (8.78, 9.13,
+8.52 fC) did not upset at 1.03 x; the claim "no upset up to 200 fC" on the least row
+upset at 200 fC. The report's strikes named exactly the own node lists' nodes, and every
+own strike found its node at the level the list gives it.
+
+Deck sanity (extracted view, continuous; all 198 rows of the three cells): every
+`table_ns` equalled the own reading of the kit's table of the row's arc; every
+`measured_ns` agreed with the own figure within 1 %: the GATE->Q rise delays within
+0.67 % (reported shorter) and the D->Q rise delays within 0.80 % (reported longer; see
+"Found"), every other row within 0.33 % (delays within 0.14 %). Loads of the 3 x 3
+points: 0.0005 pF and dlxtp_1 0.00895 and 0.160 pF, dlrtp_2 0.01195 and 0.286 pF,
+dlclkp_1 0.00874 and 0.153 pF; input transitions 0.01, 0.122474 and 1.5 ns. Own error =
+(own - kit table) / kit table:
+
+| cell | arc | edge | own delay error, tr 0.01 ns (3 loads); 0.122 ns; 1.5 ns | own median abs / signed | reported median abs / signed, met | own transition error, least to greatest |
+|---|---|---|---|---|---|---|
+| dlclkp_1 | CLK->GCLK | fall | +2.1%, +1.1%, -3.1%; +0.9%, +0.3%, -3.0%; +0.5%, +0.3%, -1.8% | 1.07% / +0.35% | 1.07% / +0.34%, true | -5.6% to +3.8% |
+| dlclkp_1 | CLK->GCLK | rise | +2.8%, +5.2%, +8.3%; +1.2%, +3.5%, +7.7%; -0.3%, -0.1%, +6.5% | 3.55% / +3.55% | 3.57% / +3.57%, true | +1.9% to +9.5% |
+| dlrtp_2 | D->Q | fall | +3.3%, +2.6%, +0.0%; +2.7%, +2.2%, +0.1%; +9.5%, +8.8%, +4.5% | 2.73% / +2.73% | 2.80% / +2.80%, true | -4.3% to +3.0% |
+| dlrtp_2 | D->Q | rise | +6.3%, +5.8%, +4.8%; +4.8%, +4.5%, +4.3%; -1.8%, -1.4%, +2.6% | 4.54% / +4.54% | 4.90% / +4.90%, true | +0.8% to +4.6% |
+| dlrtp_2 | GATE->Q | fall | +3.9%, +3.2%, +0.6%; +2.9%, +2.4%, +0.3%; -3.6%, -3.4%, -2.4% | 2.92% / +0.55% | 2.90% / +0.56%, true | -4.5% to +2.6% |
+| dlrtp_2 | GATE->Q | rise | +11.4%, +10.0%, +5.8%; +9.6%, +8.7%, +5.5%; +0.1%, +0.4%, +3.1% | 5.77% / +5.77% | 5.67% / +5.67%, true | +0.7% to +6.0% |
+| dlrtp_2 | RESET_B->Q | fall | +1.2%, +0.8%, -0.9%; +0.7%, +0.4%, -0.9%; +0.9%, +0.8%, -0.3% | 0.78% / +0.66% | 0.79% / +0.66%, true | -3.9% to +3.3% |
+| dlxtp_1 | D->Q | fall | +7.8%, +6.7%, -0.3%; +6.3%, +5.5%, -0.3%; +11.5%, +10.8%, +4.2% | 6.28% / +6.28% | 6.36% / +6.36%, true | -5.5% to +6.9% |
+| dlxtp_1 | D->Q | rise | +6.4%, +7.4%, +12.2%; +4.7%, +6.0%, +11.7%; -2.5%, -0.6%, +9.4% | 6.39% / +6.39% | 7.14% / +7.14%, true | +7.7% to +13.9% |
+| dlxtp_1 | GATE->Q | fall | +7.7%, +6.7%, +0.2%; +6.1%, +5.4%, -0.1%; -1.7%, -1.5%, -2.6% | 2.59% / +0.23% | 2.59% / +0.24%, true | -5.5% to +6.8% |
+| dlxtp_1 | GATE->Q | rise | +4.8%, +6.2%, +11.9%; +3.8%, +5.2%, +11.3%; -4.0%, -2.2%, +8.3% | 5.18% / +5.18% | 4.66% / +4.66%, true | +9.4% to +13.9% |
+
+Every own median is far enough from the 10 % limit for the verdict to be decided; all
+11 summary rows agree with the own figures, verdicts included. A workspace made the same
+day by the product's `measure --cells <the three cells> --corner nominal --jobs 2`
+(timing run 20261217T220646Z-6e7f49, its strikes from the cache of a strikes-only run
+20261217T215754Z-d2a183, where the latest run carries the deck-sanity rows) gave the
+same reported figures, and the module passed on it (26 passed in 136 s).
+
+### Found
+
+1. GATE->Q rise delay: reported 0.33 % to 0.67 % shorter than the own figures at the six
+   points of the two lesser loads (dlxtp_1 at (0.01 ns, 0.0005 pF): own 285.94 ps,
+   reported 284.02 ps; dlrtp_2 there 323.31 / 321.34 ps), about 2 ps at every such
+   point; the fall delays agree within 0.02 %. In own runs of 2026-12-17 (dlxtp_1 at that
+   point) the figure depends on where D rises relative to the end of the preceding GATE
+   pulse: 285.94 ps with D's ramp 0.1 ns after GATE is low (the own deck), 283.13 ps with
+   D's ramp centred on GATE's falling 50 % crossing, 282.92 ps 25 ps before it; pushing
+   edge A 1 to 6 ns later moved it by at most 0.21 %. The bench's deck changes D at
+   GATE's inactive edge (its docstring in omen_strike/decks/deck.py); the kit's hold
+   constraint of D's rise at that edge is negative (-0.18 ns at 0.01 ns), so that is
+   allowed. Within the 1 % tolerance; not changed.
+2. D->Q rise delay: reported longer than the own figures by up to 0.80 % (dlxtp_1 at
+   (1.5 ns, 0.0005 pF): own 397.67 ps, reported 400.84 ps; 0.51 % to 0.80 % at the six
+   points of the two lesser loads of each latch, less than 0.2 % at the greatest load). The own run makes an
+   initialising D pulse 2 ns before the measured rise; own runs of that point with D low
+   for 2, 4, 8 and 16 ns after the pulse gave 397.67, 398.01, 398.38 and 398.75 ps, and a
+   version of the own deck with D rising from the operating point (no pulse) gave figures
+   within 0.007 % of the reported ones at every D->Q rise point (the bench's deck holds D
+   at 0 from its operating point until the measured rise, its docstring in
+   omen_strike/decks/deck.py). Within the 1 % tolerance, but close to it: a change of
+   either deck's D history can move these rows past it.
+3. CLK->GCLK rise delay: an own deck without the initialising CLK pulse gave figures up
+   to 0.7 % longer than the reported ones (92.95 ps against 92.32 ps at (0.01 ns,
+   0.0005 pF)); with the pulse (92.28 ps with CLK low for 2 ns after it) they agree within
+   0.05 %. The pulse was kept for every combinational run.
+
+### Not checked (latches and the clock gate)
+
+- The plain view: its deck-sanity rows are checked for coverage only, not re-measured;
+  its summary rows are not checked (in this run the bench reported both latches' plain
+  GATE->Q fall beyond 25 %: 34.3 % and 34.8 %).
+- Strikes: the least Qcrit of each stored state (6 of the 12 upset rows) and every "no
+  upset up to 200 fC" row; not the other upset rows, `bracket_fc`, `transients`, `run`,
+  `other_outputs_v`, nor the report's `observation` key.
+- The written Liberty of the three cells (tables, latch and clock-gating groups, pin
+  capacitances, the Qcrit attributes).
+- The kit's clear group's cell_rise and rise_transition of dlrtp_2, the setup, hold,
+  recovery, removal and minimum pulse width groups, and GCLK with GATE at 0.
 - Other model sets and corners.
