@@ -19,24 +19,10 @@ from conftest import FLOPS, run_cli
 from omen_strike import config
 from omen_strike.liberty.check import check_opensta, check_yosys
 from omen_strike.liberty.parse import read_library
-from omen_strike.unmet import load_unmet
+from e2e_checks import (arcs_of, assert_misses_listed, assert_sanity_lines,
+                        assert_summary_per_arc, left_out_cells as left_out)
 
 CASES = Path(__file__).parent / "cases"
-VIEWS = ("extracted", "plain")
-
-
-def arcs_of(cell: str) -> list[tuple[str, tuple]]:
-    """(arc, output edges) of a cell: the clock arc (both edges) and each async arc."""
-    c = config.cell(cell)
-    return [(c.clock_arc, ("fall", "rise"))] + [(a.arc, (a.output_edge,)) for a in c.async_arcs]
-
-
-def sanity_item(view: str, cell: str, arc: str) -> str:
-    return f"deck sanity, {view} view, {cell} nominal, {arc}"
-
-
-def listed_items() -> set:
-    return {r["item"] for r in load_unmet()}
 
 
 @pytest.fixture(scope="module")
@@ -53,14 +39,7 @@ def test_measure_prints_each_strike_and_each_arc(flops):
     for ln in rows:
         q = ln.split("|")[6].strip()
         assert re.fullmatch(r"[0-9.]+ fC|no upset up to 200 fC", q), ln
-    for cell in FLOPS:
-        assert f"deck sanity of {cell} at nominal" in out
-        for arc, edges in arcs_of(cell):
-            for view in VIEWS:
-                for edge in edges:
-                    assert re.search(rf"^  {view}\s+{re.escape(arc)} {edge}: median absolute delay "
-                                     r"error [0-9.]+% \(signed median [-+][0-9.]+%", out, re.M), \
-                        (cell, arc, view, edge)
+    assert_sanity_lines(out, FLOPS)
 
 
 def test_json_report_holds_the_five_cells(report):
@@ -102,37 +81,15 @@ def test_transients_per_qcrit(report):
 
 
 def test_deck_sanity_summary_per_arc(report):
-    rows = report["deck_sanity_summary"]
-    got = {(r["cell"], r["view"], r["arc"], r["edge"]) for r in rows}
-    want = {(cell, view, arc, edge) for cell in FLOPS for arc, edges in arcs_of(cell)
-            for view in VIEWS for edge in edges}
-    assert got == want
-    for r in rows:
-        assert r["points"] >= 9 and r["model_set"] == "continuous"
-    pts = report["deck_sanity"]
-    for cell, view, arc, edge in want:
-        mine = [p for p in pts if (p["cell"], p["view"], p["arc"], p["edge"]) == (cell, view, arc, edge)]
-        assert len([p for p in mine if p["quantity"] == "delay"]) == 9
-        assert len([p for p in mine if p["quantity"] == "transition"]) == 9
+    assert_summary_per_arc(report, FLOPS)
 
 
 def test_every_miss_is_listed_and_every_listed_miss_is_measured(report):
-    listed = listed_items()
-    missed = {sanity_item(r["view"], r["cell"], r["arc"])
-              for r in report["deck_sanity_summary"] if not r["met"]}
-    ours = {sanity_item(v, c, a) for c in FLOPS for a, _e in arcs_of(c) for v in VIEWS}
-    assert missed <= listed, sorted(missed - listed)
-    assert (listed & ours) <= missed, sorted((listed & ours) - missed)
-    # the report's own unmet rows carry each miss with its measured error
-    rows = {u["item"]: u["reason"] for u in report["unmet"]}
-    for item in missed:
-        assert re.search(r"median absolute delay error [0-9.]+%", rows[item]), rows[item]
+    assert_misses_listed(report, FLOPS)
 
 
 def left_out_cells() -> set:
-    """Cells whose clock arc misses in the extracted view, by the list of unmet figures."""
-    listed = listed_items()
-    return {c for c in FLOPS if sanity_item("extracted", c, config.cell(c).clock_arc) in listed}
+    return left_out(FLOPS)
 
 
 @pytest.fixture(scope="module")

@@ -19,29 +19,13 @@ from conftest import FLOPS, LATCHES, USER_CELLS, run_cli
 from omen_strike import config
 from omen_strike.liberty.check import check_opensta, check_yosys
 from omen_strike.liberty.parse import read_library
-from omen_strike.unmet import load_unmet
+from e2e_checks import (assert_misses_listed, assert_sanity_lines,
+                        assert_summary_per_arc, left_out_cells as left_out)
 
 CASES = Path(__file__).parent / "cases"
-VIEWS = ("extracted", "plain")
 EIGHT = FLOPS + LATCHES
 STRIKE_ROW = re.compile(r"^\| (sky130_fd_sc_hd__\w+) \| (\S+) \| (\w+) \| ([01]) \| (opaque|transparent) "
                         r"\| ([0-9.]+ fC|no upset up to 200 fC) \|")
-
-
-def arcs_of(cell: str) -> list[tuple[str, tuple]]:
-    """(arc, output edges) of a cell: the clock arc and each data arc (both edges), and each
-    asynchronous arc (the edge its pin makes going active)."""
-    c = config.cell(cell)
-    return [(c.clock_arc, ("fall", "rise"))] + [(a.arc, ("fall", "rise")) for a in c.data_arcs] \
-        + [(a.arc, (a.output_edge,)) for a in c.async_arcs]
-
-
-def sanity_item(view: str, cell: str, arc: str) -> str:
-    return f"deck sanity, {view} view, {cell} nominal, {arc}"
-
-
-def listed_items() -> set:
-    return {r["item"] for r in load_unmet()}
 
 
 def strike_rows(text: str) -> list[tuple]:
@@ -86,13 +70,7 @@ def test_the_users_first_command_runs_and_reports(latches):
     for cell in USER_CELLS:
         assert f"observation rule of {cell} (bench specification, section 5.4), " \
                f"{config.cell(cell).observation}" in out
-        assert f"deck sanity of {cell} at nominal" in out
-        for arc, edges in arcs_of(cell):
-            for view in VIEWS:
-                for edge in edges:
-                    assert re.search(rf"^  {view}\s+{re.escape(arc)} {edge}: median absolute delay "
-                                     r"error [0-9.]+% \(signed median [-+][0-9.]+%", out, re.M), \
-                        (cell, arc, view, edge)
+    assert_sanity_lines(out, USER_CELLS)
 
 
 def test_measure_of_the_eight_cells_prints_each_strike_and_arc(latches):
@@ -106,12 +84,7 @@ def test_measure_of_the_eight_cells_prints_each_strike_and_arc(latches):
         assert len(mine) == 8 and {r[2] for r in mine} == {"latch"}
         assert {(r[3], r[4]) for r in mine} == {(s, p) for s in "01" for p in ("opaque", "transparent")}
         assert len({r[1] for r in mine}) == 2
-        for arc, edges in arcs_of(cell):
-            for view in VIEWS:
-                for edge in edges:
-                    assert re.search(rf"^  {view}\s+{re.escape(arc)} {edge}: median absolute delay "
-                                     r"error [0-9.]+% \(signed median [-+][0-9.]+%", out, re.M), \
-                        (cell, arc, view, edge)
+    assert_sanity_lines(out, LATCHES)
 
 
 def test_json_report_holds_the_three_cells_and_their_rules(report):
@@ -144,34 +117,15 @@ def test_json_report_holds_the_three_cells_and_their_rules(report):
 
 
 def test_deck_sanity_summary_per_arc(report):
-    rows = report["deck_sanity_summary"]
-    got = {(r["cell"], r["view"], r["arc"], r["edge"]) for r in rows}
-    want = {(cell, view, arc, edge) for cell in EIGHT for arc, edges in arcs_of(cell)
-            for view in VIEWS for edge in edges}
-    assert got == want
-    pts = report["deck_sanity"]
-    for cell, view, arc, edge in want:
-        mine = [p for p in pts if (p["cell"], p["view"], p["arc"], p["edge"]) == (cell, view, arc, edge)]
-        assert len([p for p in mine if p["quantity"] == "delay"]) == 9
-        assert len([p for p in mine if p["quantity"] == "transition"]) == 9
+    assert_summary_per_arc(report, EIGHT)
 
 
 def test_every_miss_is_listed_and_every_listed_miss_is_measured(report):
-    listed = listed_items()
-    missed = {sanity_item(r["view"], r["cell"], r["arc"])
-              for r in report["deck_sanity_summary"] if not r["met"]}
-    ours = {sanity_item(v, c, a) for c in EIGHT for a, _e in arcs_of(c) for v in VIEWS}
-    assert missed <= listed, sorted(missed - listed)
-    assert (listed & ours) <= missed, sorted((listed & ours) - missed)
-    rows = {u["item"]: u["reason"] for u in report["unmet"]}
-    for item in missed:
-        assert re.search(r"median absolute delay error [0-9.]+%", rows[item]), rows[item]
+    assert_misses_listed(report, EIGHT)
 
 
 def left_out_cells() -> set:
-    """Cells whose clock arc misses in the extracted view, by the list of unmet figures."""
-    listed = listed_items()
-    return {c for c in EIGHT if sanity_item("extracted", c, config.cell(c).clock_arc) in listed}
+    return left_out(EIGHT)
 
 
 @pytest.fixture(scope="module")

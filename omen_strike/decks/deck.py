@@ -648,6 +648,18 @@ def _static_toggles(cellspec, statics: list[str], t: float, vdd: float, ramp_d: 
     return waves, windows, comb, t
 
 
+def _toggles_after_clock(cellspec, ports, period, slew_full_s, vdd, ramp_d, c_pts, t_fall):
+    """The static-pin toggles of a clock-arc deck whose clock stays at its inactive level from
+    its last edge at 3T: (static pins, pin -> PWL, charge windows, comb segments, the time from
+    which Q must hold its level or None, the deck's stop time)."""
+    statics = static_pins(cellspec, ports)
+    t_first = 3 * period + slew_full_s / 2 + TOGGLE_GAP_S
+    waves, windows, segs, t_next = _static_toggles(cellspec, statics, t_first, vdd, ramp_d, c_pts)
+    q_still = t_first - EDGE_LEAD_S if statics else None
+    tstop = t_next if statics else t_fall + period / 2
+    return statics, waves, windows, segs, q_still, tstop
+
+
 def _apart(segments: list[tuple[float, float, int]]) -> list[tuple[float, float, int]]:
     """Comb segments in time order, each one cut short (by whole PULSE periods, never below
     one) so that it ends at least one of its spacings before the next one starts: two combs
@@ -716,13 +728,10 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
         + timing_comb_segments(t_fall, slew_full_s, load_f)
     comb += [data_comb_segment(t1), data_comb_segment(t2)]
     # Static pins: after the clock's last (inactive) edge at 3T, one pin at a time.
-    statics = static_pins(cellspec, ports)
-    t_first = 3 * period + slew_full_s / 2 + TOGGLE_GAP_S
-    waves, more, segs, t_next = _static_toggles(cellspec, statics, t_first, vdd, ramp_d, c_pts)
+    statics, waves, more, segs, q_still, tstop = _toggles_after_clock(
+        cellspec, ports, period, slew_full_s, vdd, ramp_d, c_pts, t_fall)
     windows.update(more)
     comb += segs
-    q_still = t_first - EDGE_LEAD_S if statics else None
-    tstop = t_next if statics else t_fall + period / 2
     comb_lines, comb_names = _comb_sources(comb, "through the measured clock, data and "
                                            "static-pin edges")
     values.update(clk)
@@ -806,13 +815,10 @@ def _latch_clock_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist
         + [data_comb_segment(close_start), data_comb_segment(d2)] \
         + timing_comb_segments(t_fall, slew_full_s, load_f)
     comb = _apart(comb)
-    statics = static_pins(cellspec, ports)
-    t_first = 3 * period + slew_full_s / 2 + TOGGLE_GAP_S
-    waves, more, segs, t_next = _static_toggles(cellspec, statics, t_first, vdd, ramp_d, c_pts)
+    statics, waves, more, segs, q_still, tstop = _toggles_after_clock(
+        cellspec, ports, period, slew_full_s, vdd, ramp_d, c_pts, t_fall)
     windows.update(more)
     comb += segs
-    q_still = t_first - EDGE_LEAD_S if statics else None
-    tstop = t_next if statics else t_fall + period / 2
     comb_lines, comb_names = _comb_sources(comb, "through the measured gate edges, the gate's "
                                            "closing edge, the data and static-pin edges")
     out_net = cellspec.output.lower()

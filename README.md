@@ -11,19 +11,23 @@ any Qcrit that moves. What it must do is written in the bench specification
 (`shared/spec/bench-specification.md` of the project); what it does not do yet is on the list
 of unmet figures (below).
 
-This release measures the five flip-flops of the bench specification, section 2, at corner
-`nominal`: `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4` (asynchronous reset),
-`sky130_fd_sc_hd__dfbbn_1` (falling clock edge, asynchronous set and reset, outputs Q and Q_N),
-`sky130_fd_sc_hd__sdfxtp_1` (scan) and `sky130_fd_sc_hd__edfxtp_1` (data enable). The latches
-and the clock gate are not built yet; they stand on the list of unmet figures.
+This release measures the eight sky130A cells of the bench specification, section 2, at corner
+`nominal`: the flip-flops `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_4` (asynchronous
+reset), `sky130_fd_sc_hd__dfbbn_1` (falling clock edge, asynchronous set and reset, outputs Q and
+Q_N), `sky130_fd_sc_hd__sdfxtp_1` (scan) and `sky130_fd_sc_hd__edfxtp_1` (data enable); the
+latches `sky130_fd_sc_hd__dlxtp_1` and `sky130_fd_sc_hd__dlrtp_2` (asynchronous reset),
+transparent while GATE is high; and the integrated clock gate `sky130_fd_sc_hd__dlclkp_1`, whose
+latch is transparent while CLK is low and whose output GCLK is CLK and the latched enable. Each
+cell's upset is judged by the observation rule of section 5.4 for its kind (below, under
+`measure`).
 
 ## Set-up on a fresh Debian machine
 
-The main job (the embedded default: the five flip-flops at corner nominal, extracted view,
-option set default), from the repository root:
+The main job (the embedded default: the eight cells at corner nominal, extracted view, option
+set default), from the repository root:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1,sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dfbbn_1,sky130_fd_sc_hd__sdfxtp_1,sky130_fd_sc_hd__edfxtp_1 --corner nominal
+python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/omen-strike measure --cells sky130_fd_sc_hd__dfxtp_1,sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dfbbn_1,sky130_fd_sc_hd__sdfxtp_1,sky130_fd_sc_hd__edfxtp_1,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlrtp_2,sky130_fd_sc_hd__dlclkp_1 --corner nominal
 ```
 
 Results go to `./omen-strike-work/results.sqlite`. Then `.venv/bin/omen-strike report --format md`
@@ -78,14 +82,25 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
 ```
 
 - `measure`: Qcrit of every storage node, stored state and clock phase of each cell (16
-  searches per flip-flop: two loops of two nodes, found in the kit's netlist), then, unless
-  `--no-timing` or `--netlist`, for each arc of each cell the deck-sanity points against the
-  kit's Liberty of the corner in both views, the 5 x 5 timing grid of the written Liberty and
-  the off-grid points that check it. The arcs: the clock arc (CLK->Q, or CLK_N->Q on the
-  falling edge for dfbbn_1) and the asynchronous arcs RESET_B->Q (clear: Q falls; dfrtp_4,
-  dfbbn_1) and SET_B->Q (preset: Q rises; dfbbn_1). The test conditions of bench
-  specification, section 5.2: DE = 1, SCE = 0, SCD at the complement of the stored value,
-  RESET_B = SET_B = 1, 2 fF on every output. The timing points of one cell, view and arc run in
+  searches per flip-flop: two loops of two nodes; 8 per latch and for the clock gate: one loop;
+  the loops are found in the kit's netlist), then, unless `--no-timing` or `--netlist`, for each
+  arc of each cell the deck-sanity points against the kit's Liberty of the corner in both views,
+  the 5 x 5 timing grid of the written Liberty and the off-grid points that check it. The
+  stored state is Q (for the clock gate, the latched enable: GATE held at 1, GCLK pulses; GATE
+  held at 0, GCLK stays low). The output is sampled as bench specification, section 5.4 says:
+  a flip-flop at the 50 % crossing of the next active clock edge after the strike; a latch at
+  the end of the opaque phase in which the strike lands, or, for a strike in a transparent
+  phase, at the end of the opaque phase that follows it (the instant GATE's ramp starts to
+  open it again); the clock gate, for a strike while CLK is high, GCLK at the instant CLK starts
+  to fall at the end of that phase, and for a strike while CLK is low, GCLK in the middle of the
+  next CLK-high phase. `measure` and the md and json reports print the rule used per cell. The
+  arcs: the clock arc (CLK->Q; CLK_N->Q on the falling edge for dfbbn_1; GATE->Q of the latches,
+  timed from the edge that opens them; CLK->GCLK of the clock gate, both edges, with GATE at 1),
+  the data arc D->Q of the latches (through the open latch, GATE held high), and the
+  asynchronous arcs RESET_B->Q (clear: Q falls; dfrtp_4, dfbbn_1, dlrtp_2) and SET_B->Q
+  (preset: Q rises; dfbbn_1). The test conditions of bench specification, section 5.2: DE = 1,
+  SCE = 0, SCD at the complement of the stored value, RESET_B = SET_B = 1, 2 fF on every
+  output. The timing points of one cell, view and arc run in
   one ngspice session (the models load once; each point's own deck is checked against the
   loaded one and set by `alter`). Every result is stored as it arrives; a result
   whose cache key (deck text, contents of the files it reads, option values, and the source of
@@ -97,19 +112,29 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
   Liberty: its extracted-view deck sanity misses its limit, or its written tables miss the
   direct runs off their grid (worst error past max(5 %, 2 ps)); the cell or arc is then named
   with its error, and the reports put it on the list of unmet figures. A cell whose clock arc
-  misses is left out; an asynchronous arc that misses is left out of its cell.
+  misses is left out; a data or asynchronous arc that misses is left out of its cell.
 - `baseline save NAME`: copies the strikes and deck-sanity points of the latest finished measure
-  run under NAME.
+  run under NAME, with its worst-node report (per cell, corner and view, the strike of least
+  Qcrit, bench specification, section 12a) as the code that saves it computes it.
 - `compare NAME`: re-measures what baseline NAME holds (never from the cache) with the change
-  given, and exits 1 when a Qcrit moves beyond the compare tolerance (2 %, floor 0.1 fC), saying
-  what moved and by how much.
+  given, and exits 1 when a Qcrit moves beyond the compare tolerance (2 %, floor 0.1 fC), or
+  when the worst-node report of the re-measurement (computed by the code that runs the compare)
+  differs from the baseline's beyond the same tolerance, saying what moved and by how much
+  (`FLAG` lines for strikes, `WORST` lines for the worst-node report). A baseline saved before
+  the worst-node report was kept (a store of schema version 2, upgraded when opened) is refused
+  with exit 2.
 - `report`: `md` (people; `--out FOLDER` also writes a Qcrit plot), `json` (the keys of bench
   specification, section 12a, among them `deck_sanity_summary`; beside them `runs`, the runs
   that made the figures with the kit files' hashes, and `written_liberty`, per cell the written
-  tables against the direct runs off their grid), `lib` (the written Liberty, one library of every
-  cell and arc that meets its limits, with each cell's ff group: clocked_on, next_state,
-  clear, preset, clear_preset_var1/2; default `<workspace>/liberty/`; exit 1 when a cell or arc
-  is left out), `csv` (spreadsheets: the pulse
+  tables against the direct runs off their grid; and `observation`, the rule of section 5.4 per
+  cell), `lib` (the written Liberty, one library of every cell and arc that meets its limits,
+  with each flip-flop's ff group (clocked_on, next_state, clear, preset, clear_preset_var1/2),
+  each latch's latch group (enable, data_in, clear), the clock gate as an integrated
+  clock-gating cell (clock_gating_integrated_cell "latch_posedge", its clock_gate_clock_pin,
+  clock_gate_enable_pin and clock_gate_out_pin, and the kit's gating function: a statetable on an
+  internal pin and GCLK's state_function), each arc's timing_type and timing_sense, and Qcrit
+  per node, stored state and phase as user-defined attributes; default `<workspace>/liberty/`;
+  exit 1 when a cell or arc is left out), `csv` (spreadsheets: the pulse
   constants, one row per strike, one per deck-sanity point, one per deck-sanity summary row;
   `--out FILE` writes it to a file).
 - `--workspace` defaults to `./omen-strike-work` (or `$OMEN_STRIKE_WORKSPACE`); a relative
