@@ -40,6 +40,7 @@ import subprocess
 import threading
 import time
 import tomllib
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -314,21 +315,22 @@ def _flat(arr) -> list:
     return [float(x) for x in arr.flatten()]
 
 
-def q_timings(lib, cell: str, where: str, related: str = "CLK") -> list:
+def q_timings(lib, cell: str, where: str, related: str = "CLK", pin: str = "Q") -> list:
     c = group_one(lib, "cell", cell, where)
-    q = group_one(c, "pin", "Q", f"{where} cell {cell}")
+    q = group_one(c, "pin", pin, f"{where} cell {cell}")
     return [t for t in q.get_groups("timing")
             if plain(t.get_attributes("related_pin")[0] if t.get_attributes("related_pin") else None) == related]
 
 
-def q_arc(lib, cell: str, where: str, related: str, timing_type: str | None = None):
-    """The timing group of pin Q related to `related` (of the given timing_type, if given)."""
-    arcs = q_timings(lib, cell, where, related)
+def q_arc(lib, cell: str, where: str, related: str, timing_type: str | None = None, pin: str = "Q"):
+    """The timing group of output `pin` (Q unless given) related to `related` (of the given
+    timing_type, if given)."""
+    arcs = q_timings(lib, cell, where, related, pin)
     if timing_type is not None:
         arcs = [t for t in arcs if t.get_attributes("timing_type")
                 and plain(t.get_attributes("timing_type")[0]) == timing_type]
     if len(arcs) != 1:
-        raise IndependentError(f"{where}: cell {cell} pin Q has {len(arcs)} timing groups "
+        raise IndependentError(f"{where}: cell {cell} pin {pin} has {len(arcs)} timing groups "
                                f"related to {related}{'' if timing_type is None else ' of ' + timing_type}, "
                                "expected 1")
     return arcs[0]
@@ -396,38 +398,57 @@ class Node:
         return state if self.level == "Q" else 1 - state
 
 
-def load_nodes(path: Path = CASES / "dfxtp_1_storage_nodes.toml", cell: str = CELL,
-               clock_pin: str = "CLK", active: str = "rising") -> dict:
-    """{name: Node} from the node list of `cell` (clocked by `clock_pin` on its `active`
-    edge); a missing or inconsistent entry raises. opaque_while_clk is the level of the
-    clock pin at which the node's latch holds."""
+def read_nodes(path: Path, header_ok, header_what: str, entry_problem, count: int,
+               count_what: str, pair_what: str) -> dict:
+    """{name: Node} from the node list at `path` (TOML): `header_ok(data)` or it is not the
+    node list of `header_what`; every [[node]] with all its keys and `entry_problem(i,
+    node, nodes so far)` None (else that message); `count` nodes (`count_what` has that
+    many); each node's partner the node of the same latch and clock level at the other
+    level (else not the two opposite nodes of `pair_what`). Anything else raises
+    IndependentError naming the file."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise IndependentError(f"{path}: node list missing") from None
     except tomllib.TOMLDecodeError as exc:
         raise IndependentError(f"{path}: not TOML: {exc}") from None
-    if data.get("cell") != cell or data.get("clock_pin") != clock_pin or data.get("active_edge") != active:
-        raise IndependentError(f"{path}: not the node list of {cell} clocked by a {active} {clock_pin}")
+    if not header_ok(data):
+        raise IndependentError(f"{path}: not the node list of {header_what}")
     nodes = {}
     for i, n in enumerate(data.get("node", [])):
         try:
             node = Node(n["name"], n["latch"], n["opaque_while_clk"], n["partner"], n["level"])
         except KeyError as exc:
             raise IndependentError(f"{path}: node {i} lacks {exc.args[0]}") from None
-        if node.latch not in ("master", "slave") or node.opaque_while_clk not in (0, 1) \
-                or node.level not in ("Q", "not Q") or node.name in nodes:
-            raise IndependentError(f"{path}: node {i} ({node}) is not a master/slave node "
-                                   "with a clock level, a level and a new name")
+        problem = entry_problem(i, node, nodes)
+        if problem:
+            raise IndependentError(f"{path}: {problem}")
         nodes[node.name] = node
-    if len(nodes) != 4:
-        raise IndependentError(f"{path}: {len(nodes)} nodes, a flip-flop has 4")
+    if len(nodes) != count:
+        raise IndependentError(f"{path}: {len(nodes)} nodes, {count_what} has {count}")
     for n in nodes.values():
         p = nodes.get(n.partner)
         if p is None or p.partner != n.name or p.latch != n.latch \
                 or p.opaque_while_clk != n.opaque_while_clk or p.level == n.level:
             raise IndependentError(f"{path}: node {n.name} and its partner {n.partner} are not "
-                                   "the two opposite nodes of one latch")
+                                   f"the two opposite nodes of {pair_what}")
+    return nodes
+
+
+def load_nodes(path: Path = CASES / "dfxtp_1_storage_nodes.toml", cell: str = CELL,
+               clock_pin: str = "CLK", active: str = "rising") -> dict:
+    """{name: Node} from the node list of `cell` (clocked by `clock_pin` on its `active`
+    edge); a missing or inconsistent entry raises. opaque_while_clk is the level of the
+    clock pin at which the node's latch holds."""
+    def entry_problem(i, node, nodes):
+        if node.latch not in ("master", "slave") or node.opaque_while_clk not in (0, 1) \
+                or node.level not in ("Q", "not Q") or node.name in nodes:
+            return (f"node {i} ({node}) is not a master/slave node with a clock level, a level "
+                    "and a new name")
+        return None
+    nodes = read_nodes(path, lambda d: d.get("cell") == cell and d.get("clock_pin") == clock_pin
+                       and d.get("active_edge") == active, f"{cell} clocked by a {active} {clock_pin}",
+                       entry_problem, 4, "a flip-flop", "one latch")
     m = 1 if active == "rising" else 0      # the master holds while the clock is active
     if {(n.latch, n.opaque_while_clk) for n in nodes.values()} != {("master", m), ("slave", 1 - m)}:
         raise IndependentError(f"{path}: a {active}-edge flip-flop's master is opaque while "
@@ -2336,32 +2357,73 @@ def _table(tr, ld, f):
     return Table("t", list(tr), list(ld), [[f(a, b) for b in ld] for a in tr])
 
 
+def synthetic_rows(cell: str, arc: str, tabs: dict, tr: list, ld: list, scales) -> tuple[dict, list]:
+    """Own figures {("continuous", view, tr, ld): {table: value}} and deck_sanity rows of
+    one arc of `cell` with the tables `tabs`: every table at every point of tr x ld, per
+    (view, scale) of `scales` the own and reported measurement the table's value times
+    the scale."""
+    own, rows = {}, []
+    for view, scale in scales:
+        for a in tr:
+            for b in ld:
+                own[("continuous", view, a, b)] = {n: t.at(a, b) * scale for n, t in tabs.items()}
+                for (edge, q), n in NAMES.items():
+                    if n in tabs:
+                        t, m = tabs[n].at(a, b), tabs[n].at(a, b) * scale
+                        rows.append({"cell": cell, "corner": CORNER, "model_set": "continuous",
+                                     "view": view, "arc": arc, "edge": edge, "quantity": q,
+                                     "input_transition_ns": a, "load_pf": b, "table_ns": t,
+                                     "measured_ns": m, "error": (m - t) / t})
+    return own, rows
+
+
+def synthetic_summary(cell: str, arc: str, errs: dict) -> list[dict]:
+    """Summary rows of one arc of `cell` made from own errors {(model set, view, edge):
+    [(error, bound)]} of 9 points: the medians, the view's limit and the verdict."""
+    out = []
+    for (ms, view, edge), x in errs.items():
+        med = statistics.median(abs(v) for v, _ in x)
+        out.append({"cell": cell, "corner": CORNER, "model_set": ms, "view": view, "arc": arc,
+                    "edge": edge, "points": 9, "median_abs_error": med,
+                    "signed_median_error": statistics.median(v for v, _ in x),
+                    "limit": SANITY_LIMITS[view], "gated": True, "met": med <= SANITY_LIMITS[view]})
+    return out
+
+
+def check_synthetic_summary_gates(errs: dict, problems, n: int) -> None:
+    """The n summary rows made from own errors {(cell, arc): {(model set, view, edge):
+    [(error, bound)]}} (synthetic_summary) agree with `problems`; a row missing gives one
+    problem, every verdict flipped one per row, a row of a cell not checked one."""
+    summary = [s for (c, arc), e in errs.items() for s in synthetic_summary(c, arc, e)]
+    assert len(summary) == n
+    assert problems(summary) == []
+    assert len(problems(summary[1:])) == 1
+    assert len(problems([dict(s, met=not s["met"]) for s in summary])) == n
+    assert len(problems(summary + [dict(summary[0], cell="nokit")])) == 1
+
+
+# a measurement just inside (True) and just outside (False) the timing tolerance, each side
+TIMING_EDGE_FACTORS = ((1 + 0.999 * TIMING_REL, True), (1 - 0.999 * TIMING_REL, True),
+                       (1 + 1.001 * TIMING_REL, False), (1 - 1.001 * TIMING_REL, False))
+
+
+def with_measured(r: dict, f: float) -> dict:
+    """Row `r` with its measured_ns times f and its error to match."""
+    m = r["measured_ns"] * f
+    return dict(r, measured_ns=m, error=(m - r["table_ns"]) / r["table_ns"])
+
+
 def test_sanity_and_summary_gates_at_their_limits():
     """A synthetic report of 9 points per view: rows within the timing tolerance pass,
     just past it fail; a median just inside and just outside the derived bound; the
     verdict against the limit; missing and garbled fields."""
     tr, ld = [0.01, 0.1, 1.5], [0.001, 0.01, 0.1]
     kt = {n: _table(tr, ld, lambda a, b, k=k: 0.3 + a + 3 * b + 0.01 * k) for k, n in enumerate(TABLES)}
-    own, rows = {}, []
-    for view, scale in (("extracted", 1.02), ("plain", 0.7)):
-        for a in tr:
-            for b in ld:
-                own[("continuous", view, a, b)] = {n: kt[n].at(a, b) * scale for n in TABLES}
-                for (edge, q), n in NAMES.items():
-                    t, m = kt[n].at(a, b), kt[n].at(a, b) * scale
-                    rows.append({"cell": CELL, "corner": CORNER, "model_set": "continuous",
-                                 "view": view, "arc": ARC, "edge": edge, "quantity": q,
-                                 "input_transition_ns": a, "load_pf": b, "table_ns": t,
-                                 "measured_ns": m, "error": (m - t) / t})
+    own, rows = synthetic_rows(CELL, ARC, kt, tr, ld, (("extracted", 1.02), ("plain", 0.7)))
     assert sanity_row_problems(rows, own, kt) == []
     assert sanity_coverage_problems(rows, kt) == []
-
-    def with_meas(r, f):
-        m = r["measured_ns"] * f
-        return dict(r, measured_ns=m, error=(m - r["table_ns"]) / r["table_ns"])
-    for f, ok in ((1 + 0.999 * TIMING_REL, True), (1 - 0.999 * TIMING_REL, True),
-                  (1 + 1.001 * TIMING_REL, False), (1 - 1.001 * TIMING_REL, False)):
-        got = sanity_row_problems([with_meas(rows[0], f)] + rows[1:], own, kt)
+    for f, ok in TIMING_EDGE_FACTORS:
+        got = sanity_row_problems([with_measured(rows[0], f)] + rows[1:], own, kt)
         assert (got == []) is ok, (f, got)
     assert len(sanity_row_problems([dict(rows[0], measured_ns=None)] + rows[1:], own, kt)) == 1
     assert len(sanity_row_problems([dict(rows[0], error="0.1")] + rows[1:], own, kt)) == 1
@@ -2371,13 +2433,7 @@ def test_sanity_and_summary_gates_at_their_limits():
     assert len(sanity_row_problems([off] + rows[1:], own, kt)) == 1
 
     errs = own_sanity_errors(rows, own, kt)
-    summary = []
-    for (ms, view, edge), e in errs.items():
-        med = statistics.median(abs(x) for x, _ in e)
-        summary.append({"cell": CELL, "corner": CORNER, "model_set": ms, "view": view, "arc": ARC,
-                        "edge": edge, "points": 9, "median_abs_error": med,
-                        "signed_median_error": statistics.median(x for x, _ in e),
-                        "limit": SANITY_LIMITS[view], "gated": True, "met": med <= SANITY_LIMITS[view]})
+    summary = synthetic_summary(CELL, ARC, errs)
     assert summary_problems(summary, rows, errs) == []
     assert [s["met"] for s in summary if s["view"] == "plain"] == [False, False]
     # own figures moved against the report: just inside and just outside the bound
@@ -2424,14 +2480,21 @@ def test_node_list_garbled(tmp_path):
         "cell": (good.replace('cell = "sky130_fd_sc_hd__dfxtp_1"', 'cell = "nokit"'), "node list of"),
         "toml": (good + "\n[[node\n", "not TOML"),
     }
+    check_node_list_garbled(good, cases, load_nodes, tmp_path)
+
+
+def check_node_list_garbled(good: str, cases: dict, load, tmp_path: Path) -> None:
+    """Each garbled text {name: (text, message)} of the node list `good`, written to a file,
+    makes `load(file)` raise IndependentError matching its message; so does a missing
+    file."""
     for name, (text, msg) in cases.items():
         assert text != good, name
-        p = tmp_path / f"{name}.toml"
+        p = tmp_path / f"{name.replace(' ', '_')}.toml"
         p.write_text(text)
         with pytest.raises(IndependentError, match=msg):
-            load_nodes(p)
+            load(p)
     with pytest.raises(IndependentError, match="missing"):
-        load_nodes(tmp_path / "absent.toml")
+        load(tmp_path / "absent.toml")
 
 
 def test_parse_meas_missing_and_garbled():
@@ -2615,8 +2678,22 @@ class AsyncArc:
         return (NAMES[(self.q_edge, "delay")], NAMES[(self.q_edge, "transition")])
 
 
+class KitCellNames:
+    """The short name and the own node list of a case's `cell` (CellCase here, the latch
+    and clock-gate cases of tests/test_independent_latches.py)."""
+    cell: str
+
+    @property
+    def short(self) -> str:
+        return self.cell.removeprefix("sky130_fd_sc_hd__")
+
+    @property
+    def node_file(self) -> Path:
+        return CASES / f"{self.short}_storage_nodes.toml"
+
+
 @dataclass(frozen=True)
-class CellCase:
+class CellCase(KitCellNames):
     """A cell's test conditions as this module reads bench specification, sections 2 and
     5.2 (clock pin and active edge; enables select D: DE = 1, SCE = 0; asynchronous set
     and reset inactive: RESET_B = SET_B = 1; SCD at the complement of the stored value;
@@ -2633,10 +2710,6 @@ class CellCase:
     async_arcs: tuple = ()
 
     @property
-    def short(self) -> str:
-        return self.cell.removeprefix("sky130_fd_sc_hd__")
-
-    @property
     def clock_arc(self) -> str:
         return f"{self.clock_pin}->Q"
 
@@ -2648,10 +2721,6 @@ class CellCase:
     def active_level(self) -> int:
         """The clock level after an active edge."""
         return 1 if self.active == "rising" else 0
-
-    @property
-    def node_file(self) -> Path:
-        return CASES / f"{self.short}_storage_nodes.toml"
 
     def arc_tables_wanted(self, arc: str) -> tuple:
         if arc == self.clock_arc:
@@ -2740,37 +2809,55 @@ def wrap_cell_probed(netlist: Path, cell: str, name: str, nodes: list[str],
                       f".ends {name}_probed"]) + "\n"
 
 
+SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+
+
+def pin_sources(case, ports: list[str], outputs, source, after_ties=None) -> list[str]:
+    """A source line for every input port of `case` (its supplies and `outputs` left out):
+    `source(pin, net)` if it gives one, else the pin's tie of case.ties at its level, else
+    `after_ties(pin, net)`; a pin none of these gives a source raises IndependentError."""
+    ties = dict(case.ties)
+    out = []
+    for p in ports:
+        net = p.lower()
+        if p in SUPPLIES or p in outputs:
+            continue
+        line = source(p, net)
+        if line is None and p in ties:
+            line = f"V{net} {net} 0 {_g(VDD * ties[p])}"
+        if line is None and after_ties is not None:
+            line = after_ties(p, net)
+        if line is None:
+            raise IndependentError(f"{case.cell}: no source for input pin {p} (bench "
+                                   f"specification, section 5.2, as {type(case).__name__} gives it)")
+        out.append(line)
+    return out
+
+
 def input_sources(case: CellCase, ports: list[str], family: str, pin: str | None = None) -> list[str]:
     """Sources of every input port: the clock, D, the ties, the complement pins and, for an
     asynchronous arc, its pin (family "clock", "async" or "strike"). Sources a run alters
     are PWL (timing) or DC (D and complement pins of strike and async runs); their first
     values are placeholders, every run sets its own."""
-    ties = dict(case.ties)
-    out = []
-    for p in ports:
-        net = p.lower()
-        if p in ("VPWR", "VPB", "VGND", "VNB") or p in case.outputs:
-            continue
+    def source(p, net):
         if p == case.clock_pin:
             idle = 0.0 if case.active == "rising" else VDD
             if family == "strike":
                 a, b = (0.0, VDD) if case.active == "rising" else (VDD, 0.0)
-                out.append(f"V{net} {net} 0 PULSE({_g(a)} {_g(b)} {MORE_CLOCK_TD} 50p 50p 1.95n 4n)")
-            else:
-                out.append(f"V{net} {net} 0 PWL(0 {_g(idle)} 1 {_g(idle)})")
-        elif p == "D":
-            out.append(f"VD d 0 PWL(0 0 1 0)" if family == "clock" else "VD d 0 0")
-        elif p == pin:
-            out.append(f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})")
-        elif p in ties:
-            out.append(f"V{net} {net} 0 {_g(VDD * ties[p])}")
-        elif p in case.complement:
-            out.append(f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})" if family == "clock"
-                       else f"V{net} {net} 0 {_g(VDD)}")
-        else:
-            raise IndependentError(f"{case.cell}: no source for input pin {p} (bench "
-                                   "specification, section 5.2, as CellCase gives it)")
-    return out
+                return f"V{net} {net} 0 PULSE({_g(a)} {_g(b)} {MORE_CLOCK_TD} 50p 50p 1.95n 4n)"
+            return f"V{net} {net} 0 PWL(0 {_g(idle)} 1 {_g(idle)})"
+        if p == "D":
+            return f"VD d 0 PWL(0 0 1 0)" if family == "clock" else "VD d 0 0"
+        if p == pin:
+            return f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})"
+        return None
+
+    def complement(p, net):
+        if p in case.complement:
+            return (f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})" if family == "clock"
+                    else f"V{net} {net} 0 {_g(VDD)}")
+        return None
+    return pin_sources(case, ports, case.outputs, source, complement)
 
 
 def case_circuit(case: CellCase, ports: list[str], subckt: str, family: str,
@@ -2835,6 +2922,17 @@ def _v(th: dict, name: str) -> str:
     return _g(th[name] / 100 * VDD)
 
 
+def two_edge_levels(th: dict) -> dict:
+    """The output thresholds and slew levels (V) of both output edges, for the runs whose
+    output rises and then falls (clock_arc_run.sp, comb_arc_run.sp)."""
+    return {"V_OUT_RISE": _v(th, "output_threshold_pct_rise"), "V_OUT_FALL": _v(th, "output_threshold_pct_fall"),
+            "V_LO_RISE": _v(th, "slew_lower_threshold_pct_rise"), "V_HI_RISE": _v(th, "slew_upper_threshold_pct_rise"),
+            "V_LO_FALL": _v(th, "slew_lower_threshold_pct_fall"), "V_HI_FALL": _v(th, "slew_upper_threshold_pct_fall")}
+
+
+TWO_EDGE_MEAS = ("drise", "dfall", "trise", "tfall", "qa", "qb", "qz")
+
+
 def clock_arc_run(case: CellCase, label: str, tr_ns: float, ld_pf: float, th: dict, kit: dict,
                   key: tuple) -> ControlRun:
     """clock_arc_run.sp for one point of the clock arc: edge A (Q rises), edge B (Q falls)."""
@@ -2861,12 +2959,9 @@ def clock_arc_run(case: CellCase, label: str, tr_ns: float, ld_pf: float, th: di
          "T_D_UP": _g(td1), "TA0": _g(ta0), "TB0": _g(tb0), "CLOCK_PWL": clk, "D_PWL": _pwl(d),
          "COMPLEMENT_ALTERS": comp, "TSTOP": _g(tstop), "T_END": _g(tstop - 1e-12), "TMAX": _g(tmax),
          "ACTIVE": "RISE" if case.active == "rising" else "FALL",
-         "V_IN": _v(th, f"input_threshold_pct_{edge}"),
-         "V_OUT_RISE": _v(th, "output_threshold_pct_rise"), "V_OUT_FALL": _v(th, "output_threshold_pct_fall"),
-         "V_LO_RISE": _v(th, "slew_lower_threshold_pct_rise"), "V_HI_RISE": _v(th, "slew_upper_threshold_pct_rise"),
-         "V_LO_FALL": _v(th, "slew_lower_threshold_pct_fall"), "V_HI_FALL": _v(th, "slew_upper_threshold_pct_fall")}
+         "V_IN": _v(th, f"input_threshold_pct_{edge}"), **two_edge_levels(th)}
     block = fill(case_text("clock_arc_run.sp"), v, f"clock_arc_run.sp ({case.short} {label})")
-    names = [f"{n}_{label}" for n in ("drise", "dfall", "trise", "tfall", "qa", "qb", "qz")]
+    names = [f"{n}_{label}" for n in TWO_EDGE_MEAS]
     return ControlRun("clock", label, block, names, tstop / tmax, key,
                       {"th": th, "tstop": tstop, "tmax": tmax, "ta0": ta0, "tb0": tb0})
 
@@ -2932,20 +3027,27 @@ def control_timing_values(meas: dict, run: ControlRun) -> dict:
     return {delay: meas[f"d_{k}"] * 1e9, trans: meas[f"t_{k}"] * 1e9 / d}
 
 
-def strike_run(case: CellCase, node_index: dict, c: Copy) -> ControlRun:
-    """strike_run.sp: one strike, every strike source of the deck set (the struck one to
-    its amplitude, the others to 0)."""
+def strike_values(node_index: dict, c: Copy) -> dict:
+    """The values of a strike run's template common to every cell: the strike, its
+    amplitude, and one alter per strike source of the deck (the struck one, I, to its
+    amplitude, the others to 0)."""
     amp = c.q_fc * 1e-15 / (TAU_F - TAU_R) * (1 if c.push else -1)
     i = node_index[c.node]
     alters = "\n".join(f"alter @i{j}[exp] = [ 0 {amp if j == i else 0:.9g} {_g(c.t0)} 5p {_g(c.t0)} 50p ]"
                        for j in sorted(node_index.values()))
+    return {"K": c.label, "LATCH": c.latch, "NODE": c.node, "STATE": c.state, "PHASE": c.phase,
+            "T0": _g(c.t0), "Q_FC": _g(c.q_fc), "DIRECTION": "pushed in" if c.push else "pulled out",
+            "AMP": f"{amp:.9g}", "SOURCE_ALTERS": alters, "I": i,
+            "D_LEVEL": _g(VDD if c.state == 1 else 0.0)}
+
+
+def strike_run(case: CellCase, node_index: dict, c: Copy) -> ControlRun:
+    """strike_run.sp: one strike, every strike source of the deck set (the struck one to
+    its amplitude, the others to 0)."""
     d_level = VDD if c.state == 1 else 0.0
     comp = "\n".join(f"alter v{p.lower()} dc = {_g(VDD - d_level)}" for p in case.complement) \
         or "* no complement pin"
-    v = {"K": c.label, "LATCH": c.latch, "NODE": c.node, "STATE": c.state, "PHASE": c.phase,
-         "T0": _g(c.t0), "Q_FC": _g(c.q_fc), "DIRECTION": "pushed in" if c.push else "pulled out",
-         "AMP": f"{amp:.9g}", "D_LEVEL": _g(d_level), "COMPLEMENT_ALTERS": comp,
-         "SOURCE_ALTERS": alters, "TSTOP": _g(MORE_STRIKE_STOP_S), "I": i,
+    v = {**strike_values(node_index, c), "COMPLEMENT_ALTERS": comp, "TSTOP": _g(MORE_STRIKE_STOP_S),
          "CLOCK_NET": case.clock_pin.lower(), "V_HALF": _g(VDD / 2), "N_EDGE": MORE_SAMPLE_EDGE,
          "ACTIVE": "RISE" if case.active == "rising" else "FALL"}
     block = fill(case_text("strike_run.sp"), v, f"strike_run.sp ({case.short} {c.label})")
@@ -2953,9 +3055,13 @@ def strike_run(case: CellCase, node_index: dict, c: Copy) -> ControlRun:
                       MORE_STRIKE_STOP_S / STRIKE_TMAX_S, (c.node, c.state, c.phase), {"copy": c})
 
 
-def strike_circuit(case: CellCase, ports: list[str], subckt: str, node_index: dict) -> str:
+def strike_circuit(case: CellCase, ports: list[str], subckt: str, node_index: dict,
+                   circuit=None) -> str:
+    """The strike deck's circuit: `circuit` (case_circuit unless given) of family "strike"
+    with the struck nodes as extra ports, and a strike source at each of them."""
     nodes = sorted(node_index, key=node_index.get)
-    lines = [case_circuit(case, ports, subckt, "strike", extra_ports=[f"sn{node_index[n]}" for n in nodes])]
+    lines = [(circuit or case_circuit)(case, ports, subckt, "strike",
+                                       extra_ports=[f"sn{node_index[n]}" for n in nodes])]
     for n in nodes:
         i = node_index[n]
         lines += [f"* strike source at {n}: i(vs{i}) is minus the current pushed into the node",
@@ -2994,13 +3100,20 @@ def least_per_state(rows: list[dict], cell: str) -> dict:
     return out
 
 
-def more_sanity_rows(report: dict, view: str | None = None) -> list[dict]:
-    return [r for r in report["deck_sanity"] if r.get("cell") in MORE_BY_CELL
-            and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
+def more_sanity_rows(report: dict, view: str | None = None, cells: dict | None = None) -> list[dict]:
+    """The report's deck_sanity rows of the four cells (of `cells`, if given) at CORNER (of
+    `view`, if given)."""
+    return _cells_rows(report["deck_sanity"], view, cells)
 
 
-def more_summary_rows(report: dict, view: str | None = None) -> list[dict]:
-    return [r for r in report["deck_sanity_summary"] if r.get("cell") in MORE_BY_CELL
+def more_summary_rows(report: dict, view: str | None = None, cells: dict | None = None) -> list[dict]:
+    """The same for the deck_sanity_summary rows."""
+    return _cells_rows(report["deck_sanity_summary"], view, cells)
+
+
+def _cells_rows(rows: list[dict], view: str | None, cells: dict | None) -> list[dict]:
+    cells = MORE_BY_CELL if cells is None else cells
+    return [r for r in rows if r.get("cell") in cells
             and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
 
 
@@ -3107,7 +3220,8 @@ def more_summary_problems(summary: list[dict], rows: list[dict], own_errors: dic
 # -- the fixture -----------------------------------------------------------------------------
 
 @dataclass
-class More:
+class OwnRuns:
+    """Every own run of a set of cells (run_own_cells)."""
     run_dir: Path
     nodes: dict = field(default_factory=dict)       # cell -> {name: Node}
     ports: dict = field(default_factory=dict)       # cell -> kit ports
@@ -3115,13 +3229,32 @@ class More:
     kit: dict = field(default_factory=dict)         # cell -> {arc: {table: Table}}
     kit_th: dict = field(default_factory=dict)
     sanity: dict = field(default_factory=dict)      # (cell, arc) -> {(ms, view, tr, ld): values}
+    timing_missing: list = field(default_factory=list)   # why timing runs were not made (strict=False)
     strikes: dict = field(default_factory=dict)     # (cell, label) -> Strike
-    struck: dict = field(default_factory=dict)      # (cell, label) -> (report row, Copy)
+    struck: dict = field(default_factory=dict)      # (cell, label) -> (report row or None, Copy)
     checked: dict = field(default_factory=dict)     # cell -> {state: report row}
     planted: dict = field(default_factory=dict)     # cell -> {name: (report row, planted fC)}
     seconds: dict = field(default_factory=dict)
     runs: list = field(default_factory=list)        # (deck, seconds, transients)
     procs: int = 0
+
+
+@dataclass
+class More(OwnRuns):
+    """The own runs of the four flip-flops (run_more)."""
+
+
+@dataclass(frozen=True)
+class OwnDecks:
+    """How run_own_cells makes the runs of one family of cases (CellCase here)."""
+    nodes: Callable             # (case) -> {name: Node}
+    strike_t0: Callable         # (case, Node, phase) -> the strike instant (s)
+    strike_run: Callable        # (case, node_index, Copy) -> ControlRun
+    strike_circuit: Callable    # (case, ports, subckt, node_index) -> circuit lines
+    kit_tables: Callable        # (kit Liberty, case, where) -> {arc: {table name: Table}}
+    timing_run: Callable        # (case, arc, label, tr_ns, ld_pf, thresholds, kit tables, key) -> ControlRun
+    timing_circuit: Callable    # (case, ports, subckt, arc) -> circuit lines
+    plan: Callable              # (OwnRuns, case, rows, per_state, worst, other) -> strike plan
 
 
 def case_text(name: str) -> str:
@@ -3146,23 +3279,101 @@ def more(five, tmp_path_factory) -> More:
     return run_more(five.report, tmp_path_factory.mktemp("independent-more").resolve())
 
 
-def run_more(rep: dict, base: Path, strikes: bool = True, timing: bool = True) -> More:
-    """Every own run of the four cells for the report `rep`, in run folders under `base`
-    (strikes and timing both, except in development runs)."""
+def qcrit_plan(per_state: dict, planted: dict) -> list:
+    """Strikes at 0.97 x and 1.03 x of each stored state's least Qcrit (labels b<state>,
+    a<state>) and of each planted figure {name: (report row, fC)} (pb_<name>, pa_<name>),
+    each as (report row, node, state, phase, fC, label)."""
+    plan = []
+    for s, r in per_state.items():
+        plan += [(r, r["node"], s, r["phase"], (1 - QCRIT_MARGIN) * r["qcrit_fc"], f"b{s}"),
+                 (r, r["node"], s, r["phase"], (1 + QCRIT_MARGIN) * r["qcrit_fc"], f"a{s}")]
+    for name, (r, q) in planted.items():
+        plan += [(r, r["node"], r["state"], r["phase"], (1 - QCRIT_MARGIN) * q, f"pb_{name}"),
+                 (r, r["node"], r["state"], r["phase"], (1 + QCRIT_MARGIN) * q, f"pa_{name}")]
+    return plan
+
+
+def strike_job(m: OwnRuns, decks: OwnDecks, case, plan: list) -> tuple:
+    """The strike deck of `case`: the own extraction with every struck node as a port, one
+    run per entry (report row or None, node, state, phase, fC, label) of `plan`; each run's
+    row and Copy go into m.struck."""
+    c = case.cell
+    struck_nodes = sorted({p[1] for p in plan})
+    node_index = {n: i for i, n in enumerate(struck_nodes)}
+    wrapped = m.run_dir / "netlists" / f"{case.short}_extracted.sp"
+    wrapped.parent.mkdir(exist_ok=True)
+    wrapped.write_text(wrap_cell_probed(m.extracted[c], c, f"ind_{case.short}", struck_nodes, m.ports[c]))
+    runs = []
+    for r, node, s, ph, q, label in plan:
+        n = m.nodes[c][node]
+        cp = Copy(label, node, n.latch, s, ph, decks.strike_t0(case, n, ph), q, n.holds(s) == 0)
+        m.struck[(c, label)] = (r, cp)
+        runs.append(decks.strike_run(case, node_index, cp))
+    circuit = decks.strike_circuit(case, m.ports[c], f"ind_{case.short}_probed", node_index)
+    deck = control_deck(case, "Qcrit strikes (bench specification, sections 5.1 to 5.4)",
+                        STRIKE_MODEL_SET, wrapped, circuit, runs)
+    return (case, "strike", runs, f"{case.short}_strike", deck)
+
+
+def sanity_points(rows: list[dict], cells: dict) -> tuple[dict, list, list]:
+    """From deck_sanity rows of `cells`: {(cell, arc, model set): {(tr, ld)}}; a message
+    per row of an arc its cell has not (left out of the points); a message per arc of
+    the cells without rows."""
+    points: dict[tuple, set] = {}
+    others = []
+    for r in rows:
+        c, a = r["cell"], r.get("arc")
+        if a not in cells[c].arcs:
+            others.append(f"report: deck_sanity arc {a!r} is not an arc of {c}")
+            continue
+        points.setdefault((c, a, r["model_set"]), set()).add((r["input_transition_ns"], r["load_pf"]))
+    missing = [f"report: no extracted deck_sanity rows of {case.cell} {a}"
+               for case in cells.values() for a in case.arcs
+               if not any(k[:2] == (case.cell, a) for k in points)]
+    return points, others, missing
+
+
+def timing_job(m: OwnRuns, decks: OwnDecks, case, arc: str, model_set: str, pts: set) -> tuple:
+    """The timing deck of one arc of `case` and one model set: the own extraction, a run
+    per point (tr, ld) of `pts`."""
+    c = case.cell
+    wrapped = m.run_dir / "netlists" / f"{case.short}_timing.sp"
+    if not wrapped.exists():
+        wrapped.write_text(wrap_cell(m.extracted[c], c, f"ind_{case.short}", [], m.ports[c])[0])
+    runs = [decks.timing_run(case, arc, f"p{i}", tr, ld, m.kit_th, m.kit[c], (model_set, "extracted", tr, ld))
+            for i, (tr, ld) in enumerate(sorted(pts))]
+    circuit = decks.timing_circuit(case, m.ports[c], f"ind_{case.short}", arc)
+    deck = control_deck(case, f"deck sanity of {arc} (bench specification, section 8.2)",
+                        model_set, wrapped, circuit, runs)
+    return ((case, arc), "timing", runs, f"{case.short}_{arc.split('->')[0].lower()}_{model_set}", deck)
+
+
+def run_own_cells(cls, rep: dict, base: Path, cases: tuple, decks: OwnDecks, strikes: bool = True,
+                  timing: bool = True, strict: bool = True) -> OwnRuns:
+    """Every own run of `cases` for the report `rep`, in run folders under `base`, as a
+    `cls` (an OwnRuns): per case its own extraction and node list, its report strikes
+    (each of the own model set and of a node of the own list, a stored state without an
+    upset raises) and one strike deck of the runs `decks.plan` lists; then, in the same
+    pool of ngspice processes, one timing deck per cell, arc and model set of the report's
+    extracted deck_sanity rows, a run per point. Strike and timing decks both, except in
+    development runs (`strikes`, `timing`). `strict`: a deck_sanity row of an arc its cell
+    has not, or (with `timing`) an arc without rows, raises; else the first is left to the
+    row checks and the second goes into m.timing_missing."""
     t_start = time.monotonic()
     kit_thread = kit_cells_background()
-    m = More(run_dir=base, procs=ngspice_procs())
+    m = cls(run_dir=base, procs=ngspice_procs())
     kit_path = kit_liberty()
     kit_text = kit_path.read_text(errors="replace")
     m.kit_th = header_thresholds(parse_liberty_text(liberty_header_text(kit_text, str(kit_path)),
                                                     f"{kit_path} (header)"), f"{kit_path} (header)")
+    cells = {case.cell: case for case in cases}
 
     # own extractions, node lists, strike decks
     t0 = time.monotonic()
     strike_jobs = []
-    for case in MORE:
+    for case in cases:
         c = case.cell
-        m.nodes[c] = case_nodes(case)
+        m.nodes[c] = decks.nodes(case)
         m.ports[c] = subckt_of(kit_netlist(), c)[0]
         m.extracted[c] = run_magic_extraction(base / "magic" / case.short, c)
         rows = case_rows(rep, c)
@@ -3174,35 +3385,15 @@ def run_more(rep: dict, base: Path, strikes: bool = True, timing: bool = True) -
                 raise IndependentError(f"{c} strike {strike_key(r)}: node not in the own node list")
         per_state = least_per_state(rows, c)
         worst = least(list(per_state.values()))
-        other = per_state[1 - worst["state"]]
         m.checked[c] = per_state
-        m.planted[c] = {"times2": (worst, 2 * worst["qcrit_fc"]), "half": (other, 0.5 * other["qcrit_fc"])}
-        plan = []
-        for s, r in per_state.items():
-            plan += [(r, (1 - QCRIT_MARGIN) * r["qcrit_fc"], f"b{s}"), (r, (1 + QCRIT_MARGIN) * r["qcrit_fc"], f"a{s}")]
-        for name, (r, q) in m.planted[c].items():
-            plan += [(r, (1 - QCRIT_MARGIN) * q, f"pb_{name}"), (r, (1 + QCRIT_MARGIN) * q, f"pa_{name}")]
-        struck_nodes = sorted({r["node"] for r, _, _ in plan})
-        node_index = {n: i for i, n in enumerate(struck_nodes)}
-        wrapped = base / "netlists" / f"{case.short}_extracted.sp"
-        wrapped.parent.mkdir(exist_ok=True)
-        wrapped.write_text(wrap_cell_probed(m.extracted[c], c, f"ind_{case.short}", struck_nodes, m.ports[c]))
-        runs = []
-        for r, q, label in plan:
-            n = m.nodes[c][r["node"]]
-            cp = Copy(label, r["node"], n.latch, r["state"], r["phase"], case_strike_t0(case, n, r["phase"]),
-                      q, n.holds(r["state"]) == 0)
-            m.struck[(c, label)] = (r, cp)
-            runs.append(strike_run(case, node_index, cp))
-        circuit = strike_circuit(case, m.ports[c], f"ind_{case.short}_probed", node_index)
-        deck = control_deck(case, "Qcrit strikes (bench specification, sections 5.1 to 5.4)",
-                            STRIKE_MODEL_SET, wrapped, circuit, runs)
+        job = strike_job(m, decks, case, decks.plan(m, case, rows, per_state, worst,
+                                                    per_state[1 - worst["state"]]))
         if strikes:
-            strike_jobs.append((case, "strike", runs, f"{case.short}_strike", deck))
+            strike_jobs.append(job)
     t_prep = time.monotonic() - t0
 
     def go(job):
-        case, _, runs, folder, deck = job
+        _, _, runs, folder, deck = job
         t = time.monotonic()
         meas = run_ngspice(deck, base / "runs" / folder, [n for r in runs for n in r.names],
                            end_mark=CONTROL_END)
@@ -3216,40 +3407,17 @@ def run_more(rep: dict, base: Path, strikes: bool = True, timing: bool = True) -
         kit_lib = kit_cells_lib()
         if header_thresholds(kit_lib, str(kit_path)) != m.kit_th:
             raise IndependentError(f"{kit_path}: the header read alone and in the whole file differ")
-        for case in MORE:
-            m.kit[case.cell] = case_kit_tables(kit_lib, case, str(kit_path))
-        timing_jobs = []
-        points: dict[tuple, set] = {}
-        for r in more_sanity_rows(rep, "extracted"):
-            c, a = r["cell"], r.get("arc")
-            if a not in MORE_BY_CELL[c].arcs:
-                raise IndependentError(f"report: deck_sanity arc {a!r} is not an arc of {c}")
-            points.setdefault((c, a, r["model_set"]), set()).add((r["input_transition_ns"], r["load_pf"]))
-        for case in MORE:
-            for a in case.arcs:
-                if timing and not any(k[:2] == (case.cell, a) for k in points):
-                    raise IndependentError(f"report: no extracted deck_sanity rows of {case.cell} {a}")
-        for (c, a, ms), pts in sorted(points.items() if timing else ()):
-            case = MORE_BY_CELL[c]
-            wrapped = base / "netlists" / f"{case.short}_timing.sp"
-            if not wrapped.exists():
-                wrapped.write_text(wrap_cell(m.extracted[c], c, f"ind_{case.short}", [], m.ports[c])[0])
-            runs = []
-            arc = next((x for x in case.async_arcs if x.arc == a), None)
-            for i, (tr, ld) in enumerate(sorted(pts)):
-                label = f"p{i}"
-                key = (ms, "extracted", tr, ld)
-                if arc is None:
-                    runs.append(clock_arc_run(case, label, tr, ld, m.kit_th, m.kit[c], key))
-                else:
-                    runs.append(async_arc_run(case, arc, label, tr, ld, m.kit_th, m.kit[c], key))
-            family = "clock" if arc is None else "async"
-            circuit = case_circuit(case, m.ports[c], f"ind_{case.short}", family,
-                                   pin=None if arc is None else arc.pin)
-            deck = control_deck(case, f"deck sanity of {a} (bench specification, section 8.2)",
-                                ms, wrapped, circuit, runs)
-            folder = f"{case.short}_{a.split('->')[0].lower()}_{ms}"
-            timing_jobs.append(((case, a), "timing", runs, folder, deck))
+        for case in cases:
+            m.kit[case.cell] = decks.kit_tables(kit_lib, case, str(kit_path))
+        points, others, missing = sanity_points(more_sanity_rows(rep, "extracted", cells), cells)
+        if not strict:
+            m.timing_missing += missing
+        elif others:
+            raise IndependentError(others[0])
+        elif timing and missing:
+            raise IndependentError(missing[0])
+        timing_jobs = [timing_job(m, decks, cells[c], a, ms, pts)
+                       for (c, a, ms), pts in sorted(points.items() if timing else ())]
         timing_jobs.sort(key=lambda j: -sum(r.points for r in j[2]))
         futures += [(j, pool.submit(go, j)) for j in timing_jobs]
         for (who, kind, runs, folder, _), fut in futures:
@@ -3264,20 +3432,61 @@ def run_more(rep: dict, base: Path, strikes: bool = True, timing: bool = True) -
     m.seconds = {"prepare": t_prep, "ngspice": time.monotonic() - t0,
                  "fixture": time.monotonic() - t_start,
                  "ngspice_summed": sum(s for _, s, _ in m.runs)}
+    return m
+
+
+def more_plan(m: OwnRuns, case: CellCase, rows: list[dict], per_state: dict, worst: dict,
+              other: dict) -> list:
+    """Strikes of the least Qcrit of each stored state and of two planted figures: the
+    worst row's times 2 and the other state's least halved (qcrit_plan)."""
+    m.planted[case.cell] = {"times2": (worst, 2 * worst["qcrit_fc"]), "half": (other, 0.5 * other["qcrit_fc"])}
+    return qcrit_plan(per_state, m.planted[case.cell])
+
+
+def _async_arc(case: CellCase, arc: str):
+    return next((x for x in case.async_arcs if x.arc == arc), None)
+
+
+def more_timing_run(case: CellCase, arc: str, label: str, tr_ns: float, ld_pf: float, th: dict,
+                    kit: dict, key: tuple) -> ControlRun:
+    a = _async_arc(case, arc)
+    if a is None:
+        return clock_arc_run(case, label, tr_ns, ld_pf, th, kit, key)
+    return async_arc_run(case, a, label, tr_ns, ld_pf, th, kit, key)
+
+
+def more_timing_circuit(case: CellCase, ports: list[str], subckt: str, arc: str) -> str:
+    a = _async_arc(case, arc)
+    return case_circuit(case, ports, subckt, "clock" if a is None else "async",
+                        pin=None if a is None else a.pin)
+
+
+MORE_DECKS = OwnDecks(case_nodes, case_strike_t0, strike_run, strike_circuit, case_kit_tables,
+                      more_timing_run, more_timing_circuit, more_plan)
+
+
+def run_more(rep: dict, base: Path, strikes: bool = True, timing: bool = True) -> More:
+    """Every own run of the four cells for the report `rep`, in run folders under `base`
+    (strikes and timing both, except in development runs)."""
+    m = run_own_cells(More, rep, base, MORE, MORE_DECKS, strikes, timing)
     _write_more_summary(m, rep)
     return m
 
 
-def _write_more_summary(m: More, rep: dict) -> None:
-    """The own figures of this run, for docs/independent-checks.md (into the run folder)."""
+def write_own_summary(m: OwnRuns, sanity_rows: list[dict], summary_rows: list[dict], strike_entry,
+                      **extra) -> None:
+    """The own figures of a run of run_own_cells, for docs/independent-checks.md
+    (summary.json in its run folder): per deck_sanity row of `sanity_rows` the own table
+    value and measurement beside the reported ones, per strike `strike_entry(report row or
+    None, Copy)` and the own readings, `extra`, and `summary_rows`."""
     sanity = []
-    for r in more_sanity_rows(rep, "extracted"):
-        c, a = r["cell"], r["arc"]
-        name = NAMES[(r["edge"], r["quantity"])]
-        t = m.kit[c][a].get(name)
+    for r in sanity_rows:
+        c, a = r["cell"], r.get("arc")
+        name = NAMES.get((r.get("edge"), r.get("quantity")))
+        t = m.kit.get(c, {}).get(a, {}).get(name)
         table = t.at(r["input_transition_ns"], r["load_pf"]) if t else None
         meas = m.sanity.get((c, a), {}).get(sanity_key(r), {}).get(name)
-        sanity.append({"cell": c, "arc": a, "edge": r["edge"], "quantity": r["quantity"],
+        sanity.append({"cell": c, "arc": a, "edge": r.get("edge"), "quantity": r.get("quantity"),
                        "tr": r["input_transition_ns"], "ld": r["load_pf"], "own_table_ns": table,
                        "own_measured_ns": meas, "reported_measured_ns": r.get("measured_ns"),
                        "own_error": None if table is None or meas is None else (meas - table) / table,
@@ -3285,30 +3494,211 @@ def _write_more_summary(m: More, rep: dict) -> None:
     strikes = []
     for (c, label), st in sorted(m.strikes.items()):
         r, cp = m.struck[(c, label)]
-        strikes.append({"cell": c, "label": label, "row": strike_key(r), "latch": r["latch"],
-                        "reported_fc": r["qcrit_fc"], "set_fc": st.q_fc, "vq": st.vq, "vn": st.vn,
-                        "upset": st.upset, "injected_fc": st.injected_fc})
+        strikes.append({"cell": c, "label": label, **strike_entry(r, cp), "set_fc": st.q_fc,
+                        "vq": st.vq, "vn": st.vn, "upset": st.upset, "injected_fc": st.injected_fc})
     out = {"seconds": m.seconds, "procs": m.procs, "runs": sorted(m.runs, key=lambda x: -x[1]),
-           "sanity": sanity, "strikes": strikes,
-           "summary": more_summary_rows(rep)}
+           **extra, "sanity": sanity, "strikes": strikes, "summary": summary_rows}
     (m.run_dir / "summary.json").write_text(json.dumps(out, indent=1, default=str))
 
 
-def _more_strike(m: More, cell: str, label: str) -> Strike:
+def _write_more_summary(m: More, rep: dict) -> None:
+    write_own_summary(m, more_sanity_rows(rep, "extracted"), more_summary_rows(rep),
+                      lambda r, cp: {"row": strike_key(r), "latch": r["latch"], "reported_fc": r["qcrit_fc"]})
+
+
+def own_strike(m: OwnRuns, cell: str, label: str) -> Strike:
     return m.strikes[(cell, label)]
 
 
-def more_qcrit_problems(m: More, cells=None, replace: dict | None = None) -> list[str]:
-    """Every checked row (per cell, the least Qcrit of each stored state) against its own
-    strikes at 0.97 x and 1.03 x; `replace` {(cell, state): (figure, below label, above
-    label)} puts a planted figure, with the strikes made for it, in a row's place."""
+def own_qcrit_problems(m: OwnRuns, cells, replace: dict | None = None, name_latch: bool = True) -> list[str]:
+    """Every checked row of `cells` (per cell, the least Qcrit of each stored state) against
+    its own strikes at 0.97 x and 1.03 x; `replace` {(cell, state): (figure, below label,
+    above label)} puts a planted figure, with the strikes made for it, in a row's place.
+    A problem names the cell, the row's latch (with `name_latch`), node, state and phase."""
     out = []
-    for c in cells or MORE_BY_CELL:
+    for c in cells:
         for s, r in sorted(m.checked[c].items()):
             q, b, a = (replace or {}).get((c, s), (r["qcrit_fc"], f"b{s}", f"a{s}"))
-            out += qcrit_problems(f"{c} {r['latch']} {r['node']} state {s} {r['phase']}", q,
-                                  _more_strike(m, c, b), _more_strike(m, c, a))
+            latch = f"{r['latch']} " if name_latch else ""
+            out += qcrit_problems(f"{c} {latch}{r['node']} state {s} {r['phase']}", q,
+                                  own_strike(m, c, b), own_strike(m, c, a))
     return out
+
+
+def more_qcrit_problems(m: More, cells=None, replace: dict | None = None) -> list[str]:
+    return own_qcrit_problems(m, cells or MORE_BY_CELL, replace)
+
+
+# -- checks of the own runs of a set of cells (the test_more_* tests here and the tests of
+#    tests/test_independent_latches.py) ------------------------------------------------------
+
+def check_own_extractions(extracted: dict) -> None:
+    """Each own Magic run ({cell: netlist}) ran the module's script in batch mode and wrote
+    a netlist with the kit's ports and number of devices, ad/as/pd/ps on every device,
+    wiring capacitors and no resistors (extraction_problems)."""
+    problems = []
+    for c, path in extracted.items():
+        problems += extraction_problems(path, c, kit_netlist())
+        log = (path.parent / "magic.log").read_text()
+        assert "-dnull -noconsole -rcfile" in log and "extract_cell.tcl" in log, c
+    agree(problems)
+
+
+def check_nodes_in_netlists(m: OwnRuns) -> None:
+    """Every node of each cell's own list is a net of the kit netlist and of the own
+    extraction."""
+    for c, nodes in m.nodes.items():
+        for path in (kit_netlist(), m.extracted[c]):
+            _, body = subckt_of(path, c)
+            nets = {n for line in body for n in element_nets(line)}
+            assert set(nodes) <= nets, (c, path, sorted(set(nodes) - nets))
+
+
+def report_node_list_problems(report: dict, nodes: dict) -> list[str]:
+    """node_list_problems of each cell's report strikes against its own list ({cell: {name:
+    Node}}), each problem named by its cell."""
+    out = []
+    for c, cell_nodes in nodes.items():
+        out += [f"{c}: {p}" for p in node_list_problems(case_rows(report, c), cell_nodes)]
+    return out
+
+
+def check_node_list_planted(report: dict, nodes: dict, relabel, a: str, b: str) -> None:
+    """Per cell: every report row relabelled by `relabel` (a problem per row), one row gone,
+    one row twice (one problem each); a row of cell `a` given to cell `b` (one problem:
+    its node is not in b's list)."""
+    for c, cell_nodes in nodes.items():
+        rows = case_rows(report, c)
+        assert len(node_list_problems([relabel(r) for r in rows], cell_nodes)) == len(rows), c
+        assert len(node_list_problems(rows[1:], cell_nodes)) == 1, c
+        assert len(node_list_problems(rows + rows[:1], cell_nodes)) == 1, c
+    moved = case_rows(report, b) + case_rows(report, a)[:1]
+    assert len(node_list_problems(moved, nodes[b])) == 1
+
+
+def check_node_levels(m: OwnRuns) -> None:
+    """At the strike instant every struck node sits at the level its node list gives it
+    for the stored state, so each strike pushes into a 0 or pulls out of a 1."""
+    for (c, label), st in sorted(m.strikes.items()):
+        _, cp = m.struck[(c, label)]
+        want = m.nodes[c][cp.node].holds(cp.state)
+        ok = st.vn > 0.8 * VDD if want else st.vn < 0.2 * VDD
+        assert ok, f"{c} {cp.node} state {cp.state} {cp.phase} ({label}): {st.vn:.3f} V at t0, expected {want}"
+        assert st.push == (want == 0)
+
+
+def check_least_qcrit(m: OwnRuns, problems) -> None:
+    """Both stored states of each cell are checked, and `problems(m)` (own_qcrit_problems
+    of the cells) is empty."""
+    for c, rows in m.checked.items():
+        assert set(rows) == {0, 1}, c
+    agree(problems(m))
+
+
+def check_worst_planted(report: dict, strikes: list[dict], worst: list[dict], cells, a: str,
+                        b: str) -> None:
+    """Per cell of `cells`: its extracted-view worst entry given the row of its greatest
+    upset Qcrit (one problem, naming "greatest" and the cell); cell `a`'s worst entry
+    given to cell `b` (one problem)."""
+    for c in cells:
+        i = next(k for k, w in enumerate(worst) if w["cell"] == c and w["view"] == "extracted")
+        hi = greatest([r for r in case_rows(report, c) if r["status"] == "upset"])
+        planted = [dict(w, node=hi["node"], state=hi["state"], phase=hi["phase"], qcrit_fc=hi["qcrit_fc"])
+                   if k == i else w for k, w in enumerate(worst)]
+        p = worst_problems(strikes, planted)
+        assert len(p) == 1 and "greatest" in p[0] and c in p[0], p
+    wa = next(w for w in worst if w["cell"] == a and w["view"] == "extracted")
+    moved = [dict(w, **{k: wa[k] for k in ("node", "state", "phase", "qcrit_fc")})
+             if w["cell"] == b and w["view"] == "extracted" else w for w in worst]
+    assert len(worst_problems(strikes, moved)) == 1
+
+
+def agree_but_listed_undecided(problems: list[str], listed: set) -> None:
+    """A summary row whose only problem is an undecided verdict (the independent median too
+    near the limit for the check's tolerance) is a miss of this check: it stands on the
+    list of unmet figures by name and does not fail CI; any other problem fails, and so
+    does a `listed` item that is decided now (it must leave the list)."""
+    undecided = {}
+    for prob in problems:
+        m = UNDECIDED_RE.fullmatch(prob)
+        if m:
+            cell, arc, _ms, view, edge = m.groups()
+            undecided[undecided_item(cell, view, arc, edge)] = prob
+    agree([p for p in problems if p not in undecided.values()])
+    print("\n".join(f"listed miss: {undecided[i]}" for i in sorted(undecided)))
+    assert set(undecided) == listed, (sorted(undecided), sorted(listed))
+
+
+def check_times2_and_edges_planted(rows: list[dict], problems) -> None:
+    """Every row's measured_ns or table_ns times 2 (its error with it): a problem per row;
+    every error times 2: a problem per row but at most 2 (an error of 0 stays 0); rise and
+    fall swapped: a problem for at least half the rows."""
+    n = len(rows)
+    other = {"rise": "fall", "fall": "rise"}
+    times2_meas = [dict(r, measured_ns=2 * r["measured_ns"], error=(2 * r["measured_ns"] - r["table_ns"]) / r["table_ns"])
+                   for r in rows]
+    times2_table = [dict(r, table_ns=2 * r["table_ns"], error=(r["measured_ns"] - 2 * r["table_ns"]) / (2 * r["table_ns"]))
+                    for r in rows]
+    assert len(problems(times2_meas)) == n
+    assert len(problems(times2_table)) == n
+    assert len(problems([dict(r, error=2 * r["error"]) for r in rows])) >= n - 2
+    assert len(problems([dict(r, edge=other[r["edge"]]) for r in rows])) >= n // 2
+
+
+def max_for_min_rows(rows: list[dict]) -> tuple[list[dict], int]:
+    """The rows with the greatest input transition's rows given for the least and the
+    other way, and how many rows that moved."""
+    trs = sorted({r["input_transition_ns"] for r in rows})
+    flip = {trs[0]: trs[-1], trs[-1]: trs[0]}
+    return ([dict(r, input_transition_ns=flip.get(r["input_transition_ns"], r["input_transition_ns"]))
+             for r in rows], sum(1 for r in rows if r["input_transition_ns"] in flip))
+
+
+def assert_new_problems(problems, planted: list[dict], base: list[str], n: int) -> None:
+    """`problems(planted)` has exactly n > 0 problems that `base` has not."""
+    new = [x for x in problems(planted) if x not in base]
+    assert len(new) == n > 0, new
+
+
+def check_arc_rows_moved(rows: list[dict], base: list[str], problems, arc: str, to: str) -> None:
+    """The rows of `arc` given to arc `to`: one problem more per row moved."""
+    assert_new_problems(problems, [dict(r, arc=to) if r["arc"] == arc else r for r in rows], base,
+                        sum(1 for r in rows if r["arc"] == arc))
+
+
+def check_coverage_planted(all_rows: list[dict], coverage, arcs) -> None:
+    """A row dropped, and the rows of each arc of `arcs` removed: coverage problems."""
+    assert coverage(all_rows[1:]) != []
+    for a in arcs:
+        assert coverage([r for r in all_rows if r["arc"] != a]) != []
+
+
+def one_sanity_row_wrong(rows: list[dict], base: list[str], problems) -> None:
+    """one_row_wrong_of_several over the rows that agree alone, the new problem naming the
+    row's cell, arc, model set, view, edge, quantity and input transition."""
+    clean = [i for i, r in enumerate(rows) if not problems([r])]
+
+    def names(r):
+        return (f"{r['cell']} {r['arc']} {r['model_set']} extracted {r['edge']} {r['quantity']} "
+                f"at {r['input_transition_ns']} ns")
+    one_row_wrong_of_several(rows, clean, base, problems, names)
+
+
+def check_summary_planted(summary: list[dict], problems) -> None:
+    """Summary medians doubled, verdicts flipped: a problem per row; a row missing, the
+    middle row's signed median wrong: one problem more each; rise and fall swapped: at
+    least a problem per row."""
+    n = len(summary)
+    base = problems(summary)
+    assert len(problems([dict(s, median_abs_error=2 * s["median_abs_error"]) for s in summary])) == n
+    assert len(problems([dict(s, met=not s["met"]) for s in summary])) == n
+    assert len(problems(summary[1:])) == len(base) + 1
+    k = n // 2
+    one = [dict(s, signed_median_error=2 * s["signed_median_error"] + 0.01) if i == k else s
+           for i, s in enumerate(summary)]
+    assert len(problems(one)) == len(base) + 1
+    other = {"rise": "fall", "fall": "rise"}
+    assert len(problems([dict(s, edge=other[s["edge"]]) for s in summary])) >= n
 
 
 # ---------------------------------------------------------------------------------------
@@ -3318,63 +3708,39 @@ def test_more_extractions_have_the_parasitics(more):
     """Each own Magic run (the one script, the kit's layout copied into its folder) wrote
     a netlist with the kit's ports and number of devices, ad/as/pd/ps on every device,
     wiring capacitors and no resistors (bench specification, section 8.1)."""
-    problems = []
-    for c, path in more.extracted.items():
-        problems += extraction_problems(path, c, kit_netlist())
-        log = (path.parent / "magic.log").read_text()
-        assert "-dnull -noconsole -rcfile" in log and "extract_cell.tcl" in log, c
-    agree(problems)
+    check_own_extractions(more.extracted)
     assert set(more.extracted) == set(MORE_BY_CELL)
 
 
 def test_more_node_lists_in_kit_netlist_and_extraction(more):
-    for c, nodes in more.nodes.items():
-        for path in (kit_netlist(), more.extracted[c]):
-            _, body = subckt_of(path, c)
-            nets = {n for line in body for n in element_nets(line)}
-            assert set(nodes) <= nets, (c, path, sorted(set(nodes) - nets))
+    check_nodes_in_netlists(more)
 
 
 def test_more_report_strikes_use_the_node_lists(five, more):
     """Per cell, the report strikes each node of the own list in both states and phases,
     once, with the latch the list gives it (bench specification, section 5.3)."""
-    problems = []
-    for c, nodes in more.nodes.items():
-        problems += [f"{c}: {p}" for p in node_list_problems(case_rows(five.report, c), nodes)]
-    agree(problems)
+    agree(report_node_list_problems(five.report, more.nodes))
 
 
 def test_more_node_list_problems_planted(five, more):
-    for c, nodes in more.nodes.items():
-        rows = case_rows(five.report, c)
-        swapped = [dict(r, latch={"master": "slave", "slave": "master"}[r["latch"]]) for r in rows]
-        assert len(node_list_problems(swapped, nodes)) == len(rows), c
-        assert len(node_list_problems(rows[1:], nodes)) == 1, c
-        assert len(node_list_problems(rows + rows[:1], nodes)) == 1, c
-    # a row of one cell's node list given to another cell: its node is not in that list
-    a, b = MORE[0].cell, MORE[1].cell
-    moved = case_rows(five.report, b) + case_rows(five.report, a)[:1]
-    assert len(node_list_problems(moved, more.nodes[b])) == 1
+    """Master and slave swapped in every row, one row gone, one row twice; a row of one
+    cell's node list given to another cell (its node is not in that list)."""
+    check_node_list_planted(five.report, more.nodes,
+                            lambda r: dict(r, latch={"master": "slave", "slave": "master"}[r["latch"]]),
+                            MORE[0].cell, MORE[1].cell)
 
 
 def test_more_node_levels_follow_the_node_lists(more):
     """At the strike instant every struck node sits at the level its node list gives it
     for the stored state, so each strike pushes into a 0 or pulls out of a 1."""
     assert len(more.strikes) == 8 * len(MORE)
-    for (c, label), st in sorted(more.strikes.items()):
-        _, cp = more.struck[(c, label)]
-        want = more.nodes[c][cp.node].holds(cp.state)
-        ok = st.vn > 0.8 * VDD if want else st.vn < 0.2 * VDD
-        assert ok, f"{c} {cp.node} state {cp.state} {cp.phase} ({label}): {st.vn:.3f} V at t0, expected {want}"
-        assert st.push == (want == 0)
+    check_node_levels(more)
 
 
 def test_more_qcrit_least_per_state_agree(more):
     """Per cell and stored state, the report's least Qcrit: no upset at 0.97 x, upset at
     1.03 x (own extraction, node list and decks), the injected charge within 0.5 %."""
-    for c, rows in more.checked.items():
-        assert set(rows) == {0, 1}, c
-    agree(more_qcrit_problems(more))
+    check_least_qcrit(more, more_qcrit_problems)
 
 
 def test_more_qcrit_planted_rejected(more):
@@ -3383,9 +3749,9 @@ def test_more_qcrit_planted_rejected(more):
     planted among all the checked rows of the four cells gives exactly one problem."""
     for c in MORE_BY_CELL:
         (w, q2), (o, qh) = more.planted[c]["times2"], more.planted[c]["half"]
-        p = qcrit_problems("times 2", q2, _more_strike(more, c, "pb_times2"), _more_strike(more, c, "pa_times2"))
+        p = qcrit_problems("times 2", q2, own_strike(more, c, "pb_times2"), own_strike(more, c, "pa_times2"))
         assert len(p) == 1 and "too high" in p[0], (c, p)
-        p = qcrit_problems("half", qh, _more_strike(more, c, "pb_half"), _more_strike(more, c, "pa_half"))
+        p = qcrit_problems("half", qh, own_strike(more, c, "pb_half"), own_strike(more, c, "pa_half"))
         assert len(p) == 1 and "too low" in p[0], (c, p)
         base = more_qcrit_problems(more)
         for name, (r, q) in more.planted[c].items():
@@ -3401,18 +3767,7 @@ def test_more_worst_is_least(five):
     are rejected."""
     strikes, worst = five.report["strikes"], five.report["worst"]
     agree(worst_problems(strikes, worst))
-    for c in MORE_BY_CELL:
-        i = next(k for k, w in enumerate(worst) if w["cell"] == c and w["view"] == "extracted")
-        hi = greatest([r for r in case_rows(five.report, c) if r["status"] == "upset"])
-        planted = [dict(w, node=hi["node"], state=hi["state"], phase=hi["phase"], qcrit_fc=hi["qcrit_fc"])
-                   if k == i else w for k, w in enumerate(worst)]
-        p = worst_problems(strikes, planted)
-        assert len(p) == 1 and "greatest" in p[0] and c in p[0], p
-    a, b = MORE[0].cell, MORE[2].cell
-    wa = next(w for w in worst if w["cell"] == a and w["view"] == "extracted")
-    moved = [dict(w, **{k: wa[k] for k in ("node", "state", "phase", "qcrit_fc")})
-             if w["cell"] == b and w["view"] == "extracted" else w for w in worst]
-    assert len(worst_problems(strikes, moved)) == 1
+    check_worst_planted(five.report, strikes, worst, MORE_BY_CELL, MORE[0].cell, MORE[2].cell)
 
 
 def test_least_per_state_needs_both_states():
@@ -3455,21 +3810,7 @@ def test_more_deck_sanity_summary_agrees(five, more):
     own = more_own_errors(rows, more.sanity, more.kit)
     summary = more_summary_rows(five.report, "extracted")
     assert len(summary) == sum(len(v) for v in own.values()) == 2 * len(MORE) + 3
-    problems = more_summary_problems(summary, rows, own)
-    # A row whose only problem is an undecided verdict (the independent median too near the
-    # limit for the check's tolerance) is a miss of this check: it stands on the list of
-    # unmet figures by name and does not fail CI; any other problem fails, and so does a
-    # listed row that is decided now (it must leave the list).
-    undecided = {}
-    for prob in problems:
-        m = UNDECIDED_RE.fullmatch(prob)
-        if m:
-            cell, arc, _ms, view, edge = m.groups()
-            undecided[undecided_item(cell, view, arc, edge)] = prob
-    agree([p for p in problems if p not in undecided.values()])
-    listed = listed_undecided()
-    print("\n".join(f"listed miss: {undecided[i]}" for i in sorted(undecided)))
-    assert set(undecided) == listed, (sorted(undecided), sorted(listed))
+    agree_but_listed_undecided(more_summary_problems(summary, rows, own), listed_undecided())
 
 
 def test_more_deck_sanity_planted_rejected(five, more):
@@ -3479,64 +3820,31 @@ def test_more_deck_sanity_planted_rejected(five, more):
     an arc's rows removed (coverage); one row's measured_ns, table_ns or error wrong among
     all (exactly one problem more, naming the row)."""
     rows = more_sanity_rows(five.report, "extracted")
-    own, kit = more.sanity, more.kit
     n = len(rows)
-    base = more_sanity_problems(rows, own, kit)
-    other = {"rise": "fall", "fall": "rise"}
-    times2_meas = [dict(r, measured_ns=2 * r["measured_ns"], error=(2 * r["measured_ns"] - r["table_ns"]) / r["table_ns"])
-                   for r in rows]
-    times2_table = [dict(r, table_ns=2 * r["table_ns"], error=(r["measured_ns"] - 2 * r["table_ns"]) / (2 * r["table_ns"]))
-                    for r in rows]
-    assert len(more_sanity_problems(times2_meas, own, kit)) == n
-    assert len(more_sanity_problems(times2_table, own, kit)) == n
-    assert len(more_sanity_problems([dict(r, error=2 * r["error"]) for r in rows], own, kit)) >= n - 2
-    assert len(more_sanity_problems([dict(r, edge=other[r["edge"]]) for r in rows], own, kit)) >= n // 2
-    trs = sorted({r["input_transition_ns"] for r in rows})
-    flip = {trs[0]: trs[-1], trs[-1]: trs[0]}
-    max_for_min = [dict(r, input_transition_ns=flip.get(r["input_transition_ns"], r["input_transition_ns"]))
-                   for r in rows]
-    assert len(more_sanity_problems(max_for_min, own, kit)) >= n // 2
+
+    def problems(rs):
+        return more_sanity_problems(rs, more.sanity, more.kit)
+    base = problems(rows)
+    check_times2_and_edges_planted(rows, problems)
+    max_for_min, _ = max_for_min_rows(rows)
+    assert len(problems(max_for_min)) >= n // 2
     dfbbn = "sky130_fd_sc_hd__dfbbn_1"
     arcs_swapped = [dict(r, arc={"RESET_B->Q": "SET_B->Q", "SET_B->Q": "RESET_B->Q"}.get(r["arc"], r["arc"]))
                     if r["cell"] == dfbbn else r for r in rows]
     n_async = sum(1 for r in rows if r["cell"] == dfbbn and r["arc"] != "CLK_N->Q")
-    new = [x for x in more_sanity_problems(arcs_swapped, own, kit) if x not in base]
-    assert len(new) == n_async > 0, new
-    to_clock = [dict(r, arc="CLK->Q") if r["arc"] == "RESET_B->Q" else r for r in rows]
-    n_reset = sum(1 for r in rows if r["arc"] == "RESET_B->Q")
-    new = [x for x in more_sanity_problems(to_clock, own, kit) if x not in base]
-    assert len(new) == n_reset > 0, new
-    all_rows = more_sanity_rows(five.report)
-    assert more_coverage_problems(all_rows[1:], kit) != []
-    assert more_coverage_problems([r for r in all_rows if r["arc"] != "SET_B->Q"], kit) != []
-    clean = [i for i, r in enumerate(rows) if not more_sanity_problems([r], own, kit)]
-
-    def names(r):
-        return (f"{r['cell']} {r['arc']} {r['model_set']} extracted {r['edge']} {r['quantity']} "
-                f"at {r['input_transition_ns']} ns")
-    one_row_wrong_of_several(rows, clean, base, lambda rs: more_sanity_problems(rs, own, kit),
-                             names)
+    assert_new_problems(problems, arcs_swapped, base, n_async)
+    check_arc_rows_moved(rows, base, problems, "RESET_B->Q", "CLK->Q")
+    check_coverage_planted(more_sanity_rows(five.report), lambda rs: more_coverage_problems(rs, more.kit),
+                           ("SET_B->Q",))
+    one_sanity_row_wrong(rows, base, problems)
 
 
 def test_more_deck_sanity_summary_planted_rejected(five, more):
+    """check_summary_planted on the four cells' extracted summary rows."""
     rows = more_sanity_rows(five.report, "extracted")
     own = more_own_errors(rows, more.sanity, more.kit)
-    summary = more_summary_rows(five.report, "extracted")
-    n = len(summary)
-    base = more_summary_problems(summary, rows, own)
-    times2 = [dict(s, median_abs_error=2 * s["median_abs_error"]) for s in summary]
-    flipped = [dict(s, met=not s["met"]) for s in summary]
-    assert len(more_summary_problems(times2, rows, own)) == n
-    assert len(more_summary_problems(flipped, rows, own)) == n
-    assert len(more_summary_problems(summary[1:], rows, own)) == len(base) + 1
-    k = len(summary) // 2
-    one = [dict(s, signed_median_error=2 * s["signed_median_error"] + 0.01) if i == k else s
-           for i, s in enumerate(summary)]
-    got = more_summary_problems(one, rows, own)
-    assert len(got) == len(base) + 1
-    other = {"rise": "fall", "fall": "rise"}
-    swapped = [dict(s, edge=other[s["edge"]]) for s in summary]
-    assert len(more_summary_problems(swapped, rows, own)) >= n
+    check_summary_planted(more_summary_rows(five.report, "extracted"),
+                          lambda s: more_summary_problems(s, rows, own))
 
 
 # ---------------------------------------------------------------------------------------
@@ -3588,14 +3896,7 @@ def test_more_node_lists_garbled(tmp_path):
                    "opaque while CLK_N is 0"),
         "partner": (good.replace('partner = "a_647_21#"', 'partner = "a_1415_315#"'), "partner"),
     }
-    for name, (text, msg) in cases.items():
-        assert text != good, name
-        p = tmp_path / f"{name}.toml"
-        p.write_text(text)
-        with pytest.raises(IndependentError, match=msg):
-            case_nodes(case, p)
-    with pytest.raises(IndependentError, match="missing"):
-        case_nodes(case, tmp_path / "absent.toml")
+    check_node_list_garbled(good, cases, lambda p: case_nodes(case, p), tmp_path)
 
 
 def test_more_strike_instants():
@@ -3716,30 +4017,15 @@ def test_more_sanity_gates_at_their_limits():
                            for k, n in enumerate(clear.tables)}}}
     own, rows = {}, []
     for arc, tabs in kit[c].items():
-        for view, scale in (("extracted", 1.03), ("plain", 0.8)):
-            for a in tr:
-                for b in ld:
-                    own.setdefault((c, arc), {})[("continuous", view, a, b)] = {n: t.at(a, b) * scale
-                                                                               for n, t in tabs.items()}
-                    for (edge, q), n in NAMES.items():
-                        if n in tabs:
-                            t, m = tabs[n].at(a, b), tabs[n].at(a, b) * scale
-                            rows.append({"cell": c, "corner": CORNER, "model_set": "continuous",
-                                         "view": view, "arc": arc, "edge": edge, "quantity": q,
-                                         "input_transition_ns": a, "load_pf": b, "table_ns": t,
-                                         "measured_ns": m, "error": (m - t) / t})
+        own[(c, arc)], arc_rows = synthetic_rows(c, arc, tabs, tr, ld, (("extracted", 1.03), ("plain", 0.8)))
+        rows += arc_rows
     full = {c: kit[c], **{x.cell: {} for x in MORE if x.cell != c}}
     assert more_sanity_problems(rows, own, full) == []
     cov = more_coverage_problems(rows, full)
     assert cov and all(c not in p for p in cov)          # only the three other cells lack rows
     k = next(i for i, r in enumerate(rows) if r["arc"] == clear.arc)
-
-    def with_meas(r, f):
-        m = r["measured_ns"] * f
-        return dict(r, measured_ns=m, error=(m - r["table_ns"]) / r["table_ns"])
-    for f, ok in ((1 + 0.999 * TIMING_REL, True), (1 - 0.999 * TIMING_REL, True),
-                  (1 + 1.001 * TIMING_REL, False), (1 - 1.001 * TIMING_REL, False)):
-        got = more_sanity_problems([with_meas(r, f) if i == k else r for i, r in enumerate(rows)], own, full)
+    for f, ok in TIMING_EDGE_FACTORS:
+        got = more_sanity_problems([with_measured(r, f) if i == k else r for i, r in enumerate(rows)], own, full)
         assert (got == []) is ok, (f, got)
     rise = dict(rows[k], edge="rise")
     got = more_sanity_problems(rows + [rise], own, full)
@@ -3752,16 +4038,4 @@ def test_more_sanity_gates_at_their_limits():
     assert sanity_coverage_problems(arc_rows[1:], kit[c][clear.arc]) != []
     ext = [r for r in rows if r["view"] == "extracted"]
     errs = more_own_errors(ext, own, full)
-    summary = []
-    for (cc, arc), e in errs.items():
-        for (ms, view, edge), x in e.items():
-            med = statistics.median(abs(v) for v, _ in x)
-            summary.append({"cell": cc, "corner": CORNER, "model_set": ms, "view": view, "arc": arc,
-                            "edge": edge, "points": 9, "median_abs_error": med,
-                            "signed_median_error": statistics.median(v for v, _ in x),
-                            "limit": SANITY_LIMITS[view], "gated": True, "met": med <= SANITY_LIMITS[view]})
-    assert len(summary) == 3
-    assert more_summary_problems(summary, ext, errs) == []
-    assert len(more_summary_problems(summary[1:], ext, errs)) == 1
-    assert len(more_summary_problems([dict(s, met=not s["met"]) for s in summary], ext, errs)) == 3
-    assert len(more_summary_problems(summary + [dict(summary[0], cell="nokit")], ext, errs)) == 1
+    check_synthetic_summary_gates(errs, lambda s: more_summary_problems(s, ext, errs), 3)

@@ -44,10 +44,6 @@ from __future__ import annotations
 import json
 import math
 import re
-import statistics
-import time
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -55,19 +51,23 @@ import pytest
 
 from conftest import LATCHES, run_cli
 from test_independent import (
-    CASES, CONTROL_END, CORNER, NAMES, SANITY_LIMITS, SEARCH_LIMIT_FC, STRIKE_MODEL_SET,
-    STRIKE_TMAX_S, TABLES, TAU_F, TAU_R, THRESHOLDS, TIMING_REL, UNDECIDED_RE, VDD,
-    AsyncArc, CellCase, ControlRun, Copy, IndependentError, Node, Product, Strike,
-    _g, _pwl, _table, agree, async_arc_run, case, case_circuit, case_rows, clock_arc_run,
-    control_deck, control_timing_values, extraction_problems, fill, full_ramp_s, greatest,
-    group_one, header_thresholds, kit_cells_background, kit_cells_lib, kit_liberty,
-    kit_netlist, least, least_per_state, liberty_header_text, listed_undecided,
-    more_coverage_problems, more_own_errors, more_sanity_problems, more_summary_problems,
-    ngspice_procs, no_upset_problems, node_list_problems, one, one_row_wrong_of_several,
-    parse_control_meas, parse_liberty_text, plain, product_of, qcrit_problems,
-    QCRIT_MARGIN, read_table, run_magic_extraction, run_ngspice,
-    sanity_key, settle_s, step_s, strike_key, subckt_of, element_nets, undecided_item,
-    worst_problems, wrap_cell, wrap_cell_probed,
+    CONTROL_END, CORNER, NAMES, SEARCH_LIMIT_FC, STRIKE_MODEL_SET, STRIKE_TMAX_S, SUPPLIES,
+    TABLES, TAU_F, TAU_R, THRESHOLDS, TIMING_EDGE_FACTORS, TIMING_REL, TWO_EDGE_MEAS, VDD,
+    AsyncArc, CellCase, ControlRun, Copy, IndependentError, KitCellNames, Node, OwnDecks,
+    OwnRuns, Product, Strike, agree, agree_but_listed_undecided, assert_new_problems,
+    async_arc_run, case_circuit, case_rows, case_text, check_arc_rows_moved,
+    check_coverage_planted, check_least_qcrit, check_node_levels, check_node_list_garbled,
+    check_node_list_planted, check_nodes_in_netlists, check_own_extractions,
+    check_summary_planted, check_synthetic_summary_gates, check_times2_and_edges_planted,
+    check_worst_planted, clock_arc_run, control_deck, control_timing_values, fill,
+    full_ramp_s, _g, greatest, group_one, kit_cells_lib, kit_netlist, listed_undecided,
+    max_for_min_rows, more_coverage_problems, more_own_errors, more_sanity_problems,
+    more_sanity_rows, more_summary_problems, more_summary_rows, no_upset_problems, one,
+    one_sanity_row_wrong, own_qcrit_problems, own_strike, parse_control_meas, pin_sources,
+    plain, product_of, _pwl, q_arc, qcrit_plan, qcrit_problems, read_nodes, read_table,
+    report_node_list_problems, run_own_cells, settle_s, step_s, strike_circuit, strike_key,
+    strike_values, subckt_of, synthetic_rows, _table, two_edge_levels, _v, with_measured,
+    worst_problems, write_own_summary,
 )
 
 
@@ -91,7 +91,7 @@ class GateArc:
 
 
 @dataclass(frozen=True)
-class GateCase:
+class GateCase(KitCellNames):
     """A latch or the clock gate: its enable pin (`clock_pin`) and the level at which its
     loop is transparent, the pin that carries the stored value, the sampled output, the
     pins tied for bench specification, section 5.2, and its arcs."""
@@ -105,16 +105,8 @@ class GateCase:
     ties: tuple = ()
 
     @property
-    def short(self) -> str:
-        return self.cell.removeprefix("sky130_fd_sc_hd__")
-
-    @property
     def arcs(self) -> tuple:
         return tuple(a.arc for a in self.arc_specs)
-
-    @property
-    def node_file(self) -> Path:
-        return CASES / f"{self.short}_storage_nodes.toml"
 
     def arc_spec(self, arc: str) -> GateArc:
         for a in self.arc_specs:
@@ -149,7 +141,6 @@ GATES = (
              (GateArc("CLK", "GCLK", "combinational", "comb"),)),
 )
 GATE_BY_CELL = {c.cell: c for c in GATES}
-SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 OUTPUT_LOAD_F = 2e-15               # bench specification, section 5.2
 
 # Strikes (bench specification, sections 5.2 to 5.4): the clock source below has 50 %
@@ -240,38 +231,18 @@ def load_gate_nodes(path: Path, case: GateCase) -> dict:
     """{name: Node} from the node list of a latch or the clock gate: the two nodes of its
     one loop (latch "latch"), opaque at the level of the clock pin opposite to the one at
     which the cell is transparent, partners of each other, of opposite levels."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise IndependentError(f"{path}: node list missing") from None
-    except tomllib.TOMLDecodeError as exc:
-        raise IndependentError(f"{path}: not TOML: {exc}") from None
-    if data.get("cell") != case.cell or data.get("clock_pin") != case.clock_pin \
-            or data.get("transparent_while") != case.transparent_while:
-        raise IndependentError(f"{path}: not the node list of {case.cell}, transparent while "
-                               f"{case.clock_pin} is {case.transparent_while}")
-    nodes = {}
-    for i, n in enumerate(data.get("node", [])):
-        try:
-            node = Node(n["name"], n["latch"], n["opaque_while_clk"], n["partner"], n["level"])
-        except KeyError as exc:
-            raise IndependentError(f"{path}: node {i} lacks {exc.args[0]}") from None
+    def entry_problem(i, node, nodes):
         if node.latch != "latch" or node.level not in ("Q", "not Q") or node.name in nodes:
-            raise IndependentError(f"{path}: node {i} ({node}) is not a node of the cell's one "
-                                   "loop (latch \"latch\") with a level and a new name")
+            return (f"node {i} ({node}) is not a node of the cell's one loop (latch \"latch\") "
+                    "with a level and a new name")
         if node.opaque_while_clk != 1 - case.transparent_while:
-            raise IndependentError(f"{path}: node {node.name} opaque while {case.clock_pin} is "
-                                   f"{node.opaque_while_clk}; the loop is opaque while it is "
-                                   f"{1 - case.transparent_while}")
-        nodes[node.name] = node
-    if len(nodes) != 2:
-        raise IndependentError(f"{path}: {len(nodes)} nodes, a latch loop has 2")
-    for n in nodes.values():
-        p = nodes.get(n.partner)
-        if p is None or p.partner != n.name or p.level == n.level:
-            raise IndependentError(f"{path}: node {n.name} and its partner {n.partner} are not "
-                                   "the two opposite nodes of the loop")
-    return nodes
+            return (f"node {node.name} opaque while {case.clock_pin} is {node.opaque_while_clk}; "
+                    f"the loop is opaque while it is {1 - case.transparent_while}")
+        return None
+    return read_nodes(path, lambda d: d.get("cell") == case.cell and d.get("clock_pin") == case.clock_pin
+                      and d.get("transparent_while") == case.transparent_while,
+                      f"{case.cell}, transparent while {case.clock_pin} is {case.transparent_while}",
+                      entry_problem, 2, "a latch loop", "the loop")
 
 
 def gate_nodes(case: GateCase, path: Path | None = None) -> dict:
@@ -286,23 +257,12 @@ def _attr(group, name: str):
     return plain(vals[0]) if vals else None
 
 
-def pin_arc(lib, cell: str, pin: str, related: str, timing_type: str, where: str):
-    """The timing group of output `pin` related to `related` of `timing_type`."""
-    c = group_one(lib, "cell", cell, where)
-    p = group_one(c, "pin", pin, f"{where} cell {cell}")
-    arcs = [t for t in p.get_groups("timing")
-            if _attr(t, "related_pin") == related and _attr(t, "timing_type") == timing_type]
-    if len(arcs) != 1:
-        raise IndependentError(f"{where}: cell {cell} pin {pin} has {len(arcs)} timing groups "
-                               f"related to {related} of {timing_type}, expected 1")
-    return arcs[0]
-
-
 def gate_kit_tables(lib, case: GateCase, where: str) -> dict:
-    """{arc: {table name: Table}} of the kit's Liberty for every arc of the case."""
+    """{arc: {table name: Table}} of the kit's Liberty for every arc of the case: the
+    timing group of the arc's output related to its pin, of its timing type."""
     out = {}
     for a in case.arc_specs:
-        g = pin_arc(lib, case.cell, a.output, a.related, a.timing_type, where)
+        g = q_arc(lib, case.cell, where, a.related, a.timing_type, pin=a.output)
         out[a.arc] = {n: read_table(lib, g, n, f"{where} cell {case.cell} {a.arc} {n}") for n in a.tables}
     return out
 
@@ -315,7 +275,6 @@ def gate_sources(case: GateCase, ports: list[str], family: str, pin: str | None 
     data pin DC (each run sets the stored value), ties DC. family "comb": `pin` a PWL
     (each run sets it), the other of the clock and data pins held at vdd (a latch's GATE
     open; the clock gate's GATE at 1), ties DC."""
-    ties = dict(case.ties)
     missing = [p for p in (case.clock_pin, case.data_pin, case.output) if p not in ports]
     if missing:
         raise IndependentError(f"{case.cell}: kit ports {' '.join(ports)} lack {' '.join(missing)}")
@@ -324,25 +283,18 @@ def gate_sources(case: GateCase, ports: list[str], family: str, pin: str | None 
                                f"not {pin!r}")
     if family not in ("strike", "comb"):
         raise IndependentError(f"{case.cell}: no sources for run family {family!r}")
-    out = []
-    for p in ports:
-        net = p.lower()
-        if p in SUPPLIES or p == case.output:
-            continue
+
+    def source(p, net):
         if family == "strike" and p == case.clock_pin:
-            out.append(f"V{net} {net} 0 {STRIKE_CLOCK}")
-        elif family == "strike" and p == case.data_pin:
-            out.append(f"V{net} {net} 0 0")
-        elif family == "comb" and p == pin:
-            out.append(f"V{net} {net} 0 PWL(0 0 1 0)")
-        elif family == "comb" and p in (case.clock_pin, case.data_pin):
-            out.append(f"V{net} {net} 0 {_g(VDD)}")
-        elif p in ties:
-            out.append(f"V{net} {net} 0 {_g(VDD * ties[p])}")
-        else:
-            raise IndependentError(f"{case.cell}: no source for input pin {p} (bench "
-                                   "specification, section 5.2, as GateCase gives it)")
-    return out
+            return f"V{net} {net} 0 {STRIKE_CLOCK}"
+        if family == "strike" and p == case.data_pin:
+            return f"V{net} {net} 0 0"
+        if family == "comb" and p == pin:
+            return f"V{net} {net} 0 PWL(0 0 1 0)"
+        if family == "comb" and p in (case.clock_pin, case.data_pin):
+            return f"V{net} {net} 0 {_g(VDD)}"
+        return None
+    return pin_sources(case, ports, (case.output,), source)
 
 
 def gate_circuit(case: GateCase, ports: list[str], subckt: str, family: str,
@@ -354,13 +306,7 @@ def gate_circuit(case: GateCase, ports: list[str], subckt: str, family: str,
 
 
 def gate_strike_circuit(case: GateCase, ports: list[str], subckt: str, node_index: dict) -> str:
-    nodes = sorted(node_index, key=node_index.get)
-    lines = [gate_circuit(case, ports, subckt, "strike", extra_ports=[f"sn{node_index[n]}" for n in nodes])]
-    for n in nodes:
-        i = node_index[n]
-        lines += [f"* strike source at {n}: i(vs{i}) is minus the current pushed into the node",
-                  f"VS{i} sn{i} m{i} 0", f"I{i} 0 m{i} EXP(0 0 1n 5p 1n 50p)"]
-    return "\n".join(lines)
+    return strike_circuit(case, ports, subckt, node_index, gate_circuit)
 
 
 def gate_strike_run(case: GateCase, node_index: dict, c: Copy) -> ControlRun:
@@ -370,18 +316,11 @@ def gate_strike_run(case: GateCase, node_index: dict, c: Copy) -> ControlRun:
     if not math.isclose(t0, c.t0, rel_tol=1e-12):
         raise IndependentError(f"{case.cell} {c.label}: t0 {c.t0} is not the {c.phase} strike "
                                f"instant {t0}")
-    amp = c.q_fc * 1e-15 / (TAU_F - TAU_R) * (1 if c.push else -1)
-    i = node_index[c.node]
-    alters = "\n".join(f"alter @i{j}[exp] = [ 0 {amp if j == i else 0:.9g} {_g(c.t0)} 5p {_g(c.t0)} 50p ]"
-                       for j in sorted(node_index.values()))
     tstop = t_sample + STRIKE_STOP_AFTER_S
-    v = {"K": c.label, "LATCH": c.latch, "NODE": c.node, "STATE": c.state, "PHASE": c.phase,
-         "T0": _g(c.t0), "Q_FC": _g(c.q_fc), "DIRECTION": "pushed in" if c.push else "pulled out",
-         "AMP": f"{amp:.9g}", "DATA_PIN": case.data_pin, "DATA_NET": case.data_pin.lower(),
-         "D_LEVEL": _g(VDD if c.state == 1 else 0.0), "SOURCE_ALTERS": alters,
+    v = {**strike_values(node_index, c), "DATA_PIN": case.data_pin, "DATA_NET": case.data_pin.lower(),
          "OUTPUT": case.output, "OUTPUT_NET": case.output.lower(), "T_SAMPLE": _g(t_sample),
-         "SAMPLE_RULE": SAMPLE_RULES[(case.family, c.phase)], "TSTOP": _g(tstop), "I": i}
-    block = fill(case_template("latch_strike_run.sp"), v, f"latch_strike_run.sp ({case.short} {c.label})")
+         "SAMPLE_RULE": SAMPLE_RULES[(case.family, c.phase)], "TSTOP": _g(tstop)}
+    block = fill(case_text("latch_strike_run.sp"), v, f"latch_strike_run.sp ({case.short} {c.label})")
     return ControlRun("strike", c.label, block, [f"{n}_{c.label}" for n in ("vn", "vq", "qi")],
                       tstop / STRIKE_TMAX_S, (c.node, c.state, c.phase), {"copy": c, "t_sample": t_sample})
 
@@ -403,9 +342,6 @@ def comb_arc_run(case: GateCase, arc: GateArc, label: str, tr_ns: float, ld_pf: 
             "clock gate": f"{case.data_pin} held at {_g(VDD)} V (the enable at 1)"}[case.family]
     ties = "; ".join(f"{p} at {_g(VDD * v)} V" for p, v in case.ties)
     tmax = step_s(kit[arc.arc], tr_ns, ld_pf)
-
-    def lvl(name):
-        return _g(th[name] / 100 * VDD)
     v = {"K": label, "ARC": arc.arc, "TR_NS": _g(tr_ns), "RAMP_RISE": _g(rr), "RAMP_FALL": _g(rf),
          "LOAD_F": _g(ld_pf * 1e-12), "HELD": held + (f"; {ties}" if ties else "") + ".",
          "PIN": arc.related, "PIN_NET": arc.related.lower(), "OUTPUT": arc.output,
@@ -413,37 +349,24 @@ def comb_arc_run(case: GateCase, arc: GateArc, label: str, tr_ns: float, ld_pf: 
          "PIN_PWL": _pwl([(0, 0.0), (ti0, 0.0), (ti0 + f, VDD), (ti1, VDD), (ti1 + f, 0.0), (ta0, 0.0),
                           (ta0 + rr, VDD), (tb0, VDD), (tb0 + rf, 0.0)]),
          "TSTOP": _g(tstop), "T_END": _g(tstop - 1e-12), "TMAX": _g(tmax),
-         "V_IN_RISE": lvl("input_threshold_pct_rise"), "V_IN_FALL": lvl("input_threshold_pct_fall"),
-         "V_OUT_RISE": lvl("output_threshold_pct_rise"), "V_OUT_FALL": lvl("output_threshold_pct_fall"),
-         "V_LO_RISE": lvl("slew_lower_threshold_pct_rise"), "V_HI_RISE": lvl("slew_upper_threshold_pct_rise"),
-         "V_LO_FALL": lvl("slew_lower_threshold_pct_fall"), "V_HI_FALL": lvl("slew_upper_threshold_pct_fall")}
-    block = fill(case_template("comb_arc_run.sp"), v, f"comb_arc_run.sp ({case.short} {label})")
-    names = [f"{n}_{label}" for n in ("drise", "dfall", "trise", "tfall", "qa", "qb", "qz")]
+         "V_IN_RISE": _v(th, "input_threshold_pct_rise"), "V_IN_FALL": _v(th, "input_threshold_pct_fall"),
+         **two_edge_levels(th)}
+    block = fill(case_text("comb_arc_run.sp"), v, f"comb_arc_run.sp ({case.short} {label})")
+    names = [f"{n}_{label}" for n in TWO_EDGE_MEAS]
     # read as a clock-arc run: the output low before edge A, high before edge B, low at the end
     return ControlRun("clock", label, block, names, tstop / tmax, key,
                       {"th": th, "tstop": tstop, "tmax": tmax, "ta0": ta0, "tb0": tb0, "arc": arc})
-
-
-def case_template(name: str) -> str:
-    return case(name)
-
-
-def strike_from(meas: dict, c: Copy) -> Strike:
-    return Strike(q_fc=c.q_fc, push=c.push, state=c.state, vq=meas[f"vq_{c.label}"],
-                  vn=meas[f"vn_{c.label}"], injected_fc=-meas[f"qi_{c.label}"] * 1e15)
 
 
 # ---------------------------------------------------------------------------------------
 # Which report rows are checked
 
 def gate_sanity_rows(report: dict, view: str | None = None) -> list[dict]:
-    return [r for r in report["deck_sanity"] if r.get("cell") in GATE_BY_CELL
-            and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
+    return more_sanity_rows(report, view, GATE_BY_CELL)
 
 
 def gate_summary_rows(report: dict, view: str | None = None) -> list[dict]:
-    return [r for r in report["deck_sanity_summary"] if r.get("cell") in GATE_BY_CELL
-            and r.get("corner") == CORNER and (view is None or r.get("view") == view)]
+    return more_summary_rows(report, view, GATE_BY_CELL)
 
 
 def quiet_rows(rows: list[dict]) -> list[dict]:
@@ -471,25 +394,12 @@ def summary_problems(summary, rows, errs, rel=TIMING_REL):
 # The fixture: every own run
 
 @dataclass
-class Lat:
-    run_dir: Path
-    nodes: dict = field(default_factory=dict)       # cell -> {name: Node}
-    ports: dict = field(default_factory=dict)       # cell -> kit ports
-    extracted: dict = field(default_factory=dict)   # cell -> own extraction
-    kit: dict = field(default_factory=dict)         # cell -> {arc: {table: Table}}
-    kit_th: dict = field(default_factory=dict)
-    sanity: dict = field(default_factory=dict)      # (cell, arc) -> {(ms, view, tr, ld): values}
-    timing_missing: list = field(default_factory=list)   # why the timing runs could not be made
-    strikes: dict = field(default_factory=dict)     # (cell, label) -> Strike
-    struck: dict = field(default_factory=dict)      # (cell, label) -> (report row or None, Copy)
-    checked: dict = field(default_factory=dict)     # cell -> {state: report row}
-    planted: dict = field(default_factory=dict)     # cell -> {name: (report row, planted fC)}
+class Lat(OwnRuns):
+    """The own runs of the three cells (run_latches); timing_missing says why timing runs
+    could not be made."""
     quiet: dict = field(default_factory=dict)       # cell -> [report rows, no upset to the limit]
     worst: dict = field(default_factory=dict)       # cell -> the least-Qcrit upset row
     refs: dict = field(default_factory=dict)        # cell -> {(state, phase): label}
-    seconds: dict = field(default_factory=dict)
-    runs: list = field(default_factory=list)        # (deck, seconds, transients)
-    procs: int = 0
 
 
 def report_json(ws: Path, *args: str) -> dict:
@@ -537,170 +447,80 @@ def lat(lat_product, tmp_path_factory) -> Lat:
 PLANTS = ("times2", "swap_worst", "swap_other", "max_for_min")
 
 
+def gate_plan(m: Lat, gc: GateCase, rows: list[dict], per_state: dict, worst: dict,
+              other: dict) -> list:
+    """The strikes of one cell (run_own_cells): the least Qcrit of each stored state and
+    four planted figures (the worst times 2, the two states' least swapped, the greatest
+    upset Qcrit for the least) at 0.97 x and 1.03 x; every row of no upset up to the limit
+    at 200 fC, and the worst row at 200 fC; per stored state and phase a run with no
+    charge."""
+    c = gc.cell
+    ups = [r for r in rows if r["status"] == "upset"]
+    m.worst[c], m.quiet[c] = worst, quiet_rows(rows)
+    m.planted[c] = {"times2": (worst, 2 * worst["qcrit_fc"]),
+                    "swap_worst": (worst, other["qcrit_fc"]),
+                    "swap_other": (other, worst["qcrit_fc"]),
+                    "max_for_min": (worst, greatest(ups)["qcrit_fc"])}
+    plan = qcrit_plan(per_state, m.planted[c])     # (row or None, node, state, phase, fC, label)
+    for i, r in enumerate(m.quiet[c]):
+        plan.append((r, r["node"], r["state"], r["phase"], SEARCH_LIMIT_FC, f"n{i}"))
+    plan.append((worst, worst["node"], worst["state"], worst["phase"], SEARCH_LIMIT_FC, "pn_worst"))
+    m.refs[c] = {}
+    for s in (0, 1):
+        for ph in ("opaque", "transparent"):
+            m.refs[c][(s, ph)] = f"z{s}{ph[0]}"
+            plan.append((None, worst["node"], s, ph, 0.0, f"z{s}{ph[0]}"))
+    return plan
+
+
+def gate_strike_t0(gc: GateCase, node: Node, phase: str) -> float:
+    return gate_strike_times(gc, node, phase)[0]
+
+
+def gate_timing_run(gc: GateCase, arc: str, label: str, tr_ns: float, ld_pf: float, th: dict,
+                    kit: dict, key: tuple) -> ControlRun:
+    """The run of one point of an arc: GATE->Q by clock_arc_run.sp and RESET_B->Q by
+    async_arc_run.sp (the latch as a CellCase), a combinational arc by comb_arc_run.sp."""
+    spec = gc.arc_spec(arc)
+    if spec.kind == "enable":
+        return clock_arc_run(gc.cell_case(), label, tr_ns, ld_pf, th, kit, key)
+    if spec.kind == "async":
+        return async_arc_run(gc.cell_case(), AsyncArc(spec.related, spec.timing_type, "fall"),
+                             label, tr_ns, ld_pf, th, kit, key)
+    return comb_arc_run(gc, spec, label, tr_ns, ld_pf, th, kit, key)
+
+
+def gate_timing_circuit(gc: GateCase, ports: list[str], subckt: str, arc: str) -> str:
+    spec = gc.arc_spec(arc)
+    if spec.kind == "enable":
+        return case_circuit(gc.cell_case(), ports, subckt, "clock")
+    if spec.kind == "async":
+        return case_circuit(gc.cell_case(), ports, subckt, "async", pin=spec.related)
+    return gate_circuit(gc, ports, subckt, "comb", pin=spec.related)
+
+
+GATE_DECKS = OwnDecks(gate_nodes, gate_strike_t0, gate_strike_run, gate_strike_circuit,
+                      gate_kit_tables, gate_timing_run, gate_timing_circuit, gate_plan)
+
+
 def run_latches(rep: dict, base: Path) -> Lat:
-    """Every own run of the three cells for the report `rep`, in run folders under `base`.
-    The timing runs need the report's extracted deck_sanity rows of every arc; without
-    them they are not made and Lat.timing_missing says why (each timing test then fails)."""
-    t_start = time.monotonic()
-    kit_thread = kit_cells_background()
-    m = Lat(run_dir=base, procs=ngspice_procs())
-    kit_path = kit_liberty()
-    kit_text = kit_path.read_text(errors="replace")
-    m.kit_th = header_thresholds(parse_liberty_text(liberty_header_text(kit_text, str(kit_path)),
-                                                    f"{kit_path} (header)"), f"{kit_path} (header)")
-
-    t0 = time.monotonic()
-    strike_jobs = []
-    for gc in GATES:
-        c = gc.cell
-        m.nodes[c] = gate_nodes(gc)
-        m.ports[c] = subckt_of(kit_netlist(), c)[0]
-        m.extracted[c] = run_magic_extraction(base / "magic" / gc.short, c)
-        rows = case_rows(rep, c)
-        for r in rows:
-            if r.get("model_set") != STRIKE_MODEL_SET:
-                raise IndependentError(f"{c} strike {strike_key(r)}: model set {r.get('model_set')!r}, "
-                                       f"the own strikes use {STRIKE_MODEL_SET!r}")
-            if r["node"] not in m.nodes[c]:
-                raise IndependentError(f"{c} strike {strike_key(r)}: node not in the own node list")
-        per_state = least_per_state(rows, c)
-        worst = least(list(per_state.values()))
-        other = per_state[1 - worst["state"]]
-        ups = [r for r in rows if r["status"] == "upset"]
-        m.checked[c], m.worst[c], m.quiet[c] = per_state, worst, quiet_rows(rows)
-        m.planted[c] = {"times2": (worst, 2 * worst["qcrit_fc"]),
-                        "swap_worst": (worst, other["qcrit_fc"]),
-                        "swap_other": (other, worst["qcrit_fc"]),
-                        "max_for_min": (worst, greatest(ups)["qcrit_fc"])}
-        plan = []          # (row or None, node, state, phase, fC, label)
-        for s, r in per_state.items():
-            plan += [(r, r["node"], s, r["phase"], (1 - QCRIT_MARGIN) * r["qcrit_fc"], f"b{s}"),
-                     (r, r["node"], s, r["phase"], (1 + QCRIT_MARGIN) * r["qcrit_fc"], f"a{s}")]
-        for name, (r, q) in m.planted[c].items():
-            plan += [(r, r["node"], r["state"], r["phase"], (1 - QCRIT_MARGIN) * q, f"pb_{name}"),
-                     (r, r["node"], r["state"], r["phase"], (1 + QCRIT_MARGIN) * q, f"pa_{name}")]
-        for i, r in enumerate(m.quiet[c]):
-            plan.append((r, r["node"], r["state"], r["phase"], SEARCH_LIMIT_FC, f"n{i}"))
-        plan.append((worst, worst["node"], worst["state"], worst["phase"], SEARCH_LIMIT_FC, "pn_worst"))
-        m.refs[c] = {}
-        for s in (0, 1):
-            for ph in ("opaque", "transparent"):
-                m.refs[c][(s, ph)] = f"z{s}{ph[0]}"
-                plan.append((None, worst["node"], s, ph, 0.0, f"z{s}{ph[0]}"))
-        struck_nodes = sorted({p[1] for p in plan})
-        node_index = {n: i for i, n in enumerate(struck_nodes)}
-        wrapped = base / "netlists" / f"{gc.short}_extracted.sp"
-        wrapped.parent.mkdir(exist_ok=True)
-        wrapped.write_text(wrap_cell_probed(m.extracted[c], c, f"ind_{gc.short}", struck_nodes, m.ports[c]))
-        runs = []
-        for r, node, s, ph, q, label in plan:
-            n = m.nodes[c][node]
-            cp = Copy(label, node, n.latch, s, ph, gate_strike_times(gc, n, ph)[0], q, n.holds(s) == 0)
-            m.struck[(c, label)] = (r, cp)
-            runs.append(gate_strike_run(gc, node_index, cp))
-        circuit = gate_strike_circuit(gc, m.ports[c], f"ind_{gc.short}_probed", node_index)
-        deck = control_deck(gc, "Qcrit strikes (bench specification, sections 5.1 to 5.4)",
-                            STRIKE_MODEL_SET, wrapped, circuit, runs)
-        strike_jobs.append((gc, "strike", runs, f"{gc.short}_strike", deck))
-    t_prep = time.monotonic() - t0
-
-    def go(job):
-        _, _, runs, folder, deck = job
-        t = time.monotonic()
-        meas = run_ngspice(deck, base / "runs" / folder, [n for r in runs for n in r.names],
-                           end_mark=CONTROL_END)
-        return meas, time.monotonic() - t
-
-    t0 = time.monotonic()
-    with ThreadPoolExecutor(m.procs) as pool:
-        futures = [(j, pool.submit(go, j)) for j in strike_jobs]
-        kit_thread.join()
-        kit_lib = kit_cells_lib()
-        if header_thresholds(kit_lib, str(kit_path)) != m.kit_th:
-            raise IndependentError(f"{kit_path}: the header read alone and in the whole file differ")
-        for gc in GATES:
-            m.kit[gc.cell] = gate_kit_tables(kit_lib, gc, str(kit_path))
-        points: dict[tuple, set] = {}
-        for r in gate_sanity_rows(rep, "extracted"):
-            c, a = r["cell"], r.get("arc")
-            if a in GATE_BY_CELL[c].arcs:       # a row of another arc: a problem of the row checks
-                points.setdefault((c, a, r["model_set"]), set()).add((r["input_transition_ns"], r["load_pf"]))
-        for gc in GATES:
-            for a in gc.arcs:
-                if not any(k[:2] == (gc.cell, a) for k in points):
-                    m.timing_missing.append(f"report: no extracted deck_sanity rows of {gc.cell} {a}")
-        timing_jobs = []
-        for (c, a, ms), pts in sorted(points.items()):
-            gc = GATE_BY_CELL[c]
-            spec = gc.arc_spec(a)
-            wrapped = base / "netlists" / f"{gc.short}_timing.sp"
-            if not wrapped.exists():
-                wrapped.write_text(wrap_cell(m.extracted[c], c, f"ind_{gc.short}", [], m.ports[c])[0])
-            sub = f"ind_{gc.short}"
-            runs = []
-            for i, (tr, ld) in enumerate(sorted(pts)):
-                label, key = f"p{i}", (ms, "extracted", tr, ld)
-                if spec.kind == "enable":
-                    runs.append(clock_arc_run(gc.cell_case(), label, tr, ld, m.kit_th, m.kit[c], key))
-                elif spec.kind == "async":
-                    runs.append(async_arc_run(gc.cell_case(), AsyncArc(spec.related, spec.timing_type, "fall"),
-                                              label, tr, ld, m.kit_th, m.kit[c], key))
-                else:
-                    runs.append(comb_arc_run(gc, spec, label, tr, ld, m.kit_th, m.kit[c], key))
-            if spec.kind == "enable":
-                circuit = case_circuit(gc.cell_case(), m.ports[c], sub, "clock")
-            elif spec.kind == "async":
-                circuit = case_circuit(gc.cell_case(), m.ports[c], sub, "async", pin=spec.related)
-            else:
-                circuit = gate_circuit(gc, m.ports[c], sub, "comb", pin=spec.related)
-            deck = control_deck(gc, f"deck sanity of {a} (bench specification, section 8.2)",
-                                ms, wrapped, circuit, runs)
-            folder = f"{gc.short}_{a.split('->')[0].lower()}_{ms}"
-            timing_jobs.append(((gc, a), "timing", runs, folder, deck))
-        timing_jobs.sort(key=lambda j: -sum(r.points for r in j[2]))
-        futures += [(j, pool.submit(go, j)) for j in timing_jobs]
-        for (who, kind, runs, folder, _), fut in futures:
-            meas, secs = fut.result()
-            m.runs.append((folder, secs, len(runs)))
-            for r in runs:
-                if kind == "strike":
-                    m.strikes[(who.cell, r.label)] = strike_from(meas, r.meta["copy"])
-                else:
-                    gc, a = who
-                    m.sanity.setdefault((gc.cell, a), {})[r.key] = control_timing_values(meas, r)
-    m.seconds = {"prepare": t_prep, "ngspice": time.monotonic() - t0,
-                 "fixture": time.monotonic() - t_start,
-                 "ngspice_summed": sum(s for _, s, _ in m.runs)}
+    """Every own run of the three cells for the report `rep`, in run folders under `base`
+    (run_own_cells). The timing runs need the report's extracted deck_sanity rows of every
+    arc; without them they are not made and Lat.timing_missing says why (each timing test
+    then fails); a row of an arc the cell has not is left to the row checks."""
+    m = run_own_cells(Lat, rep, base, GATES, GATE_DECKS, strict=False)
     _write_summary(m, rep)
     return m
 
 
 def _write_summary(m: Lat, rep: dict) -> None:
     """The own figures of this run, for docs/independent-checks.md (into the run folder)."""
-    sanity = []
-    for r in gate_sanity_rows(rep, "extracted"):
-        c, a = r["cell"], r.get("arc")
-        name = NAMES.get((r.get("edge"), r.get("quantity")))
-        t = m.kit.get(c, {}).get(a, {}).get(name)
-        table = t.at(r["input_transition_ns"], r["load_pf"]) if t else None
-        meas = m.sanity.get((c, a), {}).get(sanity_key(r), {}).get(name)
-        sanity.append({"cell": c, "arc": a, "edge": r.get("edge"), "quantity": r.get("quantity"),
-                       "tr": r["input_transition_ns"], "ld": r["load_pf"], "own_table_ns": table,
-                       "own_measured_ns": meas, "reported_measured_ns": r.get("measured_ns"),
-                       "own_error": None if table is None or meas is None else (meas - table) / table,
-                       "reported_error": r.get("error")})
-    strikes = []
-    for (c, label), st in sorted(m.strikes.items()):
-        r, cp = m.struck[(c, label)]
-        strikes.append({"cell": c, "label": label, "row": None if r is None else strike_key(r),
-                        "node": cp.node, "state": cp.state, "phase": cp.phase,
-                        "reported_fc": None if r is None else r["qcrit_fc"], "status": None if r is None else r["status"],
-                        "set_fc": st.q_fc, "vq": st.vq, "vn": st.vn, "upset": st.upset,
-                        "injected_fc": st.injected_fc})
-    out = {"seconds": m.seconds, "procs": m.procs, "runs": sorted(m.runs, key=lambda x: -x[1]),
-           "timing_missing": m.timing_missing, "sanity": sanity, "strikes": strikes,
-           "summary": gate_summary_rows(rep)}
-    (m.run_dir / "summary.json").write_text(json.dumps(out, indent=1, default=str))
+    def entry(r, cp):
+        return {"row": None if r is None else strike_key(r), "node": cp.node, "state": cp.state,
+                "phase": cp.phase, "reported_fc": None if r is None else r["qcrit_fc"],
+                "status": None if r is None else r["status"]}
+    write_own_summary(m, gate_sanity_rows(rep, "extracted"), gate_summary_rows(rep), entry,
+                      timing_missing=m.timing_missing)
 
 
 REF_RAIL_FRACTION = 0.05            # the output with no charge: within 5 % of vdd of its rail
@@ -725,21 +545,10 @@ def need_timing(m: Lat) -> None:
         raise IndependentError("; ".join(m.timing_missing))
 
 
-def _strike(m: Lat, cell: str, label: str) -> Strike:
-    return m.strikes[(cell, label)]
-
-
 def gate_qcrit_problems(m: Lat, replace: dict | None = None) -> list[str]:
-    """Every checked row (per cell, the least Qcrit of each stored state) against its own
-    strikes at 0.97 x and 1.03 x; `replace` {(cell, state): (figure, below label, above
-    label)} puts a planted figure, with the strikes made for it, in a row's place."""
-    out = []
-    for c in GATE_BY_CELL:
-        for s, r in sorted(m.checked[c].items()):
-            q, b, a = (replace or {}).get((c, s), (r["qcrit_fc"], f"b{s}", f"a{s}"))
-            out += qcrit_problems(f"{c} {r['node']} state {s} {r['phase']}", q,
-                                  _strike(m, c, b), _strike(m, c, a))
-    return out
+    """own_qcrit_problems of the three cells (a cell has one loop: the problems name no
+    latch)."""
+    return own_qcrit_problems(m, GATE_BY_CELL, replace, name_latch=False)
 
 
 def gate_no_upset_problems(m: Lat, replace: dict | None = None) -> list[str]:
@@ -750,7 +559,7 @@ def gate_no_upset_problems(m: Lat, replace: dict | None = None) -> list[str]:
         for i, r in enumerate(m.quiet[c]):
             status, label = (replace or {}).get((c, f"n{i}"), (r["status"], f"n{i}"))
             out += no_upset_problems(f"{c} {r['node']} state {r['state']} {r['phase']}", status,
-                                     _strike(m, c, label))
+                                     own_strike(m, c, label))
     return out
 
 
@@ -761,43 +570,26 @@ def test_latch_extractions_have_the_parasitics(lat):
     """Each own Magic run (the module's script, the kit's layout copied into its folder)
     wrote a netlist with the kit's ports and number of devices, ad/as/pd/ps on every
     device, wiring capacitors and no resistors (bench specification, section 8.1)."""
-    problems = []
-    for c, path in lat.extracted.items():
-        problems += extraction_problems(path, c, kit_netlist())
-        log = (path.parent / "magic.log").read_text()
-        assert "-dnull -noconsole -rcfile" in log and "extract_cell.tcl" in log, c
-    agree(problems)
+    check_own_extractions(lat.extracted)
     assert set(lat.extracted) == set(GATE_BY_CELL) == set(LATCHES)
 
 
 def test_latch_node_lists_in_kit_netlist_and_extraction(lat):
-    for c, nodes in lat.nodes.items():
-        for path in (kit_netlist(), lat.extracted[c]):
-            _, body = subckt_of(path, c)
-            nets = {n for line in body for n in element_nets(line)}
-            assert set(nodes) <= nets, (c, path, sorted(set(nodes) - nets))
+    check_nodes_in_netlists(lat)
 
 
 def test_latch_report_strikes_use_the_node_lists(lat_product, lat):
     """Per cell, the report strikes both nodes of the own list in both stored states and
     both phases, once each, with latch "latch" (bench specification, section 5.3)."""
-    problems = []
-    for c, nodes in lat.nodes.items():
-        problems += [f"{c}: {p}" for p in node_list_problems(case_rows(lat_product.report, c), nodes)]
-    agree(problems)
+    agree(report_node_list_problems(lat_product.report, lat.nodes))
 
 
 def test_latch_node_list_problems_planted(lat_product, lat):
     """Rows labelled master, one row gone, one row twice, a row of another cell's list."""
-    for c, nodes in lat.nodes.items():
-        rows = case_rows(lat_product.report, c)
-        relabelled = [dict(r, latch="master") for r in rows]
-        assert len(node_list_problems(relabelled, nodes)) == len(rows) == 8, c
-        assert len(node_list_problems(rows[1:], nodes)) == 1, c
-        assert len(node_list_problems(rows + rows[:1], nodes)) == 1, c
-    a, b = GATES[0].cell, GATES[2].cell
-    moved = case_rows(lat_product.report, b) + case_rows(lat_product.report, a)[:1]
-    assert len(node_list_problems(moved, lat.nodes[b])) == 1
+    for c in lat.nodes:
+        assert len(case_rows(lat_product.report, c)) == 8, c
+    check_node_list_planted(lat_product.report, lat.nodes, lambda r: dict(r, latch="master"),
+                            GATES[0].cell, GATES[2].cell)
 
 
 def test_latch_node_levels_follow_the_node_lists(lat):
@@ -805,12 +597,7 @@ def test_latch_node_levels_follow_the_node_lists(lat):
     for the stored state, so each strike pushes into a 0 or pulls out of a 1."""
     n_per_cell = {c: 4 + 2 * len(PLANTS) + len(lat.quiet[c]) + 1 + 4 for c in GATE_BY_CELL}
     assert len(lat.strikes) == sum(n_per_cell.values())
-    for (c, label), st in sorted(lat.strikes.items()):
-        _, cp = lat.struck[(c, label)]
-        want = lat.nodes[c][cp.node].holds(cp.state)
-        ok = st.vn > 0.8 * VDD if want else st.vn < 0.2 * VDD
-        assert ok, f"{c} {cp.node} state {cp.state} {cp.phase} ({label}): {st.vn:.3f} V at t0, expected {want}"
-        assert st.push == (want == 0)
+    check_node_levels(lat)
 
 
 def test_latch_output_with_no_charge_is_the_stored_state(lat):
@@ -821,7 +608,7 @@ def test_latch_output_with_no_charge_is_the_stored_state(lat):
     for c in GATE_BY_CELL:
         assert set(lat.refs[c]) == {(s, ph) for s in (0, 1) for ph in ("opaque", "transparent")}
         for (s, ph), label in sorted(lat.refs[c].items()):
-            problems += reference_problems(f"{c} state {s} {ph}", s, _strike(lat, c, label))
+            problems += reference_problems(f"{c} state {s} {ph}", s, own_strike(lat, c, label))
     agree(problems)
 
 
@@ -850,9 +637,7 @@ def test_reference_gate_edges():
 def test_latch_qcrit_least_per_state_agree(lat):
     """Per cell and stored state, the report's least Qcrit: no upset at 0.97 x, upset at
     1.03 x (own extraction, node list and decks), the injected charge within 0.5 %."""
-    for c, rows in lat.checked.items():
-        assert set(rows) == {0, 1}, c
-    agree(gate_qcrit_problems(lat))
+    check_least_qcrit(lat, gate_qcrit_problems)
 
 
 def test_latch_qcrit_planted_rejected(lat):
@@ -866,7 +651,7 @@ def test_latch_qcrit_planted_rejected(lat):
         for name, want in (("times2", "too high"), ("swap_worst", "too high"),
                            ("swap_other", "too low"), ("max_for_min", "too high")):
             r, q = pl[name]
-            p = qcrit_problems(name, q, _strike(lat, c, f"pb_{name}"), _strike(lat, c, f"pa_{name}"))
+            p = qcrit_problems(name, q, own_strike(lat, c, f"pb_{name}"), own_strike(lat, c, f"pa_{name}"))
             assert len(p) == 1 and want in p[0], (c, name, q, p)
             got = gate_qcrit_problems(lat, replace={(c, r["state"]): (q, f"pb_{name}", f"pa_{name}")})
             new = [x for x in got if x not in base]
@@ -893,7 +678,7 @@ def test_latch_no_upset_planted_rejected(lat):
     base = gate_no_upset_problems(lat)
     for c in GATE_BY_CELL:
         w = lat.worst[c]
-        p = no_upset_problems("planted", "no_upset_to_limit", _strike(lat, c, "pn_worst"))
+        p = no_upset_problems("planted", "no_upset_to_limit", own_strike(lat, c, "pn_worst"))
         assert len(p) == 1 and "although reported as no upset" in p[0], (c, p)
         if not lat.quiet[c]:
             continue
@@ -912,18 +697,7 @@ def test_latch_worst_is_least(lat_product):
     worst = [w for w in rep["worst"] if w["cell"] in GATE_BY_CELL]
     assert {w["cell"] for w in worst if w["view"] == "extracted"} == set(GATE_BY_CELL)
     agree(worst_problems(strikes, worst))
-    for c in GATE_BY_CELL:
-        i = next(k for k, w in enumerate(worst) if w["cell"] == c and w["view"] == "extracted")
-        hi = greatest([r for r in case_rows(rep, c) if r["status"] == "upset"])
-        planted = [dict(w, node=hi["node"], state=hi["state"], phase=hi["phase"], qcrit_fc=hi["qcrit_fc"])
-                   if k == i else w for k, w in enumerate(worst)]
-        p = worst_problems(strikes, planted)
-        assert len(p) == 1 and "greatest" in p[0] and c in p[0], p
-    a, b = GATES[0].cell, GATES[2].cell
-    wa = next(w for w in worst if w["cell"] == a and w["view"] == "extracted")
-    moved = [dict(w, **{k: wa[k] for k in ("node", "state", "phase", "qcrit_fc")})
-             if w["cell"] == b and w["view"] == "extracted" else w for w in worst]
-    assert len(worst_problems(strikes, moved)) == 1
+    check_worst_planted(rep, strikes, worst, GATE_BY_CELL, GATES[0].cell, GATES[2].cell)
 
 
 # ---------------------------------------------------------------------------------------
@@ -961,17 +735,8 @@ def test_latch_deck_sanity_summary_agrees(lat_product, lat):
     errs = own_errors(rows, lat.sanity, lat.kit)
     summary = gate_summary_rows(lat_product.report, "extracted")
     assert len(summary) == sum(len(v) for v in errs.values()) == 11
-    problems = summary_problems(summary, rows, errs)
-    undecided = {}
-    for prob in problems:
-        m = UNDECIDED_RE.fullmatch(prob)
-        if m:
-            cell, arc, _ms, view, edge = m.groups()
-            undecided[undecided_item(cell, view, arc, edge)] = prob
-    agree([p for p in problems if p not in undecided.values()])
-    listed = {i for i in listed_undecided() if any(c in i for c in GATE_BY_CELL)}
-    print("\n".join(f"listed miss: {undecided[i]}" for i in sorted(undecided)))
-    assert set(undecided) == listed, (sorted(undecided), sorted(listed))
+    agree_but_listed_undecided(summary_problems(summary, rows, errs),
+                               {i for i in listed_undecided() if any(c in i for c in GATE_BY_CELL)})
 
 
 def test_latch_deck_sanity_planted_rejected(lat_product, lat):
@@ -982,44 +747,20 @@ def test_latch_deck_sanity_planted_rejected(lat_product, lat):
     or error wrong among all (exactly one problem more, naming cell, arc and point)."""
     need_timing(lat)
     rows = gate_sanity_rows(lat_product.report, "extracted")
-    own, kit = lat.sanity, lat.kit
-    n = len(rows)
-    base = sanity_problems(rows, own, kit)
-    other = {"rise": "fall", "fall": "rise"}
-    times2_meas = [dict(r, measured_ns=2 * r["measured_ns"], error=(2 * r["measured_ns"] - r["table_ns"]) / r["table_ns"])
-                   for r in rows]
-    times2_table = [dict(r, table_ns=2 * r["table_ns"], error=(r["measured_ns"] - 2 * r["table_ns"]) / (2 * r["table_ns"]))
-                    for r in rows]
-    assert len(sanity_problems(times2_meas, own, kit)) == n
-    assert len(sanity_problems(times2_table, own, kit)) == n
-    assert len(sanity_problems([dict(r, error=2 * r["error"]) for r in rows], own, kit)) >= n - 2
-    assert len(sanity_problems([dict(r, edge=other[r["edge"]]) for r in rows], own, kit)) >= n // 2
-    trs = sorted({r["input_transition_ns"] for r in rows})
-    flip = {trs[0]: trs[-1], trs[-1]: trs[0]}
-    max_for_min = [dict(r, input_transition_ns=flip.get(r["input_transition_ns"], r["input_transition_ns"]))
-                   for r in rows]
-    n_moved = sum(1 for r in rows if r["input_transition_ns"] in flip)
-    new = [x for x in sanity_problems(max_for_min, own, kit) if x not in base]
-    assert len(new) == n_moved > 0, new
-    swap = {"D->Q": "GATE->Q", "GATE->Q": "D->Q"}
-    swapped = [dict(r, arc=swap.get(r["arc"], r["arc"])) for r in rows]
-    n_swapped = sum(1 for r in rows if r["arc"] in swap)
-    new = [x for x in sanity_problems(swapped, own, kit) if x not in base]
-    assert len(new) == n_swapped > 0, new
-    to_d = [dict(r, arc="D->Q") if r["arc"] == "RESET_B->Q" else r for r in rows]
-    n_reset = sum(1 for r in rows if r["arc"] == "RESET_B->Q")
-    new = [x for x in sanity_problems(to_d, own, kit) if x not in base]
-    assert len(new) == n_reset > 0, new
-    all_rows = gate_sanity_rows(lat_product.report)
-    assert coverage_problems(all_rows[1:], kit) != []
-    assert coverage_problems([r for r in all_rows if r["arc"] != "CLK->GCLK"], kit) != []
-    assert coverage_problems([r for r in all_rows if r["arc"] != "D->Q"], kit) != []
-    clean = [i for i, r in enumerate(rows) if not sanity_problems([r], own, kit)]
 
-    def names(r):
-        return (f"{r['cell']} {r['arc']} {r['model_set']} extracted {r['edge']} {r['quantity']} "
-                f"at {r['input_transition_ns']} ns")
-    one_row_wrong_of_several(rows, clean, base, lambda rs: sanity_problems(rs, own, kit), names)
+    def problems(rs):
+        return sanity_problems(rs, lat.sanity, lat.kit)
+    base = problems(rows)
+    check_times2_and_edges_planted(rows, problems)
+    max_for_min, n_moved = max_for_min_rows(rows)
+    assert_new_problems(problems, max_for_min, base, n_moved)
+    swap = {"D->Q": "GATE->Q", "GATE->Q": "D->Q"}
+    assert_new_problems(problems, [dict(r, arc=swap.get(r["arc"], r["arc"])) for r in rows], base,
+                        sum(1 for r in rows if r["arc"] in swap))
+    check_arc_rows_moved(rows, base, problems, "RESET_B->Q", "D->Q")
+    check_coverage_planted(gate_sanity_rows(lat_product.report), lambda rs: coverage_problems(rs, lat.kit),
+                           ("CLK->GCLK", "D->Q"))
+    one_sanity_row_wrong(rows, base, problems)
 
 
 def test_latch_deck_sanity_summary_planted_rejected(lat_product, lat):
@@ -1030,26 +771,13 @@ def test_latch_deck_sanity_summary_planted_rejected(lat_product, lat):
     rows = gate_sanity_rows(lat_product.report, "extracted")
     errs = own_errors(rows, lat.sanity, lat.kit)
     summary = gate_summary_rows(lat_product.report, "extracted")
-    n = len(summary)
-    base = summary_problems(summary, rows, errs)
-    times2 = [dict(s, median_abs_error=2 * s["median_abs_error"]) for s in summary]
-    flipped = [dict(s, met=not s["met"]) for s in summary]
 
     def least_err(s):
         return min(abs(r["error"]) for r in rows if (r["cell"], r["arc"], r["model_set"], r["edge"]) ==
                    (s["cell"], s["arc"], s["model_set"], s["edge"]) and r["quantity"] == "delay")
     least_for_median = [dict(s, median_abs_error=least_err(s)) for s in summary]
-    assert len(summary_problems(times2, rows, errs)) == n
-    assert len(summary_problems(least_for_median, rows, errs)) == n
-    assert len(summary_problems(flipped, rows, errs)) == n
-    assert len(summary_problems(summary[1:], rows, errs)) == len(base) + 1
-    k = len(summary) // 2
-    one_wrong = [dict(s, signed_median_error=2 * s["signed_median_error"] + 0.01) if i == k else s
-                 for i, s in enumerate(summary)]
-    assert len(summary_problems(one_wrong, rows, errs)) == len(base) + 1
-    other = {"rise": "fall", "fall": "rise"}
-    swapped = [dict(s, edge=other[s["edge"]]) for s in summary]
-    assert len(summary_problems(swapped, rows, errs)) >= n
+    assert len(summary_problems(least_for_median, rows, errs)) == len(summary)
+    check_summary_planted(summary, lambda s: summary_problems(s, rows, errs))
 
 
 # ---------------------------------------------------------------------------------------
@@ -1122,14 +850,7 @@ def test_latch_node_lists_garbled(tmp_path):
         "no level": (good.replace('level = "Q"\n', ""), "lacks level"),
         "not toml": (good.replace("cell =", "cell"), "not TOML"),
     }
-    for name, (text, msg) in cases.items():
-        assert text != good, name
-        p = tmp_path / f"{name.replace(' ', '_')}.toml"
-        p.write_text(text)
-        with pytest.raises(IndependentError, match=msg):
-            gate_nodes(gc, p)
-    with pytest.raises(IndependentError, match="missing"):
-        gate_nodes(gc, tmp_path / "absent.toml")
+    check_node_list_garbled(good, cases, lambda p: gate_nodes(gc, p), tmp_path)
 
 
 def test_latch_strike_instants():
@@ -1256,32 +977,18 @@ def test_latch_sanity_gates_at_their_limits():
             tabs = {n: _table(tr, ld, lambda a, b, k=k, j=j: 0.2 + 0.1 * j + a + 3 * b + 0.01 * k)
                     for k, n in enumerate(spec.tables)}
             kit[gc.cell][spec.arc] = tabs
-            for view, scale in (("extracted", 1.03), ("plain", 0.8)):
-                for a in tr:
-                    for b in ld:
-                        own.setdefault((gc.cell, spec.arc), {})[("continuous", view, a, b)] = {
-                            n: t.at(a, b) * scale for n, t in tabs.items()}
-                        for (edge, q), n in NAMES.items():
-                            if n in tabs:
-                                t, m = tabs[n].at(a, b), tabs[n].at(a, b) * scale
-                                rows.append({"cell": gc.cell, "corner": CORNER, "model_set": "continuous",
-                                             "view": view, "arc": spec.arc, "edge": edge, "quantity": q,
-                                             "input_transition_ns": a, "load_pf": b, "table_ns": t,
-                                             "measured_ns": m, "error": (m - t) / t})
+            own[(gc.cell, spec.arc)], arc_rows = synthetic_rows(gc.cell, spec.arc, tabs, tr, ld,
+                                                                (("extracted", 1.03), ("plain", 0.8)))
+            rows += arc_rows
     full = {**kit, GATES[0].cell: {}}
     assert sanity_problems(rows, own, full) == []
     cov = coverage_problems(rows, full)
     assert len(cov) == 2 and all(GATES[0].cell in p for p in cov), cov     # dlxtp_1 has no rows
     k = next(i for i, r in enumerate(rows) if r["arc"] == "RESET_B->Q")
     kd = next(i for i, r in enumerate(rows) if r["arc"] == "CLK->GCLK")
-
-    def with_meas(r, f):
-        m = r["measured_ns"] * f
-        return dict(r, measured_ns=m, error=(m - r["table_ns"]) / r["table_ns"])
     for idx in (k, kd):
-        for f, ok in ((1 + 0.999 * TIMING_REL, True), (1 - 0.999 * TIMING_REL, True),
-                      (1 + 1.001 * TIMING_REL, False), (1 - 1.001 * TIMING_REL, False)):
-            got = sanity_problems([with_meas(r, f) if i == idx else r for i, r in enumerate(rows)], own, full)
+        for f, ok in TIMING_EDGE_FACTORS:
+            got = sanity_problems([with_measured(r, f) if i == idx else r for i, r in enumerate(rows)], own, full)
             assert (got == []) is ok, (idx, f, got)
             assert ok or len(got) == 1
     got = sanity_problems(rows + [dict(rows[kd], cell=dlr.cell)], own, full)
@@ -1294,19 +1001,7 @@ def test_latch_sanity_gates_at_their_limits():
     assert coverage_problems([r for i, r in enumerate(rows) if i != k], full) != cov
     ext = [r for r in rows if r["view"] == "extracted"]
     errs = own_errors(ext, own, full)
-    summary = []
-    for (c, arc), e in errs.items():
-        for (ms, view, edge), x in e.items():
-            med = statistics.median(abs(v) for v, _ in x)
-            summary.append({"cell": c, "corner": CORNER, "model_set": ms, "view": view, "arc": arc,
-                            "edge": edge, "points": 9, "median_abs_error": med,
-                            "signed_median_error": statistics.median(v for v, _ in x),
-                            "limit": SANITY_LIMITS[view], "gated": True, "met": med <= SANITY_LIMITS[view]})
-    assert len(summary) == 7
-    assert summary_problems(summary, ext, errs) == []
-    assert len(summary_problems(summary[1:], ext, errs)) == 1
-    assert len(summary_problems([dict(s, met=not s["met"]) for s in summary], ext, errs)) == 7
-    assert len(summary_problems(summary + [dict(summary[0], cell="nokit")], ext, errs)) == 1
+    check_synthetic_summary_gates(errs, lambda s: summary_problems(s, ext, errs), 7)
 
 
 def test_latch_strike_output_garbled():

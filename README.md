@@ -164,36 +164,40 @@ too. With `--release` it exits 1 while the list holds a row.
 
 ## Figures
 
-From the README's first command, typed as written in a fresh clone of commit c2c9f2a with an
+From the README's first command, typed as written in a fresh clone of commit 03ddb71 with an
 empty HOME (run under `taskset -c 2-7`, so the default `--jobs` was 6, while `.ci/run` ran on
-cores 0 and 1; 5 min 6 s including the venv and pip install): `omen-strike measure --cells <the
-five flip-flops> --corner nominal` (view extracted, option set default, model set continuous),
-run `20261217T185426Z-2f9ee2`, 2026-12-17, then `omen-strike report --format json` and `report --format lib` of
-that run. The same measure at `--jobs 8` on an idle machine (run `20261217T182702Z-3f3583`, the
-code of commit c2c9f2a but for report wording) took 4 min 47 s: 80 strikes with 1053
-transients in 1 min 5 s, then 352 timing points in 16 ngspice sessions in 3 min 14 s.
+cores 0 and 1 and a test run of two ngspice processes shared cores 2-7; 12 min 0 s including
+the venv and pip install): `omen-strike measure --cells <the eight cells> --corner nominal`
+(view extracted, option set default, model set continuous), run `20261217T234427Z-231b17`,
+2026-12-17, then `omen-strike report --format json` and `report --format lib` of that run. It
+ran 104 strikes with 1356 transients (2 min 42 s), then 616 timing points in 56 ngspice
+sessions. An earlier run of the same cells with the same strike and deck code
+(`20261217T222918Z-0ea567`, `--jobs 4`) gave the same figures to the last digit printed.
 
-- Qcrit, least per cell (all in the opaque phase of the struck node's latch) and greatest, with
-  the strikes of no upset up to 200 fC and the transients of the cell's 16 searches:
+- Storage nodes found in the kit's netlist (two per latch loop: master and slave of a
+  flip-flop, the single loop of a latch and of the clock gate), and Qcrit, least per cell (all
+  in the opaque phase of the struck node's latch) and greatest, with the strikes of no upset up
+  to 200 fC and the transients of the cell's searches (16 per flip-flop, 8 per latch and for the
+  clock gate):
 
-  | cell | least Qcrit (fC) | node, latch, state | greatest (fC) | no upset | transients |
-  |---|---|---|---|---|---|
-  | sky130_fd_sc_hd__dfxtp_1 | 8.70 | a_891_413#, slave, 1 | 102.0 | 6 | 214 |
-  | sky130_fd_sc_hd__dfrtp_4 | 9.45 | a_543_47#, master, 0 | 187.1 | 6 | 215 |
-  | sky130_fd_sc_hd__dfbbn_1 | 9.64 | a_473_413#, master, 0 | 24.6 | 8 | 206 |
-  | sky130_fd_sc_hd__sdfxtp_1 | 8.59 | a_1349_413#, slave, 1 | 98.9 | 6 | 215 |
-  | sky130_fd_sc_hd__edfxtp_1 | 8.59 | a_986_413#, master, 0 | 31.7 | 8 | 203 |
+  | cell | storage nodes (latch) | least Qcrit (fC) | node, state, phase | greatest (fC) | no upset | transients |
+  |---|---|---|---|---|---|---|
+  | sky130_fd_sc_hd__dfxtp_1 | a_466_413#, a_634_159# (master); a_891_413#, a_1059_315# (slave) | 8.70 | a_891_413#, 1, opaque | 102.0 | 6 | 214 |
+  | sky130_fd_sc_hd__dfrtp_4 | a_543_47#, a_761_289# (master); a_1108_47#, a_1283_21# (slave) | 9.45 | a_543_47#, 0, opaque | 187.1 | 6 | 215 |
+  | sky130_fd_sc_hd__dfbbn_1 | a_473_413#, a_647_21# (master); a_1256_413#, a_1415_315# (slave) | 9.64 | a_473_413#, 0, opaque | 24.6 | 8 | 206 |
+  | sky130_fd_sc_hd__sdfxtp_1 | a_933_413#, a_1092_183# (master); a_1349_413#, a_1520_315# (slave) | 8.59 | a_1349_413#, 1, opaque | 98.9 | 6 | 215 |
+  | sky130_fd_sc_hd__edfxtp_1 | a_986_413#, a_1150_159# (master); a_791_264#, a_1591_413# (slave) | 8.59 | a_986_413#, 0, opaque | 31.7 | 8 | 203 |
+  | sky130_fd_sc_hd__dlxtp_1 | a_560_47#, a_713_21# (latch) | 8.52 | a_560_47#, 1, opaque | 33.2 | 4 | 101 |
+  | sky130_fd_sc_hd__dlrtp_2 | a_560_47#, a_711_307# (latch) | 9.12 | a_560_47#, 1, opaque | 32.1 | 4 | 101 |
+  | sky130_fd_sc_hd__dlclkp_1 | a_476_413#, a_642_307# (latch) | 8.78 | a_476_413#, 0, opaque | 32.8 | 4 | 101 |
 
-  A search that finds a Qcrit takes 15 transients (median over the 46 upsets; 14 to 18); one
-  with no upset up to 200 fC takes 10. Strikes are placed in the two phases after the first
-  active clock edge and sampled at the next one (before this release: one period later). Against the
-  same 16 strikes of dfxtp_1 struck one period later (a store of 2026-12-17 made with the code
-  of the previous release; its least and greatest Qcrit, 8.73 and 102.75 fC, are those that
-  release's README gave), the 10 Qcrit moved by -0.73 % to 0 % (within the compare tolerance,
-  2 %) and no strike changed status.
+  A search that finds a Qcrit takes 15 transients (median over the 58 upsets; 14 to 18); one
+  with no upset up to 200 fC takes 10. Every opaque-phase strike of the latches and the clock
+  gate upsets; none of their transparent-phase strikes does up to 200 fC (the open latch is
+  driven from D, or from GATE in the clock gate, and recovers long before the latch closes).
 - Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of each arc's table),
-  median of the absolute delay errors (signed median in brackets), extracted view (limit 10 %)
-  and plain view (limit 25 %):
+  median of the absolute delay errors (signed median in brackets), extracted view (limit 10 %,
+  gated) and plain view (limit 25 %):
 
   | cell | arc | extracted | plain |
   |---|---|---|---|
@@ -205,34 +209,61 @@ transients in 1 min 5 s, then 352 timing points in 16 ngspice sessions in 3 min 
   | dfbbn_1 | SET_B->Q | rise 6.7 % (-4.7) | rise 22.0 % |
   | sdfxtp_1 | CLK->Q | rise 3.8 % (+2.2), fall 2.3 % (+0.2) | rise 28.7 %, fall 38.5 %: not met |
   | edfxtp_1 | CLK->Q | rise 9.0 % (+9.0), fall 2.7 % (+2.7) | rise 38.0 %: not met; fall 24.8 % |
+  | dlxtp_1 | GATE->Q | rise 4.7 % (+4.7), fall 2.6 % (+0.2) | rise 23.6 %; fall 34.3 %: not met |
+  | dlxtp_1 | D->Q | rise 7.1 % (+7.1), fall 6.4 % (+6.4) | rise 21.4 %, fall 14.3 % |
+  | dlrtp_2 | GATE->Q | rise 5.7 % (+5.7), fall 2.9 % (+0.6) | rise 21.1 %; fall 34.8 %: not met |
+  | dlrtp_2 | D->Q | rise 4.9 % (+4.9), fall 2.8 % (+2.8) | rise 22.7 %, fall 15.3 % |
+  | dlrtp_2 | RESET_B->Q | fall 0.8 % (+0.7) | fall 11.5 % |
+  | dlclkp_1 | CLK->GCLK | rise 3.6 % (+3.6), fall 1.1 % (+0.3) | rise 15.6 %, fall 15.4 % |
 
-  Every miss stands on the list of unmet figures with its error. dfbbn_1's CLK_N->Q rise misses
-  at every point (+8 % to +16 %, most at the largest load; its rise transition reads 13 to 20 %
-  above the table): dfbbn_1 is left out of the written Liberty and of the reports' coverage
-  until it passes. Bench specification, section 3.1a gates deck sanity under the discrete
-  model set, which this release does not load.
-- Written Liberty (`report --format lib`, exit 1 because dfbbn_1 is left out): one library of
-  dfxtp_1, dfrtp_4 (clock arc and the clear arc RESET_B->Q), sdfxtp_1 and edfxtp_1, with each
-  cell's ff group. Against direct runs at the 3 off-grid points of each arc, the worst value
-  against its own limit max(5 %, 2 ps): dfxtp_1 cell_fall at 0.3 ns, 0.015 pF, 8.25 ps (limit
-  21.77 ps); dfrtp_4 CLK->Q cell_fall at 1.0 ns, 0.08 pF, 18.39 ps (39.75 ps) and RESET_B->Q
-  cell_fall at the same point, 25.86 ps (44.46 ps); sdfxtp_1 cell_fall at 0.3 ns, 0.015 pF,
-  8.36 ps (21.74 ps); edfxtp_1 fall_transition at 0.3 ns, 0.015 pF, 4.87 ps (7.03 ps).
-- OpenSTA reads the written library with no warning. Yosys (`dfflibmap -liberty`) maps, with
-  it, tests/cases/four_regs.v: the plain and the scan register to dfxtp_1, the register with an
-  asynchronous reset to dfrtp_4, the one with a data enable to edfxtp_1
-  (tests/test_flops_e2e.py). Yosys 0.69's dfflibmap has no match for a scan flip-flop: the scan
-  register maps to dfxtp_1 behind a `$_MUX_` (D or SCD by SCE), and sdfxtp_1 is read by OpenSTA
-  but not used by Yosys; tests/test_yosys_map.py pins that. With dfbbn_1 left out, the
-  falling-edge register with set and reset of tests/cases/five_regs.v has no cell in the
-  written library; with a library that holds dfbbn_1's form (tests/test_yosys_map.py, tables
-  made up for the test) Yosys maps it to that cell.
-- Independent runs (ngspice batch decks, the test's own Magic extraction, node lists and
-  Liberty reading; docs/independent-checks.md): for each of the five cells and each stored
-  state the least Qcrit agrees within 0.97x to 1.03x, and every extracted-view deck-sanity
-  delay and transition of each gated arc within 0.12 %. One summary check is undecided
-  (edfxtp_1 CLK->Q rise: the independent median, 8.97 %, is within the check's band of the
-  10 % limit) and stands on the list of unmet figures.
+  Every miss stands on the list of unmet figures with its error; every plain-view signed median
+  is negative (the plain netlist carries no wiring or junction capacitance). dfbbn_1's CLK_N->Q
+  rise misses at every point (+8 % to +16 %, most at the largest load; its rise transition reads
+  13 to 20 % above the table): dfbbn_1 is left out of the written Liberty and of the reports'
+  coverage until it passes. Bench specification, section 3.1a gates deck sanity under the
+  discrete model set, which this release does not load.
+- Written Liberty (`report --format lib`, exit 1 because dfbbn_1 is left out): one library of the
+  other seven cells, with each flip-flop's ff group, each latch's latch group and the clock gate
+  as an integrated clock-gating cell. Against direct runs at the 3 off-grid points of each arc,
+  the worst value against its own limit max(5 %, 2 ps): dfxtp_1 CLK->Q cell_fall at 0.3 ns,
+  0.015 pF, 8.25 ps (limit 21.77 ps); dfrtp_4 CLK->Q cell_fall at 1.0 ns, 0.08 pF, 18.39 ps
+  (39.75 ps) and RESET_B->Q cell_fall there, 25.86 ps (44.46 ps); sdfxtp_1 cell_fall at 0.3 ns,
+  0.015 pF, 8.36 ps (21.74 ps); edfxtp_1 fall_transition at 0.3 ns, 0.015 pF, 4.87 ps (7.03 ps);
+  dlxtp_1 GATE->Q 7.29 ps (19.81 ps) and D->Q 8.22 ps (19.43 ps), dlrtp_2 GATE->Q 8.07 ps
+  (19.97 ps) and D->Q 8.98 ps (19.55 ps), each cell_fall at 0.3 ns, 0.015 pF; dlrtp_2
+  RESET_B->Q fall_transition at 1.0 ns, 0.08 pF, 6.61 ps (9.16 ps); dlclkp_1 CLK->GCLK
+  cell_fall at 0.3 ns, 0.015 pF, 8.56 ps (14.28 ps).
+- OpenSTA reads the written library with no warning; the bench also checks each written arc's
+  timing_type and timing_sense against the cell's own logic (OpenSTA 3.1 says nothing about a
+  wrong sense or a latch written as an ff group). Yosys 0.69 with it
+  (tests/test_latches_e2e.py, tests/test_flops_e2e.py, tests/test_yosys_map.py):
+  `dfflibmap -liberty` maps tests/cases/four_regs.v (the plain and the scan register to dfxtp_1,
+  the register with an asynchronous reset to dfrtp_4, the one with a data enable to edfxtp_1)
+  and tests/cases/two_latches.v (a latch to dlxtp_1, a latch with reset to dlrtp_2);
+  `clockgate -liberty` then `dfflibmap` put the four enabled registers of
+  tests/cases/gated_regs.v behind one dlclkp_1, on dfxtp_1. What Yosys does not do: its
+  dfflibmap has no match for a scan flip-flop (the scan register maps to dfxtp_1 behind a
+  `$_MUX_`) and never uses the clock gate (without clockgate, enabled registers go to
+  edfxtp_1); clockgate reads the clock_gating_integrated_cell and clock_gate_* pin attributes,
+  not the statetable; a latch written as an always block makes Yosys print "Latch inferred", so
+  the test designs instantiate Yosys's latch cells. With dfbbn_1 left out, the falling-edge
+  register with set and reset of tests/cases/five_regs.v has no cell in the written library.
+- Independent runs (ngspice batch decks, the tests' own Magic extraction, node lists and
+  Liberty reading; docs/independent-checks.md): for each of the eight cells and each stored
+  state the least Qcrit agrees within 0.97x to 1.03x; each "no upset up to 200 fC" strike of the
+  latches and the clock gate gives no upset at 200 fC in the independent decks; every
+  extracted-view deck-sanity delay and transition of each gated arc agrees within the check's
+  1 % (the flip-flops within 0.12 %; the latches and the clock gate within 0.80 %, D->Q rise,
+  in the run docs/independent-checks.md names, made with the code of that evening before
+  commit 0ab64dd). One summary check is undecided (edfxtp_1 CLK->Q rise: the
+  independent median, 8.97 %, is within the check's band of the 10 % limit) and stands on the
+  list of unmet figures.
+- Planted fault F4 (min taken for max in the worst-node report; tests/faults/F4.patch): a
+  baseline of dlxtp_1 and dlclkp_1 saved by the unchanged code, then `compare` run by the patched
+  copy (2026-12-17, on a store of the code of commit 03ddb71): all 16 strikes within the
+  tolerance, and both worst-node rows flagged, dlxtp_1 from 8.52 fC (a_560_47#, state 1) to
+  33.25 fC (a_713_21#, state 1), dlclkp_1 from 8.78 fC (a_476_413#, state 0) to 32.81 fC
+  (a_642_307#, state 0); the unchanged compare flags none (tests/test_fault_f4.py).
 - Planted fault F3 (stored-state polarity swapped; tests/faults/F3.patch): `compare` of
   dfbbn_1 and sdfxtp_1 flags 20 of 32 strikes, every one whose two stored states differ beyond
   the tolerance, each now at the other state's Qcrit (-41 % to +71 %); the unchanged compare of
@@ -242,9 +273,14 @@ transients in 1 min 5 s, then 352 timing points in 16 ngspice sessions in 3 min 
   tests/test_faults.py; measured on dfxtp_1 at commit 269a57a, with strikes one period later):
   tight_reltol moved no Qcrit at the search's resolution; F1 moved 6 of 16 strikes, by -6.7 %
   to +26.9 %; F2 moved all 10 upset strikes by -99.9 %.
-- The other three sky130A corners run, but their deck sanity misses in the extracted view
-  (median absolute error 16 to 19 % at each, dfxtp_1): they stand on the list of unmet figures
-  with the runs that measured them.
+- The other three sky130A corners run, but their deck sanity misses in the extracted view. The
+  user's first command at signoff_slow, `omen-strike measure --cells
+  sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlclkp_1 --corner signoff_slow` (run
+  `20261217T233007Z-3e4910`, `--jobs 3`), runs and reports, exit 1: extracted-view median
+  absolute delay errors dfrtp_4 CLK->Q rise 13.8 %, fall 18.6 %, RESET_B->Q fall 20.2 %,
+  dlclkp_1 CLK->GCLK fall 18.0 % (rise 8.6 %), all signed medians negative; least Qcrit 7.47 fC
+  (dfrtp_4) and 7.03 fC (dlclkp_1). The corners stand on the list of unmet figures with the runs
+  that measured them.
 
 ## CI run time
 
