@@ -585,6 +585,26 @@ def _ramps(slew_full_s, wanted, cell: str, arc: str) -> dict:
     return out
 
 
+def _timing_text(values: dict, clk: dict, cellspec, deck_dir: Path, opts, netlist: Path,
+                 comb_lines: list[str], load_f: float, purpose: str, clock_net: str,
+                 input_sources: str, post=None) -> tuple[str, Path, list, str]:
+    """Fill the template for a timing deck (no strike source; the comb's lines in its place;
+    the point's load on the sampled output, the load of section 5.2 on any other), apply
+    `post` to the text, and write it: (text, path, files read, key)."""
+    values.update(clk)
+    values.update({
+        "purpose": purpose, "clock_net": clock_net, "input_sources": input_sources,
+        "output_net": cellspec.output.lower(), "load": _fmt(load_f),
+        "other_loads": _other_loads(cellspec, config.conditions().output_load_ff * 1e-15),
+        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
+    })
+    text = _fill(values)
+    if post is not None:
+        text = post(text)
+    path, files, key = _finish(text, deck_dir, opts, netlist)
+    return text, path, files, key
+
+
 def sanity_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Path,
                 netlist: Path, slew_full_s, load_pf: float, deck_dir: Path,
                 arc: str | None = None) -> Deck:
@@ -734,18 +754,12 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
     comb += segs
     comb_lines, comb_names = _comb_sources(comb, "through the measured clock, data and "
                                            "static-pin edges")
-    values.update(clk)
-    values.update({
-        "purpose": f"deck sanity, {cellspec.clock_arc}, clock ramp {_fmt(slew_full_s)} s, "
-                   f"load {_fmt(load_pf)} pF (bench specification, section 8.2)",
-        "clock_net": cellspec.clock_pin.lower(),
-        "input_sources": _input_sources(ports, cellspec, _pwl(d_pts), _pwl(c_pts), vdd, waves),
-        "output_net": cellspec.output.lower(), "load": _fmt(load_pf * 1e-12),
-        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
-        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
-    })
-    text = _fill(values)
-    path, files, key = _finish(text, deck_dir, opts, netlist)
+    text, path, files, key = _timing_text(
+        values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_pf * 1e-12,
+        purpose=(f"deck sanity, {cellspec.clock_arc}, clock ramp {_fmt(slew_full_s)} s, "
+                 f"load {_fmt(load_pf)} pF (bench specification, section 8.2)"),
+        clock_net=cellspec.clock_pin.lower(),
+        input_sources=_input_sources(ports, cellspec, _pwl(d_pts), _pwl(c_pts), vdd, waves))
     tmax = opts.tran_max_step_ps * 1e-12
     altered = ("vclk", "vd") + tuple(f"v{p.lower()}" for p in cellspec.complement if p in ports) \
         + tuple(f"v{p.lower()}" for p in statics if p not in cellspec.complement) \
@@ -822,18 +836,12 @@ def _latch_clock_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist
     comb_lines, comb_names = _comb_sources(comb, "through the measured gate edges, the gate's "
                                            "closing edge, the data and static-pin edges")
     out_net = cellspec.output.lower()
-    values.update(clk)
-    values.update({
-        "purpose": f"deck sanity, {cellspec.clock_arc}, {gate} ramp {_fmt(slew_full_s)} s, "
-                   f"load {_fmt(load_pf)} pF (bench specification, section 8.2)",
-        "clock_net": gate.lower(),
-        "input_sources": _input_sources(ports, cellspec, _pwl(d_pts), _pwl(c_pts), vdd, waves),
-        "output_net": out_net, "load": _fmt(load_f),
-        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
-        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
-    })
-    text = _fill(values)
-    path, files, key = _finish(text, deck_dir, opts, netlist)
+    text, path, files, key = _timing_text(
+        values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_f,
+        purpose=(f"deck sanity, {cellspec.clock_arc}, {gate} ramp {_fmt(slew_full_s)} s, "
+                 f"load {_fmt(load_pf)} pF (bench specification, section 8.2)"),
+        clock_net=gate.lower(),
+        input_sources=_input_sources(ports, cellspec, _pwl(d_pts), _pwl(c_pts), vdd, waves))
     tmax = opts.tran_max_step_ps * 1e-12
     altered = ("vclk", f"v{cellspec.data_pin.lower()}") \
         + tuple(f"v{p.lower()}" for p in cellspec.complement if p in ports) \
@@ -891,20 +899,14 @@ def _data_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, a
     comb_lines, comb_names = _comb_sources(comb, f"through the edges of {arc.pin} and "
                                            f"{cellspec.output}")
     out_net = cellspec.output.lower()
-    values.update(clk)
-    values.update({
-        "purpose": f"deck sanity, {arc.arc} (combinational, {arc.timing_sense}, "
-                   f"{cellspec.clock_pin} held open), {arc.pin} ramps {_fmt(r_up)} s up, "
-                   f"{_fmt(r_dn)} s down, load {_fmt(load_pf)} pF (bench specification, "
-                   "section 8.2)",
-        "clock_net": cellspec.clock_pin.lower(),
-        "input_sources": _input_sources(ports, cellspec, _pwl(d_pts), _pwl(d_pts), vdd),
-        "output_net": out_net, "load": _fmt(load_f),
-        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
-        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
-    })
-    text = _fill(values)
-    path, files, key = _finish(text, deck_dir, opts, netlist)
+    text, path, files, key = _timing_text(
+        values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_f,
+        purpose=(f"deck sanity, {arc.arc} (combinational, {arc.timing_sense}, "
+                 f"{cellspec.clock_pin} held open), {arc.pin} ramps {_fmt(r_up)} s up, "
+                 f"{_fmt(r_dn)} s down, load {_fmt(load_pf)} pF (bench specification, "
+                 "section 8.2)"),
+        clock_net=cellspec.clock_pin.lower(),
+        input_sources=_input_sources(ports, cellspec, _pwl(d_pts), _pwl(d_pts), vdd))
     tmax = opts.tran_max_step_ps * 1e-12
     if arc.timing_sense == "positive_unate":
         edges, in_edges = {"rise": t_up, "fall": t_dn}, {"rise": "rise", "fall": "fall"}
@@ -969,19 +971,14 @@ def _clock_gate_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist,
     comb_lines, comb_names = _comb_sources(comb, f"through the edges of {ck} and "
                                            f"{cellspec.output}, and the enable's toggles")
     out_net = cellspec.output.lower()
-    values.update(clk)
-    values.update({
-        "purpose": f"deck sanity, {cellspec.clock_arc} (combinational, {en} held at 1), {ck} "
-                   f"ramps {_fmt(r_up)} s up, {_fmt(r_dn)} s down, load {_fmt(load_pf)} pF "
-                   "(bench specification, section 8.2)",
-        "clock_net": ck.lower(),
-        "input_sources": _input_sources(ports, cellspec, _pwl(pts), _pwl(pts), vdd),
-        "output_net": out_net, "load": _fmt(load_f),
-        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
-        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
-    })
-    text = _clock_ramp_back(_fill(values), r_up, r_dn)
-    path, files, key = _finish(text, deck_dir, opts, netlist)
+    text, path, files, key = _timing_text(
+        values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_f,
+        purpose=(f"deck sanity, {cellspec.clock_arc} (combinational, {en} held at 1), {ck} "
+                 f"ramps {_fmt(r_up)} s up, {_fmt(r_dn)} s down, load {_fmt(load_pf)} pF "
+                 "(bench specification, section 8.2)"),
+        clock_net=ck.lower(),
+        input_sources=_input_sources(ports, cellspec, _pwl(pts), _pwl(pts), vdd),
+        post=lambda t: _clock_ramp_back(t, r_up, r_dn))
     tmax = opts.tran_max_step_ps * 1e-12
     q_still = t_first - EDGE_LEAD_S
     return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
@@ -1035,20 +1032,14 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
         + timing_comb_segments(t_rel, slew_full_s, load_pf * 1e-12)[:1]
     comb_lines, comb_names = _comb_sources(comb, f"through the edges of {arc.pin} and Q")
     out_net = cellspec.output.lower()
-    values.update(clk)
-    values.update({
-        "purpose": f"deck sanity, {arc.arc} ({arc.timing_type}), {arc.pin} ramp "
-                   f"{_fmt(slew_full_s)} s, load {_fmt(load_pf)} pF (bench specification, "
-                   "section 8.2)",
-        "clock_net": cellspec.clock_pin.lower(),
-        "input_sources": _input_sources(ports, cellspec, _fmt(q_from), _fmt(vdd - q_from), vdd,
-                                        {arc.pin: wave}),
-        "output_net": out_net, "load": _fmt(load_pf * 1e-12),
-        "other_loads": _other_loads(cellspec, cond.output_load_ff * 1e-15),
-        "strike_sources": "* no strike\n" + "\n".join(comb_lines),
-    })
-    text = _fill(values)
-    path, files, key = _finish(text, deck_dir, opts, netlist)
+    text, path, files, key = _timing_text(
+        values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_pf * 1e-12,
+        purpose=(f"deck sanity, {arc.arc} ({arc.timing_type}), {arc.pin} ramp "
+                 f"{_fmt(slew_full_s)} s, load {_fmt(load_pf)} pF (bench specification, "
+                 "section 8.2)"),
+        clock_net=cellspec.clock_pin.lower(),
+        input_sources=_input_sources(ports, cellspec, _fmt(q_from), _fmt(vdd - q_from), vdd,
+                                    {arc.pin: wave}))
     tmax = opts.tran_max_step_ps * 1e-12
     return Deck(path=path, text=text, files=files, key=key, vdd_v=vdd,
                 tran=(1e-12, tstop, tmax), edges={arc.output_edge: t_act},
