@@ -1248,19 +1248,23 @@ def summary_problems(summary: list[dict], rows: list[dict], own_errors: dict,
 
 # -- the written Liberty -------------------------------------------------------------------
 
-def written_timing_problems(lib, where: str, own: dict, rel: float = TIMING_REL) -> list[str]:
-    """The written CLK->Q tables at the points of `own` ({(tr, ld): timing values}, each an
-    own run at a grid point of the written table) against those runs. One problem per
-    (point, table)."""
+def written_timing_problems(lib, where: str, own: dict, rel: float = TIMING_REL, cell: str = CELL,
+                            related: str = "CLK", pin: str = "Q", timing_type: str | None = None,
+                            names: tuple = TABLES) -> list[str]:
+    """The written tables `names` of the arc `related`->`pin` of `cell` (CLK->Q of CELL
+    unless given) at the points of `own` ({(tr, ld): timing values}, each an own run at a
+    grid point of the written table) against those runs. One problem per (point, table)."""
     try:
-        tables = arc_tables(lib, CELL, where)
+        arc = q_arc(lib, cell, where, related, timing_type, pin)
+        tables = {n: read_table(lib, arc, n, f"{where} cell {cell} {n}") for n in names}
     except IndependentError as exc:
         return [str(exc)]
     out = []
     for (tr, ld), vals in sorted(own.items()):
-        for name in TABLES:
+        for name in names:
             got = tables[name].at(tr, ld)
-            what = f"written {name} at {tr} ns, {ld} pF"
+            what = (f"written {name} at {tr} ns, {ld} pF" if cell == CELL and related == "CLK"
+                    else f"written {cell} {related}->{pin} {name} at {tr} ns, {ld} pF")
             if got is None:
                 out.append(f"{what}: not on the written table's grid")
                 continue
@@ -1270,15 +1274,18 @@ def written_timing_problems(lib, where: str, own: dict, rel: float = TIMING_REL)
     return out
 
 
-def pin_cap_problems(lib, where: str, own_pf: dict, rel: float = PIN_CAP_REL) -> list[str]:
+def pin_cap_problems(lib, where: str, own_pf: dict, rel: float = PIN_CAP_REL, cell: str = CELL,
+                     pins: tuple = ("CLK", "D")) -> list[str]:
+    """The written capacitance of each pin of `pins` of `cell` against own_pf[pin]."""
     out = []
-    for pin in ("CLK", "D"):
+    for pin in pins:
         try:
-            got = pin_capacitance_pf(lib, CELL, pin, where)
+            got = pin_capacitance_pf(lib, cell, pin, where)
         except IndependentError as exc:
             out.append(str(exc))
             continue
-        e = rel_err(f"written pin {pin} capacitance (pF)", got, own_pf[pin], rel)
+        e = rel_err(f"written pin {pin} capacitance (pF)" if cell == CELL else
+                    f"written {cell} pin {pin} capacitance (pF)", got, own_pf.get(pin), rel)
         if e:
             out.append(e)
     return out
@@ -1304,12 +1311,14 @@ def header_problems(lib, where: str, kit_th: dict) -> list[str]:
     return out
 
 
-def other_entry_problems(lib, where: str, kit_lib) -> list[str]:
+def other_entry_problems(lib, where: str, kit_lib, cell: str = CELL,
+                         pins: tuple = ("CLK", "D", "Q"), clock_pin: str = "CLK") -> list[str]:
     """The rest of the written entries against what the own runs used or the kit's
     Liberty says: nom_voltage, nom_temperature, the operating conditions and voltage_unit
     (the runs' 1.8 V, 25 C); the pulse time constants (bench specification, section 5.1,
     those of the own strikes); the cell's area and its pins' direction and clock flag
-    (the kit's Liberty). One problem per entry."""
+    (the kit's Liberty); `cell`, its `pins` and its `clock_pin` (dfxtp_1's unless given).
+    One problem per entry."""
     out = []
 
     def check(what, got_fn, want, same=lambda a, b: a == b):
@@ -1333,15 +1342,16 @@ def other_entry_problems(lib, where: str, kit_lib) -> list[str]:
     check("operating temperature", lambda: opcond("temperature"), float(TEMP_C), close)
     check("omen_pulse_tau_rise_ps", lambda: number(lib, "omen_pulse_tau_rise_ps", where), TAU_R * 1e12, close)
     check("omen_pulse_tau_fall_ps", lambda: number(lib, "omen_pulse_tau_fall_ps", where), TAU_F * 1e12, close)
-    kc = group_one(kit_lib, "cell", CELL, "kit Liberty")
-    c = lambda: group_one(lib, "cell", CELL, where)
+    kc = group_one(kit_lib, "cell", cell, "kit Liberty")
+    c = lambda: group_one(lib, "cell", cell, where)
     check("area", lambda: number(c(), "area", where), number(kc, "area", "kit Liberty"), close)
-    for pin in ("CLK", "D", "Q"):
+    for pin in pins:
         kp = group_one(kc, "pin", pin, "kit Liberty")
         check(f"pin {pin} direction", lambda: str(one(group_one(c(), "pin", pin, where), "direction", where)),
               str(one(kp, "direction", "kit Liberty")))
-    kclk = str(one(group_one(kc, "pin", "CLK", "kit Liberty"), "clock", "kit Liberty"))
-    check("pin CLK clock", lambda: str(one(group_one(c(), "pin", "CLK", where), "clock", where)), kclk)
+    kclk = str(one(group_one(kc, "pin", clock_pin, "kit Liberty"), "clock", "kit Liberty"))
+    check(f"pin {clock_pin} clock", lambda: str(one(group_one(c(), "pin", clock_pin, where), "clock", where)),
+          kclk)
     return out
 
 
@@ -1429,63 +1439,64 @@ def sequential_problems(lib, where: str, timing: dict) -> list[str]:
     return out
 
 
-def qcrit_attr(lib, where: str) -> tuple:
+def qcrit_attr(lib, where: str, cell: str = CELL) -> tuple:
     """(omen_qcrit_min_fc, {key: fC or None}, corner) of the written cell."""
-    c = group_one(lib, "cell", CELL, where)
-    qmin = number(c, "omen_qcrit_min_fc", f"{where} cell {CELL}")
-    text = str(one(c, "omen_qcrit_node", f"{where} cell {CELL}"))
-    corner = str(one(c, "omen_qcrit_corner", f"{where} cell {CELL}"))
+    c = group_one(lib, "cell", cell, where)
+    qmin = number(c, "omen_qcrit_min_fc", f"{where} cell {cell}")
+    text = str(one(c, "omen_qcrit_node", f"{where} cell {cell}"))
+    corner = str(one(c, "omen_qcrit_corner", f"{where} cell {cell}"))
     nodes = {}
     for part in text.split(";"):
         part = part.strip()
         if not part:
             continue
         if part.count("=") != 1:
-            raise IndependentError(f"{where}: {CELL} omen_qcrit_node item {part!r}")
+            raise IndependentError(f"{where}: {cell} omen_qcrit_node item {part!r}")
         k, v = (x.strip() for x in part.split("="))
         if k in nodes:
-            raise IndependentError(f"{where}: {CELL} omen_qcrit_node names {k} twice")
+            raise IndependentError(f"{where}: {cell} omen_qcrit_node names {k} twice")
         try:
             nodes[k] = None if v == "none" else float(v)
         except ValueError:
-            raise IndependentError(f"{where}: {CELL} omen_qcrit_node item {part!r}: not a number") from None
+            raise IndependentError(f"{where}: {cell} omen_qcrit_node item {part!r}: not a number") from None
     return qmin, nodes, corner
 
 
-def qcrit_attr_problems(lib, where: str, report: dict) -> list[str]:
-    """Qcrit attributes of the written cell against the JSON report's strikes and worst."""
+def qcrit_attr_problems(lib, where: str, report: dict, cell: str = CELL) -> list[str]:
+    """Qcrit attributes of the written `cell` (CELL unless given) against the JSON
+    report's strikes and worst."""
     try:
-        qmin, nodes, corner = qcrit_attr(lib, where)
+        qmin, nodes, corner = qcrit_attr(lib, where, cell)
     except IndependentError as exc:
         return [str(exc)]
     out = []
-    rows = [r for r in report["strikes"] if r["cell"] == CELL and r["corner"] == corner
+    rows = [r for r in report["strikes"] if r["cell"] == cell and r["corner"] == corner
             and r["view"] == "extracted" and r["status"] != "error"]
     if corner != CORNER:
-        out.append(f"{CELL}: omen_qcrit_corner {corner!r}, the run's corner is {CORNER!r}")
+        out.append(f"{cell}: omen_qcrit_corner {corner!r}, the run's corner is {CORNER!r}")
     if not rows:
-        return out + [f"{CELL}: no strikes in the report for corner {corner!r}"]
+        return out + [f"{cell}: no strikes in the report for corner {corner!r}"]
     want = {}
     for r in rows:
         k = f"{r['latch']}:{r['node'].replace('#', '')}:{r['state']}:{r['phase']}"
         want[k] = r["qcrit_fc"] if r["status"] == "upset" else None
     for k in sorted(set(want) | set(nodes)):
         if k not in nodes:
-            out.append(f"{CELL}: strike {k} of the report is not in omen_qcrit_node")
+            out.append(f"{cell}: strike {k} of the report is not in omen_qcrit_node")
         elif k not in want:
-            out.append(f"{CELL}: omen_qcrit_node {k} is not a strike of the report")
+            out.append(f"{cell}: omen_qcrit_node {k} is not a strike of the report")
         elif (want[k] is None) != (nodes[k] is None) or (
                 want[k] is not None and not math.isclose(want[k], nodes[k], rel_tol=SAME_REL)):
-            out.append(f"{CELL}: omen_qcrit_node {k} = {nodes[k]!r}, report {want[k]!r}")
-    worst = [w for w in report["worst"] if w["cell"] == CELL and w["corner"] == corner
+            out.append(f"{cell}: omen_qcrit_node {k} = {nodes[k]!r}, report {want[k]!r}")
+    worst = [w for w in report["worst"] if w["cell"] == cell and w["corner"] == corner
              and w["view"] == "extracted"]
     if len(worst) != 1:
-        out.append(f"{CELL}: {len(worst)} worst rows in the report")
+        out.append(f"{cell}: {len(worst)} worst rows in the report")
     elif not math.isclose(qmin, worst[0]["qcrit_fc"], rel_tol=SAME_REL):
-        out.append(f"{CELL}: omen_qcrit_min_fc {qmin!r}, report worst {worst[0]['qcrit_fc']!r}")
+        out.append(f"{cell}: omen_qcrit_min_fc {qmin!r}, report worst {worst[0]['qcrit_fc']!r}")
     vals = [v for v in nodes.values() if v is not None]
     if vals and not math.isclose(qmin, min(vals), rel_tol=SAME_REL):
-        out.append(f"{CELL}: omen_qcrit_min_fc {qmin!r} is not the least of omen_qcrit_node "
+        out.append(f"{cell}: omen_qcrit_min_fc {qmin!r} is not the least of omen_qcrit_node "
                    f"({min(vals)!r})")
     return out
 
@@ -1543,12 +1554,12 @@ def no_upset_rows(report: dict) -> list[dict]:
     return out
 
 
-def written_points(lib, where: str) -> dict:
+def written_points(lib, where: str, table=None) -> dict:
     """Grid points of the written cell_rise table checked: the corners of least transition
     and load and of greatest transition and load, and three interior points (index
     (1, n-2), (n//2, n//2), (n-2, 1)). {label: (tr ns, ld pF)}; the 'least' one also
-    gives the pin capacitance point."""
-    t = arc_tables(lib, CELL, where)["cell_rise"]
+    gives the pin capacitance point. `table`: another written Table to take them from."""
+    t = table or arc_tables(lib, CELL, where)["cell_rise"]
     n, m = len(t.tr_ns), len(t.ld_pf)
     if n < 4 or m < 4:
         raise IndependentError(f"{where}: the written table is {n} x {m}; 4 x 4 at least needed")

@@ -13,7 +13,8 @@ extract_cell.tcl), reads its own storage-node lists (tests/cases/independent/
 Liberty with liberty-parser, and runs the ngspice executable in batch mode (one run
 folder and one thread per process) on decks written for these tests
 (tests/cases/independent/: control_head.sp with latch_strike_run.sp, clock_arc_run.sp,
-async_arc_run.sp and comb_arc_run.sp).
+async_arc_run.sp, comb_arc_run.sp and
+pin_charge_run.sp).
 
 Its own reading of bench specification, sections 5.2 and 5.4 (the instants are in
 gate_strike_times): a 4 ns clock (GATE of a latch, CLK of the clock gate) of duty 0.5
@@ -35,8 +36,11 @@ gate_report): per cell and stored state the least Qcrit (own strikes at 0.97 x a
 200 fC), each cell's worst entry, and every extracted-view deck-sanity row and summary row
 of each arc: GATE->Q and D->Q rise and fall (latches; D->Q through the open latch, GATE
 held high), RESET_B->Q fall (dlrtp_2, clear), CLK->GCLK rise and fall (dlclkp_1, GATE
-at 1). Each comparison is shown to reject planted figures and to give exactly one problem
-when one item of several is wrong. docs/independent-checks.md lists each check, its
+at 1). From `report --format lib --run R` of the same workspace (R the eight-cell run):
+the three cells' tables at five grid points, pin capacitances, latch and clock-gating
+groups, arc types and senses, Qcrit attributes, header and other entries (section 5 of
+this module). Each comparison is shown to reject planted figures and to give exactly one
+problem when one item of several is wrong. docs/independent-checks.md lists each check, its
 tolerance and what one run gave.
 """
 from __future__ import annotations
@@ -67,8 +71,13 @@ from test_independent import (
     plain, product_of, _pwl, q_arc, qcrit_plan, qcrit_problems, read_nodes, read_table,
     report_node_list_problems, run_own_cells, settle_s, step_s, strike_circuit, strike_key,
     strike_values, subckt_of, synthetic_rows, _table, two_edge_levels, _v, with_measured,
-    worst_problems, write_own_summary,
+    worst_problems, write_own_summary, PIN_CAP_REL, SAME_REL, Table, header_problems,
+    header_thresholds, kit_liberty, liberty_header_text, other_entry_problems, parse_liberty_text,
+    pin_cap_problems, qcrit_attr, qcrit_attr_problems, rel_err, run_ngspice, written_points,
+    written_timing_problems, _in_cell, _reparse, _swap, ngspice_procs,
 )
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 
 # ---------------------------------------------------------------------------------------
@@ -270,11 +279,13 @@ def gate_kit_tables(lib, case: GateCase, where: str) -> dict:
 # ---------------------------------------------------------------------------------------
 # Circuits and runs
 
-def gate_sources(case: GateCase, ports: list[str], family: str, pin: str | None = None) -> list[str]:
+def gate_sources(case: GateCase, ports: list[str], family: str, pin: str | None = None,
+                 held_pwl: bool = False) -> list[str]:
     """Sources of every input port. family "strike": the clock pin the strike clock, the
     data pin DC (each run sets the stored value), ties DC. family "comb": `pin` a PWL
     (each run sets it), the other of the clock and data pins held at vdd (a latch's GATE
-    open; the clock gate's GATE at 1), ties DC."""
+    open; the clock gate's GATE at 1; with `held_pwl` a PWL at vdd that a later run of the
+    deck may alter), ties DC."""
     missing = [p for p in (case.clock_pin, case.data_pin, case.output) if p not in ports]
     if missing:
         raise IndependentError(f"{case.cell}: kit ports {' '.join(ports)} lack {' '.join(missing)}")
@@ -292,14 +303,14 @@ def gate_sources(case: GateCase, ports: list[str], family: str, pin: str | None 
         if family == "comb" and p == pin:
             return f"V{net} {net} 0 PWL(0 0 1 0)"
         if family == "comb" and p in (case.clock_pin, case.data_pin):
-            return f"V{net} {net} 0 {_g(VDD)}"
+            return f"V{net} {net} 0 PWL(0 {_g(VDD)} 1 {_g(VDD)})" if held_pwl else f"V{net} {net} 0 {_g(VDD)}"
         return None
     return pin_sources(case, ports, (case.output,), source)
 
 
 def gate_circuit(case: GateCase, ports: list[str], subckt: str, family: str,
-                 pin: str | None = None, extra_ports: list[str] = ()) -> str:
-    lines = gate_sources(case, ports, family, pin)
+                 pin: str | None = None, extra_ports: list[str] = (), held_pwl: bool = False) -> str:
+    lines = gate_sources(case, ports, family, pin, held_pwl)
     lines.append(" ".join(["X1", *(p.lower() for p in ports), *extra_ports, subckt]))
     lines.append(f"CL {case.output.lower()} 0 {_g(OUTPUT_LOAD_F)}")
     return "\n".join(lines)
@@ -434,8 +445,7 @@ def gate_report(ws: Path, out: Path) -> Product:
 
 @pytest.fixture(scope="module")
 def lat_product(latches, tmp_path_factory) -> Product:
-    """The report of the `latches` workspace of tests/conftest.py (gate_report). The
-    written Liberty of the three cells is not checked here."""
+    """The report of the `latches` workspace of tests/conftest.py (gate_report)."""
     return gate_report(latches, tmp_path_factory.mktemp("independent-latches-product"))
 
 
@@ -1065,3 +1075,810 @@ def test_gate_report_takes_rows_from_the_cells_run(monkeypatch, tmp_path):
     latest["strikes"][2]["run"] = None
     with pytest.raises(IndependentError, match="names no run"):
         gate_report(tmp_path, tmp_path)
+
+
+# ---------------------------------------------------------------------------------------
+# 5. The written Liberty of the three cells: `report --format lib --run R` of the
+# `latches` workspace, R the eight-cell run (the first line of eight.out names it)
+
+def eight_run(ws: Path) -> str:
+    """The run id of the eight-cell run: the first line of <workspace>/eight.out."""
+    f = Path(ws) / "eight.out"
+    if not f.is_file():
+        raise IndependentError(f"{f}: missing (the eight-cell run's output)")
+    m = re.match(r"run (\S+?):", f.read_text())
+    if not m:
+        raise IndependentError(f"{f}: its first line names no run")
+    return m.group(1)
+
+
+def written_lib(ws: Path, out: Path, run: str) -> Product:
+    lib_path = out / "written_latches.lib"
+    p = run_cli(ws, "report", "--format", "lib", "--run", run, "--out", str(lib_path))
+    # exit 1: a cell left out of the written Liberty (listed in its comment); the three
+    # cells must be in it (written_cells_problems)
+    if p.returncode not in (0, 1) or not lib_path.is_file():
+        raise IndependentError(f"`report --format lib --run {run}` exited {p.returncode}: "
+                               f"{p.stderr.strip()[-2000:]}")
+    text = lib_path.read_text()
+    return Product(ws, {}, lib_path, text, parse_liberty_text(text, str(lib_path)))
+
+
+def kit_at(kit_arc: dict, points) -> dict:
+    """The kit's tables of an arc on a grid holding `points` (tr, ld): each value
+    interpolated bilinearly between the kit's grid points around it (for the waits and the
+    largest step of a run off the kit's grid only; no figure is taken from it)."""
+    trs = sorted({a for a, _ in points})
+    lds = sorted({b for _, b in points})
+
+    def interp(t: Table, a: float, b: float) -> float:
+        def bracket(xs, x):
+            if not xs[0] * (1 - SAME_REL) <= x <= xs[-1] * (1 + SAME_REL):
+                raise IndependentError(f"{x} is outside the kit's index {xs[0]}..{xs[-1]}")
+            i = max(0, min(len(xs) - 2, max(k for k, v in enumerate(xs) if v <= x * (1 + SAME_REL))))
+            return i, (x - xs[i]) / (xs[i + 1] - xs[i])
+        i, u = bracket(t.tr_ns, a)
+        j, w = bracket(t.ld_pf, b)
+        v = t.values
+        return ((1 - u) * (1 - w) * v[i][j] + u * (1 - w) * v[i + 1][j] + (1 - u) * w * v[i][j + 1]
+                + u * w * v[i + 1][j + 1])
+    return {n: Table(n, trs, lds, [[interp(t, a, b) for b in lds] for a in trs]) for n, t in kit_arc.items()}
+
+
+PIN_LEAD_S, PIN_TAIL_S, DATA_TAIL_S = 5e-12, 0.1e-9, 0.3e-9
+
+
+def pin_charge_lines(gc: GateCase, arc: GateArc, run: ControlRun, tr_ns: float, th: dict) -> dict:
+    """`meas ... INTEG` lines for the charge each driven pin's source gives over its edges
+    in `run` (a window from 5 ps before the ramp to 0.1 ns after it for the clock and the
+    asynchronous pin, 0.3 ns for D): {name: (line, pin, edge)}."""
+    k, m = run.label, run.meta
+    out = {}
+
+    def add(name, pin, edge, t0, ramp, tail):
+        src = f"v{pin.lower()}"
+        out[f"{name}_{k}"] = (f"meas tran {name}_{k} INTEG i({src}) FROM={_g(t0 - PIN_LEAD_S)} "
+                              f"TO={_g(t0 + ramp + tail)}", pin, edge)
+    if arc.kind == "enable":
+        add("cga", arc.related, "rise", m["ta0"], full_ramp_s(tr_ns, th, "rise"), PIN_TAIL_S)
+    elif arc.kind == "async":
+        pass                # pin_charge_run: the pin falls and rises in a run of its own
+    elif arc.related == gc.clock_pin:
+        add("cga", arc.related, "rise", m["ta0"], full_ramp_s(tr_ns, th, "rise"), PIN_TAIL_S)
+    else:
+        add("cdr", arc.related, "rise", m["ta0"], full_ramp_s(tr_ns, th, "rise"), DATA_TAIL_S)
+        add("cdf", arc.related, "fall", m["tb0"], full_ramp_s(tr_ns, th, "fall"), DATA_TAIL_S)
+    return out
+
+
+def pin_charge_run(gc: GateCase, arc: GateArc, run: ControlRun, tr_ns: float, ld_pf: float,
+                   th: dict, tmax: float) -> ControlRun | None:
+    """pin_charge_run.sp at the point (tr_ns, ld_pf), the last run of a deck of an arc
+    (`run` the run before it, whose sources it keeps), for a pin whose two edges the
+    timing runs do not make: RESET_B (after the RESET_B->Q run: Q set to 1 by the GATE pulse;
+    RESET_B falls with the table's ramp where that run's fell, rises 1 ns after it, window
+    to 0.1 ns after each ramp) and the clock gate's GATE (after the CLK->GCLK run, CLK low
+    at its end: GATE falls and rises 1 ns apart with the 50 ps ramps of bench specification,
+    section 5.2, window to 0.3 ns after each; GCLK stays low). None for other arcs."""
+    m = run.meta
+    if arc.kind == "async":
+        pin, rf, rr, tf0, tail = arc.related, full_ramp_s(tr_ns, th, "fall"), full_ramp_s(tr_ns, th, "rise"), m["tp0"], PIN_TAIL_S
+        held = f"D at {_g(VDD)} V, Q set to 1 by the GATE pulse, GATE low after it"
+        out_level = 0
+    elif gc.family == "clock gate" and arc.related == gc.clock_pin:
+        pin, rf, rr, tf0, tail = gc.data_pin, RAMP_S, RAMP_S, m["tstop"], DATA_TAIL_S
+        held = f"{gc.clock_pin} low after its pulses"
+        out_level = 0
+    else:
+        return None
+    tr0 = tf0 + rf + 1e-9
+    tstop = tr0 + rr + 0.5e-9
+    k = "c" + run.label
+    v = {"K": k, "PIN": pin, "PIN_NET": pin.lower(), "RAMP_FALL": _g(rf), "RAMP_RISE": _g(rr),
+         "TF0": _g(tf0), "TR0": _g(tr0), "HELD": held, "TAIL": _g(tail), "OUTPUT": arc.output,
+         "OUTPUT_NET": arc.output.lower(),
+         "PIN_PWL": _pwl([(0, VDD), (tf0, VDD), (tf0 + rf, 0.0), (tr0, 0.0), (tr0 + rr, VDD)]),
+         "LOAD_F": _g(ld_pf * 1e-12), "TSTOP": _g(tstop), "TMAX": _g(tmax), "T_END": _g(tstop - 1e-12),
+         "F_FROM": _g(tf0 - PIN_LEAD_S), "F_TO": _g(tf0 + rf + tail),
+         "R_FROM": _g(tr0 - PIN_LEAD_S), "R_TO": _g(tr0 + rr + tail)}
+    block = fill(case_text("pin_charge_run.sp"), v, f"pin_charge_run.sp ({gc.short} {k})")
+    return ControlRun("charge", k, block, [f"{n}_{k}" for n in ("cpf", "cpr", "qz")], tstop / tmax,
+                      (), {"pin": pin, "out_level": out_level})
+
+
+def pin_caps_from(charges: dict) -> dict:
+    """{pin: pF} from {(pin, edge): charge (C)}: a rising edge draws charge from its source
+    (a negative integral), a falling one gives it back; C = |charge| / vdd, the mean over
+    a pin's edges. A wrong sign raises."""
+    by: dict = {}
+    for (pin, edge), q in charges.items():
+        if not math.isfinite(q) or (q < 0) != (edge == "rise") or q == 0:
+            raise IndependentError(f"pin {pin} {edge} edge charge {q:.4g} C: wrong sign")
+        by.setdefault(pin, []).append(abs(q) / VDD * 1e12)
+    return {pin: sum(v) / len(v) for pin, v in by.items()}
+
+
+@dataclass
+class Written:
+    """The own runs at grid points of the written tables of the three cells."""
+    run_dir: Path
+    product: Product
+    run: str
+    th: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)      # cell -> {label: (tr, ld)}
+    own: dict = field(default_factory=dict)         # (cell, arc) -> {(tr, ld): values}
+    levels: dict = field(default_factory=dict)      # (cell, arc) -> {(tr, ld): {qa, qb, qz}}
+    pin_caps: dict = field(default_factory=dict)    # cell -> {pin: pF}
+    seconds: dict = field(default_factory=dict)
+    runs: list = field(default_factory=list)
+
+
+def written_tables_of(lib, gc: GateCase, where: str) -> dict:
+    """{arc: {table: Table}} of the written cell (each arc's group by related pin and timing
+    type, as the kit's)."""
+    return gate_kit_tables(lib, gc, where)
+
+
+def run_written(product: Product, run: str, lat: Lat, base: Path) -> Written:
+    """Own runs at five grid points of each written arc's cell_rise table (written_points:
+    both corners, three inside), at the written header's thresholds, with the decks of the
+    deck-sanity runs (gate_timing_run, gate_timing_circuit); at the least point the charge
+    of each driven pin's source (pin capacitance). One deck per cell and arc."""
+    t_start = time.monotonic()
+    w = Written(run_dir=base, product=product, run=run)
+    lib, where = product.lib, str(product.lib_path)
+    w.th = header_thresholds(lib, where)
+    jobs = []
+    for gc in GATES:
+        c = gc.cell
+        tabs = written_tables_of(lib, gc, where)
+        first = tabs[gc.arcs[0]]["cell_rise"]
+        w.points[c] = written_points(lib, where, first)
+        for spec in gc.arc_specs:
+            t = tabs[spec.arc][spec.tables[0]]
+            if (t.tr_ns, t.ld_pf) != (first.tr_ns, first.ld_pf):
+                raise IndependentError(f"{where}: {c} {spec.arc} has another grid than {gc.arcs[0]}")
+            pts = sorted(set(w.points[c].values()))
+            kit = {a: kit_at(lat.kit[c][a], pts) for a in gc.arcs}
+            runs, extra = [], {}
+            least_run = None
+            for i, (tr, ld) in enumerate(pts):
+                r = gate_timing_run(gc, spec.arc, f"w{i}", tr, ld, w.th, kit, (tr, ld))
+                if (tr, ld) == w.points[c]["least"]:
+                    lines = pin_charge_lines(gc, spec, r, tr, w.th)
+                    r.block += "\n" + "\n".join(x[0] for x in lines.values())
+                    r.names = r.names + list(lines)
+                    extra = {n: (pin, edge) for n, (_, pin, edge) in lines.items()}
+                    least_run = r
+                runs.append(r)
+            tr, ld = w.points[c]["least"]
+            charge_run = pin_charge_run(gc, spec, runs[-1], tr, ld, w.th, least_run.meta["tmax"])
+            if charge_run is not None:      # last: it keeps the sources of the run before it
+                k = charge_run.label
+                extra.update({f"cpf_{k}": (charge_run.meta["pin"], "fall"),
+                              f"cpr_{k}": (charge_run.meta["pin"], "rise")})
+                runs.append(charge_run)
+            wrapped = lat.run_dir / "netlists" / f"{gc.short}_timing.sp"
+            circuit = (gate_circuit(gc, lat.ports[c], f"ind_{gc.short}", "comb", pin=spec.related, held_pwl=True)
+                       if spec.kind == "comb" else gate_timing_circuit(gc, lat.ports[c], f"ind_{gc.short}", spec.arc))
+            deck = control_deck(gc, f"written tables of {spec.arc} (bench specification, section 8.2)",
+                                STRIKE_MODEL_SET, wrapped, circuit, runs)
+            jobs.append((gc, spec, runs, extra, f"{gc.short}_{spec.related.lower()}_written", deck))
+    jobs.sort(key=lambda j: -sum(r.points for r in j[2]))
+
+    def go(job):
+        t = time.monotonic()
+        meas = run_ngspice(job[5], base / "runs" / job[4], [n for r in job[2] for n in r.names],
+                           end_mark=CONTROL_END)
+        return meas, time.monotonic() - t
+    with ThreadPoolExecutor(ngspice_procs()) as pool:
+        futs = [(j, pool.submit(go, j)) for j in jobs]
+        charges: dict = {}
+        for (gc, spec, runs, extra, folder, _), f in futs:
+            meas, secs = f.result()
+            w.runs.append((folder, secs, len(runs)))
+            for r in runs:
+                if r.kind == "charge":
+                    q = meas[f"qz_{r.label}"]
+                    if _level(q) != r.meta["out_level"]:
+                        raise IndependentError(f"{gc.cell} pin charge run {r.label}: {gc.output if gc.family == 'clock gate' else 'Q'} "
+                                               f"{q:.4f} V at the end, not {r.meta['out_level']}")
+                    continue
+                w.own.setdefault((gc.cell, spec.arc), {})[r.key] = control_timing_values(meas, r)
+                w.levels.setdefault((gc.cell, spec.arc), {})[r.key] = {
+                    q: meas[f"{q}_{r.label}"] for q in ("qa", "qb", "qz") if f"{q}_{r.label}" in meas}
+            for n, (pin, edge) in extra.items():
+                charges.setdefault(gc.cell, {})[(pin, edge)] = meas[n]
+    for c, ch in charges.items():
+        w.pin_caps[c] = pin_caps_from(ch)
+    w.seconds = {"fixture": time.monotonic() - t_start,
+                 "ngspice_summed": sum(s for _, s, _ in w.runs)}
+    (base / "summary.json").write_text(json.dumps(
+        {"run": run, "seconds": w.seconds, "runs": w.runs, "points": w.points,
+         "own": {f"{c} {a}": {str(k): v for k, v in d.items()} for (c, a), d in w.own.items()},
+         "written": {f"{gc.cell} {a}": {str(p): {n: t.at(*p) for n, t in tabs.items()}
+                                        for p in w.own[(gc.cell, a)]}
+                     for gc in GATES for a, tabs in written_tables_of(lib, gc, where).items()},
+         "pin_caps_own_pf": w.pin_caps,
+         "pin_caps_written_pf": {gc.cell: {p: _written_cap(lib, gc.cell, p) for p in gate_pins(gc)}
+                                 for gc in GATES}}, indent=1, default=str))
+    return w
+
+
+def _written_cap(lib, cell, pin):
+    try:
+        return float(one(group_one(group_one(lib, "cell", cell, "w"), "pin", pin, "w"), "capacitance", "w"))
+    except IndependentError as exc:
+        return str(exc)
+
+
+def gate_pins(gc: GateCase) -> tuple:
+    """The input pins whose capacitance the own runs measure: each arc's driven pin (GATE,
+    D, RESET_B; CLK of the clock gate) and the clock gate's GATE."""
+    pins = [a.related for a in gc.arc_specs] + [gc.clock_pin, gc.data_pin]
+    return tuple(dict.fromkeys(pins))
+
+
+@dataclass
+class WrittenLib:
+    product: Product
+    run: str
+
+
+@pytest.fixture(scope="module")
+def lat_lib(latches, tmp_path_factory) -> WrittenLib:
+    """`report --format lib --run R` of the `latches` workspace, R the eight-cell run."""
+    run = eight_run(latches)
+    return WrittenLib(written_lib(latches, tmp_path_factory.mktemp("independent-latches-lib"), run), run)
+
+
+@pytest.fixture(scope="module")
+def lat_written(lat_lib, lat, tmp_path_factory) -> Written:
+    return run_written(lat_lib.product, lat_lib.run, lat,
+                       tmp_path_factory.mktemp("independent-latches-written").resolve())
+
+
+def kit_header() -> dict:
+    path = kit_liberty()
+    text = path.read_text(errors="replace")
+    return header_thresholds(parse_liberty_text(liberty_header_text(text, str(path)), f"{path} (header)"),
+                             f"{path} (header)")
+
+
+def gate_written_timing_problems(lib, where: str, own: dict, cells=None) -> list[str]:
+    """written_timing_problems of every arc of the three cells (of `cells`) against the
+    own runs {(cell, arc): {(tr, ld): values}}."""
+    out = []
+    for gc in GATES:
+        if cells is not None and gc.cell not in cells:
+            continue
+        for spec in gc.arc_specs:
+            out += written_timing_problems(lib, where, own.get((gc.cell, spec.arc), {}), cell=gc.cell,
+                                           related=spec.related, pin=spec.output,
+                                           timing_type=spec.timing_type, names=spec.tables)
+    return out
+
+
+def gate_pin_cap_problems(lib, where: str, caps: dict) -> list[str]:
+    out = []
+    for gc in GATES:
+        out += pin_cap_problems(lib, where, caps.get(gc.cell, {}), cell=gc.cell, pins=gate_pins(gc))
+    return out
+
+
+# -- sequential entries ---------------------------------------------------------------------
+
+def _level(v: float) -> int | None:
+    return 0 if v < 0.2 * VDD else 1 if v > 0.8 * VDD else None
+
+
+def eval_function(expr: str, values: dict, where: str) -> int:
+    """A Liberty boolean function of pin names (!, ', *, &, +, |, parentheses) at `values`."""
+    e = re.sub(r"([A-Za-z_][A-Za-z0-9_]*)'", r"!\1", expr.replace(" ", ""))
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!*&+|()]", e)
+    if "".join(toks) != e:
+        raise IndependentError(f"{where}: function {expr!r} not read")
+    py = []
+    for t in toks:
+        if t in "*&":
+            py.append(" and ")
+        elif t in "+|":
+            py.append(" or ")
+        elif t == "!":
+            py.append(" not ")
+        elif t in "()":
+            py.append(t)
+        else:
+            if t not in values or values[t] is None:
+                raise IndependentError(f"{where}: function {expr!r}: {t} has no value")
+            py.append(str(int(values[t])))
+    try:
+        return int(bool(eval("".join(py), {"__builtins__": {}})))
+    except SyntaxError:
+        raise IndependentError(f"{where}: function {expr!r} not read") from None
+
+
+def statetable_next(inputs: list[str], table: str, values: dict, state, where: str):
+    """The next internal state of a one-state statetable for input `values` and the
+    current `state` (None: unknown); None when the rows leave it unknown."""
+    rows = [r.strip() for r in table.split(",") if r.strip()]
+    for row in rows:
+        parts = [p.split() for p in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise IndependentError(f"{where}: statetable row {row!r} not read")
+        ok = all(x == "-" or (x in "LH" and values[n] == (x == "H")) for x, n in zip(parts[0], inputs))
+        cur = parts[1][0]
+        ok = ok and (cur == "-" or (state is not None and (cur == "H") == bool(state)))
+        if ok:
+            nxt = parts[2][0]
+            if nxt == "N":
+                return state
+            if nxt in "LH":
+                return int(nxt == "H")
+            return None
+    return None
+
+
+def latch_sequential_problems(lib, where: str, gc: GateCase, w: Written) -> list[str]:
+    """A latch's written latch group (enable, data_in, clear), Q's function and each arc's
+    timing_type and timing_sense against the own runs at the least point: Q held while
+    GATE is low (D already high before edge A of the GATE->Q run, Q still low there), Q
+    following D while GATE is high (the D->Q run: Q rises with D and falls with it), Q
+    rising and falling after rising GATE edges (GATE->Q), Q falling with RESET_B falling
+    while GATE is low (RESET_B->Q)."""
+    c = gc.cell
+    out = []
+    try:
+        cell = group_one(lib, "cell", c, where)
+        latch = group_one(cell, "latch", None, f"{where} cell {c}")
+        enable = str(one(latch, "enable", f"{where} {c} latch")).replace(" ", "")
+        data_in = str(one(latch, "data_in", f"{where} {c} latch")).replace(" ", "")
+        clear = _attr(latch, "clear")
+        func = str(one(group_one(cell, "pin", "Q", where), "function", f"{where} {c} pin Q")).replace(" ", "")
+    except IndependentError as exc:
+        return [str(exc)]
+    least = w.points[c]["least"]
+    g = w.levels[(c, "GATE->Q")][least]
+    d = w.own[(c, "D->Q")][least]
+    # GATE->Q: D = 1 while GATE low before edge A, Q low there; Q rises after the GATE rise
+    # (enable GATE, active high); D->Q with GATE high: Q rises with D (data_in D)
+    want_enable = "GATE" if _level(g["qa"]) == 0 and w.own[(c, "GATE->Q")][least]["cell_rise"] > 0 else None
+    want_data = "D" if d["cell_rise"] > 0 and d["cell_fall"] > 0 else None
+    why = []
+    if enable != want_enable:
+        why.append(f"enable {enable!r}; the run shows Q held while GATE is low and following D "
+                   f"after GATE rises ({want_enable!r})")
+    if data_in != want_data:
+        why.append(f"data_in {data_in!r}; the run shows Q rising with D and falling with it "
+                   f"while GATE is high ({want_data!r})")
+    resets = [a for a in gc.arc_specs if a.kind == "async"]
+    want_clear = "".join(f"!{a.related}" for a in resets) or None
+    if resets:
+        r = w.own[(c, resets[0].arc)][least]
+        if not r["cell_fall"] > 0:
+            want_clear = None
+    got_clear = None if clear is None else str(clear).replace(" ", "")
+    if got_clear != want_clear:
+        why.append(f"clear {got_clear!r}; the runs give {want_clear!r}")
+    if why:
+        out.append(f"{c}: latch group: " + "; ".join(why))
+    if not latch.args or func != str(plain(latch.args[0])):
+        out.append(f"{c}: pin Q function {func!r} is not the latch state "
+                   f"{plain(latch.args[0]) if latch.args else None!r}")
+    out += arc_type_problems(lib, where, gc, w)
+    return out
+
+
+WANT_TYPES = {"enable": ("rising_edge", "non_unate"), "comb": ("combinational", "positive_unate"),
+              "async": ("clear", "positive_unate")}
+
+
+def arc_type_problems(lib, where: str, gc: GateCase, w: Written) -> list[str]:
+    """Each written arc's timing_type and timing_sense against the own run at the least
+    point: the enable arc (Q rises after one rising GATE edge and falls after another:
+    rising_edge, non_unate); a combinational arc (the output rises with the pin's rise and
+    falls with its fall: positive_unate); RESET_B (Q falls as RESET_B falls: clear,
+    positive_unate)."""
+    out = []
+    c = gc.cell
+    least = w.points[c]["least"]
+    for spec in gc.arc_specs:
+        try:
+            arcs = [t for t in group_one(group_one(lib, "cell", c, where), "pin", spec.output, where).get_groups("timing")
+                    if _attr(t, "related_pin") == spec.related]
+            if len(arcs) != 1:
+                raise IndependentError(f"{where}: {c} {spec.arc}: {len(arcs)} timing groups, expected 1")
+            ttype, tsense = _attr(arcs[0], "timing_type"), _attr(arcs[0], "timing_sense")
+        except IndependentError as exc:
+            out.append(str(exc))
+            continue
+        v = w.own[(c, spec.arc)][least]
+        seen = all(v.get(n, 0) > 0 for n in spec.tables)
+        want = WANT_TYPES[spec.kind] if seen else (None, None)
+        if (ttype, tsense) != want:
+            out.append(f"{c} {spec.arc}: timing_type {ttype!r}, timing_sense {tsense!r}; the run "
+                       f"gives {want}")
+    return out
+
+
+def clock_gate_problems(lib, where: str, gc: GateCase, w: Written, refs: dict) -> list[str]:
+    """The clock gate's statetable, GCLK's state_function, clock_gating_integrated_cell and
+    the arc's types against the own runs: the CLK->GCLK run at the least point (GATE at 1:
+    GCLK low while CLK is low, high after CLK rises, low after it falls) and the runs with
+    no charge (refs {(state, phase): output V}: GATE held at the state, GCLK read while CLK
+    is high), each stepped through the written statetable (CLK low, then high)."""
+    c = gc.cell
+    out = []
+    try:
+        cell = group_one(lib, "cell", c, where)
+        st = group_one(cell, "statetable", None, f"{where} cell {c}")
+        inputs = str(plain(st.args[0])).split() if st.args else []
+        states = str(plain(st.args[1])).split() if len(st.args) > 1 else []
+        table = str(one(st, "table", f"{where} {c} statetable"))
+        gpin = group_one(cell, "pin", gc.output, where)
+        sf = str(one(gpin, "state_function", f"{where} {c} pin {gc.output}"))
+        icg = str(one(cell, "clock_gating_integrated_cell", f"{where} {c}"))
+    except IndependentError as exc:
+        return [str(exc)]
+    if sorted(inputs) != sorted([gc.clock_pin, gc.data_pin]) or len(states) != 1:
+        return [f"{c}: statetable ({inputs}, {states}) is not of CLK and GATE with one state"]
+    if icg != "latch_posedge":
+        out.append(f"{c}: clock_gating_integrated_cell {icg!r}: the runs show GCLK following the "
+                   "rising CLK with a latch open while CLK is low (latch_posedge)")
+
+    def step(seq, what, observed):
+        m0 = None
+        for (clk, gate), want in zip(seq, observed):
+            vals = {gc.clock_pin: clk, gc.data_pin: gate}
+            try:
+                m0 = statetable_next(inputs, table, vals, m0, f"{where} {c}")
+                got = eval_function(sf, {**vals, states[0]: m0}, f"{where} {c}")
+            except IndependentError as exc:
+                return [f"{c} {what}: {exc}"]
+            if want is not None and got != want:
+                return [f"{c} {what}: at CLK {clk}, GATE {gate} the written statetable and "
+                        f"state_function give {gc.output} {got}, the run shows {want}"]
+        return []
+    least = w.points[c]["least"]
+    lv = w.levels[(c, "CLK->GCLK")][least]
+    obs = [_level(lv["qa"]), _level(lv["qb"]), _level(lv["qz"])]
+    logic = []
+    if None in obs:
+        logic.append(f"{c}: GCLK levels {lv} are not logic levels")
+    else:
+        logic += step([(0, 1), (1, 1), (0, 1)], "CLK->GCLK run (GATE at 1)", obs)
+    if len(refs) != 4:
+        logic.append(f"{c}: {len(refs)} no-charge runs, 4 wanted")
+    for (s, ph), v in sorted(refs.items()):
+        lvl = _level(v)
+        if lvl is None:
+            logic.append(f"{c}: no-charge run state {s} {ph}: GCLK {v:.3f} V is not a logic level")
+            continue
+        logic += step([(0, s), (1, s), (0, s), (1, s)], f"no-charge run, GATE at {s}, {ph}",
+                      [None, None, None, lvl])
+    if logic:       # the statetable and state_function are one item: one problem
+        out.append(f"{c}: statetable {table!r} with state_function {sf!r}: " + "; ".join(logic))
+    out += arc_type_problems(lib, where, gc, w)
+    return out
+
+
+def gate_sequential_problems(lib, where: str, w: Written, lat: Lat) -> list[str]:
+    out = []
+    for gc in GATES:
+        if gc.family == "latch":
+            out += latch_sequential_problems(lib, where, gc, w)
+        else:
+            refs = {k: own_strike(lat, gc.cell, label).vq for k, label in lat.refs[gc.cell].items()}
+            out += clock_gate_problems(lib, where, gc, w, refs)
+    return out
+
+
+def written_cells_problems(lib, where: str) -> list[str]:
+    out = []
+    for gc in GATES:
+        try:
+            group_one(lib, "cell", gc.cell, where)
+        except IndependentError as exc:
+            out.append(str(exc))
+    return out
+
+
+def _gq(w):
+    """(the written library, its path) of a Written or WrittenLib."""
+    return w.product.lib, str(w.product.lib_path)
+
+
+def test_latch_written_cells_and_header(lat_lib):
+    """The three cells are in the written Liberty of the eight-cell run; its header's units
+    readable and thresholds the kit's (the own runs use the written header's: test
+    test_latch_written_runs_use_the_written_header)."""
+    lib, where = _gq(lat_lib)
+    agree(written_cells_problems(lib, where))
+    agree(header_problems(lib, where, kit_header()))
+
+
+def test_latch_written_cells_and_header_planted(lat_lib):
+    """A cell's group renamed (one problem), the derating times 2 (one problem), the rise
+    slew thresholds swapped (two)."""
+    text = lat_lib.product.lib_text
+    gc = GATES[1]
+    gone = text.replace(f'cell ("{gc.cell}")', 'cell ("nokit_cell")')
+    got = written_cells_problems(_reparse(gone, "gone"), "gone")
+    assert len(got) == 1 and gc.cell in got[0], got
+    kit = kit_header()
+    t2 = text.replace("slew_derate_from_library : 1.0;", "slew_derate_from_library : 2.0;")
+    sw = text.replace("slew_lower_threshold_pct_rise : 20.0;", "slew_lower_threshold_pct_rise : 80.0;X")
+    sw = sw.replace("slew_upper_threshold_pct_rise : 80.0;", "slew_upper_threshold_pct_rise : 20.0;")
+    sw = sw.replace("80.0;X", "80.0;")
+    for name, planted, n in (("derate x 2", t2, 1), ("rise slew thresholds swapped", sw, 2)):
+        assert planted != text, name
+        assert len(header_problems(_reparse(planted, name), name, kit)) == n, name
+
+
+def test_latch_written_runs_use_the_written_header(lat_written, lat):
+    assert lat_written.th == lat.kit_th == kit_header()
+
+
+def test_latch_written_grid_points_agree(lat_written):
+    """Five points of each written arc's tables (both corners, three inside) against own
+    runs at the written header's thresholds, 1 %."""
+    lib, where = _gq(lat_written)
+    for gc in GATES:
+        assert len(set(lat_written.points[gc.cell].values())) == 5
+    assert len(lat_written.own) == 6
+    agree(gate_written_timing_problems(lib, where, lat_written.own))
+
+
+def test_latch_written_grid_planted_rejected(lat_written):
+    """Planted: every value times 2, rise and fall swapped, the load index reversed (the
+    greatest load's values read for the least), one value doubled (exactly one problem
+    more, naming it)."""
+    w = lat_written
+    text = w.product.lib_text
+    lib, where = _gq(w)
+    base = gate_written_timing_problems(lib, where, w.own)
+    n = sum(len(v) * len(GATE_BY_CELL[c].arc_spec(a).tables) for (c, a), v in w.own.items())
+    s0 = min(_cell_starts(text))
+
+    def double(m):
+        return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda k: repr(2 * float(k.group(0))), m.group(0))
+    doubled = text[:s0] + re.sub(r"values \(.*?\);", double, text[s0:], flags=re.S)
+    assert len(gate_written_timing_problems(_reparse(doubled, "x2"), "x2", w.own)) == n
+    swapped = _swap(_swap(text, "cell_rise (", "cell_fall ("), "rise_transition (", "fall_transition (")
+    # RESET_B->Q has only fall tables: swapped it has none (one problem for the arc)
+    assert len(gate_written_timing_problems(_reparse(swapped, "sw"), "sw", w.own)) >= n // 2
+    t = written_tables_of(lib, GATES[0], where)["GATE->Q"]["cell_rise"]
+    old = "index_2 (\"" + ", ".join(f"{x:g}" for x in t.ld_pf) + "\");"
+    new = "index_2 (\"" + ", ".join(f"{x:g}" for x in reversed(t.ld_pf)) + "\");"
+    assert old in text
+    rev = _reparse(text.replace(old, new), "rev")
+    assert len(gate_written_timing_problems(rev, "rev", w.own)) >= n // 2
+    gc = GATES[2]
+    tr, ld = w.points[gc.cell]["inner_b"]
+    v = written_tables_of(lib, gc, where)["CLK->GCLK"]["cell_fall"].at(tr, ld)
+    assert rel_err("x", v, w.own[(gc.cell, "CLK->GCLK")][(tr, ld)]["cell_fall"], TIMING_REL) is None
+    one_lib = _reparse(_in_cell(text, repr(v), repr(2 * v), gc.cell), "one")
+    got = gate_written_timing_problems(one_lib, "one", w.own)
+    new_p = [x for x in got if x not in base]
+    assert len(got) == len(base) + 1 and len(new_p) == 1
+    assert f"{gc.cell} CLK->GCLK cell_fall at {tr} ns, {ld} pF" in new_p[0]
+
+
+def _cell_starts(text: str) -> list[int]:
+    return [m.start() for m in re.finditer(r"^\s*cell \(", text, re.M)]
+
+
+def test_latch_written_pin_caps_agree(lat_written):
+    """The capacitance of GATE and D (latches), RESET_B (dlrtp_2), CLK and GATE (dlclkp_1)
+    against the charge each pin's source gave over its edges in the own runs at the least
+    point / vdd (GATE's and CLK's rising edge; the mean of D's, RESET_B's and the clock
+    gate's GATE's rising and falling edges), 2 %."""
+    lib, where = _gq(lat_written)
+    assert {c: set(v) for c, v in lat_written.pin_caps.items()} == {gc.cell: set(gate_pins(gc)) for gc in GATES}
+    agree(gate_pin_cap_problems(lib, where, lat_written.pin_caps))
+
+
+def test_latch_written_pin_caps_planted_rejected(lat_written):
+    """Planted: the capacitance unit times 2 (every pin), D's value doubled in one cell
+    (exactly one problem more), the clock gate's CLK and GATE values swapped (two more)."""
+    w = lat_written
+    text = w.product.lib_text
+    lib, where = _gq(w)
+    n = sum(len(gate_pins(gc)) for gc in GATES)
+    unit2 = _reparse(text.replace('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (2, "pf");'), "u2")
+    assert len(gate_pin_cap_problems(unit2, "u2", w.pin_caps)) == n
+    base = gate_pin_cap_problems(lib, where, w.pin_caps)
+    gc = GATES[0]
+    cap = _written_cap(lib, gc.cell, "D")
+    one_lib = _reparse(_in_cell(text, f"capacitance : {cap!r};", f"capacitance : {2 * cap!r};", gc.cell), "d2")
+    got = gate_pin_cap_problems(one_lib, "d2", w.pin_caps)
+    assert len(got) == len(base) + 1 and sum(f"{gc.cell} pin D " in x for x in got) == 1, got
+    # the clock gate's CLK and GATE values swapped (they differ by more than twice 2 %)
+    icg = GATES[2]
+    ck, ga = _written_cap(lib, icg.cell, "CLK"), _written_cap(lib, icg.cell, "GATE")
+    assert abs(ck - ga) / min(ck, ga) > 2 * PIN_CAP_REL
+    blk = slice(*_span(text, icg.cell))
+    sw = text[:blk.start] + _swap(text[blk], f"capacitance : {ck!r};", f"capacitance : {ga!r};") + text[blk.stop:]
+    got = gate_pin_cap_problems(_reparse(sw, "sw"), "sw", w.pin_caps)
+    assert len(got) == len(base) + 2, got
+
+
+def test_latch_written_sequential_agrees(lat_written, lat):
+    """The latch groups (enable GATE, data_in D, clear !RESET_B of dlrtp_2), Q's function,
+    the clock gate's statetable and state_function stepped through the own runs, and each
+    arc's timing_type and timing_sense against the own runs' edge directions."""
+    lib, where = _gq(lat_written)
+    agree(gate_sequential_problems(lib, where, lat_written, lat))
+
+
+def test_latch_written_sequential_planted_rejected(lat_written, lat):
+    """Planted: enable and data_in swapped; enable !GATE; the clear removed; the statetable
+    row 'L H : - : H' changed to L; the hold row 'H - : - : N' changed to L; state_function
+    CLK + M0; GATE->Q falling_edge; D->Q negative_unate; CLK->GCLK non_unate. Each is
+    rejected, and one of them among the three cells gives exactly one problem more."""
+    w = lat_written
+    text = w.product.lib_text
+    lib, where = _gq(w)
+    base = gate_sequential_problems(lib, where, w, lat)
+    x, r, g = (c.cell for c in GATES)
+    planted = {
+        "enable/data_in swapped": (x, [('enable : "GATE";', 'enable : "D";'),
+                                       ('data_in : "D";', 'data_in : "GATE";')]),
+        "enable !GATE": (r, [('enable : "GATE";', 'enable : "!GATE";')]),
+        "no clear": (r, [('\n            clear : "!RESET_B";', '')]),
+        "statetable row": (g, [("L H : - : H", "L H : - : L")]),
+        "hold row": (g, [("H - : - : N", "H - : - : L")]),
+        "state_function": (g, [('state_function : "(CLK*M0)";', 'state_function : "(CLK+M0)";')]),
+        "falling_edge": (x, [('timing_type : "rising_edge";', 'timing_type : "falling_edge";')]),
+        "negative_unate": (r, [('related_pin : "D";\n                timing_type : "combinational";\n'
+                                '                timing_sense : "positive_unate";',
+                                'related_pin : "D";\n                timing_type : "combinational";\n'
+                                '                timing_sense : "negative_unate";')]),
+        "non_unate": (g, [('timing_sense : "positive_unate";', 'timing_sense : "non_unate";')]),
+    }
+    for name, (cell, swaps) in planted.items():
+        t = text
+        for a, b in swaps:
+            t = _in_cell(t, a, b, cell)
+        got = gate_sequential_problems(_reparse(t, name), name, w, lat)
+        new = [p for p in got if p not in base]
+        assert len(got) == len(base) + 1 and len(new) == 1 and cell in new[0], (name, got)
+
+
+def test_latch_written_qcrit_attributes_equal_report(lat_lib):
+    """omen_qcrit_* of each cell against `report --format json --run R` of the same run."""
+    lib, where = _gq(lat_lib)
+    rep = report_json(lat_lib.product.ws, "--run", lat_lib.run)
+    problems = []
+    for gc in GATES:
+        problems += qcrit_attr_problems(lib, where, rep, gc.cell)
+    agree(problems)
+
+
+def test_latch_written_qcrit_planted_rejected(lat_lib):
+    """omen_qcrit_min_fc times 2 and the greatest for the least (rejected); one node's
+    figure doubled among the three cells (exactly one problem)."""
+    w = lat_lib
+    text = w.product.lib_text
+    rep = report_json(w.product.ws, "--run", w.run)
+    gc = GATES[1]
+    qmin, nodes, _ = qcrit_attr(w.product.lib, "w", gc.cell)
+    vals = [v for v in nodes.values() if v is not None]
+    m = re.search(r"omen_qcrit_min_fc : ([^;]+);", text[slice(*_span(text, gc.cell))])
+    for name, planted in (("x2", f"omen_qcrit_min_fc : {2 * qmin!r};"),
+                          ("max for min", f"omen_qcrit_min_fc : {max(vals)!r};")):
+        t = _in_cell(text, m.group(0), planted, gc.cell)
+        assert len(qcrit_attr_problems(_reparse(t, name), name, rep, gc.cell)) >= 1, name
+    k, v = next((k, v) for k, v in nodes.items() if v is not None and v > qmin)
+    t = _in_cell(text, f"{k}={v!r}", f"{k}={2 * v!r}", gc.cell)
+    probs = [p for c in GATES for p in qcrit_attr_problems(_reparse(t, "one"), "one", rep, c.cell)]
+    assert len(probs) == 1 and gc.cell in probs[0], probs
+
+
+def _span(text: str, cell: str) -> tuple:
+    from test_independent import _cell_span
+    return _cell_span(text, cell)
+
+
+def test_latch_written_other_entries(lat_lib):
+    """nom_voltage, nom_temperature, operating conditions, voltage_unit, the pulse time
+    constants, each cell's area, its pins' direction and its clock pin's clock flag, against
+    the runs' conditions and the kit's Liberty."""
+    lib, where = _gq(lat_lib)
+    kit = kit_cells_lib()
+    problems = []
+    for gc in GATES:
+        pins = tuple(dict.fromkeys((gc.clock_pin, gc.data_pin, *gate_pins(gc), gc.output)))
+        problems += other_entry_problems(lib, where, kit, gc.cell, pins, gc.clock_pin)
+    agree(problems)
+
+
+def test_latch_written_other_entries_planted_rejected(lat_lib):
+    """A cell's area times 2, D given as an output: one problem each."""
+    w = lat_lib
+    text = w.product.lib_text
+    kit = kit_cells_lib()
+    gc = GATES[0]
+    pins = (gc.clock_pin, gc.data_pin, gc.output)
+    area = one(group_one(w.product.lib, "cell", gc.cell, "w"), "area", "w")
+    for name, (a, b) in {"area x 2": (f"area : {area!r};", f"area : {2 * float(area)!r};"),
+                         "D as output": ('pin ("D") {\n            direction : "input";',
+                                         'pin ("D") {\n            direction : "output";')}.items():
+        got = other_entry_problems(_reparse(_in_cell(text, a, b, gc.cell), name), name, kit, gc.cell, pins, gc.clock_pin)
+        assert len(got) == 1, (name, got)
+
+
+def test_eight_run_garbled(tmp_path):
+    with pytest.raises(IndependentError, match="missing"):
+        eight_run(tmp_path)
+    (tmp_path / "eight.out").write_text("no run here\n")
+    with pytest.raises(IndependentError, match="names no run"):
+        eight_run(tmp_path)
+    (tmp_path / "eight.out").write_text("run 2026X-abc: 72 strikes run\n")
+    assert eight_run(tmp_path) == "2026X-abc"
+
+
+def test_statetable_and_function_readers():
+    """The statetable stepper and function reader on the kit's clock-gate table, and on
+    garbled input."""
+    tab = "L L : - : L,L H : - : H,H - : - : N"
+    ins = ["CLK", "GATE"]
+    assert statetable_next(ins, tab, {"CLK": 0, "GATE": 1}, None, "x") == 1
+    assert statetable_next(ins, tab, {"CLK": 1, "GATE": 0}, 1, "x") == 1
+    assert statetable_next(ins, tab, {"CLK": 1, "GATE": 0}, None, "x") is None
+    assert eval_function("(CLK*M0)", {"CLK": 1, "M0": 1}, "x") == 1
+    assert eval_function("!CLK + M0'", {"CLK": 1, "M0": 1}, "x") == 0
+    with pytest.raises(IndependentError, match="not read"):
+        statetable_next(ins, "L L - L", {"CLK": 0, "GATE": 0}, None, "x")
+    with pytest.raises(IndependentError, match="not read"):
+        eval_function("CLK ^^ M0", {"CLK": 1, "M0": 1}, "x")
+    with pytest.raises(IndependentError, match="no value"):
+        eval_function("CLK*M0", {"CLK": 1, "M0": None}, "x")
+
+
+def test_pin_caps_from_signs():
+    assert pin_caps_from({("D", "rise"): -1.8e-15, ("D", "fall"): 3.6e-15})["D"] == pytest.approx(1.5e-3)
+    with pytest.raises(IndependentError, match="wrong sign"):
+        pin_caps_from({("D", "rise"): 1.8e-15})
+    with pytest.raises(IndependentError, match="wrong sign"):
+        pin_caps_from({("D", "fall"): float("nan")})
+
+
+def test_pin_charge_run_fills():
+    """pin_charge_run.sp for RESET_B (after a RESET_B->Q run) and the clock gate's GATE
+    (after a CLK->GCLK run): every placeholder filled, the pin falls then rises 1 ns later,
+    both windows 5 ps before each ramp; none for GATE->Q or D->Q (their runs make the
+    edges); no machine path in the template."""
+    th = {n: 50.0 for n in THRESHOLDS}
+    th.update(slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+              slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
+              slew_derate_from_library=1.0)
+    tr, ld = [0.01, 0.1, 1.5], [0.0005, 0.01, 0.1]
+    icg, dlr = GATE_BY_CELL["sky130_fd_sc_hd__dlclkp_1"], GATE_BY_CELL["sky130_fd_sc_hd__dlrtp_2"]
+    kit = {a.arc: {n: _table(tr, ld, (lambda x, y: 0.3) if n.startswith("cell") else (lambda x, y: 0.05))
+                   for n in a.tables} for gc in (icg, dlr) for a in gc.arc_specs}
+    assert not re.search(r'"/|/opt|/work|/home|/tmp', case_text("pin_charge_run.sp"))
+    ar = async_arc_run(dlr.cell_case(), AsyncArc("RESET_B", "clear", "fall"), "w0", 0.01, 0.0005, th, kit, ())
+    c = pin_charge_run(dlr, dlr.arc_spec("RESET_B->Q"), ar, 0.01, 0.0005, th, 1e-12)
+    assert not re.findall(r"\{\{\w+\}\}", c.block) and c.names == ["cpf_cw0", "cpr_cw0", "qz_cw0"]
+    tp0, r = ar.meta["tp0"], full_ramp_s(0.01, th, "fall")
+    assert f"alter @vreset_b[pwl] = [ 0 1.8 {_g(tp0)} 1.8 {_g(tp0 + r)} 0 {_g(tp0 + r + 1e-9)} 0" in c.block
+    assert f"INTEG i(vreset_b) FROM={_g(tp0 - 5e-12)} TO={_g(tp0 + r + 0.1e-9)}" in c.block
+    cr = comb_arc_run(icg, icg.arc_spec("CLK->GCLK"), "w0", 0.01, 0.0005, th, kit, ())
+    g = pin_charge_run(icg, icg.arc_spec("CLK->GCLK"), cr, 0.01, 0.0005, th, 1e-12)
+    t0 = cr.meta["tstop"]
+    assert f"INTEG i(vgate) FROM={_g(t0 - 5e-12)} TO={_g(t0 + 50e-12 + 0.3e-9)}" in g.block
+    assert "FIND v(gclk)" in g.block and g.meta == {"pin": "GATE", "out_level": 0}
+    circ = gate_circuit(icg, subckt_of(kit_netlist(), icg.cell)[0], "c", "comb", pin="CLK", held_pwl=True)
+    assert "Vgate gate 0 PWL(0 1.8 1 1.8)" in circ
+    for spec in (dlr.arc_spec("GATE->Q"), dlr.arc_spec("D->Q")):
+        assert pin_charge_run(dlr, spec, cr, 0.01, 0.0005, th, 1e-12) is None
+
+
+def test_kit_at_interpolates_inside_only():
+    t = _table([0.01, 0.1], [0.001, 0.01], lambda a, b: a + 10 * b)
+    got = kit_at({"cell_rise": t}, [(0.055, 0.0055), (0.01, 0.001)])["cell_rise"]
+    assert got.at(0.055, 0.0055) == pytest.approx(0.055 + 0.055)
+    assert got.at(0.01, 0.001) == pytest.approx(0.02)
+    with pytest.raises(IndependentError, match="outside the kit's index"):
+        kit_at({"cell_rise": t}, [(0.2, 0.001)])

@@ -612,8 +612,9 @@ transparent while CLK is low, GCLK = CLK and the latched enable), bench specific
 section 2, at corner nominal, extracted view, continuous model set, from `report --format
 json` of the `latches` workspace of tests/conftest.py. Module
 `tests/test_independent_latches.py`; it imports the helpers of `tests/test_independent.py`
-and, like it, nothing from `omen_strike`. Their written Liberty entries are not checked
-here.
+and, like it, nothing from `omen_strike`. Their written Liberty is read from `report
+--format lib --run R` of the same workspace, R the eight-cell run (the first line of
+`eight.out` names it); see "Written Liberty of the three cells" below.
 
 ### Inputs and conditions
 
@@ -741,6 +742,78 @@ all taken from the cache) takes its deck_sanity and deck_sanity_summary rows fro
 `report --format json --run R`, R the run that made its strikes (the strike rows name
 it): the run that measured the cell, its timing points included.
 
+### Written Liberty of the three cells
+
+Checks of `tests/test_independent_latches.py` named `test_latch_written_*` (fixture
+`lat_written`: one ngspice deck per cell and arc, 6 decks of 5 transients, after the
+module's other runs, with the own extraction and the decks of the deck-sanity runs):
+
+| written entry | independent figure | tolerance |
+|---|---|---|
+| the three cell groups present; header units, thresholds and derating | the kit's header | 1e-9 relative |
+| GATE->Q, D->Q, RESET_B->Q (cell_fall, fall_transition) and CLK->GCLK tables at five grid points of the written table (least and greatest corner; index (1, n-2), (n/2, n/2), (n-2, 1)) | own run at that point, at the written header's thresholds (clock_arc_run.sp, comb_arc_run.sp, async_arc_run.sp; their waits and largest step from the kit's tables interpolated to the point) | 1 % |
+| capacitance of GATE and D (latches), RESET_B (dlrtp_2), CLK and GATE (dlclkp_1) | own charge of the pin's source over its edges at the least point / vdd: GATE's and CLK's rising edge (from 5 ps before the ramp to 0.1 ns after it), D's rise and fall (to 0.3 ns after), RESET_B's and the clock gate's GATE's fall and rise (the mean; to 0.1 ns after) | 2 % |
+| latch group enable, data_in, clear; pin Q function | own runs at the least point: Q still low with D high while GATE is low and rising after GATE rises (enable GATE); Q rising and falling with D while GATE is high (data_in D); Q falling with RESET_B (clear !RESET_B) | exact |
+| clock gate: clock_gating_integrated_cell, statetable, GCLK state_function | the written statetable and state_function stepped through the own CLK->GCLK run (GATE at 1: GCLK low, high, low) and through the four no-charge strike runs (GATE held at the stored value: GCLK equal to it while CLK is high) | exact |
+| each arc's timing_type and timing_sense | the own run's edge directions: rising_edge non_unate (GATE->Q), combinational positive_unate (D->Q, CLK->GCLK), clear positive_unate (RESET_B->Q) | exact |
+| omen_qcrit_min_fc, omen_qcrit_node, omen_qcrit_corner | `report --format json --run R` | 1e-9 relative |
+| nom_voltage, nom_temperature, operating conditions, voltage_unit, pulse time constants, area, pin directions, the clock pin's clock flag | the runs' conditions, bench specification, section 5.1, the kit's Liberty | 1e-9 relative / exact |
+
+Planted and rejected: every table value times 2, rise and fall tables swapped, the load
+index reversed, one value doubled (exactly one problem more); the capacitance unit times
+2, one D capacitance doubled (exactly one more); enable and data_in swapped, enable
+!GATE, the clear removed, a statetable row and the hold row changed, state_function CLK +
+M0, falling_edge, negative_unate, non_unate (each exactly one problem more); Qcrit
+minimum times 2 and the greatest for the least, one node value doubled (exactly one);
+area times 2, D as an output.
+
+The pin charge of RESET_B and of the clock gate's GATE comes from a run of its own
+(`pin_charge_run.sp`), the last of its arc's deck, which keeps the sources of the run
+before it: RESET_B falls with the least point's ramp where that run's fell (Q falls) and
+rises 1 ns later (Q stays low); the clock gate's GATE, with CLK low after its pulses,
+falls and rises 1 ns apart with 50 ps ramps (GCLK stays low, checked at the end). The
+waits and the largest step of a run at a point off the kit's grid are taken from the
+kit's tables interpolated to the point (no figure is taken from them); Q's levels are
+checked as in the deck-sanity runs.
+
+One run (2026-12-18): `pytest tests/test_independent_latches.py` with the `latches`
+workspace made from a results store of the current code (every strike and timing point
+taken from it); the eight-cell run 20261218T005607Z-52b36a. The fixture `lat_written`
+took 42 s at 2 ngspice processes (6 decks, 32 transients, 85 s of ngspice summed);
+writing the Liberty (`lat_lib`) 6 s. All 44 tests of the module passed (277 s). Every
+compared figure agreed:
+
+| cell | arc | figures compared (5 points) | largest error |
+|---|---|---|---|
+| dlxtp_1 | GATE->Q | 20 | 0.67 % (cell_rise, 0.01 ns, 0.0005 pF) |
+| dlxtp_1 | D->Q | 20 | 0.70 % (cell_rise, 0.01 ns, 0.0005 pF) |
+| dlrtp_2 | GATE->Q | 20 | 0.61 % (cell_rise, 0.01 ns, 0.0005 pF) |
+| dlrtp_2 | D->Q | 20 | 0.62 % (cell_rise, 0.5 ns, 0.002 pF) |
+| dlrtp_2 | RESET_B->Q | 10 | 0.04 % |
+| dlclkp_1 | CLK->GCLK | 20 | 0.05 % |
+
+The latches' cell_rise at the least input transition is the closest to the 1 % limit
+(0.6 % to 0.7 %, the written figure the lower).
+
+| cell | pin | written (fF) | own (fF) | error |
+|---|---|---|---|---|
+| dlxtp_1 | GATE | 1.970 | 1.970 | -0.01 % |
+| dlxtp_1 | D | 2.025 | 2.044 | -0.94 % |
+| dlrtp_2 | GATE | 1.981 | 1.981 | -0.01 % |
+| dlrtp_2 | D | 2.034 | 2.054 | -0.98 % |
+| dlrtp_2 | RESET_B | 2.378 | 2.379 | -0.04 % |
+| dlclkp_1 | CLK | 4.626 | 4.626 | +0.01 % |
+| dlclkp_1 | GATE | 1.834 | 1.841 | -0.35 % |
+
+The latch groups, Q's function, the clock gate's statetable and state_function (stepped
+through the CLK->GCLK run and the four no-charge strike runs) and every arc's timing_type
+and timing_sense agreed with the own runs; the Qcrit attributes, the header and the other
+entries agreed with `report --format json --run 20261218T005607Z-52b36a` and the kit's
+Liberty. The same figures came from a run on the written Liberty of
+20261217T233106Z-1fe9da. RESET_B's capacitance is the mean of its two edges: its falling
+edge alone gave 2.440 fF (2.5 % above the written figure; an earlier version of this
+check measured the fall only and failed on it).
+
 ### One run (2026-12-17)
 
 The workspace: made by the fixtures of tests/conftest.py (`measured`, `flops`,
@@ -829,10 +902,11 @@ same reported figures, and the module passed on it (26 passed in 136 s).
    point) the figure depends on where D rises relative to the end of the preceding GATE
    pulse: 285.94 ps with D's ramp 0.1 ns after GATE is low (the own deck), 283.13 ps with
    D's ramp centred on GATE's falling 50 % crossing, 282.92 ps 25 ps before it; pushing
-   edge A 1 to 6 ns later moved it by at most 0.21 %. The bench's deck changes D at
-   GATE's inactive edge (its docstring in omen_strike/decks/deck.py); the kit's hold
-   constraint of D's rise at that edge is negative (-0.18 ns at 0.01 ns), so that is
-   allowed. Within the 1 % tolerance; not changed.
+   edge A 1 to 6 ns later moved it by at most 0.21 %. The bench's deck moves D in the
+   middle of the opaque phase, 1.5 ns or more from either GATE ramp (its docstring in
+   omen_strike/decks/deck.py, `_latch_clock_deck`), the own deck 0.1 ns after GATE is
+   low; the figure depends on that history of the latch's internal nodes. Within the 1 %
+   tolerance; not changed.
 2. D->Q rise delay: reported longer than the own figures by up to 0.80 % (dlxtp_1 at
    (1.5 ns, 0.0005 pF): own 397.67 ps, reported 400.84 ps; 0.51 % to 0.80 % at the six
    points of the two lesser loads of each latch, less than 0.2 % at the greatest load). The own run makes an
@@ -856,8 +930,6 @@ same reported figures, and the module passed on it (26 passed in 136 s).
 - Strikes: the least Qcrit of each stored state (6 of the 12 upset rows) and every "no
   upset up to 200 fC" row; not the other upset rows, `bracket_fc`, `transients`, `run`,
   `other_outputs_v`, nor the report's `observation` key.
-- The written Liberty of the three cells (tables, latch and clock-gating groups, pin
-  capacitances, the Qcrit attributes).
 - The kit's clear group's cell_rise and rise_transition of dlrtp_2, the setup, hold,
   recovery, removal and minimum pulse width groups, and GCLK with GATE at 0.
 - Other model sets and corners.
