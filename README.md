@@ -255,7 +255,10 @@ sessions. An earlier run of the same cells with the same strike and deck code
   extracted-view deck-sanity delay and transition of each gated arc agrees within the check's
   1 % (the flip-flops within 0.12 %; the latches and the clock gate within 0.80 %, D->Q rise,
   in the run docs/independent-checks.md names, made with the code of that evening before
-  commit 0ab64dd). One summary check is undecided (edfxtp_1 CLK->Q rise: the
+  commit 0ab64dd). The written Liberty of the latches and the clock gate (tables at five grid
+  points of each arc, pin capacitances, latch groups, the clock gate's statetable and
+  state_function, each arc's timing type and sense, Qcrit attributes) agrees with the tests'
+  own runs (tables within 0.70 %, pin capacitances within 1 %; run of 2026-12-18 named there). One summary check is undecided (edfxtp_1 CLK->Q rise: the
   independent median, 8.97 %, is within the check's band of the 10 % limit) and stands on the
   list of unmet figures.
 - Planted fault F4 (min taken for max in the worst-node report; tests/faults/F4.patch): a
@@ -285,19 +288,23 @@ sessions. An earlier run of the same cells with the same strike and deck code
 ## CI run time
 
 `bash .ci/run` on fresh clones, with CI=true, an empty HOME, no standard input and `shared/`
-beside the clone (as CI lays it out), 2026-12-17. Both runs passed all 1228 tests.
+beside the clone (as CI lays it out), 2026-12-17/18. Each run passed all its tests (1731 at
+03ddb71, 1749 at 9868954).
 
 | commit | cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | pytest | wall time (venv and pip install included) |
 |---|---|---|---|---|
-| 8c7f425 | 8 | 8 (all cores) | 17 min 4 s | 17 min 52 s |
-| 4e61e70 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 35 min 27 s | 36 min 17 s |
-| c9fcbf4 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 38 min 2 s | 38 min 53 s |
+| 03ddb71 | 2 (`taskset -c 0,1`; a measure and a test run pinned to cores 2-7 ran beside it) | 2 | 50 min 15 s | 51 min 18 s |
+| 9868954 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 55 min 34 s | 56 min 33 s |
+| 9868954 | 8 | 8 (all cores) | 27 min 17 s | 28 min 18 s |
 
-4e61e70 and 8c7f425 differ in docs/independent-checks.md only; c9fcbf4 adds two test helpers
-(the same checks) and this table. Of the 2-core run, the five-flip-flop
-measure of the `flops` fixture (run 20261217T195108Z-7cd8eb: four cells' 64 strikes and their
-timing points; dfxtp_1's come from the cache of the `measured` fixture) took 12 min 25 s, from
-19:51:08 to 20:03:33.
+On 2 cores the suite is within 3 min 27 s of the 60-minute limit. 9868954 adds to 03ddb71 the
+independent check of the latches' and the clock gate's written Liberty (its own runs took 42 s
+at 2 processes) and two refactors that leave every deck's text as it was. Of the 2-core run of
+9868954, the measures of the session fixtures (tests/conftest.py) took: dfxtp_1
+(`measured`) 2 min 1 s; the four other flip-flops (`flops`, run 20261218T011756Z-708228) 14 min
+44 s; the user's first command at nominal (`latches`: dlclkp_1 measured, dfrtp_4 from the
+cache) 1 min 31 s; the eight cells (dlxtp_1 and dlrtp_2 measured, run
+20261218T013810Z-663d5a) 5 min 15 s.
 
 The CI run-time limit of bench specification, section 9, is `ci_run_time_minutes` under
 `[limits]` in `omen_strike/config/bench.toml` (60 minutes; the configuration test compares it
