@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import __version__, config
 from .compare import Flag, WorstOutcome, compare_strikes, compare_worst
+from .qcrit import Prediction
 from .errors import OmenError
 from .measure import Setting, measure
 from .report import qcrit_text, worst_strikes
@@ -162,7 +163,8 @@ def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = 
                                                ("view", view), ("netlist", netlist)) if v) or "no change"
     _out(f"compare against baseline '{name}' (run {meta['run_id']}), re-measured with {change}")
     m = measure(settings, workspace, jobs, kind="compare", command=" ".join(sys.argv),
-                use_cache=False, log=_log, store=store)
+                use_cache=False, log=_log, store=store,
+                predictions=baseline_predictions(base, groups_to_settings(back), name))
     current = m.results
     # Match on what the baseline measured: a changed corner or view is the change itself.
     remap = []
@@ -182,6 +184,31 @@ def compare_cmd(name: str, workspace: Path, jobs: int, option_set: str | None = 
     _out(largest_move(base, remap))
     _out(f"run {m.run_id}: {m.computed} strikes re-measured ({m.transients} transients)")
     return outcome.exit_code
+
+
+def groups_to_settings(back: dict) -> dict:
+    """(cell, corner, view, option set) of a baseline group -> the (corner, view) it is
+    re-measured at."""
+    return {orig: (k[1], k[2]) for k, orig in back.items()}
+
+
+def baseline_predictions(base, where: dict, name: str) -> dict:
+    """Where compare's searches start (bench specification, section 5.5): each strike of
+    the baseline predicts its own re-measurement, an upset by its bracket and a strike with
+    no upset up to the search limit by that; a strike that ended in an error predicts
+    nothing (its search predicts from its own transients). Keyed by the re-measured strike's
+    ident (the changed corner or view in place of the baseline's)."""
+    out = {}
+    for r in base:
+        s = r.spec
+        corner, view = where[(s.cell, s.corner, s.view, s.option_set)]
+        ident = dataclasses.replace(s, corner=corner, view=view).ident()
+        src = f"baseline {name}"
+        if r.status == "upset" and r.bracket_fc is not None:
+            out[ident] = Prediction.bracket(r.bracket_fc[0], r.bracket_fc[1], src)
+        elif r.status == "no_upset_to_limit":
+            out[ident] = Prediction.no_upset(src)
+    return out
 
 
 def largest_move(base, current) -> str:

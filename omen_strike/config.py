@@ -181,6 +181,7 @@ class Search:
     resolution_rel: float
     resolution_abs_fc: float
     max_bisection_steps: int
+    predict_window_rel: float
 
 
 def _load(name: str) -> dict:

@@ -58,17 +58,19 @@ def git_commit() -> str:
         return ""
 
 
-STRIKE_CODE = ("strike.py", "qcrit.py", "engine/session.py")   # the code that makes a Qcrit
+STRIKE_CODE = ("strike.py", "qcrit.py", "engine/session.py", "decks/deck.py")   # the code that makes a Qcrit
 
 
-def strike_key(deck: Deck, spec: StrikeSpec) -> str:
-    """Cache key of a strike: the deck's key, the strike, the search settings, and the
-    source of the code that strikes and searches."""
+def strike_key(deck: Deck, spec: StrikeSpec, prediction=None, how: str = "predicted") -> str:
+    """Cache key of a strike: the deck's key, the strike, the search settings, the way the
+    search starts (doubling, or predicted: from a given prediction or from its own
+    transients), and the source of the code that strikes and searches."""
     s = config.search()
     h = hashlib.sha256()
     h.update(deck.key.encode())
     h.update(json.dumps({"node": spec.node, "state": spec.state, "phase": spec.phase,
-                         "sample": spec.sample, "search": s.__dict__,
+                         "sample": spec.sample, "search": s.__dict__, "how": how,
+                         "prediction": None if prediction is None else prediction.key(),
                          "code": code_hash(*STRIKE_CODE)}, sort_keys=True).encode())
     return h.hexdigest()
 
@@ -143,12 +145,19 @@ def strikes_of(setting: Setting, nodes, sample=None) -> list[StrikeSpec]:
 
 def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "measure",
             command: str = "", use_cache: bool = True, log=print, store: Store | None = None,
-            finish: bool = True) -> Measured:
+            finish: bool = True, predictions: dict | None = None,
+            how: str = "predicted") -> Measured:
     """Qcrit of every storage node, state and phase of each setting's cell.
 
     Opens a run in the store (kind `kind`); with finish=False the run is left
-    open for the caller to add timing points to it.
+    open for the caller to add timing points to it. predictions: StrikeSpec.ident() ->
+    qcrit.Prediction, where each search starts (compare: the baseline's brackets); a
+    strike without one predicts from its own transients (strike.py). how "doubling"
+    runs the doubling search of section 5.5 instead (the benchmark's old way).
     """
+    if how not in ("predicted", "doubling"):
+        raise OmenError(f"unknown search '{how}' (predicted, doubling)")
+    predictions = predictions or {}
     workspace = Path(workspace).resolve()     # the workers chdir into their run folders
     workspace.mkdir(parents=True, exist_ok=True)
     own = store is None
@@ -167,7 +176,8 @@ def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "me
     todo: list[tuple] = []
     for s, kit, cs, corner, opts, nodes, netlist, deck in prepared:
         for spec in strikes_of(s, nodes):
-            key = strike_key(deck, spec)
+            pred = predictions.get(spec.ident()) if how == "predicted" else None
+            key = strike_key(deck, spec, pred, how)
             if not use_cache:
                 # a re-measure (compare) is stored beside the cached result, not over it
                 key = f"{key}@{run_id}"
@@ -177,22 +187,23 @@ def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "me
                 out.results.append(hit)
                 out.cached += 1
             else:
-                todo.append((deck, spec, key))
+                todo.append((deck, spec, key, pred))
     log(f"run {run_id}: {len(todo)} strikes to run, {out.cached} taken from the cache")
     progress = Progress(len(todo))
     runs_dir = workspace / "runs" / run_id
     # one job per (deck, chunk): every worker gets work, each loads its deck once
     by_deck: dict[str, list] = {}
     decks = {}
-    for deck, spec, key in todo:
-        by_deck.setdefault(deck.key, []).append((spec, key))
+    for deck, spec, key, pred in todo:
+        by_deck.setdefault(deck.key, []).append((spec, key, pred))
         decks[deck.key] = deck
     n_items = max(1, len(todo))
     chunk = max(1, -(-n_items // max(1, jobs)))
     job_list = []
     for dkey, items in by_deck.items():
         for i in range(0, len(items), chunk):
-            job_list.append(Job("strike", decks[dkey], items[i:i + chunk], run_id, str(runs_dir)))
+            job_list.append(Job("strike", decks[dkey], items[i:i + chunk], run_id, str(runs_dir),
+                                extra={"search": how}))
 
     def on_result(kind_, item, res: StrikeResult):
         store.put_strike(run_id, res)
@@ -205,7 +216,7 @@ def measure(settings: list[Setting], workspace: Path, jobs: int, kind: str = "me
                       f"{res.spec.phase}: {q} ({res.transients} transients)")
 
     def on_fail(kind_, item, message):
-        spec, key = item
+        spec, key = item[0], item[1]
         res = StrikeResult(spec=spec, status="error", run=run_id, cache_key=key,
                            message=message.strip() or "unknown failure")
         on_result(kind_, item, res)

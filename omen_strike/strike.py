@@ -19,10 +19,30 @@ from dataclasses import dataclass
 
 
 from . import config
+from .decks.deck import comb_pulse_values, strike_comb_segments
 from .engine.session import DeckSession, crossing, integral, value_at
 from .errors import SimulationError
-from .qcrit import search
+from .qcrit import Prediction, search
 from .results import StrikeResult, StrikeSpec
+
+# The search's own prediction at nominal (bench specification, section 5.5): the pilot
+# strike at first_bracket_fc (a transient like any other: a bracket end when it decides
+# one) gives the struck node's peak excursion e1 within EXCURSION_WINDOW_TAU_F fall times
+# of the strike instant; q_lin = first_bracket_fc * vdd / e1 is the charge that would move
+# a linear node by vdd. Over the 58 upset strikes of the eight cells at nominal (extracted
+# view, option set default; runs of 2026-12-18 with the code before this change, store of
+# commit 8863b44), Qcrit / q_lin lay between 0.34 and 0.73 for strikes in the opaque phase
+# (1.5 and 3.5 for the two transparent-phase upsets): the excursion at 1 fC sees the node's
+# capacitance, not the large-signal restoring current; least-squares fits of log Qcrit on
+# more features (its peak time and decay time, the partner node's excursion, and a second
+# pilot at 0.3 to 0.4 q_lin) still missed some strike by 35 % or more. The predicted bracket is OWN_CENTRE * q_lin
+# times (1 -/+ OWN_HALF_WIDTH), the pair that gave the least transients on those strikes
+# when the search was replayed on their measured thresholds (median 12 per upset, mean
+# 12.4, against 15 for doubling): a figure on the strikes it was chosen on, not on unseen ones.
+EXCURSION_WINDOW_TAU_F = 6
+OWN_CENTRE = 0.6
+OWN_HALF_WIDTH = 0.3
+OWN_SOURCE = "own transients: the struck node's excursion at first_bracket_fc"
 
 
 @dataclass
@@ -32,6 +52,7 @@ class StrikeRun:
     node_v_at_t0: float
     injected_fc: float        # time integral of the current ngspice applied, in fC
     others_v: dict = None     # other outputs (Q_N) at the sampling instant, V
+    excursion_v: float | None = None   # struck node's peak move from its level at t0, V
 
 
 def charge_check(q_fc: float, injected_fc: float, rel: float) -> bool:
@@ -71,9 +92,20 @@ class NodeStriker:
         for name, _sense, t0 in self.s.deck.sources.values():
             self.s.set_pulse(name, t0, 0.0, self.tau_r, self.tau_f)
 
+    def _comb_here(self):
+        """Move the deck's comb to this strike's instant (decks/deck.py strike_comb_segments)."""
+        segs = strike_comb_segments(self.t0, self.tau_r, self.tau_f)
+        names = self.s.deck.comb_sources
+        if len(names) != len(segs):
+            raise SimulationError(f"{self.s.deck.path}: {len(names)} comb sources for "
+                                  f"{len(segs)} comb segments")
+        for name, seg in zip(names, segs):
+            self.s.alter(name, "pulse", comb_pulse_values(seg))
+
     def prepare(self) -> StrikeRun:
-        """Set the stored state, run with no charge, read the node's level."""
+        """Set the stored state and the comb, run with no charge, read the node's level."""
         self._zero_all()
+        self._comb_here()
         self.s.alter(self.s.deck.data_source, "dc", self.vdd if self.spec.state == 1 else 0.0)
         for src in self.s.deck.complement_sources:      # SCD: the complement of the state
             self.s.alter(src, "dc", 0.0 if self.spec.state == 1 else self.vdd)
@@ -113,6 +145,11 @@ class NodeStriker:
         qv = value_at(t, w.v[deck.output_net], t_s)
         upset = (qv > self.vdd / 2) != (self.spec.state == 1)
         node_v = value_at(t, w.v[node_net], self.t0)
+        excursion = None
+        if self.node_v is not None:
+            m = (t >= self.t0) & (t <= self.t0 + EXCURSION_WINDOW_TAU_F * self.tau_f)
+            if m.any():
+                excursion = float(abs(w.v[node_net][m] - self.node_v).max())
         # i(VSENSE) runs from the node through the sense source: minus the injected current
         injected = -integral(w.i[self.sense], t) * 1e15
         # restore the source for the next strike of this deck
@@ -123,22 +160,54 @@ class NodeStriker:
                                   f"{self.spec.node} for {sgn * q_fc:.5g} fC asked (charge check, "
                                   f"relative {rel:g})")
         run = StrikeRun(q_sample_v=qv, upset=upset, node_v_at_t0=node_v, injected_fc=injected,
-                        others_v={n: value_at(t, w.v[n], t_s) for n in others})
+                        others_v={n: value_at(t, w.v[n], t_s) for n in others},
+                        excursion_v=excursion)
         self.runs[q_fc] = run
         return run
 
 
-def qcrit_strike(session: DeckSession, spec: StrikeSpec, run_id: str, cache_key: str) -> StrikeResult:
-    """The Qcrit search of one strike; any failure is stored as an error."""
+def own_prediction(striker: "NodeStriker", s) -> tuple:
+    """(prediction, seen) from the pilot strike at first_bracket_fc (see OWN_CENTRE): a
+    bracket around OWN_CENTRE * q_lin; a pilot that upsets is the upper end of [0, pilot];
+    a node that does not move gives no prediction (the doubling search follows)."""
+    q1 = float(s.first_bracket_fc)
+    run = striker.run(q1)
+    seen = [(q1, run.upset)]
+    if run.upset:
+        return Prediction.bracket(0.0, q1, OWN_SOURCE), seen
+    if not run.excursion_v or run.excursion_v <= 0:
+        return None, seen
+    q_lin = q1 * striker.vdd / run.excursion_v
+    return Prediction.bracket(OWN_CENTRE * q_lin * (1 - OWN_HALF_WIDTH),
+                              OWN_CENTRE * q_lin * (1 + OWN_HALF_WIDTH), OWN_SOURCE), seen
+
+
+def qcrit_strike(session: DeckSession, spec: StrikeSpec, run_id: str, cache_key: str,
+                 prediction: Prediction | None = None, how: str = "predicted") -> StrikeResult:
+    """The Qcrit search of one strike; any failure is stored as an error.
+
+    how "predicted" (the bench's way): from `prediction` when given (compare: the
+    baseline's bracket), else from the search's own pilot transient (own_prediction);
+    how "doubling": the doubling search from first_bracket_fc (the benchmark's old way)."""
     start = session.transients
+    s = config.search()
     try:
         striker = NodeStriker(session, spec)
         quiet = striker.prepare()
-        out = search(lambda q: striker.run(q).upset, config.search())
+        seen = []
+        if how == "doubling":
+            prediction = None
+        elif how != "predicted":
+            raise SimulationError(f"unknown search '{how}' (predicted, doubling)")
+        elif prediction is None:
+            prediction, seen = own_prediction(striker, s)
+        out = search(lambda q: striker.run(q).upset, s, prediction, seen=seen)
     except SimulationError as exc:
         return StrikeResult(spec=spec, status="error", transients=session.transients - start,
                             run=run_id, cache_key=cache_key, message=str(exc))
-    extra = {"node_v_at_t0": striker.node_v, "direction": "pull" if striker.sign < 0 else "push"}
+    extra = {"node_v_at_t0": striker.node_v, "direction": "pull" if striker.sign < 0 else "push",
+             "search": how,
+             "prediction": prediction.describe() if prediction is not None else None}
     # the other outputs (Q_N), recorded beside Q: with no charge, and at the Qcrit charge
     for net, v in (quiet.others_v or {}).items():
         extra[f"{net}_no_strike_v"] = v

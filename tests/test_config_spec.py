@@ -160,7 +160,16 @@ def compare_options(text: str) -> list[str]:
 
 
 def compare_section_quantities(text: str, section: str, conf_obj) -> list[str]:
-    spec = quantities(table(text, section), section)
+    """Every quantity | value table of the section (5.5 has two: the search and
+    predict_window_rel) against the configuration's fields."""
+    spec = {}
+    for k, rows in enumerate(tables(text).get(section, [])):
+        for name, value in quantities(rows, f"{section}, table {k + 1}").items():
+            if name in spec:
+                raise SpecError(f"section {section}: {name} in two tables")
+            spec[name] = value
+    if not spec:
+        raise SpecError(f"specification: section {section} has no table")
     conf = {k: float(v) for k, v in conf_obj.__dict__.items()}
     return diff_values(f"section {section}", spec, conf)
 
@@ -280,6 +289,8 @@ GARBLES = [
     ("search", "| resolution_rel |", "| resolution_rel | 0.0026 |"),
     ("search", "| max_bisection_steps |", "| max_bisection_steps | 39 |"),
     ("search", "| search_limit_fc |", "| search_limit_fc | 200 | 1 |"),
+    ("search", "| predict_window_rel |", "| predict_window_rel | 0.031 |"),
+    ("search", "| predict_window_rel |", "| predict_window_rel | 0.06 |"),
     ("limits", "| deck sanity median delay error, extracted view |",
      "| deck sanity median delay error, extracted view | 0.11 |"),
     ("limits", "| charge integral check, relative |", "| charge integral check, relative | 0.05 |"),
@@ -319,14 +330,19 @@ def test_garbled_row_fails(spec_text, tmp_path, name, row, new):
 
 @pytest.mark.parametrize("name,row", [
     ("corners", "| low_voltage |"), ("options", "| tight_reltol |"), ("pulse", "| tau_rise_ps |"),
-    ("search", "| first_bracket_fc |"), ("limits", "| CI run time (minutes) |"),
+    ("search", "| first_bracket_fc |"), ("search", "| predict_window_rel |"),
+    ("limits", "| CI run time (minutes) |"),
     ("cells", "| sky130_fd_sc_hd__dlclkp_1 |"), ("conditions", "| input_ramp_ps |"),
     ("cells", "| sky130_fd_sc_hd__dlxtp_1 |"), ("cells", "| sky130_fd_sc_hd__dlrtp_2 |"),
 ])
 def test_removed_row_fails(spec_text, name, row):
     lines = [l for l in spec_text.splitlines() if not l.startswith(row)]
     assert len(lines) == len(spec_text.splitlines()) - 1
-    assert COMPARISONS[name]("\n".join(lines))
+    try:
+        diffs = COMPARISONS[name]("\n".join(lines))
+    except SpecError:
+        return                     # a table left with no row fails as well
+    assert diffs
 
 
 @pytest.mark.parametrize("heading", ["### 3.1 ", "## 4. ", "### 5.5 ", "## 9. ", "## 2. "])

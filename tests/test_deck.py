@@ -352,36 +352,39 @@ def test_strike_sources_carry_t0_and_taus(kit, nodes, tmp_path):
 # -- the comb --------------------------------------------------------------------------
 
 def test_comb_times():
+    """The strike comb: corners every 2 ps from t0 to at least 4 tau_rise, then every 5 ps
+    to at least 2 tau_fall, in two PULSE segments of 3 k + 1 corners each."""
     t0, tr, tf = 7e-9, 5e-12, 50e-12
+    segs = deckmod.strike_comb_segments(t0, tr, tf)
+    assert len(segs) == 2 and all((n - 1) % 3 == 0 for _f, _s, n in segs)
     pts = comb_times(t0, tr, tf)
     assert all(b > a for a, b in zip(pts, pts[1:]))
-    assert pts[0] == pytest.approx(t0 + 2e-12)
-    assert pts[-1] == pytest.approx(t0 + 5 * tf)
-    steps = [b - a for a, b in zip([t0] + pts, pts)]
+    assert pts[0] == pytest.approx(t0)
     rel = [p - t0 for p in pts]
-    for r, s in zip(rel, steps):
-        if r <= 4 * tr + 1e-18:
-            assert s == pytest.approx(2e-12)
-        elif r <= 2 * tf + 1e-18:
-            assert s == pytest.approx(5e-12)
-        else:
-            assert s == pytest.approx(10e-12)
-    assert sum(1 for r in rel if r <= 4 * tr + 1e-18) == 10
+    fine = rel[:segs[0][2]]
+    assert 4 * tr - 1e-18 <= fine[-1] < 4 * tr + 3 * 2e-12
+    assert all(b - a == pytest.approx(2e-12) for a, b in zip(fine, fine[1:]))
+    coarse = rel[len(fine):]
+    assert coarse[0] - fine[-1] == pytest.approx(5e-12)
+    assert all(b - a == pytest.approx(5e-12) for a, b in zip(coarse, coarse[1:]))
+    assert 2 * tf - 1e-18 <= coarse[-1] < 2 * tf + 3 * 5e-12
 
 
 def test_comb_in_deck(kit, nodes, tmp_path):
+    """The strike deck's comb is the two segments at its first strike instant; a strike
+    moves them to its own (tests/test_engine.py runs that)."""
     d = build(kit, nodes, tmp_path / "d")
-    m = re.search(r"^VCOMB comb 0 PWL\(([^)]*)\)", d.text, re.M)
-    vals = [float(x) for x in m.group(1).split()]
-    times, levels = vals[0::2], vals[1::2]
-    assert set(levels) == {0.0}
-    assert all(b > a for a, b in zip(times, times[1:]))
     p = config.pulse()
-    for t0 in sorted({s[2] for s in d.sources.values()}):
-        want = [t0] + comb_times(t0, p.tau_rise_ps * 1e-12, p.tau_fall_ps * 1e-12)
-        for w in want:
-            assert min(abs(t - w) for t in times) < 1e-16
-    assert re.search(r"^RCOMB comb 0 ", d.text, re.M)
+    t0 = min(s[2] for s in d.sources.values())
+    want = deckmod.strike_comb_segments(t0, p.tau_rise_ps * 1e-12, p.tau_fall_ps * 1e-12)
+    got = comb_pulses(d.text)
+    assert len(got) == len(want) == len(d.comb_sources)
+    for (f1, s1, n1), (f2, s2, n2) in zip(got, want):
+        assert (f1, s1, n1) == (pytest.approx(f2), pytest.approx(s2), n2)
+    assert d.comb_sources == ("vcomb0", "vcomb1")
+    for seg, name in zip(want, d.comb_sources):
+        assert deckmod.comb_pulse_values(seg)[2] == seg[0]
+        assert re.search(rf"^{name.upper()} ", d.text, re.M)
 
 
 # -- sanity deck -----------------------------------------------------------------------

@@ -355,24 +355,26 @@ def test_charge_integral_within_limit(strike_deck_plain, tmp_path):
 
 
 def test_charge_integral_without_comb_misses(strike_deck_plain, tmp_path):
-    """A planted fault: the deck without its time-point comb applies the pulse short."""
+    """A planted fault: with the time-point comb moved past the end of the transient (in
+    the child process only: the strike's comb segments are replaced there), the pulse is
+    applied short and the charge check turns the strike into an error."""
     deck, node = strike_deck_plain
-    lines = [l for l in deck.text.splitlines() if not l.startswith(("VCOMB", "RCOMB"))]
-    assert len(lines) == len(deck.text.splitlines()) - 2
-    path = deck.path.with_name("deck_nocomb.sp")
-    path.write_text("\n".join(lines) + "\n")
-    nocomb = dataclasses.replace(deck, path=path, text=path.read_text())
-    msg = in_child(_charge_error, nocomb, str(tmp_path / "run"), node.node)
+    assert len(deck.comb_sources) == 2
+    msg = in_child(_charge_error, deck, str(tmp_path / "run"), node.node)
     # the product checks every strike's charge and turns a miss into an error
     assert "charge check" in msg, msg
 
 
 def _charge_error(deck, run_dir, node):
-    """The error a strike raises on a deck that applies the pulse short, or '' if none."""
+    """The error a strike raises with its comb moved 1 s away from the strike instant, or ''
+    if none."""
+    from omen_strike import strike
     from omen_strike.engine.ngspice import NgSpice
     from omen_strike.errors import SimulationError
     from omen_strike.results import StrikeSpec
     from omen_strike.strike import NodeStriker
+    real = strike.strike_comb_segments
+    strike.strike_comb_segments = lambda t0, tr, tf: real(t0 + 1.0, tr, tf)
     s = DeckSession(NgSpice.get(Path(run_dir)), deck)
     st = NodeStriker(s, StrikeSpec(CELL, "nominal", "default", "plain", node, "master", 1, "opaque"))
     st.prepare()

@@ -69,6 +69,7 @@ class Deck:
     clock_quiet_level: int = 0                    # 0 or 1: the clock's level from clock_quiet_after
     altered: tuple = ()                           # elements a shared session alters per point
     comb_points: int = 0                          # breakpoints of the time-point comb
+    comb_sources: tuple = ()                      # strike decks: the comb's sources, moved per strike
 
 
 def _fmt(x: float) -> str:
@@ -344,7 +345,11 @@ def strike_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
             stops[(n.node, phase)] = t_stop
             if t_sample is not None:
                 samples[(n.node, phase)] = t_sample
-    lines += _breakpoint_comb(sorted({v[2] for v in sources.values()}), tr, tf)
+    first_t0 = min(v[2] for v in sources.values())
+    comb_lines, comb_names = _comb_sources(strike_comb_segments(first_t0, tr, tf),
+                                           "through the struck instant (each strike moves it to "
+                                           "its own t0)")
+    lines += comb_lines
     out_net = cellspec.output.lower()
     values.update(clk)
     values.update({
@@ -367,41 +372,45 @@ def strike_deck(kit_name: str, cellspec, corner, opts, view: str, model_lib: Pat
                 active=cellspec.active,
                 complement_sources=tuple(f"v{p.lower()}" for p in cellspec.complement
                                          if p in ports),
-                other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]))
+                other_outputs=tuple(p.lower() for p in cellspec.outputs[1:]),
+                comb_sources=comb_names)
+
+
+# The comb through a strike. ngspice places a time point at every corner of any source, so
+# zero PULSE sources on resistors (_comb_sources) make the transient resolve the 5 ps rise
+# of the pulse although the option set allows 10 ps steps. Measured on dfxtp_1, nominal,
+# default options, plain view (2026-12-17), with a comb of corners 2 ps apart to 4 tau_rise,
+# 5 ps to 2 tau_fall and 10 ps to 5 tau_fall after t0: without it the applied charge came
+# out 3.1 % short (the charge check allows 0.5 %), with it 0.004 % short. Until 2026-12-18
+# every strike deck carried that comb through every strike instant of the deck (two per
+# flip-flop, 3 and 5 ns), so a strike at 3 ns paid for the comb at 5 ns too. Now the comb is
+# two PULSE segments that each strike moves to its own t0 (strike.py NodeStriker.prepare),
+# and the 10 ps part (the option set's own largest step) is gone: on dfxtp_1, extracted
+# view, master node a_466_413# at 3 ns, a transient took 749 time points against 961 and
+# the applied charge was 0.03 % off at 2 to 12 fC (2026-12-18).
+STRIKE_COMB_FINE_S = 2e-12       # corners this far apart to 4 tau_rise after t0
+STRIKE_COMB_COARSE_S = 5e-12     # then this far apart to 2 tau_fall after t0
+
+
+def strike_comb_segments(t0: float, tau_r: float, tau_f: float) -> list[tuple[float, float, int]]:
+    """(first corner, spacing, corners) of the two comb segments through a strike at t0:
+    from t0 every STRIKE_COMB_FINE_S to at least 4 tau_rise, then every STRIKE_COMB_COARSE_S
+    to at least 2 tau_fall (each segment has 3 k + 1 corners, _segment)."""
+    fine = _segment(t0, STRIKE_COMB_FINE_S, t0 + 4 * tau_r)
+    fine_end = fine[0] + (fine[2] - 1) * fine[1]
+    coarse = _segment(fine_end + STRIKE_COMB_COARSE_S, STRIKE_COMB_COARSE_S, t0 + 2 * tau_f)
+    return [fine, coarse]
 
 
 def comb_times(t0: float, tau_r: float, tau_f: float) -> list[float]:
-    """Time points that the comb source puts after a strike instant t0.
-
-    ngspice places a time point at every PWL corner of any source, so a zero
-    PWL source on a resistor makes the transient resolve the 5 ps rise of the
-    pulse although the option set allows 10 ps steps. Measured on dfxtp_1,
-    nominal, default options, plain view (2026-12-17): without the comb the
-    applied charge came out 3.1 % short (the charge check allows 0.5 %); with
-    this comb 0.004 % short, and a transient takes 5 % longer.
-    """
-    pts, t = [], 0.0
-    for step, until in ((2e-12, 4 * tau_r), (5e-12, 2 * tau_f), (10e-12, 5 * tau_f)):
-        while t < until - 1e-18:
-            t += step
-            pts.append(t0 + t)
-    return pts
+    """The time points of strike_comb_segments, in order."""
+    return [t for seg in strike_comb_segments(t0, tau_r, tau_f) for t in segment_times(seg)]
 
 
-def _comb_source(pts: list[float], what: str) -> list[str]:
-    """A zero PWL source on a resistor whose corners are the time points pts."""
-    pts = sorted(set(round(p, 16) for p in pts if p > 0))
-    body = " ".join(f"{_fmt(p)} 0" for p in pts)
-    return [f"* time-point comb: a zero PWL source whose corners set ngspice time points {what}",
-            f"VCOMB comb 0 PWL(0 0 {body})", "RCOMB comb 0 1k"]
-
-
-def _breakpoint_comb(t0s: list[float], tau_r: float, tau_f: float) -> list[str]:
-    pts = []
-    for t0 in t0s:
-        pts.append(t0)
-        pts += comb_times(t0, tau_r, tau_f)
-    return _comb_source(pts, "through each strike")
+def comb_pulse_values(seg: tuple[float, float, int]) -> list[float]:
+    """The eight PULSE values of one comb segment's source (_comb_sources)."""
+    first, step, n = seg
+    return [0.0, 0.0, first, step, step, step, 3 * step, float((n - 1) // 3)]
 
 
 # Time points of a timing deck around each clock (or asynchronous pin) edge and data edge

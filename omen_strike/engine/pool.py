@@ -29,7 +29,8 @@ _QUEUE = None
 class Job:
     kind: str                 # "strike" | "sanity"
     deck: object              # decks.deck.Deck
-    items: list               # strike: [(StrikeSpec, cache_key)]; sanity: [(TimingRequest, Deck)]
+    items: list               # strike: [(StrikeSpec, cache_key, Prediction or None)];
+    #                           sanity: [(TimingRequest, Deck)]
     run_id: str
     runs_dir: str
     label: str = ""
@@ -60,8 +61,9 @@ def _worker(job: Job) -> int:
         try:
             if job.kind == "strike":
                 from ..strike import qcrit_strike
-                spec, key = item
-                res = qcrit_strike(session, spec, job.run_id, key)
+                spec, key, prediction = item
+                res = qcrit_strike(session, spec, job.run_id, key, prediction,
+                                   how=job.extra.get("search", "predicted"))
             elif job.kind == "sanity":
                 from ..timing import measure_point
                 req, deck = item
