@@ -34,8 +34,17 @@ LATCHES = ("sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlrtp_2", "sky130_fd_sc
 USER_CELLS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlclkp_1")   # section 1's command
 
 
+def usable_cores() -> int:
+    """Cores this process may run on (taskset and cgroup CPU sets count), at least 1; the
+    standard library only, so that this file imports nothing from omen_strike (the
+    independent checks of tests/independent/ use it)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def jobs() -> int:
-    from omen_strike.cli import usable_cores
     return int(os.environ.get("OMEN_STRIKE_TEST_JOBS", str(usable_cores())))
 
 

@@ -1,4 +1,4 @@
-* omen-strike independent check (tests/test_independent.py): {{PURPOSE}}.
+* omen-strike independent check (tests/independent/): {{PURPOSE}}.
 * Deck written for this test, not filled from the product's template. One copy of
 * {{CELL}}; the .control block below takes one transient per run (a timing point or a
 * strike), each after `alter` lines that set every source and load that run uses, so

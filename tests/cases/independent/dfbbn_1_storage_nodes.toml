@@ -1,4 +1,4 @@
-# Storage nodes of sky130_fd_sc_hd__dfbbn_1 for tests/test_independent.py.
+# Storage nodes of sky130_fd_sc_hd__dfbbn_1 for tests/independent/.
 #
 # Labelled by reading the kit netlist
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

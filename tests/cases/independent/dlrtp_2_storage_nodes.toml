@@ -1,4 +1,4 @@
-# Storage nodes of sky130_fd_sc_hd__dlrtp_2 for tests/test_independent_latches.py.
+# Storage nodes of sky130_fd_sc_hd__dlrtp_2 for tests/independent/.
 #
 # Labelled by reading the kit netlist
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,4 +1,4 @@
-# Magic script of tests/test_independent.py: its own extraction of the kit's layout of a
+# Magic script of tests/independent/: its own extraction of the kit's layout of a
 # cell, with the parasitics that bench specification, section 8.1 names for the
 # extracted view: device junction areas and perimeters (ad, as, pd, ps) and every wiring
 # capacitance (cthresh 0), no resistors (rthresh infinite).

@@ -1,4 +1,4 @@
-* omen-strike independent Qcrit check (tests/test_independent.py), deck written for this
+* omen-strike independent Qcrit check (tests/independent/), deck written for this
 * test, not filled from the product's template. Each copy of the cell (strike_copy.sp)
 * takes one strike; the cell is the test's own Magic extraction with the struck node
 * brought out as an extra port.

@@ -1,4 +1,4 @@
-* omen-strike independent CLK->Q timing check (tests/test_independent.py), deck written for
+* omen-strike independent CLK->Q timing check (tests/independent/), deck written for
 * this test, not filled from the product's template. The deck holds several copies of the
 * cell, each with its own clock, data input and load (timing_copy.sp: one table point
 * each; pincap.sp: the pin capacitance copy), sharing the supplies.

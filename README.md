@@ -249,7 +249,8 @@ sessions. An earlier run of the same cells with the same strike and deck code
   the test designs instantiate Yosys's latch cells. With dfbbn_1 left out, the falling-edge
   register with set and reset of tests/cases/five_regs.v has no cell in the written library.
 - Independent runs (ngspice batch decks, the tests' own Magic extraction, node lists and
-  Liberty reading; docs/independent-checks.md): for each of the eight cells and each stored
+  Liberty reading; tests/independent/, which imports nothing from omen_strike;
+  docs/independent-checks.md): for each of the eight cells and each stored
   state the least Qcrit agrees within 0.97x to 1.03x; each "no upset up to 200 fC" strike of the
   latches and the clock gate gives no upset at 200 fC in the independent decks; every
   extracted-view deck-sanity delay and transition of each gated arc agrees within the check's

@@ -1,18 +1,49 @@
 # Independent cross-checks
 
-`tests/test_independent.py` checks the figures the bench reports with runs that share
-nothing with the bench's code path. The module imports nothing from `omen_strike`; it
-reads the product's outputs only as a user would, through `report --format json` and
-`report --format lib` of the `measured` workspace (tests/conftest.py) for
-sky130_fd_sc_hd__dfxtp_1, and through `report --format json` of the five-cell workspace
-(`flops` of tests/conftest.py, `measured` where conftest has no `flops`) for dfrtp_4,
-dfbbn_1, sdfxtp_1 and edfxtp_1 (section "Four more flip-flops" below; the sections before
-it are about dfxtp_1). `tests/test_independent_latches.py`, with the helpers of that module,
-checks the two latches and the clock gate (dlxtp_1, dlrtp_2, dlclkp_1) through `report
---format json` of the `latches` workspace of tests/conftest.py (section "Two latches and
-the clock gate" at the end).
+The package `tests/independent/` checks the figures the bench reports with runs that share
+nothing with the bench's code path. None of its modules imports anything from
+`omen_strike`, directly or through tests/conftest.py (whose `jobs()` counts the usable cores
+with the standard library); `test_no_product_import.py` reads every Python file of the
+package and tests/conftest.py with `ast` and fails on any such import. The checks read the
+product's outputs only as a user would, through `report --format json` and `report --format
+lib` of the `measured` workspace (tests/conftest.py) for sky130_fd_sc_hd__dfxtp_1, through
+`report --format json` of the five-cell workspace (`flops` of tests/conftest.py, `measured`
+where conftest has no `flops`) for dfrtp_4, dfbbn_1, sdfxtp_1 and edfxtp_1 (the tests named
+`test_more_*`; section "Four more flip-flops" below; the sections before it are about
+dfxtp_1), and through `report --format json` and `report --format lib --run R` of the
+`latches` workspace of tests/conftest.py for the two latches and the clock gate (dlxtp_1,
+dlrtp_2, dlclkp_1; the tests named `test_latch_*`; section "Two latches and the clock gate"
+at the end). Those workspaces are made by `python -m omen_strike` subprocesses
+(tests/conftest.py, `run_cli`), which import nothing into the tests' process.
 
-| input | what the module uses | what it does not use |
+The tests are split by what they check; the own runs are made once per session by the
+session fixtures of `tests/independent/conftest.py` (`product`, `indep`, `five`, `more`,
+`lat_product`, `lat`, `lat_lib`, `lat_written`):
+
+| module | what it checks | tests |
+|---|---|---|
+| `test_strikes.py` | the strikes: own extraction and node lists, Qcrit per cell and stored state, the rows of no upset up to 200 fC, the worst entries | 36 |
+| `test_deck_sanity.py` | the deck-sanity points and summary rows (the undecided edfxtp_1 CLK->Q rise summary row on unmet.toml included) | 20 |
+| `test_written_liberty.py` | the written Liberty: tables, pin capacitances, ff, latch and clock-gate groups, timing types and senses, Qcrit attributes, header and other entries | 28 |
+| `test_machinery.py` | the checks' own machinery at its limits and on missing or garbled input: extraction, node lists, decks, ngspice runs and their output, Liberty reading, the cell cases against the kit | 29 |
+| `test_no_product_import.py` | no import of `omen_strike` in the package or tests/conftest.py (and a planted one is caught) | 1 |
+
+The shared modules hold the machinery: `common.py` (conditions, tolerances, the kit's
+files), `cells.py` (the checked cells' conditions), `nodes.py` (own node lists),
+`extraction.py` (own Magic extraction, netlists), `ngspice_batch.py` (the ngspice batch
+runner), `decks.py` and `latch_decks.py` (own decks), `liberty_read.py` (Liberty reading
+with liberty-parser), `selection.py` (which report rows and written grid points are
+checked), `own_runs.py` (the product's outputs and every own run), `planted.py` (planted
+entries and one-wrong-row helpers).
+
+Until 2026-12-18 these checks were two modules, `tests/test_independent.py` (dfxtp_1 and
+the four more flip-flops) and `tests/test_independent_latches.py` (the latches and the clock
+gate); their 113 tests moved into the package with the same names, assertions, bounds,
+planted cases and listed misses. The runs recorded below name the module they were run
+from at the time; the run of the package itself is in "Run of the package (2026-12-18)" at
+the end.
+
+| input | what the checks use | what they do not use |
 |---|---|---|
 | extracted netlist | its own Magic run per cell: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/independent/extract_cell.tcl`, all paths absolute, `PDK_ROOT` and `OMEN_INDEPENDENT_CELL` (the cell's name) in Magic's environment, working folder = the test's run folder, into which the kit's `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag` is copied first | the bench's `omen_strike/kit/extract.tcl` and the netlist in `<workspace>/extract/` |
 | plain netlist | `.subckt sky130_fd_sc_hd__dfxtp_1` of the kit's `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, as shipped | - |
@@ -359,7 +390,7 @@ agreed.
 
 ## Not checked
 
-- The model set `discrete`: the report held no such row; the module maps it to
+- The model set `discrete`: the report held no such row; the checks map it to
   `libs.tech/ngspice/sky130.lib.spice`, but no deck of that set was run.
 - Other cells and corners: dfxtp_1, the four cells of "Four more flip-flops" and the
   three of "Two latches and the clock gate", at nominal only.
@@ -407,9 +438,9 @@ of the five-cell workspace. Their written Liberty entries are not checked here.
   | sdfxtp_1 | a_933_413# (not Q), a_1092_183# (Q); CLK = 1 | a_1349_413# (Q), a_1520_315# (not Q); CLK = 0 | not a_1520_315# |
   | edfxtp_1 | a_986_413# (not Q), a_1150_159# (Q); CLK = 1 | a_1591_413# (not Q), a_791_264# (Q); CLK = 0 | not a_1591_413# |
 
-- Test conditions (the module's `CellCase`, its own reading of bench specification,
-  section 5.2, not the product's configuration): D at the stored value; DE = 1
-  (edfxtp_1), SCE = 0 (sdfxtp_1), RESET_B = 1 (dfrtp_4, dfbbn_1), SET_B = 1 (dfbbn_1);
+- Test conditions (`CellCase` of tests/independent/cells.py, the checks' own reading of
+  bench specification, section 5.2, not the product's configuration): D at the stored
+  value; DE = 1 (edfxtp_1), SCE = 0 (sdfxtp_1), RESET_B = 1 (dfrtp_4, dfbbn_1), SET_B = 1 (dfbbn_1);
   SCD (sdfxtp_1) at the complement of D; 2 fF on every output, Q_N of dfbbn_1 included
   (in the timing runs Q carries the table's load, Q_N 2 fF); dfbbn_1's active edge is the
   falling edge of CLK_N. A test checks these against the kit: every input pin of the kit
@@ -610,9 +641,10 @@ sky130_fd_sc_hd__dlxtp_1 (latch, transparent while GATE is high), dlrtp_2 (the s
 the asynchronous reset RESET_B) and dlclkp_1 (integrated clock gate: its latch is
 transparent while CLK is low, GCLK = CLK and the latched enable), bench specification,
 section 2, at corner nominal, extracted view, continuous model set, from `report --format
-json` of the `latches` workspace of tests/conftest.py. Module
-`tests/test_independent_latches.py`; it imports the helpers of `tests/test_independent.py`
-and, like it, nothing from `omen_strike`. Their written Liberty is read from `report
+json` of the `latches` workspace of tests/conftest.py. The tests named `test_latch_*` of
+`tests/independent/` (until 2026-12-18 the module `tests/test_independent_latches.py`);
+their own runs are in `latch_decks.py` and `own_runs.py` (`run_latches`, `run_written`), and
+nothing is imported from `omen_strike`. Their written Liberty is read from `report
 --format lib --run R` of the same workspace, R the eight-cell run (the first line of
 `eight.out` names it); see "Written Liberty of the three cells" below.
 
@@ -636,9 +668,9 @@ and, like it, nothing from `omen_strike`. Their written Liberty is read from `re
 
   The stored state of the clock gate is the latched enable, set by holding GATE at it
   (GATE at 1: GCLK pulses with CLK; at 0 it stays low).
-- Test conditions (the module's `GateCase`, its own reading of bench specification,
-  section 5.2, not the product's configuration): the stored value on D (latches) or GATE
-  (the clock gate); RESET_B = 1 (dlrtp_2); 2 fF on the output. A test checks these
+- Test conditions (`GateCase` of tests/independent/cells.py, the checks' own reading of
+  bench specification, section 5.2, not the product's configuration): the stored value on
+  D (latches) or GATE (the clock gate); RESET_B = 1 (dlrtp_2); 2 fF on the output. A test checks these
   against the kit: every input pin of the kit netlist has a source in the strike and the
   combinational circuits; the kit's Liberty has a latch group with enable GATE, data_in D
   (and clear !RESET_B for dlrtp_2), and dlclkp_1 is a `latch_posedge` clock-gating cell
@@ -656,7 +688,7 @@ deck-sanity points (9 transients): 9 ngspice processes, each deck a `.control` b
 process count, the end line and the error checks the same). Strike decks are started
 first, then the timing decks longest first.
 
-- Strikes (`latch_strike_run.sp`; the instants in `gate_strike_times`, the module's own
+- Strikes (`latch_strike_run.sp`; the instants in `gate_strike_times`, the checks' own
   reading of bench specification, section 5.4): the enable pin (GATE, or CLK of the
   clock gate) is a 4 ns clock with 50 ps ramps, low at 0 s, whose 50 % crossings rise at
   2, 6, 10 ns and fall at 4, 8 ns; phases run between these crossings.
@@ -744,9 +776,9 @@ it): the run that measured the cell, its timing points included.
 
 ### Written Liberty of the three cells
 
-Checks of `tests/test_independent_latches.py` named `test_latch_written_*` (fixture
+Checks of `tests/independent/test_written_liberty.py` named `test_latch_written_*` (fixture
 `lat_written`: one ngspice deck per cell and arc, 6 decks of 5 transients, after the
-module's other runs, with the own extraction and the decks of the deck-sanity runs):
+latches' other own runs, with the own extraction and the decks of the deck-sanity runs):
 
 | written entry | independent figure | tolerance |
 |---|---|---|
@@ -825,7 +857,7 @@ among them). In that workspace dlclkp_1 was measured by the user's first command
 (20261217T230004Z-a87a47); the fixture's last run (strikes only) took all 24 strikes
 from the cache. That session gave 18 passed and 5 failed: the module then read the
 deck-sanity rows from the latest run only, which had none ("report: no extracted
-deck_sanity rows of ..."); that is why the module now reads them as described above.
+deck_sanity rows of ..."); that is why the checks now read them as described above.
 The tests were then run by pytest on that workspace from a copy of the tests folder whose
 conftest hands `latches` that workspace:
 
@@ -933,3 +965,45 @@ same reported figures, and the module passed on it (26 passed in 136 s).
 - The kit's clear group's cell_rise and rise_transition of dlrtp_2, the setup, hold,
   recovery, removal and minimum pulse width groups, and GCLK with GATE at 0.
 - Other model sets and corners.
+
+## Run of the package (2026-12-18)
+
+The package against the two modules it replaces, each run once on the same 2 cores
+(`taskset -c 0,1`), from the repository root of its own clone and venv, with
+`OMEN_STRIKE_TEST_CACHE` set to a copy of a results store of the eight cells at nominal
+made by the code of commit 8863b44 (the session fixtures' measures took every strike and
+timing point from it), `OMEN_STRIKE_SPEC` set to the bench specification and
+`OMEN_STRIKE_TEST_JOBS=2`:
+
+    taskset -c 0,1 python -m pytest -q -p no:cacheprovider tests/independent
+    taskset -c 0,1 python -m pytest -q -p no:cacheprovider tests/test_independent.py tests/test_independent_latches.py
+
+The first in the working tree of the commit that made the package (its Python files and
+test data as committed; two docstrings of test_strikes.py were reworded while it ran), the
+second in a clean clone of 8863b44. ngspice-45, Magic 8.3.629, liberty-parser 0.0.29,
+Python 3.11.7, pytest 9.2.0.
+
+| tests | collected | result | pytest's time |
+|---|---|---|---|
+| tests/independent/ | 114 | 114 passed | 665 s |
+| tests/test_independent.py, tests/test_independent_latches.py (8863b44) | 113 | 113 passed | 703 s |
+
+The 113 tests of the two modules are in the package under the same names and each passed
+in both runs; the 114th is `test_no_module_imports_the_product`. `pytest --collect-only -q
+tests/` collects 1749 tests at 8863b44 and 1750 with the package (the one added). In the
+first five minutes of the second run, a 32 s run of the package's machinery tests
+(`test_machinery.py`, `test_no_product_import.py`) and a few `pytest --collect-only` runs
+shared the two cores with it.
+
+The package's own runs in that session (summary.json of each fixture's run folder): dfxtp_1
+(`indep`) 194 s, of which Magic 0.9 s and 191 s of ngspice at 2 processes; the four more
+flip-flops (`more`) 167 s (163 s of ngspice wall, 321 s summed); the latches and the clock
+gate (`lat`) 120 s (117 s wall, 216 s summed); their written tables (`lat_written`, written
+Liberty of the eight-cell run 20261218T072455Z-2ca57b) 52 s (102 s summed). Every
+`measured_ns` agreed with the own figure within 0.16 % (dfxtp_1, both views, 72 rows) and,
+in the extracted view, within 0.12 % (the four flip-flops, 198 rows) and 0.80 % (the
+latches and the clock gate, 198 rows; the largest dlxtp_1 D->Q rise at (1.5 ns,
+0.0005 pF), as in "Found" above). The own medians: dfbbn_1 CLK_N->Q rise
+12.26 % (reported 12.27 %, not met; on the list of unmet figures), edfxtp_1 CLK->Q rise
+8.97 % (reported 8.98 %), within 1.18 % of the 10 % limit: undecided, the listed miss of
+unmet.toml, so `test_more_deck_sanity_summary_agrees` passed with it standing there.
