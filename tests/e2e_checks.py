@@ -76,3 +76,33 @@ def left_out_cells(cells) -> set:
     """Cells whose clock arc misses in the extracted view, by the list of unmet figures."""
     listed = listed_items()
     return {c for c in cells if sanity_item("extracted", c, config.cell(c).clock_arc) in listed}
+
+
+def stored_point(ws, cell: str, arc: str, view: str, tr_ns: float, load_pf: float,
+                 purpose: str = "sanity") -> dict:
+    """The timing point that a session fixture's measure stored for (cell, arc, view, input
+    transition, load) at nominal, option set default: {"values", "charges"}. Tests read it
+    from the fixture's store instead of measuring it again; no such point, two of them, or a
+    point stored with an error fail the test."""
+    import json
+    import math
+    import sqlite3
+    from pathlib import Path
+    db = Path(ws) / "results.sqlite"
+    assert db.is_file(), f"{db}: no results store"
+    con = sqlite3.connect(f"file:{db}?mode=ro", uri=True)
+    got = []
+    for (rec,) in con.execute("SELECT record FROM timing"):
+        r = json.loads(rec)
+        q = r["request"]
+        if (q["cell"], q["arc"], q["view"], q["purpose"], q["corner"], q["option_set"]) != \
+                (cell, arc, view, purpose, "nominal", "default"):
+            continue
+        if math.isclose(q["input_transition_ns"], tr_ns, rel_tol=1e-9) and \
+                math.isclose(q["load_pf"], load_pf, rel_tol=1e-9):
+            got.append(r)
+    con.close()
+    assert len(got) == 1, f"{db}: {len(got)} stored points {cell} {arc} {view} {purpose} " \
+                          f"tr {tr_ns} ns load {load_pf} pF"
+    assert not got[0].get("error"), got[0]["error"]
+    return {"values": got[0]["values"], "charges": got[0]["pin_charge_fc"]}

@@ -9,9 +9,7 @@ view of dfrtp_4 and dfbbn_1 (in spawned processes).
 """
 from __future__ import annotations
 
-import multiprocessing as mp
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +24,8 @@ from omen_strike.measure import Setting
 from omen_strike.sanity import (cell_arcs, grid_points, kit_async_arc, kit_liberty, sanity_grid,
                                 sanity_points, timing_plan, unit_scales)
 from omen_strike.timing import TimingRequest, full_ramp_s, measure_point
+
+from e2e_checks import stored_point
 
 DFXTP, DFRTP, DFBBN = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4",
                        "sky130_fd_sc_hd__dfbbn_1")
@@ -364,28 +364,15 @@ def test_a_toggle_that_moves_q_is_refused(kit, th, tmp_path):
         measure_point(WaveSession(d, {"clk": clk, "q": q_steps(0.0, bad)}, {}), req, "r")
 
 
-# -- ngspice on the plain view ----------------------------------------------------------------
+# -- the plain view, as the session fixture measured it -------------------------------------------
 
-def _measure(items: list, run_dir: str) -> list[dict]:
-    """In a spawned process: each (deck, request) in a session of its own."""
-    from omen_strike.engine.ngspice import NgSpice
-    from omen_strike.engine.session import DeckSession
-    ng = NgSpice.get(Path(run_dir))
-    out = []
-    for d, req in items:
-        s = DeckSession(ng, d)
-        s.use(d)
-        r = measure_point(s, req, "test")
-        out.append({"values": r.values, "charges": r.pin_charge_fc})
-    return out
-
-
-def test_async_arcs_and_the_falling_clock_on_ngspice(kit, lib, th, tmp_path):
+def test_async_arcs_and_the_falling_clock_on_ngspice(flops, kit, lib, th, tmp_path):
     """One point each: RESET_B->Q of dfrtp_4, SET_B->Q and CLK_N->Q of dfbbn_1 (plain view,
-    the kit table's least input transition, its middle load). Each gives its one Q edge (both
-    for the clock arc), a positive delay shorter than the pin's hold, a positive transition,
-    and pin charges of the sign of the pin's edge."""
-    items = {}
+    the kit table's least input transition, its middle load; a deck-sanity point, so read from
+    the session fixture's store, which measured it with ngspice, instead of measured again).
+    Each gives its one Q edge (both for the clock arc), a positive delay shorter than the
+    pin's hold, a positive transition, and pin charges of the sign of the pin's edge."""
+    items, got = {}, {}
     for cell, arc in ((DFRTP, "RESET_B->Q"), (DFBBN, "SET_B->Q"), (DFBBN, "CLK_N->Q")):
         a = next(x for x in cell_arcs(lib, config.cell(cell)) if x.name == arc)
         st, sc = unit_scales(lib.header)
@@ -394,12 +381,9 @@ def test_async_arcs_and_the_falling_clock_on_ngspice(kit, lib, th, tmp_path):
         d = deck(kit, cell, arc, tr, ld, tmp_path / f"{cell[-7:]}-{arc[:5]}", th)
         items[(cell, arc)] = (d, TimingRequest(cell, "nominal", "plain", "default", tr, ld, th,
                                                arc=arc))
-    ctx = mp.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=2, mp_context=ctx) as ex:
-        f1 = ex.submit(_measure, [items[(DFRTP, "RESET_B->Q")]], str(tmp_path / "run1"))
-        f2 = ex.submit(_measure, [items[(DFBBN, "SET_B->Q")], items[(DFBBN, "CLK_N->Q")]],
-                       str(tmp_path / "run2"))
-        (reset,), (preset, clock) = f1.result(timeout=600), f2.result(timeout=600)
+        got[(cell, arc)] = stored_point(flops, cell, arc, "plain", tr, ld)
+    reset, preset, clock = (got[(DFRTP, "RESET_B->Q")], got[(DFBBN, "SET_B->Q")],
+                            got[(DFBBN, "CLK_N->Q")])
     print("RESET_B->Q", reset, "\nSET_B->Q", preset, "\nCLK_N->Q", clock)
     assert set(reset["values"]) == {"cell_fall", "fall_transition"}
     assert set(preset["values"]) == {"cell_rise", "rise_transition"}

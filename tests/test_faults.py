@@ -28,7 +28,8 @@ from omen_strike.store import Store
 from test_compare_e2e import STRIKES_PER_CELL, print_moves, run_compare, strike_moves
 
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ("F1_plain.patch", "F1_extracted.patch", "F2.patch", "F3.patch", "F4.patch")
+PATCHES = ("F1_plain.patch", "F1_extracted.patch", "F2.patch", "F3.patch", "F4.patch",
+           "predict_x2.patch")
 CAUGHT_KINDS = {"moved", "status"}          # strike flags that catch a fault by value
 WORST_CAUGHT_KINDS = {"moved", "node"}      # worst-node flags that catch a fault by value
 PLAIN_BASELINE = "plain_nightly"

@@ -11,9 +11,7 @@ ngspice on one point of each arc (plain view) in three spawned processes.
 from __future__ import annotations
 
 import dataclasses
-import multiprocessing as mp
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +28,8 @@ from omen_strike.measure import Setting
 from omen_strike.sanity import (cell_arcs, grid_points, kit_liberty, sanity_grid, table_at,
                                 timing_plan, unit_scales)
 from omen_strike.timing import TimingRequest, full_ramp_s, measure_point
+
+from e2e_checks import stored_point
 
 DLX, DLR, ICG = ("sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlrtp_2",
                  "sky130_fd_sc_hd__dlclkp_1")
@@ -647,46 +647,27 @@ def test_gclk_moved_by_the_enable_toggles_or_a_gate_not_held_fails(kit, tmp_path
         measure_point(_session(dq, good, 0.0, {"gate": dip}), req, "r")
 
 
-# -- ngspice on the plain view ----------------------------------------------------------------
+# -- the plain view, as the session fixture measured it -----------------------------------------
 
-def _measure(items: list, run_dir: str) -> list[dict]:
-    """In a spawned process: each (deck, request) in a session of its own."""
-    from omen_strike.engine.ngspice import NgSpice
-    from omen_strike.engine.session import DeckSession
-    ng = NgSpice.get(Path(run_dir))
-    out = []
-    for d, req in items:
-        s = DeckSession(ng, d)
-        s.use(d)
-        r = measure_point(s, req, "test")
-        out.append({"arc": req.arc, "values": r.values, "charges": r.pin_charge_fc})
-    return out
-
-
-def test_one_point_of_each_arc_on_ngspice(kit, lib, th, tmp_path):
+def test_one_point_of_each_arc_on_ngspice(latches, kit, lib, th, tmp_path):
     """One point per arc (plain view, the kit table's middle input transition and its least
-    load), three ngspice processes: every delay and transition is positive and shorter than
+    load; a deck-sanity point, so read from the session fixture's store, which measured it
+    with ngspice, instead of measured again): every delay and transition is positive and shorter than
     the time the deck leaves before its next input edge; each output edge's delay is within
     a factor of two of the kit table's value at that point (the deck-sanity gate is the
     measure of agreement; this only shows that the right edge was timed); every pin charge
     has the sign of its edge (charge flows into the pin as it rises)."""
     st, sc = unit_scales(lib.header)
-    jobs, expect = [], {}
+    got, expect = {}, {}
     for cell in CELLS:
-        items = []
+        got[cell] = []
         for a in cell_arcs(lib, config.cell(cell)):
             tr, ld = sanity_grid(a.group.tables["cell_" + a.edges[0]])[3]
             tr, ld = tr * st, ld * sc
             d = deck(kit, cell, a.name, tr, ld, tmp_path / f"{cell[-8:]}-{a.name.replace('->', '_')}", th)
-            items.append((d, TimingRequest(cell, "nominal", "plain", "default", tr, ld, th,
-                                           arc=a.name)))
+            got[cell].append({"arc": a.name, **stored_point(latches, cell, a.name, "plain", tr, ld)})
             expect[(cell, a.name)] = (d, {e: table_at(a.group.tables["cell_" + e], tr / st, ld / sc) * st
                                           for e in a.edges})
-        jobs.append(items)
-    with ProcessPoolExecutor(max_workers=3, mp_context=mp.get_context("spawn")) as ex:
-        futs = {cell: ex.submit(_measure, items, str(tmp_path / f"run-{cell[-8:]}"))
-                for cell, items in zip(CELLS, jobs)}
-        got = {cell: f.result(timeout=900) for cell, f in futs.items()}
     for cell in CELLS:
         for r in got[cell]:
             d, table = expect[(cell, r["arc"])]
