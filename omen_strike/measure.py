@@ -17,6 +17,7 @@ from pathlib import Path
 from . import config
 from .decks.deck import Deck, strike_deck
 from .decks.files import code_hash, file_hash
+from .decks.models import library_for
 from .engine.pool import Job, run_jobs
 from .errors import OmenError
 from .kit.extract import extract_cell
@@ -104,10 +105,12 @@ def prepare(setting: Setting, workspace: Path, log=print):
     kit_sub = read_subckt(kit.cell_netlist, setting.cell)
     nodes = find_storage_nodes(kit_sub, cellspec.clock_pin, dict(cellspec.ties))
     netlist = view_netlist(kit, setting, workspace, log)
-    check_nodes_exist(setting.cell, nodes, read_subckt(netlist, setting.cell))
+    view_sub = read_subckt(netlist, setting.cell)
+    check_nodes_exist(setting.cell, nodes, view_sub)
+    models = library_for(kit.model_lib, corner.model_section, workspace, view_sub)
     tag = hashlib.sha256(f"{setting}|{file_hash(netlist)}".encode()).hexdigest()[:12]
     deck_dir = workspace / "decks" / f"{setting.cell}-{corner.name}-{setting.view}-{opts.name}-{tag}"
-    deck = strike_deck(kit.name, cellspec, corner, opts, setting.view, kit.model_lib, netlist,
+    deck = strike_deck(kit.name, cellspec, corner, opts, setting.view, models, netlist,
                        nodes, deck_dir)
     return kit, cellspec, corner, opts, nodes, netlist, deck
 
@@ -120,6 +123,7 @@ def kit_hashes(kit: Kit, deck: Deck, netlist: Path) -> dict:
     return {
         "cell netlist " + kit.cell_netlist.name: file_hash(kit.cell_netlist),
         "model library " + kit.model_lib.name: file_hash(kit.model_lib),
+        "model library written by the bench (decks/models.py)": file_hash(deck.files[0]),
         f"all {len(deck.files)} files the deck reads": models.hexdigest(),
         "netlist of the view " + Path(netlist).name: file_hash(netlist),
     }

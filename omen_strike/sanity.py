@@ -18,6 +18,8 @@ from pathlib import Path
 
 from . import config
 from .decks.deck import arc_edges, sanity_deck
+from .decks.models import library_for
+from .kit.netlist import read_subckt
 from .engine.pool import Job, run_jobs
 from .liberty.parse import read_library
 from .measure import Progress, Setting, view_netlist
@@ -240,10 +242,12 @@ def run_timing(store, run_id: str, points: list[TimingPoint], thresholds: dict,
         cellspec = config.cell(s.cell)
         corner = config.corner(s.corner)
         opts = config.option_set(s.option_set)
-        nk = (s.cell, s.view, str(s.netlist or ""))
+        nk = (s.cell, s.view, str(s.netlist or ""), corner.model_section)
         if nk not in netlists:
-            netlists[nk] = view_netlist(kit, s, workspace, log=lambda *a: None)
-        netlist = netlists[nk]
+            path = view_netlist(kit, s, workspace, log=lambda *a: None)
+            netlists[nk] = (path, library_for(kit.model_lib, corner.model_section, workspace,
+                                              read_subckt(path, s.cell)))
+        netlist, models = netlists[nk]
         tr, ld = pt.input_transition_ns, pt.load_pf
         req = TimingRequest(s.cell, s.corner, s.view, s.option_set, tr, ld, dict(thresholds),
                             purpose=pt.purpose, arc=pt.arc)
@@ -253,7 +257,7 @@ def run_timing(store, run_id: str, points: list[TimingPoint], thresholds: dict,
         ramp_tag = "|".join(str(r) for r in ramps.values())
         tag = hashlib.sha256(f"{s}|{pt.arc}|{tr}|{ld}|{ramp_tag}".encode()).hexdigest()[:12]
         deck_dir = workspace / "decks" / f"timing-{s.cell}-{s.corner}-{s.view}-{tag}"
-        deck = sanity_deck(kit.name, cellspec, corner, opts, s.view, kit.model_lib, netlist,
+        deck = sanity_deck(kit.name, cellspec, corner, opts, s.view, models, netlist,
                            ramps, ld, deck_dir, arc=pt.arc)
         req.key = point_key(deck.key, req)
         keys.append(req.key)

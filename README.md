@@ -93,7 +93,15 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
   phase, at the end of the opaque phase that follows it (the instant GATE's ramp starts to
   open it again); the clock gate, for a strike while CLK is high, GCLK at the instant CLK starts
   to fall at the end of that phase, and for a strike while CLK is low, GCLK in the middle of the
-  next CLK-high phase. `measure` and the md and json reports print the rule used per cell. The
+  next CLK-high phase. `measure` and the md and json reports print the rule used per cell.
+  Each search (bench specification, section 5.5) runs the transient with no charge, then a
+  pilot strike at first_bracket_fc (1 fC); the struck node's peak excursion e1 in it gives
+  q_lin = 1 fC x vdd / e1, and the search runs both ends of the predicted bracket
+  0.6 q_lin x (1 -/+ 0.3), moves an end that is on the wrong side outward (doubling its
+  distance from the other end, never below 0 or past 200 fC), then bisects to the
+  resolution. Every bracket end is a transient seen to upset or not. `compare` starts each
+  search from the baseline's bracket of the same strike (a strike that gave no upset up to
+  200 fC runs 200 fC first). The
   arcs: the clock arc (CLK->Q; CLK_N->Q on the falling edge for dfbbn_1; GATE->Q of the latches,
   timed from the edge that opens them; CLK->GCLK of the clock gate, both edges, with GATE at 1),
   the data arc D->Q of the latches (through the open latch, GATE held high), and the
