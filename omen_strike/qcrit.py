@@ -14,6 +14,10 @@ Two ways to find the first bracket:
   or a prediction of no upset. Both ends are run; a lower end that upsets or an upper
   end that does not is moved outward, doubling its distance from the other end each
   time, at most max_bracket_steps times, never below 0 and never past search_limit_fc.
+  That distance starts at the bracket's width, or at first_bracket_fc for a narrower
+  bracket: a baseline's bracket is as narrow as the resolution (0.06 fC at 26 fC), and ten
+  doublings from there reach 61 fC, not the search limit (a compare of planted fault F3,
+  2026-12-18, ended a strike with no upset in such an error).
   A strike predicted to give no upset runs search_limit_fc first.
 
 Transients that the caller ran before the search (`seen`: the pilot strikes whose
@@ -184,7 +188,11 @@ def _predicted(runs: _Runs, s: Search, p: Prediction) -> Optional[SearchOutcome]
     lo_up = a > runs.lo and (runs.hi is not None and a >= runs.hi or runs.hit(a))
     hi_up = runs.hi is not None and b >= runs.hi or (b > runs.lo and runs.hit(b))
     steps = 0
-    d = b - a
+    # a moved end's distance from the other end starts at the bracket's width, or at
+    # first_bracket_fc when the bracket is narrower (a baseline's bracket is as narrow as the
+    # resolution), and doubles with each move: so the moves reach 0 and the search limit
+    # within the steps the doubling search needs from first_bracket_fc
+    d = max(b - a, float(s.first_bracket_fc))
     while lo_up:                      # the lower end upset: move it down
         steps += 1
         if steps > s.max_bracket_steps:

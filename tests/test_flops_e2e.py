@@ -76,8 +76,12 @@ def test_transients_per_qcrit(report):
     none = [s["transients"] for s in report["strikes"] if s["status"] == "no_upset_to_limit"]
     print(f"\ntransients per Qcrit: median {statistics.median(ups)} over {len(ups)} upsets; "
           f"{statistics.median(none)} per strike with no upset ({len(none)})")
+    s = config.search()
+    # an upset: at least the run with no charge, the pilot and one more; a strike with no
+    # upset: the run with no charge, the pilot, the ends of its predicted bracket (at least
+    # one, the last at the search limit) and at most max_bracket_steps moves of its upper end
     assert all(t >= 3 for t in ups)
-    assert all(t == 10 for t in none)    # 1, 2, 4 ... 128, 200 fC and the run with no charge
+    assert all(3 <= t <= 4 + s.max_bracket_steps for t in none), none
 
 
 def test_deck_sanity_summary_per_arc(report):

@@ -112,6 +112,23 @@ def test_upper_end_moves_up_to_the_limit_and_stops():
     assert all(g2 == pytest.approx(2 * g1) for g1, g2 in zip(gaps[1:], gaps[2:]))
 
 
+@pytest.mark.parametrize("q_star", [1e9, 0.004])
+def test_moves_from_a_narrow_bracket_reach_the_limit_and_zero(q_star):
+    """A baseline's bracket is as narrow as the resolution: its moves start at
+    first_bracket_fc, so that they reach the search limit (or 0) within max_bracket_steps."""
+    s = config.search()
+    f = Threshold(q_star)
+    out = search(f, s, Prediction.bracket(26.0, 26.06))
+    if q_star > s.search_limit_fc:
+        assert out.status == "no_upset_to_limit", out.message
+        assert f.calls[-1] == (float(s.search_limit_fc), False)
+        assert 0 < len(f.calls) - 2 <= s.max_bracket_steps      # the moves of the upper end
+    else:
+        assert out.status == "upset", out.message
+        _agree(search(Threshold(q_star), s), out, s)
+        _ends_seen(f, out)
+
+
 def test_lower_end_never_below_zero():
     s = config.search()
     f = Threshold(0.004)

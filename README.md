@@ -121,6 +121,16 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
   direct runs off their grid (worst error past max(5 %, 2 ps)); the cell or arc is then named
   with its error, and the reports put it on the list of unmet figures. A cell whose clock arc
   misses is left out; a data or asynchronous arc that misses is left out of its cell.
+- The model library: each deck reads `<workspace>/models/sky130.lib-<section>-<hash>.spice`,
+  which the bench writes from the kit's `libs.tech/combined/sky130.lib.spice` (omen_strike/decks/models.py):
+  every line of the section in order, with the include of `corners/<section>.spice` replaced by
+  that file's four includes of the special FETs, so that the legacy discrete models (the kit's
+  "RF, vpp caps, SONOS, and SRAM": `corners/all.spice`, `legacy.spice`, `nonfet.spice`,
+  `rf.spice`), which no cell of the bench uses, are not parsed. A deck then loads in 0.21 s
+  instead of 8.3 s (dfxtp_1, tt, one idle core, 2026-12-18), and its transients are the same
+  bit for bit (tests/test_models.py; the independent checks run the kit's own library). A cell
+  whose netlist instantiates a device that the written library does not define is refused,
+  naming the device.
 - `baseline save NAME`: copies the strikes and deck-sanity points of the latest finished measure
   run under NAME, with its worst-node report (per cell, corner and view, the strike of least
   Qcrit, bench specification, section 12a) as the code that saves it computes it.
@@ -156,6 +166,8 @@ omen-strike fit ...        (not built in this release: exits 2 saying so)
 omen-strike-work/
   results.sqlite        runs, strikes, deck-sanity points, timing points, baselines (the cache)
   extract/<cell>/       the Magic extraction of the cell (extract.json, <cell>.spice, run/)
+  models/               the model library the decks read: the kit's section (tt, ss, ff) with
+                        its includes made absolute and its legacy discrete models left out
   decks/<...>/          each deck (deck.sp) and the probed copy of the cell netlist it reads
   runs/<run id>/worker-<pid>/   one folder per ngspice worker process
   liberty/              the written Liberty (report --format lib, default place)
