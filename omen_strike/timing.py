@@ -23,10 +23,12 @@ from __future__ import annotations
 
 import hashlib
 import json
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
+from .decks.deck import output_step_limit, retry_segment
 from .decks.files import code_hash
 from .engine.session import DeckSession, crossing, integral, value_at
 from .errors import SimulationError
@@ -75,7 +77,8 @@ def point_key(deck_key: str, req: TimingRequest) -> str:
 
 
 def _edge_times(t, v, vdd, th, after, rising, edge):
-    """Threshold crossings of one output edge: (50 % point, lower, upper) per the header."""
+    """Threshold crossings of one output edge: (50 % point, transition, (first, last)
+    crossing of the three) per the header."""
     lo = th[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
     hi = th[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
     mid = th[f"output_threshold_pct_{edge}"] / 100 * vdd
@@ -84,7 +87,19 @@ def _edge_times(t, v, vdd, th, after, rising, edge):
         t_a, t_b = crossing(t, v, lo, after, True), crossing(t, v, hi, after, True)
     else:
         t_a, t_b = crossing(t, v, hi, after, False), crossing(t, v, lo, after, False)
-    return t_mid, t_b - t_a
+    return t_mid, t_b - t_a, (min(t_a, t_b, t_mid), max(t_a, t_b, t_mid))
+
+
+def largest_step(t: np.ndarray, t0: float, t1: float) -> float:
+    """The longest time step of those that hold an instant of [t0, t1]."""
+    i0 = max(int(np.searchsorted(t, t0, side="right")) - 1, 0)
+    i1 = min(int(np.searchsorted(t, t1, side="left")), t.size - 1)
+    return float(np.max(np.diff(t[i0:i1 + 1]))) if i1 > i0 else 0.0
+
+
+# The spare comb over an output edge sampled too coarsely reaches this far, and at least its
+# own span, on each side of the span from its first to its last threshold crossing.
+RETRY_PAD_S = 20e-12
 
 
 def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> TimingResult:
@@ -118,8 +133,54 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: the deck's {deck.input_net} {in_edge} ramp "
                                   f"({have_ns}) is not the request's {ramp * 1e9:.6g} ns")
     w = session.run(nets, senses)
+    out, coarse = _measure(deck, req, w)
+    if coarse:
+        # An output edge whose time steps are longer than its transition allows
+        # (decks/deck.py, output_step_limit): the point is run again with that edge's spare
+        # comb over it, and measured from that run; the spares are parked again after it.
+        spares = deck.spare_combs
+        missing = [e for e in coarse if e not in spares]
+        if missing:
+            raise SimulationError(f"{deck.path}: {out_name} {' and '.join(missing)} sampled "
+                                  "too coarsely, and the deck has no spare comb for it")
+        try:
+            for e, (a, b, limit) in coarse.items():
+                pad = max(b - a, RETRY_PAD_S)
+                session.alter(spares[e], "pulse", _pulse_of(retry_segment(a - pad, b + pad, limit)))
+            w = session.run(nets, senses)
+            out, coarse = _measure(deck, req, w)
+        finally:
+            for name in spares.values():
+                session.alter(name, "pulse", _parked_pulse(deck, name))
+        if coarse:
+            raise SimulationError(f"{deck.path}: {out_name} {' and '.join(coarse)} still sampled "
+                                  "too coarsely with its spare comb over it")
+    return out
+
+
+def _pulse_of(seg) -> list:
+    """The PULSE values of a comb segment (decks/deck.py, _comb_sources)."""
+    first, step, n = seg
+    return [0.0, 0.0, first, step, step, step, 3 * step, float((n - 1) // 3)]
+
+
+def _parked_pulse(deck, name: str) -> list:
+    """The PULSE values the deck's own text gives the comb source `name`."""
+    m = re.search(rf"^{re.escape(name)} \S+ 0 PULSE\(([^)]*)\)", deck.text, re.M | re.I)
+    if not m:
+        raise SimulationError(f"{deck.path}: no comb source {name}")
+    return [float(x) for x in m.group(1).split()]
+
+
+def _measure(deck, req: TimingRequest, w) -> tuple:
+    """(TimingResult, {output edge: (first crossing, last crossing, step limit)} of the edges
+    whose time steps are longer than their transition allows) of one transient."""
+    th = req.thresholds
+    vdd = deck.vdd_v
+    out_name = deck.output_net.upper()
     t, inp, q = w.time, w.v[deck.input_net], w.v[deck.output_net]
     out = TimingResult(request=req)
+    coarse = {}
     for q_edge, t_nom in deck.edges.items():
         in_edge = deck.input_edges[q_edge]
         in_rising = in_edge == "rise"
@@ -142,7 +203,10 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: {out_name} is at {q_from:.4g} V at {t_from:.4g} s, "
                                   f"before the {deck.input_net} {in_edge} at {t_in:.4g} s: its "
                                   f"{q_edge} comes before its input edge")
-        t_mid, t_tr = _edge_times(t, q, vdd, th, t_from, q_edge == "rise", q_edge)
+        t_mid, t_tr, (c0, c1) = _edge_times(t, q, vdd, th, t_from, q_edge == "rise", q_edge)
+        limit = output_step_limit(t_tr)
+        if largest_step(t, c0, c1) > limit:
+            coarse[q_edge] = (c0, c1, limit)
         if t_mid <= t_in - 0.5 * ramp:
             raise SimulationError(f"{deck.path}: {out_name} {q_edge} at {t_mid:.4g} s comes "
                                   f"before its input edge ({deck.input_net} {in_edge} at "
@@ -173,4 +237,4 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: {m.sum()} time points in the charge window "
                                   f"of {key} [{t0:.4g}, {t1:.4g}] s")
         out.pin_charge_fc[key] = -integral(w.i[src][m], t[m]) * 1e15
-    return out
+    return out, coarse

@@ -69,6 +69,7 @@ class Deck:
     clock_quiet_level: int = 0                    # 0 or 1: the clock's level from clock_quiet_after
     altered: tuple = ()                           # elements a shared session alters per point
     comb_points: int = 0                          # breakpoints of the time-point comb
+    spare_combs: dict = field(default_factory=dict)  # output edge -> its spare comb source (parked)
 
 
 def _fmt(x: float) -> str:
@@ -412,22 +413,60 @@ def _breakpoint_comb(t0s: list[float], tau_r: float, tau_f: float) -> list[str]:
 # bench did. The comb is a row of breakpoints (corners of zero PULSE sources): after each one
 # ngspice cuts its step to a tenth of the gap to the next and lets it grow again, so
 # breakpoints 2 ps apart gave time steps of at most 1.06 ps, and 1 ps apart at most 0.53 ps
-# with four times the time points (sdfxtp_1, plain view, 2026-12-17). Below 5 fF of load the
-# breakpoints are 2 ps apart to 1 ns after the edge's 50 % point, then 4 ps apart to 3 ns
-# after it; from 5 fF (Q edges of 45 ps and more) 4 ps and 8 ps. Against breakpoints 1 ps and
-# 2 ps apart (dfxtp_1, plain view, five points, 2026-12-17) delays moved by at most 1e-5,
-# output transitions by at most 0.22 % (at 0.0005 pF; 0.044 % from 0.008 pF) and pin charges
-# by at most 0.03 %, and a transient took a half to a third of the time.
-TIMING_COMB = {"fast": ((2e-12, 1e-9), (4e-12, 3e-9)),   # (spacing, up to this long after the
-               "slow": ((4e-12, 1e-9), (8e-12, 3e-9))}   # edge's 50 % point), below / from 5 fF
-FAST_LOAD_F = 5e-15
-DATA_COMB_STEP_S = 2e-12   # the comb through each data and static-pin edge
-COMB_BEFORE_S = 50e-12     # at most this much of a slow clock ramp before its 50 % point is combed
+# with four times the time points (sdfxtp_1, plain view, 2026-12-17); each breakpoint costs
+# about four time steps.
+#
+# The comb of 2026-12-17 ran 2 ps apart for 1 ns after each measured edge and 4 ps apart to
+# 3 ns (4 ps and 8 ps from 5 fF), and 2 ps apart over each data edge's 0.3 ns window: 2300 to
+# 2700 breakpoints, four fifths of a transient's time points (dfxtp_1 CLK->Q at 0.01 ns and
+# 0.0005 pF, extracted view: 11536 time points, 1877 without the comb). The output moves in
+# a small part of that: at nominal, Q and GCLK cross from 2 % to 98 % of vdd 35 to 1100 ps
+# after the input's 50 % point below 5 fF (the later ones behind the slowest ramps). The comb
+# of 2026-12-18 puts the breakpoints where the measurement needs them:
+#
+# - the fine comb (2 ps apart) through each measured input edge, from just before its ramp
+#   (at most 50 ps of a slower ramp before its 50 % point, as before) to 50 ps after the
+#   ramp (after its 50 % point plus 50 ps for a slower ramp): the input's charge and the
+#   first internal nodes the edge moves; without it the clock gate's CLK->GCLK delay at
+#   (0.01 ns, 0.0005 pF), 95 ps, came out 1.1 ps short;
+# - the output comb (OUTPUT_COMBS), from there to a quarter of the ramp and a reach past
+#   the 50 % point, spaced by the load: the output's edges are slower the larger the load
+#   (transitions of 10 to 87 ps below 5 fF, 37 to 180 ps to 20 fF, 80 to 335 ps to 50 fF,
+#   147 ps and more above, at nominal; the reach covers every edge of the eight cells at
+#   nominal with 0.16 to 0.24 ns to spare); from 50 fF the option set's 10 ps step resolves
+#   the edge; the output comb is laid so that the input's charge window ends on one of its
+#   corners, and a load without an output comb has four breakpoints up to that instant
+#   instead (a window that ended between two 10 ps steps lost up to 2 % of the clock's
+#   charge: dfbbn_1, 0.01 ns, 0.03 pF);
+# - over a data or static-pin edge, 2 ps apart from just before its ramp to 30 ps past it,
+#   and four breakpoints up to the end of its charge window; over an asynchronous pin's
+#   release 2 ps apart over a ramp of up to 50 ps (4 ps apart over a longer one, up to
+#   0.3 ns from its start) and 30 ps past it; over a latch's closing gate edge, 2 ps apart
+#   for 0.3 ns from its start, as before (4 ps apart moved the charge of its window by
+#   0.6 %: dlrtp_2 and dlxtp_1, 0.15 ns);
+# - a spare comb per measured output edge, parked past the transient's end: when the time
+#   steps across an output edge are longer than its transition allows (output_step_limit),
+#   the point is run once more with the spare comb over that edge (timing.measure_point).
+#
+# Measured against the comb of 2026-12-17 (docs/timing-comb.md): every timing point of the
+# eight cells at nominal, both views, within 0.5 % or 0.5 ps (delays and transitions) and
+# 0.5 % (pin charges), at about half the time points and half the time per point.
+FINE_COMB_STEP_S = 2e-12   # the fine comb through each edge
+COMB_BEFORE_S = 50e-12     # at most this much of a slow ramp before its 50 % point is combed
+COMB_AFTER_S = 50e-12      # the fine comb runs this long past a measured edge's ramp (a slow
+                           # ramp: past its 50 % point plus COMB_BEFORE_S)
+SLOW_EDGE_STEP_S = 4e-12   # over a ramp of more than 50 ps that the deck does not time
+# (loads below, spacing, reach past a quarter of the ramp after the 50 % point)
+OUTPUT_COMBS = ((5e-15, 6e-12, 0.75e-9), (20e-15, 10e-12, 0.9e-9), (50e-15, 14e-12, 1.25e-9))
+OUTPUT_COMB_RAMP_SHARE = 0.25
+DATA_FINE_S = 30e-12       # past a data or static-pin ramp (of section 5.2's 50 ps)
 EDGE_LEAD_S = 5e-12        # the comb and the charge windows start this long before an edge's ramp
-DATA_COMB_S = 0.3e-9       # comb after each data edge (the window of its charge)
+DATA_COMB_S = 0.3e-9       # a data or static-pin edge's charge window lasts this long from its start
 EDGE_TAIL_S = 0.1e-9       # a clock or asynchronous pin's charge window ends this long after its ramp
 TOGGLE_GAP_S = 1e-9        # static-pin toggles: from the clock's last ramp, and between edges
 ASYNC_LEAD_S = 1e-9        # asynchronous arc: from the clock's last ramp to the pin's ramp
+PARK_AFTER_S = 1e-9        # a parked comb starts this long after the transient's end
+END_CORNERS = 4            # breakpoints up to the end of a charge window
 
 
 def _segment(first: float, step: float, until: float) -> tuple[float, float, int]:
@@ -438,28 +477,89 @@ def _segment(first: float, step: float, until: float) -> tuple[float, float, int
     return (first, step, 3 * -(-n // 3) + 1)
 
 
+def _ending(start: float, step: float, end: float) -> tuple[float, float, int]:
+    """A segment whose last corner is `end`, from `start` or up to two spacings before it."""
+    n = max(3, 3 * -(-int(round((end - start) / step)) // 3))
+    return (end - n * step, step, n + 1)
+
+
+def _end_segment(t1: float) -> tuple[float, float, int]:
+    """Four fine breakpoints, the last one on t1 (the end of a charge window)."""
+    return (t1 - (END_CORNERS - 1) * FINE_COMB_STEP_S, FINE_COMB_STEP_S, END_CORNERS)
+
+
+def output_comb(load_f: float):
+    """(spacing, reach) of the output comb for a load, or None (50 fF and more)."""
+    for below, step, reach in OUTPUT_COMBS:
+        if load_f < below:
+            return step, reach
+    return None
+
+
 def comb_kind(load_f: float) -> str:
-    """"fast" below 5 fF of load (Q edges of 11 to 25 ps), else "slow"."""
-    return "fast" if load_f < FAST_LOAD_F else "slow"
+    """"fast" below 5 fF of load (Q edges of 10 to 87 ps), else "slow"."""
+    return "fast" if load_f < OUTPUT_COMBS[0][0] else "slow"
 
 
-def timing_comb_segments(t_edge: float, ramp: float, load_f: float) -> list[tuple[float, float, int]]:
-    """The comb around an edge whose 50 % point is at t_edge, as (first time, spacing,
-    corners) segments (TIMING_COMB of the load): from just before its ramp starts (from 50 ps
-    before t_edge for a slower ramp, whose start is a time point of its source already; the
-    start moves up to two spacings earlier so that the segment ends on t_edge + 1 ns) to 1 ns
-    after t_edge, then coarser to 3 ns after it."""
-    (s1, u1), (s2, u2) = TIMING_COMB[comb_kind(load_f)]
-    start = t_edge - min(ramp / 2, COMB_BEFORE_S) - EDGE_LEAD_S
-    n = 3 * -(-int(round((t_edge + u1 - start) / s1)) // 3)
-    first = (t_edge + u1 - n * s1, s1, n + 1)
-    return [first, _segment(t_edge + u1 + s2, s2, t_edge + u2)]
+def timing_comb_segments(t_edge: float, ramp: float, load_f: float,
+                         t_window_end: float | None = None) -> list:
+    """The comb around a measured input edge whose 50 % point is at t_edge, as (first time,
+    spacing, corners) segments: the fine comb, from just before the ramp starts (from 50 ps
+    before t_edge for a slower ramp; the start moves up to two spacings earlier so that the
+    segment ends on its end) to COMB_AFTER_S past the ramp (t_edge + 50 ps + COMB_AFTER_S
+    for a slower ramp); then the output comb of the load, from there to a quarter of the
+    ramp and its reach past t_edge, laid so that t_window_end (the end of the input's charge
+    window) is one of its corners when it falls after the fine comb; for a load without an
+    output comb, four breakpoints up to t_window_end, or None (a parked segment) when the
+    fine comb ends on it."""
+    half = min(ramp / 2, COMB_BEFORE_S)
+    fine_end = t_edge + half + COMB_AFTER_S
+    fine = _ending(t_edge - half - EDGE_LEAD_S, FINE_COMB_STEP_S, fine_end)
+    late = t_window_end is not None and t_window_end > fine_end + FINE_COMB_STEP_S / 2
+    oc = output_comb(load_f)
+    if oc is None:
+        return [fine, _end_segment(t_window_end) if late else None]
+    step, reach = oc
+    until = t_edge + OUTPUT_COMB_RAMP_SHARE * ramp + reach
+    anchor = t_window_end if late else fine_end
+    first = anchor - int((anchor - fine_end - step / 2) // step) * step if late else fine_end + step
+    if late and first < fine_end + step / 2:
+        first += step
+    seg = _segment(first, step, max(until, anchor))
+    if late:
+        k = int(round((anchor - first) / step))
+        if abs(first + k * step - anchor) > 1e-15 or k >= seg[2]:
+            raise OmenError(f"deck: the output comb from {first:.6g} s misses the window end "
+                            f"{anchor:.6g} s")
+    return [fine, seg]
+
+
+def edge_comb_segments(t_start: float, ramp: float, t_window_end: float) -> list:
+    """The comb over an input edge that the deck does not time (a data, static-pin, closing
+    gate or release edge) whose ramp starts at t_start: from EDGE_LEAD_S before it, 2 ps apart
+    to DATA_FINE_S past a ramp of up to 50 ps, 4 ps apart over a longer ramp and DATA_FINE_S
+    past it, up to DATA_COMB_S from its start (the comb of 2026-12-17 ran 2 ps apart over
+    that whole span); then four breakpoints up to the end of its charge window."""
+    if ramp <= COMB_BEFORE_S:
+        fine = _segment(t_start - EDGE_LEAD_S, FINE_COMB_STEP_S, t_start + ramp + DATA_FINE_S)
+    else:
+        fine = _segment(t_start - EDGE_LEAD_S, SLOW_EDGE_STEP_S,
+                        t_start + min(ramp + DATA_FINE_S, DATA_COMB_S))
+    if t_window_end <= fine[0] + (fine[2] - 1) * fine[1] + FINE_COMB_STEP_S / 2:
+        return [fine, None]
+    return [fine, _end_segment(t_window_end)]
 
 
 def data_comb_segment(t_start: float) -> tuple[float, float, int]:
-    """From just before a data edge that starts at t_start, over its charge window (and up to
-    two spacings past it)."""
-    return _segment(t_start - EDGE_LEAD_S, DATA_COMB_STEP_S, t_start + DATA_COMB_S)
+    """The fine comb over a data or static-pin edge that starts at t_start (section 5.2's
+    ramp; the first of edge_comb_segments)."""
+    return edge_comb_segments(t_start, config.conditions().input_ramp_ps * 1e-12,
+                              t_start + DATA_COMB_S)[0]
+
+
+def spare_segment(tstop: float) -> tuple[float, float, int]:
+    """A comb parked past the transient's end (a spare, or a segment a point does not need)."""
+    return (tstop + PARK_AFTER_S, FINE_COMB_STEP_S, 4)
 
 
 def segment_times(seg: tuple[float, float, int]) -> list[float]:
@@ -467,14 +567,46 @@ def segment_times(seg: tuple[float, float, int]) -> list[float]:
     return [first + k * step for k in range(n)]
 
 
-def timing_comb_times(t_edge: float, ramp: float, load_f: float) -> list[float]:
+def timing_comb_times(t_edge: float, ramp: float, load_f: float,
+                      t_window_end: float | None = None) -> list[float]:
     """The time points of timing_comb_segments, in order."""
-    return [t for seg in timing_comb_segments(t_edge, ramp, load_f) for t in segment_times(seg)]
+    return [t for seg in timing_comb_segments(t_edge, ramp, load_f, t_window_end)
+            if seg is not None for t in segment_times(seg)]
 
 
 def data_comb_times(t_start: float) -> list[float]:
-    """The time points of data_comb_segment, in order."""
-    return segment_times(data_comb_segment(t_start))
+    """The time points of the comb over a data edge (edge_comb_segments), in order."""
+    ramp = config.conditions().input_ramp_ps * 1e-12
+    return [t for seg in edge_comb_segments(t_start, ramp, t_start + DATA_COMB_S)
+            for t in segment_times(seg)]
+
+
+# The largest time step across a measured output edge, against its transition T (measured):
+# ngspice's linear interpolation between time points put the transition off by about
+# 0.38 h^2 / T at a largest step h (against the comb of 2026-12-17: runs without a comb and
+# with output combs 2 to 12 ps apart, dfxtp_1, dfbbn_1 and dlclkp_1, extracted view, six
+# points each, 2026-12-18: 2.1 ps at h = 10 ps on an 18 ps edge, 0.79 ps on a 49 ps edge,
+# 0.2 ps at h = 3.2 ps on an 18 ps edge); a step of at most sqrt(0.6 T b / 0.38), b the
+# larger of 0.5 % of T and 0.5 ps, keeps that within 0.6 b.
+OUTPUT_STEP_COEF = 0.38
+OUTPUT_STEP_SHARE = 0.6
+OUTPUT_STEP_BOUND = (0.005, 0.5e-12)
+
+
+def output_step_limit(transition_s: float) -> float:
+    """The largest time step allowed across an output edge whose transition (between the
+    slew thresholds) is transition_s."""
+    b = max(OUTPUT_STEP_BOUND[0] * transition_s, OUTPUT_STEP_BOUND[1])
+    return (OUTPUT_STEP_SHARE * transition_s * b / OUTPUT_STEP_COEF) ** 0.5
+
+
+def retry_segment(t_from: float, t_to: float, step_limit: float) -> tuple[float, float, int]:
+    """The spare comb over an output edge that was sampled too coarsely, from t_from to t_to:
+    spaced so that its steps (up to 0.45 of the spacing) keep within 0.9 of step_limit, 1 ps apart
+    at the least."""
+    step = max(1e-12, min(FINE_COMB_STEP_S * 5, 2.0 * step_limit))
+    step = float(f"{step:.3g}")
+    return _segment(t_from, step, t_to)
 
 
 def _comb_sources(segments: list[tuple[float, float, int]], what: str) -> tuple[list[str], tuple]:
@@ -649,7 +781,8 @@ def _toggle(pin: str, level: float, t: float, vdd: float, ramp_d: float,
     src = f"v{pin.lower()}"
     windows = {f"{pin}_{first}": (src, a - EDGE_LEAD_S, a + DATA_COMB_S),
                f"{pin}_{second}": (src, b - EDGE_LEAD_S, b + DATA_COMB_S)}
-    return pts, windows, [data_comb_segment(a), data_comb_segment(b)], b + TOGGLE_GAP_S
+    return (pts, windows, edge_comb_segments(a, ramp_d, a + DATA_COMB_S)
+            + edge_comb_segments(b, ramp_d, b + DATA_COMB_S), b + TOGGLE_GAP_S)
 
 
 def _static_toggles(cellspec, statics: list[str], t: float, vdd: float, ramp_d: float,
@@ -701,6 +834,22 @@ def _apart(segments: list[tuple[float, float, int]]) -> list[tuple[float, float,
     return out
 
 
+def _comb_layout(segments: list, tstop: float, out_edges, what: str) -> tuple:
+    """The deck's comb sources: the segments a point needs (None: a segment this point does
+    not need), in time order and apart (_apart); then each None parked past the transient's
+    end; then one spare per measured output edge, parked (spare_segment), for the run that
+    timing.measure_point makes again when an output edge was sampled too coarsely. The
+    count of sources is the same at every point of a family (the session alters them).
+    Returns (deck lines, source names, {output edge: its spare's source name}, breakpoints
+    inside the transient)."""
+    live = _apart(sorted(sg for sg in segments if sg is not None))
+    parked = [spare_segment(tstop + k * PARK_AFTER_S)
+              for k in range(sum(sg is None for sg in segments) + len(out_edges))]
+    lines, names = _comb_sources(live + parked, what)
+    spares = dict(zip(out_edges, names[len(names) - len(out_edges):]))
+    return lines, names, spares, sum(sg[2] for sg in live)
+
+
 def _clock_ramp_back(text: str, ramp: float, ramp_back: float) -> str:
     """The filled deck with the clock line's fall time (PULSE TF, the edge back to the
     inactive level) set to ramp_back where it differs from the rise time: the template's
@@ -744,16 +893,18 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
                "D_rise": ("vd", t1 - EDGE_LEAD_S, t1 + DATA_COMB_S),
                "D_fall": ("vd", t2 - EDGE_LEAD_S, t2 + DATA_COMB_S)}
     load_f = load_pf * 1e-12
-    comb = timing_comb_segments(t_rise, slew_full_s, load_f) \
+    comb = timing_comb_segments(t_rise, slew_full_s, load_f,
+                                windows[f"{cellspec.clock_pin}_active"][2]) \
         + timing_comb_segments(t_fall, slew_full_s, load_f)
-    comb += [data_comb_segment(t1), data_comb_segment(t2)]
+    comb += edge_comb_segments(t1, ramp_d, t1 + DATA_COMB_S) \
+        + edge_comb_segments(t2, ramp_d, t2 + DATA_COMB_S)
     # Static pins: after the clock's last (inactive) edge at 3T, one pin at a time.
     statics, waves, more, segs, q_still, tstop = _toggles_after_clock(
         cellspec, ports, period, slew_full_s, vdd, ramp_d, c_pts, t_fall)
     windows.update(more)
     comb += segs
-    comb_lines, comb_names = _comb_sources(comb, "through the measured clock, data and "
-                                           "static-pin edges")
+    comb_lines, comb_names, spares, n_comb = _comb_layout(
+        comb, tstop, ("rise", "fall"), "through the measured clock, data and static-pin edges")
     text, path, files, key = _timing_text(
         values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_pf * 1e-12,
         purpose=(f"deck sanity, {cellspec.clock_arc}, clock ramp {_fmt(slew_full_s)} s, "
@@ -775,7 +926,7 @@ def _clock_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, 
                 ramps_s={active: slew_full_s}, charge_windows=windows,
                 q_still_after=q_still, clock_quiet_after=q_still,
                 clock_quiet_level=0 if active == "rise" else 1,
-                altered=tuple(dict.fromkeys(altered)), comb_points=sum(c[2] for c in comb))
+                altered=tuple(dict.fromkeys(altered)), comb_points=n_comb, spare_combs=spares)
 
 
 def _latch_clock_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, slew_full_s,
@@ -825,16 +976,18 @@ def _latch_clock_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist
                "D_rise": ("vd", d1 - EDGE_LEAD_S, d1 + DATA_COMB_S),
                "D_fall": ("vd", d2 - EDGE_LEAD_S, d2 + DATA_COMB_S)}
     load_f = load_pf * 1e-12
-    comb = [data_comb_segment(d1)] + timing_comb_segments(t_rise, slew_full_s, load_f) \
-        + [data_comb_segment(close_start), data_comb_segment(d2)] \
+    comb = edge_comb_segments(d1, ramp_d, d1 + DATA_COMB_S) \
+        + timing_comb_segments(t_rise, slew_full_s, load_f, w_open[2]) \
+        + [_segment(close_start - EDGE_LEAD_S, FINE_COMB_STEP_S, close_start + DATA_COMB_S)] \
+        + edge_comb_segments(d2, ramp_d, d2 + DATA_COMB_S) \
         + timing_comb_segments(t_fall, slew_full_s, load_f)
-    comb = _apart(comb)
     statics, waves, more, segs, q_still, tstop = _toggles_after_clock(
         cellspec, ports, period, slew_full_s, vdd, ramp_d, c_pts, t_fall)
     windows.update(more)
     comb += segs
-    comb_lines, comb_names = _comb_sources(comb, "through the measured gate edges, the gate's "
-                                           "closing edge, the data and static-pin edges")
+    comb_lines, comb_names, spares, n_comb = _comb_layout(
+        comb, tstop, ("rise", "fall"), "through the measured gate edges, the gate's closing "
+        "edge, the data and static-pin edges")
     out_net = cellspec.output.lower()
     text, path, files, key = _timing_text(
         values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_f,
@@ -857,7 +1010,7 @@ def _latch_clock_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist
                 ramps_s={opening: slew_full_s}, charge_windows=windows,
                 q_still_after=q_still, clock_quiet_after=q_still,
                 clock_quiet_level=0 if opening == "rise" else 1,
-                altered=tuple(dict.fromkeys(altered)), comb_points=sum(c[2] for c in comb))
+                altered=tuple(dict.fromkeys(altered)), comb_points=n_comb, spare_combs=spares)
 
 
 def _data_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, arc, ramps,
@@ -894,10 +1047,12 @@ def _data_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, a
     src = f"v{arc.pin.lower()}"
     windows = {f"{arc.pin}_rise": (src, a - EDGE_LEAD_S, a + r_up + EDGE_TAIL_S),
                f"{arc.pin}_fall": (src, b - EDGE_LEAD_S, b + r_dn + EDGE_TAIL_S)}
-    comb = _apart(timing_comb_segments(t_up, r_up, load_f)
-                  + timing_comb_segments(t_dn, r_dn, load_f))
-    comb_lines, comb_names = _comb_sources(comb, f"through the edges of {arc.pin} and "
-                                           f"{cellspec.output}")
+    comb = timing_comb_segments(t_up, r_up, load_f, windows[f"{arc.pin}_rise"][2]) \
+        + timing_comb_segments(t_dn, r_dn, load_f, windows[f"{arc.pin}_fall"][2])
+    out_edges = ("rise", "fall") if arc.timing_sense == "positive_unate" else ("fall", "rise")
+    comb_lines, comb_names, spares, n_comb = _comb_layout(
+        comb, period + period / 2, out_edges,
+        f"through the edges of {arc.pin} and {cellspec.output}")
     out_net = cellspec.output.lower()
     text, path, files, key = _timing_text(
         values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_f,
@@ -921,7 +1076,7 @@ def _data_arc_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, a
                 input_edges=in_edges, ramps_s={"rise": r_up, "fall": r_dn},
                 charge_windows=windows, q_still_after=None, clock_quiet_after=0.0,
                 clock_quiet_level=1 if open_level > 0 else 0,
-                altered=(src, "cload") + comb_names, comb_points=sum(c[2] for c in comb))
+                altered=(src, "cload") + comb_names, comb_points=n_comb, spare_combs=spares)
 
 
 def _clock_gate_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist, ramps,
@@ -961,15 +1116,16 @@ def _clock_gate_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist,
     ck = cellspec.clock_pin
     windows = {f"{ck}_active": w_up, f"{ck}_rise": w_up,
                f"{ck}_fall": ("vclk", dn_start - EDGE_LEAD_S, dn_start + r_dn + EDGE_TAIL_S)}
-    comb = timing_comb_segments(t_rise, r_up, load_f) + timing_comb_segments(t_fall, r_dn, load_f)
+    comb = timing_comb_segments(t_rise, r_up, load_f, w_up[2]) \
+        + timing_comb_segments(t_fall, r_dn, load_f, windows[f"{ck}_fall"][2])
     # the enable: held at 1, then toggled a half period after the clock's last ramp
     t_first = t_fall + period / 2 + r_dn / 2 + TOGGLE_GAP_S
     en = cellspec.data_pin
     pts, w, segs, t_next = _toggle(en, vdd, t_first, vdd, ramp_d)
     windows.update(w)
-    comb = _apart(comb + segs)
-    comb_lines, comb_names = _comb_sources(comb, f"through the edges of {ck} and "
-                                           f"{cellspec.output}, and the enable's toggles")
+    comb_lines, comb_names, spares, n_comb = _comb_layout(
+        comb + segs, t_next, ("rise", "fall"),
+        f"through the edges of {ck} and {cellspec.output}, and the enable's toggles")
     out_net = cellspec.output.lower()
     text, path, files, key = _timing_text(
         values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_f,
@@ -991,7 +1147,7 @@ def _clock_gate_deck(kit_name, cellspec, corner, opts, view, model_lib, netlist,
                 charge_windows=windows, q_still_after=q_still, clock_quiet_after=q_still,
                 clock_quiet_level=0,
                 altered=("vclk", f"v{en.lower()}", "cload") + comb_names,
-                comb_points=sum(c[2] for c in comb))
+                comb_points=n_comb, spare_combs=spares)
 
 
 def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netlist,
@@ -1020,7 +1176,6 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
     start = 2 * period + ramp_d / 2 + ASYNC_LEAD_S          # the pin's ramp starts here
     t_act = start + slew_full_s / 2
     release = start + slew_full_s + 3e-9 + SANITY_S_PER_F * load_pf * 1e-12
-    t_rel = release + slew_full_s / 2
     tstop = release + slew_full_s + EDGE_TAIL_S + TOGGLE_GAP_S
     wave = _pwl([(0, vdd), (start, vdd), (start + slew_full_s, 0), (release, 0),
                  (release + slew_full_s, vdd)])
@@ -1028,9 +1183,11 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
     windows = {f"{arc.pin}_fall": (src, start - EDGE_LEAD_S, start + slew_full_s + EDGE_TAIL_S),
                f"{arc.pin}_rise": (src, release - EDGE_LEAD_S,
                                    release + slew_full_s + EDGE_TAIL_S)}
-    comb = timing_comb_segments(t_act, slew_full_s, load_pf * 1e-12) \
-        + timing_comb_segments(t_rel, slew_full_s, load_pf * 1e-12)[:1]
-    comb_lines, comb_names = _comb_sources(comb, f"through the edges of {arc.pin} and Q")
+    comb = timing_comb_segments(t_act, slew_full_s, load_pf * 1e-12,
+                                windows[f"{arc.pin}_fall"][2]) \
+        + edge_comb_segments(release, slew_full_s, windows[f"{arc.pin}_rise"][2])
+    comb_lines, comb_names, spares, n_comb = _comb_layout(
+        comb, tstop, (arc.output_edge,), f"through the edges of {arc.pin} and Q")
     out_net = cellspec.output.lower()
     text, path, files, key = _timing_text(
         values, clk, cellspec, deck_dir, opts, netlist, comb_lines, load_pf * 1e-12,
@@ -1051,4 +1208,4 @@ def _async_arc_deck(kit_name, cellspec, arc, corner, opts, view, model_lib, netl
                 charge_windows=windows, q_still_after=release - EDGE_LEAD_S,
                 clock_quiet_after=2 * period + ramp_d / 2,
                 clock_quiet_level=0 if cellspec.clock_waveform == "rising" else 1,
-                altered=(src, "cload") + comb_names, comb_points=sum(c[2] for c in comb))
+                altered=(src, "cload") + comb_names, comb_points=n_comb, spare_combs=spares)
