@@ -424,26 +424,26 @@ def _breakpoint_comb(t0s: list[float], tau_r: float, tau_f: float) -> list[str]:
 # after the input's 50 % point below 5 fF (the later ones behind the slowest ramps). The comb
 # of 2026-12-18 puts the breakpoints where the measurement needs them:
 #
-# - the fine comb (2 ps apart) through each measured input edge, from just before its ramp
-#   (at most 50 ps of a slower ramp before its 50 % point, as before) to 50 ps after the
-#   ramp (after its 50 % point plus 50 ps for a slower ramp): the input's charge and the
-#   first internal nodes the edge moves; without it the clock gate's CLK->GCLK delay at
-#   (0.01 ns, 0.0005 pF), 95 ps, came out 1.1 ps short;
+# - the fine comb through each measured input edge, from just before its ramp (at most 50 ps
+#   of a slower ramp before its 50 % point, as before) to 50 ps after the ramp (after its
+#   50 % point plus 50 ps for a ramp of more than 100 ps), 2 ps apart (4 ps for the slower
+#   ramp): the input's charge and the first internal nodes the edge moves; without it the
+#   clock gate's CLK->GCLK delay at (0.01 ns, 0.0005 pF), 95 ps, came out 1.1 ps short;
 # - the output comb (OUTPUT_COMBS), from there to a quarter of the ramp and a reach past
 #   the 50 % point, spaced by the load: the output's edges are slower the larger the load
 #   (transitions of 10 to 87 ps below 5 fF, 37 to 180 ps to 20 fF, 80 to 335 ps to 50 fF,
 #   147 ps and more above, at nominal; the reach covers every edge of the eight cells at
-#   nominal with 0.16 to 0.24 ns to spare); from 50 fF the option set's 10 ps step resolves
+#   nominal with 0.1 to 0.14 ns to spare); from 50 fF the option set's 10 ps step resolves
 #   the edge; the output comb is laid so that the input's charge window ends on one of its
 #   corners, and a load without an output comb has four breakpoints up to that instant
 #   instead (a window that ended between two 10 ps steps lost up to 2 % of the clock's
 #   charge: dfbbn_1, 0.01 ns, 0.03 pF);
-# - over a data or static-pin edge, 2 ps apart from just before its ramp to 30 ps past it,
-#   and four breakpoints up to the end of its charge window; over an asynchronous pin's
-#   release 2 ps apart over a ramp of up to 50 ps (4 ps apart over a longer one, up to
-#   0.3 ns from its start) and 30 ps past it; over a latch's closing gate edge, 2 ps apart
-#   for 0.3 ns from its start, as before (4 ps apart moved the charge of its window by
-#   0.6 %: dlrtp_2 and dlxtp_1, 0.15 ns);
+# - over a data or static-pin edge and an asynchronous pin's release, 4 ps apart from just
+#   before its ramp to 30 ps past it (up to 0.3 ns from its start for a release ramp of more
+#   than 50 ps), and four breakpoints up to the end of its charge window; over a latch's
+#   closing gate edge, 2 ps apart for 0.3 ns from its start, as before (4 ps apart and a
+#   breakpoint on the window's end moved the charge of its window by 0.6 %: dlrtp_2 and
+#   dlxtp_1, 0.15 ns);
 # - a spare comb per measured output edge, parked past the transient's end: when the time
 #   steps across an output edge are longer than its transition allows (output_step_limit),
 #   the point is run once more with the spare comb over that edge (timing.measure_point).
@@ -455,9 +455,11 @@ FINE_COMB_STEP_S = 2e-12   # the fine comb through each edge
 COMB_BEFORE_S = 50e-12     # at most this much of a slow ramp before its 50 % point is combed
 COMB_AFTER_S = 50e-12      # the fine comb runs this long past a measured edge's ramp (a slow
                            # ramp: past its 50 % point plus COMB_BEFORE_S)
-SLOW_EDGE_STEP_S = 4e-12   # over a ramp of more than 50 ps that the deck does not time
+SLOW_EDGE_STEP_S = 4e-12   # the fine comb of a measured ramp of more than 100 ps; over a
+                           # release ramp of more than 50 ps
+DATA_STEP_S = 4e-12        # over a data, static-pin or release edge
 # (loads below, spacing, reach past a quarter of the ramp after the 50 % point)
-OUTPUT_COMBS = ((5e-15, 6e-12, 0.75e-9), (20e-15, 10e-12, 0.9e-9), (50e-15, 14e-12, 1.25e-9))
+OUTPUT_COMBS = ((5e-15, 6e-12, 0.7e-9), (20e-15, 10e-12, 0.85e-9), (50e-15, 14e-12, 1.15e-9))
 OUTPUT_COMB_RAMP_SHARE = 0.25
 DATA_FINE_S = 30e-12       # past a data or static-pin ramp (of section 5.2's 50 ps)
 EDGE_LEAD_S = 5e-12        # the comb and the charge windows start this long before an edge's ramp
@@ -507,14 +509,15 @@ def timing_comb_segments(t_edge: float, ramp: float, load_f: float,
     spacing, corners) segments: the fine comb, from just before the ramp starts (from 50 ps
     before t_edge for a slower ramp; the start moves up to two spacings earlier so that the
     segment ends on its end) to COMB_AFTER_S past the ramp (t_edge + 50 ps + COMB_AFTER_S
-    for a slower ramp); then the output comb of the load, from there to a quarter of the
-    ramp and its reach past t_edge, laid so that t_window_end (the end of the input's charge
-    window) is one of its corners when it falls after the fine comb; for a load without an
-    output comb, four breakpoints up to t_window_end, or None (a parked segment) when the
-    fine comb ends on it."""
+    for a ramp of more than 100 ps), 2 ps apart (4 ps for that ramp); then the output comb of
+    the load, from there to a quarter of the ramp and its reach past t_edge, laid so that
+    t_window_end (the end of the input's charge window) is one of its corners when it falls
+    after the fine comb; for a load without an output comb, four breakpoints up to
+    t_window_end, or None (a parked segment) when the fine comb ends on it."""
     half = min(ramp / 2, COMB_BEFORE_S)
     fine_end = t_edge + half + COMB_AFTER_S
-    fine = _ending(t_edge - half - EDGE_LEAD_S, FINE_COMB_STEP_S, fine_end)
+    fine = _ending(t_edge - half - EDGE_LEAD_S,
+                   FINE_COMB_STEP_S if ramp <= 2 * COMB_BEFORE_S else SLOW_EDGE_STEP_S, fine_end)
     late = t_window_end is not None and t_window_end > fine_end + FINE_COMB_STEP_S / 2
     oc = output_comb(load_f)
     if oc is None:
@@ -535,13 +538,12 @@ def timing_comb_segments(t_edge: float, ramp: float, load_f: float,
 
 
 def edge_comb_segments(t_start: float, ramp: float, t_window_end: float) -> list:
-    """The comb over an input edge that the deck does not time (a data, static-pin, closing
-    gate or release edge) whose ramp starts at t_start: from EDGE_LEAD_S before it, 2 ps apart
-    to DATA_FINE_S past a ramp of up to 50 ps, 4 ps apart over a longer ramp and DATA_FINE_S
+    """The comb over an input edge that the deck does not time (a data, static-pin or release
+    edge) whose ramp starts at t_start: 4 ps apart from EDGE_LEAD_S before it to DATA_FINE_S
     past it, up to DATA_COMB_S from its start (the comb of 2026-12-17 ran 2 ps apart over
     that whole span); then four breakpoints up to the end of its charge window."""
     if ramp <= COMB_BEFORE_S:
-        fine = _segment(t_start - EDGE_LEAD_S, FINE_COMB_STEP_S, t_start + ramp + DATA_FINE_S)
+        fine = _segment(t_start - EDGE_LEAD_S, DATA_STEP_S, t_start + ramp + DATA_FINE_S)
     else:
         fine = _segment(t_start - EDGE_LEAD_S, SLOW_EDGE_STEP_S,
                         t_start + min(ramp + DATA_FINE_S, DATA_COMB_S))
@@ -551,8 +553,8 @@ def edge_comb_segments(t_start: float, ramp: float, t_window_end: float) -> list
 
 
 def data_comb_segment(t_start: float) -> tuple[float, float, int]:
-    """The fine comb over a data or static-pin edge that starts at t_start (section 5.2's
-    ramp; the first of edge_comb_segments)."""
+    """The comb over a data or static-pin edge that starts at t_start (section 5.2's ramp;
+    the first of edge_comb_segments)."""
     return edge_comb_segments(t_start, config.conditions().input_ramp_ps * 1e-12,
                               t_start + DATA_COMB_S)[0]
 
