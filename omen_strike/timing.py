@@ -18,6 +18,9 @@ specification, section 8.2):
 - delay: input threshold crossing of the input pin to output threshold crossing of the
   output (Q; GCLK of the clock gate);
 - transition: time between the output's slew thresholds, divided by the derating.
+
+The output's threshold crossings are read on a cubic through the time points around each
+(smooth_crossing), the input's on the straight line between two time points of its ramp.
 """
 from __future__ import annotations
 
@@ -76,17 +79,57 @@ def point_key(deck_key: str, req: TimingRequest) -> str:
     return h.hexdigest()
 
 
+def smooth_crossing(t: np.ndarray, v: np.ndarray, level: float, after: float,
+                    rising: bool) -> float:
+    """The first crossing of `level` after `after` (session.crossing's), placed on the cubic
+    through the two time points that bracket it and their two neighbours instead of on the
+    straight line between the two (the straight line where the cubic does not cross between
+    them). An output edge of 10 to 20 ps holds five or six time points of the output comb
+    (6 ps apart, decks/deck.py): straight lines between them read the transitions at 0.0005 pF
+    up to 2.4 % (0.28 ps) longer than the comb of 2026-12-17 did (dfbbn_1, plain view; 17
+    transitions of the plain view's deck-sanity points more than 0.9 % longer), the cubic
+    at most 0.63 % (all 126 deck-sanity points of the plain view, 2026-12-18). Used for the
+    output's crossings only: the input is a linear ramp."""
+    t_lin = crossing(t, v, level, after, rising)
+    j = int(np.searchsorted(t, t_lin, side="right")) - 1
+    j = min(max(j, 0), t.size - 2)
+    lo = max(j - 1, int(np.searchsorted(t, after, side="left")))
+    idx = list(range(max(lo, 0), min(j + 3, t.size)))
+    if len(idx) < 4 or t[j + 1] <= t[j]:
+        return t_lin
+    tt, vv = t[idx], v[idx]
+    t0 = tt[0]
+    coef = np.polyfit((tt - t0) / (tt[-1] - t0), vv, 3)
+    f = lambda x: np.polyval(coef, (x - t0) / (tt[-1] - t0)) - level
+    a, b = float(t[j]), float(t[j + 1])
+    fa, fb = f(a), f(b)
+    if fa == 0:
+        return a
+    if fa * fb > 0:                       # the cubic does not cross between them
+        return t_lin
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        fm = f(m)
+        if fm == 0:
+            return m
+        if fa * fm < 0:
+            b = m
+        else:
+            a, fa = m, fm
+    return 0.5 * (a + b)
+
+
 def _edge_times(t, v, vdd, th, after, rising, edge):
     """Threshold crossings of one output edge: (50 % point, transition, (first, last)
     crossing of the three) per the header."""
     lo = th[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
     hi = th[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
     mid = th[f"output_threshold_pct_{edge}"] / 100 * vdd
-    t_mid = crossing(t, v, mid, after, rising)
+    t_mid = smooth_crossing(t, v, mid, after, rising)
     if rising:
-        t_a, t_b = crossing(t, v, lo, after, True), crossing(t, v, hi, after, True)
+        t_a, t_b = smooth_crossing(t, v, lo, after, True), smooth_crossing(t, v, hi, after, True)
     else:
-        t_a, t_b = crossing(t, v, hi, after, False), crossing(t, v, lo, after, False)
+        t_a, t_b = smooth_crossing(t, v, hi, after, False), smooth_crossing(t, v, lo, after, False)
     return t_mid, t_b - t_a, (min(t_a, t_b, t_mid), max(t_a, t_b, t_mid))
 
 
