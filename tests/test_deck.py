@@ -432,29 +432,53 @@ def test_sanity_deck_data_and_clock(kit, tmp_path, slew_s, load_pf):
          2 * per + config.conditions().input_ramp_ps * 1e-12])
     assert re.search(rf"^CLOAD q 0 {load_pf * 1e-12:.9g}$", text, re.M)
     assert "ISTRIKE" not in text
-    # the time-point comb: breakpoints from just before each measured edge (clock ramp, at
-    # most 50 ps of it before its 50 % point; data ramp) to 1 ns after the clock's 50 % point,
-    # then coarser to 3 ns after it; 2 and 4 ps apart below 5 fF of load, else 4 and 8 ps
-    (fine, _u1), (coarse, _u2) = {0.0005: ((2e-12, 0), (4e-12, 0)), 0.12: ((4e-12, 0), (8e-12, 0))}[load_pf]
-    assert deckmod.TIMING_COMB[deckmod.comb_kind(load_pf * 1e-12)] == ((fine, 1e-9), (coarse, 3e-9))
-    times = comb_corners(text)
+    # the time-point comb (2026-12-18): fine corners 2 ps apart (4 ps for a ramp of more than
+    # 100 ps) from just before each measured clock edge (at most 50 ps of its ramp before its
+    # 50 % point) to 50 ps past the ramp (past the 50 % point plus 50 ps for a slower ramp);
+    # below 50 fF the output comb of the load after it, to a quarter of the ramp and its reach
+    # past the 50 % point, with a corner on the end of the clock's charge window; 4 ps apart
+    # over each data edge's ramp and 30 ps past it, four corners 2 ps apart up to the end of
+    # its window; the spares parked past the transient's end
+    times = [x for x in comb_corners(text) if x < d.tran[1]]
     assert all(b > a + 0.5e-12 for a, b in zip(times, times[1:]))       # no corner twice
+    oc = deckmod.output_comb(load_pf * 1e-12)
+    assert (oc is None) == (load_pf >= 0.05)
+    clk_end = d.charge_windows["CLK_active"][2]
+    fine_step = 2e-12 if slew_s <= 100e-12 else 4e-12
     for te in (d.edges["rise"], d.edges["fall"]):
         lead = min(slew_s / 2, 50e-12) + 5e-12
-        near = [x for x in times if te - lead - 2 * fine - 1e-15 <= x <= te + 1e-9 + 1e-15]
+        fine_end = te + min(slew_s / 2, 50e-12) + 50e-12
+        near = [x for x in times if te - lead - 2 * fine_step - 1e-15 <= x <= fine_end + 1e-15]
         # from just before the ramp (up to two spacings earlier: a comb PULSE has 3 corners a
         # period)
-        assert te - lead - 2 * fine - 1e-15 <= near[0] <= te - lead + 1e-15
-        assert near[-1] == pytest.approx(te + 1e-9)
-        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(fine)
-        later = [x for x in times if te + 1e-9 < x <= te + 3e-9 + 1e-15]
-        assert later[-1] == pytest.approx(te + 3e-9)
-        assert max(b - a for a, b in zip(later, later[1:])) == pytest.approx(coarse)
+        assert te - lead - 2 * fine_step - 1e-15 <= near[0] <= te - lead + 1e-15
+        assert near[-1] == pytest.approx(fine_end)
+        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(fine_step)
+        # to the next edge's comb (D's, a quarter period away at the least)
+        later = [x for x in times if fine_end + 1e-15 < x <= te + 0.25 * per]
+        if oc is not None:
+            step, reach = oc
+            assert later[-1] >= te + 0.25 * slew_s + reach - step / 2 - 1e-15   # to the nearest corner
+            assert later[-1] < te + 0.25 * slew_s + reach + 3 * step
+            assert max(b - a for a, b in zip(later, later[1:])) == pytest.approx(step)
+        elif te == d.edges["rise"] and clk_end > fine_end:
+            assert later == pytest.approx([clk_end - 6e-12, clk_end - 4e-12, clk_end - 2e-12,
+                                           clk_end])
+        else:
+            assert later == []
+        if te == d.edges["rise"]:
+            assert min(abs(x - clk_end) for x in times) < 1e-18     # the window ends on a corner
     for td in (per, 2 * per):
         near = [x for x in times if td - 5e-12 - 1e-15 <= x <= td + 0.3e-9 + 1e-15]
-        assert near[0] == pytest.approx(td - 5e-12) and near[-1] == pytest.approx(td + 0.299e-9)
-        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(2e-12)
-        assert len(near) == 153
+        assert near[0] == pytest.approx(td - 5e-12) and near[-1] == pytest.approx(td + 0.3e-9)
+        fine = [x for x in near if x <= td + 0.09e-9 + 1e-15]
+        assert fine[-1] >= td + 0.08e-9 - 2e-12 - 1e-15        # within half a spacing
+        assert max(b - a for a, b in zip(fine, fine[1:])) == pytest.approx(4e-12)
+        assert near[len(fine):] == pytest.approx([td + 0.294e-9, td + 0.296e-9, td + 0.298e-9,
+                                                  td + 0.3e-9])
+    spares = [c for c in comb_pulses(text) if c[0] > d.tran[1]]
+    assert set(d.spare_combs) == {"rise", "fall"} and len(spares) >= 2
+    assert d.comb_points == len(times)
     # dfxtp_1 has no static pin: the transient ends at 3T, as the clock's third pulse does
     assert d.tran[1] == pytest.approx(3 * per) and d.tran[1] > d.edges["fall"] + 1e-9
     assert d.q_still_after is None and d.clock_quiet_after is None
@@ -479,10 +503,11 @@ def test_comb_segments_and_their_pulse_corners(kit, tmp_path):
                     config.option_set("default"), "plain", kit.model_lib, kit.cell_netlist,
                     0.2e-9, 0.002, tmp_path / "s")
     per = d.edges["fall"] - d.edges["rise"]
-    want = sorted(deckmod.timing_comb_times(d.edges["rise"], 0.2e-9, 0.002e-12)
+    want = sorted(deckmod.timing_comb_times(d.edges["rise"], 0.2e-9, 0.002e-12,
+                                            d.charge_windows["CLK_active"][2])
                   + deckmod.timing_comb_times(d.edges["fall"], 0.2e-9, 0.002e-12)
                   + deckmod.data_comb_times(per) + deckmod.data_comb_times(2 * per))
-    got = comb_corners(d.text)
+    got = [x for x in comb_corners(d.text) if x < d.tran[1]]
     assert len(got) == len(want) and np.allclose(got, want, rtol=0, atol=1e-18)
     assert all(b > a + 0.5e-12 for a, b in zip(got, got[1:]))
     # the comb's sources are the deck's altered elements, and each alter is short
@@ -513,15 +538,36 @@ def test_clock_fields_with_a_ramp_of_their_own_back():
         deckmod._clock_ramp_back(text, 2e-10, 3e-10)
 
 
-@pytest.mark.parametrize("load_f,kind", [(0.0, "fast"), (5e-15 * (1 - 1e-9), "fast"),
-                                         (5e-15, "slow"), (0.12e-12, "slow")])
-def test_comb_spacing_by_load(load_f, kind):
-    """Below 5 fF of load the comb is the fine one; at 5 fF and above the coarse one."""
-    assert deckmod.comb_kind(load_f) == kind
-    segs = deckmod.timing_comb_segments(10e-9, 16e-12, load_f)
-    assert [s[1] for s in segs] == [x[0] for x in deckmod.TIMING_COMB[kind]]
-    assert segs[0][0] + (segs[0][2] - 1) * segs[0][1] == pytest.approx(10e-9 + 1e-9)
-    assert segs[1][0] + (segs[1][2] - 1) * segs[1][1] >= 10e-9 + 3e-9 - 1e-18
+@pytest.mark.parametrize("load_f,spacing", [(0.0, 6e-12), (5e-15 * (1 - 1e-9), 6e-12),
+                                            (5e-15, 10e-12), (20e-15, 14e-12),
+                                            (50e-15, None), (0.12e-12, None)])
+def test_comb_spacing_by_load(load_f, spacing):
+    """The fine comb through the edge, then the output comb of the load: 6 ps apart below
+    5 fF, 10 ps below 20 fF, 14 ps below 50 fF; none from 50 fF (the option set's 10 ps step
+    resolves those output edges), four corners up to the end of the charge window then."""
+    te, ramp, w_end = 10e-9, 16e-12, 10e-9 + 8e-12 + 100e-12
+    fine, out = deckmod.timing_comb_segments(te, ramp, load_f, w_end)
+    assert fine[1] == 2e-12 and fine[0] + (fine[2] - 1) * fine[1] == pytest.approx(te + 8e-12 + 50e-12)
+    assert te - 8e-12 - 5e-12 - 4e-12 - 1e-18 <= fine[0] <= te - 8e-12 - 5e-12 + 1e-18
+    corners = deckmod.segment_times(out)
+    assert min(abs(x - w_end) for x in corners) < 1e-18
+    if spacing is None:
+        assert deckmod.output_comb(load_f) is None and out == (w_end - 6e-12, 2e-12, 4)
+        assert deckmod.timing_comb_segments(te, ramp, load_f)[1] is None
+    else:
+        assert out[1] == spacing
+        assert corners[-1] >= te + ramp / 4 + deckmod.output_comb(load_f)[1] - spacing / 2 - 1e-18
+        assert corners[0] > fine[0] + (fine[2] - 1) * fine[1] + spacing / 2 - 1e-18
+
+
+def test_output_step_limit():
+    """The largest time step allowed across an output edge: sqrt(0.6 T b / 0.38), b the
+    larger of 0.5 % of T and 0.5 ps; the retry comb keeps its steps within it."""
+    for t_ps, want in ((10, 2.81), (18, 3.77), (100, 8.89), (300, 26.66)):
+        assert deckmod.output_step_limit(t_ps * 1e-12) == pytest.approx(want * 1e-12, rel=1e-3)
+    first, step, n = deckmod.retry_segment(1e-9, 1.1e-9, 2.81e-12)
+    assert 0.45 * step <= 0.9 * 2.81e-12 + 1e-18 and (n - 1) % 3 == 0
+    assert first == 1e-9 and first + (n - 1) * step >= 1.1e-9 - 1e-18
 
 
 def test_comb_segment_that_is_not_a_comb_fails():

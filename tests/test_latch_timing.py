@@ -356,16 +356,25 @@ def test_gate_deck_opens_the_latch_on_a_settled_d(kit, th, tmp_path, cell, tr_ns
     # the comb: no corner twice, and fine corners through each measured edge and its output
     corners = comb_corners(d.text)
     assert all(b > a + 0.5e-12 for a, b in zip(corners, corners[1:]))
-    fine = deckmod.TIMING_COMB[deckmod.comb_kind(load_pf * 1e-12)][0][0]
     for te in d.edges.values():
-        near = [x for x in corners if te - min(ramp / 2, 50e-12) - 5e-12 <= x <= te + 1e-9 + 1e-15]
-        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(fine)
-        assert near[-1] == pytest.approx(te + 1e-9)
-    # the comb through the charge windows of the data edges and of the closing edge
-    for key in ("D_rise", "D_fall", "GATE_fall"):
+        fine_end = te + min(ramp / 2, 50e-12) + 50e-12
+        near = [x for x in corners if te - min(ramp / 2, 50e-12) - 5e-12 <= x <= fine_end + 1e-15]
+        spacing = 2e-12 if ramp <= 100e-12 else 4e-12
+        assert max(b - a for a, b in zip(near, near[1:])) == pytest.approx(spacing)
+        assert near[-1] == pytest.approx(fine_end)
+    # the comb through the charge windows of the data edges (4 ps apart over the ramp and
+    # 30 ps past it, four corners up to the window's end) and of the closing edge (2 ps apart
+    # for 0.3 ns)
+    for key in ("D_rise", "D_fall"):
         _src, a, b = d.charge_windows[key]
-        inside = [x for x in corners if a - 1e-15 <= x <= a + 0.3e-9 + 1e-15]
-        assert len(inside) == 151 and max(y - x for x, y in zip(inside, inside[1:])) == pytest.approx(2e-12), key
+        inside = [x for x in corners if a - 1e-15 <= x <= b + 1e-15]
+        fine = [x for x in inside if x <= a + 0.09e-9]
+        assert fine[-1] >= a + 0.08e-9 and len(inside) == len(fine) + 4, key
+        assert max(y - x for x, y in zip(fine, fine[1:])) == pytest.approx(4e-12), key
+        assert inside[-1] == pytest.approx(b), key
+    _src, a, b = d.charge_windows["GATE_fall"]
+    inside = [x for x in corners if a - 1e-15 <= x <= a + 0.3e-9 + 1e-15]
+    assert len(inside) == 151 and max(y - x for x, y in zip(inside, inside[1:])) == pytest.approx(2e-12)
 
 
 @pytest.mark.parametrize("cell", [DLX, DLR])

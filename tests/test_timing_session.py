@@ -26,7 +26,7 @@ from omen_strike.engine.session import ALTER_MAX_CHARS, DeckSession, alters_betw
 from omen_strike.errors import SimulationError
 from omen_strike.kit import Kit
 from omen_strike.sanity import LOAD_POINTS, chunk_counts, chunks, point_cost
-from omen_strike.timing import TimingRequest, full_ramp_s
+from omen_strike.timing import TimingRequest, full_ramp_s, largest_step
 
 CELL = "sky130_fd_sc_hd__sdfxtp_1"      # clock arc with a complement pin and a toggled tie
 TH = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
@@ -82,12 +82,17 @@ def _session_run(decks: list, points: list, run_dir: str, refused: list = ()) ->
         req = TimingRequest(CELL, "nominal", "plain", "default", tr, ld, dict(TH), arc=deck.arc)
         res = measure_point(session, req, "test")
         t = session.ng.vector("time")
-        steps = {}
+        steps, out_steps = {}, {}
         for edge, te in deck.edges.items():
-            m = (t >= te - 10e-12) & (t <= te + 1e-9)
+            # through the fine comb (from the ramp's start to 50 ps past it, a ramp of up to
+            # 100 ps) and across the output edge (its 50 % point, one transition either side)
+            m = (t >= te - 5e-12) & (t <= te + 50e-12)
             steps[edge] = float(np.max(np.diff(t[m])))
+            mid, tr = te + res.values[f"cell_{edge}"] * 1e-9, res.values[f"{edge}_transition"] * 1e-9
+            out_steps[edge] = (largest_step(t, mid - tr, mid + tr), tr)
         out["points"].append({"values": res.values, "charges": res.pin_charge_fc,
-                              "comb_step": steps, "transients": session.transients})
+                              "comb_step": steps, "output_step": out_steps,
+                              "transients": session.transients})
     return out
 
 
@@ -107,7 +112,9 @@ def test_shared_session_agrees_with_the_point_alone(kit, tmp_path):
                            [bad])
         alone, shared = alone.result(timeout=600), shared.result(timeout=600)
     pa, pb = alone["points"][0], shared["points"][1]
-    assert pb["transients"] == 2 and pa["transients"] == 1
+    # each point's own transients (a second one when an output edge was sampled too coarsely:
+    # B's 11 ps fall, decks/deck.py output_step_limit) are the same alone and in the session
+    assert pa["transients"] == pb["transients"] - shared["points"][0]["transients"] >= 1
     assert set(pa["values"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert set(pa["charges"]) == {"CLK_active", "D_rise", "D_fall", "SCD_fall", "SCD_rise",
                                   "SCE_rise", "SCE_fall"}
@@ -122,14 +129,75 @@ def test_shared_session_agrees_with_the_point_alone(kit, tmp_path):
     va = shared["points"][0]["values"]
     assert abs(va["rise_transition"] - pb["values"]["rise_transition"]) > 0.5 * pb["values"]["rise_transition"]
     # ngspice cuts its step after each of the comb's breakpoints: the largest step through the
-    # first nanosecond after each clock edge stays near half the breakpoints' spacing (without
-    # the comb it is the option set's 10 ps)
+    # fine comb at each clock edge stays near half the breakpoints' spacing (without the comb
+    # it is the option set's 10 ps), and across each output edge within what its transition
+    # allows (decks/deck.py, output_step_limit)
+    for run, point in ((pa, POINT_B), (pb, POINT_B)):
+        assert max(run["comb_step"].values()) <= 0.6 * deckmod.FINE_COMB_STEP_S, (point, run["comb_step"])
     for run, point in ((pa, POINT_B), (pb, POINT_B), (shared["points"][0], POINT_A)):
-        spacing = deckmod.TIMING_COMB[deckmod.comb_kind(point[1] * 1e-12)][0][0]
-        assert max(run["comb_step"].values()) <= 0.6 * spacing, (point, run["comb_step"])
+        for edge, (h, tr) in run["output_step"].items():
+            assert h <= deckmod.output_step_limit(tr), (point, edge, h, tr)
     assert len(shared["refused"]) == 1
     assert "line" in shared["refused"][0] and ".temp 26" in shared["refused"][0]
     assert str(b.path) in shared["refused"][0] or str(bad.path) in shared["refused"][0]
+
+
+def _comb_pulses(text: str) -> list:
+    import re
+    out = []
+    for m in re.finditer(r"^VCOMB\d+ comb\d+ 0 PULSE\(([^)]*)\)$", text, re.M):
+        v = [float(x) for x in m.group(1).split()]
+        out.append((v[2], v[3], 3 * int(v[7]) + 1))
+    return out
+
+
+def _retry_run(deck, point, run_dir: str) -> dict:
+    """The point measured as it is, then with its output combs parked (each output edge at the
+    option set's 10 ps step): measure_point runs it again with the spare comb over each edge
+    sampled too coarsely."""
+    from omen_strike.engine.ngspice import NgSpice
+    from omen_strike.timing import measure_point
+    session = DeckSession(NgSpice.get(Path(run_dir)), deck)
+    tr, ld = point
+    req = TimingRequest(CELL, "nominal", "plain", "default", tr, ld, dict(TH), arc=deck.arc)
+    ref = measure_point(session, req, "test")
+    n_ref = session.transients
+    pulses = _comb_pulses(deck.text)
+    spacing = deckmod.output_comb(ld * 1e-12)[0]
+    out_combs = [f"vcomb{k}" for k, (_td, st, _n) in enumerate(pulses) if st == spacing]
+    for k, name in enumerate(out_combs):
+        session.alter(name, "pulse", [0.0, 0.0, deck.tran[1] + (10 + k) * 1e-9, 2e-12, 2e-12,
+                                      2e-12, 6e-12, 1.0])
+    got = measure_point(session, req, "test")
+    t = session.ng.vector("time")
+    spare_after = {}
+    for e, n in deck.spare_combs.items():     # parked again after the second run
+        session.ng.command(f"let omen_spare_check = @{n}[pulse]")
+        spare_after[e] = [float(x) for x in session.ng.vector("omen_spare_check")]
+    return {"ref": ref.values, "ref_q": ref.pin_charge_fc, "got": got.values,
+            "got_q": got.pin_charge_fc, "runs": (n_ref, session.transients - n_ref),
+            "out_combs": out_combs, "tstop": float(t[-1]), "spares": spare_after}
+
+
+def test_coarse_output_edge_is_run_again_with_the_spare_comb(kit, tmp_path):
+    """With the output combs parked, the output edges of A (49 and 112 ps transitions, 10 fF)
+    are sampled at the option set's 10 ps step: measure_point finds the steps across them
+    longer than the transitions allow and runs the point once more with the spare comb over
+    each such edge; the values agree with the point measured with its output combs (one
+    transient) within 0.5 % or 0.5 ps (delays, transitions) and 0.5 % (pin charges), and the
+    spares are parked again after it."""
+    b = deck_at(kit, POINT_A, tmp_path / "a")
+    ctx = mp.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=1, mp_context=ctx) as ex:
+        r = ex.submit(_retry_run, b, POINT_A, str(tmp_path / "run")).result(timeout=600)
+    assert len(r["out_combs"]) == 2
+    assert r["runs"] == (1, 2)
+    assert set(r["spares"]) == {"rise", "fall"}
+    assert all(v[2] > b.tran[1] for v in r["spares"].values()), r["spares"]
+    for k, v in r["ref"].items():
+        assert abs(r["got"][k] - v) <= max(0.005 * abs(v), 0.0005), (k, v, r["got"][k])
+    for k, v in r["ref_q"].items():
+        assert abs(r["got_q"][k] - v) <= 0.005 * abs(v), (k, v, r["got_q"][k])
 
 
 # -- the check of a point's deck against the loaded one (no ngspice) ----------------------------
@@ -342,7 +410,30 @@ def test_chunk_counts_split_a_family_only_when_it_is_large():
 
 def test_point_cost_counts_the_transient_and_its_comb(pair):
     a, b, _root = pair
-    assert b.comb_points > 1000
+    # the corners inside the transient (the spares parked past its end cost nothing)
+    inside = [td for td, _tr, _n in _comb_pulses(b.text) if td < b.tran[1]]
+    assert b.comb_points > 300 and len(inside) < len(_comb_pulses(b.text))
     assert point_cost(b) == pytest.approx(b.tran[1] / b.tran[2] + 4 * b.comb_points)
-    assert a.tran[1] > b.tran[1] and a.comb_points < b.comb_points     # B: the fine comb (< 5 fF)
+    assert a.tran[1] > b.tran[1]
     assert LOAD_POINTS > point_cost(b)
+
+
+# -- the output's crossings (no ngspice) ---------------------------------------------------------
+
+def test_smooth_crossing_reads_a_coarsely_sampled_edge():
+    """An edge of 12 ps (20 to 80 %) sampled 2.7 ps apart: the cubic through the time points
+    around each crossing reads its transition within 0.2 % (0.07 %), the straight line between
+    two of them more than 1 % off (1.5 %); on a straight ramp both are exact, and where the cubic does not cross
+    between the bracketing points the straight line's crossing is kept."""
+    from omen_strike.engine.session import crossing
+    from omen_strike.timing import smooth_crossing
+    tau = 12e-12 / (2 * np.arctanh(0.6))          # 20-80 % of (1 + tanh(x / tau)) / 2 in 12 ps
+    t = np.arange(-100e-12, 100e-12, 2.7e-12) + 0.37e-12
+    wave = lambda x: 0.9 * (1 + np.tanh(x / tau))
+    want = 2 * tau * np.arctanh(0.6)
+    lin = crossing(t, wave(t), 1.44, -1e-9, True) - crossing(t, wave(t), 0.36, -1e-9, True)
+    cub = smooth_crossing(t, wave(t), 1.44, -1e-9, True) - smooth_crossing(t, wave(t), 0.36, -1e-9, True)
+    assert abs(cub - want) / want < 0.002 and abs(lin - want) / want > 0.01
+    ramp = np.interp(t, [-50e-12, 50e-12], [0.0, 1.8])
+    assert smooth_crossing(t, ramp, 0.9, -1e-9, True) == pytest.approx(0.0, abs=1e-18)
+    assert smooth_crossing(t, 1.8 - ramp, 0.9, -1e-9, False) == pytest.approx(0.0, abs=1e-18)
