@@ -143,8 +143,9 @@ def _unit(q: str) -> tuple[float, str]:
     return (1.0, "fC") if q.startswith("pin_charge_fc:") else (1e3, "ps")
 
 
-def report(rows: list[Row], out=sys.stdout) -> int:
+def report(rows: list[Row], out=None) -> int:
     """Print the summary and the points outside; return the exit status (0 or 1)."""
+    out = sys.stdout if out is None else out
     s = summary(rows)
     points = len({r.key for r in rows})
     print(f"{points} timing points of OLD, {len(rows)} values; bound: 0.5 % or 0.5 ps "
