@@ -34,7 +34,7 @@ times, loads, thresholds) and the charge windows are unchanged.
 measure --cells <the eight cells> --corner nominal`, extracted view, option set default; it
 holds both views and the purposes sanity, grid and offgrid), NEW a fresh store of commit
 d3a07bb made by the same command with `--jobs 2` under `taskset -c 2,3`
-(run 20261218T084833Z): 616 timing points, 4224 values, every one within its bound (exit 0).
+(run 20261218T084840Z-a65d96): 616 timing points, 4224 values, every one within its bound (exit 0).
 Worst deviation per quantity over all cells and arcs:
 
 | quantity | worst deviation | of the bound | where |
