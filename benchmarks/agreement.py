@@ -1,19 +1,27 @@
-"""Agreement of two results stores: every Qcrit and every timing value of NEW against OLD.
+"""Agreement of two results stores: the timing points, and the strikes (issue 15).
 
     python benchmarks/agreement.py OLD.sqlite NEW.sqlite
 
-- A strike (matched by cell, corner, view, option set, node, stored state and phase, among
-  the strikes of the stores' measure runs): the same status; an upset's Qcrit within the
-  larger of the two brackets' widths, so that both brackets hold the same threshold (each
-  width is at most the search's resolution, bench specification, section 5.5).
-- A timing point (matched by cell, corner, view, option set, arc, purpose, input transition
-  and load): every delay and transition within 0.5 % or 0.5 ps, whichever is larger; every
-  pin charge within 0.5 %.
+Matches the timing points of two stores (table `timing`, one JSON record per cache key;
+omen_strike/store.py) by (cell, corner, view, option_set, arc, purpose, input_transition_ns,
+load_pf) and compares every value of every matched point: the delays and transitions
+(cell_rise, cell_fall, rise_transition, fall_transition, ns) within 0.5 % or 0.5 ps of
+OLD's, whichever is larger, and the pin charges (pin_charge_fc) within 0.5 %.
 
-Prints per cell (strikes) and per cell and arc (timing) the count matched and the worst
-deviation against its bound, then every item outside. Exit 0 when everything of OLD is
-matched in NEW and within its bound; 1 otherwise; 2 when a store cannot be read. Reads the
-stores with sqlite only (it compares stores of two versions of the code).
+Prints, per cell and arc, the count of matched points and the worst deviation of each
+quantity against its bound, then every point outside. Exit status: 0 when every point of
+OLD has a match in NEW and every value of it is within its bound; 1 when a point is
+outside, a value is missing, or a point of OLD has no match in NEW; 2 (one line on stderr)
+when a store is missing or cannot be read.
+
+The strikes, when both stores hold a strikes table: matched by cell, corner, view, option
+set, node, stored state and phase among the strikes of each store's measure runs; the same
+status, and an upset's Qcrit within the larger of the two brackets' widths (each at most the
+search's resolution, bench specification, section 5.5), so that both brackets hold the same
+threshold. A strike of OLD with no match, or with two, is outside.
+
+compare(old, new) returns the timing rows (one per point and quantity), strike_rows(old, new)
+the strike rows, for reuse by a test or benchmarks/speed.py; no omen_strike import is needed.
 """
 from __future__ import annotations
 
@@ -21,31 +29,186 @@ import json
 import math
 import sqlite3
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-VALUE_REL, VALUE_ABS_NS = 0.005, 0.0005
-CHARGE_REL = 0.005
+REL = 0.005          # 0.5 % of OLD's value
+ABS_NS = 0.0005      # 0.5 ps, for the delays and transitions (ns)
+KEY_FIELDS = ("cell", "corner", "view", "option_set", "arc", "purpose",
+              "input_transition_ns", "load_pf")
 
 
-class StoreMissing(Exception):
-    pass
+class StoreError(Exception):
+    """A store that is missing or cannot be read."""
 
 
-def _con(path) -> sqlite3.Connection:
+@dataclass
+class Row:
+    key: tuple                 # KEY_FIELDS values
+    quantity: str              # "cell_rise", ... or "pin_charge_fc:CLK_active", ...
+    old: float | None
+    new: float | None
+    deviation: float | None    # |new - old|, in the quantity's unit (ns or fC)
+    bound: float               # the allowed deviation
+    outside: bool
+    note: str = ""             # "no match in NEW", "no value in NEW", "error in NEW: ..."
+
+    @property
+    def ratio(self) -> float:
+        if self.deviation is None:
+            return float("inf")
+        return self.deviation / self.bound if self.bound > 0 else (0.0 if self.deviation == 0 else float("inf"))
+
+
+def bound_of(quantity: str, old: float) -> float:
+    if quantity.startswith("pin_charge_fc:"):
+        return REL * abs(old)
+    return max(REL * abs(old), ABS_NS)
+
+
+def read_points(path) -> dict:
+    """{key: record} of a store's timing table. When a store holds one point more than once
+    (runs of two code versions), the latest stored record is taken."""
     p = Path(path)
     if not p.is_file():
-        raise StoreMissing(f"{p}: no such results store")
+        raise StoreError(f"store {p} is missing")
     try:
-        con = sqlite3.connect(f"file:{p}?mode=ro", uri=True)
+        con = sqlite3.connect(f"file:{p.resolve()}?mode=ro", uri=True)
+        try:
+            rows = con.execute("SELECT stored_utc, record FROM timing ORDER BY stored_utc").fetchall()
+        finally:
+            con.close()
+    except sqlite3.Error as exc:
+        raise StoreError(f"store {p} cannot be read: {exc}") from exc
+    out = {}
+    for _utc, text in rows:
+        try:
+            rec = json.loads(text)
+            req = rec["request"]
+            key = tuple(req[f] for f in KEY_FIELDS)
+        except (ValueError, KeyError, TypeError) as exc:
+            raise StoreError(f"store {p}: a timing record cannot be read ({exc})") from exc
+        out[key] = rec
+    return out
+
+
+def _quantities(rec: dict) -> dict:
+    q = {k: v for k, v in (rec.get("values") or {}).items()}
+    q.update({f"pin_charge_fc:{k}": v for k, v in (rec.get("pin_charge_fc") or {}).items()})
+    return q
+
+
+def compare(old_path, new_path) -> list[Row]:
+    """One Row per point of OLD and quantity of it (a point of OLD with no match in NEW gives
+    one row per quantity, outside). OLD points stored with an error are skipped."""
+    old, new = read_points(old_path), read_points(new_path)
+    rows = []
+    for key in sorted(old, key=lambda k: tuple(str(x) for x in k)):
+        rec = old[key]
+        if rec.get("error"):
+            continue
+        other = new.get(key)
+        oq = _quantities(rec)
+        nq = _quantities(other) if other is not None else {}
+        for name, ov in sorted(oq.items()):
+            b = bound_of(name, ov)
+            if other is None:
+                rows.append(Row(key, name, ov, None, None, b, True, "no match in NEW"))
+            elif other.get("error"):
+                rows.append(Row(key, name, ov, None, None, b, True,
+                                "error in NEW: " + str(other["error"]).splitlines()[0][:120]))
+            elif name not in nq:
+                rows.append(Row(key, name, ov, None, None, b, True, "no value in NEW"))
+            else:
+                d = abs(nq[name] - ov)
+                rows.append(Row(key, name, ov, nq[name], d, b, d > b))
+    return rows
+
+
+def summary(rows: list[Row]) -> dict:
+    """{(cell, arc): {"points": n, "worst": {quantity: Row}}}."""
+    out: dict = {}
+    for r in rows:
+        g = out.setdefault((r.key[0], r.key[4]), {"points": set(), "worst": {}})
+        g["points"].add(r.key)
+        qname = r.quantity
+        w = g["worst"].get(qname)
+        if w is None or r.ratio > w.ratio:
+            g["worst"][qname] = r
+    for g in out.values():
+        g["points"] = len(g["points"])
+    return out
+
+
+def _fmt_key(key: tuple) -> str:
+    d = dict(zip(KEY_FIELDS, key))
+    return (f"{d['cell']} {d['arc']} {d['view']} {d['purpose']} {d['corner']} {d['option_set']} "
+            f"tr {d['input_transition_ns']:g} ns load {d['load_pf']:g} pF")
+
+
+def _unit(q: str) -> tuple[float, str]:
+    return (1.0, "fC") if q.startswith("pin_charge_fc:") else (1e3, "ps")
+
+
+def report(rows: list[Row], out=None) -> int:
+    """Print the summary and the points outside; return the exit status (0 or 1)."""
+    out = sys.stdout if out is None else out
+    s = summary(rows)
+    points = len({r.key for r in rows})
+    print(f"{points} timing points of OLD, {len(rows)} values; bound: 0.5 % or 0.5 ps "
+          "(delays, transitions), 0.5 % (pin charges)", file=out)
+    for (cell, arc), g in sorted(s.items()):
+        print(f"{cell} {arc}: {g['points']} points matched" if all(
+            r.note != "no match in NEW" for r in g["worst"].values())
+            else f"{cell} {arc}: {g['points']} points of OLD (some without a match)", file=out)
+        for q, r in sorted(g["worst"].items()):
+            k, unit = _unit(q)
+            if r.deviation is None:
+                print(f"    {q:28s} worst: {r.note}", file=out)
+                continue
+            print(f"    {q:28s} worst {r.deviation * k:9.4f} {unit} of {r.bound * k:8.4f} {unit} "
+                  f"({r.ratio:5.3f} of the bound; {100 * r.deviation / abs(r.old) if r.old else 0:.3f} %)",
+                  file=out)
+    bad = [r for r in rows if r.outside]
+    unmatched = len({r.key for r in bad if r.note == "no match in NEW"})
+    if bad:
+        print(f"OUTSIDE: {len(bad)} values of {len({r.key for r in bad})} points "
+              f"({unmatched} points of OLD without a match in NEW)", file=out)
+        for r in bad:
+            k, unit = _unit(r.quantity)
+            if r.deviation is None:
+                print(f"  {_fmt_key(r.key)}: {r.quantity}: {r.note}", file=out)
+            else:
+                print(f"  {_fmt_key(r.key)}: {r.quantity} {r.old * k:.4f} -> {r.new * k:.4f} {unit} "
+                      f"(deviation {r.deviation * k:.4f} {unit}, bound {r.bound * k:.4f} {unit})",
+                      file=out)
+        return 1
+    print("every point within the bound", file=out)
+    return 0
+
+
+def _strike_con(path) -> sqlite3.Connection:
+    p = Path(path)
+    if not p.is_file():
+        raise StoreError(f"store {p} is missing")
+    try:
+        con = sqlite3.connect(f"file:{p.resolve()}?mode=ro", uri=True)
         con.execute("SELECT COUNT(*) FROM strikes").fetchone()
-        con.execute("SELECT COUNT(*) FROM timing").fetchone()
-    except sqlite3.DatabaseError as exc:
-        raise StoreMissing(f"{p}: not a results store ({exc})") from None
+    except sqlite3.Error as exc:
+        raise StoreError(f"store {p} cannot be read: {exc}") from exc
     return con
 
 
+def has_strikes(path) -> bool:
+    try:
+        _strike_con(path)
+    except StoreError:
+        return False
+    return True
+
+
 def _strikes(path) -> dict:
-    con = _con(path)
+    con = _strike_con(path)
     rows = con.execute(
         "SELECT DISTINCT s.cell, s.corner, s.view, s.option_set, s.node, s.state, s.phase, "
         "s.status, s.qcrit_fc, s.bracket_lo, s.bracket_hi FROM strikes s "
@@ -56,19 +219,6 @@ def _strikes(path) -> dict:
     for c, corner, view, opt, node, state, phase, status, q, lo, hi in rows:
         out.setdefault((c, corner, view, opt, node, int(state), phase), []).append(
             {"status": status, "qcrit_fc": q, "bracket_fc": (lo, hi) if lo is not None else None})
-    return out
-
-
-def _timing(path) -> dict:
-    out = {}
-    for (rec,) in _con(path).execute("SELECT record FROM timing").fetchall():
-        r = json.loads(rec)
-        if r.get("error"):
-            continue
-        q = r["request"]
-        k = (q["cell"], q["corner"], q["view"], q["option_set"], q["arc"], q["purpose"],
-             round(float(q["input_transition_ns"]), 12), round(float(q["load_pf"]), 12))
-        out.setdefault(k, []).append(r)
     return out
 
 
@@ -100,73 +250,33 @@ def strike_rows(old, new) -> list[dict]:
     return rows
 
 
-def timing_rows(old, new) -> list[dict]:
-    """One row per value of each timing point of OLD: {"key", "name", "what", "ok", "dev",
-    "bound", "unit"}."""
-    a, b = _timing(old), _timing(new)
-    rows = []
-    for k, olds in sorted(a.items()):
-        news = b.get(k, [])
-        where = f"{k[0]} {k[4]} {k[2]} {k[5]} tr {k[6]:g} ns load {k[7]:g} pF"
-        if len(olds) != 1 or len(news) != 1:
-            rows.append({"key": k, "name": "", "what": f"{where}: {len(olds)} old / {len(news)} new "
-                         "points", "ok": False, "dev": None, "bound": None, "unit": ""})
-            continue
-        o, n = olds[0], news[0]
-        for group, rel, abs_, unit in (("values", VALUE_REL, VALUE_ABS_NS, "ns"),
-                                       ("pin_charge_fc", CHARGE_REL, 0.0, "fC")):
-            ov, nv = o.get(group) or {}, n.get(group) or {}
-            for name in sorted(set(ov) | set(nv)):
-                if name not in ov or name not in nv:
-                    rows.append({"key": k, "name": name, "what": f"{where} {name}: on one side only",
-                                 "ok": False, "dev": None, "bound": None, "unit": unit})
-                    continue
-                x, y = ov[name], nv[name]
-                bound = max(rel * abs(x), abs_)
-                d = abs(y - x) if isinstance(y, (int, float)) else float("nan")
-                rows.append({"key": k, "name": name, "ok": math.isfinite(d) and d <= bound,
-                             "what": f"{where} {name}: {y!r} against {x!r} {unit} (bound {bound:.3g})",
-                             "dev": d, "bound": bound, "unit": unit})
-    return rows
+def strike_report(rows: list[dict], out=None) -> int:
+    out = sys.stdout if out is None else out
+    bad = [r for r in rows if not r["ok"]]
+    worst = max((r["dev_fc"] / r["bound_fc"] for r in rows if r.get("bound_fc")), default=0.0)
+    print(f"{len(rows)} strikes of OLD; {len(bad)} outside (largest Qcrit move {worst:.2f} of "
+          "the brackets' width)", file=out)
+    for r in bad:
+        print(f"  {r['what']}", file=out)
+    return 1 if bad or not rows else 0
 
 
-def summary_lines(s_rows: list[dict], t_rows: list[dict]) -> list[str]:
-    """Markdown lines: per cell the strikes and the largest share of the bound used; per cell
-    and arc the timing values and the same."""
-    out = ["", "| cell | strikes | worst Qcrit move / bound | timing values | worst value move / bound |",
-           "|---|---|---|---|---|"]
-    cells = sorted({r["key"][0] for r in s_rows} | {r["key"][0] for r in t_rows})
-
-    def worst(rows):
-        fr = [r["dev"] / r["bound"] if r.get("bound") else (0.0 if r.get("dev") == 0 else float("inf"))
-              for r in rows if r.get("dev") is not None]
-        bad = sum(1 for r in rows if not r["ok"])
-        return (f"{max(fr):.2f}" if fr else "n/a") + (f" ({bad} outside)" if bad else "")
-
-    for c in cells:
-        sr = [dict(r, dev=r["dev_fc"], bound=r["bound_fc"]) for r in s_rows if r["key"][0] == c]
-        tr = [r for r in t_rows if r["key"][0] == c]
-        out.append(f"| {c} | {len(sr)} | {worst(sr)} | {len(tr)} | {worst(tr)} |")
-    return out
-
-
-def main(argv=None) -> int:
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 2:
-        sys.stderr.write("usage: python benchmarks/agreement.py OLD.sqlite NEW.sqlite\n")
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python benchmarks/agreement.py OLD.sqlite NEW.sqlite", file=sys.stderr)
         return 2
     try:
-        s_rows, t_rows = strike_rows(*args), timing_rows(*args)
-    except StoreMissing as exc:
-        sys.stderr.write(f"agreement: {exc}\n")
+        rows = compare(argv[0], argv[1])
+        s_rows = strike_rows(argv[0], argv[1]) if all(has_strikes(a) for a in argv) else None
+    except StoreError as exc:
+        print(f"agreement: {exc}", file=sys.stderr)
         return 2
-    bad = [r for r in s_rows + t_rows if not r["ok"]]
-    print(f"{len(s_rows)} strikes, {sum(1 for r in s_rows if not r['ok'])} outside; "
-          f"{len(t_rows)} timing values, {sum(1 for r in t_rows if not r['ok'])} outside")
-    print("\n".join(summary_lines(s_rows, t_rows)))
-    for r in bad:
-        print(f"- outside: {r['what']}")
-    return 1 if bad or not (s_rows or t_rows) else 0
+    rc = report(rows)
+    if s_rows is None:
+        print("strikes: not compared (a store holds no strikes table)")
+        return rc
+    return max(rc, strike_report(s_rows))
 
 
 if __name__ == "__main__":

@@ -188,9 +188,9 @@ def main(argv=None) -> int:
     comp_counts = strike_counts(ws_new, latest_run(ws_new, "compare"))
     comp_all = [n for v in comp_counts.values() for n in v]
     agree_s = agreement.strike_rows(ws_old / "results.sqlite", ws_new / "results.sqlite")
-    agree_t = agreement.timing_rows(ws_old / "results.sqlite", ws_new / "results.sqlite")
+    agree_t = agreement.compare(ws_old / "results.sqlite", ws_new / "results.sqlite")
     s_out = [r for r in agree_s if not r["ok"]]
-    t_out = [r for r in agree_t if not r["ok"]]
+    t_out = [r for r in agree_t if r.outside]
 
     def row(label, a, b_, fmt="{:.3g}"):
         return f"| {label} | {fmt.format(a)} | {fmt.format(b_)} |"
@@ -241,13 +241,24 @@ def main(argv=None) -> int:
         f"{max(comp_counts['no_upset_to_limit']) if comp_counts['no_upset_to_limit'] else 'n/a'}; "
         f"compare exit {c['rc']}.",
         "",
-        f"Agreement, new against old: {len(agree_s)} strikes, {len(s_out)} outside the search's "
-        f"resolution; {len(agree_t)} timing values, {len(t_out)} outside 0.5 % or 0.5 ps (pin "
-        "charges 0.5 %).",
+        f"Agreement, new against old (benchmarks/agreement.py): {len(agree_s)} strikes, "
+        f"{len(s_out)} outside the search's resolution; {len({r.key for r in agree_t})} timing "
+        f"points with {len(agree_t)} values, {len(t_out)} outside 0.5 % or 0.5 ps (pin charges "
+        "0.5 %).",
+        "",
+        "| cell | strikes | largest Qcrit move / brackets' width | timing values | largest value move / bound |",
+        "|---|---|---|---|---|",
     ]
-    lines += agreement.summary_lines(agree_s, agree_t)
-    for r in (s_out + t_out)[:40]:
+    for cell in sorted({r["key"][0] for r in agree_s} | {r.key[0] for r in agree_t}):
+        sr = [r for r in agree_s if r["key"][0] == cell]
+        tr = [r for r in agree_t if r.key[0] == cell]
+        sw = max((r["dev_fc"] / r["bound_fc"] for r in sr if r.get("bound_fc")), default=0.0)
+        tw = max((r.ratio for r in tr), default=0.0)
+        lines.append(f"| {cell} | {len(sr)} | {sw:.2f} | {len(tr)} | {tw:.2f} |")
+    for r in s_out[:20]:
         lines.append(f"- outside: {r['what']}")
+    for r in t_out[:20]:
+        lines.append(f"- outside: {agreement._fmt_key(r.key)} {r.quantity}: {r.note or r.deviation}")
     text = "\n".join(lines) + "\n"
     sys.stdout.write(text)
     if args.out:

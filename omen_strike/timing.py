@@ -18,15 +18,20 @@ specification, section 8.2):
 - delay: input threshold crossing of the input pin to output threshold crossing of the
   output (Q; GCLK of the clock gate);
 - transition: time between the output's slew thresholds, divided by the derating.
+
+The output's threshold crossings are read on a cubic through the time points around each
+(smooth_crossing), the input's on the straight line between two time points of its ramp.
 """
 from __future__ import annotations
 
 import hashlib
 import json
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
+from .decks.deck import output_step_limit, retry_segment
 from .decks.files import code_hash
 from .engine.session import DeckSession, crossing, integral, value_at
 from .errors import SimulationError
@@ -74,17 +79,70 @@ def point_key(deck_key: str, req: TimingRequest) -> str:
     return h.hexdigest()
 
 
+def smooth_crossing(t: np.ndarray, v: np.ndarray, level: float, after: float,
+                    rising: bool) -> float:
+    """The first crossing of `level` after `after` (session.crossing's), placed on the cubic
+    through the two time points that bracket it and their two neighbours instead of on the
+    straight line between the two (the straight line where the cubic does not cross between
+    them). An output edge of 10 to 20 ps holds five or six time points of the output comb
+    (6 ps apart, decks/deck.py): straight lines between them read the transitions at 0.0005 pF
+    up to 2.4 % (0.28 ps) longer than the comb of 2026-12-17 did (dfbbn_1, plain view; 17
+    transitions of the plain view's deck-sanity points more than 0.9 % longer), the cubic
+    at most 0.63 % (all 126 deck-sanity points of the plain view, 2026-12-18). Used for the
+    output's crossings only: the input is a linear ramp."""
+    t_lin = crossing(t, v, level, after, rising)
+    j = int(np.searchsorted(t, t_lin, side="right")) - 1
+    j = min(max(j, 0), t.size - 2)
+    lo = max(j - 1, int(np.searchsorted(t, after, side="left")))
+    idx = list(range(max(lo, 0), min(j + 3, t.size)))
+    if len(idx) < 4 or t[j + 1] <= t[j]:
+        return t_lin
+    tt, vv = t[idx], v[idx]
+    t0 = tt[0]
+    coef = np.polyfit((tt - t0) / (tt[-1] - t0), vv, 3)
+    f = lambda x: np.polyval(coef, (x - t0) / (tt[-1] - t0)) - level
+    a, b = float(t[j]), float(t[j + 1])
+    fa, fb = f(a), f(b)
+    if fa == 0:
+        return a
+    if fa * fb > 0:                       # the cubic does not cross between them
+        return t_lin
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        fm = f(m)
+        if fm == 0:
+            return m
+        if fa * fm < 0:
+            b = m
+        else:
+            a, fa = m, fm
+    return 0.5 * (a + b)
+
+
 def _edge_times(t, v, vdd, th, after, rising, edge):
-    """Threshold crossings of one output edge: (50 % point, lower, upper) per the header."""
+    """Threshold crossings of one output edge: (50 % point, transition, (first, last)
+    crossing of the three) per the header."""
     lo = th[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
     hi = th[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
     mid = th[f"output_threshold_pct_{edge}"] / 100 * vdd
-    t_mid = crossing(t, v, mid, after, rising)
+    t_mid = smooth_crossing(t, v, mid, after, rising)
     if rising:
-        t_a, t_b = crossing(t, v, lo, after, True), crossing(t, v, hi, after, True)
+        t_a, t_b = smooth_crossing(t, v, lo, after, True), smooth_crossing(t, v, hi, after, True)
     else:
-        t_a, t_b = crossing(t, v, hi, after, False), crossing(t, v, lo, after, False)
-    return t_mid, t_b - t_a
+        t_a, t_b = smooth_crossing(t, v, hi, after, False), smooth_crossing(t, v, lo, after, False)
+    return t_mid, t_b - t_a, (min(t_a, t_b, t_mid), max(t_a, t_b, t_mid))
+
+
+def largest_step(t: np.ndarray, t0: float, t1: float) -> float:
+    """The longest time step of those that hold an instant of [t0, t1]."""
+    i0 = max(int(np.searchsorted(t, t0, side="right")) - 1, 0)
+    i1 = min(int(np.searchsorted(t, t1, side="left")), t.size - 1)
+    return float(np.max(np.diff(t[i0:i1 + 1]))) if i1 > i0 else 0.0
+
+
+# The spare comb over an output edge sampled too coarsely reaches this far, and at least its
+# own span, on each side of the span from its first to its last threshold crossing.
+RETRY_PAD_S = 20e-12
 
 
 def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> TimingResult:
@@ -118,8 +176,54 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: the deck's {deck.input_net} {in_edge} ramp "
                                   f"({have_ns}) is not the request's {ramp * 1e9:.6g} ns")
     w = session.run(nets, senses)
+    out, coarse = _measure(deck, req, w)
+    if coarse:
+        # An output edge whose time steps are longer than its transition allows
+        # (decks/deck.py, output_step_limit): the point is run again with that edge's spare
+        # comb over it, and measured from that run; the spares are parked again after it.
+        spares = deck.spare_combs
+        missing = [e for e in coarse if e not in spares]
+        if missing:
+            raise SimulationError(f"{deck.path}: {out_name} {' and '.join(missing)} sampled "
+                                  "too coarsely, and the deck has no spare comb for it")
+        try:
+            for e, (a, b, limit) in coarse.items():
+                pad = max(b - a, RETRY_PAD_S)
+                session.alter(spares[e], "pulse", _pulse_of(retry_segment(a - pad, b + pad, limit)))
+            w = session.run(nets, senses)
+            out, coarse = _measure(deck, req, w)
+        finally:
+            for name in spares.values():
+                session.alter(name, "pulse", _parked_pulse(deck, name))
+        if coarse:
+            raise SimulationError(f"{deck.path}: {out_name} {' and '.join(coarse)} still sampled "
+                                  "too coarsely with its spare comb over it")
+    return out
+
+
+def _pulse_of(seg) -> list:
+    """The PULSE values of a comb segment (decks/deck.py, _comb_sources)."""
+    first, step, n = seg
+    return [0.0, 0.0, first, step, step, step, 3 * step, float((n - 1) // 3)]
+
+
+def _parked_pulse(deck, name: str) -> list:
+    """The PULSE values the deck's own text gives the comb source `name`."""
+    m = re.search(rf"^{re.escape(name)} \S+ 0 PULSE\(([^)]*)\)", deck.text, re.M | re.I)
+    if not m:
+        raise SimulationError(f"{deck.path}: no comb source {name}")
+    return [float(x) for x in m.group(1).split()]
+
+
+def _measure(deck, req: TimingRequest, w) -> tuple:
+    """(TimingResult, {output edge: (first crossing, last crossing, step limit)} of the edges
+    whose time steps are longer than their transition allows) of one transient."""
+    th = req.thresholds
+    vdd = deck.vdd_v
+    out_name = deck.output_net.upper()
     t, inp, q = w.time, w.v[deck.input_net], w.v[deck.output_net]
     out = TimingResult(request=req)
+    coarse = {}
     for q_edge, t_nom in deck.edges.items():
         in_edge = deck.input_edges[q_edge]
         in_rising = in_edge == "rise"
@@ -142,7 +246,10 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: {out_name} is at {q_from:.4g} V at {t_from:.4g} s, "
                                   f"before the {deck.input_net} {in_edge} at {t_in:.4g} s: its "
                                   f"{q_edge} comes before its input edge")
-        t_mid, t_tr = _edge_times(t, q, vdd, th, t_from, q_edge == "rise", q_edge)
+        t_mid, t_tr, (c0, c1) = _edge_times(t, q, vdd, th, t_from, q_edge == "rise", q_edge)
+        limit = output_step_limit(t_tr)
+        if largest_step(t, c0, c1) > limit:
+            coarse[q_edge] = (c0, c1, limit)
         if t_mid <= t_in - 0.5 * ramp:
             raise SimulationError(f"{deck.path}: {out_name} {q_edge} at {t_mid:.4g} s comes "
                                   f"before its input edge ({deck.input_net} {in_edge} at "
@@ -173,4 +280,4 @@ def measure_point(session: DeckSession, req: TimingRequest, run_id: str) -> Timi
             raise SimulationError(f"{deck.path}: {m.sum()} time points in the charge window "
                                   f"of {key} [{t0:.4g}, {t1:.4g}] s")
         out.pin_charge_fc[key] = -integral(w.i[src][m], t[m]) * 1e15
-    return out
+    return out, coarse
