@@ -17,7 +17,7 @@ from pathlib import Path
 from . import config
 from .decks.deck import Deck, strike_deck
 from .decks.files import code_hash, file_hash
-from .decks.models import library_for
+from .decks.models import library_for, relative_library
 from .engine.pool import Job, run_jobs
 from .errors import OmenError
 from .kit.extract import extract_cell
@@ -110,8 +110,8 @@ def prepare(setting: Setting, workspace: Path, log=print):
     models = library_for(kit.model_lib, corner.model_section, workspace, view_sub)
     tag = hashlib.sha256(f"{setting}|{file_hash(netlist)}".encode()).hexdigest()[:12]
     deck_dir = workspace / "decks" / f"{setting.cell}-{corner.name}-{setting.view}-{opts.name}-{tag}"
-    deck = strike_deck(kit.name, cellspec, corner, opts, setting.view, models, netlist,
-                       nodes, deck_dir)
+    deck = strike_deck(kit.name, cellspec, corner, opts, setting.view,
+                       relative_library(models, deck_dir), netlist, nodes, deck_dir)
     return kit, cellspec, corner, opts, nodes, netlist, deck
 
 

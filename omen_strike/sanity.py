@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import config
 from .decks.deck import arc_edges, sanity_deck
-from .decks.models import library_for
+from .decks.models import library_for, relative_library
 from .kit.netlist import read_subckt
 from .engine.pool import Job, run_jobs
 from .liberty.parse import read_library
@@ -257,8 +257,9 @@ def run_timing(store, run_id: str, points: list[TimingPoint], thresholds: dict,
         ramp_tag = "|".join(str(r) for r in ramps.values())
         tag = hashlib.sha256(f"{s}|{pt.arc}|{tr}|{ld}|{ramp_tag}".encode()).hexdigest()[:12]
         deck_dir = workspace / "decks" / f"timing-{s.cell}-{s.corner}-{s.view}-{tag}"
-        deck = sanity_deck(kit.name, cellspec, corner, opts, s.view, models, netlist,
-                           ramps, ld, deck_dir, arc=pt.arc)
+        deck = sanity_deck(kit.name, cellspec, corner, opts, s.view,
+                           relative_library(models, deck_dir), netlist, ramps, ld, deck_dir,
+                           arc=pt.arc)
         req.key = point_key(deck.key, req)
         keys.append(req.key)
         fam = family_of(pt)

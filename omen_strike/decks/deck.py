@@ -236,7 +236,8 @@ def _deck_files(text: str, deck_dir: Path) -> list[Path]:
         if not _LIB_LINE.match(line):
             continue
         target = line.split()[1].strip("\"'")
-        key = (line.strip(), "" if Path(target).is_absolute() else str(Path(deck_dir).resolve()))
+        # keyed on the file the line names (a relative name resolved from the deck's folder)
+        key = (str((Path(deck_dir) / target).resolve()), line.split()[2].lower())
         hit = _LIB_FILES.get(key)
         if hit is not None:
             try:

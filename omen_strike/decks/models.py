@@ -25,6 +25,7 @@ the file, so that no deck runs without a model the kit's section would have give
 from __future__ import annotations
 
 import hashlib
+import os
 import re
 from pathlib import Path
 
@@ -117,6 +118,14 @@ def defined_models(library: Path, section: str) -> dict[str, Path]:
                 out.setdefault(m.group(1).lower(), f)
     _DEFINED[key] = out
     return out
+
+
+def relative_library(library: Path, deck_dir: Path) -> Path:
+    """The written library's path as the deck in deck_dir names it: relative, so that a deck's
+    text, and so its cache key, does not hold the workspace's own path (a store copied into
+    another workspace keeps its cache hits; the deck key hashes each file read by name and
+    contents)."""
+    return Path(os.path.relpath(Path(library).resolve(), Path(deck_dir).resolve()))
 
 
 def library_for(kit_lib: Path, section: str, workspace: Path, netlist_sub) -> Path:
