@@ -16,17 +16,7 @@ import pytest
 
 from omen_strike import config
 from omen_strike.qcrit import Prediction, search, width_ok
-
-
-class Threshold:
-    def __init__(self, q_star: float):
-        self.q_star = q_star
-        self.calls: list[tuple[float, bool]] = []
-
-    def __call__(self, q: float) -> bool:
-        up = q >= self.q_star
-        self.calls.append((q, up))
-        return up
+from test_qcrit import Threshold     # strike(q) -> q >= q_star, recording every call
 
 
 THRESHOLDS = [0.004, 0.5, 1.0, 3.3, 8.0, 8.73, 17.0, 34.56, 102.75, 150.0, 199.99, 200.0]

@@ -418,7 +418,7 @@ def comb_pulse_values(seg: tuple[float, float, int]) -> list[float]:
 # Time points of a timing deck around each clock (or asynchronous pin) edge and data edge
 # that it measures (timing.measure_point). With the option set's 10 ps largest step, Q edges
 # of 11 to 25 ps (the least loads) were resolved by two or three time points: an independent
-# run with a 1 ps step (tests/test_independent.py, 2026-12-17) read the output transitions at
+# run with a 1 ps step (the independent checks, then tests/test_independent.py, 2026-12-17) read the output transitions at
 # 0.0005 pF 4 to 28 % shorter, and the clock's charge over its edge 2.7 % larger, than the
 # bench did. The comb is a row of breakpoints (corners of zero PULSE sources): after each one
 # ngspice cuts its step to a tenth of the gap to the next and lets it grow again, so

@@ -49,7 +49,8 @@ Two of the 1056 transitions moved by more than 0.5 % (within 0.5 ps). Before the
 crossings (commit 3feed61, the same comb) every point was within the bound as well, but the
 transitions at 0.0005 pF moved by up to 2.36 % (0.28 ps; 32 of them by more than 0.5 %, 17
 by more than 0.9 %, all at deck-sanity points of the plain view), which the 1 % tolerance
-of tests/test_independent.py against its own 1 ps runs would not have let through.
+of the independent checks (then tests/test_independent.py, now tests/independent/) against
+their own 1 ps runs would not have let through.
 
 ## Time per point
 
