@@ -107,6 +107,62 @@ def model_lib(model_set: str) -> Path:
     return kit_file(f"model library of the {model_set} set", "libs.tech", *MODEL_FILES[model_set])
 
 
+# The section the own decks read (own_section_lib): the kit's section SECTION of the model
+# set's library, every line in order and every include made absolute, but the corner file
+# corners/<SECTION>.spice, of which only its includes of the special FETs are kept (its other
+# includes are the kit's legacy discrete models, "RF, vpp caps, SONOS, and SRAM", which no
+# cell here uses; parsing them took about 8 s of every ngspice process). test_machinery.py
+# runs one own deck with it and with the kit's whole library: the same measurements.
+SPECIAL_FET_MARK = "sky130_fd_pr__special_"
+_OWN_SECTION: dict = {}
+
+
+def own_section_lib(model_set: str) -> Path:
+    """The section file of the own decks (comment above), written once per process into a
+    temporary folder; the discrete set's library is read whole (it has no such corner file)."""
+    import re
+    import tempfile
+    lib = model_lib(model_set)
+    if model_set != "continuous":
+        return lib
+    if model_set in _OWN_SECTION and _OWN_SECTION[model_set].is_file():
+        return _OWN_SECTION[model_set]
+    lines = lib.read_text(errors="replace").splitlines()
+    start = [i for i, l in enumerate(lines) if re.match(rf"^\.lib\s+{SECTION}\s*$", l, re.I)]
+    if len(start) != 1:
+        raise IndependentError(f"{lib}: {len(start)} sections '.lib {SECTION}'")
+    end = next((i for i in range(start[0] + 1, len(lines)) if re.match(r"^\.endl", lines[i], re.I)),
+               None)
+    if end is None:
+        raise IndependentError(f"{lib}: section {SECTION} has no .endl")
+    corner = (lib.parent / "corners" / f"{SECTION}.spice").resolve()
+    out, corners_seen = [f"* own section of {lib} (tests/independent/common.py)", f".lib {SECTION}"], 0
+    for line in lines[start[0] + 1:end]:
+        m = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.I)
+        if not m:
+            out.append(line)
+            continue
+        target = (lib.parent / m.group(1).strip("\"'")).resolve()
+        if not target.is_file():
+            raise IndependentError(f"{lib}: section {SECTION} includes {target}, which is missing")
+        if target != corner:
+            out.append(f'.include "{target}"')
+            continue
+        corners_seen += 1
+        for sub in target.read_text(errors="replace").splitlines():
+            n = re.match(r"^\s*\.include\s+(\S+)\s*$", sub, re.I)
+            if n and SPECIAL_FET_MARK in n.group(1):
+                out.append(f'.include "{(target.parent / n.group(1).strip(chr(34))).resolve()}"')
+    if corners_seen != 1:
+        raise IndependentError(f"{lib}: section {SECTION} includes {corner} {corners_seen} times")
+    out.append(f".endl {SECTION}")
+    folder = Path(tempfile.mkdtemp(prefix="omen-independent-models-"))
+    path = folder / f"own-{model_set}-{SECTION}.spice"
+    path.write_text("\n".join(out) + "\n")
+    _OWN_SECTION[model_set] = path
+    return path
+
+
 def kit_liberty() -> Path:
     return kit_file("tt Liberty", "libs.ref", "sky130_fd_sc_hd", "lib", KIT_LIBERTY)
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .cells import AsyncArc, CellCase
 from .common import (
-    CASES, D_RAMP_S, H_BASE_S, H_S_PER_PF, IndependentError, model_lib, NAMES, SECTION,
+    CASES, D_RAMP_S, H_BASE_S, H_S_PER_PF, IndependentError, model_lib, NAMES, own_section_lib, SECTION,
     STRIKE_MODEL_SET, STRIKE_TMAX_S, T0_CLK, TAU_F, TAU_R, TEMP_C, VDD,
 )
 from .nodes import Node
@@ -66,7 +66,7 @@ def _g(x: float) -> str:
 
 
 def common_values(model_set: str, wrapped: Path) -> dict:
-    return {"MODEL_LIB": model_lib(model_set), "MODEL_SET": model_set, "SECTION": SECTION,
+    return {"MODEL_LIB": own_section_lib(model_set), "MODEL_SET": model_set, "SECTION": SECTION,
             "TEMP": TEMP_C, "VDD": _g(VDD), "WRAPPED": Path(wrapped).resolve()}
 
 

@@ -19,7 +19,8 @@ from .cells import (
 )
 from .common import (
     CASES, CORNER, IndependentError, kit_netlist, MAX_NGSPICE, PIN_CAP_REL, rel_problems,
-    STRIKE_MODEL_SET, T0_CLK, TABLES, TAU_F, TAU_R, THRESHOLDS, TIMING_REL, VDD,
+    STRIKE_MODEL_SET, T0_CLK, TABLES, TAU_F, TAU_R, THRESHOLDS, TIMING_REL, VDD, model_lib,
+    own_section_lib, SPECIAL_FET_MARK,
 )
 from .decks import (
     async_arc_run, case, case_circuit, case_strike_t0, case_text, clock_arc_run, control_deck,
@@ -714,3 +715,40 @@ def test_kit_at_interpolates_inside_only():
     assert got.at(0.01, 0.001) == pytest.approx(0.02)
     with pytest.raises(IndependentError, match="outside the kit's index"):
         kit_at({"cell_rise": t}, [(0.2, 0.001)])
+
+
+# ---------------------------------------------------------------------------------------
+# The own decks' section file against the kit's whole library
+
+SECTION_CHECK_DECK = """* the three device kinds of the cells, with the model library {{LIB}}
+.lib "{{LIB}}" tt
+.temp 25
+VDD vdd 0 1.8
+VIN in 0 PULSE(0 1.8 100p 50p 50p 400p 1n)
+XP1 out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 out2 out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XS2 out2 out 0 0 sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15
+COUT out2 0 2f
+.tran 1p 1.2n 0 2p
+.meas tran dfall TRIG v(in) VAL=0.9 RISE=1 TARG v(out) VAL=0.9 FALL=1
+.meas tran drise TRIG v(in) VAL=0.9 FALL=1 TARG v(out) VAL=0.9 RISE=1
+.meas tran d2 TRIG v(in) VAL=0.9 RISE=1 TARG v(out2) VAL=0.9 RISE=1
+.meas tran v2a FIND v(out2) AT=180p
+.meas tran ivdd INTEG i(VDD) FROM=0 TO=1.2n
+.end
+"""
+
+
+def test_own_section_gives_the_kits_whole_library_results(tmp_path):
+    """The own decks read own_section_lib: on a deck of the cells' three device kinds it
+    gives the same measurements as the kit's whole library, digit for digit."""
+    names = ["dfall", "drise", "d2", "v2a", "ivdd"]
+    own = own_section_lib(STRIKE_MODEL_SET)
+    whole = model_lib(STRIKE_MODEL_SET)
+    assert own != whole and "all.spice" not in own.read_text()
+    assert own.read_text().count(SPECIAL_FET_MARK) == 4
+    a = run_ngspice(SECTION_CHECK_DECK.replace("{{LIB}}", str(own)), tmp_path / "own", names)
+    b = run_ngspice(SECTION_CHECK_DECK.replace("{{LIB}}", str(whole)), tmp_path / "whole", names)
+    assert a == b, (a, b)
+    assert 0 < a["dfall"] < 1e-10 and 0 < a["drise"] < 1e-10 and a["ivdd"] < 0

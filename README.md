@@ -306,6 +306,49 @@ sessions. An earlier run of the same cells with the same strike and deck code
   (dfrtp_4) and 7.03 fC (dlclkp_1). The corners stand on the list of unmet figures with the runs
   that measured them.
 
+## Speed
+
+`python benchmarks/speed.py [--jobs N]` (not a test) runs, one after the other on one machine,
+the code of commit 8863b44 (the old way: the doubling search, a comb through every strike
+instant, the timing decks of 2026-12-17, the kit's whole model library) and this checkout's
+code on the eight cells at nominal, each into a workspace of its own, then `compare` of an
+unchanged rerun with this checkout's code, and the agreement of every Qcrit and every timing
+value of the two workspaces (`benchmarks/agreement.py`). Its report of the run of 2026-12-18
+09:23 UTC (commit fede2a1, `--jobs 6` under `taskset -c 2-7`, while a CI run used cores 0
+and 1) is `benchmarks/speed-report.md`:
+
+| figure | old | new |
+|---|---|---|
+| transients per upset Qcrit, median (mean; largest) over the 58 upsets | 15 (15.45; 18) | 12 (12.45; 16) |
+| transients per strike with no upset up to 200 fC, median (46 strikes) | 10 | 7 |
+| CPU seconds per strike transient (model loads included) | 0.481 | 0.263 |
+| CPU seconds per timing point (616 points, model loads included) | 3.543 | 1.293 |
+| compare of an unchanged rerun: transients per strike, largest (104 strikes) | | 3 (no-upset strikes: 2) |
+
+Every one of the 104 Qcrit agrees with the old code's within the search's resolution (the
+larger of the two brackets' widths; the largest move is 0.87 of it), and every delay,
+transition and pin charge of the 616 timing points within 0.5 % or 0.5 ps (pin charges
+0.5 %; the largest move is 0.85 of its bound). The median transients per upset misses the
+budget of 10 and stands on the list of unmet figures with the reason. Where the time went:
+
+- the search (bench specification, section 5.5): `measure` predicts each search from its own
+  pilot strike at 1 fC, `compare` from the baseline's bracket (see `measure` above);
+- the strike deck's comb moves to the struck instant (two PULSE segments, 749 instead of 961
+  time points for a strike of dfxtp_1 at 3 ns);
+- the model library that the decks read leaves out the kit's legacy discrete models: a
+  deck loads in 0.21 s instead of 8.3 s (see "The model library" above);
+- the timing decks put their breakpoints where the measurement needs them (a fine comb
+  through each input edge, an output comb spaced by the load, the end of each charge window),
+  run a point once more when an output edge was sampled too coarsely, and read the output's
+  threshold crossings on a cubic through the time points around each: 3820 time points per
+  point instead of 8919 (docs/timing-comb.md, which gives the measurements).
+
+The fixed list of tests/cases/old_code_reference.json (six strikes of every cell kind, one
+with no upset; 28 deck-sanity points, two of each arc) is checked against the session
+fixture's store by tests/test_speed_agreement.py, which also runs the doubling search anew on
+the six strikes and the predicted search with every prediction a factor of 2 off
+(tests/faults/predict_x2.patch): the same Qcrit within the resolution, with more transients.
+
 ## CI run time
 
 `bash .ci/run` on fresh clones, with CI=true, an empty HOME, no standard input and `shared/`

@@ -25,7 +25,7 @@ session fixtures of `tests/independent/conftest.py` (`product`, `indep`, `five`,
 | `test_strikes.py` | the strikes: own extraction and node lists, Qcrit per cell and stored state, the rows of no upset up to 200 fC, the worst entries | 36 |
 | `test_deck_sanity.py` | the deck-sanity points and summary rows (the undecided edfxtp_1 CLK->Q rise summary row on unmet.toml included) | 20 |
 | `test_written_liberty.py` | the written Liberty: tables, pin capacitances, ff, latch and clock-gate groups, timing types and senses, Qcrit attributes, header and other entries | 28 |
-| `test_machinery.py` | the checks' own machinery at its limits and on missing or garbled input: extraction, node lists, decks, ngspice runs and their output, Liberty reading, the cell cases against the kit | 29 |
+| `test_machinery.py` | the checks' own machinery at its limits and on missing or garbled input: extraction, node lists, decks, ngspice runs and their output, Liberty reading, the cell cases against the kit; the own section file of the model library against the kit's whole library | 30 |
 | `test_no_product_import.py` | no import of `omen_strike` in the package or tests/conftest.py (and a planted one is caught) | 1 |
 
 The shared modules hold the machinery: `common.py` (conditions, tolerances, the kit's
@@ -70,7 +70,16 @@ own strike the node sits at the level the list gives it when the pulse starts.
   test requires (so a `.spiceinit` that was not read fails the run); ngspice runs with
   that folder as its working folder. At most 4 ngspice processes at a time:
   `OMEN_STRIKE_TEST_JOBS`, else the core count, capped at 4.
-- Loading the kit's model library takes about 10 s of each ngspice process, so several
+- The own decks read a section file that `common.py` (`own_section_lib`) writes from the
+  kit's library: the section `tt`, every line in order and every include made absolute, but
+  of the corner file `corners/tt.spice` only its four includes of the special FETs (its other
+  includes are the kit's legacy discrete models, RF, vpp caps, SONOS and SRAM, which no cell
+  uses). Parsing those took about 8 s of each ngspice process (2026-12-18). It is the checks'
+  own code, written apart from the bench's `omen_strike/decks/models.py`;
+  `test_own_section_gives_the_kits_whole_library_results` runs a deck of the cells' three
+  device kinds with it and with the kit's whole library and requires the same
+  measurements. Until 2026-12-18 the own decks read the kit's whole library.
+- Loading the model library is paid once per ngspice process, so several
   copies of the cell share one deck: strike decks of at most 9 copies, timing decks of
   at most 4 copies of one model set and view (each copy has its own clock, data source
   and load; the supplies are shared ideal sources). Decks are started longest first.
