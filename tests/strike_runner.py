@@ -3,7 +3,8 @@
     python tests/strike_runner.py WORKSPACE HOW STRIKES.json OUT.json
 
 HOW: "doubling" (the doubling search of bench specification, section 5.5) or "predicted"
-(the search's own prediction). STRIKES.json: [{"cell", "node", "state", "phase"}, ...] at
+(the search's own prediction, or, for a strike that gives "predict_bracket": [lo, hi] or
+"predict_no_upset": true, that prediction, as compare makes it from a baseline). STRIKES.json: [{"cell", "node", "state", "phase"}, ...] at
 nominal, extracted view, option set default; the cells' extractions are taken from
 WORKSPACE/extract when they are there. Each cell's strikes run in a process of their own (one ngspice each, one after the other: a
 process loads one deck, as the bench's workers do);
@@ -21,6 +22,7 @@ def run_cell(ws: str, how: str, cell: str, strikes: list) -> list:
     from omen_strike.engine.ngspice import NgSpice
     from omen_strike.engine.session import DeckSession
     from omen_strike.measure import Setting, prepare, strikes_of
+    from omen_strike.qcrit import Prediction
     from omen_strike.strike import qcrit_strike
     ws_p = Path(ws).resolve()
     ng = NgSpice.get(ws_p / f"runner-{cell}")
@@ -30,8 +32,13 @@ def run_cell(ws: str, how: str, cell: str, strikes: list) -> list:
     specs = {(sp.node, sp.state, sp.phase): sp for sp in strikes_of(setting, nodes)}
     out = []
     for s in strikes:
+        pred = None
+        if s.get("predict_bracket"):
+            pred = Prediction.bracket(*s["predict_bracket"], "strike_runner")
+        elif s.get("predict_no_upset"):
+            pred = Prediction.no_upset("strike_runner")
         r = qcrit_strike(session, specs[(s["node"], s["state"], s["phase"])], "runner", "",
-                         None, how=how)
+                         pred, how=how)
         out.append({**s, "status": r.status, "qcrit_fc": r.qcrit_fc,
                     "bracket_fc": list(r.bracket_fc) if r.bracket_fc else None,
                     "transients": r.transients, "message": r.message})

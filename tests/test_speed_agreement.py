@@ -15,9 +15,10 @@ measures the eight cells with this code; its values must agree with the list:
   every pin charge within 0.5 %.
 
 The doubling search, run anew on the fixed strikes (tests/strike_runner.py), must find the
-fixture's predicted Qcrit within the resolution; so must the predicted search of a copy of
-the project with tests/faults/predict_x2.patch (every prediction a factor of 2 off), with more
-transients. Each check has planted cases just past its bounds, on each side, that must fail.
+fixture's predicted Qcrit within the resolution; so must the search predicted from the
+fixture's own brackets (as compare predicts from a baseline: at most 3 transients), and the
+same with a copy of the project that has tests/faults/predict_x2.patch (every prediction a
+factor of 2 off), with more transients. Each check has planted cases just past its bounds, on each side, that must fail.
 """
 from __future__ import annotations
 
@@ -267,35 +268,53 @@ def test_timing_check_fails_on_missing_or_garbled_points():
 
 def _run(tree: Path, ws: Path, how: str, strikes: list[dict], out: Path) -> subprocess.Popen:
     spec = ws / f"strikes-{how}.json"
-    spec.write_text(json.dumps([{k: s[k] for k in ("cell", "node", "state", "phase")} for s in strikes]))
+    keep = ("cell", "node", "state", "phase", "predict_bracket", "predict_no_upset")
+    spec.write_text(json.dumps([{k: s[k] for k in keep if k in s} for s in strikes]))
     env = dict(os.environ, PYTHONPATH=str(tree))
     return subprocess.Popen([sys.executable, str(RUNNER), str(ws), how, str(spec), str(out)],
                             cwd=str(tree), env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             text=True, stdin=subprocess.DEVNULL)
 
 
+def _with_baseline_predictions(strikes: list[dict], mine: list[dict]) -> list[dict]:
+    """The fixed strikes, each predicted as compare predicts it from a baseline: the
+    fixture's bracket of the same strike, or no upset."""
+    by = {_skey(m): m for m in mine}
+    out = []
+    for s in strikes:
+        m = by[_skey(s)]
+        extra = {"predict_bracket": m["bracket_fc"]} if m["status"] == "upset" else \
+            {"predict_no_upset": True}
+        out.append({**s, **extra})
+    return out
+
+
 @pytest.fixture(scope="module")
 def fresh_searches(latches, tmp_path_factory):
-    """The fixed strikes searched anew, both at once (two processes): by the doubling search
-    of this code, and by the predicted search of a copy with predict_x2.patch."""
+    """The fixed strikes searched anew, in three processes (two at a time): by the doubling
+    search of this code; by the predicted search of this code from the fixture's brackets (as
+    compare predicts from a baseline); and by the same with a copy of the project that has
+    predict_x2.patch (every prediction a factor of 2 off)."""
     d = tmp_path_factory.mktemp("fresh")
     strikes = reference()["strikes"]
-    runs = {}
-    for name in ("doubling", "x2"):
-        ws = d / f"ws-{name}"
-        ws.mkdir()
-        shutil.copytree(latches / "extract", ws / "extract")
-        tree = ROOT
-        if name == "x2":
-            tree = project_copy(d / "proj")
-            apply_to_tree(PATCH, tree)
-        runs[name] = (_run(tree, ws, "doubling" if name == "doubling" else "predicted", strikes,
-                           ws / "out.json"), ws / "out.json")
+    mine = [r for r in fixture_strikes(latches) if _skey(r) in {_skey(s) for s in strikes}]
+    predicted = _with_baseline_predictions(strikes, mine)
+    proj = project_copy(d / "proj")
+    apply_to_tree(PATCH, proj)
+    plan = [("doubling", ROOT, "doubling", strikes), ("x2", proj, "predicted", predicted),
+            ("bracket", ROOT, "predicted", predicted)]
     out = {}
-    for name, (p, path) in runs.items():
-        so, se = p.communicate()
-        assert p.returncode == 0, f"{name}: exit {p.returncode}\n{so}\n{se[-3000:]}"
-        out[name] = json.loads(path.read_text())
+    for batch in (plan[:2], plan[2:]):
+        runs = {}
+        for name, tree, how, todo in batch:
+            ws = d / f"ws-{name}"
+            ws.mkdir()
+            shutil.copytree(latches / "extract", ws / "extract")
+            runs[name] = (_run(tree, ws, how, todo, ws / "out.json"), ws / "out.json")
+        for name, (p, path) in runs.items():
+            so, se = p.communicate()
+            assert p.returncode == 0, f"{name}: exit {p.returncode}\n{so}\n{se[-3000:]}"
+            out[name] = json.loads(path.read_text())
     return out
 
 
@@ -313,17 +332,25 @@ def test_doubling_and_predicted_searches_agree(latches, fresh_searches):
 
 
 def test_prediction_off_by_a_factor_of_2_finds_the_same_qcrit(latches, fresh_searches):
+    """Each strike predicted from the fixture's own bracket (or no upset), as compare predicts
+    it from a baseline: the unpatched search takes at most 3 transients (2 for no upset), the
+    run with no charge included; with every prediction a factor of 2 off (predict_x2.patch)
+    it finds the same Qcrit within the resolution, with more transients."""
     strikes = reference()["strikes"]
     mine = [r for r in fixture_strikes(latches) if _skey(r) in {_skey(s) for s in strikes}]
-    off = fresh_searches["x2"]
-    assert len(off) == len(mine)
-    probs = strike_problems(mine, off)
-    assert not probs, "\n".join(probs)
+    right, off = fresh_searches["bracket"], fresh_searches["x2"]
+    assert len(off) == len(right) == len(mine)
+    for probs in (strike_problems(mine, right), strike_problems(mine, off)):
+        assert not probs, "\n".join(probs)
+    for r in right:
+        assert r["transients"] <= (3 if r["status"] == "upset" else 2), r
+    n_off = sum(o["transients"] for o in off)
+    n_right = sum(r["transients"] for r in right)
+    print(f"\ntransients, prediction off by 2 / right: {n_off} / {n_right}: " + ", ".join(
+        f"{o['node']} {o['state']} {o['phase'][:4]} {o['transients']}" for o in off))
+    assert n_off > n_right
     up = [_skey(m) for m in mine if m["status"] == "upset"]
-    n_off = sum(o["transients"] for o in off if _skey(o) in up)
-    n_mine = sum(m["transients"] for m in mine if _skey(m) in up)
-    print(f"\ntransients of the upset strikes, prediction off by 2 / right: {n_off} / {n_mine}")
-    assert n_off > n_mine
+    assert all(o["transients"] > 3 for o in off if _skey(o) in up)
 
 
 def test_patch_says_it_is_a_deliberate_test_bug():

@@ -184,15 +184,18 @@ too. With `--release` it exits 1 while the list holds a row.
 
 ## Figures
 
-From the README's first command, typed as written in a fresh clone of commit 03ddb71 with an
+From the README's first command, typed as written in a fresh clone of commit fbebe88 with an
 empty HOME (run under `taskset -c 2-7`, so the default `--jobs` was 6, while `.ci/run` ran on
-cores 0 and 1 and a test run of two ngspice processes shared cores 2-7; 12 min 0 s including
-the venv and pip install): `omen-strike measure --cells <the eight cells> --corner nominal`
-(view extracted, option set default, model set continuous), run `20261217T234427Z-231b17`,
-2026-12-17, then `omen-strike report --format json` and `report --format lib` of that run. It
-ran 104 strikes with 1356 transients (2 min 42 s), then 616 timing points in 56 ngspice
-sessions. An earlier run of the same cells with the same strike and deck code
-(`20261217T222918Z-0ea567`, `--jobs 4`) gave the same figures to the last digit printed.
+cores 0 and 1; 4 min 14 s including the venv and pip install, exit 1 as documented above):
+`omen-strike measure --cells <the eight cells> --corner nominal` (view extracted, option set
+default, model set continuous), run `20261218T100346Z-87f8a5`, 2026-12-18, then `omen-strike
+report --format json` of that run. It ran 104 strikes with 1059 transients, then 616 timing
+points (the measure started 10:03:46 and finished 10:07:24 UTC). The same command with the
+code of commit 03ddb71 (run `20261217T234427Z-231b17`, 2026-12-17, the same cores beside the
+same kind of CI run) ran 1356 transients and took 12 min 0 s. Every Qcrit of the two runs
+agrees within the search's resolution and every timing value within 0.5 % or 0.5 ps
+(benchmarks/speed-report.md shows this for the same code on all of them), so the figures below
+differ from the earlier ones in the last digit printed at most.
 
 - Storage nodes found in the kit's netlist (two per latch loop: master and slave of a
   flip-flop, the single loop of a latch and of the clock gate), and Qcrit, least per cell (all
@@ -202,17 +205,18 @@ sessions. An earlier run of the same cells with the same strike and deck code
 
   | cell | storage nodes (latch) | least Qcrit (fC) | node, state, phase | greatest (fC) | no upset | transients |
   |---|---|---|---|---|---|---|
-  | sky130_fd_sc_hd__dfxtp_1 | a_466_413#, a_634_159# (master); a_891_413#, a_1059_315# (slave) | 8.70 | a_891_413#, 1, opaque | 102.0 | 6 | 214 |
-  | sky130_fd_sc_hd__dfrtp_4 | a_543_47#, a_761_289# (master); a_1108_47#, a_1283_21# (slave) | 9.45 | a_543_47#, 0, opaque | 187.1 | 6 | 215 |
-  | sky130_fd_sc_hd__dfbbn_1 | a_473_413#, a_647_21# (master); a_1256_413#, a_1415_315# (slave) | 9.64 | a_473_413#, 0, opaque | 24.6 | 8 | 206 |
-  | sky130_fd_sc_hd__sdfxtp_1 | a_933_413#, a_1092_183# (master); a_1349_413#, a_1520_315# (slave) | 8.59 | a_1349_413#, 1, opaque | 98.9 | 6 | 215 |
-  | sky130_fd_sc_hd__edfxtp_1 | a_986_413#, a_1150_159# (master); a_791_264#, a_1591_413# (slave) | 8.59 | a_986_413#, 0, opaque | 31.7 | 8 | 203 |
-  | sky130_fd_sc_hd__dlxtp_1 | a_560_47#, a_713_21# (latch) | 8.52 | a_560_47#, 1, opaque | 33.2 | 4 | 101 |
-  | sky130_fd_sc_hd__dlrtp_2 | a_560_47#, a_711_307# (latch) | 9.12 | a_560_47#, 1, opaque | 32.1 | 4 | 101 |
-  | sky130_fd_sc_hd__dlclkp_1 | a_476_413#, a_642_307# (latch) | 8.78 | a_476_413#, 0, opaque | 32.8 | 4 | 101 |
+  | sky130_fd_sc_hd__dfxtp_1 | a_466_413#, a_634_159# (master); a_891_413#, a_1059_315# (slave) | 8.70 | a_891_413#, 1, opaque | 101.8 | 6 | 167 |
+  | sky130_fd_sc_hd__dfrtp_4 | a_543_47#, a_761_289# (master); a_1108_47#, a_1283_21# (slave) | 9.44 | a_543_47#, 0, opaque | 187.0 | 6 | 171 |
+  | sky130_fd_sc_hd__dfbbn_1 | a_473_413#, a_647_21# (master); a_1256_413#, a_1415_315# (slave) | 9.64 | a_473_413#, 0, opaque | 24.6 | 8 | 162 |
+  | sky130_fd_sc_hd__sdfxtp_1 | a_933_413#, a_1092_183# (master); a_1349_413#, a_1520_315# (slave) | 8.58 | a_1349_413#, 1, opaque | 98.9 | 6 | 168 |
+  | sky130_fd_sc_hd__edfxtp_1 | a_986_413#, a_1150_159# (master); a_791_264#, a_1591_413# (slave) | 8.59 | a_986_413#, 0, opaque | 31.7 | 8 | 156 |
+  | sky130_fd_sc_hd__dlxtp_1 | a_560_47#, a_713_21# (latch) | 8.51 | a_560_47#, 1, opaque | 33.2 | 4 | 78 |
+  | sky130_fd_sc_hd__dlrtp_2 | a_560_47#, a_711_307# (latch) | 9.13 | a_560_47#, 1, opaque | 32.1 | 4 | 79 |
+  | sky130_fd_sc_hd__dlclkp_1 | a_476_413#, a_642_307# (latch) | 8.78 | a_476_413#, 0, opaque | 32.8 | 4 | 78 |
 
-  A search that finds a Qcrit takes 15 transients (median over the 58 upsets; 14 to 18); one
-  with no upset up to 200 fC takes 10. Every opaque-phase strike of the latches and the clock
+  A search that finds a Qcrit takes 12 transients (median over the 58 upsets; 12 to 16; 15
+  with the doubling search of before); one with no upset up to 200 fC takes 6 to 9 (median 7;
+  10 before). Every opaque-phase strike of the latches and the clock
   gate upsets; none of their transparent-phase strikes does up to 200 fC (the open latch is
   driven from D, or from GATE in the clock gate, and recovers long before the latch closes).
 - Deck sanity against `sky130_fd_sc_hd__tt_025C_1v80.lib` (9 points of each arc's table),
@@ -221,14 +225,14 @@ sessions. An earlier run of the same cells with the same strike and deck code
 
   | cell | arc | extracted | plain |
   |---|---|---|---|
-  | dfxtp_1 | CLK->Q | rise 3.6 % (+2.7), fall 2.1 % (+0.3) | rise 28.4 %, fall 38.5 %: not met |
+  | dfxtp_1 | CLK->Q | rise 3.6 % (+2.7), fall 2.1 % (+0.3) | rise 28.4 %, fall 38.4 %: not met |
   | dfrtp_4 | CLK->Q | rise 2.5 % (-0.6), fall 1.7 % (+1.7) | rise 33.3 %, fall 29.5 %: not met |
   | dfrtp_4 | RESET_B->Q | fall 1.1 % (+0.1) | fall 15.2 % |
   | dfbbn_1 | CLK_N->Q | rise 12.3 % (+12.3): not met; fall 5.4 % (+5.4) | rise 21.7 %; fall 27.7 %: not met |
   | dfbbn_1 | RESET_B->Q | fall 2.5 % (+2.5) | fall 15.5 % |
   | dfbbn_1 | SET_B->Q | rise 6.7 % (-4.7) | rise 22.0 % |
-  | sdfxtp_1 | CLK->Q | rise 3.8 % (+2.2), fall 2.3 % (+0.2) | rise 28.7 %, fall 38.5 %: not met |
-  | edfxtp_1 | CLK->Q | rise 9.0 % (+9.0), fall 2.7 % (+2.7) | rise 38.0 %: not met; fall 24.8 % |
+  | sdfxtp_1 | CLK->Q | rise 3.8 % (+2.2), fall 2.3 % (+0.2) | rise 28.7 %, fall 38.4 %: not met |
+  | edfxtp_1 | CLK->Q | rise 9.0 % (+9.0), fall 2.8 % (+2.8) | rise 37.9 %: not met; fall 24.9 % |
   | dlxtp_1 | GATE->Q | rise 4.7 % (+4.7), fall 2.6 % (+0.2) | rise 23.6 %; fall 34.3 %: not met |
   | dlxtp_1 | D->Q | rise 7.1 % (+7.1), fall 6.4 % (+6.4) | rise 21.4 %, fall 14.3 % |
   | dlrtp_2 | GATE->Q | rise 5.7 % (+5.7), fall 2.9 % (+0.6) | rise 21.1 %; fall 34.8 %: not met |
@@ -246,13 +250,13 @@ sessions. An earlier run of the same cells with the same strike and deck code
   other seven cells, with each flip-flop's ff group, each latch's latch group and the clock gate
   as an integrated clock-gating cell. Against direct runs at the 3 off-grid points of each arc,
   the worst value against its own limit max(5 %, 2 ps): dfxtp_1 CLK->Q cell_fall at 0.3 ns,
-  0.015 pF, 8.25 ps (limit 21.77 ps); dfrtp_4 CLK->Q cell_fall at 1.0 ns, 0.08 pF, 18.39 ps
-  (39.75 ps) and RESET_B->Q cell_fall there, 25.86 ps (44.46 ps); sdfxtp_1 cell_fall at 0.3 ns,
-  0.015 pF, 8.36 ps (21.74 ps); edfxtp_1 fall_transition at 0.3 ns, 0.015 pF, 4.87 ps (7.03 ps);
-  dlxtp_1 GATE->Q 7.29 ps (19.81 ps) and D->Q 8.22 ps (19.43 ps), dlrtp_2 GATE->Q 8.07 ps
-  (19.97 ps) and D->Q 8.98 ps (19.55 ps), each cell_fall at 0.3 ns, 0.015 pF; dlrtp_2
-  RESET_B->Q fall_transition at 1.0 ns, 0.08 pF, 6.61 ps (9.16 ps); dlclkp_1 CLK->GCLK
-  cell_fall at 0.3 ns, 0.015 pF, 8.56 ps (14.28 ps).
+  0.015 pF, 8.24 ps (limit 21.78 ps); dfrtp_4 CLK->Q cell_fall at 1.0 ns, 0.08 pF, 18.50 ps
+  (39.76 ps) and RESET_B->Q cell_fall there, 25.84 ps (44.46 ps); sdfxtp_1 cell_fall at 0.3 ns,
+  0.015 pF, 8.34 ps (21.74 ps); edfxtp_1 fall_transition at 0.3 ns, 0.015 pF, 4.87 ps (7.03 ps);
+  dlxtp_1 GATE->Q 7.28 ps (19.81 ps) and D->Q 8.19 ps (19.43 ps), dlrtp_2 GATE->Q 8.06 ps
+  (19.98 ps) and D->Q 8.95 ps (19.55 ps), each cell_fall at 0.3 ns, 0.015 pF; dlrtp_2
+  RESET_B->Q fall_transition at 1.0 ns, 0.08 pF, 6.50 ps (9.16 ps); dlclkp_1 CLK->GCLK
+  cell_fall at 0.3 ns, 0.015 pF, 8.55 ps (14.28 ps).
 - OpenSTA reads the written library with no warning; the bench also checks each written arc's
   timing_type and timing_sense against the cell's own logic (OpenSTA 3.1 says nothing about a
   wrong sense or a latch written as an ff group). Yosys 0.69 with it
