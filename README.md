@@ -356,23 +356,25 @@ the six strikes and the predicted search with every prediction a factor of 2 off
 ## CI run time
 
 `bash .ci/run` on fresh clones, with CI=true, an empty HOME, no standard input and `shared/`
-beside the clone (as CI lays it out), 2026-12-17/18. Each run passed all its tests (1731 at
-03ddb71, 1749 at 9868954).
+beside the clone (as CI lays it out), under `taskset -c 0,1` (2 cores, 2 test jobs), while
+other runs used cores 2-7:
 
-| commit | cores | test jobs (`OMEN_STRIKE_TEST_JOBS`) | pytest | wall time (venv and pip install included) |
-|---|---|---|---|---|
-| 03ddb71 | 2 (`taskset -c 0,1`; a measure and a test run pinned to cores 2-7 ran beside it) | 2 | 50 min 15 s | 51 min 18 s |
-| 9868954 | 2 (`taskset -c 0,1`, nothing else running) | 2 | 55 min 34 s | 56 min 33 s |
-| 9868954 | 8 | 8 (all cores) | 27 min 17 s | 28 min 18 s |
+| commit | pytest | wall time (venv and pip install included) | tests |
+|---|---|---|---|
+| 9868954 (2026-12-17, before the speed work) | 55 min 34 s | 56 min 33 s | 1749 passed |
+| fede2a1 (2026-12-18) | 30 min 53 s | 31 min 55 s | 1890 passed, 2 errors (tests/strike_runner.py loaded two decks in one ngspice; fixed in fbebe88) |
+| fbebe88 (2026-12-18) | 28 min 13 s | 29 min 10 s | 1892 passed, 1 failed (the factor-2 test compared own predictions, which are as rough doubled as not; fixed in bd68b5b) |
 
-On 2 cores the suite is within 3 min 27 s of the 60-minute limit. 9868954 adds to 03ddb71 the
-independent check of the latches' and the clock gate's written Liberty (its own runs took 42 s
-at 2 processes) and two refactors that leave every deck's text as it was. Of the 2-core run of
-9868954, the measures of the session fixtures (tests/conftest.py) took: dfxtp_1
-(`measured`) 2 min 1 s; the four other flip-flops (`flops`, run 20261218T011756Z-708228) 14 min
-44 s; the user's first command at nominal (`latches`: dlclkp_1 measured, dfrtp_4 from the
-cache) 1 min 31 s; the eight cells (dlxtp_1 and dlrtp_2 measured, run
-20261218T013810Z-663d5a) 5 min 15 s.
+pytest prints its 30 slowest setups and calls (`addopts` in pyproject.toml). Where the 28 min
+13 s of fbebe88 went: the three setups that build the session fixtures (tests/conftest.py) and
+the independent checks' own runs (tests/independent/) took 16 min 37 s (`measured` and the
+independent dfxtp_1 runs 3 min 36 s; `flops` and the four flip-flops' 8 min 26 s; `latches`
+and the latches' and the clock gate's 4 min 35 s); then compare and cache tests that run
+ngspice themselves: F3 (54 s and 24 s), one byte changed in the netlist (44 s), an
+interrupted measure (32 s), tight_reltol (25 s), F1 (22 s, 22 s and 19 s), the fresh searches
+of tests/test_speed_agreement.py (30 s); everything else under 17 s each. The README's first
+command on all 8 cores, typed in a fresh clone of bd68b5b with an empty HOME: 3 min 0 s
+including the venv and pip install (run 20261218T103653Z-957641, exit 1 as documented).
 
 The CI run-time limit of bench specification, section 9, is `ci_run_time_minutes` under
 `[limits]` in `omen_strike/config/bench.toml` (60 minutes; the configuration test compares it
