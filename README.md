@@ -364,6 +364,7 @@ other runs used cores 2-7:
 | 9868954 (2026-12-17, before the speed work) | 55 min 34 s | 56 min 33 s | 1749 passed |
 | fede2a1 (2026-12-18) | 30 min 53 s | 31 min 55 s | 1890 passed, 2 errors (tests/strike_runner.py loaded two decks in one ngspice; fixed in fbebe88) |
 | fbebe88 (2026-12-18) | 28 min 13 s | 29 min 10 s | 1892 passed, 1 failed (the factor-2 test compared own predictions, which are as rough doubled as not; fixed in bd68b5b) |
+| 31a9c54 (2026-12-18; the code of bd68b5b, README changes after it) | 28 min 7 s | 29 min 6 s | 1893 passed |
 
 pytest prints its 30 slowest setups and calls (`addopts` in pyproject.toml). Where the 28 min
 13 s of fbebe88 went: the three setups that build the session fixtures (tests/conftest.py) and
